@@ -1,0 +1,348 @@
+"""Edge, jitter, spur, phase and supply figures from ngspice transient output."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """Missing, empty, garbled or inconsistent input to a measurement."""
+
+
+# input checks
+
+def _finite_array(values, what):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{what} is not numeric: {error}") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{what} must be one-dimensional, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{what} holds a value that is not finite")
+    return array
+
+
+def _finite_number(value, what):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{what} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{what} is not finite: {value!r}")
+    return number
+
+
+def _waveform(t, v, what="signal"):
+    t = _finite_array(t, "time")
+    v = _finite_array(v, what)
+    if len(t) != len(v):
+        raise MeasureError(f"time has {len(t)} points but {what} has {len(v)}")
+    if len(t) < 2:
+        raise MeasureError(f"{what} has {len(t)} points, at least 2 are needed")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    return t, v
+
+
+def _edges(edges, minimum, what="edges"):
+    edges = _finite_array(edges, what)
+    if len(edges) < minimum:
+        raise MeasureError(f"{len(edges)} {what}, at least {minimum} are needed")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{what} are not strictly increasing")
+    return edges
+
+
+# wrdata files
+
+def _match_column(header, name):
+    """Index of a requested vector in the header; v(x) and x name the same node."""
+    wanted = name.strip().lower()
+    lowered = [column.lower() for column in header]
+    hits = [index for index, column in enumerate(lowered) if column == wanted]
+    if not hits:
+        if wanted.startswith("v(") and wanted.endswith(")"):
+            alias = wanted[2:-1]
+        else:
+            alias = f"v({wanted})"
+        hits = [index for index, column in enumerate(lowered) if column == alias]
+    if not hits:
+        raise MeasureError(f"vector {name!r} is not in the file (columns: {' '.join(header)})")
+    if len(hits) > 1:
+        raise MeasureError(f"vector {name!r} appears {len(hits)} times in the file")
+    return hits[0]
+
+
+def read_wrdata(path, names):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns {"time": t, name: values} for every requested name. A file whose last
+    line has no line end is taken as truncated, because ngspice ends every row.
+    """
+    path = Path(path)
+    if isinstance(names, str):
+        names = [names]
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if not text.strip():
+        raise MeasureError(f"{path} is empty")
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path} is truncated (last line has no line end)")
+
+    first, _, body = text.partition("\n")
+    header = first.split()
+    if not header or header[0].lower() != "time":
+        raise MeasureError(f"{path}: first line must name the columns, starting with time")
+    width = len(header)
+    rows = body.splitlines()
+    if not rows:
+        raise MeasureError(f"{path} has column names but no data")
+
+    for number, row in enumerate(rows, start=2):
+        if len(row.split()) != width:
+            raise MeasureError(f"{path} line {number}: {len(row.split())} fields, expected {width}")
+    try:
+        data = np.array(body.split(), dtype=float).reshape(len(rows), width)
+    except ValueError:
+        for number, row in enumerate(rows, start=2):
+            for field in row.split():
+                try:
+                    float(field)
+                except ValueError:
+                    raise MeasureError(f"{path} line {number}: {field!r} is not a number") from None
+        raise MeasureError(f"{path}: data do not convert to numbers") from None
+    if not np.all(np.isfinite(data)):
+        row, column = np.argwhere(~np.isfinite(data))[0]
+        raise MeasureError(f"{path} line {row + 2}: {header[column]} is {data[row, column]}")
+
+    time = data[:, 0]
+    if len(time) > 1:
+        steps = np.diff(time)
+        if np.any(steps <= 0):
+            bad = int(np.argmax(steps <= 0))
+            raise MeasureError(f"{path} line {bad + 3}: time {time[bad + 1]!r} does not increase")
+
+    result = {"time": time}
+    for name in names:
+        result[name] = data[:, _match_column(header, name)]
+    return result
+
+
+# edges and periods
+
+def crossings(t, v, level, rising=True):
+    """Linearly interpolated times where v crosses level; empty when it never does.
+
+    A sample equal to the level counts as above it, so a signal that only touches
+    the level gives one rising and one falling crossing at the same time.
+    """
+    t, v = _waveform(t, v)
+    level = _finite_number(level, "level")
+    above = v >= level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    v0, v1 = v[index], v[index + 1]
+    t0, t1 = t[index], t[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def periods(edges):
+    return np.diff(_edges(edges, 2))
+
+
+def dj_pp(edges):
+    """Peak-to-peak period over the edges; needs two periods at least."""
+    spans = np.diff(_edges(edges, 3))
+    return float(spans.max() - spans.min())
+
+
+def _line_fit(edges):
+    # centre the index and the times to keep picosecond residuals on microsecond times
+    index = np.arange(len(edges), dtype=float)
+    index -= index.mean()
+    offset = edges.mean()
+    slope = np.dot(index, edges - offset) / np.dot(index, index)
+    return offset + slope * index, slope
+
+
+def tie(edges):
+    """Time-interval error of each edge against the least-squares line through them."""
+    edges = _edges(edges, 3)
+    fit, _ = _line_fit(edges)
+    return edges - fit
+
+
+def spur_dbc(edges, f_offset):
+    """Level of each sideband at f_offset from the carrier, dBc, from the edge times."""
+    edges = _edges(edges, 3)
+    f_offset = _finite_number(f_offset, "offset frequency")
+    _, period = _line_fit(edges)
+    f_out = 1.0 / period
+    if not 0 < f_offset < f_out / 2 * (1 - 1e-6):
+        raise MeasureError(f"offset {f_offset:g} Hz must lie between 0 and half the carrier {f_out:g} Hz")
+
+    # whole offset periods only
+    per_offset = f_out / f_offset
+    whole = math.floor(len(edges) / per_offset + 1e-9)
+    keep = min(len(edges), round(whole * per_offset))
+    if whole < 2 or keep < 6:
+        raise MeasureError(f"{len(edges)} edges span fewer than two periods of {f_offset:g} Hz")
+    edges = edges[:keep]
+
+    # line and sinusoid fitted together, because a line fitted first takes part of the sinusoid
+    index = np.arange(keep, dtype=float)
+    phase = 2 * math.pi * f_offset * index * period
+    basis = np.column_stack([np.ones(keep), index - index.mean(), np.cos(phase), np.sin(phase)])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, edges - edges.mean(), rcond=None)
+    if rank < 4 or np.linalg.cond(basis) > 1e6:
+        raise MeasureError(f"spur fit at {f_offset:g} Hz is singular")
+    amplitude = math.hypot(coefficients[2], coefficients[3])
+    if amplitude == 0:
+        raise MeasureError("spur amplitude is exactly zero")
+    phase_amplitude = 2 * math.pi * f_out * amplitude
+    return 20 * math.log10(phase_amplitude / 2)
+
+
+# phase against the reference
+
+def _nearest_errors(ref_edges, fb_edges, half_period):
+    place = np.searchsorted(fb_edges, ref_edges)
+    before = fb_edges[np.clip(place - 1, 0, len(fb_edges) - 1)] - ref_edges
+    after = fb_edges[np.clip(place, 0, len(fb_edges) - 1)] - ref_edges
+    errors = np.where(np.abs(after) < np.abs(before), after, before)
+    missing = np.flatnonzero(np.abs(errors) > half_period)
+    if len(missing):
+        first = ref_edges[missing[0]]
+        raise MeasureError(f"{len(missing)} reference edges have no feedback edge within half a "
+                           f"period, the first at {first:.6e} s")
+    return errors
+
+
+def _reference_period(ref_edges):
+    return float(np.median(np.diff(ref_edges)))
+
+
+def phase_errors(ref_edges, fb_edges, t_end=None):
+    """Signed time of the nearest feedback edge minus each reference edge.
+
+    With t_end (the end of the simulation) the reference edges later than half a
+    period before it are dropped, since their feedback edge may not have happened.
+    """
+    ref_edges = _edges(ref_edges, 2, "reference edges")
+    fb_edges = _edges(fb_edges, 1, "feedback edges")
+    period = _reference_period(ref_edges)
+    if t_end is not None:
+        t_end = _finite_number(t_end, "end time")
+        ref_edges = ref_edges[ref_edges <= t_end - period / 2]
+        if not len(ref_edges):
+            raise MeasureError("no reference edge ends half a period before the end time")
+    return _nearest_errors(ref_edges, fb_edges, period / 2)
+
+
+def lock_error(ref_edges, fb_edges, cycles=32, t_end=None):
+    """Largest |phase error| over the last `cycles` reference edges."""
+    ref_edges = _edges(ref_edges, 2, "reference edges")
+    fb_edges = _edges(fb_edges, 1, "feedback edges")
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasureError(f"cycles must be a positive whole number, got {cycles!r}")
+    cycles = int(cycles)
+    period = _reference_period(ref_edges)
+    if t_end is not None:
+        t_end = _finite_number(t_end, "end time")
+        ref_edges = ref_edges[ref_edges <= t_end - period / 2]
+    if len(ref_edges) < cycles:
+        raise MeasureError(f"{len(ref_edges)} reference edges, {cycles} are needed")
+    errors = _nearest_errors(ref_edges[-cycles:], fb_edges, period / 2)
+    return float(np.abs(errors).max())
+
+
+# supply
+
+def net_charge(t, i, t_start, t_stop):
+    """Trapezoid integral of i from t_start to t_stop, ends interpolated."""
+    t, i = _waveform(t, i, "current")
+    t_start = _finite_number(t_start, "start time")
+    t_stop = _finite_number(t_stop, "stop time")
+    if not t_start < t_stop:
+        raise MeasureError(f"start time {t_start:g} is not before stop time {t_stop:g}")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise MeasureError(f"window {t_start:g} to {t_stop:g} s is outside the data "
+                           f"({t[0]:g} to {t[-1]:g} s)")
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate([[t_start], t[inside], [t_stop]])
+    currents = np.concatenate([[np.interp(t_start, t, i)], i[inside], [np.interp(t_stop, t, i)]])
+    return float(np.sum((currents[1:] + currents[:-1]) * np.diff(times)) / 2)
+
+
+def mean_power(t, i, vdd, t_start, t_stop):
+    """vdd times the mean of i over the window, in watts.
+
+    i must be the current the supply delivers. ngspice reports i(vsource) as the
+    current into the positive terminal, which is negative for a supply, so pass
+    -i(vvdd). A negative mean raises rather than giving a power that passes any
+    upper limit.
+    """
+    vdd = _finite_number(vdd, "vdd")
+    if vdd <= 0:
+        raise MeasureError(f"vdd must be positive, got {vdd:g}")
+    charge = net_charge(t, i, t_start, t_stop)
+    if charge < 0:
+        raise MeasureError("mean supply current is negative; pass the delivered current, -i(vvdd)")
+    return vdd * charge / (float(t_stop) - float(t_start))
+
+
+# settling windows
+
+def window_stats(edges, t_start, t_stop):
+    """Mean period, peak-to-peak period and edge count of the edges in [t_start, t_stop].
+
+    The window must lie within the edges give or take one period, so a simulation
+    that stopped early raises instead of returning a short window.
+    """
+    edges = _edges(edges, 3)
+    t_start = _finite_number(t_start, "start time")
+    t_stop = _finite_number(t_stop, "stop time")
+    if not t_start < t_stop:
+        raise MeasureError(f"start time {t_start:g} is not before stop time {t_stop:g}")
+    typical = float(np.median(np.diff(edges)))
+    if t_start < edges[0] - typical or t_stop > edges[-1] + typical:
+        raise MeasureError(f"window {t_start:g} to {t_stop:g} s is outside the edges "
+                           f"({edges[0]:g} to {edges[-1]:g} s)")
+    inside = edges[(edges >= t_start) & (edges <= t_stop)]
+    if len(inside) < 3:
+        raise MeasureError(f"{len(inside)} edges in the window {t_start:g} to {t_stop:g} s, "
+                           "at least 3 are needed")
+    return dict(mean_period=float((inside[-1] - inside[0]) / (len(inside) - 1)),
+                dj_pp=dj_pp(inside), count=len(inside))
+
+
+def _relative(a, b):
+    larger = max(abs(a), abs(b))
+    return 0.0 if larger == 0 else abs(a - b) / larger
+
+
+def windows_agree(edges, first, second, width, period_tol=1e-4, dj_tol=0.05, dj_floor=0.0):
+    """Whether two windows of `width` seconds show the same mean period and DJ.
+
+    Mean periods must agree within period_tol and DJ within dj_tol, both relative
+    to the larger value. DJ values closer than dj_floor seconds also agree.
+    """
+    width = _finite_number(width, "width")
+    if width <= 0:
+        raise MeasureError(f"window width must be positive, got {width:g}")
+    first = _finite_number(first, "first window start")
+    second = _finite_number(second, "second window start")
+    one = window_stats(edges, first, first + width)
+    two = window_stats(edges, second, second + width)
+    period_difference = _relative(one["mean_period"], two["mean_period"])
+    dj_difference = _relative(one["dj_pp"], two["dj_pp"])
+    dj_close = abs(one["dj_pp"] - two["dj_pp"]) <= dj_floor
+    agree = period_difference <= period_tol and (dj_difference <= dj_tol or dj_close)
+    return agree, dict(first=one, second=two, period_difference=period_difference,
+                       dj_difference=dj_difference)

@@ -1,0 +1,423 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+# approx keeps an absolute floor of 1e-12 unless abs is given, which would hide errors in
+# picoseconds and picocoulombs, so every tolerance here names abs
+PS = 1e-12
+F_OUT = 625e6
+F_REF = 156.25e6
+
+
+def sine(frequency, phase=0.0, cycles=20, points=200):
+    t = np.arange(cycles * points + 1) / (frequency * points)
+    return t, np.sin(2 * math.pi * frequency * t + phase)
+
+
+def square(period, duty, edge, cycles=10, step=1e-12):
+    # trapezoid wave: rising ramp centred on k*period, falling ramp centred on k*period + duty*period
+    t = np.arange(round(cycles * period / step)) * step
+    phase = np.mod(t + period / 2, period) - period / 2
+    high = np.clip(0.5 + phase / edge, 0, 1)
+    low = np.clip(0.5 - (phase - duty * period) / edge, 0, 1)
+    return t, np.minimum(high, low)
+
+
+def carrier(count, frequency=F_OUT, start=0.3e-9):
+    return start + np.arange(count) / frequency
+
+
+# wrdata reader
+
+def test_rc_file_from_ngspice_matches_closed_form():
+    data = measure.read_wrdata(CASES / "rc_wrdata.txt", ["v(out)", "i(v1)"])
+    t = data["time"]
+    assert len(t) == 261
+    assert np.all(np.diff(t) > 0)
+    for when in (0.5e-9, 1e-9, 2e-9, 4e-9):
+        assert np.interp(when, t, data["v(out)"]) == pytest.approx(1 - math.exp(-when / 1e-9), abs=2e-4)
+        assert np.interp(when, t, data["i(v1)"]) == pytest.approx(-math.exp(-when / 1e-9) / 1e3, rel=1e-3, abs=0)
+
+
+def test_rc_file_half_crossing_and_charge():
+    data = measure.read_wrdata(CASES / "rc_wrdata.txt", ["v(out)", "i(v1)"])
+    t = data["time"]
+    rising = measure.crossings(t, data["v(out)"], 0.5)
+    assert rising == pytest.approx([math.log(2) * 1e-9], abs=0.5 * PS)
+    assert len(measure.crossings(t, data["v(out)"], 0.5, rising=False)) == 0
+    charge = measure.net_charge(t, -data["i(v1)"], 1e-9, 4e-9)
+    assert charge == pytest.approx(1e-12 * (math.exp(-1) - math.exp(-4)), rel=1e-3, abs=0)
+
+
+def test_bare_node_name_reads_voltage_column():
+    data = measure.read_wrdata(CASES / "rc_wrdata.txt", ["out", "I(V1)"])
+    reference = measure.read_wrdata(CASES / "rc_wrdata.txt", ["v(out)", "i(v1)"])
+    assert np.array_equal(data["out"], reference["v(out)"])
+    assert np.array_equal(data["I(V1)"], reference["i(v1)"])
+
+
+def test_absent_vector_raises():
+    with pytest.raises(MeasureError, match="not in the file"):
+        measure.read_wrdata(CASES / "rc_wrdata.txt", ["v(in)"])
+
+
+def test_missing_file_raises():
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure.read_wrdata(CASES / "no_such_wrdata.txt", ["v(out)"])
+
+
+@pytest.mark.parametrize("name, message", [
+    ("empty_wrdata.txt", "empty"),
+    ("header_only_wrdata.txt", "no data"),
+    ("truncated_wrdata.txt", "truncated"),
+    ("truncated_number_wrdata.txt", "truncated"),
+    ("short_row_wrdata.txt", "line 4: 2 fields"),
+    ("long_row_wrdata.txt", "line 4: 4 fields"),
+    ("garbled_wrdata.txt", "line 4: '7.996#0128e-04' is not a number"),
+    ("nan_wrdata.txt", "line 4: v\\(out\\) is nan"),
+    ("inf_wrdata.txt", "line 4: v\\(out\\) is inf"),
+    ("repeated_time_wrdata.txt", "line 4: time .* does not increase"),
+    ("no_names_wrdata.txt", "first line must name the columns"),
+])
+def test_bad_wrdata_raises(name, message):
+    assert (CASES / name).exists()
+    with pytest.raises(MeasureError, match=message):
+        measure.read_wrdata(CASES / name, ["v(out)"])
+
+
+# crossings
+
+def test_sine_crossings_at_zero():
+    t, v = sine(1e9, phase=0.123)
+    shift = 0.123 / (2 * math.pi * 1e9)
+    rising = measure.crossings(t, v, 0.0)
+    falling = measure.crossings(t, v, 0.0, rising=False)
+    assert len(rising) == 20 and len(falling) == 20
+    assert rising == pytest.approx(np.arange(1, 21) * 1e-9 - shift, abs=0.1 * PS)
+    assert falling == pytest.approx(np.arange(20) * 1e-9 + 0.5e-9 - shift, abs=0.1 * PS)
+
+
+def test_sine_crossings_at_offset_level():
+    t, v = sine(1e9, phase=0.123)
+    shift = 0.123 / (2 * math.pi * 1e9)
+    rising = measure.crossings(t, v, 0.5)
+    falling = measure.crossings(t, v, 0.5, rising=False)
+    assert rising == pytest.approx(np.arange(20) * 1e-9 + 1e-9 / 12 - shift, abs=0.1 * PS)
+    assert falling == pytest.approx(np.arange(20) * 1e-9 + 5e-9 / 12 - shift, abs=0.1 * PS)
+
+
+def test_square_wave_duty_tells_rising_from_falling():
+    period = 1.6e-9
+    t, v = square(period, duty=0.3, edge=40e-12)
+    rising = measure.crossings(t, v, 0.5)
+    falling = measure.crossings(t, v, 0.5, rising=False)
+    assert rising == pytest.approx(np.arange(1, 10) * period, abs=0.1 * PS)
+    assert falling == pytest.approx(np.arange(10) * period + 0.3 * period, abs=0.1 * PS)
+    assert (falling[1:] - rising) == pytest.approx(np.full(9, 0.3 * period), abs=0.1 * PS)
+
+
+def test_level_never_crossed_gives_no_edges():
+    t, v = sine(1e9)
+    assert len(measure.crossings(t, v, 1.5)) == 0
+    assert len(measure.crossings(t, v, -1.5, rising=False)) == 0
+
+
+def test_touching_the_level_gives_one_edge_each_way():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 0.5, 0.0])
+    assert measure.crossings(t, v, 0.5) == pytest.approx([1.0], abs=1e-12)
+    assert measure.crossings(t, v, 0.5, rising=False) == pytest.approx([1.0], abs=1e-12)
+
+
+def test_crossings_reject_bad_input():
+    t, v = sine(1e9)
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.crossings(t, v, float("nan"))
+    with pytest.raises(MeasureError, match="points but"):
+        measure.crossings(t, v[:-1], 0.0)
+    with pytest.raises(MeasureError, match="strictly increasing"):
+        measure.crossings(t[::-1], v, 0.0)
+    v[100] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.crossings(t, v, 0.0)
+
+
+# periods and deterministic jitter
+
+def test_periods():
+    edges = np.array([1.0, 2.5, 3.25, 5.0]) * 1e-9
+    assert measure.periods(edges) == pytest.approx(np.array([1.5, 0.75, 1.75]) * 1e-9, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("edges", [[], [1e-9], [np.nan, 1e-9], [2e-9, 1e-9]])
+def test_periods_reject_bad_edges(edges):
+    with pytest.raises(MeasureError):
+        measure.periods(edges)
+
+
+@pytest.mark.parametrize("spans", [[1.60, 1.62, 1.59, 1.61], [1.61, 1.59, 1.62, 1.60]])
+def test_dj_pp_either_order(spans):
+    edges = np.concatenate([[0.0], np.cumsum(spans)]) * 1e-9
+    assert measure.dj_pp(edges) == pytest.approx(30 * PS, abs=1e-6 * PS)
+
+
+def test_dj_pp_needs_two_periods():
+    with pytest.raises(MeasureError, match="at least 3"):
+        measure.dj_pp([0.0, 1.6e-9])
+
+
+# time-interval error
+
+def test_tie_of_known_deviation():
+    # the deviation has zero mean and no slope, so the line leaves it unchanged
+    deviation = np.array([1, -1, -1, 1, 1, -1, -1, 1]) * 2 * PS
+    edges = carrier(8, start=5e-6) + deviation
+    assert measure.tie(edges) == pytest.approx(deviation, abs=1e-4 * PS)
+
+
+def test_tie_late_edge_is_positive():
+    edges = carrier(9)
+    edges[4] += 3 * PS
+    error = measure.tie(edges)
+    assert error[4] == pytest.approx(3 * PS * (1 - 1 / 9), abs=1e-4 * PS)
+    assert error.argmax() == 4
+
+
+def test_tie_of_clean_clock_is_zero():
+    assert np.abs(measure.tie(carrier(100, start=3e-6))).max() < 1e-4 * PS
+
+
+def test_tie_needs_three_edges():
+    with pytest.raises(MeasureError):
+        measure.tie(carrier(2))
+
+
+# spur
+
+def spurred(count, amplitude, offset=F_REF, phase=0.7, frequency=F_OUT):
+    n = np.arange(count)
+    return carrier(count, frequency, start=2e-6) + amplitude * np.cos(2 * math.pi * offset * n / frequency + phase)
+
+
+@pytest.mark.parametrize("amplitude", [0.5 * PS, 1 * PS, 2 * PS])
+@pytest.mark.parametrize("count", [1000, 1003])
+def test_spur_of_known_tie(amplitude, count):
+    expected = 20 * math.log10(math.pi * F_OUT * amplitude)
+    assert measure.spur_dbc(spurred(count, amplitude), F_REF) == pytest.approx(expected, abs=0.1)
+
+
+def test_spur_amplitude_doubling_adds_six_db():
+    low = measure.spur_dbc(spurred(1003, 1 * PS), F_REF)
+    high = measure.spur_dbc(spurred(1003, 2 * PS), F_REF)
+    assert high - low == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+def test_spur_at_offset_that_is_not_a_divisor():
+    edges = spurred(2000, 1 * PS, offset=10e6, frequency=626e6)
+    expected = 20 * math.log10(math.pi * 626e6 * PS)
+    assert measure.spur_dbc(edges, 10e6) == pytest.approx(expected, abs=0.1)
+
+
+def test_spur_absent_is_far_below():
+    edges = spurred(1000, 1 * PS, offset=F_REF)
+    assert measure.spur_dbc(edges, 50e6) < 20 * math.log10(math.pi * F_OUT * PS) - 40
+
+
+def test_spur_rejects_bad_offset_and_short_record():
+    edges = spurred(1000, 1 * PS)
+    with pytest.raises(MeasureError, match="half the carrier"):
+        measure.spur_dbc(edges, F_OUT / 2)
+    with pytest.raises(MeasureError, match="half the carrier"):
+        measure.spur_dbc(edges, -F_REF)
+    with pytest.raises(MeasureError, match="fewer than two periods"):
+        measure.spur_dbc(edges[:7], F_REF)
+
+
+def test_spur_of_clean_clock_is_negligible():
+    assert measure.spur_dbc(carrier(1000, start=5e-6), F_REF) < -200
+
+
+# phase against the reference
+
+def reference(count=64, start=1e-9):
+    return start + np.arange(count) / F_REF
+
+
+def test_lagging_feedback_gives_positive_error():
+    ref = reference()
+    assert measure.phase_errors(ref, ref + 20 * PS) == pytest.approx(np.full(64, 20 * PS), abs=1e-6 * PS)
+    assert measure.phase_errors(ref, ref - 30 * PS) == pytest.approx(np.full(64, -30 * PS), abs=1e-6 * PS)
+
+
+def test_nearest_of_many_feedback_edges_is_taken():
+    ref = reference()
+    ring = np.arange(-1, 4 * 64 + 1) / F_OUT + ref[0] - 7 * PS
+    assert measure.phase_errors(ref, ring) == pytest.approx(np.full(64, -7 * PS), abs=1e-6 * PS)
+
+
+def test_missing_feedback_edge_raises():
+    ref = reference()
+    feedback = np.delete(ref + 10 * PS, 40)
+    with pytest.raises(MeasureError, match="1 reference edges have no feedback edge"):
+        measure.phase_errors(ref, feedback)
+
+
+def test_end_time_drops_unfinished_reference_edges():
+    ref = reference()
+    feedback = ref[:-1] + 10 * PS
+    with pytest.raises(MeasureError):
+        measure.phase_errors(ref, feedback)
+    errors = measure.phase_errors(ref, feedback, t_end=ref[-1] + 5 * PS)
+    assert errors == pytest.approx(np.full(63, 10 * PS), abs=1e-6 * PS)
+
+
+def test_phase_errors_need_reference_period():
+    with pytest.raises(MeasureError):
+        measure.phase_errors(reference(1), reference(1))
+    with pytest.raises(MeasureError):
+        measure.phase_errors(reference(), [])
+
+
+@pytest.mark.parametrize("late, early", [(3 * PS, -5 * PS), (-3 * PS, 5 * PS), (5 * PS, -3 * PS)])
+def test_lock_error_takes_largest_magnitude(late, early):
+    ref = reference(100)
+    offsets = np.full(100, 1 * PS)
+    offsets[80] = early
+    offsets[90] = late
+    offsets[:50] = 200 * PS
+    assert measure.lock_error(ref, ref + offsets, cycles=32) == pytest.approx(5 * PS, abs=1e-6 * PS)
+
+
+def test_lock_error_ignores_acquisition_before_window():
+    ref = reference(100)
+    feedback = ref[40:] + 2 * PS
+    assert measure.lock_error(ref, feedback) == pytest.approx(2 * PS, abs=1e-6 * PS)
+    with pytest.raises(MeasureError, match="no feedback edge"):
+        measure.lock_error(ref, feedback, cycles=64)
+
+
+def test_lock_error_needs_enough_cycles():
+    ref = reference(31)
+    with pytest.raises(MeasureError, match="31 reference edges, 32 are needed"):
+        measure.lock_error(ref, ref + PS)
+    assert measure.lock_error(ref, ref + PS, cycles=31) == pytest.approx(PS, abs=1e-6 * PS)
+
+
+# supply charge and power
+
+def test_net_charge_of_ramp_with_interpolated_ends():
+    t = np.linspace(0, 10e-9, 11)
+    i = 1e-3 * t / 10e-9
+    expected = 1e-3 / 10e-9 * ((7.5e-9) ** 2 - (2.25e-9) ** 2) / 2
+    assert measure.net_charge(t, i, 2.25e-9, 7.5e-9) == pytest.approx(expected, rel=1e-9, abs=0)
+    assert measure.net_charge(t, -i, 2.25e-9, 7.5e-9) == pytest.approx(-expected, rel=1e-9, abs=0)
+
+
+def test_net_charge_rejects_bad_window():
+    t = np.linspace(0, 10e-9, 11)
+    i = np.ones(11)
+    with pytest.raises(MeasureError, match="outside the data"):
+        measure.net_charge(t, i, 1e-9, 11e-9)
+    with pytest.raises(MeasureError, match="not before"):
+        measure.net_charge(t, i, 5e-9, 5e-9)
+    i[3] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.net_charge(t, i, 1e-9, 9e-9)
+
+
+def test_mean_power_of_pulsed_current():
+    # 4 mA for a quarter of each 6.4 ns cycle is 1 mA on average
+    t, pulses = square(6.4e-9, duty=0.25, edge=10e-12, cycles=20)
+    power = measure.mean_power(t, 4e-3 * pulses, 1.8, 3.2e-9, 3.2e-9 + 16 * 6.4e-9)
+    assert power == pytest.approx(1.8e-3, rel=1e-3, abs=0)
+
+
+def test_mean_power_rejects_negative_current_and_vdd():
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError, match="negative"):
+        measure.mean_power(t, np.full(11, -1e-3), 1.8, 0, 10e-9)
+    with pytest.raises(MeasureError, match="vdd must be positive"):
+        measure.mean_power(t, np.full(11, 1e-3), -1.8, 0, 10e-9)
+
+
+# settling windows
+
+def alternating(count, period, swing, start=0.0):
+    spans = period + swing / 2 * np.where(np.arange(count - 1) % 2, 1.0, -1.0)
+    return start + np.concatenate([[0.0], np.cumsum(spans)])
+
+
+def test_window_stats():
+    edges = alternating(401, 1.6e-9, 20 * PS)
+    stats = measure.window_stats(edges, 100 * 1.6e-9 - 1 * PS, 300 * 1.6e-9 + 1 * PS)
+    assert stats["count"] == 201
+    assert stats["mean_period"] == pytest.approx(1.6e-9, rel=1e-9, abs=0)
+    assert stats["dj_pp"] == pytest.approx(20 * PS, abs=1e-6 * PS)
+
+
+def test_window_stats_rejects_window_past_the_edges():
+    edges = alternating(101, 1.6e-9, 20 * PS)
+    with pytest.raises(MeasureError, match="outside the edges"):
+        measure.window_stats(edges, 50e-9, 250e-9)
+    with pytest.raises(MeasureError, match="at least 3"):
+        measure.window_stats(edges, 10e-9, 12e-9)
+
+
+def test_settling_clock_agrees_only_late():
+    # 20 ps of alternating jitter keeps DJ steady while the period settles
+    count = np.arange(2000)
+    spans = 1.6e-9 * (1 + 0.01 * np.exp(-count / 200)) + np.where(count % 2, 10 * PS, -10 * PS)
+    edges = np.concatenate([[0.0], np.cumsum(spans)])
+    width = 300 * 1.6e-9
+    early, details = measure.windows_agree(edges, 0.0, 400 * 1.6e-9, width)
+    assert not early
+    assert details["period_difference"] > 1e-4
+    late, details = measure.windows_agree(edges, 1300 * 1.6e-9, 1650 * 1.6e-9, width)
+    assert late
+    assert details["first"]["mean_period"] > details["second"]["mean_period"]
+
+
+@pytest.mark.parametrize("swings, agree", [
+    ((20 * PS, 22 * PS), False),
+    ((22 * PS, 20 * PS), False),
+    ((20 * PS, 20.5 * PS), True),
+    ((20.5 * PS, 20 * PS), True),
+])
+def test_windows_agree_on_dj_either_order(swings, agree):
+    first = alternating(201, 1.6e-9, swings[0])
+    second = alternating(201, 1.6e-9, swings[1], start=first[-1] + 1.6e-9)
+    edges = np.concatenate([first, second])
+    result, details = measure.windows_agree(edges, 10e-9, first[-1] + 10e-9, 250e-9)
+    assert result is agree
+    assert details["dj_difference"] == pytest.approx(abs(swings[0] - swings[1]) / max(swings), rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("periods, agree", [
+    ((1.6e-9, 1.6e-9 * (1 + 2e-4)), False),
+    ((1.6e-9 * (1 + 2e-4), 1.6e-9), False),
+    ((1.6e-9, 1.6e-9 * (1 + 5e-5)), True),
+])
+def test_windows_agree_on_period_either_order(periods, agree):
+    first = alternating(201, periods[0], 20 * PS)
+    second = alternating(201, periods[1], 20 * PS, start=first[-1] + periods[1])
+    edges = np.concatenate([first, second])
+    result, _ = measure.windows_agree(edges, 10e-9, first[-1] + 10e-9, 250e-9)
+    assert result is agree
+
+
+def test_dj_floor_lets_tiny_jitter_agree():
+    first = alternating(201, 1.6e-9, 0.10 * PS)
+    second = alternating(201, 1.6e-9, 0.15 * PS, start=first[-1] + 1.6e-9)
+    edges = np.concatenate([first, second])
+    assert not measure.windows_agree(edges, 10e-9, first[-1] + 10e-9, 250e-9)[0]
+    assert measure.windows_agree(edges, 10e-9, first[-1] + 10e-9, 250e-9, dj_floor=0.1 * PS)[0]
