@@ -1,9 +1,9 @@
 * loop filter: series R1 and C1 with shunt C2
 
 .subckt lpf VCTRL VSS
-xr1 VCTRL ZERO VSS sky130_fd_pr__res_high_po w=1 l=31.2 * 10.5 kohm, crossover 3 MHz at 200 MHz/V
+xr1 VCTRL ZERO VSS sky130_fd_pr__res_high_po w=1 l=31.2 $ 10.5 kohm, crossover 3 MHz at 200 MHz/V
 * met3 bottom plates (c1) go to VSS, so their substrate capacitance is shorted and only the top
 * plates load VCTRL and ZERO
-xc1 ZERO VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=25 * 20.3 pF, zero at crossover / 4
-xc2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=30.1 l=30.1 * 1.83 pF, pole at 3 x crossover
+xc1 ZERO VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=25 $ 20.3 pF, zero at crossover / 4
+xc2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=30.1 l=30.1 $ 1.83 pF, pole at 3 x crossover
 .ends lpf
