@@ -1,9 +1,10 @@
 detector and pump offset against the stage-0 injection edge
-* control voltage and band of 625 MHz at tt, from a ring run with phase buffers and divider (622 MHz)
-.param vc625=0.7
+* band and control voltage of 625 MHz from the ring bench at each corner (signoff sim ring), told
+* apart by the supply: tt band 1 at 0.665 V, ss_hot band 1 at 0.990 V, ff_cold band 0 at 0.880 V
+.param vc625={vdd < 1.75 ? 0.990 : (vdd > 1.85 ? 0.880 : 0.665)}
 .param band2=0
 .param band1=0
-.param band0=1
+.param band0={vdd > 1.85 ? 0 : 1}
 .param tdly=1n
 .param inj=1
 .param tring=1.6n
@@ -40,18 +41,12 @@ xlpf VCTRL 0 lpf
 cw_vctrl VCTRL 0 10f
 .ic v(VCTRL)={vc625} v(xlpf.zero)={vc625}
 
-* ring starving bias as the ring makes it, band switches as ideal selections
-xrpd IBRG IBRG vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrpm NB IBRG vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrnv PV VCTRL VS 0 sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrrv VS 0 0 sky130_fd_pr__res_high_po w=0.35 l=80
-xrpv PV PV vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrpvm NB PV vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrnc NB NB 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ring starving bias and band switches, as the ring makes them
+vband2 BAND2 0 {band2*vdd}
+vband1 BAND1 0 {band1*vdd}
+vband0 BAND0 0 {band0*vdd}
+xrbias VCTRL BAND2 BAND1 BAND0 IBRG NB NB2 NB1 NB0 vdd 0 ring_bias
 cw_ibrg IBRG 0 5f
-bnb2 NB2 0 v={band2}*v(NB)
-bnb1 NB1 0 v={band1}*v(NB)
-bnb0 NB0 0 v={band0}*v(NB)
 
 * ring phases 2/6 and 0/4 at 625 MHz, source impedance, then the ring's own stage as driver
 vr2 s2 0 pulse({vdd} 0 {0.25*tring} 100p 100p {tring/2-100p} {tring})
@@ -73,30 +68,10 @@ xd13 R0S R4S R0S R4S 0 vdd NB2 NB1 NB0 NB R5 R1 vdd 0 ring_quarter
 
 * injection select for the four stage-0 quarters
 vinj INJ 0 {inj*vdd}
-xsa0p SB0 SEL vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsb0p SB0 INJ vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsa0n SB0 SEL SN0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsb0n SN0 INJ 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsi0p S0 SB0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xsi0n S0 SB0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsa1p SB1 SEL vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsb1p SB1 INJ vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsa1n SB1 SEL SN1 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsb1n SN1 INJ 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsi1p S1 SB1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xsi1n S1 SB1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsa2p SB2 SEL vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsb2p SB2 INJ vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsa2n SB2 SEL SN2 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsb2n SN2 INJ 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsi2p S2 SB2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xsi2n S2 SB2 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsa3p SB3 SEL vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsb3p SB3 INJ vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsa3n SB3 SEL SN3 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsb3n SN3 INJ 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsi3p S3 SB3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xsi3n S3 SB3 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsel0 SEL INJ S0 SB0 vdd 0 ring_select
+xsel1 SEL INJ S1 SB1 vdd 0 ring_select
+xsel2 SEL INJ S2 SB2 vdd 0 ring_select
+xsel3 SEL INJ S3 SB3 vdd 0 ring_select
 cw_sel SEL 0 8f
 
 * stage 0, the four quarters under test
@@ -289,11 +264,11 @@ let tlo_sel = tfb - 1.6n
 meas tran tsel when v(SEL)=$&vh rise=1 from=$&tlo_sel to=$&tfb
 let thi7 = tsel + 0.8n
 meas tran tr7 when v(R7)=$&vh rise=1 from=$&tsel to=$&thi7
-let tlo_in = tsel - 0.5n
-let thi_in = tsel + 1.5n
+let tlo_in = tsel - 3.2n
+let thi_in = tsel + 3.2n
 meas tran trefp when v(REFP)=$&vh rise=1 from=$&tlo_in to=$&thi_in
-let tlo_out = tr7 - 0.4n
-let thi_out = tr7 + 1.2n
+let tlo_out = tr7 - 0.8n
+let thi_out = tr7 + 0.8n
 meas tran tout_ref when v(R4)=$&vh fall=1 from=$&tlo_out to=$&thi_out
 if tsel lt 0 or tr7 lt 0 or trefp lt 0 or tout_ref lt 0
   set ok = 0
@@ -330,8 +305,8 @@ let tlo_sel = tfb - 1.6n
 meas tran tsel when v(SEL)=$&vh rise=1 from=$&tlo_sel to=$&tfb
 let thi7 = tsel + 0.8n
 meas tran tr7_fb when v(R7)=$&vh rise=1 from=$&tsel to=$&thi7
-let tlo_out = tr7_fb - 0.4n
-let thi_out = tr7_fb + 1.2n
+let tlo_out = tr7_fb - 0.8n
+let thi_out = tr7_fb + 0.8n
 meas tran tout_fb when v(R4)=$&vh fall=1 from=$&tlo_out to=$&thi_out
 if tsel lt 0 or tr7_fb lt 0 or tout_fb lt 0
   set ok = 0

@@ -1,0 +1,468 @@
+#!/usr/bin/env python3
+"""Closed-loop bench: trellis_core locking at beta 0, then realigning at beta 1/2."""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CELLS = ("refbuf", "pfd", "cp", "lpf", "bias", "ring", "phbuf", "div")
+BEHAVIOURAL = ROOT / "benches" / "behavioural"
+CORE = ROOT / "netlist" / "trellis_core.spice"
+
+F_REF = 156.25e6
+T_REF = 1 / F_REF
+EDGE = 100e-12
+CONTROL_OHMS = 1e3
+
+# band and 625 MHz control voltage of each ring, from its tuning run at that corner
+TUNING = {
+    "behavioural": {"tt": (4, 0.85), "ss_hot": (4, 0.85), "ff_cold": (4, 0.85)},
+    "transistor": {},
+}
+
+
+class BenchError(Exception):
+    pass
+
+
+def parse_args():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--behavioural", default="",
+                        help="cells replaced by benches/behavioural models, comma list or all")
+    parser.add_argument("--band", type=int, help="preset band, 0 to 7")
+    parser.add_argument("--vctrl625", type=float, help="control voltage of 625 MHz in that band")
+    parser.add_argument("--vctrl-offset", type=float, default=0.02)
+    parser.add_argument("--phase-error-ps", type=float, default=150.0,
+                        help="first detector comparison, REF_PFD minus FB")
+    parser.add_argument("--segment1-us", type=float, default=0.8)
+    parser.add_argument("--segment2-us", type=float, default=1.3)
+    parser.add_argument("--window-us", type=float, default=16 * 6.4e-3,
+                        help="16 reference cycles")
+    parser.add_argument("--window-gap-us", type=float, default=1.0)
+    parser.add_argument("--max-step-ps", type=float, default=32.0,
+                        help="50 steps a cycle while settling")
+    parser.add_argument("--window-step-ps", type=float, default=8.0,
+                        help="200 steps a cycle in the last window")
+    parser.add_argument("--settle-tol-ps", type=float, default=2.0)
+    parser.add_argument("--settle-hold", type=int, default=48,
+                        help="reference cycles that must stay settled at a segment's end")
+    parser.add_argument("--dj-floor-ps", type=float, default=0.5)
+    parser.add_argument("--reset-release-ns", type=float, default=3.0)
+    parser.add_argument("--dir", help="work folder outside signoff")
+    parser.add_argument("--plot", help="PNG of VCTRL and the detector phase error")
+    parser.add_argument("--run-name", default="schematic")
+    return parser.parse_args()
+
+
+# netlist assembly
+
+def subckt_blocks(text):
+    """(name, start, end) of every .subckt ... .ends block in text."""
+    blocks = []
+    pattern = re.compile(r"^[ \t]*\.subckt[ \t]+(\S+).*?^[ \t]*\.ends\b[^\n]*\n?",
+                         re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    for match in pattern.finditer(text):
+        blocks.append((match.group(1).lower(), match.start(), match.end()))
+    return blocks
+
+
+def drop_subckts(text, names):
+    names = {name.lower() for name in names}
+    kept, position = [], 0
+    for name, start, end in subckt_blocks(text):
+        if name in names:
+            kept.append(text[position:start])
+            kept.append(f"* {name} replaced by its behavioural model\n")
+            position = end
+    kept.append(text[position:])
+    return "".join(kept)
+
+
+def subckt_text(text, name):
+    for found, start, end in subckt_blocks(text):
+        if found == name:
+            return text[start:end]
+    return None
+
+
+def inner_nodes(block, ports):
+    """Nodes of a subckt other than its ports and ground, from its element lines."""
+    lines = []
+    for line in block.splitlines()[1:]:
+        stripped = line.strip()
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        elif stripped and not stripped.startswith("*") and not stripped.startswith("."):
+            lines.append(re.split(r"[*;$]", stripped)[0])
+    nodes = set()
+    for line in lines:
+        tokens = line.split()
+        kind = tokens[0][0].lower()
+        if kind == "x":
+            plain = [token for token in tokens[1:] if "=" not in token]
+            nodes.update(plain[:-1])
+        elif kind in "rcl":
+            nodes.update(tokens[1:3])
+        else:
+            raise BenchError(f"lpf line {line!r} is not an r, c, l or x element")
+    skip = {port.lower() for port in ports} | {"0", "gnd"}
+    return sorted(node.lower() for node in nodes if node.lower() not in skip)
+
+
+def resolve_cells(option):
+    if not option:
+        return set()
+    if option.strip().lower() == "all":
+        return set(CELLS)
+    cells = {name.strip().lower() for name in option.split(",") if name.strip()}
+    unknown = cells - set(CELLS)
+    if unknown:
+        raise BenchError(f"unknown cells for --behavioural: {', '.join(sorted(unknown))}")
+    return cells
+
+
+def build_inputs(args, workdir, behavioural):
+    """Header path, vdd and the netlist copy with the behavioural cells swapped in."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        source = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    else:
+        sys.path.insert(0, str(ROOT / "sizing"))
+        import kit
+        if args.corner not in kit.CORNERS:
+            raise BenchError(f"unknown corner {args.corner}")
+        header = workdir / "header.spice"
+        header.write_text(kit.header(args.corner))
+        vdd = kit.CORNERS[args.corner]["vdd"]
+        parts = []
+        for cell in CELLS:
+            if cell in behavioural:
+                continue
+            path = ROOT / "netlist" / f"{cell}.spice"
+            if not path.exists():
+                raise BenchError(f"{path} is missing; run with --behavioural {cell}")
+            parts.append(path.read_text())
+        source = "\n".join(parts)
+
+    text = drop_subckts(source, behavioural | {"trellis_core"})
+    present = {name for name, _, _ in subckt_blocks(text)}
+    missing = [cell for cell in CELLS if cell not in behavioural and cell not in present]
+    if missing:
+        raise BenchError(f"netlist lacks {', '.join(missing)}; swap in --behavioural")
+    netlist = workdir / "netlist.spice"
+    netlist.write_text(text)
+    includes = [BEHAVIOURAL / f"{cell}.spice" for cell in CELLS if cell in behavioural]
+    return header, vdd, netlist, text, includes
+
+
+# deck
+
+def control_source(name, value, vdd, switch_at=None):
+    if switch_at is None:
+        wave = f"dc {value * vdd:.6g}"
+    else:
+        wave = f"pwl(0 0 {switch_at:.6e} 0 {switch_at + EDGE:.6e} {vdd:.6g})"
+    return (f"v{name} {name}_drv 0 {wave}\n"
+            f"r{name} {name}_drv {name} {CONTROL_OHMS:g}\n")
+
+
+def deck(setup, ref_delay, stop, save, output):
+    band = setup["band"]
+    vdd = setup["vdd"]
+    lines = [
+        "* trellisclock closed loop",
+        f".include {setup['header']}",
+        f".include {setup['netlist']}",
+    ]
+    lines += [f".include {path}" for path in setup["includes"]]
+    lines += [
+        f".include {CORE}",
+        "",
+        "vsup sup 0 {vdd}",
+        "* supply current in i(vvdd), positive when delivered",
+        "vvdd sup vdd 0",
+        "",
+        f"vref ref_drv 0 pulse(0 {vdd:.6g} {ref_delay:.6e} {EDGE:g} {EDGE:g} "
+        f"{T_REF / 2 - EDGE:.6e} {T_REF:.6e})",
+        "rref ref_drv ref_in 50",
+        "",
+    ]
+    for k, (begin, end) in enumerate(setup.get("fine", [])):
+        step = setup["fine_step"]
+        pulses = int((end - begin) / (2 * step)) + 1
+        lines += [
+            "* its corners are breakpoints, which hold the step to the jitter window's grid",
+            f"vgrid{k} grid{k} 0 pulse(0 1 {begin:.6e} {step:.4e} {step:.4e} 0 {2 * step:.4e} {pulses})",
+            f"rgrid{k} grid{k} 0 1k",
+            "",
+        ]
+    controls = [
+        ("band2", band >> 2 & 1, None), ("band1", band >> 1 & 1, None), ("band0", band & 1, None),
+        ("inj3", 0, None), ("inj2", 0, None),
+        ("inj1", 0, setup.get("beta_at")), ("inj0", 0, setup.get("beta_at")),
+        ("icp1", 0, None), ("icp0", 1, None), ("hold", 0, None), ("pd", 0, None),
+        ("rstb", 0, setup["reset_release"]),
+    ]
+    for name, value, switch_at in controls:
+        lines.append(control_source(name, value, vdd, switch_at).rstrip())
+    lines += [
+        "",
+        "x1 ref_in band2 band1 band0 inj3 inj2 inj1 inj0 icp1 icp0 hold pd rstb",
+        "+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ref_log div8 vctrl vdd 0 trellis_core",
+    ]
+    lines += [f"cload{k} ph{k} 0 20f" for k in range(8)]
+    lines += ["cref_log ref_log 0 5f", "cdiv8 div8 0 5f", ""]
+
+    vstart = setup["vctrl_start"]
+    lines.append(f".ic v(vctrl)={vstart:.6g}")
+    for node in setup["lpf_nodes"]:
+        lines.append(f".ic v(x1.xlpf.{node})={vstart:.6g}")
+    if setup["kick_ring"]:
+        # starting snapshot of a running ring, so it does not sit at its metastable point
+        levels = (1, 0, 0, 0, 0, 1, 1, 1)
+        for k, level in enumerate(levels):
+            lines.append(f".ic v(x1.r{k})={level * vdd:.6g}")
+    lines += [
+        "",
+        ".options method=trap klu",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "* twelve digits keep picosecond steps distinct at microsecond times",
+        "set numdgt=12",
+        f"save {' '.join(save)}",
+        f"tran {setup['max_step']:.4e} {stop:.6e} 0 {setup['max_step']:.4e}",
+        f"wrdata {output} {' '.join(save)}",
+        "rusage all",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(workdir, name, text):
+    (workdir / f"{name}.sp").write_text(text)
+    init = workdir / ".spiceinit"
+    if not init.exists():
+        init.write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir,
+                          capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = proc.stdout + proc.stderr
+    (workdir / f"{name}.log").write_text(log)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    fatal = [line for line in log.splitlines()
+             if re.search(r"\berror\b|timestep too small|singular matrix|aborted", line, re.I)
+             and "error(s)" not in line.lower()]
+    if proc.returncode != 0 or fatal:
+        tail = "\n".join(fatal[:10]) or log[-2000:]
+        raise BenchError(f"ngspice failed in {workdir}/{name}.sp (exit {proc.returncode}):\n{tail}")
+    return cpu
+
+
+def load(workdir, name, columns, stop):
+    data = measure.read_wrdata(workdir / name, columns)
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{name} ends at {data['time'][-1]:.4e} s, before {stop:.4e} s")
+    return data
+
+
+# figures
+
+def settle(ref_edges, errors, t_start, t_stop, tolerance, hold):
+    """Time after t_start from which the error stays within tolerance of its final mean."""
+    inside = (ref_edges >= t_start) & (ref_edges <= t_stop)
+    times, values = ref_edges[inside], errors[inside]
+    if len(values) < hold + 32:
+        raise BenchError(f"{len(values)} reference cycles in the segment, too few to judge")
+    final = values[-32:].mean()
+    outside = np.flatnonzero(np.abs(values - final) > tolerance)
+    first = 0 if not len(outside) else outside[-1] + 1
+    settled_cycles = len(values) - first
+    return times[min(first, len(times) - 1)] - t_start, settled_cycles, final
+
+
+def plot(path, title, time, vctrl, ref_edges, errors):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=80)
+    step = max(1, len(time) // 4000)
+    top.plot(time[::step] * 1e6, vctrl[::step], linewidth=0.8)
+    top.set_ylabel("VCTRL (V)")
+    bottom.plot(ref_edges * 1e6, errors * 1e12, ".", markersize=1.5)
+    bottom.set_ylabel("FB - REF (ps)")
+    bottom.set_xlabel("time (us)")
+    top.set_title(title)
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main():
+    args = parse_args()
+    behavioural = resolve_cells(args.behavioural)
+
+    if os.environ.get("SIGNOFF_DIR"):
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+    elif args.dir:
+        workdir = Path(args.dir)
+    else:
+        workdir = Path(tempfile.mkdtemp(prefix=f"loop_{args.corner}_"))
+    workdir.mkdir(parents=True, exist_ok=True)
+    print(f"work folder {workdir}", file=sys.stderr)
+
+    header, vdd, netlist, netlist_text, includes = build_inputs(args, workdir, behavioural)
+
+    ring_kind = "behavioural" if "ring" in behavioural else "transistor"
+    known = TUNING[ring_kind].get(args.corner)
+    band = args.band if args.band is not None else (known[0] if known else None)
+    vctrl625 = args.vctrl625 if args.vctrl625 is not None else (known[1] if known else None)
+    if band is None or vctrl625 is None:
+        raise BenchError(f"no tuning of the {ring_kind} ring at {args.corner}; give --band and --vctrl625")
+    if not 0 <= band <= 7:
+        raise BenchError(f"band {band} is outside 0 to 7")
+
+    if "lpf" in behavioural:
+        lpf_nodes = ["mid"]
+    else:
+        lpf_nodes = inner_nodes(subckt_text(netlist_text, "lpf"), ["vctrl", "vss"])
+
+    setup = dict(header=header, netlist=netlist, includes=includes, vdd=vdd, band=band,
+                 vctrl_start=vctrl625 + args.vctrl_offset, lpf_nodes=lpf_nodes,
+                 kick_ring="ring" not in behavioural, max_step=args.max_step_ps * 1e-12,
+                 reset_release=args.reset_release_ns * 1e-9)
+    half = vdd / 2
+
+    # free-running start: the first FB edge and the REF_IN to REF_PFD delay, with the reference late
+    probe_ref = args.reset_release_ns * 1e-9 + 25e-9
+    probe_stop = probe_ref + 3e-9
+    save = ["v(x1.fb)", "v(x1.ref_pfd)"]
+    run_ngspice(workdir, "start", deck(setup, probe_ref, probe_stop, save, "start.txt"))
+    data = load(workdir, "start.txt", save, probe_stop)
+    fb = measure.crossings(data["time"], data["v(x1.fb)"], half)
+    ref = measure.crossings(data["time"], data["v(x1.ref_pfd)"], half)
+    fb = fb[fb > setup["reset_release"]]
+    if not len(fb) or fb[0] > probe_ref:
+        raise BenchError("no FB edge before the probe reference edge; the ring or divider did not start")
+    ref = ref[ref > probe_ref]
+    if not len(ref):
+        raise BenchError("no REF_PFD edge after the probe reference edge")
+    refbuf_delay = ref[0] - probe_ref
+    ref_delay = fb[0] + args.phase_error_ps * 1e-12 - refbuf_delay
+    if ref_delay <= 0:
+        raise BenchError("first FB edge comes before the reference can; raise --reset-release-ns")
+    print(f"first FB edge {fb[0] * 1e9:.4f} ns, REF_IN to REF_PFD {refbuf_delay * 1e12:.1f} ps, "
+          f"reference delay {ref_delay * 1e9:.4f} ns", file=sys.stderr)
+
+    # beta switch halfway between reference edges, so SEL is low
+    cycles1 = round((args.segment1_us * 1e-6 - ref_delay) / T_REF)
+    beta_at = ref_delay + cycles1 * T_REF + T_REF / 2
+    stop = beta_at + args.segment2_us * 1e-6
+    setup["beta_at"] = beta_at
+    width = args.window_us * 1e-6
+    gap = args.window_gap_us * 1e-6
+    margin = T_REF / 2
+    setup["fine"] = [(stop - gap - width - margin, stop - gap + margin),
+                     (stop - width - margin, stop)]
+    setup["fine_step"] = args.window_step_ps * 1e-12
+
+    save = ["v(x1.ref_pfd)", "v(x1.fb)", "v(ph0)", "v(x1.refp)", "v(x1.r7)", "v(vctrl)", "i(vvdd)"]
+    cpu = run_ngspice(workdir, "loop", deck(setup, ref_delay, stop, save, "loop.txt"))
+    data = load(workdir, "loop.txt", save, stop)
+    t = data["time"]
+    stop = t[-1]
+
+    ref = measure.crossings(t, data["v(x1.ref_pfd)"], half)
+    fb = measure.crossings(t, data["v(x1.fb)"], half)
+    ph0 = measure.crossings(t, data["v(ph0)"], half)
+    refp = measure.crossings(t, data["v(x1.refp)"], half)
+    r7 = measure.crossings(t, data["v(x1.r7)"], half)
+
+    first = ref[0] - fb[0]
+    if abs(first - args.phase_error_ps * 1e-12) > 10e-12:
+        raise BenchError(f"first comparison is {first * 1e12:.1f} ps, not {args.phase_error_ps:.1f} ps")
+
+    errors = measure.phase_errors(ref, fb, t_end=stop)
+    ref_used = ref[:len(errors)]
+
+    # segment 1, beta 0
+    settle1, held1, _ = settle(ref_used, errors, 0.0, beta_at, args.settle_tol_ps * 1e-12,
+                               args.settle_hold)
+    if held1 < args.settle_hold:
+        raise BenchError(f"beta 0 segment not settled: {held1} of {args.settle_hold} final cycles "
+                         f"within {args.settle_tol_ps} ps")
+    lock1 = measure.lock_error(ref[ref < beta_at], fb, 32, t_end=beta_at)
+    seg1 = (refp > beta_at - 32 * T_REF) & (refp < beta_at)
+    delta = -measure.phase_errors(refp[seg1], r7).mean()
+
+    # segment 2, beta 1/2
+    settle2, held2, _ = settle(ref_used, errors, beta_at, stop, args.settle_tol_ps * 1e-12,
+                               args.settle_hold)
+    if held2 < args.settle_hold:
+        raise BenchError(f"beta 1/2 segment not settled: {held2} of {args.settle_hold} final cycles "
+                         f"within {args.settle_tol_ps} ps")
+    lock2 = measure.lock_error(ref, fb, 32, t_end=stop)
+
+    width = args.window_us * 1e-6
+    second = stop - width
+    first_window = second - args.window_gap_us * 1e-6
+    if first_window < beta_at:
+        raise BenchError("the first window starts before the beta 1/2 segment")
+    agree, stats = measure.windows_agree(ph0, first_window, second, width,
+                                         dj_floor=args.dj_floor_ps * 1e-12)
+    if not agree:
+        raise BenchError(f"windows disagree: period {stats['period_difference']:.2e}, "
+                         f"DJ {stats['first']['dj_pp'] * 1e12:.2f} and "
+                         f"{stats['second']['dj_pp'] * 1e12:.2f} ps")
+    last = ph0[(ph0 >= second) & (ph0 <= stop)]
+    spur = measure.spur_dbc(last, F_REF)
+    power = measure.mean_power(t, data["i(vvdd)"], vdd, second, stop)
+
+    figures = dict(
+        lock_error_ps=max(lock1, lock2) * 1e12,
+        dj_pp_ps=stats["second"]["dj_pp"] * 1e12,
+        spur_dbc=spur,
+        power_mw=power * 1e3,
+        settle_beta0_us=settle1 * 1e6,
+        settle_beta_half_us=settle2 * 1e6,
+        delta_beta0_ps=delta * 1e12,
+        dj_first_window_ps=stats["first"]["dj_pp"] * 1e12,
+        dj_second_window_ps=stats["second"]["dj_pp"] * 1e12,
+        cpu_s_per_us=cpu / (stop * 1e6),
+    )
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise BenchError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+    if args.plot:
+        title = f"Loop lock transient ({args.run_name}, {args.corner})"
+        plot(args.plot, title, t, data["v(vctrl)"], ref_used, errors)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, OSError, subprocess.SubprocessError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
