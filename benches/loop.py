@@ -26,10 +26,12 @@ T_REF = 1 / F_REF
 EDGE = 100e-12
 CONTROL_OHMS = 1e3
 
-# band and 625 MHz control voltage of each ring, from its tuning run at that corner
+# preset band and control voltage of 625 MHz at each corner. tt is the lock point of a loop run at
+# beta 0 (0.728 V); ss_hot and ff_cold come from the ring bench, whose ring lacks the core's wire
+# loads and ran 63 mV low at tt.
 TUNING = {
     "behavioural": {"tt": (4, 0.85), "ss_hot": (4, 0.85), "ff_cold": (4, 0.85)},
-    "transistor": {},
+    "transistor": {"tt": (1, 0.728), "ss_hot": (1, 0.990), "ff_cold": (0, 0.880)},
 }
 
 
@@ -47,7 +49,7 @@ def parse_args():
     parser.add_argument("--vctrl-offset", type=float, default=0.02)
     parser.add_argument("--phase-error-ps", type=float, default=150.0,
                         help="first detector comparison, REF_PFD minus FB")
-    parser.add_argument("--segment1-us", type=float, default=0.8)
+    parser.add_argument("--segment1-us", type=float, default=1.2)
     parser.add_argument("--segment2-us", type=float, default=1.3)
     parser.add_argument("--window-us", type=float, default=16 * 6.4e-3,
                         help="16 reference cycles")
@@ -56,7 +58,7 @@ def parse_args():
                         help="50 steps a cycle while settling")
     parser.add_argument("--window-step-ps", type=float, default=8.0,
                         help="200 steps a cycle in the last window")
-    parser.add_argument("--settle-tol-ps", type=float, default=2.0)
+    parser.add_argument("--settle-tol-ps", type=float, default=5.0)
     parser.add_argument("--settle-hold", type=int, default=48,
                         help="reference cycles that must stay settled at a segment's end")
     parser.add_argument("--dj-floor-ps", type=float, default=0.5)

@@ -41,7 +41,9 @@ xlpf VCTRL 0 lpf
 cw_vctrl VCTRL 0 10f
 .ic v(VCTRL)={vc625} v(xlpf.zero)={vc625}
 
-* ring starving bias and band switches, as the ring makes them
+* ring starving bias and band switches, as the ring makes them (ring_bias, ring_select and
+* ring_quarter are inner cells of ring)
+.include netlist/ring.spice
 vband2 BAND2 0 {band2*vdd}
 vband1 BAND1 0 {band1*vdd}
 vband0 BAND0 0 {band0*vdd}
