@@ -135,3 +135,26 @@ Transistor loop too slow for its settling
    devices, a 32 ps step while settling (50 steps a cycle), 8 ps only inside the jitter windows
    (held there by the corners of a pulse source, which are breakpoints), and KLU, the tt loop runs
    at the rate printed by the loop bench.
+
+Beta 0 segment not settled in 0.8 us
+   Loop run A started from the ring bench's 625 MHz voltage (0.665 V in band 1 at tt) plus 20 mV.
+   The core's wire loads slow the ring by about 3 %, so the loop locked at 0.728 V and started 43 mV
+   low, and the detector error was still 18 ps when beta stepped at 0.8 us. The tt preset is now
+   the loop's own lock point, the segment is 1.2 us long, and the settling band is 5 ps.
+
+Realignment moves the stage-0 edge by about 115 ps (open)
+   At beta 1/2 the output periods repeat as 1713.6, 1603.0, 1600.5 and 1482.9 ps (loop run A), so
+   each realignment pulls the edge by about 115 ps although REFP and R7 cross within 11 ps of each
+   other at the mux inputs. The pfdcp bench shows the same effect as a static phase error of
+   -87.7 ps at tt: REFP's edges are much faster than the ring's slow falling edges, and the stage-0
+   drivers follow their input edge. The next cut shapes REFP and REFN to the ring's edge rate and
+   speeds the ring's falling edge.
+
+Inner ring cells missing from the pfdcp deck
+   signoff copies a listed cell and the inner cells that it uses only when the deck instantiates
+   that cell. The pfdcp deck instantiates ring_bias, ring_select and ring_quarter alone, so it
+   includes netlist/ring.spice for them.
+
+Inline comments read as a cell name
+   Device comments written after an asterisk in the middle of a line were read by signoff as the
+   subcircuit name of the device (a cell named "matching"). Inline comments use the dollar form.
