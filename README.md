@@ -43,27 +43,27 @@ Figures from schematic runs of ngspice 45 at the corners of the specification (t
 27 °C, ss_hot at 1.71 V and 125 °C, ff_cold at 1.89 V and −40 °C). The run column names the
 command that made each figure.
 
-| figure | tt | ss_hot | ff_cold | limit | run |
-|---|---|---|---|---|---|
-| lowest frequency, band 0 at 0.5 V (MHz) | 476.5 | 485.4 | 475.7 | at most 560 | ring bench |
-| highest frequency, band 7 at 1.2 V (MHz) | 1080 | 816.4 | 1400 | at least 700 | ring bench |
-| smallest band overlap (%) | 10.3 | 3.85 | 19.75 | at least 3 | ring bench |
-| oscillator gain at 625 MHz (MHz/V) | 303 | 127 | 432 | 140 to 300 (plan) | ring bench |
-| ring power at 625 MHz (mW) | 1.71 | 1.57 | 2.02 | 3 to 5 (plan) | ring bench |
-| static phase error, no mismatch (ps) | -87.7 | not run | not run | -30 to 30 | pfdcp bench |
-| deterministic jitter at beta 1/2 (ps pp) | 230 | not run | not run | at most 30 | loop run A |
-| reference spur at beta 1/2 (dBc) | -18.8 | not run | not run | at most -32 | loop run A |
-| supply power in lock at beta 1/2 (mW) | 3.3 | | | at most 14 at tt | loop run A |
-| detector error at beta 1/2, last 32 cycles (ps) | 3.8 | not run | not run | at most 50 | loop run A |
-| ngspice CPU per simulated microsecond (s) | 480 | | | | loop run A |
+| figure | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| lowest frequency, band 0 at 0.5 V (MHz) | 476.5 | 485.4 | 475.7 | at most 560 |
+| highest frequency, band 7 at 1.2 V (MHz) | 1080 | 816.4 | 1400 | at least 700 |
+| smallest band overlap (%) | 10.3 | 3.85 | 19.75 | at least 3 |
+| oscillator gain at 625 MHz (MHz/V) | 303 | 127 | 432 | 140 to 300 (plan) |
+| static phase error, no mismatch (ps) | -87.7 | -11.1 | -117.2 | -30 to 30 |
+| static phase error under mismatch, 3 sigma bound of 20 samples (ps) | -171.9 | | | -30 to 30 |
+| detector error, last 32 cycles of each segment (ps) | 5.8 | bench stopped | bench stopped | at most 50 |
+| deterministic jitter at beta 1/2 (ps pp) | 231 | bench stopped | bench stopped | at most 30 |
+| reference spur at beta 1/2 (dBc) | -18.8 | bench stopped | bench stopped | at most -32 |
+| supply power in lock at beta 1/2, buffers included (mW) | 3.13 | | | at most 14 at tt |
+| settling at beta 0 (us) | 0.67 | | | |
+| REFP minus R7 at the mux inputs at beta 0 (ps) | 25.2 | | | |
+| ngspice CPU per simulated microsecond (s) | 380 | 358 | 535 | |
 
-The ring bench is `signoff sim signoff/trellisclock.toml ring --corner CORNER` and the pfdcp bench
-`signoff sim signoff/trellisclock.toml pfdcp --corner tt --samples 0`. Loop run A is `python3
-benches/loop.py --band 1 --vctrl625 0.665 --segment1-us 0.8` at tt, 0.8 us at beta 0 from VCTRL
-0.685 V and a 150 ps phase error, then 1.3 us at beta 1/2. That run locked at VCTRL 0.728 V, but its
-beta 0 segment had not settled to the bench's tolerance when beta was stepped, so the bench stopped
-before printing, and the figures above were computed from its saved waveforms with the same
-measurement code. The sign-off run (`make signoff`) holds the loop bench's own figures.
+Every figure comes from one `signoff run signoff/trellisclock.toml` (through `.ci/run`) on the
+schematic. The ring rows come from the ring bench, the static phase error from the pfdcp bench,
+and the rest from the loop bench. At ss_hot and ff_cold the loop locks, but the bench stops
+before printing because its settling checks fail, so the corners' loop rows are unmet. The CPU
+rates there come from the ngspice logs of the same run.
 Every unmet row is listed, with its reason, in `signoff/pending`.
 
 ## Use
