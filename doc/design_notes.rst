@@ -137,7 +137,8 @@ Transistor loop too slow for its settling
    at the rate printed by the loop bench.
 
 Beta 0 segment not settled in 0.8 us
-   Loop run A started from the ring bench's 625 MHz voltage (0.665 V in band 1 at tt) plus 20 mV.
+   Loop run A is `python3 benches/loop.py --band 1 --vctrl625 0.665 --segment1-us 0.8` at tt
+   (schematic), whose waveforms also give doc/lock_transient_tt.png. It started from the ring bench's 625 MHz voltage (0.665 V in band 1 at tt) plus 20 mV.
    The core's wire loads slow the ring by about 3 %, so the loop locked at 0.728 V and started 43 mV
    low, and the detector error was still 18 ps when beta stepped at 0.8 us. The tt preset is now
    the loop's own lock point, the segment is 1.2 us long, and the settling band is 5 ps.
