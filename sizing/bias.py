@@ -67,10 +67,7 @@ echo "result $&@m.xl1.msky130_fd_pr__pfet_01v8[id] $&i(vdd)"
 .end
 """
     out, _ = kit.run(deck)
-    line = [ln for ln in out.splitlines() if ln.startswith("result")]
-    if not line:
-        raise RuntimeError(f"no operating point at {corner}")
-    ident, supply = (float(x) for x in line[-1].split()[1:])
+    ident, supply = kit.result(out, f"bias operating point at {corner}")
     return abs(ident), abs(supply)
 
 

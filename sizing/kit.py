@@ -48,16 +48,27 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, workdir=None, timeout=1800):
+def run(deck, workdir=None):
     """Run one deck in batch mode; return (stdout, workdir). Raises on any ngspice error."""
     workdir = Path(workdir or tempfile.mkdtemp(prefix="sizing_"))
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     (workdir / "deck.sp").write_text(deck)
     proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=workdir, capture_output=True,
-                          text=True, timeout=timeout)
+                          text=True)
     out = proc.stdout + proc.stderr
     (workdir / "deck.log").write_text(out)
     if proc.returncode != 0 or "Error" in out and "error(s)" not in out.lower():
         raise RuntimeError(f"ngspice failed in {workdir}:\n{out[-2000:]}")
     return out, workdir
+
+
+def result(out, what):
+    """Numbers of the last line that a deck echoed as 'result ...'."""
+    lines = [line for line in out.splitlines() if line.startswith("result")]
+    if not lines:
+        raise RuntimeError(f"no result line for {what}")
+    try:
+        return [float(token) for token in lines[-1].split()[1:]]
+    except ValueError:
+        raise RuntimeError(f"unreadable result line for {what}: {lines[-1]!r}") from None

@@ -79,10 +79,8 @@ echo "result $&i(va)"
 .end
 """
     out, _ = kit.run(deck)
-    line = [ln for ln in out.splitlines() if ln.startswith("result")]
-    if not line:
-        raise RuntimeError("no resistor operating point")
-    return 1 / abs(float(line[-1].split()[1]))
+    current, = kit.result(out, "resistor operating point")
+    return 1 / abs(current)
 
 
 def mim(side):

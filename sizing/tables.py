@@ -120,10 +120,7 @@ def delay_table(corner):
         f.write("wn_um,wp_um,l_um,fanout,tphl_s,tplh_s,tfall_s,trise_s\n")
         for wn, wp, length, fo in cases:
             out, _ = kit.run(delay_deck(corner, wn, wp, length, fo))
-            line = [ln for ln in out.splitlines() if ln.startswith("result")]
-            if not line:
-                raise RuntimeError(f"no delay result for {wn} {wp} {length} {fo} at {corner}")
-            values = [float(x) for x in line[-1].split()[1:]]
+            values = kit.result(out, f"delay of {wn}/{wp}/{length} fanout {fo} at {corner}")
             f.write(",".join(f"{x:.6g}" for x in (wn, wp, length, fo, *values)) + "\n")
     return path
 
