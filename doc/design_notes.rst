@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each note records a failure met while the blocks were designed, with its cause and the fix. Runs
-named here are schematic runs of ngspice 45 on the SKY130 models.
+Each note records a failure met while the blocks were designed, with its cause and the fix. Every
+figure here is from a schematic run of ngspice 45 on the SKY130 models. Each section names its
+runs. Scratch decks of a block's first cuts were not kept, and the notes say where a figure comes
+from one.
 
 Phase buffer and ring
 ---------------------
@@ -63,6 +65,9 @@ Multiplicity 4 runs 3.4 % fast (open)
 Charge pump and bias
 --------------------
 
+These figures come from benches/cp.sp and benches/bias.sp, run with plain ngspice and the corner
+headers of sizing/kit.py at tt, ss_hot and ff_cold, and from `python3 sizing/cp.py --check`.
+
 Bias start-up fought the core
    The sensing NMOS of the start-up circuit was too weak against its pull-up, so start-up kept
    injecting current. A 0.42/20 um pull-up and a 2/0.5 um sense device fixed it.
@@ -94,6 +99,10 @@ C1 cannot reach VMID within 0.2 us
 Detector, divider and reference buffer
 --------------------------------------
 
+The divider figures come from benches/div.sp (`signoff sim signoff/trellisclock.toml div --corner
+CORNER`, and the same deck at 1.4 GHz and 625 MHz). The reset pulse and the REFP and REFN skew
+come from scratch detector and buffer decks that were not kept.
+
 Divider enable too late at ring speed
    The first divider set the FB enable on CK's rising edge. At 1.4 GHz and ff_cold the enable led
    PH7 by -28 ps, so a flop timed FB. The enable is now retimed by a TSPC flop on CKW's falling
@@ -111,6 +120,10 @@ Detector reset pulse at ss_hot
 
 Closed loop
 -----------
+
+The behavioural figures come from `python3 benches/loop.py --behavioural all` at tt. Loop run A
+is defined below, and the sign-off run is `signoff run signoff/trellisclock.toml` through
+.ci/run.
 
 Behavioural blocks with case-blind node names
    Inner nodes of the behavioural pump (up, dn) and divider (ck, rstb) were the same nets as the
@@ -155,6 +168,18 @@ Inner ring cells missing from the pfdcp deck
    signoff copies a listed cell and the inner cells that it uses only when the deck instantiates
    that cell. The pfdcp deck instantiates ring_bias, ring_select and ring_quarter alone, so it
    includes netlist/ring.spice for them.
+
+First transistor loop stopped at 63 ns (not reproduced)
+   The first whole transistor deck, with the 770-device ring, stopped at 63.4 ns with "timestep
+   too small" at the divider's reset source. Its cause was not found. The deck with the present
+   ring has run 2.5 us at every corner without it (sign-off run).
+
+Planted feedback inverter left the pfdcp bench without a figure
+   With the extra inverter, REFP falls outside the select window, and the bench searched for the
+   stage-0 edge and the REFP edge in windows too narrow to find them. It printed no figure, which
+   a fault check does not count as a catch. The REFP search now spans a whole reference period
+   and the stage-0 search half a ring period on each side of the feedback edge, so the bench
+   reports the large offset instead.
 
 Inline comments read as a cell name
    Device comments written after an asterisk in the middle of a line were read by signoff as the

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any design work by readers who had no part in it, working only from the
-requirements and the plan. Each finding below was shown with a failing case, and the plan was
-changed before the blocks were sized. A second reading of the plan later added cases R2-1 and R2-2.
+requirements and the plan. Each finding below was shown with a failing case, worked by arithmetic
+and small behavioural recursions rather than circuit simulation, so its numbers are estimates. The
+plan was changed before the blocks were sized. A second reading of the plan later added cases R2-1 and R2-2.
 The last column names the bench or run that covers each case, or the release that will bring it.
 
 .. list-table::
@@ -90,8 +91,9 @@ The last column names the bench or run that covers each case, or the release tha
        end of the range then needs VCTRL outside 0.5 to 1.2 V at the other, and the pump leaves its
        matched range while every row holds temperature and supply fixed.
      - serious
-     - Held for the plan. Ring bench runs at -40 and 125 C show it at tt: band 1 chosen at -40 C
-       (0.917 V) needs under 0.5 V at 125 C. The fix refers the ring's VCTRL converter to IBRG so
+     - Held for the plan. Schematic ring bench runs at -40 and 125 C (`python3 benches/ring.py
+       --corner tt --temp T`) show it at tt: band 1 chosen at -40 C (0.917 V) needs under 0.5 V
+       at 125 C. The fix refers the ring's VCTRL converter to IBRG so
        the ring's temperature drift falls, and sizes the band overlap for count error, mid-rail
        offset and the remaining drift.
      - listed as band-drift in signoff/pending; the row that keeps a band over temperature comes
