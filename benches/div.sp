@@ -5,19 +5,30 @@ divider at ring speed
 vdd vdd 0 {vdd}
 vhalf half 0 {vdd/2}
 vfreq freq 0 {fring}
-* ring-speed phases 5 and 7, a quarter period apart, through the source impedance and the phase buffers
+* ring-speed phases 5 and 7 a quarter period apart, 3 opposite to 7 and 0 three eighths after 5,
+* through the source impedance and the phase buffers
 v5 s5 0 pulse(0 {vdd} {2*tper} {tedge} {tedge} {tper/2-tedge} {tper})
 v7 s7 0 pulse(0 {vdd} {2.25*tper} {tedge} {tedge} {tper/2-tedge} {tper})
 r5 s5 r5 200
 r7 s7 r7 200
+v3 s3 0 pulse({vdd} 0 {2.25*tper} {tedge} {tedge} {tper/2-tedge} {tper})
+r3 s3 r3 200
+v0 s0 0 pulse(0 {vdd} {2.375*tper} {tedge} {tedge} {tper/2-tedge} {tper})
+r0 s0 r0 200
 xph5 r5 ph5 vdd 0 phbuf
 xph7 r7 ph7 vdd 0 phbuf
+xph3 r3 ph3 vdd 0 phbuf
+xph0 r0 ph0 vdd 0 phbuf
 cpad5 ph5 0 20f
 cpad7 ph7 0 20f
+cpad3 ph3 0 20f
+cpad0 ph0 0 20f
 cw_ph5 ph5 0 4f
 cw_ph7 ph7 0 4f
+cw_ph3 ph3 0 4f
+cw_ph0 ph0 0 4f
 vrst rstb 0 pwl(0 0 {6*tper} 0 {6*tper+100p} {vdd})
-xdut ph5 ph7 rstb fb sel div8 vdd 0 div
+xdut ph5 ph7 ph3 ph0 vdd rstb fb sel div8 vdd 0 div
 * next stages: both detector inputs on FB (a heavier load than in use), mux select wiring, one logic gate
 xload fb fb upl upbl dnl dnbl vdd 0 pfd
 csel sel 0 30f
@@ -82,7 +93,7 @@ if fb_in_reset gt 0.2*vh or sel_in_reset gt 0.2*vh
   let ok = 0
 end
 
-* feedback edge against ckw, select window against ck
+* feedback edge against ckw, select window against cks
 let tfb = -1
 let tfb_last = -1
 meas tran tfb when v(fb)=$&vh rise=1 from=$&t0 to=$&t1
@@ -93,20 +104,20 @@ meas tran tck when v(ph7)=$&vh rise=1 from=$&tlo to=$&tfb
 let tsel_lo = tck - tp
 let tsel_rise = -1
 let tsel_fall = -1
-let tph5_rise = -1
-let tph5_fall = -1
+let tcks_rise = -1
+let tcks_fall = -1
 meas tran tsel_rise when v(sel)=$&vh rise=1 from=$&tsel_lo to=$&tck
 meas tran tsel_fall when v(sel)=$&vh fall=1 from=$&tck to=$&t1
-meas tran tph5_rise when v(ph5)=$&vh rise=1 from=$&tsel_lo to=$&tck
+meas tran tcks_rise when v(ph3)=$&vh rise=1 from=$&tsel_lo to=$&tck
 let ten = -1
 meas tran ten when v(xdut.en)=$&vh rise=1 from=$&tsel_lo to=$&tfb
-meas tran tph5_fall when v(ph5)=$&vh fall=1 from=$&tck to=$&t1
+meas tran tcks_fall when v(ph3)=$&vh fall=1 from=$&tck to=$&t1
 let sel_ok = 1
 if tfb lt 0 or tfb_last lt 0 or tck lt 0 or ten lt 0
   echo "a feedback timing measure failed"
   let ok = 0
 end
-if tsel_rise lt 0 or tsel_fall lt 0 or tph5_rise lt 0 or tph5_fall lt 0
+if tsel_rise lt 0 or tsel_fall lt 0 or tcks_rise lt 0 or tcks_fall lt 0
   echo "a select timing measure failed"
   let sel_ok = 0
 end
@@ -115,8 +126,8 @@ let fb_spacing_error_ps = (tfb_last - tfb - 60*tp)*1e12
 let enable_lead_ps = (tck - ten)*1e12
 let sel_lead_ps = (tck - tsel_rise)*1e12
 let sel_lag_ps = (tsel_fall - tck)*1e12
-let sel_rise_after_ck_ps = (tsel_rise - tph5_rise)*1e12
-let sel_fall_after_ck_ps = (tsel_fall - tph5_fall)*1e12
+let sel_rise_after_cks_ps = (tsel_rise - tcks_rise)*1e12
+let sel_fall_after_cks_ps = (tsel_fall - tcks_fall)*1e12
 if fb_delay_ps lt 0 or fb_delay_ps gt 0.25*tp*1e12 or abs(fb_spacing_error_ps) gt 0.01*tp*1e12
   let ok = 0
 end
@@ -131,8 +142,8 @@ echo fb_spacing_error_ps = $&fb_spacing_error_ps
 echo enable_lead_ps = $&enable_lead_ps
 echo sel_lead_ps = $&sel_lead_ps
 echo sel_lag_ps = $&sel_lag_ps
-echo sel_rise_after_ck_ps = $&sel_rise_after_ck_ps
-echo sel_fall_after_ck_ps = $&sel_fall_after_ck_ps
+echo sel_rise_after_cks_ps = $&sel_rise_after_cks_ps
+echo sel_fall_after_cks_ps = $&sel_fall_after_cks_ps
 echo div_ok = $&ok
 echo sel_window_ok = $&sel_ok
 .endc

@@ -1,6 +1,6 @@
 * current-steering charge pump with replica-biased idle buffer
 
-.subckt cp UP UPB DN DNB IBCP ICP1 ICP0 HOLD VCTRL VDD VSS
+.subckt cp UP UPB DN DNB IBCP ICP1 ICP0 HOLD VCTRL ZERO VMID VDD VSS
 
 * pmos reference and copies
 xmpr PR IBCP VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/id 12 at 10 uA a unit, long for matching
@@ -57,32 +57,38 @@ xmupi IDLE UP SP VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.5
 xmdn VCTRL DN SN VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ saturates above 1 V, triode drop 10 mV at 80 uA
 xmdni IDLE DNB SN VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ saturates above 1 V, triode drop 10 mV at 80 uA
 
-* mid-rail divider
-xrm1 VDD VMID VSS sky130_fd_pr__res_high_po w=0.5 l=90 $ 60 kohm each, 15 uA
-xrm2 VMID VSS VSS sky130_fd_pr__res_high_po w=0.5 l=90 $ 60 kohm each, 15 uA
+* window centre
+* IBCP is a bias current whose product with a res_high_po is flat over temperature, so one unit
+* of it through xrm sets VMID from a ratio of resistors and not from the supply.
+xmpv PV IBCP VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one mirror unit, 10 uA
+xmpvc VMID PC PV VDD sky130_fd_pr__pfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode, gm/id 14 at 10 uA a unit
+xrm VMID VSS VSS sky130_fd_pr__res_high_po w=1 l=252.5 $ 83 kohm, 0.85 V at 10.3 uA
+xcm VMID VSS sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ 0.5 pF, filters kickback with a 40 ns time constant
+
+* R1 bypass while HOLD is high, so that the buffer drives C1 directly
+xmzn VCTRL HOLD ZERO VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for drive with its source near VMID
+xmzp VCTRL HOLDB ZERO VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, carries the bypass where xmzn is weak at 1.71 V
 
 * buffer input select and hold switch
+* The buffer always senses IDLE. Under HOLD no dc current crosses xmhdn and xmhdp, and the switch
+* resistance then isolates the filter's 22 pF from the buffer's output, which keeps it stable.
 xmhn HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 xmhp HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, static
 xmsvn INP HOLDB VCTRL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate only, minimum
 xmsvp INP HOLD VCTRL VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate only, minimum
 xmsmn INP HOLD VMID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate only, minimum
 xmsmp INP HOLDB VMID VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate only, minimum
-xmfin FB HOLDB IDLE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate only, minimum
-xmfip FB HOLD IDLE VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate only, minimum
-xmfvn FB HOLD VCTRL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate only, minimum
-xmfvp FB HOLDB VCTRL VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate only, minimum
-xmhdn VCTRL HOLD IDLE VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 500 ohm, inside the buffer loop while HOLD is high
-xmhdp VCTRL HOLDB IDLE VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 500 ohm, inside the buffer loop while HOLD is high
+xmhdn VCTRL HOLD IDLE VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt, keeps its drive with VCTRL at VMID at 1.71 V
+xmhdp VCTRL HOLDB IDLE VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt, conducts at VMID where xmhdn has lost its drive to the body effect at 1.71 V
 
 * buffer
-xmbt TS IBCP VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=1.0 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA tail, two units
-xmbi1 O1 INP TS TS sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/id 12 at 10 uA, low vgs for inputs up to 1.2 V
-xmbi2 OM FB TS TS sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/id 12 at 10 uA, low vgs for inputs up to 1.2 V
-xmbl1 OM OM VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=1.0 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ gm/id 10 at 10 uA
-xmbl2 O1 OM VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=1.0 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ gm/id 10 at 10 uA
-xmbo IDLE O1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=1.0 m=10 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ ten load units, 100 uA matched to xmbp
-xmbp IDLE IBCP VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=1.0 m=10 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 100 uA, sources up to 80 uA of pump current plus slew
+xmbt TS IBCP VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=1.0 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 uA tail, four units, slews the 3 pF miller capacitor at 13 V/us
+xmbi1 O1 INP TS TS sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA each, lvt for inputs up to 1.2 V
+xmbi2 OM IDLE TS TS sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA each, lvt for inputs up to 1.2 V
+xmbl1 OM OM VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=1.0 m=2 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ two load units, gm/id 10 at 10 uA a unit
+xmbl2 O1 OM VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=1.0 m=2 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ two load units, gm/id 10 at 10 uA a unit
+xmbo IDLE O1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=1.0 m=20 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ twenty load units, 200 uA matched to xmbp
+xmbp IDLE IBCP VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=1.0 m=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 200 uA, slews C1 and C2 under HOLD within 0.1 us
 xrz IDLE CZ VSS sky130_fd_pr__res_high_po w=1 l=6 $ about 2 kohm nulling resistor
-xcc O1 CZ sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF miller capacitor
+xcc O1 CZ sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3 pF miller capacitor, for C1 and C2 behind the hold switch
 .ends cp

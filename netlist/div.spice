@@ -1,6 +1,6 @@
 * divider: feedback tap, injection select window and divide-by-8
 
-.subckt div CK CKW RSTB FB SEL DIV8 VDD VSS
+.subckt div CK CKW CKS CKE REFOK RSTB FB SEL DIV8 VDD VSS
 * johnson pair, divide by 4
 xpf11 f1_a Q2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input stage, 1.4 ghz at ff
 xpf12 f1_x CK f1_a VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input stage, 1.4 ghz at ff
@@ -58,11 +58,33 @@ xnga FBN CKW g_s VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.5
 xngb g_s EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the one gate on ckw
 xng FB FBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pfd input and wire
 xpg FB FBN VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfd input and wire
+* select enable, retimed on the cke rise before the enabled window
+* CKE rises 135 degrees after PRE moves and 135 degrees before CKS rises, which balances the
+* flop's setup against a glitch of the select gate up to 1.4 GHz. Sampled on CKW, PRE had
+* moved only 90 degrees earlier and ENS stayed high for two windows at 1.4 GHz.
+xpf51 f5_a PRE VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input stage, 1.4 ghz at ff
+xpf52 f5_x CKE f5_a VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input stage, 1.4 ghz at ff
+xnf51 f5_x PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the series pmos
+xpf53 f5_y CKE VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge
+xnf52 f5_y f5_x f5_b VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ evaluate stack
+xnf53 f5_b CKE VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ evaluate stack
+xpf54 ENSB f5_y VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output latch
+xnf54 ENSB CKE f5_c VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output latch stack
+xnf55 f5_c f5_y f5_r VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output latch stack
+xnf56 f5_r RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ breaks the stack in reset
+xpf55 ENSB RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static reset to one
+xnens ENS ENSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one nand input
+xpens ENS ENSB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one nand input
 * select window
-xpsa SELN CK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select gate
-xpsb SELN EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select gate
-xnsa SELN CK s_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select gate, clock on top
-xnsb s_s EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select gate
+* CKS is the phase two stages ahead of CKW, so the window is centred on the enabled ckw rise
+* at the muxes once the 0.4 ns of buffer, gate and select delay is added. REFOK low holds SEL
+* low without the reference or the ring.
+xpsa SELN CKS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select gate
+xpsb SELN ENS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select gate
+xpsc SELN REFOK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select gate
+xnsa SELN CKS s_s VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ select gate, clock on top, 1.5x for the stack of three
+xnsb s_s ENS s_t VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ select gate, stack of three
+xnsc s_t REFOK VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ select gate, stack of three
 xns SEL SELN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 30 ff of mux select, 40 ps
 xps SEL SELN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 30 ff of mux select, 40 ps
 * divide by 2 to div8

@@ -1,6 +1,6 @@
 * loop filter: series R1 and C1 with shunt C2
 
-.subckt lpf VCTRL VSS
+.subckt lpf VCTRL ZERO VSS
 xr1 VCTRL ZERO VSS sky130_fd_pr__res_high_po w=1 l=31.2 $ 10.5 kohm, crossover 3 MHz at 200 MHz/V
 * met3 bottom plates (c1) go to VSS, so their substrate capacitance is shorted and only the top
 * plates load VCTRL and ZERO

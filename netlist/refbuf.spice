@@ -1,6 +1,6 @@
 * reference buffer: injection pair, detector replica tap and logic copy
 
-.subckt refbuf REF_IN REF_PFD REF_LOG REFP REFN VDD VSS
+.subckt refbuf REF_IN REFT REF_PFD REF_LOG REFP REFN VDD VSS
 * input stage
 xnin X REF_IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives both legs, 50 ohm source
 xpin X REF_IN VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ drives both legs, 50 ohm source
@@ -25,8 +25,8 @@ xpon REFN Y VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 p
 xnlog REF_LOG X VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one small gate
 xplog REF_LOG X VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one small gate
 * replica of the phase buffer
-xrn1 TAP_MID REFP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the ring node
-xrp1 TAP_MID REFP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n, 1.7 fF input
+xrn1 TAP_MID REFT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the ring node
+xrp1 TAP_MID REFT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n, 1.7 fF input
 xrn2 TAP TAP_MID VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout 3.3 into 24 fF, 56 ps fall
 xrp2 TAP TAP_MID VDD VDD sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ 2.5x n, 62 ps rise at tt
 xcpad TAP VSS sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ 24 fF, the phase load and its wire

@@ -1,76 +1,148 @@
-* four-stage pseudo-differential ring, starved from IBRG plus a VCTRL converter
+* four-stage pseudo-differential ring, starved on both sides from IBRG plus a VCTRL converter
 
-* half a stage slice set: mux, one driver pair, feet of 4 + 1 + 2 + 4 units on one foot node.
-* NB carries the starving gate voltage, NB2..NB0 are its band-switched copies.
-.subckt ring_quarter FBA FBB INA INB S SB NB2 NB1 NB0 NB OUTA OUTB VDD VSS
+* a quarter of a stage: mux, driver pair, head and foot of base and band units on each half
+.subckt ring_quarter FBA FBB INA INB S SB NB2 NB1 NB0 NB PB2 PB1 PB0 PB OUTA OUTB VDD VSS
 
 * half a mux
-xtfnA FBA SB MA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 20 ps into the driver gates, wider only loads the stage before
+xtfnA FBA SB MA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 20 ps into the driver gates
 xtfpA FBA S MA VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.5x tfn, even rise and fall
 xtrnA INA S MA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the feedback gate
 xtrpA INA SB MA VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same as the feedback gate
+* half a dummy mux, the other input into a copy of the driver's gates
+* Each of R7, R3, REFT and REFTB then drives one set of driver gates per quarter whatever the
+* selects, so neither the detector's edges nor the ring's period move with beta or SEL.
+xtdfnA FBA S MDA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xtfnA, opposite select
+xtdfpA FBA SB MDA VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as xtfpA, opposite select
+xtdrnA INA SB MDA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xtrnA, opposite select
+xtdrpA INA S MDA VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as xtrpA, opposite select
+xddpA VDD MDA VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gate of xdpA
+xddnA VSS MDA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate of xdnA
 * half a driver
-xdpA OUTA MA VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unstarved rise, minimum l for 810 mhz at ss_hot
-xdnA OUTA MA FA VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch above the feet, lvt for headroom at 1.71 v
-* half a feet
-xfbA FA NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 m=4 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ base slice, 4 units of 1.5x the reference
-xf0A FA NB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ band slice 0, 1 unit
-xf1A FA NB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 m=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ band slice 1, 2 units
-xf2A FA NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 m=4 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ band slice 2, 4 units
+xdpA OUTA MA HA VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3x the starving current at vgs 1.2 v, so the head sets the edge
+xdnA OUTA MA FA VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt for headroom at 1.71 v, 3x the starving current
+* half a head
+xhbA HA PB VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=5 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ base, 5 units of a fifth of the head diode, sized for equal rise and fall
+xh0A HA PB0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ band slice 0, 1 unit
+xh1A HA PB1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=2 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ band slice 1, 2 units
+xh2A HA PB2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=4 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ band slice 2, 4 units
+* half a foot
+xfbA FA NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=5 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ base, 5 units of the foot diode / 3.2, 20 % steps at band 0
+xf0A FA NB0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ band slice 0, 1 unit
+xf1A FA NB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=2 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ band slice 1, 2 units
+xf2A FA NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=4 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ band slice 2, 4 units
 
-* half b mux
+* half b
 xtfnB FBB SB MB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as half a
 xtfpB FBB S MB VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as half a
 xtrnB INB S MB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as half a
 xtrpB INB SB MB VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as half a
-* half b driver
-xdpB OUTB MB VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as half a
-xdnB OUTB MB FB VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as half a
-* half b feet
-xfbB FB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 m=4 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ as half a
-xf0B FB NB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ as half a
-xf1B FB NB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 m=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ as half a
-xf2B FB NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 m=4 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ as half a
+xtdfnB FBB S MDB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as half a
+xtdfpB FBB SB MDB VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as half a
+xtdrnB INB SB MDB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as half a
+xtdrpB INB S MDB VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as half a
+xddpB VDD MDB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as half a
+xddnB VSS MDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as half a
+xdpB OUTB MB HB VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as half a
+xdnB OUTB MB FB VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as half a
+xhbB HB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=5 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ as half a
+xh0B HB PB0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ as half a
+xh1B HB PB1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=2 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ as half a
+xh2B HB PB2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=4 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ as half a
+xfbB FB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=5 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ as half a
+xf0B FB NB0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ as half a
+xf1B FB NB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=2 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ as half a
+xf2B FB NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=4 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ as half a
 
-* keeper share
-* The keeper nmos returns to the half's own foot node. Returned to VSS it discharges the falling
-* node unstarved, and the feet then lose control of the frequency.
-xkpa OUTA OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a fifth of the driver, 2x l for flicker
-xkna OUTA OUTB FA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum w, 2x l for flicker
-xkpb OUTB OUTA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xkpa
-xknb OUTB OUTA FB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xkna
+* Keepers return to their half's head and foot. Returned to the rails they charge or discharge
+* the switching node unstarved, and the head and foot lose control of the frequency.
+xkpa OUTA OUTB HA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the pair differential
+xkna OUTA OUTB FA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the pair differential
+xkpb OUTB OUTA HB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the pair differential
+xknb OUTB OUTA FB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the pair differential
 .ends ring_quarter
 
-.subckt ring_bias VCTRL BAND2 BAND1 BAND0 IBRG NB NB2 NB1 NB0 VDD VSS
+* stages 1 to 3: four quarters merged into devices of four times the multiplicity, muxes on
+* the feedback and reference gates held off. Multiplicity on the quarter instance itself ran
+* 16 % slow against four instances, because ngspice does not scale a stack inside an instance
+* of multiplicity m as m parallel stacks. Device multiplicity matches separate devices exactly.
+.subckt ring_stage FBA FBB NB2 NB1 NB0 NB PB2 PB1 PB0 PB OUTA OUTB VDD VSS
 
-* fixed starving current from IBRG
-xpd IBRG IBRG VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua diode, 0.75 v at ss_hot leaves 0.96 v for the bias mirror
-xpm NB IBRG VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy into the reference diode
+* half a mux
+xtfnA FBA VDD MA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four quarters
+xtfpA FBA VSS MA VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 m=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ four quarters
+xtrnA FBA VSS MA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four quarters
+xtrpA FBA VDD MA VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 m=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ four quarters
+* half a driver
+xdpA OUTA MA HA VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ four quarters
+xdnA OUTA MA FA VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four quarters
+* half a head
+xhbA HA PB VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=20 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ four quarters
+xh0A HA PB0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=4 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ four quarters
+xh1A HA PB1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=8 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ four quarters
+xh2A HA PB2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=16 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ four quarters
+* half a foot
+xfbA FA NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=20 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ four quarters
+xf0A FA NB0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=4 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ four quarters
+xf1A FA NB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=8 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ four quarters
+xf2A FA NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=16 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ four quarters
 
-* vctrl to current, added to the fixed part
-xnv PV VCTRL VS VSS sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, conducts from about 0.4 v
-xrv VS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=80 $ about 75 kohm, sets the vctrl share
+* half b
+xtfnB FBB VDD MB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four quarters
+xtfpB FBB VSS MB VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 m=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ four quarters
+xtrnB FBB VSS MB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four quarters
+xtrpB FBB VDD MB VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 m=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ four quarters
+xdpB OUTB MB HB VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ four quarters
+xdnB OUTB MB FB VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four quarters
+xhbB HB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=20 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ four quarters
+xh0B HB PB0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=4 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ four quarters
+xh1B HB PB1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=8 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ four quarters
+xh2B HB PB2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=16 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ four quarters
+xfbB FB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=20 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ four quarters
+xf0B FB NB0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=4 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ four quarters
+xf1B FB NB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=8 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ four quarters
+xf2B FB NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=16 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ four quarters
+
+xkpa OUTA OUTB HA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four quarters
+xkna OUTA OUTB FA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four quarters
+xkpb OUTB OUTA HB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four quarters
+xknb OUTB OUTA FB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four quarters
+.ends ring_stage
+
+
+.subckt ring_band BAND NB PB NBK PBK VDD VSS
+xib BANDB BAND VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum
+xibn BANDB BAND VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+* full gates, because NB and PB both sit near mid-rail at some corner
+xgn NB BAND NBK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static pass, minimum
+xgnp NB BANDB NBK VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static pass, minimum
+xzn NBK BANDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the feet off
+xgp PB BANDB PBK VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static pass, minimum
+xgpn PB BAND PBK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static pass, minimum
+xzp PBK BAND VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the heads off
+.ends ring_band
+
+.subckt ring_bias VCTRL VMID BAND2 BAND1 BAND0 IBRG NB NB2 NB1 NB0 PB PB2 PB1 PB0 VDD VSS
+* IBRG diode and its copies
+xpd IBRG IBRG VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua diode, 0.75 v at ss_hot leaves the bias mirror its headroom
+xpf NB IBRG VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 ua, four fifths of the starving current at VMID
+xpt TN IBRG VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua tail copy, so the converter scales with IBRG
+xtn TN TN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail mirror input
+* converter, degenerated pair of split tails
+xn1 PV VCTRL S1 VSS sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt and long, keeps the tail in saturation down to 0.5 v
+xn2 VDD VMID S2 VSS sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xn1
+xrs S1 S2 VSS sky130_fd_pr__res_high_po w=0.35 l=88 $ 80 kohm, linear over about +-0.5 v around VMID
+xt1 S1 TN VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 ua, half the tail on each side of the degeneration
+xt2 S2 TN VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 ua, half the tail on each side of the degeneration
 xpv PV PV VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xpd
-xpvm NB PV VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy into the reference diode
-xnc NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reference diode, 1:1.5 to a foot unit
-
-* band switches, NBk is NB or VSS
-* NB sits near 1 V at ss_hot, above what an nfet alone passes, so each pass is a full gate.
-xib0p BAND0B BAND0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum
-xib0n BAND0B BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
-xgb0 NB BAND0 NB0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static pass, minimum
-xpb0 NB BAND0B NB0 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static pass, minimum
-xzb0 NB0 BAND0B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the feet off
-xib1p BAND1B BAND1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum
-xib1n BAND1B BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
-xgb1 NB BAND1 NB1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static pass, minimum
-xpb1 NB BAND1B NB1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static pass, minimum
-xzb1 NB1 BAND1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the feet off
-xib2p BAND2B BAND2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum
-xib2n BAND2B BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
-xgb2 NB BAND2 NB2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static pass, minimum
-xpb2 NB BAND2B NB2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static pass, minimum
-xzb2 NB2 BAND2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the feet off
+xpvm NB PV VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3x, 15 ua at VMID, +-10 ua over the window
+* foot and head references
+xnc NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 55 ua at VMID, vgs about 0.75 v at tt
+xnp PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xnc
+xpc PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ 2.5x xnc for the pfet's mobility
+* band switches
+xb0 BAND0 NB PB NB0 PB0 VDD VSS ring_band
+xb1 BAND1 NB PB NB1 PB1 VDD VSS ring_band
+xb2 BAND2 NB PB NB2 PB2 VDD VSS ring_band
 .ends ring_bias
 
 .subckt ring_select SEL INJ S SB VDD VSS
@@ -82,11 +154,10 @@ xsip S SB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3
 xsin S SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four mux gates, 40 ps
 .ends ring_select
 
-.subckt ring VCTRL BAND2 BAND1 BAND0 INJ3 INJ2 INJ1 INJ0 SEL REFP REFN IBRG
-+ R0 R1 R2 R3 R4 R5 R6 R7 VDD VSS
+.subckt ring VCTRL VMID BAND2 BAND1 BAND0 INJ3 INJ2 INJ1 INJ0 SEL REFP REFN IBRG
++ R0 R1 R2 R3 R4 R5 R6 R7 REFT VDD VSS
 
-* starving bias and band switches
-xbias VCTRL BAND2 BAND1 BAND0 IBRG NB NB2 NB1 NB0 VDD VSS ring_bias
+xbias VCTRL VMID BAND2 BAND1 BAND0 IBRG NB NB2 NB1 NB0 PB PB2 PB1 PB0 VDD VSS ring_bias
 
 * injection select, s = sel and inj
 xsel0 SEL INJ0 S0 SB0 VDD VSS ring_select
@@ -94,22 +165,24 @@ xsel1 SEL INJ1 S1 SB1 VDD VSS ring_select
 xsel2 SEL INJ2 S2 SB2 VDD VSS ring_select
 xsel3 SEL INJ3 S3 SB3 VDD VSS ring_select
 
+* reference through a replica stage
+* REFP and REFN from refbuf are far sharper than a ring node, and a stage's delay follows its input
+* edge, so the detector and the injection saw different edges. A ring stage on the same bias, band
+* and load gives the reference the ring's own edges at the mux inputs, and REFT taps them for the
+* detector through the same buffer and gate as PH7.
+xrep REFN REFP NB2 NB1 NB0 NB PB2 PB1 PB0 PB REFT REFTB VDD VSS ring_stage
+xdrbi REFTB_X REFTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy phase buffer input, as R3's
+xdrbip REFTB_X REFTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dummy phase buffer input, as R3's
+
 * stage 0, one quarter per injection bit
-xq00 R7 R3 REFP REFN S0 SB0 NB2 NB1 NB0 NB R4 R0 VDD VSS ring_quarter
-xq01 R7 R3 REFP REFN S1 SB1 NB2 NB1 NB0 NB R4 R0 VDD VSS ring_quarter
-xq02 R7 R3 REFP REFN S2 SB2 NB2 NB1 NB0 NB R4 R0 VDD VSS ring_quarter
-xq03 R7 R3 REFP REFN S3 SB3 NB2 NB1 NB0 NB R4 R0 VDD VSS ring_quarter
+xq00 R7 R3 REFT REFTB S0 SB0 NB2 NB1 NB0 NB PB2 PB1 PB0 PB R4 R0 VDD VSS ring_quarter
+xq01 R7 R3 REFT REFTB S1 SB1 NB2 NB1 NB0 NB PB2 PB1 PB0 PB R4 R0 VDD VSS ring_quarter
+xq02 R7 R3 REFT REFTB S2 SB2 NB2 NB1 NB0 NB PB2 PB1 PB0 PB R4 R0 VDD VSS ring_quarter
+xq03 R7 R3 REFT REFTB S3 SB3 NB2 NB1 NB0 NB PB2 PB1 PB0 PB R4 R0 VDD VSS ring_quarter
 
-* stages 1 to 3, muxes on the feedback
-* One instance of four quarters each (m=4), because their muxes never switch. It halves the
-* transistor count of the loop deck.
-xq1 R0 R4 R0 R4 VSS VDD NB2 NB1 NB0 NB R5 R1 VDD VSS ring_quarter m=4
-xq2 R1 R5 R1 R5 VSS VDD NB2 NB1 NB0 NB R6 R2 VDD VSS ring_quarter m=4
-xq3 R2 R6 R2 R6 VSS VDD NB2 NB1 NB0 NB R7 R3 VDD VSS ring_quarter m=4
+* stages 1 to 3
+xq1 R0 R4 NB2 NB1 NB0 NB PB2 PB1 PB0 PB R5 R1 VDD VSS ring_stage
+xq2 R1 R5 NB2 NB1 NB0 NB PB2 PB1 PB0 PB R6 R2 VDD VSS ring_stage
+xq3 R2 R6 NB2 NB1 NB0 NB PB2 PB1 PB0 PB R7 R3 VDD VSS ring_stage
 
-* the reference gates of stage 0 hang on REFP and REFN, so r7 and r3 get their drain load here
-xdr7n R7 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dummy, off, as xtrn
-xdr7p R7 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 m=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ dummy, off, as xtrp
-xdr3n R3 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dummy, off, as xtrn
-xdr3p R3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 m=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ dummy, off, as xtrp
 .ends ring

@@ -3,14 +3,19 @@
 .subckt trellis_core REF_IN BAND2 BAND1 BAND0 INJ3 INJ2 INJ1 INJ0 ICP1 ICP0 HOLD PD RSTB
 + PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 REF_LOG DIV8 VCTRL VDD VSS
 
-xrefbuf REF_IN REF_PFD REF_LOG REFP REFN VDD VSS refbuf
+xrefbuf REF_IN REFT REF_PFD REF_LOG REFP REFN VDD VSS refbuf
 xpfd REF_PFD FB UP UPB DN DNB VDD VSS pfd
-xcp UP UPB DN DNB IBCP ICP1 ICP0 HOLD VCTRL VDD VSS cp
-xlpf VCTRL VSS lpf
-xbias PD IBCP IBRG VDD VSS bias
+xcp UP UPB DN DNB IBCP ICP1 ICP0 HOLD VCTRL ZERO VMID VDD VSS cp
+xlpf VCTRL ZERO VSS lpf
+xbias PD IBCP IBRG IBMON VDD VSS bias
 
-xring VCTRL BAND2 BAND1 BAND0 INJ3 INJ2 INJ1 INJ0 SEL REFP REFN IBRG
-+ R0 R1 R2 R3 R4 R5 R6 R7 VDD VSS ring
+* monitors for the logic
+xlockdet REF_PFD FB EARLY LATE VDD VSS lockdet
+xvcmon VCTRL IBMON VLOW VHIGH VDD VSS vcmon
+xrefmon REF_LOG IBMON REFOK VDD VSS refmon
+
+xring VCTRL VMID BAND2 BAND1 BAND0 INJ3 INJ2 INJ1 INJ0 SEL REFP REFN IBRG
++ R0 R1 R2 R3 R4 R5 R6 R7 REFT VDD VSS ring
 
 xph0 R0 PH0 VDD VSS phbuf
 xph1 R1 PH1 VDD VSS phbuf
@@ -21,7 +26,7 @@ xph5 R5 PH5 VDD VSS phbuf
 xph6 R6 PH6 VDD VSS phbuf
 xph7 R7 PH7 VDD VSS phbuf
 
-xdiv PH5 PH7 RSTB FB SEL DIV8 VDD VSS div
+xdiv PH5 PH7 PH3 PH0 REFOK RSTB FB SEL DIV8 VDD VSS div
 
 * estimated wire loads, 0.1 fF/um of minimum metal 2, removed once the blocks are drawn
 cw_refp REFP VSS 8f
@@ -36,6 +41,9 @@ cw_dnb DNB VSS 2f
 cw_vctrl VCTRL VSS 10f
 cw_ibcp IBCP VSS 5f
 cw_ibrg IBRG VSS 5f
+cw_ibmon IBMON VSS 5f
+cw_zero ZERO VSS 5f
+cw_vmid VMID VSS 10f
 cw_r0 R0 VSS 3f
 cw_r1 R1 VSS 3f
 cw_r2 R2 VSS 3f
@@ -44,6 +52,14 @@ cw_r4 R4 VSS 3f
 cw_r5 R5 VSS 3f
 cw_r6 R6 VSS 3f
 cw_r7 R7 VSS 3f
+cw_reft REFT VSS 3f
 cw_ph5 PH5 VSS 4f
 cw_ph7 PH7 VSS 4f
+cw_ph3 PH3 VSS 4f
+cw_ph0 PH0 VSS 4f
+cw_refok REFOK VSS 10f
+cw_early EARLY VSS 10f
+cw_late LATE VSS 10f
+cw_vlow VLOW VSS 10f
+cw_vhigh VHIGH VSS 10f
 .ends trellis_core

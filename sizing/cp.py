@@ -41,10 +41,12 @@ def sweep(corner, code):
 {kit.header(corner)}
 .include {ROOT / 'netlist' / 'bias.spice'}
 .include {ROOT / 'netlist' / 'cp.spice'}
+.include {ROOT / 'netlist' / 'lpf.spice'}
 vdd VDD 0 {{vdd}}
 vpd PD 0 0
-xb PD IBCP IBRG VDD 0 bias
+xb PD IBCP IBRG IBMON VDD 0 bias
 xl IBRG IBRG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm IBMON IBMON VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vup UP 0 {{vdd}}
 vupb UPB 0 0
 vdn DN 0 0
@@ -53,7 +55,8 @@ vi1 ICP1 0 {icp1}
 vi0 ICP0 0 {icp0}
 vh HOLD 0 0
 vc VCTRL 0 0.85
-xcp UP UPB DN DNB IBCP ICP1 ICP0 HOLD VCTRL VDD 0 cp
+xcp UP UPB DN DNB IBCP ICP1 ICP0 HOLD VCTRL ZERO VMID VDD 0 cp
+xf VCTRL ZERO 0 lpf
 .control
 dc vc {WINDOW[0]} {WINDOW[1]} 0.05
 wrdata up.dat i(vc)
@@ -83,7 +86,7 @@ def main():
     for name, (device, length, width, ratio, vgs, gain) in widths().items():
         print(f"{name:31s} {device:15s} {length:4.1f} {width:5.1f} {ratio:5.1f} {vgs:5.3f} {gain:5.0f}")
     print("slices: base 2 units, ICP0 2 units, ICP1 4 units; reference 1 unit from IBCP")
-    print("buffer: tail 2 pmos units, output 10 pmos units against 10 load units")
+    print("buffer: tail 4 pmos units, output 20 pmos units against 20 load units")
 
     if args.check:
         for corner in kit.CORNERS:

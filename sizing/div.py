@@ -11,11 +11,12 @@ SIZES = {
     "tspc precharge and evaluate (p / n)": (1.0, 1.0),
     "tspc output latch (p / n)": (1.0, 1.0),
     "tspc static reset pull-up (p)": 0.5,
+    "select enable flop on cke": "as the tspc flops",
     "decode nor (n / p)": (0.5, 2.0),
     "loop, ckw and enable inverters (n / p)": (0.5, 1.0),
     "feedback nand (n / p)": (1.0, 1.0),
     "feedback output inverter (n / p)": (1.0, 2.0),
-    "select nand (n / p)": (2.0, 2.0),
+    "select nand of three (n / p)": (3.0, 2.0),
     "select driver (n / p)": (4.0, 8.0),
 }
 SEL_LOAD = 30e-15
@@ -29,6 +30,9 @@ def main():
     budget = 0.5 / F_MAX
     print(f"enable path budget at {F_MAX / 1e9:.1f} GHz: {budget * 1e12:.0f} ps (half a period after ckw falls)")
     print(f"enable path, four stages at ff_cold from the table: {4 * stage * 1e12:.0f} ps")
+    quarter = 0.375 / F_MAX
+    print(f"select enable: cke rises 135 degrees after PRE moves and 135 degrees before cks rises, "
+          f"{quarter * 1e12:.0f} ps each at {F_MAX / 1e9:.1f} GHz against {2 * stage * 1e12:.0f} ps of flop")
     slow = gmid.delay("ss_hot", 1.0, 2.0, 0.15, 4)
     print(f"select driver: {SEL_LOAD * 1e15:.0f} fF on a 4/8 um inverter is fanout 4, "
           f"{slow * 1e12:.0f} ps a stage at ss_hot")

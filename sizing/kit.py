@@ -5,8 +5,14 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-COMBINED = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
+
+def combined():
+    """The kit's combined model folder, from PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("PDK_ROOT is not set; point it at the folder that holds sky130A")
+    return Path(root) / "sky130A" / "libs.tech" / "combined"
+
 
 # same corners as signoff/trellisclock.limits.toml
 CORNERS = {
@@ -30,19 +36,20 @@ def header(corner):
         ".param process_mc_factor=1",
         ".param mismatch_factor=1",
     ]
-    cont = COMBINED / "continuous"
+    kit_models = combined()
+    cont = kit_models / "continuous"
     for name in (f"parameters_fet_{process}", f"parameters_res_{res}", f"parameters_cap_{cap}",
                  "models_global", "models_fet", "models_bjt", "models_diodes",
                  "models_resistors", "models_capacitors"):
         lines.append(f".include {cont / name}.spice")
-    lines.append(f".include {COMBINED / 'corners' / process}.spice")
-    lines.append(f".include {COMBINED / 'corners' / process / 'specialized_cells.spice'}")
+    lines.append(f".include {kit_models / 'corners' / process}.spice")
+    lines.append(f".include {kit_models / 'corners' / process / 'specialized_cells.spice'}")
     if rescap == "typical":
         pair = "res_typical__cap_typical"
     else:
         pair = f"res_{rescap}__cap_{rescap}"
-    lines.append(f".include {COMBINED / 'rescap' / pair}.spice")
-    lines.append(f".include {COMBINED / 'rescap' / pair}__lin.spice")
+    lines.append(f".include {kit_models / 'rescap' / pair}.spice")
+    lines.append(f".include {kit_models / 'rescap' / pair}__lin.spice")
     lines.append(f".temp {c['temp']}")
     lines.append(f".param vdd={c['vdd']}")
     return "\n".join(lines) + "\n"

@@ -16,8 +16,8 @@ SIZES = {
     "logic copy (n / p)": (0.5, 1.0),
     "replica pad, cap_mim_m3_1 (w x l)": (3.3, 3.3),
 }
-# four stage-0 mux legs with the mux selected, 8 fF wire and the replica input
-LOAD = 120e-15
+# the replica stage's mux inputs (four quarters merged) and 8 fF of wire
+LOAD = 60e-15
 DRIVER_CIN_PER_UM = 1.5e-15
 
 
@@ -29,6 +29,7 @@ def main():
     print(f"output driver fanout {LOAD / cin:.1f} into about {LOAD * 1e15:.0f} fF")
     print(f"table delay of one stage at fanout 2, ss_hot: {gmid.delay('ss_hot', 1.0, 2.0, 0.15, 2) * 1e12:.0f} ps")
     print("the replica pad is 24 fF: the 20 fF phase load and 4 fF of the PH7 wire")
+    print("the detector tap reads REFT, the replica ring stage's output, through that pad's chain")
 
 
 if __name__ == "__main__":

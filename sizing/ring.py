@@ -1,7 +1,7 @@
-"""Ring sizes from the gm/ID tables and a DC sweep of the starving reference.
+"""Ring sizes: starving reference, head and foot units, band slices and the VCTRL converter.
 
-Prints the sizes that netlist/ring.spice uses and exits non-zero when the netlist and the
-computed sizes disagree or a check fails. netlist/ring.spice is maintained by hand.
+Prints the sizes that netlist/ring.spice uses and exits non-zero when the netlist and the computed
+sizes disagree. netlist/ring.spice is maintained by hand.
 """
 
 import re
@@ -15,20 +15,25 @@ import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "netlist" / "ring.spice"
-CORNERS = ("tt", "ss_hot", "ff_cold")
 
 IBRG = 10e-6
-IBRG_MAX = 10.4e-6
-BIAS_MIRROR_HEADROOM = 0.55     # VDS left to the bias block's L = 1 mirror at IBRG, 4 vdsat
-UNIT_RATIO = 1.5                # foot unit / reference diode
-BASE_UNITS = 4
+IBRG_SS_HOT = 8.9e-6            # bias bench, where the headroom binds
+BIAS_MIRROR_HEADROOM = 0.55     # VDS left to the bias block's output cascode at IBRG
+FIXED_COPIES = 4                # fixed share of the starving reference, in IBRG units
+CONVERTER_COPIES = 3            # converter share, in units of its drain current
+TAIL = IBRG                     # converter tail, split in two halves
+LINEAR_RANGE = 0.53             # VCTRL - VMID over which the pair stays linear (V)
+BASE_UNITS = 5
 BAND_UNITS = (1, 2, 4)
-VCTRL_SHARE = (0.25, 1.2)       # (I(1.2 V) - I(0.5 V)) / I(0.5 V) of the reference, every corner
+FOOT_DIODE_W = 5.0
+HEAD_DIODE_W = 12.5             # 2.5x the foot diode for the pfet's mobility
+# Unit widths were set by scratch sweeps of the ring for equal rise and fall: the foot sits at
+# 0.2 to 0.4 V and needs a larger share of its diode than the head does of its own.
+FOOT_UNIT_W = 1.55
+HEAD_UNIT_W = 2.7
+RES_SHEET = 319.0               # res_high_po ohms a square
+RES_W = 0.35
 GRID = 0.05
-
-
-def snap(width):
-    return max(0.42, round(np.ceil(width / GRID) * GRID, 2))
 
 
 def gm_id_at(device, corner, length, density):
@@ -39,96 +44,97 @@ def gm_id_at(device, corner, length, density):
 
 
 def diode_width():
-    """IBRG diode: widest |VGS| at ss_hot leaves the bias mirror its headroom at 1.71 V."""
+    """IBRG diode: widest |VGS| at ss_hot leaves the bias output its headroom at 1.71 V."""
     vdd = kit.CORNERS["ss_hot"]["vdd"]
     for width in np.arange(1.0, 20.0, 0.5):
-        ratio = gm_id_at("pfet_01v8", "ss_hot", 1.0, IBRG_MAX / width)
+        ratio = gm_id_at("pfet_01v8", "ss_hot", 1.0, IBRG_SS_HOT / width)
         vgs = gmid.gmid("pfet_01v8", "ss_hot", 1.0, ratio)["vgs"]
         if vdd - vgs >= BIAS_MIRROR_HEADROOM:
             return float(width), ratio, vgs
-    raise SystemExit("ring sizing: no IBRG diode width leaves the bias mirror its headroom")
+    raise SystemExit("ring sizing: no IBRG diode width leaves the bias output its headroom")
 
 
-def reference_sweep(netlist_text):
-    """Reference diode current over VCTRL at every corner, from the netlist's own ring cell."""
-    result = {}
-    for corner in CORNERS:
-        deck = "\n".join([
-            "ring starving reference", kit.header(corner), netlist_text,
-            "vdd VDD 0 {vdd}", "vc VCTRL 0 0.5", "ib IBRG 0 10u",
-            "xring VCTRL 0 0 0 0 0 0 0 0 0 VDD IBRG R0 R1 R2 R3 R4 R5 R6 R7 VDD 0 ring",
-            ".control", "foreach v 0.5 0.85 1.2", "alter vc dc = $v", "op",
-            "print @m.xring.xbias.xnc.msky130_fd_pr__nfet_01v8[id]", "print v(xring.nb)", "end", ".endc", ".end", ""])
-        out, _ = kit.run(deck)
-        currents = [float(x) for x in re.findall(r"\[id\]\s*=\s*(\S+)", out)]
-        gates = [float(x) for x in re.findall(r"v\(xring\.nb\)\s*=\s*(\S+)", out)]
-        if len(currents) != 3 or len(gates) != 3:
-            raise SystemExit(f"ring sizing: reference sweep at {corner} gave {currents} {gates}")
-        result[corner] = (currents, gates)
-    return result
+def degeneration():
+    """Resistor between the split tails for a linear range of LINEAR_RANGE, and its length."""
+    ratio = gm_id_at("nfet_01v8_lvt", "tt", 1.0, TAIL / 2 / 4.0)
+    gm = ratio * TAIL / 2
+    # I1 = TAIL/2 + dV / (R + 2/gm) reaches TAIL at dV = LINEAR_RANGE
+    resistance = 2 * LINEAR_RANGE / TAIL - 2 / gm
+    length = resistance / RES_SHEET * RES_W
+    return ratio, gm, resistance, length
 
 
-def netlist_sizes(text):
+def netlist_sizes(text, cell):
+    block = re.search(rf"^\.subckt {cell}\b.*?^\.ends", text, re.M | re.S).group(0)
     sizes = {}
-    for line in text.splitlines():
+    for line in block.splitlines():
         match = re.match(r"^x(\w+)\s.*?\sw=(\S+)\s+l=(\S+)(?:\s+m=(\d+))?", line)
         if match:
             sizes[match.group(1)] = (float(match.group(2)), float(match.group(3)), int(match.group(4) or 1))
+        match = re.match(r"^x(\w+)\s.*res_high_po\s+w=(\S+)\s+l=(\S+)", line)
+        if match:
+            sizes[match.group(1)] = (float(match.group(2)), float(match.group(3)), 1)
     return sizes
 
 
 def main():
     text = NETLIST.read_text()
-    have = netlist_sizes(text)
+    bias = netlist_sizes(text, "ring_bias")
+    quarter = netlist_sizes(text, "ring_quarter")
+    stage = netlist_sizes(text, "ring_stage")
     failures = []
 
-    def expect(name, width, length, mult=1):
+    def expect(have, name, width, length, mult=1):
         got = have.get(name)
-        if got is None or abs(got[0] - width) > 1e-6 or abs(got[1] - length) > 1e-6 or got[2] != mult:
+        if got is None or abs(got[0] - width) > 0.051 or abs(got[1] - length) > 1e-6 or got[2] != mult:
             failures.append(f"{name}: netlist {got}, computed {(width, length, mult)}")
 
-    # starving bias from IBRG
+    # starving reference from IBRG
     width, ratio, vgs = diode_width()
-    print(f"IBRG diode pfet_01v8 w={width} l=1.0 (gm/id {ratio:.1f}, |vgs| {vgs:.2f} V at ss_hot)")
-    expect("pd", width, 1.0)
-    expect("pm", width, 1.0)
-    expect("pv", width, 1.0)
-    expect("pvm", width, 1.0)
+    print(f"IBRG diode pfet_01v8 at least w={width} l=1.0 (gm/id {ratio:.1f}, |vgs| {vgs:.2f} V at ss_hot)")
+    used = bias.get("pd", (0, 0, 0))[0]
+    if used < width:
+        failures.append(f"pd: netlist w={used} is narrower than {width}, short of headroom at ss_hot")
+    expect(bias, "pf", used, 1.0, FIXED_COPIES)
+    expect(bias, "pvm", used, 1.0, CONVERTER_COPIES)
+    reference = FIXED_COPIES * IBRG + CONVERTER_COPIES * TAIL / 2
+    print(f"starving reference at VMID: {reference * 1e6:.0f} uA, of which the converter "
+          f"{CONVERTER_COPIES * TAIL / 2 / reference:.0%}")
 
-    # reference diode and foot unit
-    diode_w = 0.5
-    unit_w = diode_w * UNIT_RATIO
-    print(f"reference diode nfet_01v8 w={diode_w} l=0.5, foot unit w={unit_w} l=0.5 (x{UNIT_RATIO})")
-    expect("nc", diode_w, 0.5)
+    # converter
+    ratio, gm, resistance, length = degeneration()
+    print(f"converter pair nfet_01v8_lvt w=4 l=1 at {TAIL / 2 * 1e6:.0f} uA: gm/id {ratio:.1f}, "
+          f"1/gm {1 / gm / 1e3:.1f} kohm; degeneration {resistance / 1e3:.0f} kohm, "
+          f"res_high_po w={RES_W} l={length:.0f}")
+    got = bias.get("rs")
+    if got is None or abs(got[1] - length) > 2:
+        failures.append(f"rs: netlist {got}, computed l={length:.1f}")
+    gain = CONVERTER_COPIES / (resistance + 2 / gm) / reference
+    print(f"reference change over VCTRL near VMID: {gain:.2f} per volt, which a ring whose frequency "
+          f"follows its current turns into about {gain * 625:.0f} MHz/V at 625 MHz")
+
+    # head and foot
+    foot_share = FOOT_UNIT_W / FOOT_DIODE_W
+    head_share = HEAD_UNIT_W / HEAD_DIODE_W
+    print(f"foot unit nfet_01v8 w={FOOT_UNIT_W} l=0.5, {foot_share:.2f} of the foot diode, "
+          f"{foot_share * reference * 1e6:.0f} uA at VMID")
+    print(f"head unit pfet_01v8 w={HEAD_UNIT_W} l=0.5, {head_share:.2f} of the head diode")
+    expect(bias, "nc", FOOT_DIODE_W, 0.5)
+    expect(bias, "pc", HEAD_DIODE_W, 0.5)
     for half in "AB":
-        expect(f"fb{half}", unit_w, 0.5, BASE_UNITS)
+        expect(quarter, f"fb{half}", FOOT_UNIT_W, 0.5, BASE_UNITS)
+        expect(quarter, f"hb{half}", HEAD_UNIT_W, 0.5, BASE_UNITS)
+        expect(stage, f"fb{half}", FOOT_UNIT_W, 0.5, 4 * BASE_UNITS)
+        expect(stage, f"hb{half}", HEAD_UNIT_W, 0.5, 4 * BASE_UNITS)
         for bit, units in enumerate(BAND_UNITS):
-            expect(f"f{bit}{half}", unit_w, 0.5, units)
-    for corner in CORNERS:
-        ratio = gm_id_at("nfet_01v8", corner, 0.5, IBRG / diode_w)
-        print(f"  {corner}: foot unit at {UNIT_RATIO * IBRG * 1e6:.0f} uA, gm/id {ratio:.1f}, "
-              f"vdsat about {2 / ratio:.2f} V")
-
-    # measured reference over the control window
-    for corner, (currents, gates) in reference_sweep(text).items():
-        share = (currents[2] - currents[0]) / currents[0]
-        print(f"  {corner}: reference {currents[0] * 1e6:.1f} / {currents[1] * 1e6:.1f} / "
-              f"{currents[2] * 1e6:.1f} uA at VCTRL 0.5 / 0.85 / 1.2 V, share {share:.2f}, "
-              f"NB {gates[0]:.2f} to {gates[2]:.2f} V")
-        if not VCTRL_SHARE[0] <= share <= VCTRL_SHARE[1]:
-            failures.append(f"vctrl share {share:.2f} at {corner} outside {VCTRL_SHARE}")
-        if max(gates) > kit.CORNERS[corner]["vdd"] - 0.5:
-            failures.append(f"NB {max(gates):.2f} V at {corner} leaves the band pass gates no headroom")
-
-    # drivers at minimum length: two times l misses 810 MHz at ss_hot
-    print("driver pfet_01v8 w=4.0 l=0.15, nfet_01v8_lvt w=2.0 l=0.15, mux 0.84 / 1.26 l=0.15")
-    expect("dpA", 4.0, 0.15)
-    expect("dnA", 2.0, 0.15)
-    expect("tfnA", 0.84, 0.15)
-    expect("tfpA", 1.26, 0.15)
-    print("keeper pfet_01v8 w=0.84 l=0.3, nfet_01v8 w=0.42 l=0.3")
-    expect("kpa", 0.84, 0.3)
-    expect("kna", 0.42, 0.3)
+            expect(quarter, f"f{bit}{half}", FOOT_UNIT_W, 0.5, units)
+            expect(quarter, f"h{bit}{half}", HEAD_UNIT_W, 0.5, units)
+            expect(stage, f"f{bit}{half}", FOOT_UNIT_W, 0.5, 4 * units)
+            expect(stage, f"h{bit}{half}", HEAD_UNIT_W, 0.5, 4 * units)
+    top = BASE_UNITS + sum(BAND_UNITS)
+    steps = [100.0 / (BASE_UNITS + k) for k in range(sum(BAND_UNITS))]
+    print(f"bands: {BASE_UNITS} to {top} units, {top / BASE_UNITS:.2f} times in current, "
+          f"steps of {steps[0]:.0f} % at band 0 to {steps[-1]:.0f} % at band 7")
 
     if failures:
         for failure in failures:

@@ -1,10 +1,13 @@
 * behavioural divider: counter on CK, FB gate on CKW
 
-.subckt div CK CKW RSTB FB SEL DIV8 VDD VSS
+.subckt div CK CKW CKS CKE REFOK RSTB FB SEL DIV8 VDD VSS
 .param td_gate=30p
 cck CK VSS 2f
 cckw CKW VSS 2f
 crstb RSTB VSS 2f
+ccks CKS VSS 2f
+ccke CKE VSS 2f
+crefok REFOK VSS 2f
 
 * counter state changes on CK rising, select state on CK falling, away from the CKW edge
 aadc [CK RSTB] [dck drstb] divadc
@@ -34,6 +37,8 @@ cfbd fbd_rc VSS {td_gate/0.693/1k}
 bfbd fbd VSS V = V(VDD,VSS)*0.5*(1+tanh((V(fbd_rc,VSS)-0.5*V(VDD,VSS))/(0.05*V(VDD,VSS))))
 bfbo FB VSS V = V(fbd,VSS)
 
+* the window stays on CK here, held low while REFOK is low
 bsel SEL VSS V = V(VDD,VSS)*0.5*(1+tanh((V(CK,VSS)-0.5*V(VDD,VSS))/0.25))*V(ensl)
++ *0.5*(1+tanh((V(REFOK,VSS)-0.5*V(VDD,VSS))/0.05))
 bdiv8 DIV8 VSS V = V(VDD,VSS)*V(div8a)
 .ends div

@@ -1,7 +1,7 @@
 * behavioural loop filter
 
-.subckt lpf VCTRL VSS
-r1 VCTRL mid 11k
-c1 mid VSS 19p
+.subckt lpf VCTRL ZERO VSS
+r1 VCTRL ZERO 11k
+c1 ZERO VSS 19p
 c2 VCTRL VSS 1.6p
 .ends lpf

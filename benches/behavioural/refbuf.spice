@@ -1,6 +1,6 @@
 * behavioural reference buffer
 
-.subckt refbuf REF_IN REF_PFD REF_LOG REFP REFN VDD VSS
+.subckt refbuf REF_IN REFT REF_PFD REF_LOG REFP REFN VDD VSS
 .param td_buf=60p td_tap=100p td_log=80p
 cin REF_IN VSS 5f
 
@@ -14,8 +14,9 @@ bbufd p VSS V = V(VDD,VSS)*0.5*(1+tanh((V(p_rc,VSS)-0.5*V(VDD,VSS))/(0.05*V(VDD,
 bp REFP VSS V = V(p,VSS)
 bn REFN VSS V = V(VDD,VSS)-V(p,VSS)
 
-* detector copy delayed by the phase buffer and feedback gate
-btap tapin VSS V = V(p,VSS)
+* detector copy of REFT delayed by the phase buffer and feedback gate
+creft REFT VSS 2f
+btap tapin VSS V = V(REFT,VSS)
 rtapd tapin tap_rc 1k
 ctapd tap_rc VSS {td_tap/0.693/1k}
 btapd tap VSS V = V(VDD,VSS)*0.5*(1+tanh((V(tap_rc,VSS)-0.5*V(VDD,VSS))/(0.05*V(VDD,VSS))))

@@ -1,7 +1,7 @@
 * behavioural eight-phase ring with realignment
 
-.subckt ring VCTRL BAND2 BAND1 BAND0 INJ3 INJ2 INJ1 INJ0 SEL REFP REFN IBRG
-+ R0 R1 R2 R3 R4 R5 R6 R7 VDD VSS
+.subckt ring VCTRL VMID BAND2 BAND1 BAND0 INJ3 INJ2 INJ1 INJ0 SEL REFP REFN IBRG
++ R0 R1 R2 R3 R4 R5 R6 R7 REFT VDD VSS
 .param fnom=0.625 fmid=0.625 fstep=0.05 kvco=0.2 vmid=0.85 sharp=15 window=0.1
 
 * diode load at the bias port, and input loads
@@ -9,6 +9,10 @@ rdiode VDD IBRG 60k
 cinp REFP VSS 2f
 cinn REFN VSS 2f
 csel SEL VSS 2f
+cvmid VMID VSS 1f
+
+* the replica stage's output is REFP itself here
+breft REFT VSS V = V(REFP,VSS)
 
 * tuning in GHz, band 4 at vmid gives fmid
 bband band VSS V = 4*0.5*(1+tanh((V(BAND2,VSS)-0.5*V(VDD,VSS))/0.05))
