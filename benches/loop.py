@@ -2,6 +2,7 @@
 """Closed-loop bench: trellis_core locking at beta 0, then realigning at beta 1/2."""
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -17,7 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-CELLS = ("refbuf", "pfd", "cp", "lpf", "bias", "ring", "phbuf", "div")
+CELLS = ("refbuf", "pfd", "cp", "lpf", "bias", "ring", "phbuf", "div", "lockdet", "vcmon", "refmon")
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
 CORE = ROOT / "netlist" / "trellis_core.spice"
 
@@ -26,13 +27,19 @@ T_REF = 1 / F_REF
 EDGE = 100e-12
 CONTROL_OHMS = 1e3
 
-# preset band and control voltage of 625 MHz at each corner. tt is the lock point of a loop run at
-# beta 0 (0.728 V); ss_hot and ff_cold come from the ring bench, whose ring lacks the core's wire
-# loads and ran 63 mV low at tt.
+# preset band and control voltage of 625 MHz at each corner, from the ring bench (signoff sim ring),
+# whose ring runs about 1 % faster than the core's with its wire loads
 TUNING = {
     "behavioural": {"tt": (4, 0.85), "ss_hot": (4, 0.85), "ff_cold": (4, 0.85)},
-    "transistor": {"tt": (1, 0.728), "ss_hot": (1, 0.990), "ff_cold": (0, 0.880)},
+    "transistor": {"tt": (1, 0.71), "ss_hot": (2, 0.92), "ff_cold": (0, 0.69)},
 }
+
+
+# beta 0 and beta 1/2 segment lengths (us). At tt the beta 0 segment settles in 0.3 us and the
+# beta 1/2 segment needs about 1.3 us from the step to its first window, so it takes the time
+# that beta 0 does not need and the run stays near 3 us.
+SEGMENTS = {"tt": (0.8, 2.2)}
+SEGMENTS_OTHERWISE = (1.2, 1.3)
 
 
 class BenchError(Exception):
@@ -49,8 +56,8 @@ def parse_args():
     parser.add_argument("--vctrl-offset", type=float, default=0.02)
     parser.add_argument("--phase-error-ps", type=float, default=150.0,
                         help="first detector comparison, REF_PFD minus FB")
-    parser.add_argument("--segment1-us", type=float, default=1.2)
-    parser.add_argument("--segment2-us", type=float, default=1.3)
+    parser.add_argument("--segment1-us", type=float, help="beta 0 segment, default by corner")
+    parser.add_argument("--segment2-us", type=float, help="beta 1/2 segment, default by corner")
     parser.add_argument("--window-us", type=float, default=16 * 6.4e-3,
                         help="16 reference cycles")
     parser.add_argument("--window-gap-us", type=float, default=1.0)
@@ -58,11 +65,13 @@ def parse_args():
                         help="50 steps a cycle while settling")
     parser.add_argument("--window-step-ps", type=float, default=8.0,
                         help="200 steps a cycle in the last window")
-    parser.add_argument("--settle-tol-ps", type=float, default=5.0)
-    parser.add_argument("--settle-hold", type=int, default=48,
-                        help="reference cycles that must stay settled at a segment's end")
+    parser.add_argument("--window-gap-beta0-us", type=float, default=0.3,
+                        help="gap of the two windows that judge the beta 0 segment")
+    parser.add_argument("--settle-vctrl-mv", type=float, default=1.0,
+                        help="largest change of VCTRL's window mean in a settled segment")
     parser.add_argument("--dj-floor-ps", type=float, default=0.5)
-    parser.add_argument("--reset-release-ns", type=float, default=3.0)
+    parser.add_argument("--reset-release-ns", type=float, default=20.0,
+                        help="divider held in reset while the ring's bias settles")
     parser.add_argument("--dir", help="work folder outside signoff")
     parser.add_argument("--plot", help="PNG of VCTRL and the detector phase error")
     parser.add_argument("--run-name", default="schematic")
@@ -203,13 +212,20 @@ def deck(setup, ref_delay, stop, save, output):
         "rref ref_drv ref_in 50",
         "",
     ]
-    for k, (begin, end) in enumerate(setup.get("fine", [])):
+    windows = setup.get("fine", [])
+    if windows:
+        # A gated sine holds the step near fine_step inside the jitter windows through the
+        # truncation error on its node. A pulse grid of zero width set no breakpoints, and the
+        # run kept its 32 ps step there.
         step = setup["fine_step"]
-        pulses = int((end - begin) / (2 * step)) + 1
+        points = ["0 0"]
+        for begin, end in windows:
+            points += [f"{begin - EDGE / 10:.6e} 0", f"{begin:.6e} 1", f"{end:.6e} 1",
+                       f"{end + EDGE / 10:.6e} 0"]
         lines += [
-            "* its corners are breakpoints, which hold the step to the jitter window's grid",
-            f"vgrid{k} grid{k} 0 pulse(0 1 {begin:.6e} {step:.4e} {step:.4e} 0 {2 * step:.4e} {pulses})",
-            f"rgrid{k} grid{k} 0 1k",
+            f"vfine_gate fine_gate 0 pwl({' '.join(points)})",
+            f"bfine fine 0 v = v(fine_gate) * 0.1 * sin(6.2831853 * time / {7 * step:.4e})",
+            "cfine fine 0 100f",
             "",
         ]
     controls = [
@@ -230,7 +246,7 @@ def deck(setup, ref_delay, stop, save, output):
     lines += ["cref_log ref_log 0 5f", "cdiv8 div8 0 5f", ""]
 
     vstart = setup["vctrl_start"]
-    lines.append(f".ic v(vctrl)={vstart:.6g}")
+    lines.append(f".ic v(vctrl)={vstart:.6g} v(x1.zero)={vstart:.6g}")
     for node in setup["lpf_nodes"]:
         lines.append(f".ic v(x1.xlpf.{node})={vstart:.6g}")
     if setup["kick_ring"]:
@@ -287,19 +303,6 @@ def load(workdir, name, columns, stop):
 
 # figures
 
-def settle(ref_edges, errors, t_start, t_stop, tolerance, hold):
-    """Time after t_start from which the error stays within tolerance of its final mean."""
-    inside = (ref_edges >= t_start) & (ref_edges <= t_stop)
-    times, values = ref_edges[inside], errors[inside]
-    if len(values) < hold + 32:
-        raise BenchError(f"{len(values)} reference cycles in the segment, too few to judge")
-    final = values[-32:].mean()
-    outside = np.flatnonzero(np.abs(values - final) > tolerance)
-    first = 0 if not len(outside) else outside[-1] + 1
-    settled_cycles = len(values) - first
-    return times[min(first, len(times) - 1)] - t_start, settled_cycles, final
-
-
 def plot(path, title, time, vctrl, ref_edges, errors):
     import matplotlib
     matplotlib.use("Agg")
@@ -345,9 +348,9 @@ def main():
         raise BenchError(f"band {band} is outside 0 to 7")
 
     if "lpf" in behavioural:
-        lpf_nodes = ["mid"]
+        lpf_nodes = []
     else:
-        lpf_nodes = inner_nodes(subckt_text(netlist_text, "lpf"), ["vctrl", "vss"])
+        lpf_nodes = inner_nodes(subckt_text(netlist_text, "lpf"), ["vctrl", "zero", "vss"])
 
     setup = dict(header=header, netlist=netlist, includes=includes, vdd=vdd, band=band,
                  vctrl_start=vctrl625 + args.vctrl_offset, lpf_nodes=lpf_nodes,
@@ -377,9 +380,14 @@ def main():
           f"reference delay {ref_delay * 1e9:.4f} ns", file=sys.stderr)
 
     # beta switch halfway between reference edges, so SEL is low
-    cycles1 = round((args.segment1_us * 1e-6 - ref_delay) / T_REF)
+    segment1_us, segment2_us = SEGMENTS.get(args.corner, SEGMENTS_OTHERWISE)
+    if args.segment1_us is not None:
+        segment1_us = args.segment1_us
+    if args.segment2_us is not None:
+        segment2_us = args.segment2_us
+    cycles1 = round((segment1_us * 1e-6 - ref_delay) / T_REF)
     beta_at = ref_delay + cycles1 * T_REF + T_REF / 2
-    stop = beta_at + args.segment2_us * 1e-6
+    stop = beta_at + segment2_us * 1e-6
     setup["beta_at"] = beta_at
     width = args.window_us * 1e-6
     gap = args.window_gap_us * 1e-6
@@ -388,7 +396,7 @@ def main():
                      (stop - width - margin, stop)]
     setup["fine_step"] = args.window_step_ps * 1e-12
 
-    save = ["v(x1.ref_pfd)", "v(x1.fb)", "v(ph0)", "v(x1.refp)", "v(x1.r7)", "v(vctrl)", "i(vvdd)"]
+    save = ["v(x1.ref_pfd)", "v(x1.fb)", "v(ph0)", "v(x1.reft)", "v(x1.r7)", "v(vctrl)", "i(vvdd)"]
     cpu = run_ngspice(workdir, "loop", deck(setup, ref_delay, stop, save, "loop.txt"))
     data = load(workdir, "loop.txt", save, stop)
     t = data["time"]
@@ -397,69 +405,80 @@ def main():
     ref = measure.crossings(t, data["v(x1.ref_pfd)"], half)
     fb = measure.crossings(t, data["v(x1.fb)"], half)
     ph0 = measure.crossings(t, data["v(ph0)"], half)
-    refp = measure.crossings(t, data["v(x1.refp)"], half)
+    refp = measure.crossings(t, data["v(x1.reft)"], half)
     r7 = measure.crossings(t, data["v(x1.r7)"], half)
 
     first = ref[0] - fb[0]
+    failures = []
     if abs(first - args.phase_error_ps * 1e-12) > 10e-12:
-        raise BenchError(f"first comparison is {first * 1e12:.1f} ps, not {args.phase_error_ps:.1f} ps")
+        failures.append(f"first comparison is {first * 1e12:.1f} ps, not {args.phase_error_ps:.1f} ps")
 
     errors = measure.phase_errors(ref, fb, t_end=stop)
     ref_used = ref[:len(errors)]
 
-    # segment 1, beta 0
-    settle1, held1, _ = settle(ref_used, errors, 0.0, beta_at, args.settle_tol_ps * 1e-12,
-                               args.settle_hold)
-    if held1 < args.settle_hold:
-        raise BenchError(f"beta 0 segment not settled: {held1} of {args.settle_hold} final cycles "
-                         f"within {args.settle_tol_ps} ps")
+    # settling on VCTRL and the period; at beta 0 the steps are coarse, so DJ is not compared
+    width = args.window_us * 1e-6
+    segments = (("beta0", "beta 0", 0.0, beta_at, args.window_gap_beta0_us * 1e-6, math.inf),
+                ("beta_half", "beta 1/2", beta_at, stop, args.window_gap_us * 1e-6, 0.05))
+    judged = {}
+    for name, label, begin, end, gap, dj_tol in segments:
+        try:
+            judged[name] = measure.settling(t, data["v(vctrl)"], ph0, begin, end, width, gap,
+                                            args.settle_vctrl_mv * 1e-3, dj_tol=dj_tol,
+                                            dj_floor=args.dj_floor_ps * 1e-12)
+        except MeasureError as error:
+            failures.append(f"{label} segment cannot be judged: {error}")
+            continue
+        found = judged[name]
+        if not found["settled"]:
+            windows = found["windows"]
+            failures.append(f"{label} segment UNSETTLED: VCTRL window means span "
+                            f"{found['vctrl_span'] * 1e3:.2f} mV, period "
+                            f"{windows['period_difference']:.2e} apart, DJ "
+                            f"{windows['first']['dj_pp'] * 1e12:.2f} and "
+                            f"{windows['second']['dj_pp'] * 1e12:.2f} ps")
+
     lock1 = measure.lock_error(ref[ref < beta_at], fb, 32, t_end=beta_at)
     seg1 = (refp > beta_at - 32 * T_REF) & (refp < beta_at)
     delta = -measure.phase_errors(refp[seg1], r7).mean()
-
-    # segment 2, beta 1/2
-    settle2, held2, _ = settle(ref_used, errors, beta_at, stop, args.settle_tol_ps * 1e-12,
-                               args.settle_hold)
-    if held2 < args.settle_hold:
-        raise BenchError(f"beta 1/2 segment not settled: {held2} of {args.settle_hold} final cycles "
-                         f"within {args.settle_tol_ps} ps")
     lock2 = measure.lock_error(ref, fb, 32, t_end=stop)
 
-    width = args.window_us * 1e-6
     second = stop - width
-    first_window = second - args.window_gap_us * 1e-6
-    if first_window < beta_at:
-        raise BenchError("the first window starts before the beta 1/2 segment")
-    agree, stats = measure.windows_agree(ph0, first_window, second, width,
-                                         dj_floor=args.dj_floor_ps * 1e-12)
-    if not agree:
-        raise BenchError(f"windows disagree: period {stats['period_difference']:.2e}, "
-                         f"DJ {stats['first']['dj_pp'] * 1e12:.2f} and "
-                         f"{stats['second']['dj_pp'] * 1e12:.2f} ps")
     last = ph0[(ph0 >= second) & (ph0 <= stop)]
     spur = measure.spur_dbc(last, F_REF)
     power = measure.mean_power(t, data["i(vvdd)"], vdd, second, stop)
 
     figures = dict(
         lock_error_ps=max(lock1, lock2) * 1e12,
-        dj_pp_ps=stats["second"]["dj_pp"] * 1e12,
+        dj_pp_ps=measure.window_stats(ph0, second, stop)["dj_pp"] * 1e12,
         spur_dbc=spur,
         power_mw=power * 1e3,
-        settle_beta0_us=settle1 * 1e6,
-        settle_beta_half_us=settle2 * 1e6,
         delta_beta0_ps=delta * 1e12,
-        dj_first_window_ps=stats["first"]["dj_pp"] * 1e12,
-        dj_second_window_ps=stats["second"]["dj_pp"] * 1e12,
+        first_comparison_ps=first * 1e12,
         cpu_s_per_us=cpu / (stop * 1e6),
     )
+    for name, found in judged.items():
+        windows = found["windows"]
+        figures.update({
+            f"settled_{name}": float(found["settled"]),
+            f"settle_{name}_us": found["settle_time"] * 1e6,
+            f"vctrl_span_{name}_mv": found["vctrl_span"] * 1e3,
+            f"period_change_{name}_pct": windows["period_difference"] * 100,
+            f"dj_first_window_{name}_ps": windows["first"]["dj_pp"] * 1e12,
+            f"dj_second_window_{name}_ps": windows["second"]["dj_pp"] * 1e12,
+        })
     for name, value in figures.items():
         if not np.isfinite(value):
-            raise BenchError(f"{name} is not finite")
+            failures.append(f"{name} is not finite")
+            continue
         print(f"{name} = {value:.6g}")
 
     if args.plot:
         title = f"Loop lock transient ({args.run_name}, {args.corner})"
         plot(args.plot, title, t, data["v(vctrl)"], ref_used, errors)
+
+    if failures:
+        raise BenchError("; ".join(failures))
 
 
 if __name__ == "__main__":

@@ -346,3 +346,108 @@ def windows_agree(edges, first, second, width, period_tol=1e-4, dj_tol=0.05, dj_
     agree = period_difference <= period_tol and (dj_difference <= dj_tol or dj_close)
     return agree, dict(first=one, second=two, period_difference=period_difference,
                        dj_difference=dj_difference)
+
+
+# phase spacing
+
+def phase_spacings(phase_edges, t_start, cycles):
+    """Spacing of every adjacent pair of phases in `cycles` ring cycles from t_start.
+
+    phase_edges holds the rising edges of each phase in the order they fire, PH0 first.
+    A ring cycle starts at a PH0 edge and ends at the next one, so spacings[i, k] is
+    the edge of phase k+1 minus that of phase k in cycle i, the last column ending at
+    the next PH0 edge. Each spacing is read in its own cycle, not averaged, since every
+    bit slot of the serializer is one such spacing. errors are the spacings less a
+    period over the phase count, with the period the mean length of the cycles read.
+    """
+    if isinstance(phase_edges, (str, bytes)) or not hasattr(phase_edges, "__len__"):
+        raise MeasureError("phase edges must be a list of edge lists, one a phase")
+    count = len(phase_edges)
+    if count < 2:
+        raise MeasureError(f"{count} phases, at least 2 are needed")
+    edges = [_edges(one, 2, f"edges of phase {k}") for k, one in enumerate(phase_edges)]
+    t_start = _finite_number(t_start, "start time")
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasureError(f"cycles must be a positive whole number, got {cycles!r}")
+    cycles = int(cycles)
+
+    first = edges[0]
+    typical = float(np.median(np.diff(first)))
+    begin = int(np.searchsorted(first, t_start))
+    if begin + cycles >= len(first):
+        raise MeasureError(f"phase 0 has {len(first) - begin} edges after {t_start:g} s, "
+                           f"{cycles + 1} are needed")
+
+    # each phase must fire once, in order, within two nominal spacings of the one before
+    limit = 2 * typical / count
+    times = np.empty((cycles, count + 1))
+    times[:, 0] = first[begin:begin + cycles]
+    times[:, count] = first[begin + 1:begin + cycles + 1]
+    used = np.empty((cycles, count), dtype=int)
+    used[:, 0] = np.arange(begin, begin + cycles)
+    for k in range(1, count):
+        place = np.searchsorted(edges[k], times[:, k - 1], side="right")
+        if np.any(place >= len(edges[k])):
+            raise MeasureError(f"phase {k} ends before cycle {int(np.argmax(place >= len(edges[k])))}")
+        times[:, k] = edges[k][place]
+        used[:, k] = place
+    gaps = np.diff(times, axis=1)
+    bad = np.argwhere((gaps <= 0) | (gaps > limit))
+    if len(bad):
+        row, k = bad[0]
+        raise MeasureError(f"phase {(k + 1) % count} is {gaps[row, k]:.4g} s after phase {k} in "
+                           f"cycle {row}, outside 0 to {limit:.4g} s: an edge is missing or extra")
+    skipped = np.argwhere(np.diff(used, axis=0) != 1)
+    if len(skipped):
+        row, k = skipped[0]
+        raise MeasureError(f"phase {k} has an extra edge in cycle {row + 1}")
+
+    period = float((times[-1, count] - times[0, 0]) / cycles)
+    return dict(spacings=gaps, errors=gaps - period / count, period=period)
+
+
+# settling on the control voltage and the period
+
+def window_means(t, v, t_start, t_stop, width):
+    """Starts and means of v over the successive whole windows of `width` that end at t_stop."""
+    width = _finite_number(width, "width")
+    t_start = _finite_number(t_start, "start time")
+    t_stop = _finite_number(t_stop, "stop time")
+    if width <= 0:
+        raise MeasureError(f"window width must be positive, got {width:g}")
+    count = math.floor((t_stop - t_start) / width + 1e-9)
+    if count < 1:
+        raise MeasureError(f"{t_start:g} to {t_stop:g} s holds no window of {width:g} s")
+    starts = t_stop - width * np.arange(count, 0, -1)
+    means = np.array([net_charge(t, v, start, start + width) / width for start in starts])
+    return starts, means
+
+
+def settling(t, vctrl, edges, t_start, t_stop, width, gap, vctrl_tol, period_tol=1e-4,
+             dj_tol=0.05, dj_floor=0.0):
+    """Whether a segment has settled, judged on VCTRL and the ring's period.
+
+    The detector error is not used, because realignment holds it small while VCTRL and
+    the period still move. VCTRL is averaged over successive windows of `width` ending at
+    t_stop, and every mean over the last gap + width must lie within vctrl_tol of the
+    final one. The edges' mean period and DJ must agree (windows_agree) between the
+    window ending at t_stop and the one `gap` earlier. The settling time runs from
+    t_start to the first window after which every mean stays within vctrl_tol.
+    """
+    gap = _finite_number(gap, "gap")
+    vctrl_tol = _finite_number(vctrl_tol, "VCTRL tolerance")
+    if gap <= 0 or vctrl_tol <= 0:
+        raise MeasureError("gap and VCTRL tolerance must be positive")
+    if gap + width > t_stop - t_start:
+        raise MeasureError(f"two windows {gap:g} s apart do not fit in {t_start:g} to {t_stop:g} s")
+    t, vctrl = _waveform(t, vctrl, "VCTRL")
+    starts, means = window_means(t, vctrl, t_start, t_stop, width)
+    outside = np.flatnonzero(np.abs(means - means[-1]) > vctrl_tol)
+    first = outside[-1] + 1 if len(outside) else 0
+    held = starts >= t_stop - gap - width - width * 1e-6
+    vctrl_settled = not np.any(np.abs(means[held] - means[-1]) > vctrl_tol)
+    agree, stats = windows_agree(edges, t_stop - gap - width, t_stop - width, width,
+                                 period_tol, dj_tol, dj_floor)
+    return dict(settled=bool(vctrl_settled and agree), vctrl_settled=bool(vctrl_settled),
+                period_settled=bool(agree), settle_time=float(starts[first] - t_start),
+                vctrl_span=float(np.ptp(means[held])), vctrl_means=means, windows=stats)

@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "sizing"))
 
-VCTRL_POINTS = (0.5, 0.6, 0.7, 0.85, 1.0, 1.1, 1.2)
+VCTRL_POINTS = (0.5, 0.7, 0.85, 1.0, 1.2)
 BANDS = tuple(range(8))
 TARGET_MHZ = 625.0
 MID_WINDOW = 0.85
@@ -63,10 +63,12 @@ def bench_circuit(vdd, has_bias, has_div):
         "vdd VDD 0 {vdd}",
         "vddr VDDR 0 {vdd}",
         "vc VCTRL 0 0.5",
+        "* VMID as the pump's divider holds it, the centre of the control window",
+        "vm VMID 0 0.85",
         "vb2 BAND2 0 0",
         "vb1 BAND1 0 0",
         "vb0 BAND0 0 0",
-        "xring VCTRL BAND2 BAND1 BAND0 0 0 0 0 0 0 VDD IBRG R0 R1 R2 R3 R4 R5 R6 R7 VDDR 0 ring",
+        "xring VCTRL VMID BAND2 BAND1 BAND0 0 0 0 0 0 0 VDD IBRG R0 R1 R2 R3 R4 R5 R6 R7 REFT VDDR 0 ring",
     ]
     # injection is off: sel low, refp low and refn high as refbuf leaves them
     for k in range(8):
@@ -76,7 +78,9 @@ def bench_circuit(vdd, has_bias, has_div):
     lines += ["cw_ph5 PH5 0 4f", "cw_ph7 PH7 0 4f"]
 
     if has_bias:
-        lines += ["xbias 0 IBCP IBRG VDD 0 bias",
+        lines += ["xbias 0 IBCP IBRG IBMON VDD 0 bias",
+                  "xmondiode IBMON IBMON VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 "
+                  "ad=0.58 as=0.58 pd=4.58 ps=4.58",
                   "xcpdiode IBCP IBCP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 "
                   "ad=0.58 as=0.58 pd=4.58 ps=4.58"]
     else:
@@ -84,8 +88,8 @@ def bench_circuit(vdd, has_bias, has_div):
     lines.append("cw_ibrg IBRG 0 5f")
 
     if has_div:
-        lines += ["xdiv PH5 PH7 VDD FB SEL_DIV DIV8 VDD 0 div",
-                  "cw_fb FB 0 4f", "cw_sel SEL_DIV 0 8f"]
+        lines += ["xdiv PH5 PH7 PH3 PH0 VDD VDD FB SEL_DIV DIV8 VDD 0 div",
+                  "cw_fb FB 0 4f", "cw_sel SEL_DIV 0 8f", "cw_ph3 PH3 0 4f", "cw_ph0 PH0 0 4f"]
     else:
         for k in (5, 7):
             lines += [
@@ -128,6 +132,11 @@ def control(points, vdd, steps):
                 "let ir = 0",
                 f"meas tran t1 when v(R0)={half} rise=2 td={SETTLE}",
                 f"meas tran t2 when v(R0)={half} rise={2 + PERIODS} td={SETTLE}",
+                "let tr1 = -1", "let tr2 = -1", "let tf1 = -1", "let tf2 = -1",
+                f"meas tran tr1 when v(R0)={0.2 * vdd} rise={1 + PERIODS} td={SETTLE}",
+                f"meas tran tr2 when v(R0)={0.8 * vdd} rise=1 td=$&tr1",
+                f"meas tran tf1 when v(R0)={0.8 * vdd} fall={1 + PERIODS} td={SETTLE}",
+                f"meas tran tf2 when v(R0)={0.2 * vdd} fall=1 td=$&tf1",
             ]
             if attempt:
                 out.append("end")
@@ -137,7 +146,7 @@ def control(points, vdd, steps):
             f"  let tp = (t2 - t1) / {PERIODS}",
             "  set tprev = $&tp",
             "end",
-            f'echo "point {band} {vctrl} $&t1 $&t2 $&ir"',
+            f'echo "point {band} {vctrl} $&t1 $&t2 $&ir $&tr1 $&tr2 $&tf1 $&tf2"',
             "destroy all",
         ]
     out += [".endc", ".end"]
@@ -147,15 +156,17 @@ def control(points, vdd, steps):
 def parse(log, points, vdd):
     """Frequency and ring power of every point; a missing or failed point raises."""
     found = {}
-    for match in re.finditer(r"^point (\d+) (\S+) (\S+) (\S+) (\S+)", log, re.M):
+    for match in re.finditer(r"^point (\d+) (\S+)((?: \S+){7})\s*$", log, re.M):
         band, vctrl = int(match.group(1)), float(match.group(2))
-        t1, t2, ir = (float(x) for x in match.groups()[2:])
+        t1, t2, ir, tr1, tr2, tf1, tf2 = (float(x) for x in match.group(3).split())
         if t1 <= 0 or t2 <= t1:
             continue
         if ir >= 0:
             raise SystemExit(f"ring: no supply current at band {band}, vctrl {vctrl}")
+        if min(tr1, tr2, tf1, tf2) <= 0 or tr2 <= tr1 or tf2 <= tf1:
+            raise SystemExit(f"ring: no edge times at band {band}, vctrl {vctrl}")
         period = (t2 - t1) / PERIODS
-        found[(band, vctrl)] = (1e-6 / period, -ir * vdd * 1e3)
+        found[(band, vctrl)] = (1e-6 / period, -ir * vdd * 1e3, tr2 - tr1, tf2 - tf1)
     missing = [p for p in points if p not in found]
     if missing:
         raise SystemExit(f"ring: no frequency at {len(missing)} points, first {missing[0]}")
@@ -211,6 +222,16 @@ def figures(table, bands, vctrls):
             break
     if "kvco_625_mhz_per_v" not in result:
         raise SystemExit("ring: 625 MHz falls outside the swept points")
+
+    # rise and fall of R0, 20 to 80 %, as the longer over the shorter
+    ratios = [max(rise, fall) / min(rise, fall) for _, _, rise, fall in table.values()]
+    result["edge_ratio_max"] = max(ratios)
+    for (v0, _), (v1, _) in zip(curves[band], curves[band][1:]):
+        if v0 <= v625 <= v1:
+            near = table[(band, v0)] if v625 - v0 < v1 - v625 else table[(band, v1)]
+            result["rise_625_ps"] = near[2] * 1e12
+            result["fall_625_ps"] = near[3] * 1e12
+            break
     return result
 
 
@@ -245,9 +266,10 @@ def main():
     with (workdir / "tuning.csv").open("w", newline="") as f:
         f.write(f"# generated by benches/ring.py, corner {corner}, schematic\n")
         writer = csv.writer(f)
-        writer.writerow(["band", "vctrl_v", "freq_mhz", "ring_power_mw"])
-        for (band, vctrl), (freq, power) in sorted(table.items()):
-            writer.writerow([band, vctrl, f"{freq:.2f}", f"{power:.4f}"])
+        writer.writerow(["band", "vctrl_v", "freq_mhz", "ring_power_mw", "rise_ps", "fall_ps"])
+        for (band, vctrl), (freq, power, rise, fall) in sorted(table.items()):
+            writer.writerow([band, vctrl, f"{freq:.2f}", f"{power:.4f}",
+                             f"{rise * 1e12:.1f}", f"{fall * 1e12:.1f}"])
 
     print("ibrg fed by " + ("the bias block" if has_bias else "a bench 10 uA source"))
     print("div load is " + ("the div block" if has_div else "an inverter gate on PH5 and PH7"))

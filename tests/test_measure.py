@@ -421,3 +421,98 @@ def test_dj_floor_lets_tiny_jitter_agree():
     edges = np.concatenate([first, second])
     assert not measure.windows_agree(edges, 10e-9, first[-1] + 10e-9, 250e-9)[0]
     assert measure.windows_agree(edges, 10e-9, first[-1] + 10e-9, 250e-9, dj_floor=0.1 * PS)[0]
+
+
+# settling judged on VCTRL and the period
+
+T_SEG = 2.5e-6
+WIDTH = 16 / F_REF
+GAP = 1e-6
+
+
+def realigned_edges(periods, stop=T_SEG, start=0.1e-9):
+    """Edges repeating a pattern of periods, as realignment leaves them."""
+    pattern = np.asarray(periods)
+    count = int(stop / pattern.mean()) + 8
+    steps = np.resize(pattern, count)
+    return start + np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def control(level, slope=0.0, ripple=2e-3):
+    t = np.arange(0, T_SEG + 0.5e-9, 0.5e-9)
+    saw = ripple * (np.mod(t * F_REF, 1.0) - 0.5)
+    return t, level + slope * t + saw
+
+
+SETTLED_EDGES = realigned_edges([1612 * PS, 1596 * PS, 1596 * PS, 1596 * PS])
+
+
+def test_settled_segment_reads_settled():
+    t, v = control(0.73)
+    found = measure.settling(t, v, SETTLED_EDGES, 0.0, T_SEG, WIDTH, GAP, 1e-3, dj_floor=0.5 * PS)
+    assert found["settled"] and found["vctrl_settled"] and found["period_settled"]
+    assert found["vctrl_span"] < 1e-4
+    assert found["settle_time"] == pytest.approx(0.0, abs=WIDTH)
+    assert found["windows"]["second"]["dj_pp"] == pytest.approx(16 * PS, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("slope", [8e3, -8e3])
+def test_slow_vctrl_ramp_under_a_flat_detector_error_is_unsettled(slope):
+    # realignment holds the feedback edge on the reference while VCTRL still moves 8 mV a us
+    reference = np.arange(64) / F_REF + 1e-9
+    feedback = reference + 3 * PS
+    errors = measure.phase_errors(reference, feedback)
+    assert np.ptp(errors) == pytest.approx(0.0, abs=1e-3 * PS)
+    t, v = control(0.73, slope)
+    found = measure.settling(t, v, SETTLED_EDGES, 0.0, T_SEG, WIDTH, GAP, 1e-3, dj_floor=0.5 * PS)
+    assert not found["settled"]
+    assert not found["vctrl_settled"]
+    assert found["period_settled"]
+    held = math.floor((GAP + WIDTH) / WIDTH + 1e-9)
+    assert found["vctrl_span"] == pytest.approx(abs(slope) * (held - 1) * WIDTH, rel=0.01)
+    assert found["settle_time"] > 2.0e-6
+
+
+@pytest.mark.parametrize("first, second", [(1600 * PS, 1600.4 * PS), (1600.4 * PS, 1600 * PS)])
+def test_period_moving_between_windows_is_unsettled(first, second):
+    early = realigned_edges([first], stop=1.9e-6)
+    late = early[-1] + realigned_edges([second], stop=T_SEG - early[-1], start=second)
+    edges = np.concatenate([early, late])
+    t, v = control(0.73)
+    found = measure.settling(t, v, edges, 0.0, T_SEG, WIDTH, GAP, 1e-3)
+    assert found["vctrl_settled"]
+    assert not found["period_settled"] and not found["settled"]
+    assert found["windows"]["period_difference"] == pytest.approx(0.4 / 1600.4, rel=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(16 * PS, 20 * PS), (20 * PS, 16 * PS)])
+def test_dj_moving_between_windows_is_unsettled(first, second):
+    def pattern(dj):
+        return [1600 * PS + 0.75 * dj, 1600 * PS - 0.25 * dj, 1600 * PS - 0.25 * dj, 1600 * PS - 0.25 * dj]
+    early = realigned_edges(pattern(first), stop=1.9e-6)
+    late = early[-1] + realigned_edges(pattern(second), stop=T_SEG - early[-1], start=pattern(second)[0])
+    edges = np.concatenate([early, late])
+    t, v = control(0.73)
+    found = measure.settling(t, v, edges, 0.0, T_SEG, WIDTH, GAP, 1e-3)
+    assert found["vctrl_settled"] and not found["period_settled"]
+    assert found["windows"]["dj_difference"] == pytest.approx(4 / 20, rel=0.01)
+
+
+def test_vctrl_step_sets_the_settling_time():
+    t, v = control(0.73)
+    v = v + np.where(t < 0.8e-6, 20e-3 * np.exp(-t / 0.1e-6), 0.0)
+    found = measure.settling(t, v, SETTLED_EDGES, 0.0, T_SEG, WIDTH, GAP, 1e-3, dj_floor=0.5 * PS)
+    assert found["settled"]
+    assert 0.2e-6 < found["settle_time"] < 0.45e-6
+
+
+def test_segment_too_short_for_the_windows_fails():
+    t, v = control(0.73)
+    with pytest.raises(MeasureError, match="do not fit"):
+        measure.settling(t, v, SETTLED_EDGES, 1.5e-6, T_SEG, WIDTH, GAP, 1e-3)
+
+
+def test_vctrl_outside_the_data_fails():
+    t, v = control(0.73)
+    with pytest.raises(MeasureError, match="outside the data"):
+        measure.settling(t[t < 2e-6], v[t < 2e-6], SETTLED_EDGES, 0.0, T_SEG, WIDTH, GAP, 1e-3)

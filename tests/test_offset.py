@@ -1,0 +1,324 @@
+import math
+import os
+import struct
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import offset  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PS = 1e-12
+PLANTED_GATE = (
+    "xplant_n_{out} {out} {inp} VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 "
+    "pd=2.58 ps=2.58 $ planted delay\n"
+    "xplant_p_{out} {out} {inp} VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 "
+    "pd=4.58 ps=4.58 $ planted delay")
+PERIOD = 1.6e-9
+CYCLE = 4 * PERIOD
+TYPES = {("r7", "rise"): 0.0, ("r3", "rise"): 0.5, ("r0", "rise"): 0.3125, ("r4", "rise"): 0.8125}
+
+
+def ring(stop, steps=(), period=PERIOD, start=0.2e-9, jitter=0.0, seed=1):
+    """Edges of four types; each (time, size) step delays every edge after that time."""
+    rng = np.random.default_rng(seed)
+    edges = {}
+    for name, fraction in TYPES.items():
+        times = start + (np.arange(int(stop / period) + 2) + fraction) * period
+        for when, size in steps:
+            times = np.where(times > when, times + size, times)
+        times = times + rng.normal(0, jitter, len(times))
+        edges[name] = times[times < stop]
+    return edges
+
+
+# phase fit
+
+@pytest.mark.parametrize("size", [23.5 * PS, -41.0 * PS])
+def test_planted_step_is_read_back_with_its_sign(size):
+    edges = ring(40e-9, steps=[(15e-9, size)])
+    fit = offset.phase_fit(edges, zones=[(14.5e-9, 16.5e-9)])
+    assert fit["period"] == pytest.approx(PERIOD, abs=1e-6 * PS)
+    assert fit["steps"] == pytest.approx([size], abs=1e-3 * PS)
+
+
+def test_two_steps_with_jitter():
+    edges = ring(60e-9, steps=[(15e-9, 30 * PS), (35e-9, -12 * PS)], jitter=0.5 * PS)
+    fit = offset.phase_fit(edges, zones=[(14.5e-9, 16.5e-9), (34.5e-9, 36.5e-9)])
+    assert fit["steps"] == pytest.approx([30 * PS, -12 * PS], abs=0.3 * PS)
+    assert fit["rms"] == pytest.approx(0.5 * PS, rel=0.3)
+
+
+def test_step_over_half_a_period_wraps():
+    edges = ring(40e-9, steps=[(15e-9, 0.7 * PERIOD)])
+    fit = offset.phase_fit(edges, zones=[(14.5e-9, 16.5e-9)])
+    assert fit["steps"] == pytest.approx([-0.3 * PERIOD], abs=1e-3 * PS)
+
+
+def test_settling_period_is_fitted_with_its_time_constant():
+    tau = 8e-9
+    edges = {}
+    for name, fraction in TYPES.items():
+        times, when = [], (0.2 + fraction) * 1e-9
+        while when < 50e-9:
+            times.append(when)
+            when += PERIOD * (1 + 0.02 * math.exp(-when / tau))
+        edges[name] = np.array(times)
+    found, fit = offset.settling_time_constant(edges, np.geomspace(2e-9, 40e-9, 41))
+    assert found == pytest.approx(tau, rel=0.1)
+    assert fit["period"] == pytest.approx(PERIOD, rel=2e-4)
+
+
+def test_predict_gives_the_free_running_edge_of_a_segment():
+    edges = ring(40e-9, steps=[(15e-9, 20 * PS)])
+    fit = offset.phase_fit(edges, zones=[(14.5e-9, 16.5e-9)])
+    before = fit["predict"](("r7", "rise"), 0, 0.2e-9 + 15 * PERIOD)
+    after = fit["predict"](("r7", "rise"), 1, 0.2e-9 + 15 * PERIOD)
+    assert after - before == pytest.approx(20 * PS, abs=1e-3 * PS)
+    assert before == pytest.approx(0.2e-9 + 15 * PERIOD, abs=1e-3 * PS)
+
+
+def test_edges_inside_a_zone_are_not_used():
+    edges = ring(40e-9, steps=[(15e-9, 20 * PS)])
+    edges[("r7", "rise")] = np.sort(np.append(edges[("r7", "rise")], 15.3e-9))
+    fit = offset.phase_fit(edges, zones=[(14.5e-9, 16.5e-9)])
+    assert fit["steps"] == pytest.approx([20 * PS], abs=1e-3 * PS)
+
+
+@pytest.mark.parametrize("edges, zones, message", [
+    ({}, [], "at least one edge type"),
+    ({("r7", "rise"): [1e-9, np.nan, 3e-9]}, [], "not finite"),
+    ({("r7", "rise"): ["a", "b"]}, [], "not numeric"),
+    ({("r7", "rise"): [3e-9, 1e-9, 5e-9]}, [], "not strictly increasing"),
+    ({("r7", "rise"): [1e-9, 2.6e-9, 4.2e-9]}, [(5e-9, 4e-9)], "not before its stop"),
+    ({("r7", "rise"): [1e-9, 2.6e-9, 4.2e-9]}, [(0.5e-9, 5e-9)], "no edge lies outside"),
+    ({("r7", "rise"): [1e-9, 2.6e-9, 4.2e-9]}, [(3e-9, 5e-9)], "segment 1 holds 0"),
+    ({("r7", "rise"): [1e-9, 2.6e-9, 4.2e-9, 5e-9, 6.6e-9]}, [], "not one a period"),
+])
+def test_garbled_edges_raise(edges, zones, message):
+    with pytest.raises(MeasureError, match=message):
+        offset.phase_fit(edges, zones=zones)
+
+
+def test_waveform_that_does_not_move_as_a_whole_raises():
+    edges = ring(40e-9)
+    edges[("r3", "rise")] = np.where(edges[("r3", "rise")] > 20e-9,
+                                     edges[("r3", "rise")] + 0.4 * PERIOD, edges[("r3", "rise")])
+    with pytest.raises(MeasureError, match="did not move as a whole"):
+        offset.phase_fit(edges)
+
+
+# step one reference cycle later, with a disturbance that repeats every cycle
+
+def test_cycle_step_cancels_a_disturbance_repeating_each_cycle():
+    size = 17 * PS
+    edges = ring(50e-9, steps=[(20.2e-9, size)])
+    for name in edges:
+        times = edges[name]
+        edges[name] = times + 2 * PS * np.sin(2 * math.pi * times / CYCLE)
+    zone = (19.8e-9, 22.4e-9)
+    one = offset.cycle_step(edges, (zone[1], 25.8e-9), 4, PERIOD, [zone])
+    # the step moves the edges by 17 ps along the disturbance, which leaves 0.03 ps
+    assert one["step"] == pytest.approx(size, abs=0.05 * PS)
+    quiet = offset.cycle_step(edges, (zone[1] + CYCLE, 25.8e-9 + CYCLE), 4, PERIOD, [zone])
+    assert quiet["step"] == pytest.approx(0.0, abs=1e-3 * PS)
+
+
+def test_cycle_step_refuses_earlier_edges_in_a_zone():
+    edges = ring(50e-9, steps=[(20.2e-9, 10 * PS)])
+    with pytest.raises(MeasureError, match="edge pairs"):
+        offset.cycle_step(edges, (22.4e-9, 25.8e-9), 4, PERIOD, [(14e-9, 20e-9)])
+
+
+def test_local_edge_carries_the_edges_before_it():
+    edges = ring(40e-9, steps=[(30.0e-9, 50 * PS)])
+    fit = offset.phase_fit({name: times[times < 29e-9] for name, times in edges.items()})
+    when, local = offset.local_edge(edges, fit["offsets"], ("r7", "rise"), 0.2e-9 + 16 * PERIOD,
+                                    PERIOD)
+    assert when == pytest.approx(0.2e-9 + 16 * PERIOD, abs=1e-3 * PS)
+    assert local == pytest.approx(PERIOD, abs=1e-3 * PS)
+
+
+# null, gain and offset arithmetic
+
+def test_pump_null_of_a_line():
+    delays = np.array([-40, -20, 0, 20]) * PS + 5 * PS
+    charges = -40e-6 * (delays - 12 * PS)
+    null = offset.pump_null(delays, charges)
+    assert null["null"] == pytest.approx(12 * PS, abs=1e-6 * PS)
+    assert null["slope"] == pytest.approx(-40e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("delays, charges, message", [
+    ([0.0], [1e-15], "at least 2"),
+    ([0.0, 1e-12, 2e-12], [1e-15, 2e-15, 3e-15], "rises with the reference delay"),
+    ([0.0, 0.0, 0.0], [1e-15, 2e-15, 3e-15], "do not spread"),
+    ([0.0, 1e-12, math.nan], [1e-15, 2e-15, 3e-15], "not finite"),
+    ([0.0, 1e-12], [1e-15], "equal-length"),
+])
+def test_pump_null_refuses_bad_points(delays, charges, message):
+    with pytest.raises(MeasureError, match=message):
+        offset.pump_null(delays, charges)
+
+
+@pytest.mark.parametrize("gain, offset_ps", [(0.93, 21.0), (0.93, -27.0), (0.48, 8.0)])
+def test_planted_gain_and_offset_are_read_back(gain, offset_ps):
+    a = 30 * PS
+    misalignments = np.array([1.5 * PS, -a - 2 * PS, a + 3 * PS])
+    steps = gain * (misalignments + offset_ps * PS)
+    found = offset.injection_gain(misalignments[1:], steps[1:])
+    assert found == pytest.approx(gain, rel=1e-9)
+    delta = offset.offset_from_step(steps[0], misalignments[0], found)
+    assert delta == pytest.approx(offset_ps * PS, abs=1e-6 * PS)
+
+
+def test_offset_sign_follows_the_reference():
+    # the reference later than the ring's edge delays the ring
+    assert offset.offset_from_step(10 * PS, 0.0, 1.0) > 0
+    assert offset.offset_from_step(-10 * PS, 0.0, 1.0) < 0
+
+
+@pytest.mark.parametrize("misalignments, steps, message", [
+    ([1e-12], [1e-12], "at least 2"),
+    ([1e-12, 2e-12], [1e-12, 2e-12], "under 5.00 ps"),
+    ([0.0, 30e-12], [0.0, math.inf], "not finite"),
+    ([0.0, 30e-12, 1e-12], [0.0, 1e-12], "equal-length"),
+])
+def test_injection_gain_refuses_bad_points(misalignments, steps, message):
+    with pytest.raises(MeasureError, match=message):
+        offset.injection_gain(misalignments, steps)
+
+
+def test_offset_refuses_a_vanishing_gain():
+    with pytest.raises(MeasureError, match="under 0.05"):
+        offset.offset_from_step(10 * PS, 0.0, 0.01)
+    with pytest.raises(MeasureError, match="not a number"):
+        offset.offset_from_step("garbled", 0.0, 1.0)
+
+
+@pytest.mark.parametrize("neutral_ps", [-42.0, 17.5])
+def test_neutral_point_of_a_bent_response(neutral_ps):
+    def response(d):
+        return 1.1 * (d - neutral_ps * PS) + 2e9 * (d - neutral_ps * PS) ** 2
+
+    near = (neutral_ps + 0.8) * PS
+    found = offset.neutral_point([0.0, near], [response(0.0), response(near)])
+    assert found == pytest.approx(neutral_ps * PS, abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("misalignments, steps, message", [
+    ([0.0], [1e-12], "two misalignments"),
+    ([0.0, 1e-13], [1e-12, 2e-12], "at one misalignment"),
+    ([0.0, 30e-12], [10e-12, -5e-12], "step falls"),
+    ([0.0, math.nan], [10e-12, 20e-12], "not finite"),
+])
+def test_neutral_point_refuses_bad_points(misalignments, steps, message):
+    with pytest.raises(MeasureError, match=message):
+        offset.neutral_point(misalignments, steps)
+
+
+# select window margins
+
+def test_window_margins_of_a_planted_window():
+    reft = [10.00e-9 + 4 * PS]
+    r7 = [8.4e-9, 10.00e-9]
+    r7_falls = [9.2e-9, 10.80e-9]
+    r3 = [9.2e-9 + 2 * PS, 10.80e-9 + 3 * PS]
+    margins = offset.window_margins(9.85e-9, 10.65e-9, reft, r7, r7_falls, r3)
+    assert margins["rise"] == pytest.approx(150 * PS, abs=1e-6 * PS)
+    assert margins["fall"] == pytest.approx(150 * PS, abs=1e-6 * PS)
+    late = offset.window_margins(9.85e-9, 10.95e-9, reft, r7, r7_falls, r3)
+    assert late["fall"] == pytest.approx(-150 * PS, abs=1e-6 * PS)
+
+
+def test_window_margins_refuse_missing_edges():
+    with pytest.raises(MeasureError, match="no feedback falling edge"):
+        offset.window_margins(9.85e-9, 10.65e-9, [10e-9], [10e-9], [9e-9], [11e-9])
+    with pytest.raises(MeasureError, match="at least 1"):
+        offset.window_margins(9.85e-9, 10.65e-9, [], [10e-9], [11e-9], [11e-9])
+
+
+# binary raw files
+
+def raw_file(path, names, rows, points=None):
+    header = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points or len(rows)}", "Variables:"]
+    header += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    body = b"".join(struct.pack(f"<{len(names)}d", *row) for row in rows)
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
+
+
+def test_last_point_of_a_raw_file(tmp_path):
+    path = tmp_path / "run.raw"
+    raw_file(path, ["time", "v(x1.r7)", "v(x1.fb)"], [(0.0, 0.1, 0.2), (1e-9, 1.7, 0.05)])
+    assert offset.last_point(path) == {"time": 1e-9, "v(x1.r7)": 1.7, "v(x1.fb)": 0.05}
+
+
+def test_truncated_or_foreign_raw_files_raise(tmp_path):
+    path = tmp_path / "short.raw"
+    raw_file(path, ["time", "v(a)"], [(0.0, 0.1)], points=3)
+    with pytest.raises(MeasureError, match="truncated"):
+        offset.last_point(path)
+    text = tmp_path / "text.raw"
+    text.write_text("Title: test\nValues:\n0 0\n")
+    with pytest.raises(MeasureError, match="not a binary raw file"):
+        offset.last_point(text)
+    with pytest.raises(MeasureError, match="cannot read"):
+        offset.last_point(tmp_path / "missing.raw")
+
+
+# known answer on transistors: a planted delay in the detector's reference tap
+
+def bench_figures(tmp_path, name, netlist_dir):
+    proc = subprocess.run([sys.executable, str(ROOT / "benches" / "pfdcp.py"), "--corner", "tt",
+                           "--netlist-dir", str(netlist_dir), "--dir", str(tmp_path / name)],
+                          capture_output=True, text=True, cwd=ROOT)
+    (tmp_path / f"{name}.log").write_text(proc.stdout + proc.stderr)
+    figures = {}
+    for line in proc.stdout.splitlines():
+        key, _, value = line.partition(" = ")
+        if value:
+            figures[key.strip()] = float(value)
+    assert "static_phase_error_ps" in figures, proc.stderr[-2000:]
+    return figures
+
+
+@pytest.mark.skipif(not os.environ.get("PFDCP_KNOWN_ANSWER"),
+                    reason="two transistor runs of the offset bench; set PFDCP_KNOWN_ANSWER=1")
+def test_planted_reference_tap_delay_moves_the_offset_by_minus_itself(tmp_path):
+    plain = tmp_path / "plain"
+    planted = tmp_path / "planted"
+    for folder in (plain, planted):
+        folder.mkdir()
+        for path in (ROOT / "netlist").glob("*.spice"):
+            (folder / path.name).write_text(path.read_text())
+    # two inverters like the tap's own, so the detector sees an edge of the same shape
+    core = (planted / "trellis_core.spice").read_text()
+    lines = core.splitlines()
+    taps = [k for k, line in enumerate(lines) if line.lower().startswith("xrefbuf ")]
+    assert len(taps) == 1 and " REF_PFD " in lines[taps[0]]
+    lines[taps[0]] = lines[taps[0]].replace(" REF_PFD ", " REF_PFD_EARLY ")
+    ends = [k for k, line in enumerate(lines) if line.lower().startswith(".ends trellis_core")]
+    assert len(ends) == 1
+    lines[ends[0]:ends[0]] = [PLANTED_GATE.format(out="REF_PFD_MID", inp="REF_PFD_EARLY"),
+                              "cplant REF_PFD_MID VSS 10f",
+                              PLANTED_GATE.format(out="REF_PFD", inp="REF_PFD_MID")]
+    (planted / "trellis_core.spice").write_text("\n".join(lines) + "\n")
+
+    before = bench_figures(tmp_path, "run_plain", plain)
+    after = bench_figures(tmp_path, "run_planted", planted)
+    delay = (after["ref_tap_delay_ps"] - before["ref_tap_delay_ps"]) * PS
+    moved = {name: (after[name] - before[name]) * PS
+             for name in ("static_phase_error_ps", "neutral_offset_ps", "null_after_r7_ps")}
+    print(f"planted delay {delay / PS:.2f} ps, moved " +
+          ", ".join(f"{name} {value / PS:.2f} ps" for name, value in moved.items()))
+    assert delay > 10 * PS
+    assert moved["null_after_r7_ps"] == pytest.approx(-delay, rel=0.1)
+    assert moved["static_phase_error_ps"] == pytest.approx(-delay, rel=0.1)
