@@ -1,0 +1,148 @@
+import json
+import math
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+import numpy as np
+
+from .loop import Loop
+from .transfer import Plant
+
+BAND_LOW_HZ = 100e3
+BAND_HIGH_HZ = 78e6
+REFERENCE_JITTER_S = (1e-12, 3e-12)
+
+
+class MissingData(Exception):
+    pass
+
+
+def _grid(points=4000):
+    return np.logspace(math.log10(BAND_LOW_HZ), math.log10(BAND_HIGH_HZ), points)
+
+
+def _integrate(psd, f):
+    return float(np.sum(0.5 * (psd[1:] + psd[:-1]) * np.diff(f)))
+
+
+def reference_psd(fit, sigma_s):
+    """One-sided PSD (s^2/Hz) of white reference edge jitter, flat up to f_ref / 2."""
+    return 2 * sigma_s**2 / fit.f_ref
+
+
+def output_jitter_from_reference(fit, code, sigma_s, icp=1):
+    """rms output time error from white reference jitter, 100 kHz to 78 MHz."""
+    f = _grid()
+    gain = np.abs(Plant(fit, code, icp).reference_to_output(f)) ** 2
+    return math.sqrt(_integrate(gain * reference_psd(fit, sigma_s), f))
+
+
+def jitter_table(fit, icp=1, sigmas=REFERENCE_JITTER_S):
+    return [dict(code=code, beta=fit.beta_eff[code],
+                 **{f"jitter_{s * 1e12:g}ps_s": output_jitter_from_reference(fit, code, s, icp)
+                    for s in sigmas})
+            for code in range(len(fit.beta_eff))]
+
+
+def simulated_jitter_from_reference(fit, code, sigma_s, duration_s=10e-6, seed=1, icp=1):
+    """rms time error of the ring's edges in the edge-by-edge loop, offset removed, as a check."""
+    loop = Loop(fit, seed=seed, ref_jitter_rms_s=sigma_s)
+    band, vctrl = fit.lock_band()
+    loop.preset(band, vctrl)
+    loop.icp = icp
+    loop.beta_code = code
+    loop.advance(3e-6)
+    loop.record_edges = True
+    loop.advance(3e-6 + duration_s)
+    edges = np.array(loop.edges)
+    index = np.arange(len(edges))
+    slope, offset = np.polyfit(index, edges, 1)
+    error = edges - (slope * index + offset)
+
+    # same band as the integration, by FFT of the edge-time error
+    spectrum = np.fft.rfft(error * np.hanning(len(error)))
+    freq = np.fft.rfftfreq(len(error), slope)
+    spectrum[(freq < BAND_LOW_HZ) | (freq > BAND_HIGH_HZ)] = 0
+    power = np.sum(np.abs(spectrum[1:]) ** 2) * 2 / (len(error) * np.sum(np.hanning(len(error)) ** 2))
+    return float(math.sqrt(power))
+
+
+@dataclass
+class NoiseInputs:
+    """Transistor-level inputs of the random-jitter estimate, from the ring and pump benches.
+
+    isf_per_charge_rms and isf_per_charge_dc are the ring's phase step per kick charge at a ring
+    node (rad/C, python3 -m model.isf), node_current_psd_a2hz the white drain-noise PSD at a ring
+    node over the cycle's bias points from .noise, flicker_corner_hz its 1/f corner, and
+    pump_current_psd_a2hz the pump's output noise PSD in lock from .noise.
+    """
+    isf_per_charge_rms: float = None
+    isf_per_charge_dc: float = None
+    nodes: int = None
+    node_current_psd_a2hz: float = None
+    flicker_corner_hz: float = None
+    pump_current_psd_a2hz: float = None
+    reference_jitter_s: float = 1e-12
+    source: str = ""
+
+    def missing(self):
+        return [f.name for f in fields(self) if f.name != "source" and getattr(self, f.name) is None]
+
+    @classmethod
+    def read(cls, path):
+        data = json.loads(Path(path).read_text())
+        known = {f.name for f in fields(cls)}
+        unknown = set(data) - known
+        if unknown:
+            raise MissingData(f"{path}: unknown names {sorted(unknown)}")
+        return cls(**data)
+
+
+def ring_phase_psd(inputs, f):
+    """One-sided phase PSD (rad^2/Hz) of the free ring, Hajimiri's form with its flicker corner."""
+    rms = inputs.isf_per_charge_rms
+    white = inputs.nodes * rms**2 * inputs.node_current_psd_a2hz / (2 * math.pi * f) ** 2
+    corner = inputs.flicker_corner_hz * (inputs.isf_per_charge_dc / rms) ** 2
+    return white * (1 + corner / f)
+
+
+def random_jitter(fit, code, inputs, icp=1):
+    """rms random jitter (s) from ring, pump and reference noise, 100 kHz to 78 MHz."""
+    missing = (inputs if inputs is not None else NoiseInputs()).missing()
+    if missing:
+        raise MissingData("random jitter needs " + ", ".join(missing))
+    plant = Plant(fit, code, icp)
+    f = _grid()
+    ring = ring_phase_psd(inputs, f) / (2 * math.pi * fit.f_out) ** 2
+    parts = {
+        "ring": _integrate(np.abs(plant.ring_to_output(f)) ** 2 * ring, f),
+        "pump": _integrate(np.abs(plant.pump_to_output(f)) ** 2 * inputs.pump_current_psd_a2hz, f),
+        "reference": _integrate(np.abs(plant.reference_to_output(f)) ** 2
+                                * reference_psd(fit, inputs.reference_jitter_s), f),
+    }
+    return math.sqrt(sum(parts.values())), {k: math.sqrt(v) for k, v in parts.items()}
+
+
+def plot(results, path):
+    """Jitter against beta for [(fit, rows), ...], one line per corner and reference jitter."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=100)
+    styles = {"jitter_1ps_s": ("1 ps", "o--"), "jitter_3ps_s": ("3 ps", "s-")}
+    for fit, rows in results:
+        betas = [row["beta"] for row in rows]
+        for key, (label, style) in styles.items():
+            axes.plot(betas, [row[key] * 1e12 for row in rows], style, markersize=3,
+                      label=f"{fit.corner}, {label} rms reference")
+    provisional = any(fit.provisional for fit, _ in results)
+    axes.set_title("output jitter against beta_eff, 100 kHz to 78 MHz (model, "
+                   + ("provisional fit)" if provisional else "fitted)"), fontsize=9)
+    axes.set_xlabel("beta_eff")
+    axes.set_ylabel("output jitter (ps rms)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": "python3 -m model plot (model/jitter.py)"})
+    plt.close(figure)
