@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/trellisclock.toml
+CORNERS := tt ss_hot ff_cold
 STAMP := build/.requirements
 
-.PHONY: setup sim test tables ring pfdcp signoff clean
+.PHONY: setup sim test tables ring pfdcp phases cells logic model refstop known-answer signoff clean
 
 setup: $(STAMP)
 
@@ -12,7 +13,9 @@ $(STAMP): requirements.txt
 
 # closed loop on transistors at the typical corner
 sim: setup
+	@echo "sim: closed loop on transistors at tt, about 20 CPU minutes of ngspice"
 	signoff sim $(CONFIG) loop --corner tt
+	@echo "sim: done"
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -21,11 +24,27 @@ test: setup
 tables: setup
 	$(PYTHON) sizing/tables.py
 
-ring: setup
-	for corner in tt ss_hot ff_cold; do signoff sim $(CONFIG) ring --corner $$corner || exit 1; done
+ring pfdcp phases: setup
+	for corner in $(CORNERS); do echo "$@ at $$corner"; signoff sim $(CONFIG) $@ --corner $$corner || exit 1; done
 
-pfdcp: setup
-	for corner in tt ss_hot ff_cold; do signoff sim $(CONFIG) pfdcp --corner $$corner || exit 1; done
+cells: setup
+	for bench in bias cp div lockdet vcmon refmon; do \
+	  for corner in $(CORNERS); do echo "$$bench at $$corner"; signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
+	done
+
+logic: setup
+	signoff sim $(CONFIG) logic
+
+model: setup
+	for corner in $(CORNERS); do $(PYTHON) -m model report --corner $$corner || exit 1; done
+
+# outside CI: the reference stopped for 300 ns in the closed loop, about 14 CPU minutes a beta
+refstop: setup
+	for beta in half one; do echo "refstop at tt, beta $$beta"; $(PYTHON) benches/refstop.py --corner tt --beta $$beta --dir build/refstop_$$beta || exit 1; done
+
+# outside CI: the offset bench against a planted delay in the detector's reference tap
+known-answer: setup
+	PFDCP_KNOWN_ANSWER=1 $(PYTHON) -m pytest -q -s tests/test_offset.py -k planted_reference_tap
 
 signoff: setup
 	signoff run $(CONFIG)

@@ -27,11 +27,12 @@ T_REF = 1 / F_REF
 EDGE = 100e-12
 CONTROL_OHMS = 1e3
 
-# preset band and control voltage of 625 MHz at each corner, from the ring bench (signoff sim ring),
-# whose ring runs about 1 % faster than the core's with its wire loads
+# preset band and control voltage of 625 MHz at each corner: tt and ff_cold from the ring bench
+# (signoff sim ring), ss_hot from the core's own lock point at beta 0 (loop run D), because there
+# the core's loads move the ring bench's 0.946 V to 1.018 V
 TUNING = {
     "behavioural": {"tt": (4, 0.85), "ss_hot": (4, 0.85), "ff_cold": (4, 0.85)},
-    "transistor": {"tt": (1, 0.71), "ss_hot": (2, 0.92), "ff_cold": (0, 0.69)},
+    "transistor": {"tt": (1, 0.71), "ss_hot": (2, 1.0), "ff_cold": (0, 0.68)},
 }
 
 

@@ -9,6 +9,11 @@ from one.
 Phase buffer and ring
 ---------------------
 
+The second ring's figures come from the ring bench (`python3 benches/ring.py --corner CORNER`,
+schematic, the same deck that `signoff sim signoff/trellisclock.toml ring` runs) and from scratch
+sizing sweeps of the ring with its eight phase buffers and a 10 uA IBRG source, which were not
+kept.
+
 Ring too slow with long drivers
    The first ring cut used L = 0.3 um drivers behind wide mux gates and ran at about 360 MHz in band
    3 at VCTRL 0.85 V (tt). Eleven units of long-channel gate load hung behind each mux. The drivers
@@ -38,29 +43,80 @@ Drivers at twice the minimum length
    At L = 0.3 um the unstarved ceiling was 610 MHz at tt. Drivers and mux gates are at 0.15 um,
    keepers at 0.3 um and feet at 0.5 um, where the flicker noise that matters is set.
 
-Ring compresses near its ceiling at ss_hot (open)
-   The unstarved pull-up, the mux and the loads hold the ring under about 850 MHz at ss_hot. To
-   keep 3 % of band overlap there, the VCTRL converter carries 46 to 67 % of the starving current,
-   far from light starving. The gain near 625 MHz is therefore 303 MHz/V at tt, 127 at ss_hot and
-   432 at ff_cold (ring bench), against 140 to 300 MHz/V. Band 7 spans only 1.063 times at
-   ss_hot, short of the largest step plus 3 %. The next cut refers the converter's share to IBRG
-   with a degenerated pair on a mirrored tail, takes fixed load out, and cuts the share to about
-   30 %.
+Ring compresses near its ceiling at ss_hot
+   The first ring's unstarved pull-up, the mux and the loads held it under about 850 MHz at ss_hot,
+   so the VCTRL converter carried 46 to 67 % of the starving current and the gain near 625 MHz was
+   303 MHz/V at tt, 127 at ss_hot and 432 at ff_cold. The second ring starves both sides of every
+   half from one current, each head and foot a base of 5 units with band slices of 1, 2 and 4, so
+   its frequency follows the starving current almost in proportion (band 0 to band 7 at 0.85 V is
+   2.4 times in frequency for 2.4 times in current, scratch sizing runs at tt).
 
 Frequency rises with temperature (open)
-   The converter's lvt threshold falls with temperature, so band 0 at 0.5 V runs at 368, 476 and
-   598 MHz at -40, 27 and 125 C (tt). A band chosen near 0.85 V at one end of the temperature
-   range leaves the window at the other at tt. The bias current is nearly flat over corners (10.0
-   to 10.4 uA), so a PTAT current would make this worse. The fix is the one above.
+   The first converter's lvt threshold fell with temperature, so band 0 at 0.5 V ran at 368, 476
+   and 598 MHz at -40, 27 and 125 C (tt). The converter now compares VCTRL with VMID in a pair of
+   split 5 uA tails joined by 80 kohm of res_high_po, with the tails copied from IBRG, so at VMID
+   the ring follows IBRG alone, and IBRG is flat within 0.45 % over temperature (bias bench). The
+   ring's own drift at a fixed band and VCTRL over temperature and supply has not been run on this
+   ring, so band-drift stays open.
 
 Band pass gates of nfet alone
    NB reaches 1.07 V at ss_hot, above what an nfet passes cleanly. Each band pass is a full
    transmission gate.
 
-Multiplicity 4 runs 3.4 % fast (open)
-   Stages 1 to 3 are one quarter instance of multiplicity 4 each, which halves the simulation time.
-   At tt, band 3 and 0.85 V, that ring runs at 836.0 MHz against 808.2 MHz for four separate
-   instances. The cause has not been found, so the tuning tables carry that error.
+Multiplicity on a subcircuit instance
+   The first ring used one quarter instance of multiplicity 4 for each of stages 1 to 3, and ran
+   3.4 % fast against four instances. The second ring made the error plain: with the scratch
+   sizing at tt, band 3 and 0.85 V it ran at 737.0 MHz against 877.5 MHz for four instances. A DC
+   run of a single quarter narrowed it to the driver and foot in series, whose node sat at 0.52 V
+   in the instance of multiplicity 4 against 0.78 V in four instances, while each device alone
+   and any kit device with its own m matched exactly. ngspice does not scale a stack inside an
+   instance of multiplicity m as m parallel stacks. Stages 1 to 3 are now ring_stage cells, four
+   quarters merged into devices of four times the multiplicity, which run at exactly the frequency
+   of four instances (661.9 and 831.7 MHz in bands 1 and 3 at 0.85 V, tt) and cost a third of the
+   simulation time. No subcircuit instance carries m.
+
+Device multiplicity ignored without hsa
+   The first sweeps of the symmetric stage ran at 96 to 300 MHz with frequency steps that counted
+   band bits rather than units. Kit devices are subcircuits, and ngspice applies their m only in
+   its HSPICE mode. Every deck and script run outside signoff sets ngbehavior=hsa, as signoff's
+   own start-up file does.
+
+Keepers against a starved pull-up
+   With heads and feet of the same strength, weaker keepers (L = 1 and 2 um) made the ring slower
+   or stopped it, because the cross-coupled pair is what holds the two halves in opposite phase.
+   The keepers are minimum devices at L = 0.3 um returned to the half's own head and foot.
+
+Falling edge slower than rising
+   With head and foot units sized in the same ratio to their reference diodes, falls were 1.4 to
+   1.9 times slower than rises, because the foot sits at 0.2 to 0.4 V with less drain voltage
+   than its diode. The foot unit is 1.55 um against a 5 um diode and the head unit 2.7 um against
+   12.5 um. The ring bench gives a worst ratio of 1.20 over every band and VCTRL point at tt, and
+   1.12 at 625 MHz (290 and 259 ps).
+
+Gain outside 140 to 300 MHz/V (open)
+   The ring bench gives 330 MHz/V at 625 MHz at tt (band 1, 0.70 V), 130 at ss_hot (band 2,
+   0.94 V) and 588 at ff_cold (band 0, 0.68 V). The converter's share rises with the ring's
+   current-to-frequency slope at ff_cold and falls with it at ss_hot, and the pair is steepest
+   below VMID, where its two drains sit at different voltages. The band overlap (at least 7.1 %)
+   and the range hold at every corner.
+
+Reference edges sharper than the ring's
+   With REFP and REFN from refbuf's large drivers at the mux inputs, the stage-0 edge followed a
+   much sharper input at injection than from R7, and the detector's tap of REFP ran through a
+   sharper edge than PH7's chain from R7. In the first closed loop on the symmetric ring (tt,
+   before the replica) REFP trailed R7 by 78 ps at the muxes at beta 0, and DJ at beta 1/2 was
+   41.6 ps (loop run B). REFP and REFN now drive a replica ring stage on the ring's bias and band, whose output
+   REFT is the mux's reference input and the detector's tap. REFT then trailed R7 by 44.8 ps
+   (loop run C at tt, DJ 47.2 ps).
+
+Mux load moved with the selects
+   Each stage-0 quarter loaded the input it had selected with its driver's gates and left the
+   other with an off gate, so at beta 0 R7 carried four sets of driver gates and REFT none, and at
+   beta 1/2 R7 lost two sets in every select window, which moved the ring's period every fourth
+   cycle. Each quarter now has a dummy mux with the opposite selects into a copy of the driver's
+   gates, so R7, R3, REFT and REFTB each drive one set per quarter whatever beta and SEL are. At
+   beta 0 REFT then lay -11.8 ps from R7 at tt and -1.0 ps at ss_hot, and DJ at beta 1/2 was 25.4
+   and 18.3 ps (loop run D, segments not yet settled).
 
 Charge pump and bias
 --------------------
@@ -87,14 +143,45 @@ Second zero-current state in the pump's cascode bias
    from converging.
 
 VCTRL held above VMID
-   In HOLD the buffer sensed the idle node, so VCTRL sat above VMID by the hold switch's drop and
-   took 450 ns to come within 10 mV. The buffer's inverting input now switches to VCTRL during
-   HOLD, and VCTRL reaches VMID in 28 to 45 ns.
+   In HOLD the first buffer sensed the idle node, so VCTRL sat above VMID by the hold switch's
+   drop. The second pump switches C1 straight across R1 under HOLD, and with C1 on the buffer's
+   output it rang (82 mV, 280 ns) and, at ss, -40 C and 1.71 V, its nmos switches lost drive to
+   the body effect. The buffer now always senses IDLE, the switches are lvt pmos, the Miller
+   capacitor is 3 pF, the tail 40 uA and the output stage 200 uA.
 
-C1 cannot reach VMID within 0.2 us
-   VCTRL reaches VMID within 45 ns at every corner, but C1 charges through R1 with a time constant
-   of 213 ns at tt and about 300 ns at ss_hot, so it needs 0.5 to 1.0 us to come within 10 mV. The
-   logic must keep HOLD asserted for 1.1 us before it releases it.
+C1 reaches VMID through R1
+   C1 charged through R1 with a time constant of 213 ns at tt and about 300 ns at ss_hot, so HOLD
+   needed 0.5 to 1.0 us. A transmission gate across R1 under HOLD brings both VCTRL and C1 within
+   10 mV of VMID in at most 171 ns at tt, ss_hot, ff_cold and the two crossings (cp bench).
+
+VMID from a divider of VDD
+   A divider of VDD put VMID at 0.945 V at 1.89 V, leaving 0.255 V of window above it. VMID is now
+   one IBCP unit through 83 kohm of res_high_po, and IBCP is the bias block's pump mix, whose
+   current times a res_high_po is flat. VMID lies within 7.5 mV of 0.85 V at each corner's own
+   supply, but moves by up to 24 mV from 1.71 to 1.89 V at ss, because the pump mix follows the
+   supply by 0.8 % over 90 mV (open).
+
+Beta-multiplier current followed temperature
+   The first bias gave IBRG of 0.83 to 1.22 times its 27 C value from -40 to 125 C. The bias now
+   adds a weak-inversion beta multiplier (5.4 uA, rising with temperature) and a Vgs over R core
+   (10.5 uA, falling) in two mixes: 44 % of the first for the ring, whose current is then flat
+   within 0.45 % over temperature and 1.06 % over supply at every process, and 36 % for the pump,
+   whose current times a res_high_po is flat. The monitors take one unit of the pump mix, which
+   holds vcmon's thresholds within 0.545 to 0.559 V and 1.139 to 1.167 V.
+
+Start-up latch of the Vgs over R core
+   At ss, -40 C and 1.71 V the core settled at 44 uA with the kick still on, because the kick held
+   the sensed node below the sensor's threshold. The sensor now watches the node that rises only
+   when the core conducts.
+
+Mirrors in triode over supply
+   With regular pmos mirrors (|Vth| about 1 V) core B's copy ran in triode and moved 14 % over
+   supply, and plain nmos sinks let IBMON move 4 %. lvt pmos mirrors and outputs with an lvt
+   cascode on the same gate bring both under 1.1 %.
+
+Ringing in current probes
+   With trap, the bias deck's zero-volt probes wandered by 1.5 % in steady state while every node
+   voltage was constant. The bias deck uses gear.
 
 Detector, divider and reference buffer
 --------------------------------------
@@ -118,12 +205,105 @@ Detector reset pulse at ss_hot
    The reset pulse is 214 ps at tt, 166 ps at ff_cold and 277 ps at ss_hot, above the 250 ps
    budget. A longer pulse only costs pump noise, so it stands for the first cut.
 
+Select window closed after the opposite edge
+   SEL was PH5 AND EN. In lock it reached the mux select nodes 90 to 117 ps late and closed 110
+   to 150 ps after R3 rose and R7 fell at the mux inputs, so the switched quarters held the old
+   levels against the advanced edge and the keepers pulled it back half a period later (231 ps
+   of DJ at tt in the first loop). The window is now PH3 AND ENS: PH3 is two stages ahead of the
+   injected PH7 edge, which centres the window on it once the 0.4 ns of buffer, gate and select
+   delay is added. A scratch run of the whole core at tt (band 0, VCTRL 1.0 V, beta 1/2, ring at
+   586 MHz) gave 431 ps from S0 rising to the injected edge and 468 ps from S0 falling to the next
+   opposite edge at the mux inputs.
+
+Select enable held for two windows at 1.4 GHz
+   ENS first sampled PRE on the CKW rise, only 90 degrees after PRE moves. At 1.4 GHz the divider
+   deck counted 20 SEL pulses in 64 cycles at tt, because ENS caught PRE late and stayed high
+   for two windows. ENS now samples on the CKE (PH0) rise, 135 degrees after PRE moves and 135
+   degrees before CKS rises. The deck then counts 16 at tt and ff_cold, and still 20 at ss_hot,
+   where the ring tops out at 859 MHz (open at 1.4 GHz and ss_hot only).
+
+Monitor cells
+-------------
+
+The figures come from benches/lockdet.sp, benches/vcmon.sp and benches/refmon.sp
+(`signoff sim signoff/trellisclock.toml BENCH --corner CORNER`, schematic) and from their runs
+with the behavioural models of the same ports.
+
+vcmon thresholds tracked temperature
+   With IBMON from a plain beta multiplier, IBMON times res_high_po was 0.354, 0.458 and 0.600 V
+   at -40, 27 and 125 C (tt), and the trips moved by +21 % at ss_hot and -13 % at ff_cold. IBMON
+   now comes from the bias block's pump mix.
+
+vcmon offset moved with temperature
+   A single-stage comparator followed by an inverter tripped where the inverter's threshold met
+   the mirror-load output, and the low trip moved by 13 mV at 125 C. The second stage is now a copy
+   of the mirror load against a matched current, so it switches where the pair balances.
+
+vcmon trip read late
+   At 90 uV/ns the trips lagged by up to 6 mV and showed 11 mV of false hysteresis. The deck ramps
+   at 18 uV/ns.
+
+lockdet window too wide
+   Four inverter stages gave a window of 159 ps at tt, because the sampler adds about 28 ps to the
+   chain's delay. Two stages give 106 ps (82 ps at ff_cold, 138 ps at ss_hot).
+
+lockdet deck too slow
+   2.5 ps skew steps over 196 cycles took 160 CPU seconds a corner. 4 ps steps over 114 cycles
+   take 45 s, with a threshold resolution of 2 ps.
+
+Logic
+-----
+
+The figures come from the logic bench (`signoff sim signoff/trellisclock.toml logic`), which runs
+the cocotb cases of tb/test_logic.py against the loop model under Icarus and the reset test
+tb/reset_tb.sv. The model's fit there is the provisional one.
+
+Register writes lost after reset
+   The register block leaves reset two clk78 cycles after rst_n, so the first writes were lost and
+   a case ran at ICP 1 and BETA 2 instead of its own settings. The bench waits 64 ns before writing
+   and the ICP 0 case checks ICP.
+
+False loss of lock on a beta step
+   Stepping beta from 1/4 to 0 left the ring 0.5 % off for a moment, the detector error reached
+   155 ps and the phase flags declared a loss. The window that holds a beta step and the next one
+   do not judge the phase flags. The count, vcmon and the watchdog still apply.
+
+Lock declared at the edge of the window
+   After a vcmon loss, acquire at beta 0 could declare lock with VCTRL outside the window and lose
+   it at the first beta step. Lock now also needs no vcmon flag lasting a whole window, and such a
+   flag from the second window of acquire moves the search to the neighbour on the flagged side.
+
+Model
+-----
+
+The figures come from `python3 -m model report --corner CORNER` and the tests in tests/test_model.py
+and tests/test_model_loop.py (model, provisional fit).
+
+Pump loop sees the edge before its correction
+   The detector compares the reference with the R7 edge before the mux moves it, so the pump
+   loop's low-frequency gain goes as 1/beta rather than as the held-phase 1/beta - 1/2, which halves
+   the settling time constant at beta 1 against the held form. The model takes crossover, margin
+   and settling from the detector's view, which matches its edge-by-edge loop within 2 % in the
+   VCTRL step and 6 % in time constant. The held-phase form still gives the output jitter.
+
+Charge kicks before the ring ran
+   Started from the travelling-wave pattern, the tt ring oscillated only after about 46 ns, so the
+   first kick run at 4 ns found no edges. The kick bench waits 60 ns.
+
+Event grid on floating-point time
+   The next vcmon tick, taken as floor(t / tick) + 1, landed on the present time when rounding left
+   t just below a tick, and the loop stopped advancing. Ticks and reference edges come from
+   integer counters.
+
 Closed loop
 -----------
 
 The behavioural figures come from `python3 benches/loop.py --behavioural all` at tt. Loop run A
 is defined below, and the sign-off run is `signoff run signoff/trellisclock.toml` through
-.ci/run.
+.ci/run. Loop runs B to E are `python3 benches/loop.py --corner CORNER` on the schematic of the
+second ring: B with the new select window and REFP at the muxes (tt), C with the replica stage
+(tt), D with the constant mux loads (tt and ss_hot, 1.2 + 1.3 us), and E as D with the tt
+segments of 0.8 + 2.2 us and the divider held in reset for 20 ns.
 
 Behavioural blocks with case-blind node names
    Inner nodes of the behavioural pump (up, dn) and divider (ck, rstb) were the same nets as the
@@ -156,13 +336,15 @@ Beta 0 segment not settled in 0.8 us
    low, and the detector error was still 18 ps when beta stepped at 0.8 us. The tt preset is now
    the loop's own lock point, the segment is 1.2 us long, and the settling band is 5 ps.
 
-Realignment moves the stage-0 edge by about 115 ps (open)
-   At beta 1/2 the output periods repeat as 1713.6, 1603.0, 1600.5 and 1482.9 ps (loop run A), so
-   each realignment pulls the edge by about 115 ps although REFP and R7 cross within 11 ps of each
-   other at the mux inputs. The pfdcp bench shows the same effect as a static phase error of
-   -87.7 ps at tt: REFP's edges are much faster than the ring's slow falling edges, and the stage-0
-   drivers follow their input edge. The next cut shapes REFP and REFN to the ring's edge rate and
-   speeds the ring's falling edge.
+Realignment moved the stage-0 edge by about 115 ps
+   At beta 1/2 the output periods repeated as 1713.6, 1603.0, 1600.5 and 1482.9 ps (loop run A), so
+   each realignment pulled the edge by about 115 ps and gave it back half a period later. The
+   first reading blamed REFP's fast edges alone. The main cause was the select window, which closed
+   110 to 150 ps after the next opposite edge reached the muxes, so the switched quarters held the
+   old levels against the advanced edge (see "Select window closed after the opposite edge"). The
+   window was moved, and the reference now reaches the muxes through a replica stage with constant
+   mux loads (see the ring notes). The pfdcp figure of -87.7 ps was that transient advance, not the
+   offset.
 
 Inner ring cells missing from the pfdcp deck
    signoff copies a listed cell and the inner cells that it uses only when the deck instantiates
@@ -180,6 +362,46 @@ Planted feedback inverter left the pfdcp bench without a figure
    a fault check does not count as a catch. The REFP search now spans a whole reference period
    and the stage-0 search half a ring period on each side of the feedback edge, so the bench
    reports the large offset instead.
+
+Jitter window at the coarse step
+   The loop bench held its jitter windows at 8 ps with a pulse source of zero width, whose corners
+   were meant as breakpoints. ngspice 45 set none, and the window ran at 32 ps like the rest of
+   the run, where one R7 crossing can move by about 10 ps. A gated sine on a 100 fF capacitor
+   holds the step near 8 ps inside the windows through its truncation error.
+
+First comparison off by 15 ps
+   The bench reads REF_IN to REF_PFD in a probe run with the reference 25 ns after reset, and
+   places the first reference edge from it. Through the replica stage that delay follows the
+   ring's bias, which takes about 13 ns to settle, so the first comparison came 134.8 ps instead
+   of 150 ps at tt (loop run D). The divider is now held in reset for 20 ns, so both runs compare after the bias
+   has settled.
+
+Beta 1/2 segment unsettled at tt
+   With settling judged on VCTRL, the period and DJ, the 1.3 us beta 1/2 segment at tt (loop run
+   D) left VCTRL's window means 2.5 mV apart and DJ rising from 17.7 to 25.4 ps between its two
+   windows. VCTRL
+   moves with a time constant near 1 us after the step. At tt the beta 0 segment, which settles in
+   0.3 us, is cut to 0.8 us and the beta 1/2 segment is 2.2 us. ss_hot settles in neither segment
+   (open).
+
+Pump drives VCTRL to the rail without the reference
+   In a transistor run with the reference stopped low for 300 ns (make refstop, tt), FB edges kept
+   coming with no reference edge, DN stayed on and VCTRL fell from 0.735 to 0.074 V. The phase
+   slipped by several ns, and at beta 1 the injection then held the ring in a false lock while
+   VCTRL ran up to the rail. refmon stopped the select pulses 20 ns after the last edge as it
+   should. The fix, freezing the detector while REFOK is low and keeping injection off until lock
+   is declared again at beta 0, is open.
+
+Offset bench read C1 as pump charge
+   Forcing VCTRL left C1 at its old voltage behind R1, and its current (9 fC a cycle for 15 mV)
+   was read as the pump's net charge, which faked a null 125 ps early. Every chained run now starts
+   C1's node at the forced voltage.
+
+Offset bench null search on the replica netlist (open)
+   The ring takes about 13 ns to settle after a VCTRL step, so a short run's mean frequency lags
+   its voltage, the secant for 625 MHz misses by 500 to 2,500 ppm, and the planned reference
+   delays land 10 to 35 ps off. On the present netlist the nominal tt run finds its null but
+   fails its null-line check, and mismatch samples do not find it. A run costs about 200 CPU s.
 
 Inline comments read as a cell name
    Device comments written after an asterisk in the middle of a line were read by signoff as the

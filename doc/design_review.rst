@@ -5,6 +5,8 @@ The plan was reviewed before any design work by readers who had no part in it, w
 requirements and the plan. Each finding below was shown with a failing case, worked by arithmetic
 and small behavioural recursions rather than circuit simulation, so its numbers are estimates. The
 plan was changed before the blocks were sized. A second reading of the plan later added cases R2-1 and R2-2.
+The first transistor loop was then read in the same way, with one open-loop deck of the tt ring
+and every edge of R0 to R7 tabulated, which gave findings RV-1 to RV-13.
 The last column names the bench or run that covers each case, or the release that will bring it.
 
 .. list-table::
@@ -107,3 +109,104 @@ The last column names the bench or run that covers each case, or the release tha
        with every quarter on the feedback and again with every quarter on REFP, and reports their
        difference. The mux-input reading is printed beside it for comparison.
      - pfdcp bench (static_phase_error and static_phase_error_corners, under 20 mismatch samples).
+   * - RV-1
+     - SEL (PH5 AND EN) reached the mux select nodes 90 to 117 ps late and closed 110 to 150 ps
+       after R3 rose and R7 fell at the mux inputs. The switched quarters held the old levels
+       against the advanced edge and the keepers pulled it back, so at tt and beta 1/2 the output
+       periods repeated as 1713.6, 1603.0, 1600.5 and 1482.9 ps (231 ps pk-pk, -18.8 dBc).
+     - blocking
+     - The window is PH3 AND ENS, with ENS retimed on PH0, so it is centred on the injected edge
+       at the muxes. A scratch run of the whole core at tt gave rise and fall margins of 431 and
+       468 ps. The tt loop at beta 1/2 now gives 41.6 ps pk-pk and -33.1 dBc (loop bench, tt).
+     - loop bench (dj_pp, ref_spur); the offset bench prints both margins at every corner.
+   * - RV-2
+     - The offset was read on the transient advance of one edge (-87.7 ps at tt), while open loop
+       the injection's neutral point lay +6 ps (beta 1/2) and +25 ps (beta 1) from the detector's
+       null.
+     - serious
+     - The offset bench finds the pump's null and reads the persistent step of one realignment at
+       beta 1 after the edge has gone once round the ring, over the injection gain of the same
+       run.
+     - offset bench (static_phase_error rows); a run with the reference tap delayed by a known
+       amount must move the offset by that amount within 10 %.
+   * - RV-3
+     - With unstarved pull-ups two quarters of four gave 79 % of the step of four, so beta 1/2
+       acted as 0.79.
+     - serious
+     - The ring stage is starved on both sides from one current. The longer of rise and fall over
+       the shorter is at most 1.201 at tt, 1.174 at ss_hot and 1.167 at ff_cold over every band and
+       VCTRL point (ring bench). The injection gain is not yet within 0.1 of beta (beta-eff in
+       signoff/pending).
+     - ring bench (edge_ratio_max); the offset bench prints beta_eff of every code.
+   * - RV-4
+     - The VCTRL converter followed an lvt threshold, so band 0 at 0.5 V ran at 368, 476 and
+       598 MHz at -40, 27 and 125 C (tt), and a band chosen cold left the window hot.
+     - serious
+     - The converter compares VCTRL with VMID in a degenerated pair whose tails are copied from
+       IBRG, so at VMID the ring follows IBRG alone.
+     - band_hold row, not built yet (band-drift in signoff/pending).
+   * - RV-5
+     - The loop bench judged settling on the detector error, which realignment hides while VCTRL
+       still moves, and it stopped before printing at ss_hot and ff_cold.
+     - serious
+     - Settling is judged on the means of VCTRL over successive windows and on the period and DJ
+       of two windows 1 us apart. Every figure is printed before a check may fail the run.
+     - tests/test_measure.py (a slow VCTRL ramp under a flat detector error is unsettled); loop
+       bench.
+   * - RV-6
+     - The first CI took 39.6 minutes on 8 cores with three of nine benches, which a two-core
+       machine cannot finish in 120 minutes.
+     - serious
+     - CI is held under 200 CPU minutes and each bench's CPU is given with every change.
+     - closing note of each change.
+   * - RV-7
+     - HOLD left C1 behind R1 (213 ns at tt), so cold-start lock overran 5 us.
+     - serious
+     - A transmission gate across R1 under HOLD. C1 and VCTRL come within 10 mV of VMID in at most
+       171 ns at every corner and crossing.
+     - cp bench (hold_c1_* figures); lock_time row through the logic against the model.
+   * - RV-8
+     - The ring's gain near 625 MHz spread from 127 to 432 MHz/V, so the beta 0 crossover spanned
+       1.9 to 6.5 MHz.
+     - moderate
+     - The converter was redesigned, but the second ring still gives 130 (ss_hot) to 588 MHz/V
+       (ff_cold). The model keeps every phase margin above 45 degrees with its provisional fit.
+     - ring bench (kvco_625_mhz_per_v); `python3 -m model report` (fails under 45 degrees). Open.
+   * - RV-9
+     - The band plan left half the overlap, not half the window, for drift and the search's error,
+       and a mid-rail VMID left 0.255 V of window at 1.89 V.
+     - serious
+     - VMID is an IBCP unit through res_high_po at 0.85 V (within 7.5 mV at each corner's own
+       supply, 24 mV over supply at ss). The overlap is at least 7.1 % at every corner. On a
+       timeout or a vcmon flag the search tries the neighbour on the flagged side.
+     - ring bench (band_overlap); cp bench (vmid_*); cocotb case with the target between two bands.
+   * - RV-10
+     - A beta multiplier gave IBRG of 0.83 to 1.22 times its 27 C value over temperature, and a
+       ring starved on both sides follows its current.
+     - blocking
+     - Two cores of opposite slope in a ring mix: IBRG within 0.45 % over temperature and 1.06 %
+       over supply at every process.
+     - bias bench (ibrg_temp_*, ibrg_supply_*).
+   * - RV-11
+     - The CI budget did not close at the slow corner's simulation rate.
+     - serious
+     - Stages 1 to 3 merge four quarters into devices of four times the multiplicity, a third of
+       the cost of separate quarters. The whole core still runs at 610 to 825 CPU s per simulated
+       us (loop run D), so the offset and phases benches stay out of CI until they are cheaper.
+     - closing note of each change (CPU of every bench).
+   * - RV-12
+     - Under realignment the phase flags fail only when the ring's error reaches 0.78 % at beta
+       1/2, where DJ is already 50 ps.
+     - serious
+     - At beta above 0 a vcmon flag lasting a whole count window is loss of lock.
+     - cocotb cases with VCTRL pinned at beta 1/2 and at beta 1 (loss at 0.14 and 0.28 % of ring
+       error).
+   * - RV-13
+     - A reference that stops low holds the switched quarters against the ring at beta 3/4 and 1,
+       the ring stops, DIV8 stops and the watchdog never fires.
+     - serious
+     - refmon, a one-shot on REF_LOG timed by IBMON and a capacitor, drives REFOK into the select
+       gate, so SEL falls without the reference or the ring (REFOK falls 17 to 29 ns after the
+       reference stops at any corner).
+     - refmon deck (refmon_stop, refmon_recover, refmon_running); the transistor run of the whole
+       core with the reference stopped is not built yet (reference-stop in signoff/pending).

@@ -8,17 +8,49 @@ ring stage 0's drivers (0, 1/4, 1/2, 3/4 or 1) switches from the ring's own feed
 buffered reference. At β = 0 the IP is a plain PLL.
 
 ```
- REF_IN ─> refbuf ─┬─ REFP, REFN ─────────────────────────────────────────┐
-                   ├─ REF_PFD ─> pfd ─UP, DN─> cp ─> lpf ─VCTRL─> ring ─R0..R7─> phbuf x8 ─> PH0..PH7
-                   └─ REF_LOG                  ^                   ^  ^               │
-                            FB ────────────────┘                   │  └── SEL ─┐      │
-                                  div <──────────── PH5, PH7 ──────┼───────────┼──────┘
-                                   └─> DIV8        bias ─IBCP, IBRG┘ (cp, ring)
+ REF_IN -> refbuf -+- REFP, REFN -> replica stage -> REFT -------------------------------------+
+                   +- REF_PFD (tap of REFT) -> pfd -UP, DN-> cp -> lpf -VCTRL-> ring -R0..R7-> phbuf x8 -> PH0..PH7
+                   +- REF_LOG -> refmon -REFOK-+        ^   lockdet              ^  ^  ^          |
+                              FB --------------+--------+-------------------------+  |  |          |
+                                  div <--- PH0, PH3, PH5, PH7 ---------------------+--+--+----------+
+                                   +-> SEL, DIV8       bias -IBCP, IBRG, IBMON-> cp, ring, monitors
 ```
+
+The reference reaches the stage-0 muxes through a replica ring stage on the ring's own bias and
+load, and the detector taps that replica's output, so the detector and the injection compare edges
+of the same shape. The select window is made from PH3 and PH0 and is centred on the injected edge.
 
 Every analog block is a hand-written subcircuit of SKY130 devices in `netlist/`, one block a file,
 and `netlist/trellis_core.spice` connects them. Sizes come from the scripts in `sizing/`, which read
 gm/ID and delay tables made by ngspice sweeps of the PDK's devices (`sizing/tables.py`).
+
+## Prerequisites
+
+| tool | use |
+|---|---|
+| `signoff` on PATH | the sign-off tool of this workplace; only a run whose last line is `SIGNOFF PASS` is signed off |
+| ngspice 45 | every transistor bench |
+| the SKY130 PDK under `$PDK_ROOT` (`sky130A`) | device models; the scripts stop if `PDK_ROOT` is unset |
+| Icarus Verilog 13 | the logic's cocotb bench and reset test |
+| Python 3.11 with `requirements.txt` | benches, model and tests (`make setup` installs them) |
+
+## Use
+
+| command | what it does | run time | exit status |
+|---|---|---|---|
+| `make sim` | runs the closed loop on transistors at tt and prints its figures | about 20 CPU minutes | 0 when the bench's own settling checks pass, else 1 after every figure is printed |
+| `make test` | runs the tests of the measurements, the model and the offset arithmetic | under a minute | 0 when every test passes |
+
+| further target | what it does |
+|---|---|
+| `make ring`, `make pfdcp`, `make phases` | that bench at tt, ss_hot and ff_cold |
+| `make cells` | the bias, pump, divider and monitor decks at the three corners |
+| `make logic` | the logic's cocotb cases and reset test |
+| `make model` | crossover, phase margin and settling of the loop model at every corner and beta code |
+| `make refstop` | the reference stopped for 300 ns in a transistor run of the core at beta 1/2 and 1 (outside CI) |
+| `make known-answer` | the offset bench against a planted delay in the detector's reference tap (outside CI) |
+| `make signoff` | the whole sign-off |
+| `make tables` | remakes the sizing tables |
 
 ## Ports of trellis_core
 
@@ -41,52 +73,48 @@ gm/ID and delay tables made by ngspice sweeps of the PDK's devices (`sizing/tabl
 
 Figures from schematic runs of ngspice 45 at the corners of the specification (tt at 1.8 V and
 27 °C, ss_hot at 1.71 V and 125 °C, ff_cold at 1.89 V and −40 °C). The run column names the
-command that made each figure.
+command that made each figure. Every unmet row is listed, with its reason, in `signoff/pending`.
 
-| figure | tt | ss_hot | ff_cold | limit |
-|---|---|---|---|---|
-| lowest frequency, band 0 at 0.5 V (MHz) | 476.5 | 485.4 | 475.7 | at most 560 |
-| highest frequency, band 7 at 1.2 V (MHz) | 1080 | 816.4 | 1400 | at least 700 |
-| smallest band overlap (%) | 10.3 | 3.85 | 19.75 | at least 3 |
-| oscillator gain at 625 MHz (MHz/V) | 303 | 127 | 432 | 140 to 300 (plan) |
-| static phase error, no mismatch (ps) | -87.7 | -11.1 | -117.2 | -30 to 30 |
-| static phase error under mismatch, 3 sigma bound of 20 samples (ps) | -171.9 | | | -30 to 30 |
-| detector error, last 32 cycles of each segment (ps) | 5.8 | bench stopped | bench stopped | at most 50 |
-| deterministic jitter at beta 1/2 (ps pp) | 231 | bench stopped | bench stopped | at most 30 |
-| reference spur at beta 1/2 (dBc) | -18.8 | bench stopped | bench stopped | at most -32 |
-| supply power in lock at beta 1/2, buffers included (mW) | 3.13 | | | at most 14 at tt |
-| settling at beta 0 (us) | 0.67 | | | |
-| REFP minus R7 at the mux inputs at beta 0 (ps) | 25.2 | | | |
-| ngspice CPU per simulated microsecond (s) | 380 | 358 | 535 | |
+| figure | tt | ss_hot | ff_cold | limit | run |
+|---|---|---|---|---|---|
+| lowest frequency, band 0 at 0.5 V (MHz) | 458.4 | 403.8 | 541.0 | at most 560 | ring bench |
+| highest frequency, band 7 at 1.2 V (MHz) | 1121 | 858.4 | 1504 | at least 700 | ring bench |
+| smallest band overlap (%) | 10.4 | 7.22 | 12.42 | at least 3 | ring bench |
+| oscillator gain at 625 MHz (MHz/V) | 330 | 130 | 490 | 140 to 300 (plan) | ring bench |
+| rise over fall of R0, worst band and VCTRL | 1.201 | 1.174 | 1.167 | at most 1.2 | ring bench |
+| detector lock error (ps) | LOCK_TT | 29.4 (unsettled) | 7.8 (unsettled) | at most 50 | loop bench |
+| deterministic jitter at beta 1/2 (ps pp) | DJ_TT | 18.3 (unsettled) | 35.8 (unsettled) | at most 30 | loop bench |
+| reference spur at beta 1/2 (dBc) | SPUR_TT | −38.4 (unsettled) | −31.7 (unsettled) | at most −32 | loop bench |
+| supply power in lock at beta 1/2, buffers included (mW) | POWER_TT | 3.30 | 4.25 | at most 14 at tt | loop bench |
+| REFT minus R7 at the muxes at beta 0 (ps) | REFT_TT | −1.0 | −5.4 | | loop bench |
+| ngspice CPU per simulated microsecond (s) | CPU_TT | 610 | 825 | | loop bench |
+| IBRG drift over −40 to 125 °C (%) | 0.42 | 0.44 | 0.19 | | bias deck |
+| C1 within 10 mV of VMID under HOLD (ns) | 101 | 128 | 69 | at most 200 (plan) | cp deck |
+| lockdet window, early and late (ps) | 106 | 138 | 82 | 60 to 160 (own row) | lockdet deck |
+| vcmon trips over 1.71 to 1.89 V (V) | 0.545 to 0.556, 1.139 to 1.161 | 0.548 to 0.559, 1.145 to 1.168 | 0.548 to 0.559, 1.145 to 1.168 | 0.53 to 0.57, 1.12 to 1.18 (own rows) | vcmon deck |
+| REFOK falls after the reference stops (ns) | 20.5 | 28.8 | 14.8 | at most 50 (own row) | refmon deck |
 
-Every figure comes from one `signoff run signoff/trellisclock.toml` (through `.ci/run`) on the
-schematic. The ring rows come from the ring bench, the static phase error from the pfdcp bench,
-and the rest from the loop bench. At ss_hot and ff_cold the loop locks, but the bench stops
-before printing because its settling checks fail, so the corners' loop rows are unmet. The CPU
-rates there come from the ngspice logs of the same run.
-Every unmet row is listed, with its reason, in `signoff/pending`.
+| logic figure | value | limit | run |
+|---|---|---|---|
+| cocotb cases against the model | 13, none failed | at least 7, no failure | logic bench |
+| outputs unknown after reset | 0 | 0 | logic bench |
+| cold start to locked at beta 1/2, tt fit (µs) | 3.757 | at most 5 | logic bench (model, provisional fit) |
 
-## Use
-
-Two commands do the whole set-up on a fresh machine:
-
-| command | what it does |
-|---|---|
-| `make sim` | runs the closed loop on transistors at tt and prints its figures |
-| `make test` | runs the tests of the project's own measurements |
-
-`make ring`, `make pfdcp` and `make signoff` run the ring bench and the detector bench at the three
-corners and the whole sign-off. `make tables` remakes the sizing tables.
+The ring, bias, cp, lockdet, vcmon and refmon figures come from `signoff sim
+signoff/trellisclock.toml BENCH --corner CORNER` or the same bench run as `python3 benches/ring.py
+--corner CORNER`. The tt loop figures come from `python3 benches/loop.py --corner tt` (loop run E
+in `doc/design_notes.rst`) and the ss_hot and ff_cold ones from loop run D, whose beta 1/2
+segments had not settled, so those corners' loop rows are unmet. The logic figures are from the
+RTL in Icarus against the loop model's provisional fit.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool of this workplace, on PATH, with ngspice and the
-SKY130 PDK under `$PDK_ROOT`. `signoff run signoff/trellisclock.toml` runs every bench at every
-corner and holds each figure to the specification's limits, which are copied unchanged into
-`signoff/trellisclock.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason.
-`.ci/run` installs what it needs, runs `make test`, runs `signoff run` on each configuration in
-`signoff/`, and prints `signoff/pending`.
+`signoff run signoff/trellisclock.toml` runs every bench at every corner and holds each figure to
+the specification's limits, which are copied unchanged into `signoff/trellisclock.limits.toml`,
+and to the project's own rows in `signoff/trellisclock.toml`. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`, with its reason. `.ci/run` installs what it
+needs, runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints
+`signoff/pending`.
 
 ## Layout of the repository
 
@@ -94,7 +122,9 @@ corner and holds each figure to the specification's limits, which are copied unc
 |---|---|
 | `netlist/` | the leaf blocks and `trellis_core.spice` |
 | `sizing/` | gm/ID and delay tables and the sizing script of each block |
+| `rtl/`, `tb/` | the SystemVerilog logic, its cocotb cases against the model and its reset test |
+| `model/` | the edge-by-edge loop model, its fit and its transfer functions |
 | `benches/` | ngspice decks and command benches, the measurements they use, and `behavioural/` models of every block |
 | `tests/` | tests of the measurements, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design review, design notes and plots |
+| `doc/` | design review, design notes, model tables and plots |
 | `signoff/` | the configuration, the copy of the limits, and the pending list |
