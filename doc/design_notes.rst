@@ -381,8 +381,12 @@ Beta 1/2 segment unsettled at tt
    D) left VCTRL's window means 2.5 mV apart and DJ rising from 17.7 to 25.4 ps between its two
    windows. VCTRL
    moves with a time constant near 1 us after the step. At tt the beta 0 segment, which settles in
-   0.3 us, is cut to 0.8 us and the beta 1/2 segment is 2.2 us. ss_hot settles in neither segment
-   (open).
+   0.3 us, was cut to 0.8 us and the beta 1/2 segment lengthened to 2.2 us (loop run E, 26.6 CPU
+   minutes). The segment still did not settle: VCTRL's window means lay 1.46 mV apart, the period
+   0.015 % and DJ moved from 25.1 to 28.5 ps between the windows. A longer segment does not fit a
+   30-minute run, so the beta 1/2 segment has to start from the model's operating point, which is
+   not built (open). ss_hot settled in neither segment in loop run D, whose preset lay 78 mV below
+   the core's lock point; its preset is now that lock point.
 
 Pump drives VCTRL to the rail without the reference
    In a transistor run with the reference stopped low for 300 ns (make refstop, tt), FB edges kept

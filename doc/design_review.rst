@@ -117,7 +117,8 @@ The last column names the bench or run that covers each case, or the release tha
      - blocking
      - The window is PH3 AND ENS, with ENS retimed on PH0, so it is centred on the injected edge
        at the muxes. A scratch run of the whole core at tt gave rise and fall margins of 431 and
-       468 ps. The tt loop at beta 1/2 now gives 41.6 ps pk-pk and -33.1 dBc (loop bench, tt).
+       468 ps. With the replica stage and constant mux loads of the same rework, the tt loop at
+       beta 1/2 gives 28.5 ps pk-pk and -34.2 dBc before it has settled (loop run E).
      - loop bench (dj_pp, ref_spur); the offset bench prints both margins at every corner.
    * - RV-2
      - The offset was read on the transient advance of one edge (-87.7 ps at tt), while open loop
