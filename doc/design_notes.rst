@@ -90,8 +90,8 @@ Falling edge slower than rising
    With head and foot units sized in the same ratio to their reference diodes, falls were 1.4 to
    1.9 times slower than rises, because the foot sits at 0.2 to 0.4 V with less drain voltage
    than its diode. The foot unit is 1.55 um against a 5 um diode and the head unit 2.7 um against
-   12.5 um. The ring bench gives a worst ratio of 1.20 over every band and VCTRL point at tt, and
-   1.12 at 625 MHz (290 and 259 ps).
+   12.5 um. The ring bench gives a worst ratio of 1.197 over every band and VCTRL point at tt, and
+   1.12 at 625 MHz (290 and 258 ps).
 
 Gain outside 140 to 300 MHz/V (open)
    The ring bench gives 330 MHz/V at 625 MHz at tt (band 1, 0.70 V), 130 at ss_hot (band 2,

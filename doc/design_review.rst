@@ -135,7 +135,7 @@ The last column names the bench or run that covers each case, or the release tha
        acted as 0.79.
      - serious
      - The ring stage is starved on both sides from one current. The longer of rise and fall over
-       the shorter is at most 1.201 at tt, 1.174 at ss_hot and 1.167 at ff_cold over every band and
+       the shorter is at most 1.197 at tt, 1.174 at ss_hot and 1.167 at ff_cold over every band and
        VCTRL point (ring bench). The injection gain is not yet within 0.1 of beta (beta-eff in
        signoff/pending).
      - ring bench (edge_ratio_max); the offset bench prints beta_eff of every code.

@@ -77,11 +77,11 @@ command that made each figure. Every unmet row is listed, with its reason, in `s
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 at 0.5 V (MHz) | 458.4 | 403.8 | 541.0 | at most 560 | ring bench |
-| highest frequency, band 7 at 1.2 V (MHz) | 1121 | 858.4 | 1504 | at least 700 | ring bench |
-| smallest band overlap (%) | 10.4 | 7.22 | 12.42 | at least 3 | ring bench |
+| lowest frequency, band 0 at 0.5 V (MHz) | 459.3 | 403.8 | 541.0 | at most 560 | ring bench |
+| highest frequency, band 7 at 1.2 V (MHz) | 1120 | 858.4 | 1504 | at least 700 | ring bench |
+| smallest band overlap (%) | 10.55 | 7.22 | 12.42 | at least 3 | ring bench |
 | oscillator gain at 625 MHz (MHz/V) | 330 | 130 | 490 | 140 to 300 (plan) | ring bench |
-| rise over fall of R0, worst band and VCTRL | 1.201 | 1.174 | 1.167 | at most 1.2 | ring bench |
+| longer over shorter of R0's rise and fall, worst band and VCTRL | 1.197 | 1.174 | 1.167 | at most 1.2 (own row) | ring bench |
 | detector lock error (ps) | 14.5 (unsettled) | 29.4 (unsettled) | 7.8 (unsettled) | at most 50 | loop bench |
 | deterministic jitter at beta 1/2 (ps pp) | 28.5 (unsettled) | 18.3 (unsettled) | 35.8 (unsettled) | at most 30 | loop bench |
 | reference spur at beta 1/2 (dBc) | −34.2 (unsettled) | −38.4 (unsettled) | −31.7 (unsettled) | at most −32 | loop bench |
@@ -101,8 +101,9 @@ command that made each figure. Every unmet row is listed, with its reason, in `s
 | cold start to locked at beta 1/2, tt fit (µs) | 3.757 | at most 5 | logic bench (model, provisional fit) |
 
 The ring, bias, cp, lockdet, vcmon and refmon figures come from `signoff sim
-signoff/trellisclock.toml BENCH --corner CORNER` or the same bench run as `python3 benches/ring.py
---corner CORNER`. The tt loop figures come from `python3 benches/loop.py --corner tt` (loop run E
+signoff/trellisclock.toml BENCH --corner CORNER`, except the ring's ss_hot and ff_cold columns,
+which come from the same bench run as `python3 benches/ring.py --corner CORNER` with the kit
+headers of `sizing/kit.py` (at tt the two differ by under 1 MHz). The tt loop figures come from `python3 benches/loop.py --corner tt` (loop run E
 in `doc/design_notes.rst`) and the ss_hot and ff_cold ones from loop run D. No corner's beta 1/2
 segment had settled by the bench's own judgment, so every loop row is unmet, lock_tt and power
 included, although their figures lie inside the limits. The logic figures are from the
