@@ -386,7 +386,9 @@ Beta 1/2 segment unsettled at tt
    0.015 % and DJ moved from 25.1 to 28.5 ps between the windows. A longer segment does not fit a
    30-minute run, so the beta 1/2 segment has to start from the model's operating point, which is
    not built (open). ss_hot settled in neither segment in loop run D, whose preset lay 78 mV below
-   the core's lock point; its preset is now that lock point.
+   the core's lock point. With its preset at that lock point both segments settled in the sign-off
+   run, with DJ 18.3 ps, spur -38.4 dBc and lock error 29.3 ps. In the same run the tt and ff_cold
+   loops did not finish within signoff's 30 minutes.
 
 Pump drives VCTRL to the rail without the reference
    In a transistor run with the reference stopped low for 300 ns (make refstop, tt), FB edges kept

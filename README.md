@@ -82,12 +82,12 @@ command that made each figure. Every unmet row is listed, with its reason, in `s
 | smallest band overlap (%) | 10.55 | 7.22 | 12.42 | at least 3 | ring bench |
 | oscillator gain at 625 MHz (MHz/V) | 330 | 130 | 490 | 140 to 300 (plan) | ring bench |
 | longer over shorter of R0's rise and fall, worst band and VCTRL | 1.197 | 1.174 | 1.167 | at most 1.2 (own row) | ring bench |
-| detector lock error (ps) | 14.5 (unsettled) | 29.4 (unsettled) | 7.8 (unsettled) | at most 50 | loop bench |
-| deterministic jitter at beta 1/2 (ps pp) | 28.5 (unsettled) | 18.3 (unsettled) | 35.8 (unsettled) | at most 30 | loop bench |
-| reference spur at beta 1/2 (dBc) | −34.2 (unsettled) | −38.4 (unsettled) | −31.7 (unsettled) | at most −32 | loop bench |
+| detector lock error (ps) | 14.5 (unsettled) | 29.3 | 7.8 (unsettled) | at most 50 | loop bench |
+| deterministic jitter at beta 1/2 (ps pp) | 28.5 (unsettled) | 18.3 | 35.8 (unsettled) | at most 30 | loop bench |
+| reference spur at beta 1/2 (dBc) | −34.2 (unsettled) | −38.4 | −31.7 (unsettled) | at most −32 | loop bench |
 | supply power in lock at beta 1/2, buffers included (mW) | 3.68 | 3.30 | 4.25 | at most 14 at tt | loop bench |
-| REFT minus R7 at the muxes at beta 0 (ps) | −17.3 | −1.0 | −5.4 | | loop bench |
-| ngspice CPU per simulated microsecond (s) | 528 | 610 | 825 | | loop bench |
+| REFT minus R7 at the muxes at beta 0 (ps) | −17.3 | −11.0 | −5.4 | | loop bench |
+| ngspice CPU per simulated microsecond (s) | 528 | 565 | 825 | | loop bench |
 | IBRG drift over −40 to 125 °C (%) | 0.42 | 0.44 | 0.19 | | bias deck |
 | C1 within 10 mV of VMID under HOLD (ns) | 101 | 128 | 69 | at most 200 (plan) | cp deck |
 | lockdet window, early and late (ps) | 106 | 138 | 82 | 60 to 160 (own row) | lockdet deck |
@@ -104,9 +104,10 @@ The ring, bias, cp, lockdet, vcmon and refmon figures come from `signoff sim
 signoff/trellisclock.toml BENCH --corner CORNER`, except the ring's ss_hot and ff_cold columns,
 which come from the same bench run as `python3 benches/ring.py --corner CORNER` with the kit
 headers of `sizing/kit.py` (at tt the two differ by under 1 MHz). The tt loop figures come from `python3 benches/loop.py --corner tt` (loop run E
-in `doc/design_notes.rst`) and the ss_hot and ff_cold ones from loop run D. No corner's beta 1/2
-segment had settled by the bench's own judgment, so every loop row is unmet, lock_tt and power
-included, although their figures lie inside the limits. The logic figures are from the
+in `doc/design_notes.rst`), the ss_hot ones from `signoff run signoff/trellisclock.toml` through
+`.ci/run`, where both segments settled from the core's own lock point, and the ff_cold ones from
+loop run D. At tt and ff_cold the beta 1/2 segment had not settled by the bench's own judgment, so
+lock_tt and power are unmet although their figures lie inside the limits. The logic figures are from the
 RTL in Icarus against the loop model's provisional fit.
 
 ## Sign-off
