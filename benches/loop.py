@@ -302,6 +302,30 @@ def load(workdir, name, columns, stop):
     return data
 
 
+def first_reference(setup, workdir, phase_error):
+    """First FB edge, REF_IN to REF_PFD delay, and the reference delay that puts the first
+    comparison phase_error after FB, from a run with the reference late."""
+    half = setup["vdd"] / 2
+    probe_ref = setup["reset_release"] + 25e-9
+    probe_stop = probe_ref + 3e-9
+    save = ["v(x1.fb)", "v(x1.ref_pfd)"]
+    run_ngspice(workdir, "start", deck(setup, probe_ref, probe_stop, save, "start.txt"))
+    data = load(workdir, "start.txt", save, probe_stop)
+    fb = measure.crossings(data["time"], data["v(x1.fb)"], half)
+    ref = measure.crossings(data["time"], data["v(x1.ref_pfd)"], half)
+    fb = fb[fb > setup["reset_release"]]
+    if not len(fb) or fb[0] > probe_ref:
+        raise BenchError("no FB edge before the probe reference edge; the ring or divider did not start")
+    ref = ref[ref > probe_ref]
+    if not len(ref):
+        raise BenchError("no REF_PFD edge after the probe reference edge")
+    refbuf_delay = ref[0] - probe_ref
+    ref_delay = fb[0] + phase_error - refbuf_delay
+    if ref_delay <= 0:
+        raise BenchError("first FB edge comes before the reference can; raise --reset-release-ns")
+    return fb[0], refbuf_delay, ref_delay
+
+
 # figures
 
 def plot(path, title, time, vctrl, ref_edges, errors):
@@ -360,24 +384,8 @@ def main():
     half = vdd / 2
 
     # free-running start: the first FB edge and the REF_IN to REF_PFD delay, with the reference late
-    probe_ref = args.reset_release_ns * 1e-9 + 25e-9
-    probe_stop = probe_ref + 3e-9
-    save = ["v(x1.fb)", "v(x1.ref_pfd)"]
-    run_ngspice(workdir, "start", deck(setup, probe_ref, probe_stop, save, "start.txt"))
-    data = load(workdir, "start.txt", save, probe_stop)
-    fb = measure.crossings(data["time"], data["v(x1.fb)"], half)
-    ref = measure.crossings(data["time"], data["v(x1.ref_pfd)"], half)
-    fb = fb[fb > setup["reset_release"]]
-    if not len(fb) or fb[0] > probe_ref:
-        raise BenchError("no FB edge before the probe reference edge; the ring or divider did not start")
-    ref = ref[ref > probe_ref]
-    if not len(ref):
-        raise BenchError("no REF_PFD edge after the probe reference edge")
-    refbuf_delay = ref[0] - probe_ref
-    ref_delay = fb[0] + args.phase_error_ps * 1e-12 - refbuf_delay
-    if ref_delay <= 0:
-        raise BenchError("first FB edge comes before the reference can; raise --reset-release-ns")
-    print(f"first FB edge {fb[0] * 1e9:.4f} ns, REF_IN to REF_PFD {refbuf_delay * 1e12:.1f} ps, "
+    first_fb, refbuf_delay, ref_delay = first_reference(setup, workdir, args.phase_error_ps * 1e-12)
+    print(f"first FB edge {first_fb * 1e9:.4f} ns, REF_IN to REF_PFD {refbuf_delay * 1e12:.1f} ps, "
           f"reference delay {ref_delay * 1e9:.4f} ns", file=sys.stderr)
 
     # beta switch halfway between reference edges, so SEL is low

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError
+from measure import MeasureError, _finite_number
 
 
 # input checks
@@ -26,23 +26,13 @@ def _times(values, what, minimum=1):
     return array
 
 
-def _number(value, what):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{what} is not a number: {value!r}") from None
-    if not math.isfinite(number):
-        raise MeasureError(f"{what} is not finite: {value!r}")
-    return number
-
-
 def _zones(zones):
     checked = []
     for k, zone in enumerate(zones):
         if len(zone) != 2:
             raise MeasureError(f"zone {k} must be a (start, stop) pair")
-        start = _number(zone[0], f"start of zone {k}")
-        stop = _number(zone[1], f"stop of zone {k}")
+        start = _finite_number(zone[0], f"start of zone {k}")
+        stop = _finite_number(zone[1], f"stop of zone {k}")
         if not start < stop:
             raise MeasureError(f"zone {k} starts at {start:g} s, not before its stop {stop:g} s")
         if checked and start <= checked[-1][1]:
@@ -76,7 +66,7 @@ def phase_fit(edges, zones=(), period=None, tau=None):
     bounds = [-math.inf] + [value for zone in zones for value in zone] + [math.inf]
     segments = [(bounds[2 * k], bounds[2 * k + 1]) for k in range(len(zones) + 1)]
     if tau is not None:
-        tau = _number(tau, "tau")
+        tau = _finite_number(tau, "tau")
         if tau <= 0:
             raise MeasureError(f"tau must be positive, got {tau:g}")
 
@@ -109,7 +99,7 @@ def phase_fit(edges, zones=(), period=None, tau=None):
         if not spans:
             raise MeasureError("no two edges of one type in one segment to give a period")
         period = float(np.median(spans))
-    period = _number(period, "period")
+    period = _finite_number(period, "period")
     if period <= 0:
         raise MeasureError(f"period must be positive, got {period:g}")
 
@@ -196,11 +186,11 @@ def cycle_step(edges, window, periods, period, zones=()):
     repeats every reference cycle, such as the reference's own edges coupling into
     the ring, is then read alike on both sides and drops out.
     """
-    start = _number(window[0], "window start")
-    stop = _number(window[1], "window stop")
+    start = _finite_number(window[0], "window start")
+    stop = _finite_number(window[1], "window stop")
     if not start < stop:
         raise MeasureError("read window is empty")
-    period = _number(period, "period")
+    period = _finite_number(period, "period")
     if period <= 0:
         raise MeasureError(f"period must be positive, got {period:g}")
     span = periods * period
@@ -229,8 +219,8 @@ def local_edge(edges, offsets, name, near, period, span=(2.5, 0.25), zones=()):
     from the same edges, and the carried times are averaged. Nothing after `near`
     enters, so a disturbance at `near` cannot move the answer.
     """
-    near = _number(near, "time")
-    period = _number(period, "period")
+    near = _finite_number(near, "time")
+    period = _finite_number(period, "period")
     if period <= 0:
         raise MeasureError(f"period must be positive, got {period:g}")
     if name not in offsets:
@@ -339,9 +329,9 @@ def offset_from_step(step, misalignment, gain, minimum_gain=0.05):
     offset is step / gain - d. It is positive when the reference is effectively
     later than the ring's edge at the detector's null.
     """
-    step = _number(step, "step")
-    misalignment = _number(misalignment, "misalignment")
-    gain = _number(gain, "gain")
+    step = _finite_number(step, "step")
+    misalignment = _finite_number(misalignment, "misalignment")
+    gain = _finite_number(gain, "gain")
     if gain < minimum_gain:
         raise MeasureError(f"injection gain {gain:.4g} is under {minimum_gain}, no offset follows")
     return step / gain - misalignment
@@ -392,8 +382,8 @@ def window_margins(select_rise, select_fall, reference_rises, feedback_rises, fe
     fall margin is the earlier of the next feedback fall and opposite-side rise less
     the select's fall. Both are positive when the window is safe.
     """
-    select_rise = _number(select_rise, "select rise")
-    select_fall = _number(select_fall, "select fall")
+    select_rise = _finite_number(select_rise, "select rise")
+    select_fall = _finite_number(select_fall, "select fall")
     if not select_rise < select_fall:
         raise MeasureError("select falls before it rises")
     middle = (select_rise + select_fall) / 2

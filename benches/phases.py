@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 import tempfile
@@ -16,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from loop import BenchError, load, run_ngspice  # noqa: E402
 
 CORE = ROOT / "netlist" / "trellis_core.spice"
 
@@ -31,10 +31,6 @@ START = {"tt": (1, 0.7281, 281), "ss_hot": (1, 1.0477, 125), "ff_cold": (0, 0.92
 SELECT = "x1.sel"
 MUX_SELECT = "x1.xring.s0"
 REFP = "x1.reft"
-
-
-class BenchError(Exception):
-    pass
 
 
 def parse_args():
@@ -197,32 +193,6 @@ def deck(setup, vctrl, stop, save, output, inject_at=None, ref_delay=None, fine=
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def run_ngspice(workdir, name, text):
-    (workdir / f"{name}.sp").write_text(text)
-    init = workdir / ".spiceinit"
-    if not init.exists():
-        init.write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = proc.stdout + proc.stderr
-    (workdir / f"{name}.log").write_text(log)
-    fatal = [line for line in log.splitlines()
-             if re.search(r"\berror\b|timestep too small|singular matrix|aborted", line, re.I)
-             and "error(s)" not in line.lower()]
-    if proc.returncode != 0 or fatal:
-        tail = "\n".join(fatal[:10]) or log[-2000:]
-        raise BenchError(f"ngspice failed in {workdir}/{name}.sp (exit {proc.returncode}):\n{tail}")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-
-def load(workdir, name, columns, stop):
-    data = measure.read_wrdata(workdir / name, columns)
-    if data["time"][-1] < stop * (1 - 1e-6):
-        raise BenchError(f"{name} ends at {data['time'][-1]:.4e} s, before {stop:.4e} s")
-    return data
 
 
 # servo

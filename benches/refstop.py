@@ -153,23 +153,7 @@ def main():
     half = vdd / 2
 
     # free-running start, as the loop bench
-    probe_ref = args.reset_release_ns * 1e-9 + 25e-9
-    probe_stop = probe_ref + 3e-9
-    save = ["v(x1.fb)", "v(x1.ref_pfd)"]
-    loop.run_ngspice(workdir, "start", loop.deck(setup, probe_ref, probe_stop, save, "start.txt"))
-    data = loop.load(workdir, "start.txt", save, probe_stop)
-    fb = measure.crossings(data["time"], data["v(x1.fb)"], half)
-    ref = measure.crossings(data["time"], data["v(x1.ref_pfd)"], half)
-    fb = fb[fb > setup["reset_release"]]
-    if not len(fb) or fb[0] > probe_ref:
-        raise BenchError("no FB edge before the probe reference edge; the ring or divider did not start")
-    ref = ref[ref > probe_ref]
-    if not len(ref):
-        raise BenchError("no REF_PFD edge after the probe reference edge")
-    refbuf_delay = ref[0] - probe_ref
-    ref_delay = fb[0] + args.phase_error_ps * 1e-12 - refbuf_delay
-    if ref_delay <= 0:
-        raise BenchError("first FB edge comes before the reference can; raise --reset-release-ns")
+    _, _, ref_delay = loop.first_reference(setup, workdir, args.phase_error_ps * 1e-12)
 
     # beta on halfway between reference edges, then the reference held low
     setup["beta_at"] = ref_delay + round((args.beta_us * 1e-6 - ref_delay) / T_REF) * T_REF + T_REF / 2
