@@ -295,6 +295,32 @@ Event grid on floating-point time
    t just below a tick, and the loop stopped advancing. Ticks and reference edges come from
    integer counters.
 
+Phases bench
+------------
+
+The figures come from `python3 benches/phases.py --corner CORNER` (schematic) on the first ring
+and on the present one, as each note says.
+
+Slow ring bias
+   The first ring's starving bias settled with a time constant near 8 ns, so its frequency needed
+   40 to 60 ns after start-up or a VCTRL step to come within 0.01 %. The bench waits 56 ns before
+   it reads the frequency.
+
+Uneven free-running spacing
+   With injection off, the first ring spaced its phases unevenly by 33 to 55 ps, worst at the 3 to
+   4 and 7 to 0 pairs, because its rising and falling edges differed. The symmetric ring gives
+   22.5 ps at tt. The known answer of DR-4 was run on the first ring: servoed 0.3 % low, the 7 to 0
+   pair moved by 19.2 ps against 20.0 ps from 0.3 % of 6.4 ns.
+
+Band switched with the injection
+   The first version switched every high control input with INJ, so band0 and icp0 changed in the
+   middle of the run and stopped the ring at ss_hot. Only INJ1 and INJ0 switch now.
+
+Ring pulled off its servoed frequency (open)
+   On the present netlist at tt the bench servoes the ring within 0.02 % with injection off, but
+   the ring sits 0.10 % off its target once injection runs, and the bench stops on that check
+   after printing a spacing error of 24.1 ps.
+
 Closed loop
 -----------
 
