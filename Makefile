@@ -3,7 +3,7 @@ CONFIG := signoff/trellisclock.toml
 CORNERS := tt ss_hot ff_cold
 STAMP := build/.requirements
 
-.PHONY: setup sim test tables ring pfdcp phases cells logic model refstop known-answer signoff clean
+.PHONY: setup sim test tables ring pfdcp phases injlock phases-known-answer cells logic model refstop crossings known-answer signoff clean
 
 setup: $(STAMP)
 
@@ -13,7 +13,7 @@ $(STAMP): requirements.txt
 
 # closed loop on transistors at the typical corner
 sim: setup
-	@echo "sim: closed loop on transistors at tt, about 20 CPU minutes of ngspice"
+	@echo "sim: closed loop on transistors at tt, about 35 CPU minutes of ngspice"
 	signoff sim $(CONFIG) loop --corner tt
 	@echo "sim: done"
 
@@ -24,7 +24,7 @@ test: setup
 tables: setup
 	$(PYTHON) sizing/tables.py
 
-ring pfdcp phases: setup
+ring pfdcp phases injlock: setup
 	for corner in $(CORNERS); do echo "$@ at $$corner"; signoff sim $(CONFIG) $@ --corner $$corner || exit 1; done
 
 cells: setup
@@ -41,6 +41,15 @@ model: setup
 # outside CI: the reference stopped for 300 ns in the closed loop, about 14 CPU minutes a beta
 refstop: setup
 	for beta in half one; do echo "refstop at tt, beta $$beta"; $(PYTHON) benches/refstop.py --corner tt --beta $$beta --dir build/refstop_$$beta || exit 1; done
+
+# outside CI: each block's shortest bench at slow and cold, fast and hot at 1.71 V, and the
+# passives against the transistors, about 40 CPU minutes
+crossings: setup
+	$(PYTHON) benches/crossings.py
+
+# outside CI: the phases bench with the ring servoed 0.3 % fast and slow, about 3 CPU minutes each
+phases-known-answer: setup
+	for offset in 0.3 -0.3; do $(PYTHON) benches/phases.py --corner tt --target-offset-pct $$offset --cycles 6 --dir build/phases_offset_$$offset || exit 1; done
 
 # outside CI: the offset bench against a planted delay in the detector's reference tap
 known-answer: setup

@@ -30,7 +30,7 @@ cw_ph0 ph0 0 4f
 vrst rstb 0 pwl(0 0 {6*tper} 0 {6*tper+100p} {vdd})
 xdut ph5 ph7 ph3 ph0 vdd rstb fb sel div8 vdd 0 div
 * next stages: both detector inputs on FB (a heavier load than in use), mux select wiring, one logic gate
-xload fb fb upl upbl dnl dnbl vdd 0 pfd
+xload fb fb vdd upl upbl dnl dnbl vdd 0 pfd
 csel sel 0 30f
 xn8 d8l div8 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xp8 d8l div8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

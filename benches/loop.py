@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-CELLS = ("refbuf", "pfd", "cp", "lpf", "bias", "ring", "phbuf", "div", "lockdet", "vcmon", "refmon")
+CELLS = ("refbuf", "pfd", "cp", "lpf", "bias", "ring", "phbuf", "div", "lockdet", "vcmon", "refmon", "phload")
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
 CORE = ROOT / "netlist" / "trellis_core.spice"
 
@@ -27,20 +27,25 @@ T_REF = 1 / F_REF
 EDGE = 100e-12
 CONTROL_OHMS = 1e3
 
-# preset band and control voltage of 625 MHz at each corner: tt and ff_cold from the ring bench
-# (signoff sim ring), ss_hot from the core's own lock point at beta 0 (loop run D), because there
-# the core's loads move the ring bench's 0.946 V to 1.018 V
+# preset band and a first guess of the control voltage of 625 MHz at each corner; the bench
+# measures that voltage itself in free-running probes of the core
 TUNING = {
     "behavioural": {"tt": (4, 0.85), "ss_hot": (4, 0.85), "ff_cold": (4, 0.85)},
-    "transistor": {"tt": (1, 0.71), "ss_hot": (2, 1.0), "ff_cold": (0, 0.68)},
+    "transistor": {"tt": (1, 0.74), "ss_hot": (2, 1.0), "ff_cold": (0, 0.68)},
 }
 
+# run A (beta 0) length in us at each corner. After the first overshoot the phase error decays
+# with the filter zero's time constant (about 0.2 us), and the period holds 0.01 % only after
+# about 0.55 us at tt, so the second of two windows 0.3 us apart ends near 0.95 us.
+SEGMENT_BETA0 = {"tt": 0.95, "ss_hot": 0.8, "ff_cold": 0.9}
+SEGMENT_BETA0_OTHERWISE = 1.0
 
-# beta 0 and beta 1/2 segment lengths (us). At tt the beta 0 segment settles in 0.3 us and the
-# beta 1/2 segment needs about 1.3 us from the step to its first window, so it takes the time
-# that beta 0 does not need and the run stays near 3 us.
-SEGMENTS = {"tt": (0.8, 2.2)}
-SEGMENTS_OTHERWISE = (1.2, 1.3)
+# snapshot point: three quarters of a reference cycle after a rising REF_IN edge, where REF_IN is
+# flat, the detector and pump are idle and SEL is closed
+SNAPSHOT_PHASE = 0.75
+
+# nodes that the decks drive or that a snapshot must not pin
+DRIVEN = {"0", "sup", "vdd", "fine", "fine_gate", "inj3", "inj2", "inj1", "inj0", "rstb"}
 
 
 class BenchError(Exception):
@@ -53,24 +58,42 @@ def parse_args():
     parser.add_argument("--behavioural", default="",
                         help="cells replaced by benches/behavioural models, comma list or all")
     parser.add_argument("--band", type=int, help="preset band, 0 to 7")
-    parser.add_argument("--vctrl625", type=float, help="control voltage of 625 MHz in that band")
+    parser.add_argument("--vctrl-guess", type=float,
+                        help="first probe of the control voltage of 625 MHz in that band")
+    parser.add_argument("--tune-step", type=float, default=0.03,
+                        help="second probe's control voltage above the first (V)")
+    parser.add_argument("--tune-probes", type=int, default=3)
+    parser.add_argument("--tune-ns", type=float, default=45.0)
+    parser.add_argument("--tune-from-ns", type=float, default=20.0,
+                        help="start of the period measurement in a tuning probe")
     parser.add_argument("--vctrl-offset", type=float, default=0.02)
     parser.add_argument("--phase-error-ps", type=float, default=150.0,
                         help="first detector comparison, REF_PFD minus FB")
-    parser.add_argument("--segment1-us", type=float, help="beta 0 segment, default by corner")
-    parser.add_argument("--segment2-us", type=float, help="beta 1/2 segment, default by corner")
-    parser.add_argument("--window-us", type=float, default=16 * 6.4e-3,
-                        help="16 reference cycles")
+    parser.add_argument("--segment1-us", type=float, help="run A at beta 0, default by corner")
+    parser.add_argument("--charge-step-mv", type=float, default=10.0,
+                        help="forced VCTRL of the charge probes, either side of 625 MHz")
+    parser.add_argument("--charge-settle-cycles", type=int, default=8)
+    parser.add_argument("--charge-cycles", type=int, default=8)
+    parser.add_argument("--first-window-us", type=float, default=0.2,
+                        help="start of run B's first window")
+    parser.add_argument("--window-cycles", type=int, default=16,
+                        help="reference cycles of each judging window")
     parser.add_argument("--window-gap-us", type=float, default=1.0)
+    parser.add_argument("--fine-lead-cycles", type=int, default=5,
+                        help="reference cycles of fine step before each run B window")
     parser.add_argument("--max-step-ps", type=float, default=32.0,
                         help="50 steps a cycle while settling")
     parser.add_argument("--window-step-ps", type=float, default=8.0,
-                        help="200 steps a cycle in the last window")
+                        help="200 steps a cycle in run B's windows")
     parser.add_argument("--window-gap-beta0-us", type=float, default=0.3,
-                        help="gap of the two windows that judge the beta 0 segment")
+                        help="gap of the two windows that judge run A")
     parser.add_argument("--settle-vctrl-mv", type=float, default=1.0,
                         help="largest change of VCTRL's window mean in a settled segment")
     parser.add_argument("--dj-floor-ps", type=float, default=0.5)
+    parser.add_argument("--agreement-cycles", type=int, default=40,
+                        help="detector comparisons after the reference phase step")
+    parser.add_argument("--step-ps", type=float, default=100.0,
+                        help="reference phase step from run A's lock, reference later")
     parser.add_argument("--reset-release-ns", type=float, default=20.0,
                         help="divider held in reset while the ring's bias settles")
     parser.add_argument("--dir", help="work folder outside signoff")
@@ -229,12 +252,14 @@ def deck(setup, ref_delay, stop, save, output):
             "cfine fine 0 100f",
             "",
         ]
+    injected = int(bool(setup.get("inj_high")))
+    released = setup["reset_release"] is None
     controls = [
         ("band2", band >> 2 & 1, None), ("band1", band >> 1 & 1, None), ("band0", band & 1, None),
         ("inj3", 0, None), ("inj2", 0, None),
-        ("inj1", 0, setup.get("beta_at")), ("inj0", 0, setup.get("beta_at")),
+        ("inj1", injected, setup.get("beta_at")), ("inj0", injected, setup.get("beta_at")),
         ("icp1", 0, None), ("icp0", 1, None), ("hold", 0, None), ("pd", 0, None),
-        ("rstb", 0, setup["reset_release"]),
+        ("rstb", int(released), setup["reset_release"]),
     ]
     for name, value, switch_at in controls:
         lines.append(control_source(name, value, vdd, switch_at).rstrip())
@@ -245,19 +270,32 @@ def deck(setup, ref_delay, stop, save, output):
     ]
     lines += [f"cload{k} ph{k} 0 20f" for k in range(8)]
     lines += ["cref_log ref_log 0 5f", "cdiv8 div8 0 5f", ""]
+    if setup.get("force") is not None:
+        lines += ["* stiff control voltage: its current is the pump's",
+                  f"vforce vctrl 0 {setup['force']:.6g}", ""]
 
-    vstart = setup["vctrl_start"]
-    lines.append(f".ic v(vctrl)={vstart:.6g} v(x1.zero)={vstart:.6g}")
-    for node in setup["lpf_nodes"]:
-        lines.append(f".ic v(x1.xlpf.{node})={vstart:.6g}")
-    if setup["kick_ring"]:
-        # starting snapshot of a running ring, so it does not sit at its metastable point
-        levels = (1, 0, 0, 0, 0, 1, 1, 1)
-        for k, level in enumerate(levels):
-            lines.append(f".ic v(x1.r{k})={level * vdd:.6g}")
+    if setup.get("ic_lines") is not None:
+        lines += setup["ic_lines"]
+    else:
+        vstart = setup["vctrl_start"]
+        if setup.get("force") is None:
+            lines.append(f".ic v(vctrl)={vstart:.6g}")
+        lines.append(f".ic v(x1.zero)={vstart:.6g}")
+        for node in setup["lpf_nodes"]:
+            lines.append(f".ic v(x1.xlpf.{node})={vstart:.6g}")
+        if setup["kick_ring"]:
+            # starting snapshot of a running ring, so it does not sit at its metastable point
+            levels = (1, 0, 0, 0, 0, 1, 1, 1)
+            for k, level in enumerate(levels):
+                lines.append(f".ic v(x1.r{k})={level * vdd:.6g}")
+    snapshot = [f"wrnodev {setup['snapshot']}"] if setup.get("snapshot") else []
+
+    # KLU cannot pin a node that only XSPICE inputs touch, as behavioural blocks have, so a
+    # snapshot start on them uses the sparse solver
+    solver = "sparse" if setup.get("ic_lines") is not None and setup["includes"] else "klu"
     lines += [
         "",
-        ".options method=trap klu",
+        f".options method=trap {solver}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -266,6 +304,7 @@ def deck(setup, ref_delay, stop, save, output):
         f"save {' '.join(save)}",
         f"tran {setup['max_step']:.4e} {stop:.6e} 0 {setup['max_step']:.4e}",
         f"wrdata {output} {' '.join(save)}",
+        *snapshot,
         "rusage all",
         "quit",
         ".endc",
@@ -348,6 +387,225 @@ def plot(path, title, time, vctrl, ref_edges, errors):
     plt.close(figure)
 
 
+# snapshot and continuation
+
+def read_snapshot(path):
+    """{node: volts} from the .ic lines that ngspice's wrnodev writes."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"^\s*\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", line, re.I)
+        if match:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{path}: unreadable line {line!r}") from None
+    if not values:
+        raise BenchError(f"{path} holds no .ic line")
+    return values
+
+
+def snapshot_lines(values, replace=None, drop=()):
+    """.ic lines of a snapshot with driven and internal device nodes and the nodes of `drop`
+    left out, and the nodes of `replace` set to its values."""
+    replace = {node.lower(): value for node, value in (replace or {}).items()}
+    lines = []
+    for node, value in values.items():
+        if node in replace or node in drop or "#" in node or node in DRIVEN or node.endswith("_drv"):
+            continue
+        if not math.isfinite(value):
+            raise BenchError(f"snapshot node {node} is at {value:g} V")
+        lines.append(f".ic v({node})={value:.9g}")
+    if "x1.r7" not in values:
+        raise BenchError("the snapshot has no ring node x1.r7")
+    lines += [f".ic v({node})={value:.9g}" for node, value in replace.items()]
+    return lines
+
+
+def filter_nodes(values, vctrl, c1):
+    """Snapshot values of the filter at a new VCTRL and C1.
+
+    The filter's inner nodes move with C1, so its resistor and capacitor bodies keep the
+    small drops they had."""
+    shift = c1 - values["x1.zero"]
+    moved = {node: value + shift for node, value in values.items() if node.startswith("x1.xlpf.")}
+    moved["x1.zero"] = c1
+    if vctrl is not None:
+        moved["vctrl"] = vctrl
+    return moved
+
+
+def split_time(ref_delay, cycles, phase=SNAPSHOT_PHASE):
+    """End of a run `phase` of a reference cycle after the middle of REF_IN's rising edge
+    number `cycles`."""
+    return ref_delay + cycles * T_REF + EDGE / 2 + phase * T_REF
+
+
+def continued_delay(ref_delay, split):
+    """Pulse delay of a run that starts at `split` and keeps the reference's edges in phase."""
+    delay = (ref_delay - split) % T_REF
+    return delay if delay > EDGE else delay + T_REF
+
+
+def charge_zero(points):
+    """Control voltage of zero net pump charge, on the line through the two points nearest it.
+
+    points are (vctrl, charge per reference cycle). The charge must fall as VCTRL rises: a
+    faster ring comes early and the detector pumps down."""
+    points = sorted(points)
+    if len(points) < 2:
+        raise BenchError("two charge probes are needed")
+    v = np.array([p[0] for p in points])
+    q = np.array([p[1] for p in points])
+    if np.any(np.diff(v) <= 0) or np.any(np.diff(q) >= 0):
+        raise BenchError(f"net charge does not fall as VCTRL rises: {points}")
+    if q[0] > 0 > q[-1]:
+        i = int(np.flatnonzero(q <= 0)[0]) - 1
+    elif q[-1] >= 0:
+        i = len(v) - 2
+    else:
+        i = 0
+    return float(v[i] - q[i] * (v[i + 1] - v[i]) / (q[i + 1] - q[i]))
+
+
+# probes
+
+def free_frequency(setup, workdir, name, vctrl, stop, start):
+    """Ring frequency with VCTRL forced, from PH0's mean period after `start`."""
+    run = dict(setup, force=vctrl, vctrl_start=vctrl)
+    save = ["v(ph0)"]
+    cpu = run_ngspice(workdir, name, deck(run, stop - 3e-9, stop, save, f"{name}.txt"))
+    data = load(workdir, f"{name}.txt", save, stop)
+    edges = measure.crossings(data["time"], data["v(ph0)"], setup["vdd"] / 2)
+    edges = edges[edges >= start]
+    if len(edges) < 10:
+        raise BenchError(f"{name}: {len(edges)} PH0 edges after {start:.3e} s at {vctrl:.4f} V")
+    return (len(edges) - 1) / (edges[-1] - edges[0]), cpu
+
+
+def tune(setup, workdir, guess, step, probes, stop, start):
+    """Measured (vctrl, frequency) points and the control voltage of 625 MHz in the preset band.
+
+    The second probe is `step` above the first and every further one sits at the secant's
+    estimate, until the estimate lies within a quarter step of a probe."""
+    points, cpu = [], 0.0
+    target = 4 * F_REF
+    v = guess
+    for k in range(probes):
+        f, used = free_frequency(setup, workdir, f"tune{k}", v, stop, start)
+        cpu += used
+        points.append((v, f))
+        print(f"tuning probe {k}: {v:.4f} V, {f / 1e6:.3f} MHz", file=sys.stderr)
+        if len(points) < 2:
+            v = guess + step
+            continue
+        (v1, f1), (v2, f2) = sorted(points, key=lambda p: abs(p[1] - target))[:2]
+        if f1 == f2:
+            raise BenchError(f"tuning probes at {v1:.4f} and {v2:.4f} V give one frequency")
+        estimate = v1 + (target - f1) * (v2 - v1) / (f2 - f1)
+        if min(abs(estimate - p[0]) for p in points) < abs(step) / 4 or k == probes - 1:
+            return sorted(points), estimate, cpu
+        v = estimate
+    raise BenchError("tuning needs two or more probes")
+
+
+def pump_charge(setup, workdir, name, ic_lines, vctrl, settle_cycles, cycles):
+    """Net pump charge per reference cycle with VCTRL forced, INJ at beta 1/2 and the
+    realignment settled, from the forcing source's current over whole reference cycles."""
+    stop = (settle_cycles + cycles) * T_REF
+    run = dict(setup, force=vctrl, ic_lines=ic_lines, inj_high=True, reset_release=None,
+               kick_ring=False, fine=[])
+    save = ["i(vforce)", "v(x1.ref_pfd)", "v(x1.fb)"]
+    cpu = run_ngspice(workdir, name, deck(run, setup["continued_delay"], stop, save, f"{name}.txt"))
+    data = load(workdir, f"{name}.txt", save, stop)
+    t = data["time"]
+    charge = measure.net_charge(t, data["i(vforce)"], settle_cycles * T_REF, stop) / cycles
+    half = setup["vdd"] / 2
+    ref = measure.crossings(t, data["v(x1.ref_pfd)"], half)
+    fb = measure.crossings(t, data["v(x1.fb)"], half)
+    try:
+        error = float(np.mean(measure.phase_errors(ref[ref > settle_cycles * T_REF], fb, t_end=stop)))
+    except MeasureError:
+        error = math.nan
+    return charge, error, cpu
+
+
+def model_fit(corner, band, points):
+    """The model's provisional fit of the corner with the preset band's tuning measured here."""
+    sys.path.insert(0, str(ROOT))
+    from model import fit as fitting, operating
+    base = fitting.provisional(corner if corner in fitting.RELEASE1 else "tt")
+    return operating.measured(base, band, points), operating
+
+
+# figures
+
+def aligned_end(edges, t_end):
+    """End of the judging windows, a quarter ring period after the last PH0 edge before t_end.
+
+    A window of whole reference cycles and an eighth that ends there holds 65 edges, so its
+    mean period spans 64 periods and counts no period of the pattern that injection repeats
+    every four periods twice. A window of 64 edges is biased by up to DJ / 63."""
+    quarter = T_REF / 16
+    before = edges[edges <= t_end - quarter]
+    if not len(before):
+        raise MeasureError(f"no PH0 edge before {t_end:.6e} s")
+    return float(before[-1] + quarter)
+
+
+def whole_cycles(seconds):
+    return max(1, round(seconds / T_REF)) * T_REF
+
+
+def judge(failures, label, t, vctrl, edges, begin, end, width, gap, args, dj_tol):
+    try:
+        found = measure.settling(t, vctrl, edges, begin, end, width, gap,
+                                 args.settle_vctrl_mv * 1e-3, dj_tol=dj_tol,
+                                 dj_floor=args.dj_floor_ps * 1e-12)
+    except MeasureError as error:
+        failures.append(f"{label} segment cannot be judged: {error}")
+        return None
+    if not found["settled"]:
+        windows = found["windows"]
+        failures.append(f"{label} segment UNSETTLED: VCTRL window means span "
+                        f"{found['vctrl_span'] * 1e3:.2f} mV, period "
+                        f"{windows['period_difference']:.2e} apart, DJ "
+                        f"{windows['first']['dj_pp'] * 1e12:.2f} and "
+                        f"{windows['second']['dj_pp'] * 1e12:.2f} ps")
+    return found
+
+
+def settling_figures(name, found):
+    windows = found["windows"]
+    return {
+        f"settled_{name}": float(found["settled"]),
+        f"settle_{name}_us": found["settle_time"] * 1e6,
+        f"vctrl_span_{name}_mv": found["vctrl_span"] * 1e3,
+        f"period_change_{name}_pct": windows["period_difference"] * 100,
+        f"dj_first_window_{name}_ps": windows["first"]["dj_pp"] * 1e12,
+        f"dj_second_window_{name}_ps": windows["second"]["dj_pp"] * 1e12,
+    }
+
+
+def flush(figures, failures, printed):
+    """Print the figures not yet printed, so a later run that fails leaves them behind."""
+    for name, value in figures.items():
+        if name in printed:
+            continue
+        printed.add(name)
+        if not np.isfinite(value):
+            failures.append(f"{name} is not finite")
+            continue
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def attempt(failures, label, function, *arguments, **options):
+    try:
+        return function(*arguments, **options)
+    except (MeasureError, BenchError, ValueError) as error:
+        failures.append(f"{label}: {error}")
+        return None
+
+
 def main():
     args = parse_args()
     behavioural = resolve_cells(args.behavioural)
@@ -366,9 +624,10 @@ def main():
     ring_kind = "behavioural" if "ring" in behavioural else "transistor"
     known = TUNING[ring_kind].get(args.corner)
     band = args.band if args.band is not None else (known[0] if known else None)
-    vctrl625 = args.vctrl625 if args.vctrl625 is not None else (known[1] if known else None)
-    if band is None or vctrl625 is None:
-        raise BenchError(f"no tuning of the {ring_kind} ring at {args.corner}; give --band and --vctrl625")
+    guess = args.vctrl_guess if args.vctrl_guess is not None else (known[1] if known else None)
+    if band is None or guess is None:
+        raise BenchError(f"no tuning of the {ring_kind} ring at {args.corner}; "
+                         "give --band and --vctrl-guess")
     if not 0 <= band <= 7:
         raise BenchError(f"band {band} is outside 0 to 7")
 
@@ -378,113 +637,181 @@ def main():
         lpf_nodes = inner_nodes(subckt_text(netlist_text, "lpf"), ["vctrl", "zero", "vss"])
 
     setup = dict(header=header, netlist=netlist, includes=includes, vdd=vdd, band=band,
-                 vctrl_start=vctrl625 + args.vctrl_offset, lpf_nodes=lpf_nodes,
+                 vctrl_start=guess, lpf_nodes=lpf_nodes,
                  kick_ring="ring" not in behavioural, max_step=args.max_step_ps * 1e-12,
                  reset_release=args.reset_release_ns * 1e-9)
     half = vdd / 2
+    cpu_runs = {}
 
+    # control voltage of 625 MHz in the preset band, free-running with VCTRL forced
+    points, vctrl625, cpu_runs["tune"] = tune(
+        setup, workdir, guess, args.tune_step, args.tune_probes, args.tune_ns * 1e-9,
+        args.tune_from_ns * 1e-9)
+    print(f"vctrl_625_v = {vctrl625:.6g}", flush=True)
+    printed = {"vctrl_625_v"}
+    if not 0.5 <= vctrl625 <= 1.2:
+        raise BenchError(f"625 MHz needs {vctrl625:.3f} V in band {band}, outside 0.5 to 1.2 V; "
+                         "give another --band")
     # free-running start: the first FB edge and the REF_IN to REF_PFD delay, with the reference late
+    setup["vctrl_start"] = vctrl625 + args.vctrl_offset
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     first_fb, refbuf_delay, ref_delay = first_reference(setup, workdir, args.phase_error_ps * 1e-12)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_runs["start"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     print(f"first FB edge {first_fb * 1e9:.4f} ns, REF_IN to REF_PFD {refbuf_delay * 1e12:.1f} ps, "
           f"reference delay {ref_delay * 1e9:.4f} ns", file=sys.stderr)
 
-    # beta switch halfway between reference edges, so SEL is low
-    segment1_us, segment2_us = SEGMENTS.get(args.corner, SEGMENTS_OTHERWISE)
-    if args.segment1_us is not None:
-        segment1_us = args.segment1_us
-    if args.segment2_us is not None:
-        segment2_us = args.segment2_us
+    # run A at beta 0, ending at the snapshot point
+    segment1_us = args.segment1_us or SEGMENT_BETA0.get(args.corner, SEGMENT_BETA0_OTHERWISE)
     cycles1 = round((segment1_us * 1e-6 - ref_delay) / T_REF)
-    beta_at = ref_delay + cycles1 * T_REF + T_REF / 2
-    stop = beta_at + segment2_us * 1e-6
-    setup["beta_at"] = beta_at
-    width = args.window_us * 1e-6
-    gap = args.window_gap_us * 1e-6
-    margin = T_REF / 2
-    setup["fine"] = [(stop - gap - width - margin, stop - gap + margin),
-                     (stop - width - margin, stop)]
-    setup["fine_step"] = args.window_step_ps * 1e-12
-
+    stop_a = split_time(ref_delay, cycles1)
     save = ["v(x1.ref_pfd)", "v(x1.fb)", "v(ph0)", "v(x1.reft)", "v(x1.r7)", "v(vctrl)", "i(vvdd)"]
-    cpu = run_ngspice(workdir, "loop", deck(setup, ref_delay, stop, save, "loop.txt"))
-    data = load(workdir, "loop.txt", save, stop)
-    t = data["time"]
-    stop = t[-1]
+    run_a = dict(setup, snapshot="run_a.ic", fine=[])
+    cpu_runs["run_a"] = run_ngspice(workdir, "run_a", deck(run_a, ref_delay, stop_a, save, "run_a.txt"))
+    data_a = load(workdir, "run_a.txt", save, stop_a)
+    snapshot = read_snapshot(workdir / "run_a.ic")
+    continued = continued_delay(ref_delay, stop_a)
 
-    ref = measure.crossings(t, data["v(x1.ref_pfd)"], half)
-    fb = measure.crossings(t, data["v(x1.fb)"], half)
-    ph0 = measure.crossings(t, data["v(ph0)"], half)
-    refp = measure.crossings(t, data["v(x1.reft)"], half)
-    r7 = measure.crossings(t, data["v(x1.r7)"], half)
-
-    first = ref[0] - fb[0]
     failures = []
+    figures = {"vctrl_625_v": vctrl625}
+    t_a = data_a["time"]
+    ref_a = measure.crossings(t_a, data_a["v(x1.ref_pfd)"], half)
+    fb_a = measure.crossings(t_a, data_a["v(x1.fb)"], half)
+    ph0_a = measure.crossings(t_a, data_a["v(ph0)"], half)
+    reft_a = measure.crossings(t_a, data_a["v(x1.reft)"], half)
+    r7_a = measure.crossings(t_a, data_a["v(x1.r7)"], half)
+    errors_a = measure.phase_errors(ref_a, fb_a, t_end=stop_a)
+    first = -errors_a[0]
+    figures["first_comparison_ps"] = first * 1e12
     if abs(first - args.phase_error_ps * 1e-12) > 10e-12:
         failures.append(f"first comparison is {first * 1e12:.1f} ps, not {args.phase_error_ps:.1f} ps")
 
-    errors = measure.phase_errors(ref, fb, t_end=stop)
-    ref_used = ref[:len(errors)]
+    width = args.window_cycles * T_REF + T_REF / 8
+    end_a = aligned_end(ph0_a, stop_a)
+    found_a = judge(failures, "beta 0", t_a, data_a["v(vctrl)"], ph0_a, 0.0, end_a, width,
+                    whole_cycles(args.window_gap_beta0_us * 1e-6), args, math.inf)
+    if found_a is not None:
+        figures.update(settling_figures("beta0", found_a))
+    lock_a = attempt(failures, "beta 0 lock error", measure.lock_error, ref_a, fb_a, 32, t_end=stop_a)
+    last_a = reft_a > stop_a - 32 * T_REF
+    delta_a = attempt(failures, "beta 0 delta", measure.phase_errors, reft_a[last_a], r7_a)
+    if delta_a is not None:
+        figures["delta_beta0_ps"] = -float(np.mean(delta_a)) * 1e12
+    vctrl_a = measure.net_charge(t_a, data_a["v(vctrl)"], end_a - width, end_a) / width
+    figures["vctrl_beta0_v"] = vctrl_a
 
-    # settling on VCTRL and the period; at beta 0 the steps are coarse, so DJ is not compared
-    width = args.window_us * 1e-6
-    segments = (("beta0", "beta 0", 0.0, beta_at, args.window_gap_beta0_us * 1e-6, math.inf),
-                ("beta_half", "beta 1/2", beta_at, stop, args.window_gap_us * 1e-6, 0.05))
-    judged = {}
-    for name, label, begin, end, gap, dj_tol in segments:
-        try:
-            judged[name] = measure.settling(t, data["v(vctrl)"], ph0, begin, end, width, gap,
-                                            args.settle_vctrl_mv * 1e-3, dj_tol=dj_tol,
-                                            dj_floor=args.dj_floor_ps * 1e-12)
-        except MeasureError as error:
-            failures.append(f"{label} segment cannot be judged: {error}")
-            continue
-        found = judged[name]
-        if not found["settled"]:
-            windows = found["windows"]
-            failures.append(f"{label} segment UNSETTLED: VCTRL window means span "
-                            f"{found['vctrl_span'] * 1e3:.2f} mV, period "
-                            f"{windows['period_difference']:.2e} apart, DJ "
-                            f"{windows['first']['dj_pp'] * 1e12:.2f} and "
-                            f"{windows['second']['dj_pp'] * 1e12:.2f} ps")
+    flush(figures, failures, printed)
 
-    lock1 = measure.lock_error(ref[ref < beta_at], fb, 32, t_end=beta_at)
-    seg1 = (refp > beta_at - 32 * T_REF) & (refp < beta_at)
-    delta = -measure.phase_errors(refp[seg1], r7).mean()
-    lock2 = measure.lock_error(ref, fb, 32, t_end=stop)
+    # The ring locks a little away from the free-running probes' 625 MHz point (the reference
+    # pulls it), so the model's tuning keeps the probes' gain and moves to run A's lock.
+    shift = vctrl_a - vctrl625
+    fit, operating = model_fit(args.corner, band, [(v + shift, f) for v, f in points])
+    setup["continued_delay"] = continued
 
-    second = stop - width
-    last = ph0[(ph0 >= second) & (ph0 <= stop)]
-    spur = measure.spur_dbc(last, F_REF)
-    power = measure.mean_power(t, data["i(vvdd)"], vdd, second, stop)
+    # reference phase step from run A's lock, against the model from the same lock
+    lock_errors = errors_a[ref_a[:len(errors_a)] > stop_a - 8 * T_REF]
+    if not len(lock_errors):
+        raise BenchError("run A has no detector comparison in its last 8 reference cycles")
+    lock_offset = float(np.mean(lock_errors))
+    step_stop = (args.agreement_cycles + 1) * T_REF
+    step_run = dict(setup, ic_lines=snapshot_lines(snapshot), reset_release=None, kick_ring=False,
+                    fine=[])
+    step_save = ["v(x1.ref_pfd)", "v(x1.fb)"]
+    cpu_runs["step"] = run_ngspice(workdir, "step", deck(step_run, continued + args.step_ps * 1e-12,
+                                                         step_stop, step_save, "step.txt"))
+    data_s = load(workdir, "step.txt", step_save, step_stop)
+    ref_s = measure.crossings(data_s["time"], data_s["v(x1.ref_pfd)"], half)
+    fb_s = measure.crossings(data_s["time"], data_s["v(x1.fb)"], half)
+    errors_s = measure.phase_errors(ref_s, fb_s, t_end=step_stop) - lock_offset
+    cycles = min(args.agreement_cycles, len(errors_s))
+    model_errors = np.array(operating.step_response(fit, band, vctrl_a, errors_s[0], cycles))
+    difference = np.abs(model_errors - errors_s[:cycles])
+    figures["step_first_ps"] = errors_s[0] * 1e12
+    figures["model_agreement_pct"] = float(difference.max() / abs(errors_s[0]) * 100)
+    figures["model_agreement_cycle"] = float(np.argmax(difference))
+    flush(figures, failures, printed)
+    print("step response, transistors and model (ps): "
+          + " ".join(f"{a * 1e12:.1f}/{b * 1e12:.1f}" for a, b in zip(errors_s[:cycles], model_errors)),
+          file=sys.stderr)
 
-    figures = dict(
-        lock_error_ps=max(lock1, lock2) * 1e12,
-        dj_pp_ps=measure.window_stats(ph0, second, stop)["dj_pp"] * 1e12,
-        spur_dbc=spur,
-        power_mw=power * 1e3,
-        delta_beta0_ps=delta * 1e12,
-        first_comparison_ps=first * 1e12,
-        cpu_s_per_us=cpu / (stop * 1e6),
-    )
-    for name, found in judged.items():
-        windows = found["windows"]
-        figures.update({
-            f"settled_{name}": float(found["settled"]),
-            f"settle_{name}_us": found["settle_time"] * 1e6,
-            f"vctrl_span_{name}_mv": found["vctrl_span"] * 1e3,
-            f"period_change_{name}_pct": windows["period_difference"] * 100,
-            f"dj_first_window_{name}_ps": windows["first"]["dj_pp"] * 1e12,
-            f"dj_second_window_{name}_ps": windows["second"]["dj_pp"] * 1e12,
-        })
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            failures.append(f"{name} is not finite")
-            continue
-        print(f"{name} = {value:.6g}")
+    # beta 1/2 operating point: the charge probes give the VCTRL of zero net pump charge, which
+    # fits the model's delta; the model settled at beta 1/2 then gives VCTRL and C1 for run B
+    charges, cpu_runs["charge"] = [], 0.0
+    for k, offset in enumerate((-args.charge_step_mv * 1e-3, args.charge_step_mv * 1e-3)):
+        v = vctrl_a + offset
+        probe_ic = snapshot_lines(snapshot, filter_nodes(snapshot, None, v), drop=("vctrl",))
+        charge, error, used = pump_charge(setup, workdir, f"charge{k}", probe_ic, v,
+                                          args.charge_settle_cycles, args.charge_cycles)
+        cpu_runs["charge"] += used
+        charges.append((v, charge))
+        print(f"charge probe {k}: {v:.4f} V, {charge * 1e15:.3f} fC a cycle, detector error "
+              f"{error * 1e12:.1f} ps", file=sys.stderr)
+    vctrl_zero = charge_zero(charges)
+    fit.delta_s = operating.delta_from_zero(fit, band, 2, vctrl_zero)
+    predicted = operating.operating_point(fit, band, 2, phase=SNAPSHOT_PHASE)
+    figures.update(vctrl_charge_zero_v=vctrl_zero, delta_fit_ps=fit.delta_s * 1e12,
+                   vctrl_closed_form_v=operating.closed_form(fit, band, 2),
+                   vctrl_predicted_v=predicted["vctrl"], c1_predicted_v=predicted["v_c1"])
+    flush(figures, failures, printed)
+
+    # run B at beta 1/2 from the snapshot with the predicted VCTRL and C1
+    gap = whole_cycles(args.window_gap_us * 1e-6)
+    lead = args.fine_lead_cycles * T_REF
+    first_window = args.first_window_us * 1e-6
+    stop_b = first_window + gap + width + T_REF / 4
+    replace = filter_nodes(snapshot, predicted["vctrl"], predicted["v_c1"])
+    run_b = dict(setup, ic_lines=snapshot_lines(snapshot, replace),
+                 inj_high=True, reset_release=None, kick_ring=False,
+                 fine=[(first_window - lead, first_window + width + T_REF),
+                       (stop_b - width - lead - T_REF / 4, stop_b)],
+                 fine_step=args.window_step_ps * 1e-12)
+    cpu_runs["run_b"] = run_ngspice(workdir, "run_b", deck(run_b, continued, stop_b, save, "run_b.txt"))
+    data_b = load(workdir, "run_b.txt", save, stop_b)
+    t_b = data_b["time"]
+    ref_b = measure.crossings(t_b, data_b["v(x1.ref_pfd)"], half)
+    fb_b = measure.crossings(t_b, data_b["v(x1.fb)"], half)
+    ph0_b = measure.crossings(t_b, data_b["v(ph0)"], half)
+
+    end_b = aligned_end(ph0_b, stop_b)
+    found_b = judge(failures, "beta 1/2", t_b, data_b["v(vctrl)"], ph0_b, 0.0, end_b, width, gap,
+                    args, 0.05)
+    lock_b = attempt(failures, "beta 1/2 lock error", measure.lock_error, ref_b, fb_b, 32, t_end=stop_b)
+    if lock_a is not None and lock_b is not None:
+        figures["lock_error_ps"] = max(lock_a, lock_b) * 1e12
+    second = end_b - width
+    stats = attempt(failures, "beta 1/2 window", measure.window_stats, ph0_b, second, end_b)
+    if stats is not None:
+        figures["dj_pp_ps"] = stats["dj_pp"] * 1e12
+    spur = attempt(failures, "spur", measure.spur_dbc, ph0_b[(ph0_b >= second) & (ph0_b <= end_b)],
+                   F_REF)
+    if spur is not None:
+        figures["spur_dbc"] = spur
+    power = attempt(failures, "power", measure.mean_power, t_b, data_b["i(vvdd)"], vdd, second,
+                    end_b)
+    if power is not None:
+        figures["power_mw"] = power * 1e3
+    vctrl_b = measure.net_charge(t_b, data_b["v(vctrl)"], second, end_b) / width
+    figures["vctrl_settled_v"] = vctrl_b
+    figures["vctrl_prediction_error_mv"] = (vctrl_b - predicted["vctrl"]) * 1e3
+
+    if found_b is not None:
+        figures.update(settling_figures("beta_half", found_b))
+    simulated = stop_a + step_stop + stop_b
+    figures["cpu_s_per_us"] = (cpu_runs["run_a"] + cpu_runs["step"] + cpu_runs["run_b"]) / (simulated * 1e6)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    figures["cpu_s"] = sum(u.ru_utime + u.ru_stime for u in usage)
+    for name, cpu in cpu_runs.items():
+        print(f"cpu {name} {cpu:.1f} s", file=sys.stderr)
+
+    flush(figures, failures, printed)
 
     if args.plot:
         title = f"Loop lock transient ({args.run_name}, {args.corner})"
-        plot(args.plot, title, t, data["v(vctrl)"], ref_used, errors)
+        errors_b = measure.phase_errors(ref_b, fb_b, t_end=stop_b)
+        plot(args.plot, title, np.concatenate([t_a, t_b + stop_a]),
+             np.concatenate([data_a["v(vctrl)"], data_b["v(vctrl)"]]),
+             np.concatenate([ref_a[:len(errors_a)], ref_b[:len(errors_b)] + stop_a]),
+             np.concatenate([errors_a, errors_b]))
 
     if failures:
         raise BenchError("; ".join(failures))

@@ -43,7 +43,7 @@ def _zones(zones):
 
 # free-running phase with persistent steps
 
-def phase_fit(edges, zones=(), period=None, tau=None):
+def phase_fit(edges, zones=(), period=None, tau=None, slots=1):
     """Period, phase and one persistent step per zone from a ring's edges.
 
     edges maps each edge type (a node and a direction) to its crossing times. Each
@@ -55,9 +55,11 @@ def phase_fit(edges, zones=(), period=None, tau=None):
 
     phase[0] is zero, and steps are the differences of successive phases, each read
     as the shift of less than half a period that carries one segment onto the next.
-    Without tau the period is constant. The fit is linear least squares over every
-    edge left; a residual over an eighth of the period means the waveform did not
-    move as a whole, and raises.
+    Without tau the period is constant. With slots, each type keeps one offset for
+    every cycle number modulo slots, which absorbs a disturbance that repeats every
+    slots periods, such as the reference's own edges coupling into the ring. The fit
+    is linear least squares over every edge left; a residual over an eighth of the
+    period means the waveform did not move as a whole, and raises.
     """
     if not isinstance(edges, dict) or not edges:
         raise MeasureError("edges must map at least one edge type to its times")
@@ -65,6 +67,8 @@ def phase_fit(edges, zones=(), period=None, tau=None):
     zones = _zones(zones)
     bounds = [-math.inf] + [value for zone in zones for value in zone] + [math.inf]
     segments = [(bounds[2 * k], bounds[2 * k + 1]) for k in range(len(zones) + 1)]
+    if not (isinstance(slots, int) and slots >= 1):
+        raise MeasureError(f"slots must be a positive integer, got {slots!r}")
     if tau is not None:
         tau = _finite_number(tau, "tau")
         if tau <= 0:
@@ -132,8 +136,10 @@ def phase_fit(edges, zones=(), period=None, tau=None):
                 cycle[here] = start + np.arange(len(here))
         phase[k] = base
 
-    # one linear fit of every edge
-    columns = [(kind == j).astype(float) for j in range(len(names))]
+    # one linear fit of every edge, one offset for each type and slot that holds an edge
+    slot = np.mod(cycle, slots).astype(int)
+    used = sorted({(int(j), int(m)) for j, m in zip(kind, slot)})
+    columns = [((kind == j) & (slot == m)).astype(float) for j, m in used]
     columns += [(segment == k).astype(float) for k in range(1, len(segments))]
     columns.append(cycle)
     if tau is not None:
@@ -149,8 +155,10 @@ def phase_fit(edges, zones=(), period=None, tau=None):
         raise MeasureError(f"an edge lies {worst * 1e12:.1f} ps off the fitted phase, "
                            "so the ring did not move as a whole")
 
-    count = len(names)
-    offsets = solution[:count]
+    count = len(used)
+    slot_offsets = dict(zip(used, solution[:count]))
+    offsets = np.array([np.mean([value for (j, _), value in slot_offsets.items() if j == k])
+                        for k in range(len(names))])
     phases = np.concatenate([[0.0], solution[count:count + len(segments) - 1]])
     fitted_period = float(solution[count + len(segments) - 1])
     drift = float(solution[-1]) if tau is not None else 0.0
@@ -162,6 +170,8 @@ def phase_fit(edges, zones=(), period=None, tau=None):
         j = names.index(name)
         base = origin + offsets[j] + phases[segment_index]
         number = round((near - base) / fitted_period)
+        if (j, number % slots) in slot_offsets:
+            base += slot_offsets[(j, number % slots)] - offsets[j]
         when = base + number * fitted_period
         if tau is not None:
             for _ in range(3):
@@ -177,79 +187,6 @@ def phase_fit(edges, zones=(), period=None, tau=None):
                 predict=predict)
 
 
-def cycle_step(edges, window, periods, period, zones=()):
-    """Ring step read in `window` against the same edges one reference cycle earlier.
-
-    Each edge in the window is paired with the edge of its type nearest `periods`
-    ring periods before it, and the step is the mean of their spacing less that many
-    periods. The earlier edges must lie outside every zone. Any disturbance that
-    repeats every reference cycle, such as the reference's own edges coupling into
-    the ring, is then read alike on both sides and drops out.
-    """
-    start = _finite_number(window[0], "window start")
-    stop = _finite_number(window[1], "window stop")
-    if not start < stop:
-        raise MeasureError("read window is empty")
-    period = _finite_number(period, "period")
-    if period <= 0:
-        raise MeasureError(f"period must be positive, got {period:g}")
-    span = periods * period
-    zones = _zones(zones)
-    shifts = []
-    for name, times in edges.items():
-        times = _times(times, f"edges of {name}")
-        for when in times[(times > start) & (times < stop)]:
-            earlier = times[np.argmin(np.abs(times - (when - span)))]
-            if any(low < earlier < high for low, high in zones):
-                continue
-            shift = when - earlier - span
-            if abs(shift) < period / 2:
-                shifts.append(shift)
-    if len(shifts) < 4:
-        raise MeasureError(f"{len(shifts)} edge pairs in the read window, at least 4 are needed")
-    shifts = np.array(shifts)
-    return dict(step=float(shifts.mean()), spread=float(shifts.std()), count=len(shifts))
-
-
-def local_edge(edges, offsets, name, near, period, span=(2.5, 0.25), zones=()):
-    """Free-running time of the `name` edge nearest `near`, from the edges just before it.
-
-    Every edge from span[0] to span[1] periods before `near` is carried onto the wanted
-    type by the types' offsets within the period and the local period, which is read
-    from the same edges, and the carried times are averaged. Nothing after `near`
-    enters, so a disturbance at `near` cannot move the answer.
-    """
-    near = _finite_number(near, "time")
-    period = _finite_number(period, "period")
-    if period <= 0:
-        raise MeasureError(f"period must be positive, got {period:g}")
-    if name not in offsets:
-        raise MeasureError(f"no offset for {name}")
-    zones = _zones(zones)
-    start, stop = near - span[0] * period, near - span[1] * period
-    chosen, spans = {}, []
-    for key, times in edges.items():
-        if key not in offsets:
-            raise MeasureError(f"no offset for {key}")
-        times = _times(times, f"edges of {key}")
-        inside = times[(times > start) & (times < stop)]
-        inside = np.array([t for t in inside if not any(low < t < high for low, high in zones)])
-        if len(inside):
-            chosen[key] = inside
-            spans.extend(np.diff(inside))
-    local = float(np.mean(spans)) if len(spans) >= 4 else period
-    if abs(local / period - 1) > 0.05:
-        raise MeasureError(f"local period {local:g} s is far from {period:g} s")
-    carried = []
-    for key, inside in chosen.items():
-        shifted = inside + (offsets[name] - offsets[key])
-        count = np.round((near - shifted) / local)
-        carried.extend(shifted + count * local)
-    if len(carried) < 8:
-        raise MeasureError(f"{len(carried)} edges before {near:g} s, at least 8 are needed")
-    return float(np.mean(carried)), local
-
-
 def settling_time_constant(edges, taus, period=None):
     """tau of the single exponential that best fits the period's settling, and its fit."""
     best = None
@@ -263,14 +200,6 @@ def settling_time_constant(edges, taus, period=None):
     if best is None:
         raise MeasureError("no settling time constant fits the edges")
     return best
-
-
-def instantaneous_period(fit, tau, when):
-    """Period at time `when` of a phase_fit made with that tau."""
-    if tau is None or fit["drift"] == 0:
-        return fit["period"]
-    slope = fit["drift"] / tau * math.exp(-(when - fit["origin"]) / tau)
-    return fit["period"] / (1 + slope)
 
 
 # detector null
@@ -300,6 +229,29 @@ def pump_null(delays, charges):
     return dict(null=float(null), slope=float(slope),
                 rms=float(np.sqrt(np.mean(residual ** 2))),
                 inside=bool(delays.min() - span / 2 <= null <= delays.max() + span / 2))
+
+
+def bracketed_null(delays, charges):
+    """Delay of zero charge between the two points of opposite charge nearest it.
+
+    Linear interpolation between the bracketing pair follows a pump whose charge bends
+    over the points, where a line through all of them would not.
+    """
+    delays = np.asarray(delays, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if delays.ndim != 1 or delays.shape != charges.shape:
+        raise MeasureError("delays and charges must be equal-length lists")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(charges))):
+        raise MeasureError("a delay or a charge is not finite")
+    order = np.argsort(delays)
+    delays, charges = delays[order], charges[order]
+    pairs = [k for k in range(len(delays) - 1)
+             if charges[k] >= 0 > charges[k + 1] and delays[k + 1] > delays[k]]
+    if not pairs:
+        raise MeasureError("no two points of opposite charge bracket the null")
+    k = min(pairs, key=lambda k: abs(charges[k]) + abs(charges[k + 1]))
+    return float(delays[k] + charges[k] * (delays[k + 1] - delays[k])
+                 / (charges[k] - charges[k + 1]))
 
 
 # injection gain and offset
@@ -337,25 +289,12 @@ def offset_from_step(step, misalignment, gain, minimum_gain=0.05):
     return step / gain - misalignment
 
 
-def neutral_point(misalignments, steps, minimum_span=2e-12):
-    """Misalignment at which a realignment moves the ring by nothing, from two events.
-
-    The line through the two (misalignment, step) points is taken to its zero, so an
-    injection response that bends between the null and that point is followed closely
-    when one of the two events lies near it.
-    """
-    misalignments = np.asarray(misalignments, dtype=float)
-    steps = np.asarray(steps, dtype=float)
-    if misalignments.shape != (2,) or steps.shape != (2,):
-        raise MeasureError("two misalignments and two steps are needed")
-    if not (np.all(np.isfinite(misalignments)) and np.all(np.isfinite(steps))):
-        raise MeasureError("a misalignment or a step is not finite")
-    if abs(misalignments[1] - misalignments[0]) < minimum_span:
-        raise MeasureError("the two events lie at one misalignment")
-    slope = (steps[1] - steps[0]) / (misalignments[1] - misalignments[0])
-    if slope <= 0:
-        raise MeasureError(f"the step falls as the reference comes later (slope {slope:.3g})")
-    return float(misalignments[0] - steps[0] / slope)
+def injection_response(misalignments, steps):
+    """Gain and offset of a line step = gain * (misalignment + offset) through the points."""
+    gain = injection_gain(misalignments, steps)
+    intercept = float(np.mean(np.asarray(steps, dtype=float)
+                              - gain * np.asarray(misalignments, dtype=float)))
+    return gain, offset_from_step(intercept, 0.0, gain)
 
 
 # select window

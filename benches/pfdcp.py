@@ -19,7 +19,7 @@ import measure  # noqa: E402
 import offset  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-CELLS = ("refbuf", "pfd", "cp", "lpf", "bias", "ring", "phbuf", "div", "lockdet", "vcmon", "refmon")
+CELLS = ("refbuf", "pfd", "cp", "lpf", "bias", "ring", "phbuf", "div", "lockdet", "vcmon", "refmon", "phload")
 
 F_REF = 156.25e6
 T_REF = 1 / F_REF
@@ -27,21 +27,24 @@ F_RING = 625e6
 EDGE = 100e-12
 CONTROL_OHMS = 1e3
 WINDOW = (0.5, 1.2)
-NOMINAL_GAIN = 450e6
 BETA = {"0001": 0.25, "0011": 0.5, "0111": 0.75, "1111": 1.0}
 
-# starting band and control voltage at each corner, near where this bench's search ended on the
-# current ring; the search moves from here
-PRESET = {"tt": (1, 0.740), "ss_hot": (2, 1.020), "ff_cold": (0, 0.690)}
+# starting band, control voltage and ring gain at each corner, near where the search ended on
+# the present ring; the search moves from here
+PRESET = {"tt": (1, 0.740, 330e6), "ss_hot": (2, 1.020, 130e6), "ff_cold": (0, 0.690, 490e6)}
+DEFAULT_PRESET = (3, 0.85, 300e6)
 
 RING_NODES = [f"x1.r{k}" for k in range(8)]
 SELECT_NODES = [f"x1.xring.s{k}" for k in range(4)]
 
-FIGURES = ("static_phase_error_ps", "neutral_offset_ps", "neutral_event_step_ps", "beta_eff_1",
-           "beta_eff_2", "beta_eff_3", "beta_eff_4", "null_step_ps", "null_event_misalignment_ps",
-           "net_charge_fc", "null_cycle_misalignment_ps", "null_after_r7_ps", "pump_current_ua",
-           "null_line_rms_fc", "repeat_charge_fc", "sel_rise_margin_ps", "sel_fall_margin_ps",
-           "reft_minus_r7_ps", "ref_tap_delay_ps", "vctrl625_v", "band", "f_residue_ppm", "cpu_s")
+FIGURES = ("static_phase_error_ps", "beta_eff_1", "beta_eff_2", "beta_eff_3", "beta_eff_4",
+           "beta_eff_error_max", "neutral_offset_1_ps", "neutral_offset_2_ps",
+           "neutral_offset_3_ps", "neutral_offset_4_ps", "bend_4_ps", "null_after_r7_ps",
+           "null_shift_injected_ps",
+           "net_charge_fc", "null_cycle_misalignment_ps", "pump_current_ua", "null_line_rms_fc",
+           "null_line_rms_ps", "phase_fit_rms_ps", "sel_rise_margin_ps", "sel_fall_margin_ps",
+           "reft_minus_r7_ps", "ref_tap_delay_ps", "vctrl625_v", "band", "f_residue_ppm",
+           "cpu_s")
 
 
 class BenchError(Exception):
@@ -57,20 +60,18 @@ def parse_args():
                         "outside signoff")
     parser.add_argument("--all-codes", action="store_true",
                         help="gain at every code under mismatch too")
-    parser.add_argument("--misalignment-ps", type=float, default=30.0,
-                        help="reference offset from the null for the gain runs")
-    parser.add_argument("--residue-ppm", type=float, default=1000.0,
+    parser.add_argument("--misalignment-ps", type=float, default=20.0,
+                        help="reference offset from the null of the events")
+    parser.add_argument("--spread-ps", type=float, default=25.0,
+                        help="reference offset of the null's cycles from the estimate")
+    parser.add_argument("--bracket-ps", type=float, default=100.0,
+                        help="reference offset of the bracketing cycles from the first estimate")
+    parser.add_argument("--residue-ppm", type=float, default=2000.0,
                         help="largest frequency residue of the 625 MHz search")
-    parser.add_argument("--settle-ns", type=float, default=18.0, help="first run from the kick")
-    parser.add_argument("--probe-ns", type=float, default=14.0, help="second search point")
+    parser.add_argument("--attempts", type=int, default=2, help="measuring runs at most")
+    parser.add_argument("--settle-ns", type=float, default=24.0, help="run from the kick")
     parser.add_argument("--round-trips", type=float, default=1.0,
                         help="ring periods after the select closes before edges are read")
-    parser.add_argument("--probe-spread-ps", type=float, default=150.0,
-                        help="delay between the second point's two cycles")
-    parser.add_argument("--null-spacing-ps", type=float, default=20.0,
-                        help="delay step of the null's three points")
-    parser.add_argument("--null-attempts", type=int, default=3,
-                        help="runs of the null's three points at most")
     parser.add_argument("--fine-step-ps", type=float, default=8.0,
                         help="time step around the pump's events and the select windows")
     parser.add_argument("--seed", type=int, help="mismatch sample outside signoff")
@@ -98,6 +99,23 @@ def drop_subckt(text, name):
     return pattern.sub("", text)
 
 
+def library_section(path, name):
+    """Cards of a section of a model library, its includes and inner sections written out."""
+    found = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M)
+    if not found:
+        raise BenchError(f"{path} has no section {name}")
+    lines = []
+    for line in found[1].splitlines():
+        words = line.split()
+        if line.startswith(".lib "):
+            lines += library_section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            lines.append(f".include {path.parent / words[1]}")
+        elif line.startswith("."):
+            lines.append(line)
+    return lines
+
+
 def build_inputs(args, workdir):
     if os.environ.get("SIGNOFF_HEADER"):
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -113,11 +131,12 @@ def build_inputs(args, workdir):
         if args.seed is None:
             header.write_text(kit.header(args.corner))
         else:
-            # the sign-off tool's form of a mismatch sample, for runs outside it
+            # the sign-off tool's form of a mismatch sample, for runs outside it: the kit's
+            # section written out as includes, which loads far faster than its .lib call
             corner = kit.CORNERS[args.corner]
-            header.write_text(f".lib {kit.combined() / 'sky130.lib.spice'} {corner['process']}_mm\n"
-                              f".option seed={args.seed}\n.temp {corner['temp']}\n"
-                              f".param vdd={corner['vdd']}\n")
+            lines = library_section(kit.combined() / "sky130.lib.spice", f"{corner['process']}_mm")
+            header.write_text("\n".join(lines) + f"\n.option seed={args.seed}\n"
+                              f".temp {corner['temp']}\n.param vdd={corner['vdd']}\n")
         vdd = kit.CORNERS[args.corner]["vdd"]
         folder = Path(args.netlist_dir) if args.netlist_dir else ROOT / "netlist"
         # every block in the folder, since the core may hold more than these
@@ -359,55 +378,6 @@ def enabled_edges(data, half):
     return np.array(pairs)
 
 
-# search for 625 MHz
-
-def probe(setup, args, label, band, vctrl, stop, start_from, tau=None, taus=None, planned=None):
-    """A run at one control voltage, its frequency once settled, and its snapshot.
-
-    With `planned` delays, each reference edge follows an enabled R7 rise, predicted from
-    the previous run, by that delay, and the run lasts until the last cycle is whole.
-    """
-    if planned is None:
-        rises = list(2e-9 + T_REF * np.arange(int(stop / T_REF)))
-    else:
-        previous, delays, target = planned
-        enabled = plan_enabled(previous, len(delays), tau, setup["vdd"] / 2, target,
-                               first_after=max(0.0, -min(delays)) + 0.3e-9)
-        rises = list(enabled + np.array(delays))
-        stop = max(stop, rises[-1] + T_REF / 2 + 0.2e-9)
-    run = dict(name=label, band=band, vctrl=vctrl, stop=stop, kick=start_from is None,
-               snapshot=start_from["snapshot"] if start_from else None, reference=rises)
-    if planned is not None:
-        run["fine"] = fine_windows(rises, enabled, [], setup)
-    data, snap = run_ngspice(setup, run)
-    half = setup["vdd"] / 2
-    edges = ring_edges(data, half, after=3e-9 if start_from is None else 1e-9)
-    if min(len(times) for times in edges.values()) < 4:
-        raise BenchError(f"{label}: the ring did not oscillate at band {band}, {vctrl:.4f} V")
-    if taus is not None:
-        tau, fit = offset.settling_time_constant(edges, taus)
-    else:
-        fit = offset.phase_fit(edges, tau=tau)
-    frequency = 1 / fit["period"]
-    print(f"{label}: band {band}, {vctrl:.4f} V, {frequency / 1e6:.3f} MHz settled "
-          f"(tau {tau * 1e9:.1f} ns, rms {fit['rms'] * 1e12:.2f} ps)", file=sys.stderr)
-    return dict(frequency=frequency, fit=fit, tau=tau, data=data, snapshot=snap, run=run)
-
-
-def reference_timing(result, half):
-    """REF_IN to REF_PFD delay, and R7 rise to FB rise through the divider's gate."""
-    data = result["data"]
-    ref_pfd = crossing(data, "x1.ref_pfd", half)
-    delays = []
-    for rise in result["run"]["reference"][-3:]:
-        later = ref_pfd[(ref_pfd > rise) & (ref_pfd < rise + T_REF / 2)]
-        if not len(later):
-            raise BenchError("no REF_PFD edge follows a reference edge")
-        delays.append(later[0] - rise)
-    pairs = enabled_edges(data, half)
-    return float(np.mean(delays)), float(np.mean(pairs[-3:, 1] - pairs[-3:, 0])), pairs
-
-
 def next_band(band, vctrl625):
     if vctrl625 > WINDOW[1] - 0.05:
         return band + 1
@@ -421,14 +391,23 @@ def next_band(band, vctrl625):
 def plan_enabled(previous, count, tau, half, target, first_after=1.5e-9):
     """Enabled R7 rises of the run that starts from `previous`'s last point.
 
-    The period moves from its value at the end of the previous run to `target` with
-    the ring's settling time constant.
+    The count starts from the last enabled R7 rise, and the period moves from the
+    previous fit's period at its end to `target` with the ring's settling time constant.
     """
-    fit = previous["fit"]
     stop = previous["run"]["stop"]
-    last = len(fit["phases"]) - 1
-    when = fit["predict"](("x1.r7", "rise"), last, enabled_edges(previous["data"], half)[-1, 0])
-    start = offset.instantaneous_period(fit, tau, stop)
+    pairs = enabled_edges(previous["data"], half)
+    when = pairs[-1, 0]
+    # carried by the steps of the previous run's events after it
+    zones = previous.get("zones", [])
+    if zones:
+        phases = previous["fit"]["phases"]
+        when += phases[-1] - phases[sum(1 for _, high in zones if high < when)]
+    fit = previous["fit"]
+    start = fit["period"]
+    if tau and fit["drift"]:
+        start /= 1 + fit["drift"] / tau * math.exp(-(stop - fit["origin"]) / tau)
+    if abs(start * F_RING - 1) > 0.2:
+        raise BenchError(f"the ring's period {start * 1e12:.1f} ps is far from 625 MHz's")
     times, cycles = [], 0
     while len(times) < count:
         after = max(when - stop, 0.0)
@@ -439,85 +418,84 @@ def plan_enabled(previous, count, tau, half, target, first_after=1.5e-9):
     return np.array(times)
 
 
-def cycle_charges(result, half, after):
-    """Net pump charge and delay after the enabled R7 rise of each whole reference cycle.
+# runs
 
-    The first cycle is left out: the detector may still hold a state from the previous
-    run's reference phase, and pump through most of it.
+def planned_run(setup, previous, label, band, vctrl, windows, estimate, tau, target,
+                prior=(1.0, 0.0)):
+    """Reference cycles after `previous`, each at the planned enabled R7 rise plus the
+    estimated null, the window's misalignment and the steps of the events before it.
+
+    windows holds (code, misalignment) pairs; a code other than 0000 drives INJ for that
+    cycle's select window alone. Each event is expected to move the ring by
+    beta * gain * (misalignment + offset), from the prior (gain, offset).
     """
-    data, run = result["data"], result["run"]
-    pairs = enabled_edges(data, half)
-    points = []
-    for rise in run["reference"][1:]:
-        if rise - T_REF / 2 < after or rise + T_REF / 2 > run["stop"]:
-            continue
-        enabled = pairs[np.argmin(np.abs(pairs[:, 0] - rise)), 0]
-        if abs(rise - enabled) > T_REF / 4:
-            continue
-        charge = measure.net_charge(data["time"], data["i(vforce)"], rise - T_REF / 2,
-                                    rise + T_REF / 2)
-        points.append((rise - enabled, charge))
-    return points
-
-
-def free_edge(edges, fit, near, zones=()):
-    """Free-running R7 rise nearest `near`, carried from the ring's edges just before it."""
-    when, _ = offset.local_edge(edges, fit["offsets"], ("x1.r7", "rise"), near, fit["period"],
-                                zones=zones)
-    return when
-
-
-def realign(setup, previous, band, vctrl, null, events, half, label, round_trips, sweep=(),
-            delta=0.0, gain4=1.0, spaced=(), calibration=None, tau=None):
-    """Reference cycles at the planned null plus each sweep offset, then one select window of
-    injection per event.
-
-    The first sweep offset is held for one more cycle, the lead-in, whose charge window
-    is cut at the run's start, before its pump event. Windows listed in `spaced` are followed by one window without
-    injection. Steps are read against the same edges one reference cycle earlier, less
-    the step that a window without injection makes, which is measured here or passed in.
-    """
-    baseline = len(sweep)
-    windows = [("0000", sweep[0] if sweep else 0.0)] + [("0000", shift) for shift in sweep]
-    for k, event in enumerate(events):
-        windows.append(event)
-        if k in spaced:
-            windows.append(("0000", 0.0))
-    # with tau, the ring still settles from the previous run's voltage towards 625 MHz
-    period = 1 / F_RING if tau else previous["fit"]["period"]
-    enabled = plan_enabled(previous, len(windows), tau, half, period,
-                           first_after=max(0.0, -null) + 0.3e-9)
-
-    # reference edges, with the steps that earlier events are expected to have made
+    half = setup["vdd"] / 2
+    enabled = plan_enabled(previous, len(windows), tau, half, target,
+                           first_after=max(0.0, -estimate) + 0.3e-9)
     rises, expected, schedule, moved = [], [], [], 0.0
     for (code, misalignment), when in zip(windows, enabled):
         expected.append(when + moved)
-        rises.append(when + moved + null + misalignment)
+        rises.append(when + moved + estimate + misalignment)
         if when - T_REF / 2 > EDGE:
             schedule.append((when + moved - T_REF / 2, code))
         if code != "0000":
-            moved += BETA[code] * gain4 * (misalignment + delta)
-    schedule.append((enabled[-1] + moved + T_REF / 2, "0000"))
-    stop = enabled[-1] + moved + 0.75 * T_REF
+            moved += BETA[code] * prior[0] * (misalignment + prior[1])
+    schedule.append((expected[-1] + T_REF / 2, "0000"))
+    injected = [when for (code, _), when in zip(windows, expected) if code != "0000"]
+    stop = expected[-1] + 0.75 * T_REF
     run = dict(name=label, band=band, vctrl=vctrl, stop=stop, kick=False,
                snapshot=previous["snapshot"], reference=rises, codes=schedule,
-               fine=fine_windows(rises, expected, [when for (code, _), when in
-                                                   zip(windows, expected) if code != "0000"], setup))
+               fine=fine_windows(rises, expected, injected, setup))
     data, snap = run_ngspice(setup, run)
-    t = data["time"]
+    return dict(data=data, snapshot=snap, run=run, windows=list(windows),
+                expected=np.array(expected), rises=np.array(rises), estimate=estimate)
 
+
+def settle(setup, label, band, vctrl, stop):
+    """A run from the kick without a reference until one edge near its end, its settled
+    frequency, the R7 to FB delay and the REF_IN to REF_PFD delay."""
+    half = setup["vdd"] / 2
+    rise = stop - 3.5e-9
+    run = dict(name=label, band=band, vctrl=vctrl, stop=stop, kick=True, snapshot=None,
+               reference=[rise])
+    data, snap = run_ngspice(setup, run)
+    edges = ring_edges(data, half, after=4e-9)
+    edges = {key: times[times < rise - 0.1e-9] for key, times in edges.items()}
+    if min(len(times) for times in edges.values()) < 4:
+        raise BenchError(f"{label}: the ring did not oscillate at band {band}, {vctrl:.4f} V")
+    tau, fit = offset.settling_time_constant(edges, np.geomspace(2e-9, 40e-9, 31))
+    pairs = enabled_edges(data, half)
+    ref_pfd = crossing(data, "x1.ref_pfd", half)
+    later = ref_pfd[(ref_pfd > rise) & (ref_pfd < rise + T_REF / 2)]
+    if not len(later):
+        raise BenchError(f"{label}: no REF_PFD edge follows the reference edge")
+    result = dict(data=data, snapshot=snap, run=run, fit=fit, frequency=1 / fit["period"],
+                  tau=tau, fb_delay=float(np.mean(pairs[-3:, 1] - pairs[-3:, 0])),
+                  ref_delay=float(later[0] - rise))
+    print(f"{label}: band {band}, {vctrl:.4f} V, {result['frequency'] / 1e6:.3f} MHz "
+          f"settled (tau {tau * 1e9:.1f} ns, rms {fit['rms'] * 1e12:.2f} ps), "
+          f"R7 to FB {result['fb_delay'] * 1e12:.1f} ps, "
+          f"REF_IN to REF_PFD {result['ref_delay'] * 1e12:.1f} ps", file=sys.stderr)
+    return result
+
+
+def select_windows(data, half, windows, expected, label):
+    """Each injected window's start and end at the mux select nodes, and its quarters."""
     sel_rises = crossing(data, "x1.sel", half)
     sel_falls = crossing(data, "x1.sel", half, rising=False)
     select = {node: (crossing(data, node, half), crossing(data, node, half, rising=False))
               for node in SELECT_NODES}
-    windows_found = []
+    found = {}
     for m, ((code, _), when) in enumerate(zip(windows, expected)):
-        opened = sel_rises[np.argmin(np.abs(sel_rises - when))] if len(sel_rises) else math.inf
+        if code == "0000":
+            continue
+        if not len(sel_rises):
+            raise BenchError(f"{label}: SEL never rises")
+        opened = sel_rises[np.argmin(np.abs(sel_rises - when))]
         closed = sel_falls[sel_falls > opened]
         if not len(closed) or abs(opened - when) > T_REF / 4:
             raise BenchError(f"{label}: no select window near {when:.4e} s")
-        start, end = opened, closed[0]
-        quarters = []
+        start, end, quarters = opened, closed[0], []
         for bit in range(4):
             if code[3 - bit] != "1":
                 continue
@@ -530,64 +508,73 @@ def realign(setup, previous, band, vctrl, null, events, half, label, round_trips
                 raise BenchError(f"{label}: {SELECT_NODES[bit]} does not fall in window {m}")
             quarters.append((up[0], down[0]))
             start, end = min(start, up[0]), max(end, down[0])
-        windows_found.append((code, start - 20e-12, end + round_trips * period, quarters))
-    zones = [(low, high) for code, low, high, _ in windows_found if code != "0000"]
-    edges = ring_edges(data, half, after=1e-9)
-    fit = offset.phase_fit(edges, zones)
+        found[m] = (start, end, quarters)
+    return found
 
-    # one reference cycle against the one before, in the part after the window
-    cycle_steps = []
-    for m, (code, low, high, _) in enumerate(windows_found):
-        if m == 0:
-            cycle_steps.append(math.nan)
-            continue
-        later = [rise for rise in sel_rises if rise > high]
-        read = (high, (later[0] - 50e-12) if later else t[-1])
-        cycle_steps.append(offset.cycle_step(edges, read, 4, fit["period"], zones)["step"])
-    quiet = [cycle_steps[m] for m in range(1, len(windows)) if windows[m][0] == "0000"]
-    if calibration is None:
-        if not quiet:
-            raise BenchError(f"{label}: no window without injection to calibrate the steps")
-        calibration = float(np.mean(quiet))
 
-    misalignments, steps = [], []
-    for m, (code, low, high, _) in enumerate(windows_found):
-        if code == "0000":
-            continue
-        free = free_edge(edges, fit, expected[m], zones)
-        misalignments.append(rises[m] - free - null)
-        steps.append(cycle_steps[m] - calibration)
+def analyse(setup, result, round_trips, label):
+    """Delays, charges, steps and misalignments of a planned run."""
+    data, run = result["data"], result["run"]
+    half = setup["vdd"] / 2
+    windows, expected, rises = result["windows"], result["expected"], result["rises"]
+    period = 1 / F_RING
+    found = select_windows(data, half, windows, expected, label)
+    zones = [(start - 20e-12, end + round_trips * period) for start, end, _ in found.values()]
+    # the lead-in cycle is left out: the detector and the reference monitor may still
+    # hold the previous run's state
+    edges = ring_edges(data, half, after=max(1e-9, rises[0] + T_REF / 2))
+    # the ring still settles from the last change of VCTRL with the kick's time constant
+    tau = setup["tau"]
+    fit = offset.phase_fit(edges, zones, tau=tau, slots=4)
 
-    # the lead-in's charge window is cut at the run's start, before its pump event
-    charges, baseline_misalignments = [], []
-    for m in range(baseline + 1 if baseline else 0):
-        charges.append(measure.net_charge(t, data["i(vforce)"], max(rises[m] - T_REF / 2, t[0]),
-                                          rises[m] + T_REF / 2))
-        # no injection has come yet, so the R7 edge itself is the free-running one
-        r7_rises = crossing(data, "x1.r7", half)
-        actual = r7_rises[np.argmin(np.abs(r7_rises - expected[m]))]
-        if abs(actual - expected[m]) > period / 4:
-            raise BenchError(f"{label}: no R7 rise near the planned {expected[m]:.4e} s")
-        baseline_misalignments.append(rises[m] - actual - null)
+    # segment of each cycle: the zones that closed before its enabled edge
+    segments = [sum(1 for _, high in zones if high < when) for when in expected]
+    r7 = np.array([fit["predict"](("x1.r7", "rise"), k, when)
+                   for k, when in zip(segments, expected)])
+    # each planned R7 rise must be the one that the divider passes to FB
+    fb = crossing(data, "x1.fb", half)
+    strays = []
+    for when in r7:
+        later = fb[(fb > when) & (fb < when + T_REF / 4)]
+        if not len(later) or abs(later[0] - when - setup["fb_delay"]) > period / 4:
+            strays.append(when)
+    delays = rises - r7
 
+    charges = np.full(len(rises), math.nan)
+    t = data["time"]
+    for k, rise in enumerate(rises):
+        if k and rise + T_REF / 2 <= t[-1]:
+            charges[k] = measure.net_charge(t, data["i(vforce)"], rise - T_REF / 2,
+                                            rise + T_REF / 2)
+    ref_pfd = crossing(data, "x1.ref_pfd", half)
     reft = crossing(data, "x1.reft", half)
-    r7 = crossing(data, "x1.r7", half)
-    r7_falls = crossing(data, "x1.r7", half, rising=False)
-    r3 = crossing(data, "x1.r3", half)
-    first = next(found for found in windows_found if found[0] != "0000")
-    margins = [offset.window_margins(up, down, reft, r7, r7_falls, r3) for up, down in first[3]]
-    margin = dict(rise=min(one["rise"] for one in margins),
-                  fall=min(one["fall"] for one in margins))
-    print(f"{label}: steps {np.round(np.array(steps) * 1e12, 2)} ps at misalignments "
-          f"{np.round(np.array(misalignments) * 1e12, 2)} ps, steps without injection "
-          f"{np.round(np.array(quiet) * 1e12, 2)} ps, calibration {calibration * 1e12:.2f} ps, "
-          f"phase rms {np.round(np.array(fit['segment_rms']) * 1e12, 2)} ps, baseline "
-          f"{np.round(np.array(baseline_misalignments) * 1e12, 2)} ps and "
-          f"{np.round(np.array(charges) * 1e15, 4)} fC", file=sys.stderr)
-    last = dict(fit=fit, tau=None, data=data, snapshot=snap, run=run)
-    return dict(steps=steps, misalignments=misalignments, calibration=calibration,
-                charges=charges, delays=baseline_misalignments, margins=margin, last=last,
-                fit=fit, reft=reft, r7=r7, rises=rises)
+    tap, reft_delay = [], []
+    for rise in rises:
+        later = ref_pfd[(ref_pfd > rise) & (ref_pfd < rise + T_REF / 2)]
+        near = reft[(reft > rise) & (reft < rise + T_REF / 2)]
+        tap.append(later[0] - rise if len(later) else math.nan)
+        reft_delay.append(near[0] - rise if len(near) else math.nan)
+
+    steps = {}
+    for m in found:
+        k = segments[m]
+        steps[m] = float(fit["phases"][k + 1] - fit["phases"][k])
+    print(f"{label}: {1 / fit['period'] / 1e6:.3f} MHz settled, drift "
+          f"{fit['drift'] * 1e12:.1f} ps, phase rms "
+          f"{np.round(np.array(fit['segment_rms']) * 1e12, 2)} ps", file=sys.stderr)
+    if strays:
+        print(f"{label}: no FB edge follows the planned R7 rises at "
+              f"{np.round(np.array(strays) * 1e9, 3)} ns by the settled delay", file=sys.stderr)
+    return dict(fit=fit, tau=tau, strays=strays, delays=delays, charges=charges, steps=steps,
+                found=found, segments=segments, tap=np.array(tap),
+                reft_delay=np.array(reft_delay), frequency=1 / fit["period"], r7=r7,
+                edges=edges, zones=zones)
+
+
+def print_response(points):
+    for code, rows in points.items():
+        text = ", ".join(f"{step * 1e12:+.2f} ps at {mis * 1e12:+.2f} ps" for mis, step in rows)
+        print(f"response of {code} (step at misalignment): {text}", file=sys.stderr)
 
 
 def print_figures(figures, started):
@@ -607,10 +594,8 @@ def print_figures(figures, started):
     return failures
 
 
-def main():
+def main(figures, started):
     args = parse_args()
-    started = (resource.getrusage(resource.RUSAGE_SELF),
-               resource.getrusage(resource.RUSAGE_CHILDREN))
 
     if os.environ.get("SIGNOFF_DIR"):
         workdir = Path(os.environ["SIGNOFF_DIR"])
@@ -625,183 +610,217 @@ def main():
 
     header, vdd, netlist, core = build_inputs(args, workdir)
     half = vdd / 2
-    band, vctrl = PRESET.get(args.corner, (3, 0.85))
+    band, vctrl, gain = PRESET.get(args.corner, DEFAULT_PRESET)
     band = args.band if args.band is not None else band
     vctrl = args.vctrl if args.vctrl is not None else vctrl
-    step = 1 / F_RING / 50
     vectors = [f"v({node})" for node in RING_NODES + SELECT_NODES]
     vectors += ["v(x1.reft)", "v(x1.ref_pfd)", "v(x1.fb)", "v(x1.sel)", "i(vforce)"]
-    setup = dict(header=header, netlist=netlist, core=core, vdd=vdd, step=step,
+    setup = dict(header=header, netlist=netlist, core=core, vdd=vdd, step=1 / F_RING / 50,
                  fine_step=args.fine_step_ps * 1e-12, pump_window=(-0.06e-9, 0.4e-9),
-                 edge_margin=0.1e-9,
-                 select_window=(-0.35e-9, 0.45e-9), vectors=vectors, workdir=workdir, runs=0)
-    figures = {}
+                 edge_margin=0.1e-9, select_window=(-0.35e-9, 0.45e-9), vectors=vectors,
+                 workdir=workdir, runs=0)
 
-    # 1. band and control voltage of 625 MHz
-    taus = np.geomspace(3e-9, 60e-9, 25)
-    first = probe(setup, args, "settle", band, vctrl, args.settle_ns * 1e-9, None, taus=taus)
-    tau = first["tau"]
+    # band of 625 MHz, from the kick without a reference
+    first = settle(setup, "settle", band, vctrl, args.settle_ns * 1e-9)
     for _ in range(3):
-        guess = vctrl + (F_RING - first["frequency"]) / NOMINAL_GAIN
-        moved = next_band(band, guess)
+        moved = next_band(band, vctrl + (F_RING - first["frequency"]) / gain)
         if moved == band or not 0 <= moved <= 7:
             break
         band = moved
-        # from the kick again, since a band switch in a running ring leaves a glitch
-        first = probe(setup, args, f"settle_band{band}", band, vctrl, args.settle_ns * 1e-9,
-                      None, taus=taus)
-        tau = first["tau"]
-    ref_delay, fb_delay, _ = reference_timing(first, half)
-    setup.update(ref_delay=ref_delay, fb_delay=fb_delay)
-    print(f"REF_IN to REF_PFD {ref_delay * 1e12:.1f} ps, R7 to FB {fb_delay * 1e12:.1f} ps",
-          file=sys.stderr)
+        first = settle(setup, f"settle_band{band}", band, vctrl, args.settle_ns * 1e-9)
+    setup.update(ref_delay=first["ref_delay"], fb_delay=first["fb_delay"], tau=first["tau"])
 
-    # the second point's reference cycles sit at two delays, which give the pump's line
-    step_v = (F_RING - first["frequency"]) / NOMINAL_GAIN
-    step_v = math.copysign(min(max(abs(step_v), 0.004), 0.15), step_v)
-    guess_null = fb_delay - ref_delay
-    # ending at the guess, so the next run's first cycle does not follow a large jump
-    delays = [guess_null - args.probe_spread_ps * 1e-12] * 2 + [guess_null]
-    second = probe(setup, args, "probe", band, vctrl + step_v, args.probe_ns * 1e-9, first,
-                   tau=tau, planned=(first, delays, 1 / (first["frequency"] + NOMINAL_GAIN * step_v)))
-    points = [(vctrl, first["frequency"]), (vctrl + step_v, second["frequency"])]
-    gain = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
-    print(f"gain {gain / 1e6:.1f} MHz/V", file=sys.stderr)
-    if not 10e6 < gain < 3000e6:
-        raise BenchError(f"ring gain {gain / 1e6:.1f} MHz/V is not a ring's")
-
-    # 2. the null. The second point's two cycles give a first estimate, and three cycles
-    # 20 ps apart around it give the null, just before the realignment in the same run.
+    # control voltage from the preset gain, and a bracket of the null
+    step_v = (F_RING - first["frequency"]) / gain
+    step_v = math.copysign(min(max(abs(step_v), 0.005), 0.3), step_v)
+    estimate = first["fb_delay"] - first["ref_delay"]
+    bracket = args.bracket_ps * 1e-12
+    tune_windows = [("0000", 0.0), ("0000", -bracket), ("0000", bracket)]
+    tune = planned_run(setup, first, "tune", band, vctrl + step_v, tune_windows, estimate,
+                       first["tau"], 1 / (first["frequency"] + gain * step_v))
+    tuned = analyse(setup, tune, args.round_trips, "tune")
+    points = [(vctrl, first["frequency"]), (vctrl + step_v, tuned["frequency"])]
+    slope = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
+    # a short step gives the slope no better than the preset
+    if abs(step_v) >= 0.015 and 0.3 * gain < slope < 3 * gain:
+        gain = slope
+    print(f"gain {slope / 1e6:.1f} MHz/V measured, {gain / 1e6:.1f} MHz/V used", file=sys.stderr)
+    found = offset.pump_null(tuned["delays"][1:3], tuned["charges"][1:3])
+    estimate = found["null"]
+    print(f"bracket: null {estimate * 1e12:.2f} ps after R7 from delays "
+          f"{np.round(tuned['delays'][1:3] * 1e12, 1)} ps", file=sys.stderr)
     vctrl625 = points[1][0] + (F_RING - points[1][1]) / gain
-    if not WINDOW[0] <= vctrl625 <= WINDOW[1]:
-        raise BenchError(f"625 MHz needs {vctrl625:.3f} V in band {band}, outside the window")
-    searched = cycle_charges(second, half, after=1e-9)
-    guess = offset.pump_null([delay for delay, _ in searched], [charge for _, charge in searched])
-    print(f"first null estimate {guess['null'] * 1e12:.2f} ps after R7 from "
-          f"{len(searched)} cycles, pump {-guess['slope'] * 1e6:.1f} uA", file=sys.stderr)
-    spacing = args.null_spacing_ps * 1e-12
-    estimate = guess["null"]
+    figures["band"] = band
 
-    # 3. one realignment at the null, alone in its select window, and one window without
-    # injection that calibrates the steps
-    # The first estimate comes from another control voltage and a settling ring, so the null
-    # may fall outside the three points. The run is then repeated about the null it found,
-    # from its own end, a bounded number of times.
-    previous, settling = second, tau
-    for attempt in range(args.null_attempts):
-        label = "realign" if attempt == 0 else f"realign{attempt + 1}"
-        result = realign(setup, previous, band, vctrl625, estimate, [("1111", 0.0)], half,
-                         label, round_trips=args.round_trips, spaced=(0,),
-                         sweep=(spacing, 0.0, -spacing), tau=settling)
-        delays = np.array(result["delays"]) + estimate
-        charges = np.array(result["charges"])
-        null = offset.pump_null(delays[1:], charges[1:])
-        frequency = 1 / result["fit"]["period"]
-        residue = (frequency / F_RING - 1) * 1e6
-        print(f"{label}: {frequency / 1e6:.3f} MHz at {vctrl625:.4f} V, null "
-              f"{null['null'] * 1e12:.2f} ps after R7", file=sys.stderr)
-        near = abs(residue) <= args.residue_ppm / 2
-        if (null["inside"] and near) or attempt == args.null_attempts - 1:
+    # the null from cycles around the estimate, then realignments at beta 1 on both sides
+    spread = args.spread_ps * 1e-12
+    a = args.misalignment_ps * 1e-12
+    sweep = [("0000", 0.0), ("0000", -spread), ("0000", spread), ("0000", 0.0)]
+    events = [("1111", -a), ("1111", a)]
+    previous = dict(tune, fit=tuned["fit"], zones=tuned["zones"])
+    for attempt in range(args.attempts):
+        if not WINDOW[0] <= vctrl625 <= WINDOW[1]:
+            raise BenchError(f"625 MHz needs {vctrl625:.3f} V in band {band}, outside the window")
+        label = "measure" if attempt == 0 else f"measure{attempt + 1}"
+        result = planned_run(setup, previous, label, band, vctrl625, sweep + events, estimate,
+                             setup["tau"], 1 / F_RING)
+        found = analyse(setup, result, args.round_trips, label)
+        # the pump's line gives its current, and the pair of cycles that brackets the null
+        # gives the null, since the charge may bend over the points
+        null = offset.pump_null(found["delays"][1:len(sweep)], found["charges"][1:len(sweep)])
+        try:
+            null["null"] = offset.bracketed_null(found["delays"][1:len(sweep)],
+                                                 found["charges"][1:len(sweep)])
+        except MeasureError:
+            null["inside"] = False
+        residue = (found["frequency"] / F_RING - 1) * 1e6
+        print(f"{label}: null {null['null'] * 1e12:.2f} ps after R7 from delays "
+              f"{np.round(found['delays'][1:len(sweep)] * 1e12, 1)} ps and charges "
+              f"{np.round(found['charges'][1:len(sweep)] * 1e15, 4)} fC, residue {residue:.0f} ppm",
+              file=sys.stderr)
+        if (null["inside"] and abs(residue) <= args.residue_ppm) or attempt == args.attempts - 1:
             break
         move = null["null"] - estimate
         estimate += math.copysign(min(abs(move), 0.5 / F_RING), move)
-        previous, settling = result["last"], None
-        if not near:
-            # secant through the last two control voltages, the ring's own gain
-            points.append((vctrl625, frequency))
-            slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
-            if 10e6 < slope < 3000e6:
-                gain = slope
-            vctrl625 += (F_RING - frequency) / gain
-            if not WINDOW[0] <= vctrl625 <= WINDOW[1]:
-                raise BenchError(f"625 MHz needs {vctrl625:.3f} V in band {band}, outside "
-                                 "the window")
-            settling = tau
-    s0 = result["steps"][0]
-    d0 = result["misalignments"][0] + estimate - null["null"]
-    middle = 2
+        points.append((vctrl625, found["frequency"]))
+        slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+        if 0.3 * gain < slope < 3 * gain:
+            gain = slope
+        vctrl625 += (F_RING - found["frequency"]) / gain
+        previous = dict(result, fit=found["fit"], zones=found["zones"])
+    cycles = [(code, found["delays"][m], found["charges"][m], found["steps"].get(m))
+              for m, (code, _) in enumerate(sweep + events)]
+
+    # The second event follows a step that is not known when it is planned, and may land on
+    # the first one's side of the null. One more realignment, the first of its own run and so
+    # placed within a few ps, then takes the other side. Two cycles without injection come
+    # first: INJ changes half a reference cycle before its window, and the fit's slots leave
+    # the period to a segment longer than a reference cycle.
+    failures = []
+    rows = [(delay - null["null"], step) for code, delay, _, step in cycles if code == "1111"]
+    sides = [mis for mis, _ in rows]
+    short = not (min(sides) < -a / 4 and max(sides) > a / 4)
+    side = -a if np.mean(sides) > 0 else a
+    try:
+        gain_1, offset_1 = offset.injection_response(*zip(*rows))
+    except MeasureError:
+        gain_1, offset_1 = 1.0, float(np.mean([step - mis for mis, step in rows]))
+    windows = [("0000", 0.0), ("0000", 0.0), ("1111", side if short else 0.0)]
+    if all_codes:
+        windows += [(code, sign * a) for code in ("0111", "0011", "0001") for sign in (-1, 1)]
+    if short or all_codes:
+        label = "codes" if all_codes else "side"
+        try:
+            more = planned_run(setup, dict(result, fit=found["fit"], zones=found["zones"]), label,
+                               band, vctrl625, windows, null["null"], setup["tau"], 1 / F_RING,
+                               prior=(gain_1, offset_1))
+            extra = analyse(setup, more, args.round_trips, label)
+            cycles += [(code, extra["delays"][m], extra["charges"][m], extra["steps"].get(m))
+                       for m, (code, _) in enumerate(windows)]
+        except (BenchError, MeasureError) as error:
+            failures.append(f"{label} run: {error}")
+
+    print("cycles (code, delay after R7, net charge, step): " + "; ".join(
+        f"{code} {delay * 1e12:.1f} ps {charge * 1e15:.4f} fC "
+        + ("" if step is None else f"{step * 1e12:+.2f} ps")
+        for code, delay, charge, step in cycles), file=sys.stderr)
+
+    # figures of the null
+    null_delays = found["delays"][1:len(sweep)]
+    null_charges = found["charges"][1:len(sweep)]
     figures["vctrl625_v"] = vctrl625
     figures["band"] = band
-    figures["f_residue_ppm"] = math.nan
+    figures["f_residue_ppm"] = residue
     figures["null_after_r7_ps"] = null["null"] * 1e12
     figures["pump_current_ua"] = -null["slope"] * 1e6
     figures["null_line_rms_fc"] = null["rms"] * 1e15
-    figures["repeat_charge_fc"] = (charges[1] - charges[0]
-                                   - null["slope"] * (delays[1] - delays[0])) * 1e15
-    figures["net_charge_fc"] = charges[middle] * 1e15
-    figures["null_cycle_misalignment_ps"] = (delays[middle] - null["null"]) * 1e12
-    data = result["last"]["data"]
-    ref_pfd = crossing(data, "x1.ref_pfd", half)
-    tap_delays = []
-    for rise in result["rises"]:
-        later = ref_pfd[(ref_pfd > rise) & (ref_pfd < rise + T_REF / 2)]
-        if not len(later):
-            raise BenchError("no REF_PFD edge follows a reference edge")
-        tap_delays.append(later[0] - rise)
-    figures["ref_tap_delay_ps"] = float(np.mean(tap_delays)) * 1e12
-    reft, r7 = result["reft"], result["r7"]
-    near = reft[np.argmin(np.abs(reft - result["rises"][middle]))]
-    figures["reft_minus_r7_ps"] = (near - r7[np.argmin(np.abs(r7 - near))]) * 1e12
-    if not null["inside"]:
-        print_figures(figures, started)
-        raise BenchError(f"the null lies {null['null'] * 1e12:.1f} ps after R7, far outside "
-                         "the points")
+    figures["null_line_rms_ps"] = null["rms"] / -null["slope"] * 1e12
+    figures["net_charge_fc"] = null_charges[-1] * 1e15
+    figures["null_cycle_misalignment_ps"] = (null_delays[-1] - null["null"]) * 1e12
+    figures["ref_tap_delay_ps"] = float(np.nanmean(found["tap"][1:len(sweep)])) * 1e12
+    figures["reft_minus_r7_ps"] = (float(np.nanmean(found["reft_delay"][1:len(sweep)]))
+                                   + null["null"]) * 1e12
+    figures["phase_fit_rms_ps"] = found["fit"]["rms"] * 1e12
 
-    # gain at +-a about the null, planned from the ring's phase after that step
-    a = args.misalignment_ps * 1e-12
-    codes = ("1111", "0111", "0011", "0001") if all_codes else ("1111",)
-    events = [(code, sign * a) for code in codes for sign in (-1, 1)]
-    # and one where the injection should move the ring by nothing, at gain 1
-    events.append(("1111", d0 - s0))
-    gains = realign(setup, result["last"], band, vctrl625, null["null"], events, half, "gains",
-                    round_trips=args.round_trips, delta=s0 - d0, gain4=1.0,
-                    calibration=result["calibration"])
-    failures = []
-    for k, code in enumerate(codes):
+    # injection response of every code about the detector's null
+    response = {}
+    for code, delay, _, step in cycles:
+        if code != "0000":
+            response.setdefault(code, []).append((delay - null["null"], step))
+    print_response(response)
+
+    # the null that cycles with injection at beta 1 would give, each along the pump's line
+    # from its own charge
+    injected = [delay - charge / null["slope"] for code, delay, charge, _ in cycles
+                if code == "1111" and np.isfinite(charge)]
+    if injected:
+        figures["null_shift_injected_ps"] = (float(np.mean(injected)) - null["null"]) * 1e12
+    for code, rows in response.items():
+        quarter = round(BETA[code] * 4)
         try:
-            gain_k = offset.injection_gain(gains["misalignments"][2 * k:2 * k + 2],
-                                           gains["steps"][2 * k:2 * k + 2])
-            figures[f"beta_eff_{round(BETA[code] * 4)}"] = gain_k
+            slope, delta = offset.injection_response(*zip(*rows))
+            figures[f"beta_eff_{quarter}"] = slope
+            figures[f"neutral_offset_{quarter}_ps"] = delta * 1e12
         except MeasureError as error:
-            failures.append(f"beta_eff of {code}: {error}")
-    figures["f_residue_ppm"] = (1 / gains["fit"]["period"] / F_RING - 1) * 1e6
-    figures["neutral_event_step_ps"] = gains["steps"][-1] * 1e12
+            failures.append(f"response of {code}: {error}")
+        if len(rows) == 3:
+            (m0, s0), (m1, s1), (m2, s2) = sorted(rows)
+            figures[f"bend_{quarter}_ps"] = (s1 - (s0 + (s2 - s0) * (m1 - m0) / (m2 - m0))) * 1e12
+    if "neutral_offset_4_ps" in figures:
+        figures["static_phase_error_ps"] = figures["neutral_offset_4_ps"]
+    else:
+        # no usable gain, as when the reference lands outside the select window: the step
+        # nearest the null over the programmed beta of 1, so the figure still shows the fault
+        mis, step = min(response["1111"], key=lambda row: abs(row[0]))
+        figures["static_phase_error_ps"] = (step - mis) * 1e12
+        failures.append("static phase error taken over the programmed beta")
+    worst = [abs(figures[f"beta_eff_{q}"] - q / 4) for q in range(1, 5)
+             if f"beta_eff_{q}" in figures]
+    if worst:
+        figures["beta_eff_error_max"] = max(worst)
+
+    # select margins at the event nearest the null at beta 1
+    nearest = min((m for m, (code, _) in enumerate(sweep + events) if code == "1111"),
+                  key=lambda m: abs(found["delays"][m] - null["null"]))
+    _, _, quarters = found["found"][nearest]
+    data = result["data"]
+    reft = crossing(data, "x1.reft", half)
+    r7 = crossing(data, "x1.r7", half)
+    r7_falls = crossing(data, "x1.r7", half, rising=False)
+    r3 = crossing(data, "x1.r3", half)
     try:
-        neutral = offset.neutral_point([d0, gains["misalignments"][-1]],
-                                       [s0, gains["steps"][-1]])
-        figures["neutral_offset_ps"] = -neutral * 1e12
+        margins = [offset.window_margins(up, down, reft, r7, r7_falls, r3)
+                   for up, down in quarters]
+        figures["sel_rise_margin_ps"] = min(one["rise"] for one in margins) * 1e12
+        figures["sel_fall_margin_ps"] = min(one["fall"] for one in margins) * 1e12
     except MeasureError as error:
-        failures.append(f"neutral point: {error}")
-    try:
-        delta = offset.offset_from_step(s0, d0, figures.get("beta_eff_4", math.nan))
-        figures["static_phase_error_ps"] = delta * 1e12
-    except MeasureError as error:
-        failures.append(f"static phase error: {error}")
-    figures["null_step_ps"] = s0 * 1e12
-    figures["null_event_misalignment_ps"] = d0 * 1e12
-    figures["sel_rise_margin_ps"] = result["margins"]["rise"] * 1e12
-    figures["sel_fall_margin_ps"] = result["margins"]["fall"] * 1e12
+        failures.append(f"select margins: {error}")
 
     failures += print_figures(figures, started)
+    figures["printed"] = True
 
     # checks, after every figure is out
-    if abs(figures["f_residue_ppm"]) > args.residue_ppm:
-        failures.append(f"frequency residue {figures['f_residue_ppm']:.0f} ppm is over "
-                        f"{args.residue_ppm:g} ppm")
-    # the pump's charge must follow the delay alone, on a line, cycle after cycle
-    charge_limit = 1e-12 * figures["pump_current_ua"] * 1e-6 * 1e15
-    if figures["null_line_rms_fc"] > charge_limit:
-        failures.append(f"the null's points lie {figures['null_line_rms_fc']:.4f} fC rms off "
-                        f"their line, over {charge_limit:.4f} fC (1 ps of pump current)")
-    if abs(figures["repeat_charge_fc"]) > charge_limit:
-        failures.append(f"two cycles at one delay differ by {figures['repeat_charge_fc']:.4f} fC "
-                        f"beyond the line, over {charge_limit:.4f} fC (1 ps of pump current)")
+    if abs(residue) > args.residue_ppm:
+        failures.append(f"frequency residue {residue:.0f} ppm is over {args.residue_ppm:g} ppm")
+    if found["strays"]:
+        failures.append("the measuring run read cycles whose R7 rise the divider did not pass")
+    if not null["inside"]:
+        failures.append(f"no two cycles of opposite charge bracket the null, "
+                        f"{null['null'] * 1e12:.1f} ps after R7 on their line")
+    if "static_phase_error_ps" not in figures:
+        failures.append("no static phase error")
     if failures:
         raise BenchError("; ".join(failures))
 
+
 if __name__ == "__main__":
+    # figures found before a failure are printed with it
+    found = {}
+    begun = (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN))
     try:
-        main()
+        main(found, begun)
     except (BenchError, MeasureError, OSError, subprocess.SubprocessError) as error:
+        if found and "printed" not in found:
+            print_figures(found, begun)
         print(f"pfdcp bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -20,23 +20,34 @@ from measure import MeasureError  # noqa: E402
 
 BETAS = {"half": ("inj1", "inj0"), "one": ("inj3", "inj2", "inj1", "inj0")}
 
+# lock flags read this long before the next reference edge, as the lock detector bench does
+FLAG_LEAD = 100e-12
+
 
 def parse_args():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--beta", choices=sorted(BETAS), default="half")
-    parser.add_argument("--vctrl-offset", type=float, default=0.02)
-    parser.add_argument("--phase-error-ps", type=float, default=150.0,
-                        help="first detector comparison, REF_PFD minus FB")
-    parser.add_argument("--beta-us", type=float, default=0.6, help="beta switched on")
-    parser.add_argument("--stop-us", type=float, default=0.9, help="last reference edge")
+    parser.add_argument("--vctrl-offset", type=float, default=0.0)
+    parser.add_argument("--phase-error-ps", type=float, default=0.0,
+                        help="first reference edge, REF_PFD minus FB")
+    parser.add_argument("--beta-us", type=float, default=0.25, help="beta switched on")
+    parser.add_argument("--stop-us", type=float, default=0.5, help="last reference edge")
     parser.add_argument("--gap-ns", type=float, default=300.0, help="reference held low")
-    parser.add_argument("--after-cycles", type=int, default=155,
+    parser.add_argument("--after-cycles", type=int, default=130,
                         help="reference cycles simulated after the reference returns")
     parser.add_argument("--max-step-ps", type=float, default=32.0, help="50 steps a ring cycle")
     parser.add_argument("--select-limit-ns", type=float, default=50.0)
     parser.add_argument("--relock-ps", type=float, default=50.0)
     parser.add_argument("--relock-cycles", type=int, default=32)
+    parser.add_argument("--settle-ns", type=float, default=150.0,
+                        help="after REFOK falls, C2 shares its dip with C1 within this time")
+    parser.add_argument("--hold-mv", type=float, default=5.0,
+                        help="largest VCTRL change while the detector is held")
+    parser.add_argument("--injection", choices=("watchdog", "held"), default="watchdog",
+                        help="INJ dropped by the logic's watchdog in the gap, or held at beta")
+    parser.add_argument("--watchdog-ns", type=float, default=60.0,
+                        help="INJ low this long after the last reference edge")
     parser.add_argument("--reset-release-ns", type=float, default=3.0)
     parser.add_argument("--dir", help="work folder outside signoff")
     return parser.parse_args()
@@ -79,15 +90,19 @@ def nearest_errors(ref_edges, fb_edges):
     return np.where(np.abs(after) < np.abs(before), after, before)
 
 
-def first_held(errors, tolerance, cycles):
-    """Index of the first of `cycles` successive errors within tolerance, or None."""
-    inside = np.abs(np.asarray(errors, dtype=float)) <= tolerance
+def first_run(good, cycles):
+    """Index of the first of `cycles` successive true entries, or None."""
     run = 0
-    for index, good in enumerate(inside):
-        run = run + 1 if good else 0
+    for index, value in enumerate(good):
+        run = run + 1 if value else 0
         if run == cycles:
             return index - cycles + 1
     return None
+
+
+def first_held(errors, tolerance, cycles):
+    """Index of the first of `cycles` successive errors within tolerance, or None."""
+    return first_run(np.abs(np.asarray(errors, dtype=float)) <= tolerance, cycles)
 
 
 def gap_frequency(edges, begin, end):
@@ -99,6 +114,35 @@ def gap_frequency(edges, begin, end):
     spans = np.diff(inside)
     return dict(mean=(len(inside) - 1) / (inside[-1] - inside[0]), low=1 / spans.max(),
                 high=1 / spans.min(), longest=spans.max(), first=inside[0], last=inside[-1])
+
+
+def in_window(ref_edges, t, early, late, level, lead):
+    """Both lock flags high just before the next reference edge, one entry a reference cycle.
+
+    The flags are read lead seconds before each following edge, as the logic samples them.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if len(ref_edges) < 2:
+        return np.zeros(0, dtype=bool)
+    when = ref_edges[1:] - lead
+    return (np.interp(when, t, early) > level) & (np.interp(when, t, late) > level)
+
+
+def high_time(t, v, level, begin, end):
+    """Time that v spends above level between begin and end, from linear crossings."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    inside = (t > begin) & (t < end)
+    times = np.concatenate([[begin], t[inside], [end]])
+    values = np.concatenate([[np.interp(begin, t, v)], v[inside], [np.interp(end, t, v)]])
+    total = 0.0
+    for t0, t1, v0, v1 in zip(times, times[1:], values, values[1:]):
+        if v0 >= level and v1 >= level:
+            total += t1 - t0
+        elif v0 >= level or v1 >= level:
+            cross = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+            total += (cross - t0) if v0 >= level else (t1 - cross)
+    return total
 
 
 # deck edits
@@ -123,11 +167,21 @@ def refstop_deck(setup, ref_delay, stop, save, output, points, beta_names):
     vdd = setup["vdd"]
     for name in beta_names:
         if name in ("inj1", "inj0"):
-            continue
-        text = replace_once(text, loop.control_source(name, 0, vdd).splitlines()[0],
-                            loop.control_source(name, 0, vdd, setup["beta_at"]).splitlines()[0],
-                            name)
+            old = loop.control_source(name, 0, vdd, setup["beta_at"]).splitlines()[0]
+        else:
+            old = loop.control_source(name, 0, vdd).splitlines()[0]
+        text = replace_once(text, old, injection_source(name, setup["beta_at"],
+                                                        setup.get("inj_off"), vdd), name)
     return text
+
+
+def injection_source(name, on, off, vdd):
+    """One INJ bit high from `on`, and low again from `off` unless off is None."""
+    points = [(0.0, 0.0), (on, 0.0), (on + EDGE, vdd)]
+    if off is not None:
+        points += [(off, vdd), (off + EDGE, 0.0)]
+    wave = " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+    return f"v{name} {name}_drv 0 pwl({wave})"
 
 
 def main():
@@ -165,11 +219,21 @@ def main():
     if not setup["beta_at"] < ref_delay + last * T_REF - args.relock_cycles * T_REF:
         raise BenchError("the reference stops before 32 cycles of beta")
     points = reference_points(ref_delay, T_REF, EDGE, vdd, last, missing, count)
-    print(f"beta {args.beta} from {setup['beta_at'] * 1e6:.4f} us, last edge {last}, "
-          f"{missing} edges left out, stop {stop * 1e6:.4f} us", file=sys.stderr)
+
+    # The logic's watchdog drops INJ once REFOK has passed two DIV8 flops and the inhibit
+    # register, and the sequencer holds beta at 0 until lock is declared again. With INJ held
+    # at beta 1, the injection locks the ring off the reference edge and the pump runs VCTRL
+    # to the rail.
+    if args.injection == "watchdog":
+        setup["inj_off"] = ref_delay + last * T_REF + args.watchdog_ns * 1e-9
+        if not args.watchdog_ns < args.gap_ns:
+            raise BenchError("the watchdog acts after the reference returns")
+    print(f"beta {args.beta} from {setup['beta_at'] * 1e6:.4f} us, injection {args.injection}, "
+          f"last edge {last}, {missing} edges left out, stop {stop * 1e6:.4f} us", file=sys.stderr)
 
     save = ["v(ref_in)", "v(x1.ref_pfd)", "v(x1.fb)", "v(ph0)", "v(x1.r0)", "v(x1.xring.s0)",
-            "v(x1.refok)", "v(x1.sel)", "v(vctrl)"]
+            "v(x1.refok)", "v(x1.sel)", "v(vctrl)", "v(x1.up)", "v(x1.dn)", "v(x1.early)",
+            "v(x1.late)"]
     text = refstop_deck(setup, ref_delay, stop, save, "refstop.txt", points, BETAS[args.beta])
     cpu = loop.run_ngspice(workdir, "refstop", text)
     data = loop.load(workdir, "refstop.txt", save, stop)
@@ -203,6 +267,9 @@ def main():
     if len(held) >= args.relock_cycles:
         errors = nearest_errors(held[-args.relock_cycles:], fb)
         figures["error_before_stop_ps"] = np.abs(errors).max() * 1e12
+        flags = in_window(held[-args.relock_cycles - 1:], t, data["v(x1.early)"],
+                          data["v(x1.late)"], half, FLAG_LEAD)
+        figures["flags_in_window_before_stop"] = int(np.count_nonzero(flags))
     else:
         failures.append(f"{len(held)} REF_PFD edges at beta before the stop")
     window = t_last - args.relock_cycles * T_REF
@@ -214,8 +281,10 @@ def main():
                         f"{args.relock_cycles} cycles before the stop; injection was not running")
 
     # ring in the gap
-    figures["vctrl_at_stop_v"] = float(np.interp(t_last, t, data["v(vctrl)"]))
-    figures["vctrl_at_return_v"] = float(np.interp(t_back, t, data["v(vctrl)"]))
+    vctrl = data["v(vctrl)"]
+    figures["vctrl_at_stop_v"] = float(np.interp(t_last, t, vctrl))
+    figures["vctrl_at_return_v"] = float(np.interp(t_back, t, vctrl))
+    figures["vctrl_drop_mv"] = (figures["vctrl_at_stop_v"] - figures["vctrl_at_return_v"]) * 1e3
     try:
         ring = gap_frequency(ph0, t_last, t_back)
         figures["ring_gap_mean_mhz"] = ring["mean"] / 1e6
@@ -231,6 +300,28 @@ def main():
     falls = refok_fall[(refok_fall > t_last) & (refok_fall < t_back)]
     if len(falls):
         figures["refok_fall_ns"] = (falls[0] - t_last) * 1e9
+        figures["dn_on_before_refok_ns"] = high_time(t, data["v(x1.dn)"], half, t_last + T_REF / 2,
+                                                     falls[0]) * 1e9
+        figures["up_on_before_refok_ns"] = high_time(t, data["v(x1.up)"], half, t_last + T_REF / 2,
+                                                     falls[0]) * 1e9
+
+        # detector held, pump off and VCTRL still once C2 has shared its dip
+        held_low = (t > falls[0] + 1e-9) & (t < t_back)
+        figures["pump_peak_while_held_v"] = float(max(data["v(x1.up)"][held_low].max(),
+                                                      data["v(x1.dn)"][held_low].max()))
+        if figures["pump_peak_while_held_v"] > 0.1 * vdd:
+            failures.append(f"UP or DN reaches {figures['pump_peak_while_held_v']:.3f} V "
+                            "while REFOK is low")
+        settled = falls[0] + args.settle_ns * 1e-9
+        if settled < t_back:
+            figures["vctrl_hold_change_mv"] = (figures["vctrl_at_return_v"]
+                                               - float(np.interp(settled, t, vctrl))) * 1e3
+            figures["vctrl_hold_span_ns"] = (t_back - settled) * 1e9
+            if abs(figures["vctrl_hold_change_mv"]) > args.hold_mv:
+                failures.append(f"VCTRL moves {figures['vctrl_hold_change_mv']:.2f} mV while "
+                                f"the detector is held, the limit is {args.hold_mv:g} mV")
+        else:
+            failures.append("the gap ends before C2 has shared its dip; lengthen --gap-ns")
     else:
         failures.append("REFOK does not fall in the gap")
     late = select[(select > t_last) & (select < t_back)]
@@ -266,6 +357,15 @@ def main():
         figures["relock_us"] = (returned[start] - t_back) * 1e6
         figures["relock_cycles"] = start
         figures["error_largest_after_relock_ps"] = np.abs(errors[start:]).max() * 1e12
+    flags = in_window(ref_pfd[ref_pfd > t_back], t, data["v(x1.early)"], data["v(x1.late)"],
+                      half, FLAG_LEAD)
+    start = first_run(flags, args.relock_cycles)
+    if start is None:
+        failures.append(f"the lock flags do not hold for {args.relock_cycles} cycles in "
+                        f"{len(flags)} cycles after the return")
+    else:
+        figures["relock_flags_us"] = (ref_pfd[ref_pfd > t_back][start] - t_back) * 1e6
+        figures["relock_flags_cycles"] = start
     figures["cpu_s"] = cpu
     figures["cpu_s_per_us"] = cpu / (t[-1] * 1e6)
 

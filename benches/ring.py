@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Ring bench: tuning curves of every band with the eight phase buffers and the divider load.
+"""Ring bench: tuning curves of every band with the eight phase buffers and the divider load,
+and the band that the search picks at one temperature and supply extreme held at the other.
 
 Under signoff it reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR. Outside it, --corner builds
 the header from sizing/kit.py and the netlist from netlist/*.spice.
@@ -7,8 +8,10 @@ the header from sizing/kit.py and the netlist from netlist/*.spice.
 
 import argparse
 import csv
+import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -26,36 +29,67 @@ PERIODS = 4
 FIRST_PERIOD = 0.7e-9
 SLOWDOWN = 1.6
 
+# control window and the search's count window (rtl/sequencer.sv)
+WINDOW = (0.5, 1.2)
+TARGET_COUNTS = 64
+REACH_COUNTS = 5
+
+# temperature and supply extremes of the specification, at the corner's process
+EXTREMES = {
+    "cold_low": (-40, 1.71),
+    "cold_high": (-40, 1.89),
+    "hot_low": (125, 1.71),
+    "hot_high": (125, 1.89),
+}
+HOLD_PAIR = ("cold_low", "hot_high")
+HOLD_VCTRL = (WINDOW[0], MID_WINDOW, WINDOW[1])
+MAX_PASSES = 8
+REPEAT_PCT = 0.1
+
 
 def setup(args):
-    """Header text, netlist text and work folder, from signoff or from the kit."""
+    """Header text, netlist text, work folder and the corner's supply and temperature."""
     if "SIGNOFF_HEADER" in os.environ:
-        header = f".include {os.environ['SIGNOFF_HEADER']}\n"
+        header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
         netlist = f".include {netlist_path}\n"
         cells = netlist_path.read_text()
         workdir = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
         corner = os.environ.get("SIGNOFF_CORNER", "")
     else:
         import kit
-        header = kit.header(args.corner)
+        header_text = kit.header(args.corner)
         vdd = kit.CORNERS[args.corner]["vdd"]
+        temp = kit.CORNERS[args.corner]["temp"]
         if args.vdd is not None:
-            header = header.replace(f".param vdd={vdd}", f".param vdd={args.vdd}")
+            header_text = header_text.replace(f".param vdd={vdd}", f".param vdd={args.vdd}")
             vdd = args.vdd
         if args.temp is not None:
-            header = re.sub(r"^\.temp .*$", f".temp {args.temp}", header, flags=re.M)
+            header_text = re.sub(r"^\.temp .*$", f".temp {args.temp}", header_text, flags=re.M)
+            temp = args.temp
         parts = [(ROOT / "netlist" / f"{cell}.spice") for cell in ("ring", "phbuf", "bias", "div")]
         cells = "".join(p.read_text() for p in parts if p.exists())
-        workdir = Path(args.out)
-        (workdir).mkdir(parents=True, exist_ok=True)
+        workdir = Path(args.out).resolve()
+        workdir.mkdir(parents=True, exist_ok=True)
         (workdir / "cells.spice").write_text(cells)
         netlist = f".include {workdir / 'cells.spice'}\n"
         corner = args.corner
     has_bias = re.search(r"^\.subckt\s+bias\s", cells, re.M | re.I) is not None
     has_div = re.search(r"^\.subckt\s+div\s", cells, re.M | re.I) is not None
-    return header, netlist, workdir, vdd, corner, has_bias, has_div
+    return dict(header=header_text, netlist=netlist, workdir=workdir, vdd=vdd, temp=temp,
+                corner=corner, has_bias=has_bias, has_div=has_div)
+
+
+def extreme_header(header, temp, vdd):
+    """The corner's header with its temperature and supply replaced."""
+    text, temps = re.subn(r"^\.temp\s+\S+[ \t]*$", f".temp {temp}", header, flags=re.M | re.I)
+    text, supplies = re.subn(r"^\.param\s+vdd\s*=\s*\S+[ \t]*$", f".param vdd={vdd}", text,
+                             flags=re.M | re.I)
+    if temps != 1 or supplies != 1:
+        raise ValueError(f"header holds {temps} .temp and {supplies} .param vdd lines, not one each")
+    return text
 
 
 def bench_circuit(vdd, has_bias, has_div):
@@ -104,51 +138,67 @@ def bench_circuit(vdd, has_bias, has_div):
     return "\n".join(lines) + "\n"
 
 
+def point_block(band, vctrl, vdd, steps):
+    """Control lines that run one point and echo its times, from the period in tprev."""
+    half = vdd / 2
+    bits = [(band >> k) & 1 for k in range(3)]
+    out = [
+        f"alter vb2 dc = {bits[2] * vdd}",
+        f"alter vb1 dc = {bits[1] * vdd}",
+        f"alter vb0 dc = {bits[0] * vdd}",
+        f"alter vc dc = {vctrl}",
+        f"let tstep = $tprev / {steps}",
+        f"let tstop = {SETTLE} + {PERIODS + 3} * {SLOWDOWN} * $tprev",
+        "set tstep = $&tstep",
+        "set tstop = $&tstop",
+    ]
+    # a point slower than expected gets one more run, three times as long
+    for attempt in range(2):
+        if attempt:
+            out += ["if t2 <= t1", "let tstop = 3 * tstop", "set tstop = $&tstop", "destroy all"]
+        out += [
+            "tran $tstep $tstop 0 $tstep",
+            "let t1 = -1",
+            "let t2 = -1",
+            "let ir = 0",
+            f"meas tran t1 when v(R0)={half} rise=2 td={SETTLE}",
+            f"meas tran t2 when v(R0)={half} rise={2 + PERIODS} td={SETTLE}",
+            "let tr1 = -1", "let tr2 = -1", "let tf1 = -1", "let tf2 = -1",
+            f"meas tran tr1 when v(R0)={0.2 * vdd} rise={1 + PERIODS} td={SETTLE}",
+            f"meas tran tr2 when v(R0)={0.8 * vdd} rise=1 td=$&tr1",
+            f"meas tran tf1 when v(R0)={0.8 * vdd} fall={1 + PERIODS} td={SETTLE}",
+            f"meas tran tf2 when v(R0)={0.2 * vdd} fall=1 td=$&tf1",
+        ]
+        if attempt:
+            out.append("end")
+    out += [
+        "if t2 > t1",
+        "  meas tran ir avg i(vddr) from=t1 to=t2",
+        f"  let tp = (t2 - t1) / {PERIODS}",
+        "  set tprev = $&tp",
+        "end",
+        f'echo "point {band} {vctrl} $&t1 $&t2 $&ir $&tr1 $&tr2 $&tf1 $&tf2"',
+        "destroy all",
+    ]
+    return out
+
+
 def control(points, vdd, steps):
     """One ngspice process sweeps every point, fastest first, so the step of each run follows
     the period of the run before it."""
-    half = vdd / 2
     out = [".control", "save v(R0) i(vddr)", f"set tprev = {FIRST_PERIOD}"]
     for band, vctrl in points:
-        bits = [(band >> k) & 1 for k in range(3)]
-        out += [
-            f"alter vb2 dc = {bits[2] * vdd}",
-            f"alter vb1 dc = {bits[1] * vdd}",
-            f"alter vb0 dc = {bits[0] * vdd}",
-            f"alter vc dc = {vctrl}",
-            f"let tstep = $tprev / {steps}",
-            f"let tstop = {SETTLE} + {PERIODS + 3} * {SLOWDOWN} * $tprev",
-            "set tstep = $&tstep",
-            "set tstop = $&tstop",
-        ]
-        # a point slower than expected gets one more run, three times as long
-        for attempt in range(2):
-            if attempt:
-                out += ["if t2 <= t1", "let tstop = 3 * tstop", "set tstop = $&tstop", "destroy all"]
-            out += [
-                "tran $tstep $tstop 0 $tstep",
-                "let t1 = -1",
-                "let t2 = -1",
-                "let ir = 0",
-                f"meas tran t1 when v(R0)={half} rise=2 td={SETTLE}",
-                f"meas tran t2 when v(R0)={half} rise={2 + PERIODS} td={SETTLE}",
-                "let tr1 = -1", "let tr2 = -1", "let tf1 = -1", "let tf2 = -1",
-                f"meas tran tr1 when v(R0)={0.2 * vdd} rise={1 + PERIODS} td={SETTLE}",
-                f"meas tran tr2 when v(R0)={0.8 * vdd} rise=1 td=$&tr1",
-                f"meas tran tf1 when v(R0)={0.8 * vdd} fall={1 + PERIODS} td={SETTLE}",
-                f"meas tran tf2 when v(R0)={0.2 * vdd} fall=1 td=$&tf1",
-            ]
-            if attempt:
-                out.append("end")
-        out += [
-            "if t2 > t1",
-            "  meas tran ir avg i(vddr) from=t1 to=t2",
-            f"  let tp = (t2 - t1) / {PERIODS}",
-            "  set tprev = $&tp",
-            "end",
-            f'echo "point {band} {vctrl} $&t1 $&t2 $&ir $&tr1 $&tr2 $&tf1 $&tf2"',
-            "destroy all",
-        ]
+        out += point_block(band, vctrl, vdd, steps)
+    out += [".endc", ".end"]
+    return "\n".join(out) + "\n"
+
+
+def extreme_control(requests, vdd, steps):
+    """Points of one extreme, each with the step that the sweep gave it at the corner."""
+    out = [".control", "save v(R0) i(vddr)"]
+    for band, vctrl, period in requests:
+        out.append(f"set tprev = {period!r}")
+        out += point_block(band, vctrl, vdd, steps)
     out += [".endc", ".end"]
     return "\n".join(out) + "\n"
 
@@ -181,7 +231,14 @@ def interpolate_vctrl(curve, target):
     return None
 
 
-def figures(table, bands, vctrls):
+def figures(table, bands, vctrls, problems=None):
+    """Figures of the tuning sweep; a figure that cannot be made is a problem, raised unless a
+    list collects it."""
+    def problem(text):
+        if problems is None:
+            raise SystemExit(f"ring: {text}")
+        problems.append(text)
+
     curves = {b: [(v, table[(b, v)][0]) for v in vctrls] for b in bands}
     result = {}
     result["fmin_mhz"] = curves[bands[0]][0][1]
@@ -199,10 +256,15 @@ def figures(table, bands, vctrls):
     for b in bands:
         for (v0, f0), (v1, f1) in zip(curves[b], curves[b][1:]):
             slopes.append((f1 - f0) / (v1 - v0))
-    if not slopes:
-        raise SystemExit("ring: gain needs two or more VCTRL points")
-    result["kvco_mhz_per_v_min"] = min(slopes)
-    result["kvco_mhz_per_v_max"] = max(slopes)
+    if slopes:
+        result["kvco_mhz_per_v_min"] = min(slopes)
+        result["kvco_mhz_per_v_max"] = max(slopes)
+    else:
+        problem("gain needs two or more VCTRL points")
+
+    # rise and fall of R0, 20 to 80 %, as the longer over the shorter
+    ratios = [max(rise, fall) / min(rise, fall) for _, _, rise, fall in table.values()]
+    result["edge_ratio_max"] = max(ratios)
 
     candidates = []
     for b in bands:
@@ -210,7 +272,8 @@ def figures(table, bands, vctrls):
         if v is not None:
             candidates.append((abs(v - MID_WINDOW), b, v))
     if not candidates:
-        raise SystemExit("ring: no band reaches 625 MHz inside the control window")
+        problem("no band reaches 625 MHz inside the control window")
+        return result
     _, band, v625 = min(candidates)
     result["band_625"] = band
     result["vctrl_625"] = v625
@@ -219,19 +282,312 @@ def figures(table, bands, vctrls):
             result["kvco_625_mhz_per_v"] = (f1 - f0) / (v1 - v0)
             p0, p1 = table[(band, v0)][1], table[(band, v1)][1]
             result["ring_power_mw"] = p0 + (p1 - p0) * (v625 - v0) / (v1 - v0)
-            break
-    if "kvco_625_mhz_per_v" not in result:
-        raise SystemExit("ring: 625 MHz falls outside the swept points")
-
-    # rise and fall of R0, 20 to 80 %, as the longer over the shorter
-    ratios = [max(rise, fall) / min(rise, fall) for _, _, rise, fall in table.values()]
-    result["edge_ratio_max"] = max(ratios)
-    for (v0, _), (v1, _) in zip(curves[band], curves[band][1:]):
-        if v0 <= v625 <= v1:
             near = table[(band, v0)] if v625 - v0 < v1 - v625 else table[(band, v1)]
             result["rise_625_ps"] = near[2] * 1e12
             result["fall_625_ps"] = near[3] * 1e12
             break
+    if "kvco_625_mhz_per_v" not in result:
+        problem("625 MHz falls outside the swept points")
+    return result
+
+
+def count_error(freq):
+    """The search's count error, in counts of its window, at a ring frequency in MHz."""
+    return abs(freq / TARGET_MHZ - 1.0) * TARGET_COUNTS
+
+
+class SearchFails(ValueError):
+    """The search sets cal_fail: the nearest band lies beyond its reach."""
+
+
+def pick_band(freqs, reach=REACH_COUNTS):
+    """Band the search settles on, from ring frequencies at VMID (MHz by band).
+
+    The binary steps keep the highest band at or under the target, and the neighbour check takes
+    the nearer of that band and the one above, a tie going up; on a table that rises with band
+    this needs only that pair. Returns (band, None), or (None, band) when that band must be
+    measured first. Raises SearchFails where the nearest band lies more than reach counts from
+    the target (None takes the nearest band), and ValueError for a table it cannot read."""
+    for band, freq in freqs.items():
+        if band not in BANDS or not math.isfinite(freq) or freq <= 0:
+            raise ValueError(f"unreadable frequency {freq!r} at band {band!r}")
+    ordered = sorted(freqs)
+    for low, high in zip(ordered, ordered[1:]):
+        if freqs[high] <= freqs[low]:
+            raise ValueError(f"band {high} runs no faster than band {low} at VMID")
+
+    slow = [b for b in ordered if freqs[b] <= TARGET_MHZ]
+    fast = [b for b in ordered if freqs[b] > TARGET_MHZ]
+    if slow and slow[-1] == BANDS[-1]:
+        pair = [BANDS[-1]]
+    elif fast and fast[0] == BANDS[0]:
+        pair = [BANDS[0]]
+    elif not slow:
+        return None, fast[0] - 1
+    elif not fast or fast[0] != slow[-1] + 1:
+        return None, slow[-1] + 1
+    else:
+        pair = [slow[-1], fast[0]]
+
+    band = min(pair, key=lambda b: (count_error(freqs[b]), -b))
+    if reach is not None and count_error(freqs[band]) > reach:
+        raise SearchFails(f"no band within {reach} counts of the target, nearest band {band} "
+                          f"at {freqs[band]:.1f} MHz")
+    return band, None
+
+
+def vctrl_for(curve, target=TARGET_MHZ):
+    """VCTRL at which target falls on a rising three-point tuning curve [(V, MHz)].
+
+    Inside the points it solves the parabola through them, outside it extends the chord of the
+    nearer pair of points. Raises ValueError for a curve it cannot read."""
+    if len(curve) != 3:
+        raise ValueError(f"a tuning curve of {len(curve)} points, not three")
+    (v0, f0), (v1, f1), (v2, f2) = curve
+    if not all(math.isfinite(x) for point in curve for x in point):
+        raise ValueError(f"unreadable tuning curve {curve!r}")
+    if not (v0 < v1 < v2) or not (f0 < f1 < f2):
+        raise ValueError(f"tuning curve does not rise: {curve!r}")
+
+    # parabola f = f1 + b x + c x^2 around v1
+    h0, h2 = v0 - v1, v2 - v1
+    s0, s2 = (f0 - f1) / h0, (f2 - f1) / h2
+    c = (s2 - s0) / (h2 - h0)
+    b = s0 - c * h0
+    slope0, slope2 = b + 2 * c * h0, b + 2 * c * h2
+
+    def chord(va, fa, vb, fb):
+        return va + (target - fa) * (vb - va) / (fb - fa)
+
+    # a tangent would run away where the curve flattens, so the chords extend it
+    if target < f0:
+        return chord(v0, f0, v1, f1)
+    if target > f2:
+        return chord(v1, f1, v2, f2)
+    if slope0 <= 0 or slope2 <= 0:
+        # the parabola turns inside the points, so the chords serve
+        if target <= f1:
+            return chord(v0, f0, v1, f1)
+        return chord(v1, f1, v2, f2)
+    root = math.sqrt(b * b + 4 * c * (target - f1))
+    x = 2 * (target - f1) / (b + root)
+    return v1 + x
+
+
+def window_margin_mv(vctrl):
+    """Distance in mV from a control voltage to the nearer edge of the window, negative outside."""
+    return 1e3 * min(vctrl - WINDOW[0], WINDOW[1] - vctrl)
+
+
+def search_picks(vmid_freqs):
+    """Band the search picks at each extreme of HOLD_PAIR where it succeeds, and a note for each
+    extreme where it fails."""
+    picks, notes = {}, []
+    for extreme in HOLD_PAIR:
+        try:
+            band, missing = pick_band(vmid_freqs[extreme])
+        except SearchFails as error:
+            notes.append(f"the search fails at {extreme}: {error}")
+            continue
+        if band is None:
+            raise ValueError(f"band {missing} is not measured at VMID at {extreme}")
+        picks[extreme] = band
+    return picks, notes
+
+
+def hold_directions(picks):
+    """(picked, held) pairs of extremes whose pick exists."""
+    return [(picked, held) for picked, held in (HOLD_PAIR, HOLD_PAIR[::-1]) if picked in picks]
+
+
+def band_hold(vmid_freqs, curves):
+    """Figures of the band picked at each extreme of HOLD_PAIR and held at the other.
+
+    vmid_freqs maps an extreme to its frequencies at VMID by band, curves maps (extreme, band)
+    to its three-point tuning curve. The margin is left out where the search fails at either
+    extreme, because no band is then held. Returns figures, picks and notes."""
+    picks, notes = search_picks(vmid_freqs)
+    result = {f"hold_band_{extreme}": band for extreme, band in picks.items()}
+    result["hold_search_failures"] = len(HOLD_PAIR) - len(picks)
+    margins = []
+    for picked, held in hold_directions(picks):
+        vctrl = vctrl_for(curves[(held, picks[picked])])
+        result[f"hold_vctrl_{held}_v"] = vctrl
+        margins.append(window_margin_mv(vctrl))
+    if len(picks) == len(HOLD_PAIR):
+        result["band_hold_margin_mv"] = min(margins)
+    return result, picks, notes
+
+
+def band_drift(freqs):
+    """Largest over smallest of the frequencies at the extremes, less one, in per cent."""
+    values = list(freqs.values())
+    if not values or not all(math.isfinite(f) and f > 0 for f in values):
+        raise ValueError(f"unreadable drift frequencies {freqs!r}")
+    return 100.0 * (max(values) / min(values) - 1.0)
+
+
+def child_cpu():
+    """CPU seconds of the finished ngspice processes."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_deck(rundir, deck):
+    """Run one deck in its own folder; returns the log, raises on an ngspice failure."""
+    rundir.mkdir(parents=True, exist_ok=True)
+    (rundir / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    (rundir / "ring.sp").write_text(deck)
+    proc = subprocess.run(["ngspice", "-b", "ring.sp"], cwd=rundir, capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    (rundir / "ring.log").write_text(log)
+    if proc.returncode != 0 or re.search(r"^\s*Error", log, re.M | re.I) and "point" not in log:
+        raise SystemExit(f"ring: ngspice failed (exit {proc.returncode}), see {rundir / 'ring.log'}")
+    return log
+
+
+def step_period(table, bands, vctrls, band, vctrl):
+    """The period from which the sweep set the step of a point, so that a point at an extreme
+    runs with the step it had at the corner."""
+    order = [(b, v) for b in reversed(bands) for v in reversed(vctrls)]
+    if (band, vctrl) not in order:
+        return expected_period(table, vctrls, band, vctrl)
+    index = order.index((band, vctrl))
+    if index == 0:
+        return FIRST_PERIOD
+    return 1e-6 / table[order[index - 1]][0]
+
+
+def expected_period(table, vctrls, band, vctrl):
+    """Period at the corner, from the sweep."""
+    curve = [(v, table[(band, v)][0]) for v in vctrls]
+    if vctrl <= curve[0][0]:
+        freq = curve[0][1]
+    elif vctrl >= curve[-1][0]:
+        freq = curve[-1][1]
+    else:
+        for (v0, f0), (v1, f1) in zip(curve, curve[1:]):
+            if v0 <= vctrl <= v1:
+                freq = f0 + (f1 - f0) * (vctrl - v0) / (v1 - v0)
+                break
+    return 1e-6 / freq
+
+
+class Extremes:
+    """Points at the temperature and supply extremes, measured on demand, one ngspice process
+    for each extreme and pass."""
+
+    def __init__(self, context, table, bands, vctrls, steps):
+        self.context = context
+        self.table = table
+        self.bands = bands
+        self.vctrls = vctrls
+        self.steps = steps
+        self.found = {}
+        self.passes = 0
+
+    def freq(self, extreme, band, vctrl):
+        return self.found[(extreme, band, vctrl)][0]
+
+    def measure(self, wanted):
+        """Measure every (extreme, band, vctrl) of wanted that is not measured yet."""
+        todo = sorted({w for w in wanted if w not in self.found})
+        if not todo:
+            return
+        if self.passes >= MAX_PASSES:
+            raise ValueError(f"extreme points still missing after {MAX_PASSES} passes")
+        self.passes += 1
+        for extreme in EXTREMES:
+            requests = [(band, vctrl, step_period(self.table, self.bands, self.vctrls, band, vctrl))
+                        for e, band, vctrl in todo if e == extreme]
+            if requests:
+                self.run(extreme, requests)
+
+    def run(self, extreme, requests):
+        # each extreme has its own process, so that its .ic starts from its own supply
+        context = self.context
+        temp, vdd = EXTREMES[extreme]
+        deck = (f"ring bench at {temp} C and {vdd} V\n"
+                f"{extreme_header(context['header'], temp, vdd)}{context['netlist']}"
+                f"{bench_circuit(vdd, context['has_bias'], context['has_div'])}"
+                f"{extreme_control(requests, vdd, self.steps)}")
+        log = run_deck(context["workdir"] / "ring_extremes" / f"{extreme}_pass{self.passes}", deck)
+        points = [(band, vctrl) for band, vctrl, _ in requests]
+        for (band, vctrl), values in parse(log, points, vdd).items():
+            self.found[(extreme, band, vctrl)] = values
+
+
+def vmid_column(table, vctrls, bands):
+    """Frequencies at VMID of the corner's sweep, by band."""
+    return {b: 1e-6 / expected_period(table, vctrls, b, MID_WINDOW) for b in bands}
+
+
+def extreme_figures(context, table, bands, vctrls, steps, problems, notes):
+    """Band drift and band hold at the temperature and supply extremes. A figure that cannot be
+    made is a problem, and every figure made before it is returned. Where the search fails at an
+    extreme there is no band to hold, so the margin is left out and a note says why."""
+    result = {}
+    if list(bands) != list(BANDS):
+        problems.append("band hold needs the sweep of every band")
+        return result
+    extremes = Extremes(context, table, bands, vctrls, steps)
+    try:
+        corner_vmid = vmid_column(table, vctrls, bands)
+        drift_band, missing = pick_band(corner_vmid, reach=None)
+        if drift_band is None:
+            raise ValueError(f"band {missing} is missing from the corner's sweep")
+
+        # drift band at every extreme, and the corner's pair at the extremes searched
+        slow = [b for b in bands if corner_vmid[b] <= TARGET_MHZ]
+        pair = {drift_band} | ({slow[-1], min(slow[-1] + 1, BANDS[-1])} if slow else set())
+        wanted = [(e, drift_band, MID_WINDOW) for e in EXTREMES]
+        wanted += [(e, b, MID_WINDOW) for e in HOLD_PAIR for b in pair]
+        extremes.measure(wanted)
+        drift = {e: extremes.freq(e, drift_band, MID_WINDOW) for e in EXTREMES}
+        result["drift_band"] = drift_band
+        for extreme, freq in drift.items():
+            result[f"drift_{extreme}_mhz"] = freq
+        result["band_drift_pct"] = band_drift(drift)
+
+        # the corner's own temperature and supply, where it is an extreme, repeats the sweep
+        for extreme, (temp, vdd) in EXTREMES.items():
+            if temp == context["temp"] and vdd == context["vdd"] and MID_WINDOW in vctrls:
+                repeat = 100.0 * (drift[extreme] / table[(drift_band, MID_WINDOW)][0] - 1.0)
+                result["extreme_repeat_pct"] = repeat
+                if abs(repeat) > REPEAT_PCT:
+                    problems.append(f"the {extreme} run gives {repeat:+.3f} % against the sweep "
+                                    f"at band {drift_band} and VMID")
+
+        # pairs the search compares at each extreme
+        def vmid_freqs(extreme):
+            return {b: values[0] for (e, b, v), values in extremes.found.items()
+                    if e == extreme and v == MID_WINDOW}
+
+        for _ in range(MAX_PASSES):
+            wanted = []
+            for extreme in HOLD_PAIR:
+                band, missing = pick_band(vmid_freqs(extreme), reach=None)
+                if band is None:
+                    wanted.append((extreme, missing, MID_WINDOW))
+            if not wanted:
+                break
+            extremes.measure(wanted)
+
+        # three control voltages of each band at the other extreme
+        vmid = {extreme: vmid_freqs(extreme) for extreme in HOLD_PAIR}
+        picks, _ = search_picks(vmid)
+        wanted = [(held, picks[picked], v) for picked, held in hold_directions(picks)
+                  for v in HOLD_VCTRL]
+        extremes.measure(wanted)
+        curves = {(held, picks[picked]): [(v, extremes.freq(held, picks[picked], v))
+                                          for v in HOLD_VCTRL]
+                  for picked, held in hold_directions(picks)}
+        hold, _, hold_notes = band_hold(vmid, curves)
+        result.update(hold)
+        notes += hold_notes
+    except (ValueError, SystemExit) as error:
+        problems.append(str(error).removeprefix("ring: "))
+    result["extreme_points"] = len(extremes.found)
     return result
 
 
@@ -243,24 +599,22 @@ def main():
     parser.add_argument("--bands", type=int, nargs="*", default=list(BANDS))
     parser.add_argument("--vctrl", type=float, nargs="*", default=list(VCTRL_POINTS))
     parser.add_argument("--steps", type=int, default=STEPS_PER_CYCLE)
+    parser.add_argument("--no-hold", action="store_true",
+                        help="skip the band-hold and band-drift runs at the extremes")
     parser.add_argument("--out", default="/tmp/ring_bench")
     args = parser.parse_args()
 
-    header, netlist, workdir, vdd, corner, has_bias, has_div = setup(args)
+    context = setup(args)
+    workdir, vdd, corner = context["workdir"], context["vdd"], context["corner"]
     bands = sorted(args.bands)
     vctrls = sorted(args.vctrl)
+
+    # tuning sweep at the corner
     points = [(b, v) for b in reversed(bands) for v in reversed(vctrls)]
-    deck = (f"ring tuning bench\n{header}{netlist}{bench_circuit(vdd, has_bias, has_div)}"
+    deck = (f"ring tuning bench\n{context['header']}{context['netlist']}"
+            f"{bench_circuit(vdd, context['has_bias'], context['has_div'])}"
             f"{control(points, vdd, args.steps)}")
-    rundir = workdir / "ring"
-    rundir.mkdir(parents=True, exist_ok=True)
-    (rundir / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    (rundir / "ring.sp").write_text(deck)
-    proc = subprocess.run(["ngspice", "-b", "ring.sp"], cwd=rundir, capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
-    (rundir / "ring.log").write_text(log)
-    if proc.returncode != 0 or re.search(r"^\s*Error", log, re.M | re.I) and "point" not in log:
-        raise SystemExit(f"ring: ngspice failed (exit {proc.returncode}), see {rundir / 'ring.log'}")
+    log = run_deck(workdir / "ring", deck)
     table = parse(log, points, vdd)
 
     with (workdir / "tuning.csv").open("w", newline="") as f:
@@ -271,10 +625,27 @@ def main():
             writer.writerow([band, vctrl, f"{freq:.2f}", f"{power:.4f}",
                              f"{rise * 1e12:.1f}", f"{fall * 1e12:.1f}"])
 
-    print("ibrg fed by " + ("the bias block" if has_bias else "a bench 10 uA source"))
-    print("div load is " + ("the div block" if has_div else "an inverter gate on PH5 and PH7"))
-    for name, value in figures(table, bands, vctrls).items():
-        print(f"{name} = {value:.4g}")
+    print("ibrg fed by " + ("the bias block" if context["has_bias"] else "a bench 10 uA source"))
+    print("div load is " + ("the div block" if context["has_div"] else "an inverter gate on PH5 and PH7"))
+    problems, notes = [], []
+    sweep_cpu = child_cpu()
+    for name, value in figures(table, bands, vctrls, problems).items():
+        print(f"{name} = {value:.4g}", flush=True)
+    print(f"sweep_cpu_s = {sweep_cpu:.4g}", flush=True)
+
+    if not args.no_hold:
+        for name, value in extreme_figures(context, table, bands, vctrls, args.steps,
+                                           problems, notes).items():
+            print(f"{name} = {value:.4g}", flush=True)
+        print(f"extreme_cpu_s = {child_cpu() - sweep_cpu:.4g}", flush=True)
+
+    # a search that fails is a result, judged by the missing band-hold figure
+    for text in notes:
+        print(f"ring: {text}", file=sys.stderr)
+    for text in problems:
+        print(f"ring: {text}", file=sys.stderr)
+    if problems:
+        sys.exit(1)
 
 
 if __name__ == "__main__":

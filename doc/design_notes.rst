@@ -118,6 +118,62 @@ Mux load moved with the selects
    beta 0 REFT then lay -11.8 ps from R7 at tt and -1.0 ps at ss_hot, and DJ at beta 1/2 was 25.4
    and 18.3 ps (loop run D, segments not yet settled).
 
+Ring frequency read before the head bias settles
+   Each ring bench point starts from a static operating point, and PB, the gate node of every
+   head, settles with a time constant near 15 ns once the ring runs, while the bench reads four
+   periods between about 3 and 10 ns. At ss_hot, band 2 and VMID it reads 612.5 MHz against
+   603.4 MHz after 60 ns (+1.5 %). The band-hold runs use their own supply's operating point and
+   the sweep's step, so they repeat the sweep exactly. The sweep's own +1.5 % is not fixed (open).
+   The model's fit reads each point's first seven periods as P + A r^n and keeps P.
+
+Ring drifts 23 to 33 % at a fixed band and VMID (open)
+   With the band-hold part of the ring bench (`signoff sim signoff/trellisclock.toml ring`,
+   schematic), band 1 at tt runs at 573.2 MHz at -40 C and 1.71 V and at 704.4 MHz at 125 C and
+   1.89 V, while IBRG holds within 0.45 %. Temperature gives +17 % at 1.71 V and supply +12 % at
+   -40 C, so the frequency at VMID is not set by the starving current alone. A band picked at one
+   extreme then needs 0.11 to 2.57 V at the other, and band_hold reads -836 mV at tt and -1371 mV at
+   ss_hot. Not fixed.
+
+Search cannot pick a band at ff_cold (open)
+   Band 0 runs at about 690 to 696 MHz at VMID at ff_cold, 7 counts over the target against the
+   logic's reach of 5, so the search sets cal_fail there although band 0 reaches 625 MHz at 0.70 V.
+   It needs a slower lowest band or a reach rule that looks at the control range.
+
+Phase buffers loaded unevenly
+   The divider's clock inputs put 8 um of gate on PH5, 5 um on PH3, 4 um on PH0 and 3.5 um on PH7
+   and nothing on the other four phases, so those four buffers ran 13 to 20 ps slower and spaced
+   the phases 22.5 ps unevenly at tt, while the ring nodes were even within 0.3 ps (scratch core
+   runs with VCTRL held and injection off). A phload dummy on every phase now gives each buffer the
+   load of the CK input, and the detector's tap in refbuf carries PH7's dummy, so the tap still
+   matches the feedback path. In the same scratch runs the free-running spacing fell from 18.0,
+   24.9 and 19.6 ps to 4.0, 2.6 and 5.6 ps at tt, ss_hot and ff_cold.
+
+Stage 0 is not slower
+   Stage 0 was thought slower than the others by one mux delay. ring_stage already passes its
+   input through a transmission gate that is always on, with the same off gate beside it, so every
+   stage has one mux delay and the same input load. With the reference held low the stages agree
+   within 0.3 ps at tt, ss_hot and ff_cold.
+
+Replica on the ring's bias lines
+   The reference replica stage switched on the ring's NB and PB lines once a reference cycle and
+   kicked every stage through its starving devices' gates, so PH0's periods repeated with 10.7 to
+   12 ps pk-pk at beta 0 (run E, and a forced-VCTRL run of the core at tt). On a mirrored copy of
+   NB and PB with 1 pF each, the same pattern is about 2 ps at all three corners.
+
+One replica stage was not enough
+   Driven by the sharp REFP and REFN, a single replica stage gave REFT a steeper edge (7.5 against
+   6.3 V/ns) and a different REFT to REFTB skew than R7 to R3, so the injection was neutral only
+   with REFT 43 ps ahead of R7 at tt. The loop then ran the ring 0.35 % fast and DJ reached 28 ps.
+   A second replica stage that sees ring edges puts the neutral point within 1 ps of R7 = REFT at
+   tt (`python3 benches/injlock.py --corner tt`, schematic).
+
+Tap trimmed to the neutral point
+   With REFT matched, the pump's null still sat 16 ps from the injection's neutral point at tt,
+   about 9 ps from a tap chain faster than R7 to FB and 7 ps from the pump's null with FB early.
+   9 fF more on the tap pad centres it at tt. Gate delay and the neutral point scale differently
+   over corners, so injlock reads +14 ps at ss_hot and -23 ps at ff_cold, with DJ at the beta 1/2
+   operating point of 1.6, 7.0 and 12.7 ps at tt, ss_hot and ff_cold (before the phase loads).
+
 Charge pump and bias
 --------------------
 
@@ -222,6 +278,74 @@ Select enable held for two windows at 1.4 GHz
    degrees before CKS rises. The deck then counts 16 at tt and ff_cold, and still 20 at ss_hot,
    where the ring tops out at 859 MHz (open at 1.4 GHz and ss_hot only).
 
+Pump held off while the reference is missing
+   REFOK now switches a foot under the detector's reset NOR and a small pull-up on its output, so
+   the pump stays off while the reference is missing. A NAND in the reset driver lengthened the
+   reset pulse by 15 ps at tt. The NOR foot costs 2 to 4 ps at every corner and moves the net
+   charge against skew by under 0.02 fC (scratch detector decks). VCTRL moved 0.044 mV over 137 ns
+   while held (`make refstop`, tt).
+
+Pump charge before REFOK falls
+   The first FB edge after the last reference edge fires DN, which stays on for 13.4 ns until
+   refmon trips. That moves VCTRL down 25 to 27 mV, so the ring runs at 609.5 MHz on average in the
+   gap and drifts several ns over 300 ns, and relock always starts with a phase step. Only a
+   shorter refmon timeout would reduce this, and its margin over one reference period at ff_cold
+   limits that.
+
+False lock at beta 1 with the injection held
+   With INJ held at beta 1 through the reference's return, the injection locked the ring 2.41 ns
+   off the reference while the pump ran VCTRL to 1.73 V. The logic's watchdog drops INJ when
+   REFOK falls and the sequencer relocks at beta 0, so the refstop bench drops INJ in the gap as
+   the logic does, and relock takes 0.53 to 0.56 us. With INJ held at beta 1/2 the loop relocks in
+   0.82 us.
+
+Offset bench phase fit disturbed by the reference
+   The reference's edges reach the ring's bias through the replica stage, and the R7 periods
+   alternate between 1587 and 1614 ps at tt. A fit with one offset per edge type then left 5 ps
+   rms. The fit now keeps one offset per edge type and ring cycle within the reference cycle,
+   which leaves 0.3 to 1.5 ps.
+
+Offset bench settling read from a disturbed run
+   With the reference running, the settling after the kick fitted no exponential, and the
+   secant for 625 MHz missed by up to 2,500 ppm. The first run now has no reference until its
+   last 3.5 ns and settles as one exponential (5.4 ns at tt, 8.9 ns at ss_hot, 3.0 ns at
+   ff_cold), which leaves the measuring runs within 130 to 630 ppm of 625 MHz at the corners.
+
+Offset bench cycles planned without the last run's steps
+   Each run's reference edges were planned from the previous run's last enabled R7 rise, so the
+   steps of events after it moved every planned cycle by up to 50 ps. The plan now carries that
+   rise by the fitted phase of the last segment and starts from the fitted period at the end.
+
+Offset bench period lost to the slots
+   With one offset per slot and every segment one reference cycle long, the period and the steps
+   cannot be told apart and the fit is singular. A run of events starts with two cycles without
+   injection.
+
+Second realignment on the first one's side
+   The second event of a run follows a step that is not known when it is planned (1.4 times the
+   misalignment plus the offset), and on one tt sample both events landed 26 ps before the null.
+   The bench then runs one more realignment on the other side, placed first in its own run.
+
+Pump charge bent at ff_cold
+   At ff_cold the charge over the three null cycles bends (6.2 ps of pump current off their
+   line), which moved the null by 2.5 ps. The null now comes from the pair of cycles of
+   opposite charge, and the line gives only the pump current.
+
+Detector null moved by injection (open)
+   In cycles with injection at beta 1, REF_PFD comes about 9 ps earlier and the charge gives a
+   null 6 ps (ss_hot) to 20 ps (ff_cold) later than without injection (null_shift_injected_ps).
+   The offset is measured at the null without injection, and the shift is printed beside it.
+
+Injection gain above beta (open)
+   The persistent step of one realignment at beta 1 is 1.26 (ss_hot) to 1.62 (ff_cold) times the
+   misalignment, 1.41 at tt, and holds over five reference cycles after the window, so it is not
+   the transient advance. beta_eff at tt is 0.40, 0.78, 1.14 and 1.41 for beta 1/4 to 1.
+
+Offset spread under mismatch (open)
+   Three tt samples give +40.2, -57.2 and -2.0 ps. REFT minus R7 at the detector's null moves
+   with them (+15.9, -69.7 and -36.3 ps against -12.7 nominal), so most of the spread lies
+   between the detector's tap and the feedback path, not in the injection.
+
 Monitor cells
 -------------
 
@@ -295,6 +419,36 @@ Event grid on floating-point time
    t just below a tick, and the loop stopped advancing. Ticks and reference edges come from
    integer counters.
 
+Ring frequency in short runs
+   A ring transient that starts from the operating point needs 15 to 30 cycles before its
+   starving bias settles (about 3 pF of gates on the NB diode), so a frequency read a few cycles
+   in is 1.5 to 2 % high. Band 0 at 0.5 V at tt reads 459.3 MHz in the ring bench but settles at
+   450.2 MHz. The fit reads each point's first seven periods as P + A r^n and keeps P, which agrees
+   within 0.2 % with a ring settled for 12 to 16 cycles.
+
+First kicks read the settling creep
+   The kicks' edge shifts included the period's slow creep, up to 14 ps against kick steps of 1 to
+   3 ps in a synthetic test. The fit subtracts a decaying creep fitted before the first kick. At
+   ss_hot the creep lasts longer than that fit covers, and three early kicks stay off.
+
+Slow operating point of the ring deck
+   The ring deck's operating point took about 2,300 Newton iterations. `.option rshunt=1e10`
+   brings that down to about 400 with edge times unchanged to 1e-5, which cut the ff_cold model
+   bench from 369 to 254 CPU s.
+
+Random jitter set by the starving bias (open)
+   Referred to VCTRL, the bias noise at tt is about 800 nV/sqrt(Hz) at 1 MHz and 540 nV/sqrt(Hz)
+   at 10 MHz, and realignment at beta 1/2 does not suppress it above about 10 MHz, so the model
+   bench's estimate is 9.77 ps at tt and 12.69 ps at ff_cold. At 10 MHz the largest parts are the
+   bias block's output devices, the ring's NB diode and the IBRG diode. Filtering the IBRG copy into
+   NB (an RC at the copy's gate, corner well under 1 MHz) and a quieter NB diode are the next
+   attempt.
+
+A pump-current fault moves no model row
+   A pump mirror with a quarter of its current still gives 51.7 degrees and a lock time of
+   4.58 us, so it cannot serve as the model-row fault. C1 with a fifth of its units (4 pF) drops
+   the phase margin at beta 0 to 29 degrees, and that is the planted fault.
+
 Phases bench
 ------------
 
@@ -316,10 +470,27 @@ Band switched with the injection
    The first version switched every high control input with INJ, so band0 and icp0 changed in the
    middle of the run and stopped the ring at ss_hot. Only INJ1 and INJ0 switch now.
 
-Ring pulled off its servoed frequency (open)
-   On the present netlist at tt the bench servoes the ring within 0.02 % with injection off, but
-   the ring sits 0.10 % off its target once injection runs, and the bench stops on that check
-   after printing a spacing error of 24.1 ps.
+Servo residue read with the reference elsewhere
+   The 0.10 % was the servo's own residue, read on free runs that restarted with the reference at
+   a fixed delay, and the reference edge pulls the free ring by about 0.0005 % per ps, so the
+   servo's points scattered. The injected ring was locked (1600.00 ps mean period). The servo now
+   continues from snapshots with the reference where a short injection run put it, and the
+   injected ring is checked for lock.
+
+Ring frequency depends on the time step
+   The ring runs 0.09 % faster at a 4 ps step than at 32 ps, so a servo at one step does not hold
+   at another. Every phases run now uses 16 ps, which reads 0.75 ps below 32 ps.
+
+Mismatch moves the ring's operating point
+   At tt the 625 MHz point moves by -118 to +230 mV under mismatch, and spacing errors reach 40 to
+   50 ps on samples 1 to 3. The bench servoes such a ring coarsely first, and a sample costs 220 to
+   370 CPU s, so 16 samples take about 60 CPU minutes, twice the bench's share, and the bench is
+   not in the configuration (open).
+
+Known answer on the present ring
+   Servoed 0.3 % fast or slow, the realigned pair moves by 14.6 to 23.1 ps against 19.2 ps
+   expected, with the sign following the offset (`make phases-known-answer`, on the ring before
+   the phase loads). The spread depends on where the reference sits in lock.
 
 Closed loop
 -----------

@@ -1,11 +1,17 @@
 import csv
 import json
 import math
+import os
 import re
+import resource
+import subprocess
+import sys
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 BANDS = range(8)
@@ -265,3 +271,367 @@ def from_benches(corner, tuning_csv=None, pfdcp_log=None, cp_log=None, div_log=N
     fit.source = (f"block benches ({', '.join(used) or 'none'})"
                   + (f"; provisional for {', '.join(missing)}" if missing else ""))
     return fit
+
+
+# block decks of one corner
+
+BLOCK_CELLS = ("ring", "phbuf", "bias", "div", "cp", "lpf", "pfd")
+TUNING_VCTRL = (0.5, 0.85, 1.2)
+STEPS_PER_CYCLE = 50
+EDGES = 8
+RING_OPTIONS = "rshunt=1e10"
+KVCO_SPAN_V = 0.05
+
+
+def subckt_ports(cells, name):
+    match = re.search(rf"^\.subckt\s+{name}\s+((?:.*\n\+.*)*.*)$", cells, re.M | re.I)
+    if not match:
+        raise FitError(f"no {name} subcircuit in the cells")
+    return match.group(1).replace("\n+", " ").split()
+
+
+def instance(cells, name, label, nets):
+    """Instance line of subcircuit name with its ports connected by name."""
+    ports = subckt_ports(cells, name)
+    unknown = [p for p in ports if p.upper() not in nets]
+    if unknown:
+        raise FitError(f"{name} ports {unknown} have no bench connection")
+    return f"{label} " + " ".join(nets[p.upper()] for p in ports) + f" {name}"
+
+
+def _children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+class Spice:
+    """Models, cells and work folder of the block decks, from signoff or from the kit."""
+
+    def __init__(self, corner, workdir):
+        self.corner = corner
+        self.workdir = Path(workdir)
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        self.runs = []
+        if "SIGNOFF_HEADER" in os.environ:
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        else:
+            sys.path.insert(0, str(ROOT / "sizing"))
+            import kit
+            if corner not in kit.CORNERS:
+                raise FitError(f"no kit corner {corner}")
+            self.header = kit.header(corner)
+            self.vdd = kit.CORNERS[corner]["vdd"]
+        given = os.environ.get("SIGNOFF_NETLIST")
+        text = Path(given).read_text() if given and Path(given).exists() else ""
+        if all(re.search(rf"^\.subckt\s+{c}\s", text, re.M | re.I) for c in BLOCK_CELLS):
+            self.cells, self.cells_from = text, "the configuration's netlist"
+        else:
+            self.cells = "".join((ROOT / "netlist" / f"{c}.spice").read_text() for c in BLOCK_CELLS)
+            self.cells_from = "netlist/"
+
+    def run(self, name, body):
+        """Log of one deck in its own folder; any ngspice error raises."""
+        folder = self.workdir / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+        (folder / "cells.spice").write_text(self.cells)
+        (folder / f"{name}.sp").write_text(f"{name} deck of the model fit\n{self.header}\n"
+                                           f".include cells.spice\n{body}")
+        before = _children_cpu()
+        proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                              text=True)
+        log = proc.stdout + proc.stderr
+        (folder / f"{name}.log").write_text(log)
+        self.runs.append((name, _children_cpu() - before))
+        if proc.returncode or re.search(r"^\s*Error", log, re.M | re.I):
+            raise FitError(f"ngspice failed in {folder / name}.sp (exit {proc.returncode})")
+        return log
+
+
+def ring_bench(spice):
+    """Ring with eight loaded phase buffers, the divider on its phases and IBRG from the bias."""
+    cells, vdd = spice.cells, spice.vdd
+    nets = {"VCTRL": "VCTRL", "VMID": "VMID", "SEL": "0", "REFP": "0", "REFN": "VDD",
+            "REFT": "REFT", "IBRG": "IBRG", "VDD": "VDD", "VSS": "0"}
+    nets.update({f"BAND{k}": f"BAND{k}" for k in range(3)})
+    nets.update({f"INJ{k}": "0" for k in range(4)})
+    nets.update({f"R{k}": f"R{k}" for k in range(8)})
+    lines = ["vdd VDD 0 {vdd}", "vc VCTRL 0 0.85", "vm VMID 0 0.85",
+             "vb2 BAND2 0 0", "vb1 BAND1 0 0", "vb0 BAND0 0 0",
+             instance(cells, "ring", "xring", nets)]
+    for k in range(8):
+        lines += [f"xph{k} R{k} PH{k} VDD 0 phbuf", f"cpad{k} PH{k} 0 20f", f"cw_r{k} R{k} 0 3f"]
+    lines += ["cw_ph5 PH5 0 4f", "cw_ph7 PH7 0 4f", "cw_ph3 PH3 0 4f", "cw_ph0 PH0 0 4f",
+              instance(cells, "bias", "xbias", {"PD": "0", "IBCP": "IBCP", "IBRG": "IBRG",
+                                                "IBMON": "IBMON", "VDD": "VDD", "VSS": "0"}),
+              "xmondiode IBMON IBMON VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 "
+              "ad=0.58 as=0.58 pd=4.58 ps=4.58",
+              "xcpdiode IBCP IBCP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 "
+              "ad=0.58 as=0.58 pd=4.58 ps=4.58",
+              "cw_ibrg IBRG 0 5f",
+              instance(cells, "div", "xdiv", {"CK": "PH5", "CKW": "PH7", "CKS": "PH3", "CKE": "PH0",
+                                              "REFOK": "VDD", "RSTB": "VDD", "FB": "FB",
+                                              "SEL": "SEL_DIV", "DIV8": "DIV8", "VDD": "VDD",
+                                              "VSS": "0"}),
+              "cw_fb FB 0 4f", "cw_sel SEL_DIV 0 8f"]
+    pattern = (1, 1, 0, 0, 0, 0, 1, 1)
+    lines.append(".ic " + " ".join(f"v(R{k})={vdd * bit}" for k, bit in enumerate(pattern)))
+    lines += ["* 10 Gohm from every node: the operating point then needs a sixth of the iterations",
+              f".option {RING_OPTIONS}"]
+    return "\n".join(lines) + "\n"
+
+
+def tuning_control(points, vdd, first_period=1.0e-9, edges=EDGES):
+    """One process sweeps every point, fastest first, each step from the period before it.
+
+    Every run starts from the operating point with the ring's nodes held, and the starving bias
+    then takes several cycles to settle while the ring starts, so each run prints the times of
+    its first rising edges of R0 for settled_period.
+    """
+    half = vdd / 2
+    out = [".control", "save v(R0) v(PH7) v(FB)", f"set tprev = {first_period}"]
+    for band, vctrl in points:
+        out += [f"alter vb{k} dc = {((band >> k) & 1) * vdd}" for k in range(3)]
+        out += [f"alter vc dc = {vctrl}",
+                f"let tstep = $tprev / {STEPS_PER_CYCLE}",
+                f"let tstop = ({edges} + 1) * 1.3 * $tprev",
+                "set tstep = $&tstep", "set tstop = $&tstop",
+                "tran $tstep $tstop 0 $tstep"]
+        names = []
+        for k in range(1, edges + 1):
+            out += [f"let e{k} = -1", f"meas tran e{k} when v(R0)={half} rise={k}"]
+            names.append(f"$&e{k}")
+        out += ["let tfb = -1", "let tck = -1",
+                f"if e{edges} > e{edges - 2}",
+                f"  let tp = (e{edges} - e{edges - 2}) / 2",
+                "  set tprev = $&tp",
+                f"  meas tran tfb when v(FB)={half} rise=1 from=$&e{edges - 4}",
+                "  let tlo = tfb - tp / 2",
+                f"  meas tran tck when v(PH7)={half} rise=1 from=$&tlo to=$&tfb",
+                "end",
+                f'echo "point {band} {vctrl} $&tck $&tfb {" ".join(names)}"',
+                "destroy all"]
+    out += [".endc", ".end"]
+    return "\n".join(out) + "\n"
+
+
+def settled_period(edges):
+    """Period that the run's periods approach, P_n = P + A r^n fitted by least squares."""
+    periods = np.diff(np.asarray(edges, dtype=float))
+    n = np.arange(periods.size)
+    best = None
+    for r in np.linspace(0.3, 0.97, 336):
+        basis = np.vstack([np.ones_like(periods), r**n]).T
+        coefficients = np.linalg.lstsq(basis, periods, rcond=None)[0]
+        error = float(np.sum((basis @ coefficients - periods) ** 2))
+        if best is None or error < best[0]:
+            best = (error, coefficients[0])
+    return float(best[1])
+
+
+def parse_points(log, points):
+    """{(band, vctrl): (f_Hz, fb_delay_s or None)}; a point without a frequency raises."""
+    found = {}
+    for match in re.finditer(r"^point (\d+) (\S+) (\S+) (\S+) ((?:\S+ ?)+)$", log, re.M):
+        band, vctrl = int(match.group(1)), float(match.group(2))
+        try:
+            tck, tfb = float(match.group(3)), float(match.group(4))
+            edges = [float(x) for x in match.group(5).split()]
+        except ValueError:
+            continue
+        if len(edges) < 5 or min(edges) <= 0 or np.any(np.diff(edges) <= 0):
+            continue
+        delay = tfb - tck if 0 < tck < tfb else None
+        found[(band, vctrl)] = (1 / settled_period(edges), delay)
+    missing = [p for p in points if p not in found]
+    if missing:
+        raise FitError(f"ring deck: no frequency at {len(missing)} points, first {missing[0]}")
+    return found
+
+
+def measure_tuning(spice, vmid):
+    """Tuning table of every band, refined around 625 MHz in the lock band, and the FB delay."""
+    circuit = ring_bench(spice).replace("vm VMID 0 0.85", f"vm VMID 0 {vmid:.4f}")
+    points = [(b, v) for b in reversed(BANDS) for v in reversed(TUNING_VCTRL)]
+    found = parse_points(spice.run("tuning", circuit + tuning_control(points, spice.vdd)), points)
+    tuning = {b: sorted((v, found[(b, v)][0]) for v in TUNING_VCTRL) for b in BANDS}
+
+    # two more points 50 mV either side of 625 MHz, for the gain and the divider delay there
+    trial = Fit(corner=spice.corner, vdd=spice.vdd, vmid=vmid, tuning=tuning)
+    band, v625 = trial.lock_band()
+    extra = [(band, round(v625 + s * KVCO_SPAN_V, 4)) for s in (1, -1)]
+    period = 1 / trial.f_out
+    control = tuning_control(extra, spice.vdd, period)
+    found.update(parse_points(spice.run("lockband", circuit + control), extra))
+    tuning[band] = sorted(tuning[band] + [(v, found[(band, v)][0]) for _, v in extra])
+    delays = [found[p][1] for p in extra if found[p][1] is not None]
+    if not delays:
+        raise FitError("ring deck: no FB edge after PH7 near 625 MHz")
+    return tuning, float(np.mean(delays))
+
+
+def cp_deck(spice, vctrl_lock):
+    """Pump with its bias, VCTRL held: currents over the window, VMID, and the detector's reset."""
+    cells = spice.cells
+    lines = [instance(cells, "bias", "xbias", {"PD": "0", "IBCP": "IBCP", "IBRG": "IBRG",
+                                               "IBMON": "IBMON", "VDD": "VDD", "VSS": "0"}),
+             instance(cells, "cp", "xcp", {"UP": "UP", "UPB": "UPB", "DN": "DN", "DNB": "DNB",
+                                           "IBCP": "IBCP", "ICP1": "0", "ICP0": "ICP0",
+                                           "HOLD": "0", "VCTRL": "VCTRL", "ZERO": "ZERO",
+                                           "VMID": "VMID", "VDD": "VDD", "VSS": "0"}),
+             "xring_load IBRG IBRG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 "
+             "pd=16.58 ps=16.58",
+             "xmon_load IBMON IBMON VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 "
+             "pd=8.58 ps=8.58",
+             "cw_vmid VMID 0 30f", "czero ZERO 0 20p",
+             "vdd VDD 0 {vdd}", "vicp0 ICP0 0 {vdd}",
+             "vup UPD 0 0", "vupb UPBD 0 {vdd}", "vdn DND 0 0", "vdnb DNBD 0 {vdd}",
+             "rup UPD UP 500", "rupb UPBD UPB 500", "rdn DND DN 500", "rdnb DNBD DNB 500",
+             f"vforce VCTRL 0 {vctrl_lock:.4f}",
+             "* the held node's current as a voltage, for .noise",
+             "hsense NOISE 0 vforce 1",
+             "vnin NIN 0 dc 0 ac 1", "rnin NIN 0 1k"]
+
+    # detector with coincident edges, both pump switches on until its reset
+    lines += [instance(cells, "pfd", "xpfd", {"REF": "PREF", "FB": "PFB", "REFOK": "VDD",
+                                              "UP": "PUP", "UPB": "PUPB", "DN": "PDN",
+                                              "DNB": "PDNB", "VDD": "VDD", "VSS": "0"}),
+              "vpref PREFD 0 pulse(0 {vdd} 1n 50p 50p 3.2n 6.4n)",
+              "vpfb PFBD 0 pulse(0 {vdd} 1n 50p 50p 3.2n 6.4n)",
+              "rpref PREFD PREF 200", "rpfb PFBD PFB 200",
+              "cpup PUP 0 10f", "cpupb PUPB 0 10f", "cpdn PDN 0 10f", "cpdnb PDNB 0 10f"]
+    half = spice.vdd / 2
+    control = [
+        ".control",
+        "op",
+        "let vmid_v = v(vmid)",
+        'echo "cp vmid_v $&vmid_v"',
+        f"alter vup dc = {spice.vdd}",
+        "alter vupb dc = 0",
+        "dc vforce 0.5 1.2 0.05",
+        "let up = i(vforce)",
+        'echo "cp up $&up"',
+        "destroy all",
+        "alter vup dc = 0", f"alter vupb dc = {spice.vdd}",
+        f"alter vdn dc = {spice.vdd}", "alter vdnb dc = 0",
+        "dc vforce 0.5 1.2 0.05",
+        "let dn = -i(vforce)",
+        'echo "cp dn $&dn"',
+        "destroy all",
+        f"alter vforce dc = {vctrl_lock:.4f}",
+        f"alter vup dc = {spice.vdd}", "alter vupb dc = 0",
+        "noise v(NOISE) vnin dec 5 1e5 1e9",
+        "setplot noise1",
+        "let s = onoise_spectrum",
+        "let f = frequency",
+        'echo "cp noise_f $&f"',
+        'echo "cp noise_on $&s"',
+        "destroy all",
+        "alter vup dc = 0", f"alter vupb dc = {spice.vdd}",
+        "alter vdn dc = 0", f"alter vdnb dc = {spice.vdd}",
+        "tran 5p 4n",
+        "let tr = -1", "let tf = -1",
+        f"meas tran tr when v(PUP)={half} rise=1 td=0.5n",
+        f"meas tran tf when v(PUP)={half} fall=1 td=0.5n",
+        "let both_on_s = tf - tr",
+        'echo "cp both_on_s $&both_on_s"',
+        ".endc", ".end"]
+    return "\n".join(lines) + "\n" + "\n".join(control) + "\n"
+
+
+def _vector(log, name):
+    match = re.search(rf'^"?cp {name} ([^"\n]*)"?[ \t]*$', log, re.M)
+    if not match:
+        raise FitError(f"cp deck printed no {name}")
+    try:
+        values = np.array([float(x) for x in match.group(1).split()])
+    except ValueError as error:
+        raise FitError(f"cp deck: unreadable {name}") from error
+    if not values.size or not np.all(np.isfinite(values)):
+        raise FitError(f"cp deck: no finite {name}")
+    return values
+
+
+def measure_vmid(spice):
+    """VMID of the pump with its bias, from an operating point."""
+    body = cp_deck(spice, 0.85)
+    body = body[:body.index(".control")] + ".control\nop\nlet vmid_v = v(vmid)\n" \
+        'echo "cp vmid_v $&vmid_v"\n.endc\n.end\n'
+    return float(_vector(spice.run("vmid", body), "vmid_v")[0])
+
+
+def measure_pump(spice, vctrl_lock):
+    log = spice.run("pump", cp_deck(spice, vctrl_lock))
+    window = np.round(np.arange(0.5, 1.2001, 0.05), 3)
+    up, down = _vector(log, "up"), _vector(log, "dn")
+    if up.size != window.size or down.size != window.size:
+        raise FitError("cp deck: the window sweep has the wrong length")
+    spectrum = _vector(log, "noise_on")
+    pump = dict(vmid=float(_vector(log, "vmid_v")[0]), window=window, up=up, down=down,
+                noise_f=_vector(log, "noise_f"), noise_on=spectrum**2,
+                both_on_s=float(_vector(log, "both_on_s")[0]))
+    if not 0 < pump["both_on_s"] < 1e-9:
+        raise FitError(f"cp deck: detector reset pulse of {pump['both_on_s'] * 1e12:.0f} ps")
+    pump["up_lock"] = float(np.interp(vctrl_lock, window, up))
+    pump["down_lock"] = float(np.interp(vctrl_lock, window, down))
+    return pump
+
+
+def lpf_deck(spice):
+    lines = [instance(spice.cells, "lpf", "xlpf", {"VCTRL": "VCTRL", "ZERO": "ZERO", "VSS": "0"}),
+             "vdrive VCTRL 0 dc 0.85 ac 1",
+             ".control"]
+    for f in ("1e3", "1e8"):
+        lines += [f"ac lin 1 {f} {f}", "let y = -i(vdrive)", "let g = real(y)", "let b = imag(y)",
+                  'echo "lpf y $&g $&b"', "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_filter(spice):
+    """R1, C1 and C2 from the filter's admittance at 1 kHz and 100 MHz."""
+    log = spice.run("filter", lpf_deck(spice))
+    found = re.findall(r"^lpf y (\S+) (\S+)\s*$", log, re.M)
+    try:
+        y_low, y_high = (complex(float(g), float(b)) for g, b in found)
+    except ValueError as error:
+        raise FitError("filter deck: no two admittances") from error
+    return solve_filter(y_low, 2 * math.pi * 1e3, y_high, 2 * math.pi * 1e8)
+
+
+def solve_filter(y_low, w_low, y_high, w_high, rounds=20):
+    """R1, C1, C2 of Y = jwC2 + 1 / (R1 + 1 / (jwC1)) from admittances at a low and a high w."""
+    c2 = y_high.imag / w_high
+    c1 = y_low.imag / w_low - c2
+    r1 = 1 / y_high.real
+    for _ in range(rounds):
+        branch = 1 / (y_high - 1j * w_high * c2)
+        r1 = branch.real
+        low = 1 / (y_low - 1j * w_low * c2)
+        c1 = -1 / (w_low * low.imag)
+        rest = y_high - 1 / (r1 + 1 / (1j * w_high * c1))
+        c2 = rest.imag / w_high
+    if not (r1 > 0 and c1 > 0 and c2 > 0):
+        raise FitError(f"filter fit gave R1 {r1:.4g}, C1 {c1:.4g}, C2 {c2:.4g}")
+    return r1, c1, c2
+
+
+def from_blocks(corner, workdir, spice=None):
+    """Fit of a corner from its own block decks, with the pump and ring facts kept for jitter."""
+    spice = spice or Spice(corner, workdir)
+    base = provisional(corner)
+    r1, c1, c2 = measure_filter(spice)
+    vmid = measure_vmid(spice)
+    tuning, fb_delay = measure_tuning(spice, vmid)
+    fit = Fit(corner=corner, vdd=spice.vdd, vmid=vmid, tuning=tuning, r1=r1, c1=c1, c2=c2,
+              delta_s=base.delta_s, beta_eff=list(base.beta_eff), div_delay_s=fb_delay)
+    band, vctrl = fit.lock_band()
+    pump = measure_pump(spice, vctrl)
+
+    # the deck runs the pump at code 01, two units
+    fit.icp_unit = 0.25 * (pump["up_lock"] + pump["down_lock"])
+    fit.provisional = True
+    fit.source = (f"block decks of {corner} on {spice.cells_from} (ring tuning, pump, filter, "
+                  "divider delay), with delta and beta_eff provisional from the release-1 figures")
+    return fit, pump

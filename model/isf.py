@@ -1,54 +1,64 @@
-"""Ring phase sensitivity from small charge kicks in one transient.
-
-Prints isf_per_charge_rms and isf_per_charge_dc (rad per coulomb at ring node R0), the ratios
-Gamma / q_max that the random-jitter estimate needs from the ring.
-"""
+"""Ring phase sensitivity from small charge kicks in one transient, and node noise from .noise."""
 
 import argparse
 import math
 import re
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "sizing"))
-sys.path.insert(0, str(ROOT / "benches"))
+from .fit import RING_OPTIONS, FitError, Spice, instance
 
-KICK_C = 1e-15
+KICK_C = 2e-15
 KICK_WIDTH_S = 10e-12
-CYCLES_PER_KICK = 8
-SETTLE_S = 60e-9
-STEP_S = 4e-12
+KICKS = 20
+CYCLES_PER_KICK = 4
+STEPS_PER_CYCLE = 100
+SETTLE_CYCLES = 12
+NOISE_POINTS = 8
+FLICKER_HZ = 1e6
 
 
 def ring_ports(cells):
     match = re.search(r"^\.subckt\s+ring\s+((?:.*\n\+.*)*.*)$", cells, re.M | re.I)
     if not match:
-        raise SystemExit("isf: no ring subcircuit")
+        raise FitError("no ring subcircuit")
     return match.group(1).replace("\n+", " ").split()
 
 
-def deck(header, cells, vdd, band, vctrl, vmid, kicks, stop):
-    nets = {"VCTRL": "VCTRL", "VMID": "VMID", "SEL": "0", "REFP": "0", "REFN": "VDD", "REFT": "REFT",
-            "IBRG": "IBRG", "VDD": "VDD", "VSS": "0"}
-    for k in range(3):
-        nets[f"BAND{k}"] = "VDD" if (band >> k) & 1 else "0"
-    for k in range(4):
-        nets[f"INJ{k}"] = "0"
-    for k in range(8):
-        nets[f"R{k}"] = f"R{k}"
-    ports = ring_ports(cells)
-    unknown = [p for p in ports if p.upper() not in nets]
-    if unknown:
-        raise SystemExit(f"isf: ring ports {unknown} have no bench connection")
-    lines = ["ring charge kicks", header, cells, f"vdd VDD 0 {vdd}", f"vc VCTRL 0 {vctrl}",
-             f"vm VMID 0 {vmid}", "ibrg IBRG 0 10u",
-             "xring " + " ".join(nets[p.upper()] for p in ports) + " ring"]
+def ring_circuit(cells, vdd, band, vctrl, vmid, held=False):
+    """Ring, eight loaded phase buffers and the bias block; held puts a source on every node."""
+    nets = {"VCTRL": "VCTRL", "VMID": "VMID", "SEL": "0", "REFP": "0", "REFN": "VDD",
+            "REFT": "REFT", "IBRG": "IBRG", "VDD": "VDD", "VSS": "0"}
+    nets.update({f"BAND{k}": "VDD" if (band >> k) & 1 else "0" for k in range(3)})
+    nets.update({f"INJ{k}": "0" for k in range(4)})
+    nets.update({f"R{k}": f"R{k}" for k in range(8)})
+    lines = [f"vdd VDD 0 {vdd}", f"vc VCTRL 0 {vctrl:.4f}", f"vm VMID 0 {vmid:.4f}",
+             instance(cells, "ring", "xring", nets),
+             instance(cells, "bias", "xbias", {"PD": "0", "IBCP": "IBCP", "IBRG": "IBRG",
+                                               "IBMON": "IBMON", "VDD": "VDD", "VSS": "0"}),
+             "xmondiode IBMON IBMON VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 "
+             "ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "xcpdiode IBCP IBCP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 "
+             "ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "cw_ibrg IBRG 0 5f"]
     for k in range(8):
         lines += [f"xph{k} R{k} PH{k} VDD 0 phbuf", f"cpad{k} PH{k} 0 20f", f"cw_r{k} R{k} 0 3f"]
+    if held:
+        lines += [f"vh{k} R{k} 0 0" for k in range(8)]
+    return lines
+
+
+def kick_times(period, kicks=KICKS):
+    """Kicks CYCLES_PER_KICK and a golden share of a cycle apart, which spreads them over the
+    cycle even where the ring's period is a few per cent off the one given."""
+    start = SETTLE_CYCLES * period
+    spacing = CYCLES_PER_KICK + (math.sqrt(5) - 1) / 2
+    return [start + (k * spacing + 0.5) * period for k in range(kicks)]
+
+
+def deck(cells, vdd, band, vctrl, vmid, kicks, stop, step):
+    lines = ring_circuit(cells, vdd, band, vctrl, vmid)
 
     # kicks into R0 as narrow current pulses of KICK_C each
     amplitude = KICK_C / KICK_WIDTH_S
@@ -61,81 +71,196 @@ def deck(header, cells, vdd, band, vctrl, vmid, kicks, stop):
         lines.append(f"ikick 0 R0 pwl({' '.join(points)})")
     pattern = (1, 1, 0, 0, 0, 0, 1, 1)
     lines.append(".ic " + " ".join(f"v(R{k})={vdd * bit}" for k, bit in enumerate(pattern)))
-    lines += [".option numdgt=12", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {STEP_S} {stop} 0 {STEP_S} uic", "wrdata r0.txt v(R0)", ".endc", ".end"]
+    lines += [f".option {RING_OPTIONS}", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+              "wrdata ring.txt " + " ".join(f"v(R{k})" for k in range(8)), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run(workdir, name, text):
-    path = workdir / name
-    path.mkdir(parents=True, exist_ok=True)
-    (path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
-    (path / "isf.sp").write_text(text)
-    return subprocess.Popen(["ngspice", "-b", "isf.sp"], cwd=path, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True)
+def crossings(t, v, level, rising):
+    above = v >= level
+    index = np.flatnonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))
+    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
-def edges(path, vdd):
-    import measure
-    data = measure.read_wrdata(path, ["v(r0)"])
-    return measure.crossings(data["time"], data["v(r0)"], vdd / 2, rising=True)
+def without_drift(edges, before):
+    """Edges less the starving bias's settling, a decaying period change fitted before the kicks.
+
+    The ring starts from an operating point, and its period still creeps by a few tenths of a
+    picosecond a cycle when the kicks start, which would read as part of the first kicks' steps.
+    """
+    early = edges[edges < before]
+    periods = np.diff(early[2:])
+    n = np.arange(periods.size)
+    best = None
+    for r in np.linspace(0.5, 0.97, 236):
+        basis = np.vstack([np.ones_like(periods), r**n]).T
+        coefficients = np.linalg.lstsq(basis, periods, rcond=None)[0]
+        error = float(np.sum((basis @ coefficients - periods) ** 2))
+        if best is None or error < best[0]:
+            best = (error, r, coefficients[1])
+    _, r, amplitude = best
+    index = np.arange(edges.size) - 3.0
+    creep = amplitude * (1 - r ** np.clip(index + 1, 0, None)) / (1 - r)
+    return edges - np.where(index >= 0, creep, 0.0)
+
+
+def kick_steps(edges, kicks, period):
+    """Time shift of the edges at each kick, from one period and one offset between kicks.
+
+    Edges are counted in order, since a kick moves them but adds none. The edges of the first
+    cycle and a half after a kick are left out while the ring's amplitude recovers, and those
+    before the last four cycles of the settling time, while the starving bias settles.
+    """
+    bounds = [kicks[0] - CYCLES_PER_KICK * period] + list(kicks) + [math.inf]
+    index = np.arange(edges.size, dtype=float)
+    counts, segments = [], []
+    for k in range(len(bounds) - 1):
+        chosen = (edges > bounds[k] + (1.5 * period if k else 0.0)) & (edges < bounds[k + 1])
+        if np.count_nonzero(chosen) < 2:
+            raise FitError(f"isf: under two clean edges after kick {k}")
+        counts.append(index[chosen])
+        segments.append(edges[chosen])
+    n = np.concatenate([c - c.mean() for c in counts])
+    e = np.concatenate([s - s.mean() for s in segments])
+    slope = float(np.sum(n * e) / np.sum(n * n))
+    offsets = np.array([np.mean(s - slope * c) for s, c in zip(segments, counts)])
+    return np.diff(offsets), slope
+
+
+def measure_isf(spice, band, vctrl, vmid, f_ring):
+    """Phase step per charge (rad/C) at the kicks' phases, and the node voltages of one cycle."""
+    period = 1 / f_ring
+    kicks = kick_times(period)
+    stop = kicks[-1] + (CYCLES_PER_KICK + 0.5) * period
+    spice.run("isf", deck(spice.cells, spice.vdd, band, vctrl, vmid, kicks, stop,
+                          period / STEPS_PER_CYCLE))
+    data = np.loadtxt(spice.workdir / "isf" / "ring.txt", skiprows=1)
+    if data.ndim != 2 or data.shape[1] != 9 or not np.all(np.isfinite(data)):
+        raise FitError("isf: unreadable ring.txt")
+    t, nodes = data[:, 0], data[:, 1:]
+    half = spice.vdd / 2
+    rising = crossings(t, nodes[:, 0], half, True)
+    falling = crossings(t, nodes[:, 0], half, False)
+    if rising.size < 3:
+        raise FitError("isf: the ring does not run")
+    late = rising[(rising < kicks[0]) & (rising > kicks[0] - 4.5 * period)]
+    if late.size < 3:
+        raise FitError("isf: no settled edges before the first kick")
+    measured = float(np.median(np.diff(late)))
+
+    # both edge directions give one step each; their mean is the kick's
+    steps = []
+    for edges in (rising, falling):
+        step, slope = kick_steps(without_drift(edges, kicks[0]), kicks, measured)
+        steps.append(step)
+    step = 0.5 * (steps[0] + steps[1])
+    scatter = 0.5 * np.abs(steps[0] - steps[1])
+    phases = []
+    for kick in kicks:
+        last = rising[rising <= kick].max()
+        phases.append(((kick + KICK_WIDTH_S / 2 - last) / slope) % 1.0)
+    sensitivity = -2 * math.pi * step / slope / KICK_C
+    order = np.argsort(phases)
+
+    # node voltages over the cycle before the first kick
+    start = rising[rising < kicks[0] - period][-1]
+    times = start + slope * np.arange(NOISE_POINTS) / NOISE_POINTS
+    held = np.array([[np.interp(x, t, nodes[:, k]) for k in range(8)] for x in times])
+    return dict(phases=np.array(phases)[order], sensitivity=sensitivity[order],
+                scatter=scatter[order] * 2 * math.pi / slope / KICK_C, period=slope,
+                bias_phases=np.arange(NOISE_POINTS) / NOISE_POINTS, held=held)
+
+
+def noise_deck(cells, vdd, band, vctrl, vmid, held):
+    """.noise of the current into R0 with every ring node held at each bias point of the cycle,
+    and of NB, the starving bias."""
+    lines = ring_circuit(cells, vdd, band, vctrl, vmid, held=True)
+    lines += ["* the held node's current as a voltage, for .noise",
+              "hsense NOISE 0 vh0 1", "vnin NIN 0 dc 0 ac 1", "rnin NIN 0 1k",
+              f".option {RING_OPTIONS}", ".control"]
+    for values in held:
+        lines += [f"alter vh{k} dc = {value:.5f}" for k, value in enumerate(values)]
+        lines += ["noise v(NOISE) vnin dec 5 1e5 1e9", "setplot noise1",
+                  "let s = onoise_spectrum", "let f = frequency",
+                  'echo "node s $&s"', 'echo "node f $&f"', "destroy all"]
+    lines += [f"alter vc dc = {vctrl:.4f}", "noise v(xring.NB) vnin dec 5 1e5 1e9",
+              "setplot noise1", "let s = onoise_spectrum", 'echo "bias s $&s"', "destroy all"]
+    for shift in (-0.01, 0.01):
+        lines += [f"alter vc dc = {vctrl + shift:.4f}", "op", "let nb = v(xring.NB)",
+                  'echo "bias nb $&nb"', "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _rows(log, name):
+    rows = []
+    for match in re.finditer(rf'^"?{name} ([^"\n]*)"?[ \t]*$', log, re.M):
+        try:
+            rows.append(np.array([float(x) for x in match.group(1).split()]))
+        except ValueError as error:
+            raise FitError(f"noise deck: unreadable {name}") from error
+    if not rows or not all(r.size and np.all(np.isfinite(r)) for r in rows):
+        raise FitError(f"noise deck printed no {name}")
+    return rows
+
+
+def measure_node_noise(spice, band, vctrl, vmid, held):
+    log = spice.run("noise", noise_deck(spice.cells, spice.vdd, band, vctrl, vmid, held))
+    spectra = [s**2 for s in _rows(log, "node s")]
+    frequency = _rows(log, "node f")[0]
+    bias = _rows(log, "bias s")[0] ** 2
+    nb = [r[0] for r in _rows(log, "bias nb")]
+    if len(spectra) != len(held) or len(nb) != 2:
+        raise FitError("noise deck: a bias point is missing")
+    return dict(frequency=frequency, spectra=np.array(spectra), bias=bias,
+                nb_per_v=(nb[1] - nb[0]) / 0.02)
+
+
+def ring_inputs(isf, noise, f_ring, nodes=8):
+    """The ring's terms of the random-jitter estimate, with the node noise cyclostationary.
+
+    The white term is nodes * mean(Gamma^2 S_white) and the flicker term nodes * mean(Gamma
+    sqrt(K_flicker))^2, both over the cycle, with Gamma the phase step per charge at that point
+    of the cycle. S_white is read at the ring frequency, where the noise folds onto the carrier.
+    """
+    f = noise["frequency"]
+    white = np.array([np.interp(f_ring, f, s) for s in noise["spectra"]])
+    low = np.array([np.interp(FLICKER_HZ, f, s) for s in noise["spectra"]])
+    flicker = np.clip(low - white, 0.0, None) * FLICKER_HZ
+    gamma = np.interp(isf["bias_phases"], isf["phases"], isf["sensitivity"], period=1.0)
+    referred = noise["bias"] / noise["nb_per_v"] ** 2
+    return dict(ring_white_rad2hz=nodes * float(np.mean(gamma**2 * white)),
+                ring_flicker_rad2hz2=nodes * float(np.mean(gamma * np.sqrt(flicker))) ** 2,
+                bias_frequency_hz=[float(x) for x in f], bias_v2hz=[float(x) for x in referred],
+                isf_rms=float(np.sqrt(np.mean(isf["sensitivity"] ** 2))),
+                isf_dc=float(np.mean(isf["sensitivity"])),
+                node_white_a2hz=float(np.mean(white)),
+                node_flicker_corner_hz=float(np.mean(flicker) / np.mean(white)))
 
 
 def main():
-    import kit
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt", choices=tuple(kit.CORNERS))
+    from .fit import CORNERS
+    parser = argparse.ArgumentParser(prog="python3 -m model.isf")
+    parser.add_argument("--corner", default="tt", choices=CORNERS)
     parser.add_argument("--band", type=int, required=True)
     parser.add_argument("--vctrl", type=float, required=True, help="VCTRL of 625 MHz in the band")
     parser.add_argument("--vmid", type=float, default=0.85)
-    parser.add_argument("--kicks", type=int, default=32)
-    parser.add_argument("--period-ns", type=float, default=1.6,
-                        help="ring period at the given band and VCTRL, which spreads the kicks over one cycle")
+    parser.add_argument("--period-ns", type=float, default=1.6, help="ring period there")
     parser.add_argument("--out", default="/tmp/model_isf")
     args = parser.parse_args()
 
-    vdd = kit.CORNERS[args.corner]["vdd"]
-    cells = "".join((ROOT / "netlist" / f"{c}.spice").read_text() for c in ("ring", "phbuf"))
-    period = args.period_ns * 1e-9
-    kicks = [SETTLE_S + (k + 0.5) * CYCLES_PER_KICK * period + k * period / args.kicks
-             for k in range(args.kicks)]
-    workdir = Path(args.out)
-    header = kit.header(args.corner)
-    stop = SETTLE_S + (args.kicks + 1) * CYCLES_PER_KICK * period
-    free = run(workdir, "free", deck(header, cells, vdd, args.band, args.vctrl, args.vmid, [], stop))
-    kicked = run(workdir, "kicked", deck(header, cells, vdd, args.band, args.vctrl, args.vmid,
-                                         kicks, stop))
-    for process, name in ((free, "free"), (kicked, "kicked")):
-        log = process.communicate()[0]
-        (workdir / name / "isf.log").write_text(log)
-        if process.returncode:
-            raise SystemExit(f"isf: ngspice failed in {workdir / name}")
-
-    reference = edges(workdir / "free" / "r0.txt", vdd)
-    moved = edges(workdir / "kicked" / "r0.txt", vdd)
-    count = min(len(reference), len(moved))
-    shift = moved[:count] - reference[:count]
-    ring_period = float(np.median(np.diff(reference[reference > SETTLE_S])))
-    print(f"ring_frequency_mhz = {1e-6 / ring_period:.5g}")
-
-    # phase step of each kick: shift just before the next kick less shift before this one
-    phases, sensitivity = [], []
-    for t in kicks:
-        before = shift[(reference > t - 3 * ring_period) & (reference < t - ring_period)]
-        after = shift[(reference > t + 3 * ring_period) & (reference < t + 6 * ring_period)]
-        if not len(before) or not len(after):
-            raise SystemExit(f"isf: no edges around the kick at {t * 1e9:.2f} ns")
-        last = reference[reference <= t].max()
-        phases.append(2 * math.pi * ((t + KICK_WIDTH_S / 2 - last) / ring_period % 1))
-        step = float(np.mean(after) - np.mean(before))
-        sensitivity.append(-2 * math.pi * step / ring_period / KICK_C)
-    order = np.argsort(phases)
-    phases, sensitivity = np.array(phases)[order], np.array(sensitivity)[order]
-    for phase, value in zip(phases, sensitivity):
-        print(f"kick at {math.degrees(phase):6.1f} deg: {value:.4e} rad/C")
-    print(f"isf_per_charge_rms = {math.sqrt(np.mean(sensitivity**2)):.5g}")
-    print(f"isf_per_charge_dc = {np.mean(sensitivity):.5g}")
+    spice = Spice(args.corner, args.out)
+    f_ring = 1 / (args.period_ns * 1e-9)
+    isf = measure_isf(spice, args.band, args.vctrl, args.vmid, f_ring)
+    for phase, value, scatter in zip(isf["phases"], isf["sensitivity"], isf["scatter"]):
+        print(f"kick at {360 * phase:6.1f} deg: {value:.4e} rad/C (rise and fall differ by "
+              f"{2 * scatter:.2e})")
+    noise = measure_node_noise(spice, args.band, args.vctrl, args.vmid, isf["held"])
+    for name, value in ring_inputs(isf, noise, 1 / isf["period"]).items():
+        if not isinstance(value, list):
+            print(f"{name} = {value:.5g}")
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

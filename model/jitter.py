@@ -69,19 +69,21 @@ def simulated_jitter_from_reference(fit, code, sigma_s, duration_s=10e-6, seed=1
 
 @dataclass
 class NoiseInputs:
-    """Transistor-level inputs of the random-jitter estimate, from the ring and pump benches.
+    """Transistor-level inputs of the random-jitter estimate, from the corner's own decks.
 
-    isf_per_charge_rms and isf_per_charge_dc are the ring's phase step per kick charge at a ring
-    node (rad/C, python3 -m model.isf), node_current_psd_a2hz the white drain-noise PSD at a ring
-    node over the cycle's bias points from .noise, flicker_corner_hz its 1/f corner, and
-    pump_current_psd_a2hz the pump's output noise PSD in lock from .noise.
+    ring_white_rad2hz and ring_flicker_rad2hz2 are the ring's phase-noise terms from the impulse
+    sensitivity over the cycle and the node noise at the cycle's bias points (model/isf.py), so
+    that the free ring's phase PSD is (white + flicker / f) / (2 pi f)^2. The starving bias's
+    noise is referred to VCTRL (bias_v2hz) and the pump's output current noise is averaged over
+    the reference cycle (pump_a2hz), each a spectrum at its frequencies.
     """
-    isf_per_charge_rms: float = None
-    isf_per_charge_dc: float = None
-    nodes: int = None
-    node_current_psd_a2hz: float = None
-    flicker_corner_hz: float = None
-    pump_current_psd_a2hz: float = None
+    ring_white_rad2hz: float = None
+    ring_flicker_rad2hz2: float = None
+    kvco_hz_per_v: float = None
+    bias_frequency_hz: list = None
+    bias_v2hz: list = None
+    pump_frequency_hz: list = None
+    pump_a2hz: list = None
     reference_jitter_s: float = 1e-12
     source: str = ""
 
@@ -97,26 +99,42 @@ class NoiseInputs:
             raise MissingData(f"{path}: unknown names {sorted(unknown)}")
         return cls(**data)
 
+    def to_json(self):
+        return json.dumps({f.name: getattr(self, f.name) for f in fields(self)}, indent=1)
+
+
+def _spectrum(frequency, values, f):
+    """Log-log interpolation of a measured spectrum, flat beyond its ends."""
+    frequency, values = np.asarray(frequency, dtype=float), np.asarray(values, dtype=float)
+    if frequency.size < 2 or np.any(values <= 0):
+        raise MissingData("a noise spectrum has under two points or a value not above zero")
+    return np.exp(np.interp(np.log(f), np.log(frequency), np.log(values)))
+
 
 def ring_phase_psd(inputs, f):
-    """One-sided phase PSD (rad^2/Hz) of the free ring, Hajimiri's form with its flicker corner."""
-    rms = inputs.isf_per_charge_rms
-    white = inputs.nodes * rms**2 * inputs.node_current_psd_a2hz / (2 * math.pi * f) ** 2
-    corner = inputs.flicker_corner_hz * (inputs.isf_per_charge_dc / rms) ** 2
-    return white * (1 + corner / f)
+    """One-sided phase PSD (rad^2/Hz) of the free ring from its own node noise."""
+    return (inputs.ring_white_rad2hz + inputs.ring_flicker_rad2hz2 / f) / (2 * math.pi * f) ** 2
+
+
+def bias_phase_psd(inputs, f):
+    """One-sided phase PSD (rad^2/Hz) of the free ring from its starving bias, as VCTRL noise."""
+    return inputs.kvco_hz_per_v**2 * _spectrum(inputs.bias_frequency_hz, inputs.bias_v2hz, f) / f**2
 
 
 def random_jitter(fit, code, inputs, icp=1):
-    """rms random jitter (s) from ring, pump and reference noise, 100 kHz to 78 MHz."""
+    """rms random jitter (s) from ring, bias, pump and reference noise, 100 kHz to 78 MHz."""
     missing = (inputs if inputs is not None else NoiseInputs()).missing()
     if missing:
         raise MissingData("random jitter needs " + ", ".join(missing))
     plant = Plant(fit, code, icp)
     f = _grid()
-    ring = ring_phase_psd(inputs, f) / (2 * math.pi * fit.f_out) ** 2
+    to_seconds = 1 / (2 * math.pi * fit.f_out) ** 2
+    ring = np.abs(plant.ring_to_output(f)) ** 2 * to_seconds
     parts = {
-        "ring": _integrate(np.abs(plant.ring_to_output(f)) ** 2 * ring, f),
-        "pump": _integrate(np.abs(plant.pump_to_output(f)) ** 2 * inputs.pump_current_psd_a2hz, f),
+        "ring": _integrate(ring * ring_phase_psd(inputs, f), f),
+        "bias": _integrate(ring * bias_phase_psd(inputs, f), f),
+        "pump": _integrate(np.abs(plant.pump_to_output(f)) ** 2
+                           * _spectrum(inputs.pump_frequency_hz, inputs.pump_a2hz, f), f),
         "reference": _integrate(np.abs(plant.reference_to_output(f)) ** 2
                                 * reference_psd(fit, inputs.reference_jitter_s), f),
     }

@@ -1,6 +1,6 @@
 * tristate phase-frequency detector with delayed reset
 
-.subckt pfd REF FB UP UPB DN DNB VDD VSS
+.subckt pfd REF FB REFOK UP UPB DN DNB VDD VSS
 * up flop, data tied high
 xpu1 u_s REF VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ arms on the low clock
 xpu2 u_arm RST u_s VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series with clock pull-up, no fight in reset
@@ -33,11 +33,15 @@ xnd6 DNB d_x VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.5
 xpd6 DNB d_x VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pump switch gate and wire
 xnd7 DN d_t VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as complement driver
 xpd7 DN d_t VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as complement driver
-* reset when both have fired
+* reset when both have fired or the reference is missing
 xp1 r_s UFIRED VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair of the nor
 xp2 r0 DFIRED r_s VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair of the nor
-xn1 r0 UFIRED VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor pull-down, off the timing path
-xn2 r0 DFIRED VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor pull-down, off the timing path
+xn1 r0 UFIRED r_f VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor pull-down, off the timing path
+xn2 r0 DFIRED r_f VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor pull-down, off the timing path
+* refok low holds both flops in reset, so the pump stays off while the reference is missing,
+* and its gate sits on the nor to stay off the reset delay's rising path
+xn6 r_f REFOK VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shared foot of the nor pull-downs
+xp6 r0 REFOK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds reset, small on the timing node
 xn3 r1 r0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ reset delay
 xp3 r1 r0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ reset delay
 xn4 RST r1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives four reset gates

@@ -29,7 +29,9 @@ xrn1 TAP_MID REFT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xrp1 TAP_MID REFT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n, 1.7 fF input
 xrn2 TAP TAP_MID VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout 3.3 into 24 fF, 56 ps fall
 xrp2 TAP TAP_MID VDD VDD sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ 2.5x n, 62 ps rise at tt
-xcpad TAP VSS sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ 24 fF, the phase load and its wire
+xcpad TAP VSS sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85 $ 33 fF, the 24 fF phase load and wire and 9 fF (15 ps at tt) that put the pump's null on the injection's neutral point
+xrldn VSS TAP VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ PH7's dummy load
+xrldp VDD TAP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PH7's dummy load
 * replica of the divider load on ckw
 xrnckw TAP_CKWB TAP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ local inverted ckw, one flop clock
 xrpckw TAP_CKWB TAP VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local inverted ckw, one flop clock

@@ -145,6 +145,19 @@ xb1 BAND1 NB PB NB1 PB1 VDD VSS ring_band
 xb2 BAND2 NB PB NB2 PB2 VDD VSS ring_band
 .ends ring_bias
 
+* copy of NB and PB for the replica stages, and their band switches
+.subckt ring_rbias NB PB BAND2 BAND1 BAND0 NBR NBR2 NBR1 NBR0 PBR PBR2 PBR1 PBR0 VDD VSS
+xpr NBR PB VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ as xpc, the foot reference's current
+xnr NBR NBR VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xnc
+xnq PBR NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xnp
+xpq PBR PBR VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ as xpc
+xcn NBR VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, about the gate load the ring's stages put on NB
+xcp PBR VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, about the gate load the ring's stages put on PB
+xb0 BAND0 NBR PBR NBR0 PBR0 VDD VSS ring_band
+xb1 BAND1 NBR PBR NBR1 PBR1 VDD VSS ring_band
+xb2 BAND2 NBR PBR NBR2 PBR2 VDD VSS ring_band
+.ends ring_rbias
+
 .subckt ring_select SEL INJ S SB VDD VSS
 xsap SB SEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand, minimum
 xsbp SB INJ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand, minimum
@@ -165,12 +178,19 @@ xsel1 SEL INJ1 S1 SB1 VDD VSS ring_select
 xsel2 SEL INJ2 S2 SB2 VDD VSS ring_select
 xsel3 SEL INJ3 S3 SB3 VDD VSS ring_select
 
-* reference through a replica stage
-* REFP and REFN from refbuf are far sharper than a ring node, and a stage's delay follows its input
-* edge, so the detector and the injection saw different edges. A ring stage on the same bias, band
-* and load gives the reference the ring's own edges at the mux inputs, and REFT taps them for the
-* detector through the same buffer and gate as PH7.
-xrep REFN REFP NB2 NB1 NB0 NB PB2 PB1 PB0 PB REFT REFTB VDD VSS ring_stage
+* reference through two replica stages on a copy of NB and PB
+* REFP and REFN from refbuf are far sharper than a ring node, and a stage's edge follows its input
+* edge. The second stage sees ring edges at its inputs, so REFT and REFTB match R7 and R3 in slope
+* and skew, and REFT taps them for the detector through the same buffer and gate as PH7. With one
+* stage the injection's neutral point lay 43 ps from R7 = REFT at tt. On the ring's own bias lines
+* the replica kicked every stage once a reference cycle, 12 ps pk-pk of period at beta 0.
+xrbias NB PB BAND2 BAND1 BAND0 NBR NBR2 NBR1 NBR0 PBR PBR2 PBR1 PBR0 VDD VSS ring_rbias
+xrepu REFN REFP NBR2 NBR1 NBR0 NBR PBR2 PBR1 PBR0 PBR REFU REFUB VDD VSS ring_stage
+xdrui REFU_X REFU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy phase buffer input, as R2's
+xdruip REFU_X REFU VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dummy phase buffer input, as R2's
+xdrubi REFUB_X REFUB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy phase buffer input, as R6's
+xdrubip REFUB_X REFUB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dummy phase buffer input, as R6's
+xrep REFUB REFU NBR2 NBR1 NBR0 NBR PBR2 PBR1 PBR0 PBR REFT REFTB VDD VSS ring_stage
 xdrbi REFTB_X REFTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy phase buffer input, as R3's
 xdrbip REFTB_X REFTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dummy phase buffer input, as R3's
 

@@ -4,7 +4,7 @@
 + PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 REF_LOG DIV8 VCTRL VDD VSS
 
 xrefbuf REF_IN REFT REF_PFD REF_LOG REFP REFN VDD VSS refbuf
-xpfd REF_PFD FB UP UPB DN DNB VDD VSS pfd
+xpfd REF_PFD FB REFOK UP UPB DN DNB VDD VSS pfd
 xcp UP UPB DN DNB IBCP ICP1 ICP0 HOLD VCTRL ZERO VMID VDD VSS cp
 xlpf VCTRL ZERO VSS lpf
 xbias PD IBCP IBRG IBMON VDD VSS bias
@@ -27,6 +27,16 @@ xph6 R6 PH6 VDD VSS phbuf
 xph7 R7 PH7 VDD VSS phbuf
 
 xdiv PH5 PH7 PH3 PH0 REFOK RSTB FB SEL DIV8 VDD VSS div
+
+* dummy loads, so every phase buffer drives the load of the divider's CK input
+xload0 PH0 VDD VSS phload wn=2 wp=2
+xload1 PH1 VDD VSS phload wn=4 wp=4
+xload2 PH2 VDD VSS phload wn=4 wp=4
+xload3 PH3 VDD VSS phload wn=1.5 wp=2.5
+xload4 PH4 VDD VSS phload wn=4 wp=4
+xload5 PH5 VDD VSS phload wn=0.5 wp=0.5
+xload6 PH6 VDD VSS phload wn=4 wp=4
+xload7 PH7 VDD VSS phload wn=2.5 wp=2
 
 * estimated wire loads, 0.1 fF/um of minimum metal 2, removed once the blocks are drawn
 cw_refp REFP VSS 8f
@@ -57,6 +67,10 @@ cw_ph5 PH5 VSS 4f
 cw_ph7 PH7 VSS 4f
 cw_ph3 PH3 VSS 4f
 cw_ph0 PH0 VSS 4f
+cw_ph1 PH1 VSS 4f
+cw_ph2 PH2 VSS 4f
+cw_ph4 PH4 VSS 4f
+cw_ph6 PH6 VSS 4f
 cw_refok REFOK VSS 10f
 cw_early EARLY VSS 10f
 cw_late LATE VSS 10f

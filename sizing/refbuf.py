@@ -14,9 +14,9 @@ SIZES = {
     "output cross pair (n / p)": (3.0, 7.0),
     "output drivers (n / p)": (14.0, 30.0),
     "logic copy (n / p)": (0.5, 1.0),
-    "replica pad, cap_mim_m3_1 (w x l)": (3.3, 3.3),
+    "replica pad, cap_mim_m3_1 (w x l)": (3.85, 3.85),
 }
-# the replica stage's mux inputs (four quarters merged) and 8 fF of wire
+# the first replica stage's inputs (four quarters merged) and 8 fF of wire
 LOAD = 60e-15
 DRIVER_CIN_PER_UM = 1.5e-15
 
@@ -28,8 +28,9 @@ def main():
     cin = (wn + wp) * DRIVER_CIN_PER_UM
     print(f"output driver fanout {LOAD / cin:.1f} into about {LOAD * 1e15:.0f} fF")
     print(f"table delay of one stage at fanout 2, ss_hot: {gmid.delay('ss_hot', 1.0, 2.0, 0.15, 2) * 1e12:.0f} ps")
-    print("the replica pad is 24 fF: the 20 fF phase load and 4 fF of the PH7 wire")
-    print("the detector tap reads REFT, the replica ring stage's output, through that pad's chain")
+    print("the replica pad is 33 fF: 24 fF of phase load and wire and 9 fF that put the pump's null "
+          "on the injection's neutral point")
+    print("the detector tap reads REFT, the second replica stage's output, through that pad's chain")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,10 @@
+import os
+from pathlib import Path
+
 import cocotb
 
 from harness import Harness, T_REF, scaled, with_tuning
-from model import provisional
+from model import Fit, provisional
 
 US = 1e-6
 F_OUT = 625e6
@@ -30,9 +33,10 @@ def linear_fit(base, centres, gains, low=0.5, high=1.2):
     return with_tuning(base, tuning)
 
 
-async def cold_start(h, fit, limit_us=5.0, registers=(), seed=0, beta=BETA_HALF):
+async def cold_start(h, fit, limit_us=5.0, registers=(), seed=0, beta=BETA_HALF, watch_us=None):
     await h.start(fit, seed=seed, registers=registers)
-    await h.run(limit_us * US + 1 * US, until=lambda s: s.locked_at(beta) is not None)
+    watch_us = limit_us + 1 if watch_us is None else watch_us
+    await h.run(watch_us * US, until=lambda s: s.locked_at(beta) is not None)
     locked = h.locked_at(beta)
     h.check(locked is not None and locked <= limit_us * US,
             f"not locked at beta code {beta} within {limit_us} us"
@@ -40,12 +44,21 @@ async def cold_start(h, fit, limit_us=5.0, registers=(), seed=0, beta=BETA_HALF)
     return locked
 
 
+def fit_under_test():
+    """The fit that MODEL_FIT names, which the model bench writes at its corner, else tt's
+    provisional fit."""
+    path = os.environ.get("MODEL_FIT")
+    return Fit.from_json(Path(path).read_text()) if path else provisional("tt")
+
+
 @cocotb.test()
 async def cold_start_tt(dut):
-    """Cold start at tt, the lock_time figure."""
+    """Cold start at tt, or with the fit of MODEL_FIT; the lock_time figure."""
     h = Harness(dut, "cold_start_tt")
-    fit = provisional("tt")
-    locked = await cold_start(h, fit)
+    fit = fit_under_test()
+
+    # watched to 12 us, so that a lock later than the limit still gives its time
+    locked = await cold_start(h, fit, watch_us=12.0)
     declared = h.first(lambda e: e[1])
     if locked is not None:
         h.figure("lock_time_us", round(locked / US, 3))

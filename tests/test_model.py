@@ -159,17 +159,60 @@ def test_random_jitter_fails_without_transistor_inputs(capsys):
     assert "FAIL: rj_rms_ps" in capsys.readouterr().out
 
 
-def test_ring_noise_integration_known_answer():
+def quiet_inputs(**changes):
+    """Noise inputs that are all zero but for changes, with flat spectra."""
+    values = dict(ring_white_rad2hz=0.0, ring_flicker_rad2hz2=0.0, kvco_hz_per_v=300e6,
+                  bias_frequency_hz=[1e4, 1e9], bias_v2hz=[1e-40, 1e-40],
+                  pump_frequency_hz=[1e4, 1e9], pump_a2hz=[1e-40, 1e-40],
+                  reference_jitter_s=0.0)
+    values.update(changes)
+    return jitter.NoiseInputs(**values)
+
+
+def open_loop_fit():
+    """A pump too weak to act and no realignment, so the ring's noise reaches the output."""
     fit = fitting.provisional("tt")
     fit.icp_unit = 1e-18
-    inputs = jitter.NoiseInputs(isf_per_charge_rms=1.5e13, isf_per_charge_dc=0.0, nodes=8,
-                                node_current_psd_a2hz=1e-23, flicker_corner_hz=0.0,
-                                pump_current_psd_a2hz=0.0, reference_jitter_s=0.0)
-    total, _ = jitter.random_jitter(fit, 0, inputs)
-    c = (inputs.nodes * inputs.isf_per_charge_rms**2 * inputs.node_current_psd_a2hz
-         / (4 * math.pi**2))
-    expected = math.sqrt(c * (1 / jitter.BAND_LOW_HZ - 1 / jitter.BAND_HIGH_HZ)) / (2 * math.pi * 625e6)
+    return fit
+
+
+def test_ring_noise_integration_known_answer():
+    white = 8 * 1.5e13**2 * 1e-23
+    total, parts = jitter.random_jitter(open_loop_fit(), 0, quiet_inputs(ring_white_rad2hz=white))
+    expected = (math.sqrt(white / (4 * math.pi**2) * (1 / jitter.BAND_LOW_HZ - 1 / jitter.BAND_HIGH_HZ))
+                / (2 * math.pi * 625e6))
     assert total == pytest.approx(expected, rel=1e-3)
+    assert parts["ring"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_bias_noise_integration_known_answer():
+    kvco, level = 300e6, 1e-13
+    inputs = quiet_inputs(kvco_hz_per_v=kvco, bias_v2hz=[level, level])
+    _, parts = jitter.random_jitter(open_loop_fit(), 0, inputs)
+    phase = kvco**2 * level * (1 / jitter.BAND_LOW_HZ - 1 / jitter.BAND_HIGH_HZ)
+    assert parts["bias"] == pytest.approx(math.sqrt(phase) / (2 * math.pi * 625e6), rel=1e-3)
+
+
+def test_flicker_term_falls_as_one_over_f_cubed():
+    f = np.array([1e5, 1e6])
+    psd = jitter.ring_phase_psd(quiet_inputs(ring_flicker_rad2hz2=1.0), f)
+    assert psd[0] / psd[1] == pytest.approx(1000.0, rel=1e-9)
+
+
+def test_noise_spectrum_refuses_a_zero():
+    inputs = quiet_inputs(pump_a2hz=[0.0, 1e-24])
+    with pytest.raises(jitter.MissingData):
+        jitter.random_jitter(fitting.provisional("tt"), 2, inputs)
+
+
+def test_noise_inputs_round_trip(tmp_path):
+    inputs = quiet_inputs(ring_white_rad2hz=1e4, source="test")
+    path = tmp_path / "noise.json"
+    path.write_text(inputs.to_json())
+    assert jitter.NoiseInputs.read(path) == inputs
+    path.write_text('{"isf_per_charge_rms": 1}')
+    with pytest.raises(jitter.MissingData):
+        jitter.NoiseInputs.read(path)
 
 
 def test_reference_jitter_rises_with_beta():
@@ -201,10 +244,98 @@ def test_fit_from_some_benches_stays_provisional(tmp_path):
         fitting.from_benches("tt", pfdcp_log=empty)
 
 
+def block_cells():
+    return "".join((ROOT / "netlist" / f"{c}.spice").read_text() for c in fitting.BLOCK_CELLS)
+
+
 def test_isf_deck_connects_every_ring_port():
     from model import isf
-    cells = (ROOT / "netlist" / "ring.spice").read_text()
-    text = isf.deck("", cells, 1.8, 1, 0.665, 0.85, [10e-9], 20e-9)
+    cells = block_cells()
+    text = isf.deck(cells, 1.8, 1, 0.665, 0.85, [10e-9], 20e-9, 16e-12)
     line = next(l for l in text.splitlines() if l.startswith("xring "))
     assert len(line.split()) == len(isf.ring_ports(cells)) + 2
     assert "ikick 0 R0 pwl(" in text
+
+
+def test_instance_refuses_an_unconnected_port():
+    with pytest.raises(fitting.FitError):
+        fitting.instance(block_cells(), "lpf", "xlpf", {"VCTRL": "VCTRL", "VSS": "0"})
+    with pytest.raises(fitting.FitError):
+        fitting.instance(block_cells(), "nokit", "x1", {})
+
+
+def test_kick_steps_known_answer():
+    from model import isf
+    period = 1.6e-9
+    kicks = isf.kick_times(period, kicks=6)
+    shifts = [0.3e-12, -1.1e-12, 0.0, 2.0e-12, -0.5e-12, 0.7e-12]
+    edges = period * np.arange(140) + 0.2e-9
+    for t, shift in zip(kicks, shifts):
+        edges[edges > t] += shift
+    steps, slope = isf.kick_steps(edges, kicks, period)
+    assert slope == pytest.approx(period, rel=1e-6)
+    assert steps == pytest.approx(shifts, abs=1e-16)
+
+
+def test_kick_steps_need_edges_between_kicks():
+    from model import isf
+    period = 1.6e-9
+    kicks = isf.kick_times(period, kicks=4)
+    edges = period * np.arange(int(kicks[-1] / period) + 2)
+    with pytest.raises(fitting.FitError):
+        isf.kick_steps(edges, kicks, period)
+
+
+def test_settled_period_known_answer():
+    periods = 1.62e-9 - 70e-12 * 0.75 ** np.arange(7)
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    assert fitting.settled_period(edges) == pytest.approx(1.62e-9, rel=1e-4)
+
+
+def test_points_are_parsed_and_a_missing_one_fails():
+    periods = 1.6e-9 - 50e-12 * 0.7 ** np.arange(7)
+    edges = " ".join(f"{x:.6e}" for x in np.concatenate([[1e-10], 1e-10 + np.cumsum(periods)]))
+    log = f"point 1 0.85 1.0e-9 1.1e-9 {edges}\npoint 2 0.85 -1 -1 garbled\n"
+    found = fitting.parse_points(log, [(1, 0.85)])
+    assert found[(1, 0.85)][0] == pytest.approx(625e6, rel=1e-3)
+    assert found[(1, 0.85)][1] == pytest.approx(0.1e-9)
+    with pytest.raises(fitting.FitError):
+        fitting.parse_points(log, [(1, 0.85), (2, 0.85)])
+
+
+def test_filter_is_solved_from_two_admittances():
+    r1, c1, c2 = 10.5e3, 20.3e-12, 1.83e-12
+
+    def admittance(w):
+        return 1j * w * c2 + 1 / (r1 + 1 / (1j * w * c1))
+
+    w_low, w_high = 2 * math.pi * 1e3, 2 * math.pi * 1e8
+    solved = fitting.solve_filter(admittance(w_low), w_low, admittance(w_high), w_high)
+    assert solved == pytest.approx((r1, c1, c2), rel=1e-6)
+    with pytest.raises(fitting.FitError):
+        fitting.solve_filter(-admittance(w_low), w_low, admittance(w_high), w_high)
+
+
+def test_pump_vectors_refuse_garbled_lines():
+    assert list(fitting._vector('"cp up 1e-05 2e-05"\n', "up")) == [1e-05, 2e-05]
+    with pytest.raises(fitting.FitError):
+        fitting._vector("cp up 1e-05 nan\n", "up")
+    with pytest.raises(fitting.FitError):
+        fitting._vector("cp up 1e-05 x\n", "up")
+    with pytest.raises(fitting.FitError):
+        fitting._vector("nothing\n", "up")
+
+
+def test_kick_steps_survive_the_settling_creep():
+    from model import isf
+    period = 1.6e-9
+    kicks = isf.kick_times(period, kicks=6)
+    periods = period + 60e-12 * 0.78 ** np.arange(139)
+    edges = np.concatenate([[0.2e-9], 0.2e-9 + np.cumsum(periods)])
+    shifts = [0.3e-12, -1.1e-12, 0.0, 2.0e-12, -0.5e-12, 0.7e-12]
+    for t, shift in zip(kicks, shifts):
+        edges[edges > t] += shift
+    raw, _ = isf.kick_steps(edges, kicks, period)
+    assert abs(raw[0] - shifts[0]) > 5e-12
+    steps, _ = isf.kick_steps(isf.without_drift(edges, kicks[0]), kicks, period)
+    assert steps == pytest.approx(shifts, abs=0.02e-12)

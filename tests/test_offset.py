@@ -76,6 +76,32 @@ def test_settling_period_is_fitted_with_its_time_constant():
     assert fit["period"] == pytest.approx(PERIOD, rel=2e-4)
 
 
+def test_slots_absorb_a_disturbance_repeating_every_reference_cycle():
+    edges = ring(60e-9, steps=[(30e-9, 17 * PS)])
+    pattern = np.array([6.0, -4.0, 5.0, -7.0]) * PS
+    for name, times in edges.items():
+        edges[name] = times + pattern[np.arange(len(times)) % 4]
+    zones = [(29.5e-9, 31.5e-9)]
+    plain = offset.phase_fit(edges, zones=zones)
+    fit = offset.phase_fit(edges, zones=zones, slots=4)
+    assert fit["steps"] == pytest.approx([17 * PS], abs=1e-3 * PS)
+    assert fit["rms"] < 1e-3 * PS < plain["rms"]
+    when = fit["predict"](("r7", "rise"), 1, 0.2e-9 + 22 * PERIOD)
+    assert when == pytest.approx(0.2e-9 + 22 * PERIOD + 17 * PS + pattern[22 % 4], abs=1e-3 * PS)
+
+
+def test_slots_need_one_segment_longer_than_the_slots():
+    # every segment one reference cycle long: the period and the steps cannot be told apart
+    when = [0.2e-9 + (4 * k + 1.9) * PERIOD for k in range(7)]
+    edges = ring(0.2e-9 + 29.5 * PERIOD, steps=[(t, 10 * PS) for t in when])
+    zones = [(t - 0.3 * PERIOD, t + 1.3 * PERIOD) for t in when]
+    with pytest.raises(MeasureError, match="singular"):
+        offset.phase_fit(edges, zones=zones, slots=4)
+    edges = ring(0.2e-9 + 29.5 * PERIOD, steps=[(t, 10 * PS) for t in when[1:]])
+    assert offset.phase_fit(edges, zones=zones[1:], slots=4)["steps"] == pytest.approx(
+        [10 * PS] * 6, abs=1e-3 * PS)
+
+
 def test_predict_gives_the_free_running_edge_of_a_segment():
     edges = ring(40e-9, steps=[(15e-9, 20 * PS)])
     fit = offset.phase_fit(edges, zones=[(14.5e-9, 16.5e-9)])
@@ -115,38 +141,7 @@ def test_waveform_that_does_not_move_as_a_whole_raises():
         offset.phase_fit(edges)
 
 
-# step one reference cycle later, with a disturbance that repeats every cycle
-
-def test_cycle_step_cancels_a_disturbance_repeating_each_cycle():
-    size = 17 * PS
-    edges = ring(50e-9, steps=[(20.2e-9, size)])
-    for name in edges:
-        times = edges[name]
-        edges[name] = times + 2 * PS * np.sin(2 * math.pi * times / CYCLE)
-    zone = (19.8e-9, 22.4e-9)
-    one = offset.cycle_step(edges, (zone[1], 25.8e-9), 4, PERIOD, [zone])
-    # the step moves the edges by 17 ps along the disturbance, which leaves 0.03 ps
-    assert one["step"] == pytest.approx(size, abs=0.05 * PS)
-    quiet = offset.cycle_step(edges, (zone[1] + CYCLE, 25.8e-9 + CYCLE), 4, PERIOD, [zone])
-    assert quiet["step"] == pytest.approx(0.0, abs=1e-3 * PS)
-
-
-def test_cycle_step_refuses_earlier_edges_in_a_zone():
-    edges = ring(50e-9, steps=[(20.2e-9, 10 * PS)])
-    with pytest.raises(MeasureError, match="edge pairs"):
-        offset.cycle_step(edges, (22.4e-9, 25.8e-9), 4, PERIOD, [(14e-9, 20e-9)])
-
-
-def test_local_edge_carries_the_edges_before_it():
-    edges = ring(40e-9, steps=[(30.0e-9, 50 * PS)])
-    fit = offset.phase_fit({name: times[times < 29e-9] for name, times in edges.items()})
-    when, local = offset.local_edge(edges, fit["offsets"], ("r7", "rise"), 0.2e-9 + 16 * PERIOD,
-                                    PERIOD)
-    assert when == pytest.approx(0.2e-9 + 16 * PERIOD, abs=1e-3 * PS)
-    assert local == pytest.approx(PERIOD, abs=1e-3 * PS)
-
-
-# null, gain and offset arithmetic
+# detector null
 
 def test_pump_null_of_a_line():
     delays = np.array([-40, -20, 0, 20]) * PS + 5 * PS
@@ -168,6 +163,17 @@ def test_pump_null_refuses_bad_points(delays, charges, message):
         offset.pump_null(delays, charges)
 
 
+def test_bracketed_null_follows_a_bent_pump():
+    delays = np.array([-30.0, 25.0, -5.0]) * PS
+    charges = np.where(delays < 0, -20e-6 * delays, -80e-6 * delays) + 0.1e-15
+    found = offset.bracketed_null(delays, charges)
+    assert found == pytest.approx((-5.0 + 0.2 * 30 / 2.1) * PS, abs=1e-3 * PS)
+    true_null = 0.1e-15 / 80e-6
+    assert abs(found - true_null) < abs(offset.pump_null(delays, charges)["null"] - true_null)
+    with pytest.raises(MeasureError, match="bracket"):
+        offset.bracketed_null(delays[:1].tolist() + [-10 * PS], [0.5e-15, 0.2e-15])
+
+
 @pytest.mark.parametrize("gain, offset_ps", [(0.93, 21.0), (0.93, -27.0), (0.48, 8.0)])
 def test_planted_gain_and_offset_are_read_back(gain, offset_ps):
     a = 30 * PS
@@ -177,6 +183,15 @@ def test_planted_gain_and_offset_are_read_back(gain, offset_ps):
     assert found == pytest.approx(gain, rel=1e-9)
     delta = offset.offset_from_step(steps[0], misalignments[0], found)
     assert delta == pytest.approx(offset_ps * PS, abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize("gain, offset_ps", [(1.48, 17.0), (0.29, -33.0)])
+def test_injection_response_of_points_on_both_sides(gain, offset_ps):
+    misalignments = np.array([-22.0, 7.0, 31.0]) * PS
+    steps = gain * (misalignments + offset_ps * PS)
+    found_gain, found_offset = offset.injection_response(misalignments, steps)
+    assert found_gain == pytest.approx(gain, rel=1e-9)
+    assert found_offset == pytest.approx(offset_ps * PS, abs=1e-6 * PS)
 
 
 def test_offset_sign_follows_the_reference():
@@ -202,29 +217,6 @@ def test_offset_refuses_a_vanishing_gain():
     with pytest.raises(MeasureError, match="not a number"):
         offset.offset_from_step("garbled", 0.0, 1.0)
 
-
-@pytest.mark.parametrize("neutral_ps", [-42.0, 17.5])
-def test_neutral_point_of_a_bent_response(neutral_ps):
-    def response(d):
-        return 1.1 * (d - neutral_ps * PS) + 2e9 * (d - neutral_ps * PS) ** 2
-
-    near = (neutral_ps + 0.8) * PS
-    found = offset.neutral_point([0.0, near], [response(0.0), response(near)])
-    assert found == pytest.approx(neutral_ps * PS, abs=0.1 * PS)
-
-
-@pytest.mark.parametrize("misalignments, steps, message", [
-    ([0.0], [1e-12], "two misalignments"),
-    ([0.0, 1e-13], [1e-12, 2e-12], "at one misalignment"),
-    ([0.0, 30e-12], [10e-12, -5e-12], "step falls"),
-    ([0.0, math.nan], [10e-12, 20e-12], "not finite"),
-])
-def test_neutral_point_refuses_bad_points(misalignments, steps, message):
-    with pytest.raises(MeasureError, match=message):
-        offset.neutral_point(misalignments, steps)
-
-
-# select window margins
 
 def test_window_margins_of_a_planted_window():
     reft = [10.00e-9 + 4 * PS]
@@ -316,9 +308,10 @@ def test_planted_reference_tap_delay_moves_the_offset_by_minus_itself(tmp_path):
     after = bench_figures(tmp_path, "run_planted", planted)
     delay = (after["ref_tap_delay_ps"] - before["ref_tap_delay_ps"]) * PS
     moved = {name: (after[name] - before[name]) * PS
-             for name in ("static_phase_error_ps", "neutral_offset_ps", "null_after_r7_ps")}
+             for name in ("static_phase_error_ps", "null_after_r7_ps", "reft_minus_r7_ps")}
     print(f"planted delay {delay / PS:.2f} ps, moved " +
           ", ".join(f"{name} {value / PS:.2f} ps" for name, value in moved.items()))
     assert delay > 10 * PS
     assert moved["null_after_r7_ps"] == pytest.approx(-delay, rel=0.1)
     assert moved["static_phase_error_ps"] == pytest.approx(-delay, rel=0.1)
+    assert moved["reft_minus_r7_ps"] == pytest.approx(-delay, rel=0.1)

@@ -1,3 +1,5 @@
+import re
+import struct
 import sys
 from pathlib import Path
 
@@ -8,6 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
+import phases  # noqa: E402
+from loop import BenchError  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 PS = 1e-12
@@ -159,3 +163,169 @@ def test_garbled_lists_fail(edges):
 def test_bad_cycle_count_fails(cycles):
     with pytest.raises(MeasureError, match="cycles"):
         measure.phase_spacings(planted(EVEN), 2e-9, cycles)
+
+
+# bench helpers
+
+VDD = 1.8
+T_REF_PS = 6400
+
+
+def pulse_fields(line):
+    return [float(field) for field in re.search(r"pulse\(([^)]*)\)", line).group(1).split()]
+
+
+@pytest.mark.parametrize("high", [False, True])
+@pytest.mark.parametrize("rise_ps", [0, 150, 3300, 6300])
+def test_reference_keeps_its_level_until_an_edge_of_the_other_direction(high, rise_ps):
+    start, other, delay, edge, _, width, period = pulse_fields(
+        phases.reference_source(high, rise_ps * PS, VDD))
+    assert (start, other) == ((VDD, 0.0) if high else (0.0, VDD))
+    first = delay + edge / 2
+    assert first >= 0.2e-9
+    assert width + edge == pytest.approx(period / 2)
+    # rises, at the 50 % point, stay on the requested phase
+    rise = first + (period / 2 if high else 0.0)
+    assert (rise - rise_ps * PS) / phases.T_REF == pytest.approx(round((rise - rise_ps * PS) / phases.T_REF),
+                                                                 abs=1e-9)
+
+
+def test_control_source_toggles_either_way():
+    assert "dc 1.8" in phases.control_source("inj1", 1, VDD)
+    rising = phases.control_source("inj1", 0, VDD, 2e-9)
+    falling = phases.control_source("inj1", 1, VDD, 2e-9)
+    assert "pwl(0 0 2.000000e-09 0 2.100000e-09 1.8)" in rising
+    assert "pwl(0 1.8 2.000000e-09 1.8 2.100000e-09 0)" in falling
+    assert rising.splitlines()[1] == "rinj1 inj1_drv inj1 1000"
+
+
+@pytest.mark.parametrize("at_least_ps", [0, 350, 3150, 3200, 3250, 5000, 9599, 9601])
+def test_snapshot_time_keeps_clear_of_reference_edges(at_least_ps):
+    rise = 1e-9
+    stop = phases.align_stop(rise, at_least_ps * PS)
+    assert stop >= at_least_ps * PS
+    assert stop - at_least_ps * PS <= 0.8e-9 + 1e-15
+    into = (stop - rise) % (phases.T_REF / 2)
+    assert 0.4e-9 - 1e-15 <= into <= phases.T_REF / 2 - 0.4e-9 + 1e-15
+
+
+def square(edges_high, stop, step=5 * PS, rise_time=40 * PS):
+    """A sampled clock that is high from each rise for its width."""
+    t = np.arange(0.0, stop, step)
+    v = np.zeros_like(t)
+    for rise, width in edges_high:
+        v += np.clip((t - rise) / rise_time + 0.5, 0, 1) * np.clip((rise + width - t) / rise_time + 0.5, 0, 1)
+    return t, v * VDD
+
+
+def test_frequency_is_read_over_the_last_whole_reference_cycles():
+    period = 1599 * PS
+    rises = 0.3e-9 + np.arange(40) * period
+    t, v = square([(rise, period / 2) for rise in rises], 50e-9)
+    found, each = phases.frequency({"time": t, "v(ph0)": v}, VDD / 2, 49e-9, 2)
+    assert found == pytest.approx(1 / period, rel=1e-7)
+    assert len(each) == 2
+    assert each == pytest.approx([1 / period] * 2, rel=1e-7)
+
+
+def test_frequency_of_a_ring_that_slows_shows_in_its_cycles():
+    periods = np.concatenate([np.full(20, 1590 * PS), np.full(20, 1610 * PS)])
+    rises = 0.3e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+    t, v = square([(rise, 790 * PS) for rise in rises], rises[-1] + 1e-9)
+    found, each = phases.frequency({"time": t, "v(ph0)": v}, VDD / 2, rises[24] + 10 * PS, 2)
+    assert 1 / each[0] == pytest.approx(1590 * PS, rel=1e-6)
+    assert 1 / each[1] == pytest.approx(1610 * PS, rel=1e-6)
+    assert found == pytest.approx(8 / (rises[24] - rises[16]), rel=1e-7)
+
+
+def test_frequency_needs_enough_edges():
+    t, v = square([(1e-9, 0.8e-9), (2.6e-9, 0.8e-9)], 4e-9)
+    with pytest.raises(BenchError, match="are needed"):
+        phases.frequency({"time": t, "v(ph0)": v}, VDD / 2, 4e-9, 1)
+
+
+@pytest.mark.parametrize("offset_ps", [-300, -40, 0, 53, 250])
+def test_placement_reads_reft_against_the_last_select_pulse(offset_ps):
+    pulses = [(3.1e-9 + k * phases.T_REF, 830 * PS) for k in range(3)]
+    t, select = square(pulses, 20e-9)
+    middle = pulses[-1][0] + 415 * PS
+    reft_rises = [middle + offset_ps * PS - k * phases.T_REF for k in range(3)]
+    _, reft = square([(rise, phases.T_REF / 2) for rise in reft_rises], 20e-9)
+    data = {"time": t, f"v({phases.SELECT})": select, f"v({phases.REFT})": reft}
+    offset, fall = phases.placement(data, VDD / 2)
+    assert offset == pytest.approx(offset_ps * PS, abs=0.01 * PS)
+    assert fall == pytest.approx(pulses[-1][0] + 830 * PS, abs=0.01 * PS)
+
+
+def test_placement_needs_a_select_pulse():
+    t = np.arange(0.0, 10e-9, 5 * PS)
+    _, reft = square([(2e-9, 3.2e-9)], 10e-9)
+    data = {"time": t, f"v({phases.SELECT})": np.zeros_like(t), f"v({phases.REFT})": reft}
+    with pytest.raises(BenchError, match="no whole select pulse"):
+        phases.placement(data, VDD / 2)
+
+
+def test_servo_steps_with_the_gain_then_with_the_secant():
+    target, gain = 625e6, 300e6
+    assert phases.next_volts([(0.74, 624e6)], target, gain) == pytest.approx(0.74 + 1 / 300)
+    # a secant slope of 200 MHz/V is believed
+    assert phases.next_volts([(0.74, 624e6), (0.744, 624.8e6)], target, gain) == pytest.approx(0.745)
+    # noise that turns the slope over, or makes it ten times too steep, falls back on the gain
+    assert phases.next_volts([(0.74, 624.9e6), (0.7401, 624.8e6)], target, gain) == pytest.approx(
+        0.7401 + 0.2e6 / gain)
+    assert phases.next_volts([(0.74, 624e6), (0.7401, 624.3e6)], target, gain) == pytest.approx(
+        0.7401 + 0.7e6 / gain)
+
+
+def raw_file(path, names, row):
+    header = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+    header += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + struct.pack(f"<{len(names)}d", *row))
+
+
+def test_snapshot_leaves_out_the_bench_driven_nodes(tmp_path):
+    names = ["time", "v(ph0)", "v(x1.xring.s0)", "v(vctrl)", "v(ref_drv)", "v(vdd)", "i(vsup)",
+             "v(x1.n#branch)", "v(ref_in)"]
+    raw_file(tmp_path / "free1.raw", names, [50e-9, 1.7, 0.1, 0.74, 1.8, 1.8, -1e-3, 0.0, 1.79])
+    path, values = phases.snapshot(tmp_path, "free1", VDD)
+    assert path.read_text().splitlines() == [".ic v(ph0)=1.7", ".ic v(x1.xring.s0)=0.1",
+                                             ".ic v(ref_in)=1.79"]
+    assert values["v(ref_in)"] == pytest.approx(1.79)
+    assert not (tmp_path / "free1.raw").exists()
+
+
+def test_snapshot_refuses_a_node_off_the_rails(tmp_path):
+    raw_file(tmp_path / "free1.raw", ["time", "v(ph0)", "v(x1.a)"], [50e-9, 1.7, 3.1])
+    with pytest.raises(BenchError, match="ends at"):
+        phases.snapshot(tmp_path, "free1", VDD)
+
+
+def test_deck_from_a_snapshot_switches_injection_on(tmp_path):
+    setup = dict(header=tmp_path / "h.spice", netlist=tmp_path / "c.spice", vdd=VDD, band=5,
+                 max_step=16 * PS, reset_release=2e-9)
+    run = dict(name="inject", vctrl=0.7403, high=True, rise=1.5e-9, stop=40e-9, save=["v(ph0)"],
+               snapshot=tmp_path / "free2.ic", inject=(0, 3e-9))
+    text = phases.deck(setup, run)
+    assert f".include {tmp_path / 'free2.ic'}" in text
+    assert ".ic v(x1.r0)" not in text
+    assert "vvctrl vctrl 0 dc 0.7403" in text
+    assert "vband2 band2_drv 0 dc 1.8" in text and "vband1 band1_drv 0 dc 0" in text
+    assert "vinj1 inj1_drv 0 pwl(0 0 3.000000e-09 0" in text
+    assert "vinj0 inj0_drv 0 pwl(0 0 3.000000e-09 0" in text
+    assert "vinj2 inj2_drv 0 dc 0" in text
+    assert "vrstb rstb_drv 0 dc 1.8" in text
+    assert "vref ref_drv 0 pulse(1.8 0 " in text
+    assert "tran 1.6000e-11 4.000000e-08 0 1.6000e-11" in text
+    assert "write inject.raw" not in text
+
+
+def test_first_deck_kicks_the_ring_and_releases_the_divider(tmp_path):
+    setup = dict(header=tmp_path / "h.spice", netlist=tmp_path / "c.spice", vdd=VDD, band=1,
+                 max_step=16 * PS, reset_release=2e-9)
+    run = dict(name="free0", vctrl=0.74, high=False, rise=1e-9, stop=25.6e-9, save=["v(ph0)"], keep=True)
+    text = phases.deck(setup, run)
+    assert ".ic v(x1.r0)=1.8 v(x1.r1)=0" in text
+    assert "vrstb rstb_drv 0 pwl(0 0 2.000000e-09 0" in text
+    assert "vinj1 inj1_drv 0 dc 0" in text
+    assert "write free0.raw" in text

@@ -1,6 +1,6 @@
 * behavioural tristate phase-frequency detector
 
-.subckt pfd REF FB UP UPB DN DNB VDD VSS
+.subckt pfd REF FB REFOK UP UPB DN DNB VDD VSS
 .param td_edge=30p td_rst=190p
 
 * edge pulses: input and its delayed copy
@@ -12,8 +12,10 @@ bfa fa VSS V = 0.5*(1+tanh((V(FB,VSS)-0.5*V(VDD,VSS))/0.05))
 rfad fa fad_rc 1k
 cfad fad_rc VSS {td_edge/0.693/1k}
 bfad fad VSS V = 1*0.5*(1+tanh((V(fad_rc,VSS)-0.5*1)/(0.05*1)))
-bsu su VSS V = V(ra)*(1-V(rad))
-bsd sd VSS V = V(fa)*(1-V(fad))
+* REFOK low holds both latches clear
+bok ok VSS V = 0.5*(1+tanh((V(REFOK,VSS)-0.5*V(VDD,VSS))/0.05))
+bsu su VSS V = V(ra)*(1-V(rad))*V(ok)
+bsd sd VSS V = V(fa)*(1-V(fad))*V(ok)
 
 * set-reset latches, 10 ps settling, both clear in the operating point
 bqu qun VSS V = (time > 0 ? 1 : 0)*0.5*(1+tanh((V(su)+V(qu)*(1-V(rst))-0.5)/0.1))
@@ -28,7 +30,7 @@ band both VSS V = V(qu)*V(qd)
 rrstd both rstd_rc 1k
 crstd rstd_rc VSS {td_rst/0.693/1k}
 brstd rstd VSS V = 1*0.5*(1+tanh((V(rstd_rc,VSS)-0.5*1)/(0.05*1)))
-brst rst VSS V = 0.5*(1+tanh((V(rstd)-0.5)/0.05))
+brst rst VSS V = max(0.5*(1+tanh((V(rstd)-0.5)/0.05)), 1-V(ok))
 
 bup UP VSS V = V(VDD,VSS)*V(qu)
 bupb UPB VSS V = V(VDD,VSS)*(1-V(qu))

@@ -8,17 +8,20 @@ ring stage 0's drivers (0, 1/4, 1/2, 3/4 or 1) switches from the ring's own feed
 buffered reference. At β = 0 the IP is a plain PLL.
 
 ```
- REF_IN -> refbuf -+- REFP, REFN -> replica stage -> REFT -------------------------------------+
+ REF_IN -> refbuf -+- REFP, REFN -> two replica stages -> REFT --------------------------------+
                    +- REF_PFD (tap of REFT) -> pfd -UP, DN-> cp -> lpf -VCTRL-> ring -R0..R7-> phbuf x8 -> PH0..PH7
-                   +- REF_LOG -> refmon -REFOK-+        ^   lockdet              ^  ^  ^          |
+                   +- REF_LOG -> refmon -REFOK-+-> pfd  ^   lockdet              ^  ^  ^          |
                               FB --------------+--------+-------------------------+  |  |          |
                                   div <--- PH0, PH3, PH5, PH7 ---------------------+--+--+----------+
                                    +-> SEL, DIV8       bias -IBCP, IBRG, IBMON-> cp, ring, monitors
 ```
 
-The reference reaches the stage-0 muxes through a replica ring stage on the ring's own bias and
-load, and the detector taps that replica's output, so the detector and the injection compare edges
-of the same shape. The select window is made from PH3 and PH0 and is centred on the injected edge.
+The reference reaches the stage-0 muxes through two replica ring stages on a mirrored copy of the
+ring's bias, with the ring's load, and the detector taps the second one's output, so the detector
+and the injection compare edges of the same shape without the reference kicking the ring's bias.
+The select window is made from PH3 and PH0 and is centred on the injected edge. Every phase buffer
+drives the same gate load, the divider's where it clocks from that phase and a dummy elsewhere.
+While refmon finds no reference, REFOK low holds the detector in reset and keeps the select off.
 
 Every analog block is a hand-written subcircuit of SKY130 devices in `netlist/`, one block a file,
 and `netlist/trellis_core.spice` connects them. Sizes come from the scripts in `sizing/`, which read
@@ -38,16 +41,18 @@ gm/ID and delay tables made by ngspice sweeps of the PDK's devices (`sizing/tabl
 
 | command | what it does | run time | exit status |
 |---|---|---|---|
-| `make sim` | runs the closed loop on transistors at tt and prints its figures | about 20 CPU minutes | 0 when the bench's own settling checks pass, else 1 after every figure is printed |
+| `make sim` | runs the closed loop on transistors at tt and prints its figures | about 35 CPU minutes | 0 when the bench's own settling checks pass, else 1 after every figure is printed |
 | `make test` | runs the tests of the measurements, the model and the offset arithmetic | under a minute | 0 when every test passes |
 
 | further target | what it does |
 |---|---|
-| `make ring`, `make pfdcp`, `make phases` | that bench at tt, ss_hot and ff_cold |
+| `make ring`, `make pfdcp`, `make phases`, `make injlock` | that bench at tt, ss_hot and ff_cold (injlock holds VCTRL and finds the beta 1/2 operating point by the pump's net charge) |
 | `make cells` | the bias, pump, divider and monitor decks at the three corners |
 | `make logic` | the logic's cocotb cases and reset test |
 | `make model` | crossover, phase margin and settling of the loop model at every corner and beta code |
 | `make refstop` | the reference stopped for 300 ns in a transistor run of the core at beta 1/2 and 1 (outside CI) |
+| `make phases-known-answer` | the phases bench with the ring servoed 0.3 % fast and slow (outside CI) |
+| `make crossings` | each block's shortest bench at slow and cold, fast and hot at 1.71 V, and the passives against the transistors (outside CI) |
 | `make known-answer` | the offset bench against a planted delay in the detector's reference tap (outside CI) |
 | `make signoff` | the whole sign-off |
 | `make tables` | remakes the sizing tables |
