@@ -37,7 +37,7 @@ TUNING = {
 # run A (beta 0) length in us at each corner. After the first overshoot the phase error decays
 # with the filter zero's time constant (about 0.2 us), and the period holds 0.01 % only after
 # about 0.55 us at tt, so the second of two windows 0.3 us apart ends near 0.95 us.
-SEGMENT_BETA0 = {"tt": 0.95, "ss_hot": 0.8, "ff_cold": 0.9}
+SEGMENT_BETA0 = {"tt": 0.95, "ss_hot": 1.2, "ff_cold": 0.9}
 SEGMENT_BETA0_OTHERWISE = 1.0
 
 # snapshot point: three quarters of a reference cycle after a rising REF_IN edge, where REF_IN is
@@ -74,7 +74,9 @@ def parse_args():
                         help="forced VCTRL of the charge probes, either side of 625 MHz")
     parser.add_argument("--charge-settle-cycles", type=int, default=8)
     parser.add_argument("--charge-cycles", type=int, default=8)
-    parser.add_argument("--first-window-us", type=float, default=0.2,
+    parser.add_argument("--step-recovery-us", type=float, default=0.1,
+                        help="VCTRL's recovery after the first window's step change")
+    parser.add_argument("--first-window-us", type=float, default=0.3,
                         help="start of run B's first window")
     parser.add_argument("--window-cycles", type=int, default=16,
                         help="reference cycles of each judging window")
@@ -90,7 +92,7 @@ def parse_args():
     parser.add_argument("--settle-vctrl-mv", type=float, default=1.0,
                         help="largest change of VCTRL's window mean in a settled segment")
     parser.add_argument("--dj-floor-ps", type=float, default=0.5)
-    parser.add_argument("--agreement-cycles", type=int, default=40,
+    parser.add_argument("--agreement-cycles", type=int, default=25,
                         help="detector comparisons after the reference phase step")
     parser.add_argument("--step-ps", type=float, default=100.0,
                         help="reference phase step from run A's lock, reference later")
@@ -271,8 +273,9 @@ def deck(setup, ref_delay, stop, save, output):
     lines += [f"cload{k} ph{k} 0 20f" for k in range(8)]
     lines += ["cref_log ref_log 0 5f", "cdiv8 div8 0 5f", ""]
     if setup.get("force") is not None:
-        lines += ["* stiff control voltage: its current is the pump's",
-                  f"vforce vctrl 0 {setup['force']:.6g}", ""]
+        node = setup.get("force_node", "vctrl")
+        lines += [f"* stiff {node}: its current is the pump's",
+                  f"vforce {node} 0 {setup['force']:.6g}", ""]
 
     if setup.get("ic_lines") is not None:
         lines += setup["ic_lines"]
@@ -509,11 +512,15 @@ def tune(setup, workdir, guess, step, probes, stop, start):
 
 
 def pump_charge(setup, workdir, name, ic_lines, vctrl, settle_cycles, cycles):
-    """Net pump charge per reference cycle with VCTRL forced, INJ at beta 1/2 and the
-    realignment settled, from the forcing source's current over whole reference cycles."""
+    """Net pump charge per reference cycle with C1's node forced, INJ at beta 1/2 and the
+    realignment settled, from the forcing source's current over whole reference cycles.
+
+    A stiff VCTRL hid the pump's pulses through R1, which move the ring's phase in the loop, and
+    put the zero 2 to 4 mV above the closed loop's VCTRL. With C1 held, VCTRL rides on R1 and C2
+    as in the loop."""
     stop = (settle_cycles + cycles) * T_REF
-    run = dict(setup, force=vctrl, ic_lines=ic_lines, inj_high=True, reset_release=None,
-               kick_ring=False, fine=[])
+    run = dict(setup, force=vctrl, force_node="x1.zero", ic_lines=ic_lines, inj_high=True,
+               reset_release=None, kick_ring=False, fine=[])
     save = ["i(vforce)", "v(x1.ref_pfd)", "v(x1.fb)"]
     cpu = run_ngspice(workdir, name, deck(run, setup["continued_delay"], stop, save, f"{name}.txt"))
     data = load(workdir, f"{name}.txt", save, stop)
@@ -571,6 +578,37 @@ def judge(failures, label, t, vctrl, edges, begin, end, width, gap, args, dj_tol
                         f"{windows['period_difference']:.2e} apart, DJ "
                         f"{windows['first']['dj_pp'] * 1e12:.2f} and "
                         f"{windows['second']['dj_pp'] * 1e12:.2f} ps")
+    return found
+
+
+def judge_between(failures, label, t, vctrl, edges, coarse, end, width, gap, args, dj_tol):
+    """Settling of a segment whose two windows run at a finer step than the stretch between.
+
+    The ring runs about 0.09 % faster at the windows' 8 ps step than at 32 ps, and VCTRL moves
+    by about 1.5 mV to follow, so VCTRL's means are compared within the coarse stretch between
+    the windows, and the period and DJ between the two windows, each at one step."""
+    tol = args.settle_vctrl_mv * 1e-3
+    try:
+        starts, means = measure.window_means(t, vctrl, coarse[0], coarse[1], width)
+        agree, stats = measure.windows_agree(edges, end - gap - width, end - width, width,
+                                             1e-4, dj_tol, args.dj_floor_ps * 1e-12)
+        every, all_means = measure.window_means(t, vctrl, 0.0, coarse[1], width)
+    except MeasureError as error:
+        failures.append(f"{label} segment cannot be judged: {error}")
+        return None
+    vctrl_settled = not np.any(np.abs(means - means[-1]) > tol)
+    outside = np.flatnonzero(np.abs(all_means - all_means[-1]) > tol)
+    first = outside[-1] + 1 if len(outside) else 0
+    found = dict(settled=bool(vctrl_settled and agree), vctrl_settled=bool(vctrl_settled),
+                 period_settled=bool(agree),
+                 settle_time=float(every[min(first, len(every) - 1)]),
+                 vctrl_span=float(np.ptp(means)), vctrl_means=means, windows=stats)
+    if not found["settled"]:
+        failures.append(f"{label} segment UNSETTLED: VCTRL window means span "
+                        f"{found['vctrl_span'] * 1e3:.2f} mV between the windows, period "
+                        f"{stats['period_difference']:.2e} apart, DJ "
+                        f"{stats['first']['dj_pp'] * 1e12:.2f} and "
+                        f"{stats['second']['dj_pp'] * 1e12:.2f} ps")
     return found
 
 
@@ -739,7 +777,9 @@ def main():
     charges, cpu_runs["charge"] = [], 0.0
     for k, offset in enumerate((-args.charge_step_mv * 1e-3, args.charge_step_mv * 1e-3)):
         v = vctrl_a + offset
-        probe_ic = snapshot_lines(snapshot, filter_nodes(snapshot, None, v), drop=("vctrl",))
+        held = filter_nodes(snapshot, v, v)
+        del held["x1.zero"]
+        probe_ic = snapshot_lines(snapshot, held, drop=("x1.zero",))
         charge, error, used = pump_charge(setup, workdir, f"charge{k}", probe_ic, v,
                                           args.charge_settle_cycles, args.charge_cycles)
         cpu_runs["charge"] += used
@@ -773,8 +813,10 @@ def main():
     ph0_b = measure.crossings(t_b, data_b["v(ph0)"], half)
 
     end_b = aligned_end(ph0_b, stop_b)
-    found_b = judge(failures, "beta 1/2", t_b, data_b["v(vctrl)"], ph0_b, 0.0, end_b, width, gap,
-                    args, 0.05)
+    coarse = (first_window + width + T_REF + args.step_recovery_us * 1e-6,
+              stop_b - width - lead - T_REF / 4)
+    found_b = judge_between(failures, "beta 1/2", t_b, data_b["v(vctrl)"], ph0_b, coarse, end_b,
+                            width, gap, args, 0.05)
     lock_b = attempt(failures, "beta 1/2 lock error", measure.lock_error, ref_b, fb_b, 32, t_end=stop_b)
     if lock_a is not None and lock_b is not None:
         figures["lock_error_ps"] = max(lock_a, lock_b) * 1e12

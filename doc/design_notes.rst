@@ -346,6 +346,18 @@ Offset spread under mismatch (open)
    with them (+15.9, -69.7 and -36.3 ps against -12.7 nominal), so most of the spread lies
    between the detector's tap and the feedback path, not in the injection.
 
+Select fall margin short at ss_hot (open)
+   In the sign-off run of the netlist with the phase loads and the second replica stage, the
+   offset bench reads the select's fall margin as 73 ps at ss_hot against 185 ps on the earlier
+   netlist, and 192 and 264 ps at tt and ff_cold. PH3's buffer now carries a dummy load, which
+   delays the select, and one mismatch sample at tt reads 3 ps. Moving the select's fall earlier
+   against the next opposite edge is the next attempt.
+
+Offset bench exits on the planted inverter
+   With the feedback inverter planted, the divider passes other R7 edges than the bench reads,
+   and the bench exits 1 after printing an offset of 1940 ps at tt. signoff counts such a run as
+   giving no value, so the fault is not counted as caught (open).
+
 Monitor cells
 -------------
 
@@ -501,6 +513,13 @@ is defined below, and the sign-off run is `signoff run signoff/trellisclock.toml
 second ring: B with the new select window and REFP at the muxes (tt), C with the replica stage
 (tt), D with the constant mux loads (tt and ss_hot, 1.2 + 1.3 us), and E as D with the tt
 segments of 0.8 + 2.2 us and the divider held in reset for 20 ns.
+Loop runs F and G are the two-run bench (`python3 benches/loop.py --corner CORNER`, schematic)
+at tt and ff_cold on the netlist with the phase loads missing and one replica stage on the ring's
+own bias lines: run A at beta 0 from the presets, a snapshot, charge probes at beta 1/2 and run B
+at beta 1/2 from the model's operating point.
+Loop runs H are the same bench on the netlist with the replica stages on their own bias and the
+phase loads, with the charge probes holding C1's node, as `signoff sim signoff/trellisclock.toml
+loop --corner CORNER` at tt, ss_hot and ff_cold.
 
 Behavioural blocks with case-blind node names
    Inner nodes of the behavioural pump (up, dn) and divider (ck, rstb) were the same nets as the
@@ -576,36 +595,129 @@ First comparison off by 15 ps
 Beta 1/2 segment unsettled at tt
    With settling judged on VCTRL, the period and DJ, the 1.3 us beta 1/2 segment at tt (loop run
    D) left VCTRL's window means 2.5 mV apart and DJ rising from 17.7 to 25.4 ps between its two
-   windows. VCTRL
-   moves with a time constant near 1 us after the step. At tt the beta 0 segment, which settles in
-   0.3 us, was cut to 0.8 us and the beta 1/2 segment lengthened to 2.2 us (loop run E, 26.6 CPU
-   minutes). The segment still did not settle: VCTRL's window means lay 1.46 mV apart, the period
-   0.015 % and DJ moved from 25.1 to 28.5 ps between the windows. A longer segment does not fit a
-   30-minute run, so the beta 1/2 segment has to start from the model's operating point, which is
-   not built (open). ss_hot settled in neither segment in loop run D, whose preset lay 78 mV below
-   the core's lock point. With its preset at that lock point both segments settled in the sign-off
-   run, with DJ 18.3 ps, spur -38.4 dBc and lock error 29.3 ps. In the same run the tt and ff_cold
-   loops did not finish within signoff's 30 minutes.
+   windows, because VCTRL moves with a time constant near 1 us after the step. A 2.2 us segment
+   (loop run E, 26.6 CPU minutes) still left 1.46 mV, and a longer one does not fit a 30-minute
+   run. The bench now runs beta 1/2 as a second run from a snapshot of the beta 0 run, with VCTRL
+   and C1 set to the model's operating point, whose Delta is fitted to two forced-VCTRL charge
+   probes in the same bench. In loop run F (tt) the prediction lay 0.83 mV from the settled VCTRL
+   and the segment settled in 0.06 us, with DJ 28.7 ps and spur -34.0 dBc. In loop run G
+   (ff_cold) the prediction lay 1.6 mV high and the segment was still unsettled (DJ 46.6 then
+   43.3 ps).
 
 Pump drives VCTRL to the rail without the reference
    In a transistor run with the reference stopped low for 300 ns (make refstop, tt), FB edges kept
    coming with no reference edge, DN stayed on and VCTRL fell from 0.735 to 0.074 V. The phase
    slipped by several ns, and at beta 1 the injection then held the ring in a false lock while
-   VCTRL ran up to the rail. refmon stopped the select pulses 20 ns after the last edge as it
-   should. The fix, freezing the detector while REFOK is low and keeping injection off until lock
-   is declared again at beta 0, is open.
+   VCTRL ran up to the rail. REFOK now holds the detector in reset (see the detector notes), and
+   the same run relocks in 0.53 us at beta 1 and 0.56 us at beta 1/2 with the injection dropped in
+   the gap as the logic does.
 
 Offset bench read C1 as pump charge
    Forcing VCTRL left C1 at its old voltage behind R1, and its current (9 fC a cycle for 15 mV)
    was read as the pump's net charge, which faked a null 125 ps early. Every chained run now starts
    C1's node at the forced voltage.
 
-Offset bench null search on the replica netlist (open)
-   The ring takes about 13 ns to settle after a VCTRL step, so a short run's mean frequency lags
-   its voltage, the secant for 625 MHz misses by 500 to 2,500 ppm, and the planned reference
-   delays land 10 to 35 ps off. On the present netlist the nominal tt run finds its null but
-   fails its null-line check, and mismatch samples do not find it. A run costs about 200 CPU s.
+Offset bench null search on the replica netlist
+   The ring takes about 13 ns to settle after a VCTRL step, so a short run's mean frequency lagged
+   its voltage, the secant for 625 MHz missed by 500 to 2,500 ppm, and mismatch samples did not
+   find the null at 200 CPU s a run. The bench now settles once without the reference, brackets
+   the null between cycles of opposite charge and reads the steps from one phase fit a run, at 70
+   to 170 CPU s a run (see the detector notes).
+
+Window period biased by the injection pattern
+   A 16-cycle window at an arbitrary start holds 64 or 65 PH0 edges, and with 64 the four-period
+   pattern of realignment biases the mean period by up to DJ/63, so tt read 0.017 % although
+   settled. The windows now end a quarter ring period after a PH0 edge, span 65 edges and lie a
+   whole number of reference cycles apart, and tt read 0.00004 % (loop run F).
+
+The lock is not at the free-running 625 MHz point
+   The core locks at beta 0 at a VCTRL 2.0 mV (tt), 1.2 mV (ff_cold) and 13.2 mV (ss_hot) above the
+   forced free-running point of the tuning probes. The model's tuning keeps the probes' gain but is
+   moved to run A's lock, and the charge probes are centred on that lock.
+
+Slow beta 0 tail
+   After the overshoot the phase error decays with the filter zero's time constant (about 0.2 us),
+   and 0.7 us at tt left 0.03 % between windows. Run A is 0.95 us at tt and 0.9 us at ff_cold.
+   At ss_hot, where the crossover is near 2 MHz, 0.8 us and 1.0 us left 0.020 % and 0.012 %
+   between the windows, and run A there is 1.2 us.
+
+Run A's start is no clean step
+   REFOK is low at the first comparison, so the pump starts one cycle late, and the kicked ring
+   runs about 3 % fast for 12 periods. Agreement with the model on that start was 55 % (tt) and
+   92 % (ss_hot). model_agreement now comes from a separate 100 ps reference step from run A's
+   lock: 16.2 % at tt (run F) and 28.5 % at ff_cold (run G), where the transistors overshoot 46 ps
+   against the model's 20 ps (open).
+
+The time step moves the ring's frequency
+   At 8 ps against 32 ps the beta 1/2 detector error moves from -4.5 to -14 ps and the VCTRL
+   window mean drops 0.6 mV within a few cycles. Both windows see the same change, and the fine
+   step starts 5 reference cycles before each window.
+
+KLU and .ic on behavioural blocks
+   KLU cannot pin with .ic a node that only XSPICE inputs touch, so snapshot starts with
+   behavioural cells use the sparse solver.
+
+VCTRL compared across two time steps
+   The ring runs about 0.09 % faster at the windows' 8 ps step than at 32 ps, and VCTRL follows
+   by about 1.5 mV, so the means of run B's last window at 8 ps lay 1.67 mV from the 32 ps means
+   before it at tt (sign-off rehearsal) and the segment read unsettled on VCTRL alone. VCTRL's
+   means are now compared within the 32 ps stretch between the two windows, and the period and
+   DJ between the two windows, each at one step.
+
+Charge probes with a stiff VCTRL
+   The probes held VCTRL, which hid the pump's pulses through R1 that move the ring's phase in the
+   loop, and their zero lay 3.7 mV (tt) and 2.3 mV (ss_hot) above the VCTRL where the loop settled.
+   The probes now hold C1's node and leave VCTRL on R1 and C2, and the gap is 2.7, 2.5 and 2.2 mV
+   at tt, ss_hot and ff_cold (loop runs H, `signoff sim signoff/trellisclock.toml loop`). What
+   remains is not explained yet.
+
+DJ still falling at beta 1/2 (open)
+   In loop runs H, VCTRL holds within 0.11 to 0.35 mV and the period within 8e-6 between the two
+   windows 1 us apart, but DJ falls from 8.6 to 6.4 ps at tt, 7.2 to 6.7 ps at ss_hot and 19.2 to
+   16.9 ps at ff_cold, more than the 5 % the bench allows, so the bench fails every corner after
+   printing. The preset 2.2 to 2.7 mV above the settled VCTRL starts the segment with a phase
+   offset that decays with the beta 1/2 loop's time constant near 0.6 us. A closer preset is the
+   next attempt.
+
+Loop bench over its CPU share (open)
+   The two-run bench took 33.5 CPU minutes at tt (run F) and 41.7 at ff_cold (run G) on a loaded
+   machine, and 25.9, 24.6 and 30.2 CPU minutes at tt, ss_hot and ff_cold in the sign-off
+   rehearsal, against about 22 in the plan's table. Run B alone costs 840 to 1,610 CPU s, half of
+   it in the two 8 ps windows, and the same decks ran up to 60 % slower in loop runs H than in the
+   rehearsal on this machine. signoff gives the bench 50 minutes a corner.
 
 Inline comments read as a cell name
    Device comments written after an asterisk in the middle of a line were read by signoff as the
    subcircuit name of the device (a cell named "matching"). Inline comments use the dollar form.
+
+Crossings
+---------
+
+`make crossings` (benches/crossings.py) writes a configuration with each block's shortest bench,
+the project's rows on them and four crossed corners, runs `signoff run --only spec` on it and
+then `signoff sim` for the divider, bias and pump decks, which have no rows. The corners are
+ss_cold (ss, 1.71 V, -40 C, passives high), ff_hot_low (ff, 1.71 V, 125 C, passives low), and the
+passives against the transistors, ss_rc_low (ss, 1.71 V, 125 C, passives low) and ff_rc_high (ff,
+1.89 V, -40 C, passives high). Crossings run 1 was made on the netlist of the second ring with one
+replica stage on the ring's bias and without the phase loads (schematic). The loop, offset,
+phases and model benches are not in it.
+
+Lowest band too fast at ff, hot and low supply (open)
+   range_low reads 596.5 MHz at ff_hot_low against at most 560 MHz, while ff_cold gives 541 MHz,
+   so the ring runs faster hot than cold at ff. This is the same drift that band_hold shows.
+
+Edge ratio at slow corners (open)
+   ring_edges reads 1.217 at ss_cold and 1.223 at ss_rc_low against at most 1.2, and 1.191 and
+   1.153 at the fast crossings.
+
+Select doubled at 1.4 GHz at ss (open)
+   The divider deck at 1.4 GHz gives 20 select edges instead of 16 at ss_cold and ss_rc_low, as at
+   ss_hot. The loop needs 1.4 GHz only at ff_cold, where the select is clean.
+
+VMID over supply with low passives (open)
+   VMID moves 30.1 mV from 1.71 to 1.89 V at ss_rc_low and 24.2 mV at ss_cold, against 15 mV.
+
+Rows met at every crossing
+   range_high (771.8 MHz at worst, ss_cold), band_overlap (4.78 % at worst, ss_rc_low), the
+   lockdet window (82 to 146 ps), the vcmon trips (0.545 to 0.565 V and 1.139 to 1.179 V) and
+   the refmon rows (REFOK falls 16.9 to 25.1 ns after the reference stops) hold at all four.

@@ -117,8 +117,10 @@ The last column names the bench or run that covers each case, or the release tha
      - blocking
      - The window is PH3 AND ENS, with ENS retimed on PH0, so it is centred on the injected edge
        at the muxes. A scratch run of the whole core at tt gave rise and fall margins of 431 and
-       468 ps. With the replica stage and constant mux loads of the same rework, the tt loop at
-       beta 1/2 gives 28.5 ps pk-pk and -34.2 dBc before it has settled (loop run E).
+       468 ps. The offset bench in the sign-off rehearsal of the present netlist reads 346/192 ps
+       at tt, 183/73 ps at ss_hot and 448/264 ps at ff_cold, so the fall margin at ss_hot is short
+       (open). With the replica stages on their own bias the beta 0 period pattern fell from 12 to
+       about 2 ps.
      - loop bench (dj_pp, ref_spur); the offset bench prints both margins at every corner.
    * - RV-2
      - The offset was read on the transient advance of one edge (-87.7 ps at tt), while open loop
@@ -128,16 +130,17 @@ The last column names the bench or run that covers each case, or the release tha
      - The offset bench finds the pump's null and reads the persistent step of one realignment at
        beta 1 after the edge has gone once round the ring, over the injection gain of the same
        run.
-     - offset bench (static_phase_error rows); a run with the reference tap delayed by a known
-       amount must move the offset by that amount within 10 %.
+     - offset bench (static_phase_error rows), in the configuration since this rework; the planted
+       tap delay moved the offset by 103.5 % of 54.5 ps but by 113 % of 85.9 ps, so the known
+       answer fails at the larger plant (make known-answer, open).
    * - RV-3
      - With unstarved pull-ups two quarters of four gave 79 % of the step of four, so beta 1/2
        acted as 0.79.
      - serious
      - The ring stage is starved on both sides from one current. The longer of rise and fall over
        the shorter is at most 1.197 at tt, 1.174 at ss_hot and 1.167 at ff_cold over every band and
-       VCTRL point (ring bench). The injection gain is not yet within 0.1 of beta (beta-eff in
-       signoff/pending).
+       VCTRL point (ring bench). The injection gain is not yet within 0.1 of beta: 0.23, 0.58,
+       1.00 and 1.47 for beta 1/4 to 1 at tt (offset bench, beta-eff in signoff/pending).
      - ring bench (edge_ratio_max); the offset bench prints beta_eff of every code.
    * - RV-4
      - The VCTRL converter followed an lvt threshold, so band 0 at 0.5 V ran at 368, 476 and
@@ -145,7 +148,9 @@ The last column names the bench or run that covers each case, or the release tha
      - serious
      - The converter compares VCTRL with VMID in a degenerated pair whose tails are copied from
        IBRG, so at VMID the ring follows IBRG alone.
-     - band_hold row, not built yet (band-drift in signoff/pending).
+     - band_hold row in the ring bench: IBRG holds, but the ring at a fixed band and VMID still
+       drifts 23 % at tt and 33 % at ss_hot over temperature and supply, and the margin is -840 mV
+       at tt (open).
    * - RV-5
      - The loop bench judged settling on the detector error, which realignment hides while VCTRL
        still moves, and it stopped before printing at ss_hot and ff_cold.
@@ -153,7 +158,8 @@ The last column names the bench or run that covers each case, or the release tha
      - Settling is judged on the means of VCTRL over successive windows and on the period and DJ
        of two windows 1 us apart. Every figure is printed before a check may fail the run.
      - tests/test_measure.py (a slow VCTRL ramp under a flat detector error is unsettled); loop
-       bench.
+       bench, whose beta 1/2 run starts from a snapshot of the beta 0 run with VCTRL and C1 at the
+       model's operating point (tests/test_loop.py).
    * - RV-6
      - The first CI took 39.6 minutes on 8 cores with three of nine benches, which a two-core
        machine cannot finish in 120 minutes.
@@ -192,8 +198,9 @@ The last column names the bench or run that covers each case, or the release tha
      - The CI budget did not close at the slow corner's simulation rate.
      - serious
      - Stages 1 to 3 merge four quarters into devices of four times the multiplicity, a third of
-       the cost of separate quarters. The whole core still runs at 610 to 825 CPU s per simulated
-       us (loop run D), so the offset and phases benches stay out of CI until they are cheaper.
+       the cost of separate quarters. The offset bench now costs 65 to 130 CPU s a run and is in
+       CI. The loop bench in two runs costs 30 to 42 CPU minutes a corner, and the phases bench
+       about 60 CPU minutes for its 16 samples, so the phases bench stays out of CI (open).
      - closing note of each change (CPU of every bench).
    * - RV-12
      - Under realignment the phase flags fail only when the ring's error reaches 0.78 % at beta
@@ -209,5 +216,7 @@ The last column names the bench or run that covers each case, or the release tha
      - refmon, a one-shot on REF_LOG timed by IBMON and a capacitor, drives REFOK into the select
        gate, so SEL falls without the reference or the ring (REFOK falls 17 to 29 ns after the
        reference stops at any corner).
-     - refmon deck (refmon_stop, refmon_recover, refmon_running); the transistor run of the whole
-       core with the reference stopped is not built yet (reference-stop in signoff/pending).
+     - refmon deck (refmon_stop, refmon_recover, refmon_running); REFOK also holds the detector in
+       reset, and `make refstop` at tt shows the ring running, the last select pulse 20.5 ns after
+       the last edge, VCTRL held within 0.05 mV, and relock in 0.53 us (beta 1) and 0.56 us (beta
+       1/2) with the injection dropped in the gap as the logic does.

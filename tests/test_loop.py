@@ -1,6 +1,8 @@
 import sys
+from types import SimpleNamespace
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -205,3 +207,27 @@ def test_aligned_window_holds_64_whole_periods():
 def test_gap_is_whole_reference_cycles():
     assert loop.whole_cycles(1e-6) == pytest.approx(156 * T_REF)
     assert loop.whole_cycles(0.3e-6) == pytest.approx(47 * T_REF)
+
+
+def between_case(ramp_v_per_s):
+    args = SimpleNamespace(settle_vctrl_mv=1.0, dj_floor_ps=0.5)
+    t = np.linspace(0.0, 1.5e-6, 15001)
+    vctrl = 0.74 + ramp_v_per_s * t
+    edges = np.arange(0.0, 1.5e-6, 1.6e-9)
+    width = 16 * T_REF
+    failures = []
+    found = loop.judge_between(failures, "beta 1/2", t, vctrl, edges, (0.45e-6, 1.3e-6), 1.45e-6,
+                               width, 1.0e-6, args, 0.05)
+    return found, failures
+
+
+def test_flat_vctrl_between_the_windows_is_settled():
+    found, failures = between_case(0.0)
+    assert found["settled"] and not failures
+
+
+def test_slow_vctrl_ramp_under_steady_edges_is_unsettled():
+    found, failures = between_case(2e3)
+    assert not found["settled"]
+    assert found["period_settled"]
+    assert "UNSETTLED" in failures[0]

@@ -78,42 +78,54 @@ gm/ID and delay tables made by ngspice sweeps of the PDK's devices (`sizing/tabl
 
 Figures from schematic runs of ngspice 45 at the corners of the specification (tt at 1.8 V and
 27 °C, ss_hot at 1.71 V and 125 °C, ff_cold at 1.89 V and −40 °C). The run column names the
-command that made each figure. Every unmet row is listed, with its reason, in `signoff/pending`.
+command that made each figure: "sign-off" is `signoff run signoff/trellisclock.toml` through
+`.ci/run` on a clean clone of the commit that added the second replica stage and the phase loads,
+and "loop sim" is `signoff sim signoff/trellisclock.toml loop --corner CORNER` on the same
+netlist with the loop bench as committed (at ss_hot with a 1.0 us beta 0 run, which left that
+segment 0.012 % apart; 1.2 us settles it). The loop bench judges its beta 1/2 segment unsettled at
+every corner, because DJ still falls between its two windows, so its figures there are printed
+before the bench fails. Every unmet row is listed, with its reason, in `signoff/pending`.
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 at 0.5 V (MHz) | 459.3 | 403.8 | 541.0 | at most 560 | ring bench |
-| highest frequency, band 7 at 1.2 V (MHz) | 1120 | 858.4 | 1504 | at least 700 | ring bench |
-| smallest band overlap (%) | 10.55 | 7.22 | 12.42 | at least 3 | ring bench |
-| oscillator gain at 625 MHz (MHz/V) | 330 | 130 | 490 | 140 to 300 (plan) | ring bench |
-| longer over shorter of R0's rise and fall, worst band and VCTRL | 1.197 | 1.174 | 1.167 | at most 1.2 (own row) | ring bench |
-| detector lock error (ps) | 14.5 (unsettled) | 29.3 | 7.8 (unsettled) | at most 50 | loop bench |
-| deterministic jitter at beta 1/2 (ps pp) | 28.5 (unsettled) | 18.3 | 35.8 (unsettled) | at most 30 | loop bench |
-| reference spur at beta 1/2 (dBc) | −34.2 (unsettled) | −38.4 | −31.7 (unsettled) | at most −32 | loop bench |
-| supply power in lock at beta 1/2, buffers included (mW) | 3.68 | 3.30 | 4.25 | at most 14 at tt | loop bench |
-| REFT minus R7 at the muxes at beta 0 (ps) | −17.3 | −11.0 | −5.4 | | loop bench |
-| ngspice CPU per simulated microsecond (s) | 528 | 565 | 825 | | loop bench |
+| lowest frequency, band 0 at 0.5 V (MHz) | 458.5 | 403.3 | 539.5 | at most 560 | sign-off, ring bench |
+| highest frequency, band 7 at 1.2 V (MHz) | 1121 | 859.1 | 1505 | at least 700 | sign-off, ring bench |
+| smallest band overlap (%) | 10.41 | 7.10 | 12.25 | at least 3 | sign-off, ring bench |
+| oscillator gain at 625 MHz (MHz/V) | 330 | 130 | 491 | 140 to 300 (plan) | sign-off, ring bench |
+| longer over shorter of R0's rise and fall, worst band and VCTRL | 1.200 | 1.179 | 1.172 | at most 1.2 (own row) | sign-off, ring bench |
+| band-hold margin, band picked at one temperature and supply extreme and held at the other (mV) | −840 | −1374 | none, the search fails at 125 °C and 1.89 V | at least 0 (own row) | sign-off, ring bench |
+| ring drift at a fixed band and VMID over −40 to 125 °C and 1.71 to 1.89 V (%) | 22.8 | 32.7 | 8.5 | | sign-off, ring bench |
+| offset Δ at the detector's null (ps) | −22.7 | −25.8 | −10.9 | ±30 | sign-off, offset bench |
+| offset Δ under mismatch, 3σ about the mean of 20 tt samples (ps) | −137 to +78 | | | ±30 | sign-off, offset bench |
+| injection gain β_eff for β = 1/4, 1/2, 3/4, 1 | 0.23, 0.58, 1.00, 1.47 | 0.19, 0.48, 0.82, 1.19 | 0.23, 0.62, 1.14, 1.67 | within 0.1 of β (plan) | sign-off, offset bench |
+| select rise and fall margins at the mux (ps) | 346, 192 | 183, 73 | 448, 264 | at least 100 | sign-off, offset bench |
+| detector lock error, both segments (ps) | 21.3 | 40.9 | 15.9 | at most 50 | loop sim |
+| deterministic jitter at beta 1/2 (ps pp), the bench's verdict | 6.4, unsettled | 6.7, unsettled | 16.9, unsettled | at most 30 | loop sim |
+| deterministic jitter at beta 0 (ps pp) | 1.5 | 1.8 | 4.4 | | loop sim |
+| reference spur at beta 1/2 (dBc) | −49.2 | −48.8 | −38.8 | at most −32 | loop sim |
+| supply power in lock at beta 1/2, buffers included (mW) | 4.08 | 3.68 | 4.72 | at most 14 at tt | loop sim |
+| model against transistors after a 100 ps reference step (%) | 19.0 | 23.3 | 37.3 | at most 20 | loop sim |
+| REFT minus R7 at the muxes at beta 0 (ps) | 3.4 | −9.8 | 2.3 | | loop sim |
+| ngspice CPU per simulated microsecond (s) | 792 | 707 | 915 | | loop sim |
+| random jitter at beta 1/2, an estimate (ps rms) | 9.96 | 7.99 | 12.76 | at most 8 | sign-off, model bench |
+| crossover and phase margin at beta 0 (model) | 4.08 MHz, 55.3° | 2.05 MHz, 57.9° | 7.09 MHz, 51.6° | at least 45° (own row) | sign-off, model bench |
+| cold start to locked at beta 1/2 (µs) | 4.166 | 4.166 | none, the band search ends in cal_fail | at most 5 | sign-off, model bench (RTL against the corner's fit) |
 | IBRG drift over −40 to 125 °C (%) | 0.42 | 0.44 | 0.19 | | bias deck |
 | C1 within 10 mV of VMID under HOLD (ns) | 101 | 128 | 69 | at most 200 (plan) | cp deck |
-| lockdet window, early and late (ps) | 106 | 138 | 82 | 60 to 160 (own row) | lockdet deck |
-| vcmon trips over 1.71 to 1.89 V (V) | 0.545 to 0.556, 1.139 to 1.161 | 0.548 to 0.559, 1.145 to 1.168 | 0.548 to 0.559, 1.145 to 1.168 | 0.53 to 0.57, 1.12 to 1.18 (own rows) | vcmon deck |
-| REFOK falls after the reference stops (ns) | 20.5 | 28.8 | 14.8 | at most 50 (own row) | refmon deck |
+| lockdet window, early and late (ps) | 106 | 138 | 82 | 60 to 160 (own row) | sign-off, lockdet deck |
+| vcmon trips over 1.71 to 1.89 V (V) | 0.545 to 0.556, 1.139 to 1.161 | 0.548 to 0.559, 1.145 to 1.168 | 0.548 to 0.559, 1.145 to 1.168 | 0.53 to 0.57, 1.12 to 1.18 (own rows) | sign-off, vcmon deck |
+| REFOK falls after the reference stops (ns) | 20.5 | 28.9 | 14.8 | at most 50 (own row) | sign-off, refmon deck |
 
 | logic figure | value | limit | run |
 |---|---|---|---|
-| cocotb cases against the model | 13, none failed | at least 7, no failure | logic bench |
-| outputs unknown after reset | 0 | 0 | logic bench |
-| cold start to locked at beta 1/2, tt fit (µs) | 3.757 | at most 5 | logic bench (model, provisional fit) |
+| cocotb cases against the model | 13, none failed | at least 7, no failure | sign-off, logic bench |
+| outputs unknown after reset | 0 | 0 | sign-off, logic bench |
 
-The ring, bias, cp, lockdet, vcmon and refmon figures come from `signoff sim
-signoff/trellisclock.toml BENCH --corner CORNER`, except the ring's ss_hot and ff_cold columns,
-which come from the same bench run as `python3 benches/ring.py --corner CORNER` with the kit
-headers of `sizing/kit.py` (at tt the two differ by under 1 MHz). The tt loop figures come from `python3 benches/loop.py --corner tt` (loop run E
-in `doc/design_notes.rst`), the ss_hot ones from `signoff run signoff/trellisclock.toml` through
-`.ci/run`, where both segments settled from the core's own lock point, and the ff_cold ones from
-loop run D. At tt and ff_cold the beta 1/2 segment had not settled by the bench's own judgment, so
-lock_tt and power are unmet although their figures lie inside the limits. The logic figures are from the
-RTL in Icarus against the loop model's provisional fit.
+The bias and cp figures come from `signoff sim signoff/trellisclock.toml BENCH --corner CORNER`
+on the same blocks. The reference-stop run (`make refstop`, tt) keeps the ring running at about
+610 MHz while the reference is missing, stops the select 20.5 ns after the last edge, holds VCTRL
+within 0.05 mV and relocks in 0.53 µs at beta 1 and 0.56 µs at beta 1/2. The phases bench is
+out of the configuration (see `signoff/pending`).
 
 ## Sign-off
 
