@@ -13,7 +13,7 @@ $(STAMP): requirements.txt
 
 # closed loop on transistors at the typical corner
 sim: setup
-	@echo "sim: closed loop on transistors at tt, about 35 CPU minutes of ngspice"
+	@echo "sim: closed loop on transistors at tt, about 27 CPU minutes of ngspice"
 	signoff sim $(CONFIG) loop --corner tt
 	@echo "sim: done"
 

@@ -31,12 +31,13 @@ CONTROL_OHMS = 1e3
 # measures that voltage itself in free-running probes of the core
 TUNING = {
     "behavioural": {"tt": (4, 0.85), "ss_hot": (4, 0.85), "ff_cold": (4, 0.85)},
-    "transistor": {"tt": (1, 0.74), "ss_hot": (2, 1.0), "ff_cold": (0, 0.68)},
+    "transistor": {"tt": (1, 0.74), "ss_hot": (2, 1.01), "ff_cold": (0, 0.70)},
 }
 
 # run A (beta 0) length in us at each corner. After the first overshoot the phase error decays
 # with the filter zero's time constant (about 0.2 us), and the period holds 0.01 % only after
-# about 0.55 us at tt, so the second of two windows 0.3 us apart ends near 0.95 us.
+# about 0.55 us at tt, so the second of two windows 0.3 us apart ends near 0.95 us. 0.8 us left
+# 0.014 % at tt and 0.013 % at ff_cold.
 SEGMENT_BETA0 = {"tt": 0.95, "ss_hot": 1.2, "ff_cold": 0.9}
 SEGMENT_BETA0_OTHERWISE = 1.0
 
@@ -45,7 +46,7 @@ SEGMENT_BETA0_OTHERWISE = 1.0
 SNAPSHOT_PHASE = 0.75
 
 # nodes that the decks drive or that a snapshot must not pin
-DRIVEN = {"0", "sup", "vdd", "fine", "fine_gate", "inj3", "inj2", "inj1", "inj0", "rstb"}
+DRIVEN = {"0", "sup", "vdd", "inj3", "inj2", "inj1", "inj0", "rstb"}
 
 
 class BenchError(Exception):
@@ -70,23 +71,30 @@ def parse_args():
     parser.add_argument("--phase-error-ps", type=float, default=150.0,
                         help="first detector comparison, REF_PFD minus FB")
     parser.add_argument("--segment1-us", type=float, help="run A at beta 0, default by corner")
-    parser.add_argument("--charge-step-mv", type=float, default=10.0,
-                        help="forced VCTRL of the charge probes, either side of 625 MHz")
+    parser.add_argument("--charge-step-mv", type=float, default=4.0,
+                        help="C1 of the first two charge probes, either side of run A's VCTRL")
+    parser.add_argument("--charge-probes", type=int, default=4,
+                        help="most charge probes; the third and later sit at the secant's zero")
+    parser.add_argument("--charge-tol-fc", type=float, default=0.1,
+                        help="net charge a cycle at which a third or later probe ends the search")
     parser.add_argument("--charge-settle-cycles", type=int, default=8)
     parser.add_argument("--charge-cycles", type=int, default=8)
-    parser.add_argument("--step-recovery-us", type=float, default=0.1,
-                        help="VCTRL's recovery after the first window's step change")
-    parser.add_argument("--first-window-us", type=float, default=0.3,
-                        help="start of run B's first window")
+    parser.add_argument("--first-window-us", type=float, default=0.07,
+                        help="start of run B's first judging window")
     parser.add_argument("--window-cycles", type=int, default=16,
                         help="reference cycles of each judging window")
     parser.add_argument("--window-gap-us", type=float, default=1.0)
     parser.add_argument("--fine-lead-cycles", type=int, default=5,
-                        help="reference cycles of fine step before each run B window")
+                        help="reference cycles of run C before its window")
+    parser.add_argument("--fine-window-cycles", type=int, default=8,
+                        help="reference cycles of run C's window at the fine step")
     parser.add_argument("--max-step-ps", type=float, default=32.0,
                         help="50 steps a cycle while settling")
-    parser.add_argument("--window-step-ps", type=float, default=8.0,
-                        help="200 steps a cycle in run B's windows")
+    parser.add_argument("--window-step-ps", type=float, default=7.9,
+                        help="200 steps a cycle or more in run C")
+    parser.add_argument("--step-probe-ns", type=float, default=19.0,
+                        help="free-running probes of the fine step's frequency shift")
+    parser.add_argument("--step-probe-from-ns", type=float, default=3.0)
     parser.add_argument("--window-gap-beta0-us", type=float, default=0.3,
                         help="gap of the two windows that judge run A")
     parser.add_argument("--settle-vctrl-mv", type=float, default=1.0,
@@ -238,22 +246,6 @@ def deck(setup, ref_delay, stop, save, output):
         "rref ref_drv ref_in 50",
         "",
     ]
-    windows = setup.get("fine", [])
-    if windows:
-        # A gated sine holds the step near fine_step inside the jitter windows through the
-        # truncation error on its node. A pulse grid of zero width set no breakpoints, and the
-        # run kept its 32 ps step there.
-        step = setup["fine_step"]
-        points = ["0 0"]
-        for begin, end in windows:
-            points += [f"{begin - EDGE / 10:.6e} 0", f"{begin:.6e} 1", f"{end:.6e} 1",
-                       f"{end + EDGE / 10:.6e} 0"]
-        lines += [
-            f"vfine_gate fine_gate 0 pwl({' '.join(points)})",
-            f"bfine fine 0 v = v(fine_gate) * 0.1 * sin(6.2831853 * time / {7 * step:.4e})",
-            "cfine fine 0 100f",
-            "",
-        ]
     injected = int(bool(setup.get("inj_high")))
     released = setup["reset_release"] is None
     controls = [
@@ -520,7 +512,7 @@ def pump_charge(setup, workdir, name, ic_lines, vctrl, settle_cycles, cycles):
     as in the loop."""
     stop = (settle_cycles + cycles) * T_REF
     run = dict(setup, force=vctrl, force_node="x1.zero", ic_lines=ic_lines, inj_high=True,
-               reset_release=None, kick_ring=False, fine=[])
+               reset_release=None, kick_ring=False)
     save = ["i(vforce)", "v(x1.ref_pfd)", "v(x1.fb)"]
     cpu = run_ngspice(workdir, name, deck(run, setup["continued_delay"], stop, save, f"{name}.txt"))
     data = load(workdir, f"{name}.txt", save, stop)
@@ -534,6 +526,37 @@ def pump_charge(setup, workdir, name, ic_lines, vctrl, settle_cycles, cycles):
     except MeasureError:
         error = math.nan
     return charge, error, cpu
+
+
+def step_shift(setup, workdir, ic_lines, vctrl, steps, stop, start):
+    """Ring frequency at each time step of `steps`, free-running from run A's lock with VCTRL
+    held at vctrl, from PH0's mean period after `start`.
+
+    The trapezoidal rule runs the ring slower at 32 ps steps than at 8 ps, so a loop settled at
+    the coarse step holds a VCTRL a little above that of the fine step."""
+    found, cpu = {}, 0.0
+    for step in steps:
+        name = f"stepshift{round(step * 1e12)}"
+        run = dict(setup, force=vctrl, ic_lines=ic_lines, reset_release=None, kick_ring=False,
+                   max_step=step)
+        save = ["v(ph0)"]
+        cpu += run_ngspice(workdir, name, deck(run, setup["continued_delay"], stop, save,
+                                               f"{name}.txt"))
+        data = load(workdir, f"{name}.txt", save, stop)
+        edges = measure.crossings(data["time"], data["v(ph0)"], setup["vdd"] / 2)
+        edges = edges[edges >= start]
+        if len(edges) < 6:
+            raise BenchError(f"{name}: {len(edges)} PH0 edges after {start:.3e} s")
+        found[step] = (len(edges) - 1) / (edges[-1] - edges[0])
+    return found, cpu
+
+
+def tuning_slope(points, target=4 * F_REF):
+    """Gain in Hz/V between the two tuning probes nearest the target frequency."""
+    (v1, f1), (v2, f2) = sorted(points, key=lambda p: abs(p[1] - target))[:2]
+    if v1 == v2 or f1 == f2:
+        raise BenchError("the tuning probes give no gain")
+    return (f2 - f1) / (v2 - v1)
 
 
 def model_fit(corner, band, points):
@@ -559,6 +582,21 @@ def aligned_end(edges, t_end):
     return float(before[-1] + quarter)
 
 
+def agreement(measured, modelled):
+    """Largest difference of the model's detector errors from the measured ones after a step, in
+    per cent of the first measured error, and the cycle where it falls."""
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if measured.shape != modelled.shape or measured.size < 2:
+        raise BenchError(f"{measured.size} measured against {modelled.size} modelled errors")
+    if not np.all(np.isfinite(measured)) or not np.all(np.isfinite(modelled)):
+        raise BenchError("a detector error of the step response is not finite")
+    if measured[0] == 0:
+        raise BenchError("the step response starts at zero error")
+    difference = np.abs(modelled - measured)
+    return float(difference.max() / abs(measured[0]) * 100), float(np.argmax(difference))
+
+
 def whole_cycles(seconds):
     return max(1, round(seconds / T_REF)) * T_REF
 
@@ -578,37 +616,6 @@ def judge(failures, label, t, vctrl, edges, begin, end, width, gap, args, dj_tol
                         f"{windows['period_difference']:.2e} apart, DJ "
                         f"{windows['first']['dj_pp'] * 1e12:.2f} and "
                         f"{windows['second']['dj_pp'] * 1e12:.2f} ps")
-    return found
-
-
-def judge_between(failures, label, t, vctrl, edges, coarse, end, width, gap, args, dj_tol):
-    """Settling of a segment whose two windows run at a finer step than the stretch between.
-
-    The ring runs about 0.09 % faster at the windows' 8 ps step than at 32 ps, and VCTRL moves
-    by about 1.5 mV to follow, so VCTRL's means are compared within the coarse stretch between
-    the windows, and the period and DJ between the two windows, each at one step."""
-    tol = args.settle_vctrl_mv * 1e-3
-    try:
-        starts, means = measure.window_means(t, vctrl, coarse[0], coarse[1], width)
-        agree, stats = measure.windows_agree(edges, end - gap - width, end - width, width,
-                                             1e-4, dj_tol, args.dj_floor_ps * 1e-12)
-        every, all_means = measure.window_means(t, vctrl, 0.0, coarse[1], width)
-    except MeasureError as error:
-        failures.append(f"{label} segment cannot be judged: {error}")
-        return None
-    vctrl_settled = not np.any(np.abs(means - means[-1]) > tol)
-    outside = np.flatnonzero(np.abs(all_means - all_means[-1]) > tol)
-    first = outside[-1] + 1 if len(outside) else 0
-    found = dict(settled=bool(vctrl_settled and agree), vctrl_settled=bool(vctrl_settled),
-                 period_settled=bool(agree),
-                 settle_time=float(every[min(first, len(every) - 1)]),
-                 vctrl_span=float(np.ptp(means)), vctrl_means=means, windows=stats)
-    if not found["settled"]:
-        failures.append(f"{label} segment UNSETTLED: VCTRL window means span "
-                        f"{found['vctrl_span'] * 1e3:.2f} mV between the windows, period "
-                        f"{stats['period_difference']:.2e} apart, DJ "
-                        f"{stats['first']['dj_pp'] * 1e12:.2f} and "
-                        f"{stats['second']['dj_pp'] * 1e12:.2f} ps")
     return found
 
 
@@ -704,7 +711,7 @@ def main():
     cycles1 = round((segment1_us * 1e-6 - ref_delay) / T_REF)
     stop_a = split_time(ref_delay, cycles1)
     save = ["v(x1.ref_pfd)", "v(x1.fb)", "v(ph0)", "v(x1.reft)", "v(x1.r7)", "v(vctrl)", "i(vvdd)"]
-    run_a = dict(setup, snapshot="run_a.ic", fine=[])
+    run_a = dict(setup, snapshot="run_a.ic")
     cpu_runs["run_a"] = run_ngspice(workdir, "run_a", deck(run_a, ref_delay, stop_a, save, "run_a.txt"))
     data_a = load(workdir, "run_a.txt", save, stop_a)
     snapshot = read_snapshot(workdir / "run_a.ic")
@@ -752,8 +759,7 @@ def main():
         raise BenchError("run A has no detector comparison in its last 8 reference cycles")
     lock_offset = float(np.mean(lock_errors))
     step_stop = (args.agreement_cycles + 1) * T_REF
-    step_run = dict(setup, ic_lines=snapshot_lines(snapshot), reset_release=None, kick_ring=False,
-                    fine=[])
+    step_run = dict(setup, ic_lines=snapshot_lines(snapshot), reset_release=None, kick_ring=False)
     step_save = ["v(x1.ref_pfd)", "v(x1.fb)"]
     cpu_runs["step"] = run_ngspice(workdir, "step", deck(step_run, continued + args.step_ps * 1e-12,
                                                          step_stop, step_save, "step.txt"))
@@ -763,20 +769,25 @@ def main():
     errors_s = measure.phase_errors(ref_s, fb_s, t_end=step_stop) - lock_offset
     cycles = min(args.agreement_cycles, len(errors_s))
     model_errors = np.array(operating.step_response(fit, band, vctrl_a, errors_s[0], cycles))
-    difference = np.abs(model_errors - errors_s[:cycles])
     figures["step_first_ps"] = errors_s[0] * 1e12
-    figures["model_agreement_pct"] = float(difference.max() / abs(errors_s[0]) * 100)
-    figures["model_agreement_cycle"] = float(np.argmax(difference))
+    figures["model_agreement_pct"], figures["model_agreement_cycle"] = agreement(
+        errors_s[:cycles], model_errors)
     flush(figures, failures, printed)
     print("step response, transistors and model (ps): "
           + " ".join(f"{a * 1e12:.1f}/{b * 1e12:.1f}" for a, b in zip(errors_s[:cycles], model_errors)),
           file=sys.stderr)
 
     # beta 1/2 operating point: the charge probes give the VCTRL of zero net pump charge, which
-    # fits the model's delta; the model settled at beta 1/2 then gives VCTRL and C1 for run B
+    # fits the model's delta; the model settled at beta 1/2 then gives VCTRL and C1 for run B.
+    # The first two probes sit either side of run A's VCTRL and each later one at the secant's
+    # zero until one holds the charge near zero, because the charge bends over the probes' span
+    # (at tt two probes 10 mV either side put the zero about 2 mV above the loop's)
     charges, cpu_runs["charge"] = [], 0.0
-    for k, offset in enumerate((-args.charge_step_mv * 1e-3, args.charge_step_mv * 1e-3)):
-        v = vctrl_a + offset
+    step_v = args.charge_step_mv * 1e-3
+    if args.charge_probes < 2:
+        raise BenchError("two charge probes are needed")
+    for k in range(args.charge_probes):
+        v = vctrl_a + (-step_v, step_v)[k] if k < 2 else charge_zero(charges)
         held = filter_nodes(snapshot, v, v)
         del held["x1.zero"]
         probe_ic = snapshot_lines(snapshot, held, drop=("x1.zero",))
@@ -784,62 +795,99 @@ def main():
                                           args.charge_settle_cycles, args.charge_cycles)
         cpu_runs["charge"] += used
         charges.append((v, charge))
-        print(f"charge probe {k}: {v:.4f} V, {charge * 1e15:.3f} fC a cycle, detector error "
+        print(f"charge probe {k}: {v:.5f} V, {charge * 1e15:.4f} fC a cycle, detector error "
               f"{error * 1e12:.1f} ps", file=sys.stderr)
+        if k >= 2 and abs(charge) < args.charge_tol_fc * 1e-15:
+            break
     vctrl_zero = charge_zero(charges)
     fit.delta_s = operating.delta_from_zero(fit, band, 2, vctrl_zero)
     predicted = operating.operating_point(fit, band, 2, phase=SNAPSHOT_PHASE)
     figures.update(vctrl_charge_zero_v=vctrl_zero, delta_fit_ps=fit.delta_s * 1e12,
                    vctrl_closed_form_v=operating.closed_form(fit, band, 2),
-                   vctrl_predicted_v=predicted["vctrl"], c1_predicted_v=predicted["v_c1"])
+                   vctrl_predicted_v=predicted["vctrl"], c1_predicted_v=predicted["v_c1"],
+                   charge_last_probe_fc=charges[-1][1] * 1e15)
     flush(figures, failures, printed)
 
-    # run B at beta 1/2 from the snapshot with the predicted VCTRL and C1
+    # run B at beta 1/2 from the snapshot with the predicted VCTRL and C1, at the settling step
+    # throughout, judged on two windows `gap` apart; it ends in a snapshot for run C
     gap = whole_cycles(args.window_gap_us * 1e-6)
-    lead = args.fine_lead_cycles * T_REF
-    first_window = args.first_window_us * 1e-6
-    stop_b = first_window + gap + width + T_REF / 4
+    cycles_b = math.ceil((args.first_window_us * 1e-6 + gap + width - continued - EDGE / 2
+                          - SNAPSHOT_PHASE * T_REF) / T_REF)
+    stop_b = split_time(continued, cycles_b)
     replace = filter_nodes(snapshot, predicted["vctrl"], predicted["v_c1"])
-    run_b = dict(setup, ic_lines=snapshot_lines(snapshot, replace),
-                 inj_high=True, reset_release=None, kick_ring=False,
-                 fine=[(first_window - lead, first_window + width + T_REF),
-                       (stop_b - width - lead - T_REF / 4, stop_b)],
-                 fine_step=args.window_step_ps * 1e-12)
+    run_b = dict(setup, ic_lines=snapshot_lines(snapshot, replace), snapshot="run_b.ic",
+                 inj_high=True, reset_release=None, kick_ring=False)
     cpu_runs["run_b"] = run_ngspice(workdir, "run_b", deck(run_b, continued, stop_b, save, "run_b.txt"))
     data_b = load(workdir, "run_b.txt", save, stop_b)
+    snapshot_b = read_snapshot(workdir / "run_b.ic")
     t_b = data_b["time"]
     ref_b = measure.crossings(t_b, data_b["v(x1.ref_pfd)"], half)
     fb_b = measure.crossings(t_b, data_b["v(x1.fb)"], half)
     ph0_b = measure.crossings(t_b, data_b["v(ph0)"], half)
 
     end_b = aligned_end(ph0_b, stop_b)
-    coarse = (first_window + width + T_REF + args.step_recovery_us * 1e-6,
-              stop_b - width - lead - T_REF / 4)
-    found_b = judge_between(failures, "beta 1/2", t_b, data_b["v(vctrl)"], ph0_b, coarse, end_b,
-                            width, gap, args, 0.05)
+    found_b = judge(failures, "beta 1/2", t_b, data_b["v(vctrl)"], ph0_b, 0.0, end_b, width, gap,
+                    args, 0.05)
     lock_b = attempt(failures, "beta 1/2 lock error", measure.lock_error, ref_b, fb_b, 32, t_end=stop_b)
-    if lock_a is not None and lock_b is not None:
-        figures["lock_error_ps"] = max(lock_a, lock_b) * 1e12
-    second = end_b - width
-    stats = attempt(failures, "beta 1/2 window", measure.window_stats, ph0_b, second, end_b)
+    vctrl_b = measure.net_charge(t_b, data_b["v(vctrl)"], end_b - width, end_b) / width
+    figures["vctrl_settled_v"] = vctrl_b
+    figures["vctrl_prediction_error_mv"] = (vctrl_b - predicted["vctrl"]) * 1e3
+    if found_b is not None:
+        figures.update(settling_figures("beta_half", found_b))
+    flush(figures, failures, printed)
+
+    # run C: the window at the fine step, from run B's end with VCTRL and C1 moved by the fine
+    # step's frequency shift, measured free-running from run A's lock, so the loop need not
+    # follow a step change of the simulator inside the window. With a step of exactly 8 ps, a
+    # time point fell 1e-23 s before the break at the end of a reference edge and ngspice stopped
+    # there at every corner, so the step is 7.9 ps.
+    k_hz_per_v = tuning_slope(points)
+    shift_ic = snapshot_lines(snapshot, drop=("vctrl",))
+    coarse_step, fine_step = args.max_step_ps * 1e-12, args.window_step_ps * 1e-12
+    shift_f, cpu_runs["step_shift"] = step_shift(
+        setup, workdir, shift_ic, vctrl_a, (coarse_step, fine_step), args.step_probe_ns * 1e-9,
+        args.step_probe_from_ns * 1e-9)
+    shift_v = -(shift_f[fine_step] - shift_f[coarse_step]) / k_hz_per_v
+    figures["fine_step_frequency_ppm"] = (shift_f[fine_step] / shift_f[coarse_step] - 1) * 1e6
+    figures["fine_step_vctrl_shift_mv"] = shift_v * 1e3
+    continued_c = continued_delay(continued, stop_b)
+    stop_c = (args.fine_lead_cycles + args.fine_window_cycles) * T_REF + T_REF / 8 + T_REF / 4
+    moved = filter_nodes(snapshot_b, snapshot_b["vctrl"] + shift_v, snapshot_b["x1.zero"] + shift_v)
+    run_c = dict(setup, ic_lines=snapshot_lines(snapshot_b, moved), inj_high=True,
+                 reset_release=None, kick_ring=False, max_step=fine_step)
+    cpu_runs["run_c"] = run_ngspice(workdir, "run_c", deck(run_c, continued_c, stop_c, save, "run_c.txt"))
+    data_c = load(workdir, "run_c.txt", save, stop_c)
+    t_c = data_c["time"]
+    ref_c = measure.crossings(t_c, data_c["v(x1.ref_pfd)"], half)
+    fb_c = measure.crossings(t_c, data_c["v(x1.fb)"], half)
+    ph0_c = measure.crossings(t_c, data_c["v(ph0)"], half)
+    end_c = aligned_end(ph0_c, stop_c)
+    second = end_c - args.fine_window_cycles * T_REF - T_REF / 8
+    stats = attempt(failures, "beta 1/2 fine window", measure.window_stats, ph0_c, second, end_c)
     if stats is not None:
         figures["dj_pp_ps"] = stats["dj_pp"] * 1e12
-    spur = attempt(failures, "spur", measure.spur_dbc, ph0_b[(ph0_b >= second) & (ph0_b <= end_b)],
+        figures["period_fine_ps"] = stats["mean_period"] * 1e12
+    spur = attempt(failures, "spur", measure.spur_dbc, ph0_c[(ph0_c >= second) & (ph0_c <= end_c)],
                    F_REF)
     if spur is not None:
         figures["spur_dbc"] = spur
-    power = attempt(failures, "power", measure.mean_power, t_b, data_b["i(vvdd)"], vdd, second,
-                    end_b)
+    power = attempt(failures, "power", measure.mean_power, t_c, data_c["i(vvdd)"], vdd, second,
+                    end_c)
     if power is not None:
         figures["power_mw"] = power * 1e3
-    vctrl_b = measure.net_charge(t_b, data_b["v(vctrl)"], second, end_b) / width
-    figures["vctrl_settled_v"] = vctrl_b
-    figures["vctrl_prediction_error_mv"] = (vctrl_b - predicted["vctrl"]) * 1e3
+    vctrl_c = measure.net_charge(t_c, data_c["v(vctrl)"], second, end_c) / (end_c - second)
+    figures["vctrl_fine_drift_mv"] = (vctrl_c - vctrl_b - shift_v) * 1e3
+    errors_c = attempt(failures, "beta 1/2 fine window errors", measure.phase_errors,
+                       ref_c[ref_c >= second], fb_c, t_end=end_c)
+    if errors_c is not None:
+        figures["lock_error_fine_ps"] = float(np.max(np.abs(errors_c))) * 1e12
+    locks = [lock_a, lock_b, figures.get("lock_error_fine_ps", math.nan) * 1e-12]
+    if all(lock is not None and math.isfinite(lock) for lock in locks):
+        figures["lock_error_ps"] = max(locks) * 1e12
 
-    if found_b is not None:
-        figures.update(settling_figures("beta_half", found_b))
     simulated = stop_a + step_stop + stop_b
     figures["cpu_s_per_us"] = (cpu_runs["run_a"] + cpu_runs["step"] + cpu_runs["run_b"]) / (simulated * 1e6)
+    figures["cpu_s_per_us_fine"] = cpu_runs["run_c"] / (stop_c * 1e6)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
     figures["cpu_s"] = sum(u.ru_utime + u.ru_stime for u in usage)
     for name, cpu in cpu_runs.items():

@@ -335,6 +335,73 @@ def window_margins(select_rise, select_fall, reference_rises, feedback_rises, fe
                 injected=injected, following=following)
 
 
+def reference_in_window(quarters, reference_rises):
+    """Whether the reference rise nearest the window lies inside every quarter's select window.
+
+    quarters holds the (rise, fall) times of each enabled quarter's select node. A
+    reference edge outside a window never reaches the ring through that mux, so a
+    realignment with it moves the ring by the window's closing, not by the misalignment.
+    """
+    if not len(quarters):
+        raise MeasureError("no select window to hold the reference edge")
+    checked = []
+    for k, (rise, fall) in enumerate(quarters):
+        rise = _finite_number(rise, f"select rise of quarter {k}")
+        fall = _finite_number(fall, f"select fall of quarter {k}")
+        if not rise < fall:
+            raise MeasureError(f"select of quarter {k} falls before it rises")
+        checked.append((rise, fall))
+    middle = (min(rise for rise, _ in checked) + max(fall for _, fall in checked)) / 2
+    reference = _nearest(reference_rises, middle, "reference rising edges")
+    return all(rise < reference < fall for rise, fall in checked)
+
+
+# feedback edge
+
+def feedback_edge(feedback_rises, rises, falls, count=3):
+    """Direction of the divider's input edge that the last `count` feedback rises follow,
+    and their mean lag behind it.
+
+    Each feedback rise is paired with the latest input edge before it, rising or
+    falling. The pairs must all name one direction, since a divider that passes
+    different edges in different cycles gives no edge to plan from.
+    """
+    feedback = _times(feedback_rises, "feedback rising edges")
+    rises = _times(rises, "input rising edges")
+    falls = _times(falls, "input falling edges")
+    if not (isinstance(count, int) and count >= 1):
+        raise MeasureError(f"count must be a positive integer, got {count!r}")
+    pairs = []
+    for when in feedback:
+        rise = rises[rises < when]
+        fall = falls[falls < when]
+        if len(rise) and len(fall):
+            pairs.append(("rise", when - rise[-1]) if rise[-1] > fall[-1]
+                         else ("fall", when - fall[-1]))
+    if len(pairs) < count:
+        raise MeasureError(f"{len(pairs)} feedback rises follow input edges of both "
+                           f"directions, {count} are needed")
+    kinds = {kind for kind, _ in pairs[-count:]}
+    if len(kinds) != 1:
+        raise MeasureError("the feedback rises follow input edges of both directions")
+    return kinds.pop(), float(np.mean([lag for _, lag in pairs[-count:]]))
+
+
+def unfollowed_edges(edges, feedback_rises, lag, tolerance, span):
+    """Planned edges that no feedback rise follows, within `span`, at `lag` +- `tolerance`."""
+    edges = _times(edges, "planned edges", minimum=0)
+    feedback = _times(feedback_rises, "feedback rising edges", minimum=0)
+    lag = _finite_number(lag, "lag")
+    tolerance = _finite_number(tolerance, "tolerance")
+    span = _finite_number(span, "span")
+    missed = []
+    for when in edges:
+        later = feedback[(feedback > when) & (feedback < when + span)]
+        if not len(later) or abs(later[0] - when - lag) > tolerance:
+            missed.append(float(when))
+    return missed
+
+
 # ngspice binary raw files
 
 def last_point(path):

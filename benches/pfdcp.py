@@ -365,7 +365,7 @@ def crossing(data, node, half, rising=True):
 
 
 def enabled_edges(data, half):
-    """Ring edges that the divider passes to FB: each FB rise and the R7 rise before it."""
+    """Each FB rise and the R7 rise before it, which opens the enabled ring cycle."""
     fb = crossing(data, "x1.fb", half)
     r7 = crossing(data, "x1.r7", half)
     pairs = []
@@ -465,16 +465,19 @@ def settle(setup, label, band, vctrl, stop):
         raise BenchError(f"{label}: the ring did not oscillate at band {band}, {vctrl:.4f} V")
     tau, fit = offset.settling_time_constant(edges, np.geomspace(2e-9, 40e-9, 31))
     pairs = enabled_edges(data, half)
+    kind, lag = offset.feedback_edge(crossing(data, "x1.fb", half), crossing(data, "x1.r7", half),
+                                     crossing(data, "x1.r7", half, rising=False))
     ref_pfd = crossing(data, "x1.ref_pfd", half)
     later = ref_pfd[(ref_pfd > rise) & (ref_pfd < rise + T_REF / 2)]
     if not len(later):
         raise BenchError(f"{label}: no REF_PFD edge follows the reference edge")
     result = dict(data=data, snapshot=snap, run=run, fit=fit, frequency=1 / fit["period"],
                   tau=tau, fb_delay=float(np.mean(pairs[-3:, 1] - pairs[-3:, 0])),
-                  ref_delay=float(later[0] - rise))
+                  feedback_edge=kind, fb_lag=lag, ref_delay=float(later[0] - rise))
     print(f"{label}: band {band}, {vctrl:.4f} V, {result['frequency'] / 1e6:.3f} MHz "
           f"settled (tau {tau * 1e9:.1f} ns, rms {fit['rms'] * 1e12:.2f} ps), "
           f"R7 to FB {result['fb_delay'] * 1e12:.1f} ps, "
+          f"FB {lag * 1e12:.1f} ps after the R7 {kind}, "
           f"REF_IN to REF_PFD {result['ref_delay'] * 1e12:.1f} ps", file=sys.stderr)
     return result
 
@@ -531,14 +534,24 @@ def analyse(setup, result, round_trips, label):
     segments = [sum(1 for _, high in zones if high < when) for when in expected]
     r7 = np.array([fit["predict"](("x1.r7", "rise"), k, when)
                    for k, when in zip(segments, expected)])
-    # each planned R7 rise must be the one that the divider passes to FB
-    fb = crossing(data, "x1.fb", half)
-    strays = []
-    for when in r7:
-        later = fb[(fb > when) & (fb < when + T_REF / 4)]
-        if not len(later) or abs(later[0] - when - setup["fb_delay"]) > period / 4:
-            strays.append(when)
+    # each planned cycle's R7 edge that the divider passes must be followed by FB. A falling
+    # edge comes after the injected rise, so in an injected cycle it carries that cycle's step.
+    passed = r7.copy()
+    if setup["feedback_edge"] == "fall":
+        for m, (k, when) in enumerate(zip(segments, r7)):
+            passed[m] = fit["predict"](("x1.r7", "fall"), k, when + period / 2)
+            if m in found:
+                step = fit["phases"][k + 1] - fit["phases"][k]
+                passed[m] = fit["predict"](("x1.r7", "fall"), k + 1, passed[m] + step)
+    strays = offset.unfollowed_edges(passed, crossing(data, "x1.fb", half), setup["fb_lag"],
+                                     period / 4, T_REF / 4)
     delays = rises - r7
+
+    # a realignment whose reference edge misses the select window moves the ring by the
+    # window's closing, so it gives no point of the injection's response
+    reft = crossing(data, "x1.reft", half)
+    inside = {m: offset.reference_in_window(quarters, reft)
+              for m, (_, _, quarters) in found.items()}
 
     charges = np.full(len(rises), math.nan)
     t = data["time"]
@@ -547,7 +560,6 @@ def analyse(setup, result, round_trips, label):
             charges[k] = measure.net_charge(t, data["i(vforce)"], rise - T_REF / 2,
                                             rise + T_REF / 2)
     ref_pfd = crossing(data, "x1.ref_pfd", half)
-    reft = crossing(data, "x1.reft", half)
     tap, reft_delay = [], []
     for rise in rises:
         later = ref_pfd[(ref_pfd > rise) & (ref_pfd < rise + T_REF / 2)]
@@ -563,10 +575,10 @@ def analyse(setup, result, round_trips, label):
           f"{fit['drift'] * 1e12:.1f} ps, phase rms "
           f"{np.round(np.array(fit['segment_rms']) * 1e12, 2)} ps", file=sys.stderr)
     if strays:
-        print(f"{label}: no FB edge follows the planned R7 rises at "
+        print(f"{label}: no FB edge follows the planned R7 {setup['feedback_edge']}s at "
               f"{np.round(np.array(strays) * 1e9, 3)} ns by the settled delay", file=sys.stderr)
     return dict(fit=fit, tau=tau, strays=strays, delays=delays, charges=charges, steps=steps,
-                found=found, segments=segments, tap=np.array(tap),
+                found=found, inside=inside, segments=segments, tap=np.array(tap),
                 reft_delay=np.array(reft_delay), frequency=1 / fit["period"], r7=r7,
                 edges=edges, zones=zones)
 
@@ -628,7 +640,8 @@ def main(figures, started):
             break
         band = moved
         first = settle(setup, f"settle_band{band}", band, vctrl, args.settle_ns * 1e-9)
-    setup.update(ref_delay=first["ref_delay"], fb_delay=first["fb_delay"], tau=first["tau"])
+    setup.update(ref_delay=first["ref_delay"], fb_delay=first["fb_delay"], tau=first["tau"],
+                 feedback_edge=first["feedback_edge"], fb_lag=first["fb_lag"])
 
     # control voltage from the preset gain, and a bracket of the null
     step_v = (F_RING - first["frequency"]) / gain
@@ -688,8 +701,8 @@ def main(figures, started):
             gain = slope
         vctrl625 += (F_RING - found["frequency"]) / gain
         previous = dict(result, fit=found["fit"], zones=found["zones"])
-    cycles = [(code, found["delays"][m], found["charges"][m], found["steps"].get(m))
-              for m, (code, _) in enumerate(sweep + events)]
+    cycles = [(code, found["delays"][m], found["charges"][m], found["steps"].get(m),
+               found["inside"].get(m, True)) for m, (code, _) in enumerate(sweep + events)]
 
     # The second event follows a step that is not known when it is planned, and may land on
     # the first one's side of the null. One more realignment, the first of its own run and so
@@ -697,17 +710,35 @@ def main(figures, started):
     # first: INJ changes half a reference cycle before its window, and the fit's slots leave
     # the period to a segment longer than a reference cycle.
     failures = []
-    rows = [(delay - null["null"], step) for code, delay, _, step in cycles if code == "1111"]
-    sides = [mis for mis, _ in rows]
-    short = not (min(sides) < -a / 4 and max(sides) > a / 4)
-    side = -a if np.mean(sides) > 0 else a
-    try:
-        gain_1, offset_1 = offset.injection_response(*zip(*rows))
-    except MeasureError:
-        gain_1, offset_1 = 1.0, float(np.mean([step - mis for mis, step in rows]))
-    windows = [("0000", 0.0), ("0000", 0.0), ("1111", side if short else 0.0)]
+    rows = [(delay - null["null"], step) for code, delay, _, step, used in cycles
+            if code == "1111" and used]
+    reached = len(rows) >= 2
+    if reached:
+        sides = [mis for mis, _ in rows]
+        short = not (min(sides) < -a / 4 and max(sides) > a / 4)
+        side = -a if np.mean(sides) > 0 else a
+        try:
+            gain_1, offset_1 = offset.injection_response(*zip(*rows))
+        except MeasureError:
+            gain_1, offset_1 = 1.0, float(np.mean([step - mis for mis, step in rows]))
+        centre = 0.0
+        windows = [("0000", 0.0), ("0000", 0.0), ("1111", side if short else 0.0)]
+    else:
+        # REFT missed the select window at the null, so realignments there show only the
+        # window's closing. The next run realigns about the point where REFT meets the R7
+        # rise, from REFT's delay at the null, and its realignments alone give the response.
+        short = True
+        centre = -(float(np.nanmean(found["reft_delay"][1:len(sweep)])) + null["null"])
+        gain_1, offset_1 = 1.0, -centre
+        windows = [("0000", 0.0), ("0000", 0.0), ("1111", centre - a), ("1111", centre + a)]
+        cycles = [(code, delay, charge, step, used and code == "0000")
+                  for code, delay, charge, step, used in cycles]
+        print(f"REFT fell inside the select window in {len(rows)} of the realignments at beta 1 "
+              f"about the null; the next run realigns {centre * 1e12:.1f} ps from the null",
+              file=sys.stderr)
     if all_codes:
-        windows += [(code, sign * a) for code in ("0111", "0011", "0001") for sign in (-1, 1)]
+        windows += [(code, centre + sign * a) for code in ("0111", "0011", "0001")
+                    for sign in (-1, 1)]
     if short or all_codes:
         label = "codes" if all_codes else "side"
         try:
@@ -715,15 +746,16 @@ def main(figures, started):
                                band, vctrl625, windows, null["null"], setup["tau"], 1 / F_RING,
                                prior=(gain_1, offset_1))
             extra = analyse(setup, more, args.round_trips, label)
-            cycles += [(code, extra["delays"][m], extra["charges"][m], extra["steps"].get(m))
-                       for m, (code, _) in enumerate(windows)]
+            cycles += [(code, extra["delays"][m], extra["charges"][m], extra["steps"].get(m),
+                        extra["inside"].get(m, True)) for m, (code, _) in enumerate(windows)]
         except (BenchError, MeasureError) as error:
             failures.append(f"{label} run: {error}")
 
     print("cycles (code, delay after R7, net charge, step): " + "; ".join(
         f"{code} {delay * 1e12:.1f} ps {charge * 1e15:.4f} fC "
         + ("" if step is None else f"{step * 1e12:+.2f} ps")
-        for code, delay, charge, step in cycles), file=sys.stderr)
+        + ("" if used else " unused")
+        for code, delay, charge, step, used in cycles), file=sys.stderr)
 
     # figures of the null
     null_delays = found["delays"][1:len(sweep)]
@@ -742,16 +774,16 @@ def main(figures, started):
                                    + null["null"]) * 1e12
     figures["phase_fit_rms_ps"] = found["fit"]["rms"] * 1e12
 
-    # injection response of every code about the detector's null
+    # injection response of every code, in time from the detector's null
     response = {}
-    for code, delay, _, step in cycles:
-        if code != "0000":
+    for code, delay, _, step, used in cycles:
+        if code != "0000" and used:
             response.setdefault(code, []).append((delay - null["null"], step))
     print_response(response)
 
     # the null that cycles with injection at beta 1 would give, each along the pump's line
     # from its own charge
-    injected = [delay - charge / null["slope"] for code, delay, charge, _ in cycles
+    injected = [delay - charge / null["slope"] for code, delay, charge, _, _ in cycles
                 if code == "1111" and np.isfinite(charge)]
     if injected:
         figures["null_shift_injected_ps"] = (float(np.mean(injected)) - null["null"]) * 1e12
@@ -771,9 +803,12 @@ def main(figures, started):
     else:
         # no usable gain, as when the reference lands outside the select window: the step
         # nearest the null over the programmed beta of 1, so the figure still shows the fault
-        mis, step = min(response["1111"], key=lambda row: abs(row[0]))
-        figures["static_phase_error_ps"] = (step - mis) * 1e12
-        failures.append("static phase error taken over the programmed beta")
+        every = [(delay - null["null"], step) for code, delay, _, step, _ in cycles
+                 if code == "1111" and step is not None]
+        if every:
+            mis, step = min(every, key=lambda row: abs(row[0]))
+            figures["static_phase_error_ps"] = (step - mis) * 1e12
+            failures.append("static phase error taken over the programmed beta")
     worst = [abs(figures[f"beta_eff_{q}"] - q / 4) for q in range(1, 5)
              if f"beta_eff_{q}" in figures]
     if worst:

@@ -135,6 +135,8 @@ def bench_circuit(vdd, has_bias, has_div):
     # start from a travelling-wave pattern, held only for the operating point
     pattern = (1, 1, 0, 0, 0, 0, 1, 1)
     lines.append(".ic " + " ".join(f"v(R{k})={vdd * bit}" for k, bit in enumerate(pattern)))
+    # KLU gives the sparse solver's periods to the printed digit in a third less time
+    lines.append(".options klu")
     return "\n".join(lines) + "\n"
 
 

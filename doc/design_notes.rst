@@ -346,17 +346,31 @@ Offset spread under mismatch (open)
    with them (+15.9, -69.7 and -36.3 ps against -12.7 nominal), so most of the spread lies
    between the detector's tap and the feedback path, not in the injection.
 
-Select fall margin short at ss_hot (open)
+Select fall margin short at ss_hot
    In the sign-off run of the netlist with the phase loads and the second replica stage, the
-   offset bench reads the select's fall margin as 73 ps at ss_hot against 185 ps on the earlier
-   netlist, and 192 and 264 ps at tt and ff_cold. PH3's buffer now carries a dummy load, which
-   delays the select, and one mismatch sample at tt reads 3 ps. Moving the select's fall earlier
-   against the next opposite edge is the next attempt.
+   offset bench read the select's fall margin as 73 ps at ss_hot, and one mismatch sample at tt
+   read 3 ps. Edge by edge at ss_hot, the select closed through the select gate's single 2 um
+   pmos on CKS and a minimum NAND in ring_select, 37 ps and 28 ps slower than it opened, and after
+   an advancing realignment R7 fell only 703 ps after its rise. The CKS pmos is now 4 um (PH3's
+   dummy load gives up the same gate width), and ring_select's SEL pmos, stack and S pull-down
+   are 1.26 um, so both edges of S agree within 10 ps. The offset bench (runs J, `signoff sim
+   signoff/trellisclock.toml pfdcp --corner C --samples 0`) now reads rise and fall margins of
+   356/273, 205/180 and 456/327 ps at tt, ss_hot and ff_cold, Delta -20.5, -26.8 and -9.6 ps, and
+   the tt sample that read 3 ps reads 108 ps. A close within about 120 ps of the next opposite
+   edge had cut the realignment step: at ss_hot beta_eff at beta 1 reads 0.94, 1.19 and 1.32 for
+   fall margins of 20, 73 and 180 ps (scratch netlists), so the lower beta_eff of the old netlist
+   was the late close, not a better injection.
 
 Offset bench exits on the planted inverter
-   With the feedback inverter planted, the divider passes other R7 edges than the bench reads,
-   and the bench exits 1 after printing an offset of 1940 ps at tt. signoff counts such a run as
-   giving no value, so the fault is not counted as caught (open).
+   With the feedback inverter planted, FB rises on R7's fall 1139 ps after the enabled rise, so
+   in every injected cycle it carried that cycle's step and the stray check, which expected FB a
+   fixed delay after the unstepped R7 rise, flagged exactly the injected cycles. The 1940 ps
+   printed then was a line through realignments whose REFT edge missed the select window. The
+   bench now finds in its settling run which R7 edge FB follows, predicts that edge with the
+   injected cycle's step, drops realignments whose REFT edge misses the window, and where fewer
+   than two are left realigns about the point where REFT meets the R7 rise. Under the planted
+   inverter it reads Delta of +820, +805 and +828 ps at tt, ss_hot and ff_cold and exits 0, so the
+   row fails with a value; without it the figures are unchanged to the printed digit.
 
 Monitor cells
 -------------
@@ -448,6 +462,12 @@ Slow operating point of the ring deck
    brings that down to about 400 with edge times unchanged to 1e-5, which cut the ff_cold model
    bench from 369 to 254 CPU s.
 
+Sparse solver in the ring decks
+   The ring, model and kick decks used ngspice's sparse solver. With KLU the model bench's tuning
+   deck at tt takes 113 instead of 247 CPU s and the ring bench's sweep 268 instead of 346 CPU s,
+   with every printed figure unchanged. ngspice 45 refuses .noise under KLU and the model bench
+   then printed no random jitter, so the noise deck keeps the sparse solver.
+
 Random jitter set by the starving bias (open)
    Referred to VCTRL, the bias noise at tt is about 800 nV/sqrt(Hz) at 1 MHz and 540 nV/sqrt(Hz)
    at 10 MHz, and realignment at beta 1/2 does not suppress it above about 10 MHz, so the model
@@ -520,6 +540,11 @@ at beta 1/2 from the model's operating point.
 Loop runs H are the same bench on the netlist with the replica stages on their own bias and the
 phase loads, with the charge probes holding C1's node, as `signoff sim signoff/trellisclock.toml
 loop --corner CORNER` at tt, ss_hot and ff_cold.
+Loop runs I and J are `signoff sim signoff/trellisclock.toml loop --corner CORNER` with the bench
+in three runs: run A at beta 0, run B at beta 1/2 at the settling step throughout and judged on
+two windows 1 us apart, and run C, the window at the fine step, from run B's end. Runs I are on
+the netlist of runs H, runs J on the netlist with the select closing earlier (see "Select fall
+margin short at ss_hot").
 
 Behavioural blocks with case-blind node names
    Inner nodes of the behavioural pump (up, dn) and divider (ck, rstb) were the same nets as the
@@ -567,10 +592,12 @@ Inner ring cells missing from the pfdcp deck
    that cell. The pfdcp deck instantiates ring_bias, ring_select and ring_quarter alone, so it
    includes netlist/ring.spice for them.
 
-First transistor loop stopped at 63 ns (not reproduced)
+First transistor loop stopped at 63 ns
    The first whole transistor deck, with the 770-device ring, stopped at 63.4 ns with "timestep
-   too small" at the divider's reset source. Its cause was not found. The deck with the present
-   ring has run 2.5 us at every corner without it (sign-off run).
+   too small" at the divider's reset source. The loop bench's fine-step run later stopped the same
+   way at 62.45 ns, the end of a reference edge, at every corner: with a maximum step of exactly
+   8 ps a time point fell 1e-23 s before that break. A different option for the smallest step
+   (delmin) and the sparse solver did not help, and a 7.9 ps step runs through.
 
 Planted feedback inverter left the pfdcp bench without a figure
    With the extra inverter, REFP falls outside the select window, and the bench searched for the
@@ -583,7 +610,8 @@ Jitter window at the coarse step
    The loop bench held its jitter windows at 8 ps with a pulse source of zero width, whose corners
    were meant as breakpoints. ngspice 45 set none, and the window ran at 32 ps like the rest of
    the run, where one R7 crossing can move by about 10 ps. A gated sine on a 100 fF capacitor
-   holds the step near 8 ps inside the windows through its truncation error.
+   then held the step near 8 ps inside the windows through its truncation error. The fine window
+   is now a run of its own with a maximum step of 7.9 ps (see "DJ still falling at beta 1/2").
 
 First comparison off by 15 ps
    The bench reads REF_IN to REF_PFD in a probe run with the reference 25 ns after reset, and
@@ -650,8 +678,8 @@ Run A's start is no clean step
 
 The time step moves the ring's frequency
    At 8 ps against 32 ps the beta 1/2 detector error moves from -4.5 to -14 ps and the VCTRL
-   window mean drops 0.6 mV within a few cycles. Both windows see the same change, and the fine
-   step starts 5 reference cycles before each window.
+   window mean drops 0.6 mV within a few cycles. Both windows saw the same change, and the fine
+   step started 5 reference cycles before each window.
 
 KLU and .ic on behavioural blocks
    KLU cannot pin with .ic a node that only XSPICE inputs touch, so snapshot starts with
@@ -661,30 +689,45 @@ VCTRL compared across two time steps
    The ring runs about 0.09 % faster at the windows' 8 ps step than at 32 ps, and VCTRL follows
    by about 1.5 mV, so the means of run B's last window at 8 ps lay 1.67 mV from the 32 ps means
    before it at tt (sign-off rehearsal) and the segment read unsettled on VCTRL alone. VCTRL's
-   means are now compared within the 32 ps stretch between the two windows, and the period and
+   means were then compared within the 32 ps stretch between the two windows, and the period and
    DJ between the two windows, each at one step.
 
 Charge probes with a stiff VCTRL
    The probes held VCTRL, which hid the pump's pulses through R1 that move the ring's phase in the
    loop, and their zero lay 3.7 mV (tt) and 2.3 mV (ss_hot) above the VCTRL where the loop settled.
-   The probes now hold C1's node and leave VCTRL on R1 and C2, and the gap is 2.7, 2.5 and 2.2 mV
-   at tt, ss_hot and ff_cold (loop runs H, `signoff sim signoff/trellisclock.toml loop`). What
-   remains is not explained yet.
+   The probes now hold C1's node and leave VCTRL on R1 and C2, and the gap was 2.7, 2.5 and 2.2 mV
+   at tt, ss_hot and ff_cold in loop runs H.
 
-DJ still falling at beta 1/2 (open)
-   In loop runs H, VCTRL holds within 0.11 to 0.35 mV and the period within 8e-6 between the two
-   windows 1 us apart, but DJ falls from 8.6 to 6.4 ps at tt, 7.2 to 6.7 ps at ss_hot and 19.2 to
-   16.9 ps at ff_cold, more than the 5 % the bench allows, so the bench fails every corner after
-   printing. The preset 2.2 to 2.7 mV above the settled VCTRL starts the segment with a phase
-   offset that decays with the beta 1/2 loop's time constant near 0.6 us. A closer preset is the
-   next attempt.
+DJ still falling at beta 1/2
+   In loop runs H, VCTRL held within 0.11 to 0.35 mV and the period within 8e-6 between the two
+   windows 1 us apart, but DJ fell from 8.6 to 6.4 ps at tt, 7.2 to 6.7 ps at ss_hot and 19.2 to
+   16.9 ps at ff_cold, more than the 5 % the bench allows. Two causes were found in the waveforms
+   of the sign-off run. Each 8 ps window moved the ring 0.1 to 0.2 % faster, and VCTRL fell 0.7 to
+   1.6 mV inside every window without settling, so each window read DJ in the middle of a step
+   response of the simulator's own making. And the two charge probes 10 mV either side of run A's
+   VCTRL put the zero 1.9, 0.7 and 1.5 mV above the VCTRL the 32 ps stretches crept toward, because
+   the charge bends over that span (at tt its slope is 0.21 fC/mV below the zero and 0.14 above).
+   The bench now runs beta 1/2 at 32 ps throughout and judges it there (run B), and the window at
+   the fine step is a third run from run B's end (run C) whose VCTRL and C1 are moved by the fine
+   step's frequency shift, measured in two free-running probes from run A's lock (1511 and 2348
+   ppm, -3.4 and -12.9 mV at tt and ss_hot, runs J). The charge probes start 4 mV either side of
+   run A's VCTRL, and each further probe sits at the secant's zero until one holds under 0.1 fC a
+   cycle, at most four. In runs J the prediction lies -0.05, -0.24 and -0.004 mV from the settled
+   VCTRL at tt, ss_hot and ff_cold, every corner reads settled, and DJ agrees between the two
+   windows within 0.28, 0.03 and 0.31 ps. A parabola through three probes put the ss_hot zero
+   0.55 mV high against 0.24 mV low for the line, so the line stays. VCTRL moves 0.28 and 0.27 mV
+   in run C at tt and ss_hot, and the detector error there settles within about eight cycles
+   after the step change, so run C has five cycles before its window.
 
-Loop bench over its CPU share (open)
-   The two-run bench took 33.5 CPU minutes at tt (run F) and 41.7 at ff_cold (run G) on a loaded
-   machine, and 25.9, 24.6 and 30.2 CPU minutes at tt, ss_hot and ff_cold in the sign-off
-   rehearsal, against about 22 in the plan's table. Run B alone costs 840 to 1,610 CPU s, half of
-   it in the two 8 ps windows, and the same decks ran up to 60 % slower in loop runs H than in the
-   rehearsal on this machine. signoff gives the bench 50 minutes a corner.
+Beta 0 segment shortened
+   A run A of 0.8 us at tt and ff_cold (loop runs I) left 0.014 % and 0.013 % between the
+   windows, so the 0.95 and 0.9 us stay.
+
+Loop bench over its CPU share
+   The two-run bench took 25.9, 24.6 and 30.2 CPU minutes at tt, ss_hot and ff_cold in the sign-off
+   rehearsal and 35.7, 35.1 and 39.8 in the sign-off run, against about 22 in the plan's table.
+   Half of run B's cost was its two 8 ps windows. In runs J the three-run bench took 26.5 CPU
+   minutes at tt and at ss_hot, with run C's 11 reference cycles at 7.9 ps at about 100 CPU s.
 
 Inline comments read as a cell name
    Device comments written after an asterisk in the middle of a line were read by signoff as the

@@ -117,10 +117,12 @@ The last column names the bench or run that covers each case, or the release tha
      - blocking
      - The window is PH3 AND ENS, with ENS retimed on PH0, so it is centred on the injected edge
        at the muxes. A scratch run of the whole core at tt gave rise and fall margins of 431 and
-       468 ps. The offset bench in the sign-off rehearsal of the present netlist reads 346/192 ps
-       at tt, 183/73 ps at ss_hot and 448/264 ps at ff_cold, so the fall margin at ss_hot is short
-       (open). With the replica stages on their own bias the beta 0 period pattern fell from 12 to
-       about 2 ps.
+       468 ps. The sign-off run of the netlist with the phase loads read a fall margin of 73 ps at
+       ss_hot, because the select closed 65 ps slower than it opened. With the select gate's CKS
+       pmos and ring_select resized, the offset bench reads 356/273 ps at tt, 205/180 ps at ss_hot
+       and 456/327 ps at ff_cold (runs J). With the replica stages on their own bias the beta 0
+       period pattern fell from 12 to about 2 ps, and the loop bench reads DJ of 3.7, 8.5 and
+       9.3 ps at beta 1/2 (loop runs J).
      - loop bench (dj_pp, ref_spur); the offset bench prints both margins at every corner.
    * - RV-2
      - The offset was read on the transient advance of one edge (-87.7 ps at tt), while open loop
@@ -139,8 +141,8 @@ The last column names the bench or run that covers each case, or the release tha
      - serious
      - The ring stage is starved on both sides from one current. The longer of rise and fall over
        the shorter is at most 1.197 at tt, 1.174 at ss_hot and 1.167 at ff_cold over every band and
-       VCTRL point (ring bench). The injection gain is not yet within 0.1 of beta: 0.23, 0.58,
-       1.00 and 1.47 for beta 1/4 to 1 at tt (offset bench, beta-eff in signoff/pending).
+       VCTRL point (ring bench). The injection gain is not yet within 0.1 of beta: 0.24, 0.56,
+       0.96 and 1.41 for beta 1/4 to 1 at tt (offset bench, beta-eff in signoff/pending).
      - ring bench (edge_ratio_max); the offset bench prints beta_eff of every code.
    * - RV-4
      - The VCTRL converter followed an lvt threshold, so band 0 at 0.5 V ran at 368, 476 and
@@ -157,9 +159,10 @@ The last column names the bench or run that covers each case, or the release tha
      - serious
      - Settling is judged on the means of VCTRL over successive windows and on the period and DJ
        of two windows 1 us apart. Every figure is printed before a check may fail the run.
-     - tests/test_measure.py (a slow VCTRL ramp under a flat detector error is unsettled); loop
-       bench, whose beta 1/2 run starts from a snapshot of the beta 0 run with VCTRL and C1 at the
-       model's operating point (tests/test_loop.py).
+     - tests/test_measure.py and tests/test_loop.py (a slow VCTRL ramp under flat edges is
+       unsettled); loop bench, whose beta 1/2 run starts from a snapshot of the beta 0 run with
+       VCTRL and C1 at the model's operating point, fitted to charge probes, and runs at one time
+       step throughout; every corner read settled in loop runs J.
    * - RV-6
      - The first CI took 39.6 minutes on 8 cores with three of nine benches, which a two-core
        machine cannot finish in 120 minutes.
@@ -199,8 +202,9 @@ The last column names the bench or run that covers each case, or the release tha
      - serious
      - Stages 1 to 3 merge four quarters into devices of four times the multiplicity, a third of
        the cost of separate quarters. The offset bench now costs 65 to 130 CPU s a run and is in
-       CI. The loop bench in two runs costs 30 to 42 CPU minutes a corner, and the phases bench
-       about 60 CPU minutes for its 16 samples, so the phases bench stays out of CI (open).
+       CI. The ring and model decks run on KLU (a third less). The loop bench costs 26.5 to 35
+       CPU minutes a corner (loop runs J), and the phases bench about 60 CPU minutes for its 16
+       samples, so the phases bench stays out of CI (open).
      - closing note of each change (CPU of every bench).
    * - RV-12
      - Under realignment the phase flags fail only when the ring's error reaches 0.78 % at beta

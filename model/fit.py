@@ -279,7 +279,10 @@ BLOCK_CELLS = ("ring", "phbuf", "bias", "div", "cp", "lpf", "pfd")
 TUNING_VCTRL = (0.5, 0.85, 1.2)
 STEPS_PER_CYCLE = 50
 EDGES = 8
-RING_OPTIONS = "rshunt=1e10"
+# KLU gives the sparse solver's periods to the printed digit in a third less time; ngspice's
+# .noise runs on the sparse solver only
+NOISE_OPTIONS = "rshunt=1e10"
+RING_OPTIONS = NOISE_OPTIONS + " klu"
 KVCO_SPAN_V = 0.05
 
 

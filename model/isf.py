@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from .fit import RING_OPTIONS, FitError, Spice, instance
+from .fit import NOISE_OPTIONS, RING_OPTIONS, FitError, Spice, instance
 
 KICK_C = 2e-15
 KICK_WIDTH_S = 10e-12
@@ -178,7 +178,7 @@ def noise_deck(cells, vdd, band, vctrl, vmid, held):
     lines = ring_circuit(cells, vdd, band, vctrl, vmid, held=True)
     lines += ["* the held node's current as a voltage, for .noise",
               "hsense NOISE 0 vh0 1", "vnin NIN 0 dc 0 ac 1", "rnin NIN 0 1k",
-              f".option {RING_OPTIONS}", ".control"]
+              f".option {NOISE_OPTIONS}", ".control"]
     for values in held:
         lines += [f"alter vh{k} dc = {value:.5f}" for k, value in enumerate(values)]
         lines += ["noise v(NOISE) vnin dec 5 1e5 1e9", "setplot noise1",

@@ -77,9 +77,9 @@ xnens ENS ENSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 xpens ENS ENSB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one nand input
 * select window
 * CKS is the phase two stages ahead of CKW, so the window is centred on the enabled ckw rise
-* at the muxes once the 0.4 ns of buffer, gate and select delay is added. REFOK low holds SEL
-* low without the reference or the ring.
-xpsa SELN CKS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select gate
+* at the muxes once the 0.3 to 0.55 ns of buffer, gate and select delay is added. REFOK low
+* holds SEL low without the reference or the ring.
+xpsa SELN CKS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ closes the window, 2x so SELN rises as fast as the stack pulls it down
 xpsb SELN ENS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select gate
 xpsc SELN REFOK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select gate
 xnsa SELN CKS s_s VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ select gate, clock on top, 1.5x for the stack of three

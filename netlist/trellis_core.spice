@@ -32,7 +32,7 @@ xdiv PH5 PH7 PH3 PH0 REFOK RSTB FB SEL DIV8 VDD VSS div
 xload0 PH0 VDD VSS phload wn=2 wp=2
 xload1 PH1 VDD VSS phload wn=4 wp=4
 xload2 PH2 VDD VSS phload wn=4 wp=4
-xload3 PH3 VDD VSS phload wn=1.5 wp=2.5
+xload3 PH3 VDD VSS phload wn=1.5 wp=0.5
 xload4 PH4 VDD VSS phload wn=4 wp=4
 xload5 PH5 VDD VSS phload wn=0.5 wp=0.5
 xload6 PH6 VDD VSS phload wn=4 wp=4

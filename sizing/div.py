@@ -16,7 +16,8 @@ SIZES = {
     "loop, ckw and enable inverters (n / p)": (0.5, 1.0),
     "feedback nand (n / p)": (1.0, 1.0),
     "feedback output inverter (n / p)": (1.0, 2.0),
-    "select nand of three (n / p)": (3.0, 2.0),
+    # the pull-up on cks closes the window, so it matches the stack of three that opens it
+    "select nand of three (n / p on cks / p on ens and refok)": (3.0, 4.0, 2.0),
     "select driver (n / p)": (4.0, 8.0),
 }
 SEL_LOAD = 30e-15

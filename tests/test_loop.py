@@ -209,25 +209,68 @@ def test_gap_is_whole_reference_cycles():
     assert loop.whole_cycles(0.3e-6) == pytest.approx(47 * T_REF)
 
 
-def between_case(ramp_v_per_s):
+def beta_half_case(ramp_v_per_s):
+    """Run B's judgment over 1.2 us: flat edges, VCTRL flat or on a slow ramp."""
     args = SimpleNamespace(settle_vctrl_mv=1.0, dj_floor_ps=0.5)
-    t = np.linspace(0.0, 1.5e-6, 15001)
+    t = np.linspace(0.0, 1.2e-6, 12001)
     vctrl = 0.74 + ramp_v_per_s * t
-    edges = np.arange(0.0, 1.5e-6, 1.6e-9)
+    edges = np.arange(0.0, 1.2e-6, 1.6e-9)
     width = 16 * T_REF
     failures = []
-    found = loop.judge_between(failures, "beta 1/2", t, vctrl, edges, (0.45e-6, 1.3e-6), 1.45e-6,
-                               width, 1.0e-6, args, 0.05)
+    found = loop.judge(failures, "beta 1/2", t, vctrl, edges, 0.0, 1.19e-6, width, 1.0e-6,
+                       args, 0.05)
     return found, failures
 
 
-def test_flat_vctrl_between_the_windows_is_settled():
-    found, failures = between_case(0.0)
+def test_flat_vctrl_is_settled():
+    found, failures = beta_half_case(0.0)
     assert found["settled"] and not failures
 
 
 def test_slow_vctrl_ramp_under_steady_edges_is_unsettled():
-    found, failures = between_case(2e3)
+    # 2 mV over the microsecond between the windows, while the period and DJ stay flat
+    found, failures = beta_half_case(2e3)
     assert not found["settled"]
     assert found["period_settled"]
     assert "UNSETTLED" in failures[0]
+
+
+def test_vctrl_ramp_under_the_tolerance_is_settled():
+    found, failures = beta_half_case(0.5e3)
+    assert found["settled"] and not failures
+
+
+# fine step's shift
+
+def test_tuning_slope_from_the_probes_nearest_625_mhz():
+    points = [(0.70, 600e6), (0.74, 625.0e6), (0.77, 635.0e6)]
+    assert loop.tuning_slope(points) == pytest.approx(10e6 / 0.03)
+    assert loop.tuning_slope(list(reversed(points))) == pytest.approx(10e6 / 0.03)
+
+
+def test_tuning_slope_without_gain_fails():
+    with pytest.raises(BenchError):
+        loop.tuning_slope([(0.74, 625e6), (0.77, 625e6)])
+
+
+# model agreement
+
+def test_agreement_of_identical_responses_is_zero():
+    response = [-100e-12, -80e-12, -50e-12, -10e-12, 20e-12]
+    assert loop.agreement(response, response) == (0.0, 0.0)
+
+
+def test_agreement_is_the_largest_difference_over_the_step():
+    measured = np.array([-100e-12, -80e-12, -50e-12, -10e-12, 20e-12])
+    modelled = measured + np.array([0.0, 5e-12, -12e-12, 3e-12, 0.0])
+    assert loop.agreement(measured, modelled) == pytest.approx((12.0, 2.0))
+    assert loop.agreement(modelled, measured)[0] == pytest.approx(12.0)
+
+
+def test_agreement_of_mismatched_or_garbled_responses_fails():
+    with pytest.raises(BenchError):
+        loop.agreement([-100e-12, -50e-12], [-100e-12])
+    with pytest.raises(BenchError):
+        loop.agreement([-100e-12, float("nan")], [-100e-12, -50e-12])
+    with pytest.raises(BenchError):
+        loop.agreement([0.0, -50e-12], [0.0, -40e-12])

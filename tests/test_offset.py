@@ -237,6 +237,83 @@ def test_window_margins_refuse_missing_edges():
         offset.window_margins(9.85e-9, 10.65e-9, [], [10e-9], [11e-9], [11e-9])
 
 
+def test_reference_in_window_of_every_quarter():
+    quarters = [(9.63e-9, 10.50e-9), (9.65e-9, 10.52e-9)]
+    assert offset.reference_in_window(quarters, [3.6e-9, 10.02e-9, 16.4e-9])
+    # past the window's closing, as when the detector's null sits half a ring period late
+    assert not offset.reference_in_window(quarters, [4.4e-9, 10.84e-9, 17.2e-9])
+    # inside one quarter's window but not the other's
+    assert not offset.reference_in_window([(9.63e-9, 10.50e-9), (9.63e-9, 10.30e-9)], [10.4e-9])
+
+
+@pytest.mark.parametrize("quarters, reference, message", [
+    ([], [10e-9], "no select window"),
+    ([(10.5e-9, 9.6e-9)], [10e-9], "falls before it rises"),
+    ([(9.6e-9, math.nan)], [10e-9], "not a number|not finite"),
+    ([(9.6e-9, 10.5e-9)], [], "at least 1"),
+])
+def test_reference_in_window_refuses_garbled_windows(quarters, reference, message):
+    with pytest.raises(MeasureError, match=message):
+        offset.reference_in_window(quarters, reference)
+
+
+# feedback edge and its cycles
+
+def divider_edges(lag, on_fall, cycles=6, start=1.0e-9, high=0.76e-9):
+    """R7 rises and falls, and one FB rise every fourth ring cycle after the chosen edge."""
+    rises = start + np.arange(4 * cycles) * PERIOD
+    falls = rises + high
+    passed = (falls if on_fall else rises)[::4]
+    return rises, falls, passed + lag
+
+
+@pytest.mark.parametrize("lag, on_fall, kind", [(300 * PS, False, "rise"),
+                                                (384 * PS, True, "fall"),
+                                                (950 * PS, False, "fall")])
+def test_feedback_edge_names_the_latest_edge_before_fb(lag, on_fall, kind):
+    rises, falls, feedback = divider_edges(lag, on_fall)
+    found, found_lag = offset.feedback_edge(feedback, rises, falls)
+    assert found == kind
+    expected = lag if kind == ("fall" if on_fall else "rise") else lag - 0.76e-9
+    assert found_lag == pytest.approx(expected, abs=1e-6 * PS)
+
+
+def test_feedback_edge_skips_fb_before_the_first_edges():
+    rises, falls, feedback = divider_edges(300 * PS, False)
+    found = offset.feedback_edge(np.concatenate([[0.5e-9], feedback]), rises, falls)
+    assert found == ("rise", pytest.approx(300 * PS, abs=1e-6 * PS))
+
+
+def test_feedback_edge_refuses_mixed_or_missing_edges():
+    rises, falls, feedback = divider_edges(300 * PS, False)
+    mixed = np.sort(np.concatenate([feedback[:-1], [falls[-4] + 300 * PS]]))
+    with pytest.raises(MeasureError, match="both directions"):
+        offset.feedback_edge(mixed, rises, falls)
+    with pytest.raises(MeasureError, match="3 are needed"):
+        offset.feedback_edge(feedback[:2], rises, falls)
+    with pytest.raises(MeasureError, match="not strictly increasing"):
+        offset.feedback_edge(feedback[::-1], rises, falls)
+    with pytest.raises(MeasureError, match="at least 1"):
+        offset.feedback_edge(feedback, [], falls)
+
+
+def test_unfollowed_edges_of_a_divider_that_skips_a_cycle():
+    rises, falls, feedback = divider_edges(384 * PS, True)
+    planned = falls[::4]
+    assert offset.unfollowed_edges(planned, feedback, 384 * PS, PERIOD / 4, CYCLE / 4) == []
+    skipped = np.delete(feedback, 2)
+    assert offset.unfollowed_edges(planned, skipped, 384 * PS, PERIOD / 4, CYCLE / 4) == [
+        pytest.approx(planned[2])]
+    # the divider passing the next ring cycle's edge
+    late = feedback + np.where(np.arange(len(feedback)) == 3, PERIOD, 0.0)
+    assert offset.unfollowed_edges(planned, late, 384 * PS, PERIOD / 4, CYCLE / 4) == [
+        pytest.approx(planned[3])]
+    assert offset.unfollowed_edges(planned, [], 384 * PS, PERIOD / 4, CYCLE / 4) == [
+        pytest.approx(when) for when in planned]
+    with pytest.raises(MeasureError, match="not finite"):
+        offset.unfollowed_edges(planned, feedback, math.nan, PERIOD / 4, CYCLE / 4)
+
+
 # binary raw files
 
 def raw_file(path, names, rows, points=None):

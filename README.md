@@ -41,7 +41,7 @@ gm/ID and delay tables made by ngspice sweeps of the PDK's devices (`sizing/tabl
 
 | command | what it does | run time | exit status |
 |---|---|---|---|
-| `make sim` | runs the closed loop on transistors at tt and prints its figures | about 35 CPU minutes | 0 when the bench's own settling checks pass, else 1 after every figure is printed |
+| `make sim` | runs the closed loop on transistors at tt and prints its figures | about 27 CPU minutes | 0 when the bench's own settling checks pass, else 1 after every figure is printed |
 | `make test` | runs the tests of the measurements, the model and the offset arithmetic | under a minute | 0 when every test passes |
 
 | further target | what it does |
@@ -80,11 +80,12 @@ Figures from schematic runs of ngspice 45 at the corners of the specification (t
 27 °C, ss_hot at 1.71 V and 125 °C, ff_cold at 1.89 V and −40 °C). The run column names the
 command that made each figure: "sign-off" is `signoff run signoff/trellisclock.toml` through
 `.ci/run` on a clean clone of the commit that added the second replica stage and the phase loads,
-and "loop sim" is `signoff sim signoff/trellisclock.toml loop --corner CORNER` on the same
-netlist with the loop bench as committed (at ss_hot with a 1.0 us beta 0 run, which left that
-segment 0.012 % apart; 1.2 us settles it). The loop bench judges its beta 1/2 segment unsettled at
-every corner, because DJ still falls between its two windows, so its figures there are printed
-before the bench fails. Every unmet row is listed, with its reason, in `signoff/pending`.
+before the select gates were resized; "offset J" is `signoff sim signoff/trellisclock.toml pfdcp
+--corner CORNER --samples 0` and "loop J" is `signoff sim signoff/trellisclock.toml loop --corner
+CORNER`, both on the netlist with the resized select gates and the benches as committed (loop J
+with three cycles before run C's window, now five, and a first tuning probe 20 mV lower at
+ff_cold and 10 mV lower at ss_hot). The loop bench judged its beta 1/2 segment settled at every
+corner in loop J. Every unmet row is listed, with its reason, in `signoff/pending`.
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
@@ -95,18 +96,18 @@ before the bench fails. Every unmet row is listed, with its reason, in `signoff/
 | longer over shorter of R0's rise and fall, worst band and VCTRL | 1.200 | 1.179 | 1.172 | at most 1.2 (own row) | sign-off, ring bench |
 | band-hold margin, band picked at one temperature and supply extreme and held at the other (mV) | −840 | −1374 | none, the search fails at 125 °C and 1.89 V | at least 0 (own row) | sign-off, ring bench |
 | ring drift at a fixed band and VMID over −40 to 125 °C and 1.71 to 1.89 V (%) | 22.8 | 32.7 | 8.5 | | sign-off, ring bench |
-| offset Δ at the detector's null (ps) | −22.7 | −25.8 | −10.9 | ±30 | sign-off, offset bench |
+| offset Δ at the detector's null (ps) | −20.5 | −26.8 | −9.6 | ±30 | offset J |
 | offset Δ under mismatch, 3σ about the mean of 20 tt samples (ps) | −137 to +78 | | | ±30 | sign-off, offset bench |
-| injection gain β_eff for β = 1/4, 1/2, 3/4, 1 | 0.23, 0.58, 1.00, 1.47 | 0.19, 0.48, 0.82, 1.19 | 0.23, 0.62, 1.14, 1.67 | within 0.1 of β (plan) | sign-off, offset bench |
-| select rise and fall margins at the mux (ps) | 346, 192 | 183, 73 | 448, 264 | at least 100 | sign-off, offset bench |
-| detector lock error, both segments (ps) | 21.3 | 40.9 | 15.9 | at most 50 | loop sim |
-| deterministic jitter at beta 1/2 (ps pp), the bench's verdict | 6.4, unsettled | 6.7, unsettled | 16.9, unsettled | at most 30 | loop sim |
-| deterministic jitter at beta 0 (ps pp) | 1.5 | 1.8 | 4.4 | | loop sim |
-| reference spur at beta 1/2 (dBc) | −49.2 | −48.8 | −38.8 | at most −32 | loop sim |
-| supply power in lock at beta 1/2, buffers included (mW) | 4.08 | 3.68 | 4.72 | at most 14 at tt | loop sim |
-| model against transistors after a 100 ps reference step (%) | 19.0 | 23.3 | 37.3 | at most 20 | loop sim |
-| REFT minus R7 at the muxes at beta 0 (ps) | 3.4 | −9.8 | 2.3 | | loop sim |
-| ngspice CPU per simulated microsecond (s) | 792 | 707 | 915 | | loop sim |
+| injection gain β_eff for β = 1/4, 1/2, 3/4, 1 | 0.24, 0.56, 0.96, 1.41 | 0.18, 0.48, 0.89, 1.32 | 0.24, 0.64, 1.13, 1.68 | within 0.1 of β (plan) | offset J |
+| select rise and fall margins at the mux (ps) | 356, 273 | 205, 180 | 456, 327 | at least 100 | offset J |
+| detector lock error, every segment (ps) | 13.8 | 18.8 | 13.3 | at most 50 | loop J |
+| deterministic jitter at beta 1/2, window at 7.9 ps (ps pp) | 3.7 | 8.5 | 9.3 | at most 30 | loop J |
+| deterministic jitter at beta 0 (ps pp) | 1.4 | 1.6 | 3.5 | | loop J |
+| reference spur at beta 1/2 (dBc) | −52.2 | −45.5 | −44.9 | at most −32 | loop J |
+| supply power in lock at beta 1/2, buffers included (mW) | 4.08 | 3.68 | 4.72 | at most 14 at tt | loop J |
+| model against transistors after a 100 ps reference step (%) | 20.3 | 20.0 | 36.9 | at most 20 | loop J |
+| REFT minus R7 at the muxes at beta 0 (ps) | 0.6 | −7.5 | 3.3 | | loop J |
+| ngspice CPU per simulated microsecond at 32 ps and at 7.9 ps (s) | 516, 1426 | 454, 1358 | 675, 1441 | | loop J |
 | random jitter at beta 1/2, an estimate (ps rms) | 9.96 | 7.99 | 12.76 | at most 8 | sign-off, model bench |
 | crossover and phase margin at beta 0 (model) | 4.08 MHz, 55.3° | 2.05 MHz, 57.9° | 7.09 MHz, 51.6° | at least 45° (own row) | sign-off, model bench |
 | cold start to locked at beta 1/2 (µs) | 4.166 | 4.166 | none, the band search ends in cal_fail | at most 5 | sign-off, model bench (RTL against the corner's fit) |
