@@ -3,7 +3,7 @@ CONFIG := signoff/trellisclock.toml
 CORNERS := tt ss_hot ff_cold
 STAMP := build/.requirements
 
-.PHONY: setup sim test tables ring pfdcp phases injlock phases-known-answer cells logic model refstop crossings known-answer signoff clean
+.PHONY: setup sim loop-corners lock-plots test tables ring pfdcp phases injlock phases-known-answer cells logic model refstop crossings known-answer signoff clean
 
 setup: $(STAMP)
 
@@ -16,6 +16,13 @@ sim: setup
 	@echo "sim: closed loop on transistors at tt, about 27 CPU minutes of ngspice"
 	signoff sim $(CONFIG) loop --corner tt
 	@echo "sim: done"
+
+# closed loop at every corner, about 90 CPU minutes, and its lock transients drawn into doc/
+loop-corners: setup
+	for c in $(CORNERS); do signoff sim $(CONFIG) loop --corner $$c --out build/signoff/loop_$$c || exit 1; done
+
+lock-plots: setup
+	for c in $(CORNERS); do $(PYTHON) benches/loop.py --corner $$c --replot build/signoff/loop_$$c/spec/loop/$$c --run-name "loop sim" --plot doc/lock_transient_$$c.png || exit 1; done
 
 test: setup
 	$(PYTHON) -m pytest -q tests

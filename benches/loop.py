@@ -37,8 +37,8 @@ TUNING = {
 # run A (beta 0) length in us at each corner. After the first overshoot the phase error decays
 # with the filter zero's time constant (about 0.2 us), and the period holds 0.01 % only after
 # about 0.55 us at tt, so the second of two windows 0.3 us apart ends near 0.95 us. 0.8 us left
-# 0.014 % at tt and 0.013 % at ff_cold.
-SEGMENT_BETA0 = {"tt": 0.95, "ss_hot": 1.2, "ff_cold": 0.9}
+# 0.014 % at tt and 0.013 % at ff_cold, and 0.9 us at ff_cold 0.0094 % after one start.
+SEGMENT_BETA0 = {"tt": 0.95, "ss_hot": 1.2, "ff_cold": 1.0}
 SEGMENT_BETA0_OTHERWISE = 1.0
 
 # snapshot point: three quarters of a reference cycle after a rising REF_IN edge, where REF_IN is
@@ -108,6 +108,8 @@ def parse_args():
                         help="divider held in reset while the ring's bias settles")
     parser.add_argument("--dir", help="work folder outside signoff")
     parser.add_argument("--plot", help="PNG of VCTRL and the detector phase error")
+    parser.add_argument("--replot", help="work folder of a finished bench to draw --plot from, "
+                                         "without simulating")
     parser.add_argument("--run-name", default="schematic")
     return parser.parse_args()
 
@@ -382,6 +384,25 @@ def plot(path, title, time, vctrl, ref_edges, errors):
     plt.close(figure)
 
 
+def plot_runs(path, title, workdir, vdd):
+    """Lock transient of a finished bench's runs A and B, run B drawn after run A."""
+    save = ["v(x1.ref_pfd)", "v(x1.fb)", "v(vctrl)"]
+    times, vctrls, refs, errors, offset = [], [], [], [], 0.0
+    for name in ("run_a", "run_b"):
+        data = measure.read_wrdata(Path(workdir) / f"{name}.txt", save)
+        t = data["time"]
+        ref = measure.crossings(t, data["v(x1.ref_pfd)"], vdd / 2)
+        fb = measure.crossings(t, data["v(x1.fb)"], vdd / 2)
+        error = measure.phase_errors(ref, fb, t_end=t[-1])
+        times.append(t + offset)
+        vctrls.append(data["v(vctrl)"])
+        refs.append(ref[:len(error)] + offset)
+        errors.append(error)
+        offset += t[-1]
+    plot(path, title, np.concatenate(times), np.concatenate(vctrls), np.concatenate(refs),
+         np.concatenate(errors))
+
+
 # snapshot and continuation
 
 def read_snapshot(path):
@@ -653,6 +674,14 @@ def attempt(failures, label, function, *arguments, **options):
 
 def main():
     args = parse_args()
+    if args.replot:
+        if not args.plot:
+            raise BenchError("--replot needs --plot")
+        sys.path.insert(0, str(ROOT / "sizing"))
+        import kit
+        plot_runs(args.plot, f"Loop lock transient ({args.run_name}, {args.corner})", args.replot,
+                  kit.CORNERS[args.corner]["vdd"])
+        return
     behavioural = resolve_cells(args.behavioural)
 
     if os.environ.get("SIGNOFF_DIR"):
@@ -896,12 +925,8 @@ def main():
     flush(figures, failures, printed)
 
     if args.plot:
-        title = f"Loop lock transient ({args.run_name}, {args.corner})"
-        errors_b = measure.phase_errors(ref_b, fb_b, t_end=stop_b)
-        plot(args.plot, title, np.concatenate([t_a, t_b + stop_a]),
-             np.concatenate([data_a["v(vctrl)"], data_b["v(vctrl)"]]),
-             np.concatenate([ref_a[:len(errors_a)], ref_b[:len(errors_b)] + stop_a]),
-             np.concatenate([errors_a, errors_b]))
+        plot_runs(args.plot, f"Loop lock transient ({args.run_name}, {args.corner})", workdir,
+                  vdd)
 
     if failures:
         raise BenchError("; ".join(failures))

@@ -544,7 +544,8 @@ Loop runs I and J are `signoff sim signoff/trellisclock.toml loop --corner CORNE
 in three runs: run A at beta 0, run B at beta 1/2 at the settling step throughout and judged on
 two windows 1 us apart, and run C, the window at the fine step, from run B's end. Runs I are on
 the netlist of runs H, runs J on the netlist with the select closing earlier (see "Select fall
-margin short at ss_hot").
+margin short at ss_hot"). Loop runs K are runs J with five cycles before run C's window and
+the first tuning probe at 1.01 V at ss_hot and 0.70 V at ff_cold.
 
 Behavioural blocks with case-blind node names
    Inner nodes of the behavioural pump (up, dn) and divider (ck, rstb) were the same nets as the
@@ -721,7 +722,9 @@ DJ still falling at beta 1/2
 
 Beta 0 segment shortened
    A run A of 0.8 us at tt and ff_cold (loop runs I) left 0.014 % and 0.013 % between the
-   windows, so the 0.95 and 0.9 us stay.
+   windows, so the 0.95 and 0.9 us stayed. With the first tuning probe 20 mV higher at ff_cold
+   (loop run K), 0.9 us left 0.0094 %, too close to the bench's 0.01 %, and run A there is now
+   1.0 us.
 
 Loop bench over its CPU share
    The two-run bench took 25.9, 24.6 and 30.2 CPU minutes at tt, ss_hot and ff_cold in the sign-off

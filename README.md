@@ -47,6 +47,7 @@ gm/ID and delay tables made by ngspice sweeps of the PDK's devices (`sizing/tabl
 | further target | what it does |
 |---|---|
 | `make ring`, `make pfdcp`, `make phases`, `make injlock` | that bench at tt, ss_hot and ff_cold (injlock holds VCTRL and finds the beta 1/2 operating point by the pump's net charge) |
+| `make loop-corners`, `make lock-plots` | the closed loop at every corner, and its lock transients drawn into `doc/` from those runs |
 | `make cells` | the bias, pump, divider and monitor decks at the three corners |
 | `make logic` | the logic's cocotb cases and reset test |
 | `make model` | crossover, phase margin and settling of the loop model at every corner and beta code |
