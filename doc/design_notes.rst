@@ -468,13 +468,40 @@ Sparse solver in the ring decks
    with every printed figure unchanged. ngspice 45 refuses .noise under KLU and the model bench
    then printed no random jitter, so the noise deck keeps the sparse solver.
 
-Random jitter set by the starving bias (open)
+Random jitter set by the starving bias
    Referred to VCTRL, the bias noise at tt is about 800 nV/sqrt(Hz) at 1 MHz and 540 nV/sqrt(Hz)
    at 10 MHz, and realignment at beta 1/2 does not suppress it above about 10 MHz, so the model
-   bench's estimate is 9.77 ps at tt and 12.69 ps at ff_cold. At 10 MHz the largest parts are the
-   bias block's output devices, the ring's NB diode and the IBRG diode. Filtering the IBRG copy into
-   NB (an RC at the copy's gate, corner well under 1 MHz) and a quieter NB diode are the next
-   attempt.
+   bench's estimate was 9.96, 7.99 and 12.76 ps at tt, ss_hot and ff_cold (sign-off run). A .noise
+   deck of NB with every device's part (the model's noise deck, ring nodes held) put 73 % of NB's
+   noise from 1 to 78 MHz in IBRG (the bias block's ring mirror and ring-sum diode, and the IBRG
+   diode), copied four times into NB, and most of the rest in the NB diode. The copies now see IBRG
+   through 1 Mohm of res_high_po and 1 pF of MIM, a low-pass near 160 kHz that leaves DC alone, and
+   the references and the converter run at twice the current at the same densities. Every pole
+   from VCTRL to NB and PB lies at 32 MHz or above (PB's was 25 MHz at ss_hot). The model bench
+   (`signoff sim signoff/trellisclock.toml model --corner CORNER` on a scratch copy) then gives
+   4.17, 3.32 and 5.33 ps. The ring draws 0.21 mW more.
+
+Filter start-up
+   The 1 us filter alone would hold the ring back for about 7 us after PD. A switch shorts its
+   resistor until a timer, discharged by a copy of the tail current once IBRG runs, runs out, and
+   NB comes within 0.2 % by 233 ns after PD falls at every corner and crossing (scratch start-up
+   decks), inside the sequencer's 307 ns bias wait. A first timer on the filtered line moved that
+   line by 0.8 mV when it saturated, and a first detector on IBRG's voltage never reset at ss and
+   -40 C, where IBRG idles at 0.63 V.
+
+Kit model at long channel
+   An nfet_01v8 of 0.42/20 um draws 449 uA at ss and 125 C in the kit's model, so the timer's
+   sink is two 0.42/10 um devices in series, which draw 1.5 uA there.
+
+Ring bench reads before the bias settles (open)
+   The ring bench reads each point 1.5 ns and four cycles after the operating point, before the
+   starving bias has settled. On the netlist before the filter it read band 1 at VMID 1.2 % high
+   and band 0 at 1.2 V with an edge ratio of 1.200 against 1.231 settled (125 to 250 ns scratch
+   runs, 1.231 also on a first version of the filtered netlist), so the ring_edges row was met
+   only by the early read. With the doubled references the bias settles differently, and the
+   bench reads 1.225, 1.203 and 1.205 at tt, ss_hot and ff_cold (ring runs L, `signoff sim
+   signoff/trellisclock.toml ring --corner CORNER` on the filtered netlist). Reading every point
+   after the bias settles costs about 4 CPU minutes a corner, and is the next attempt.
 
 A pump-current fault moves no model row
    A pump mirror with a quarter of its current still gives 51.7 degrees and a lock time of

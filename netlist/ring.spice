@@ -122,23 +122,47 @@ xzp PBK BAND VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 .ends ring_band
 
 .subckt ring_bias VCTRL VMID BAND2 BAND1 BAND0 IBRG NB NB2 NB1 NB0 PB PB2 PB1 PB0 VDD VSS
-* IBRG diode and its copies
+* IBRG diode and its filtered copies
+* The copies' gates see IBRG through a low-pass far below the loop's bandwidth, so the bias block's
+* noise and the diode's own stay out of NB. A start-up switch shorts the resistor for a few hundred
+* ns after IBRG appears, because the filter alone would take microseconds to settle.
 xpd IBRG IBRG VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua diode, 0.75 v at ss_hot leaves the bias mirror its headroom
-xpf NB IBRG VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 ua, four fifths of the starving current at VMID
-xpt TN IBRG VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua tail copy, so the converter scales with IBRG
-xtn TN TN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail mirror input
+xrf IBRG IBRGF VSS sky130_fd_pr__res_high_po w=0.35 l=1097 $ 1 mohm, with xcf a low-pass near 160 khz
+xcf IBRGF VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf, small enough for the bias to slew it at start-up
+xsw IBRG FAST IBRGF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its charge is a small step on the filter
+xpf NB IBRGF VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 ua, four fifths of the starving current at VMID
+xpt TN IBRGF VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 ua tail copy, so the converter scales with IBRG
+xtn TN TN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail mirror input
+* start-up switch timing
+* xct couples TIMER up with the supply, and xtr recharges it while IBRG carries no current. A copy
+* of the tail current discharges it once the filtered line has come down to its operating point,
+* and FAST follows TIMER through two inverters.
+xsa ALIVE IBRG VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xpd, 10 ua against xsb1 once IBRG runs
+* The sink is two 10 um devices in series, because the kit's model of one 20 um device draws
+* hundreds of microamps at ss and 125 C.
+xsb1 ALIVE VDD SINK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with xsb2 1.5 to 4.8 ua, holds ALIVE low below about a third of IBRG
+xsb2 SINK VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsb1
+xtr TIMER ALIVE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, recharges xct
+xtc TIMER TN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.5 ua, 300 ns on xct
+xct TIMER VDD sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 $ 180 ff
+xbp TIMEB TIMER VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum
+xbn TIMEB TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+xfp FAST TIMEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum
+xfn FAST TIMEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
 * converter, degenerated pair of split tails
-xn1 PV VCTRL S1 VSS sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt and long, keeps the tail in saturation down to 0.5 v
-xn2 VDD VMID S2 VSS sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xn1
-xrs S1 S2 VSS sky130_fd_pr__res_high_po w=0.35 l=88 $ 80 kohm, linear over about +-0.5 v around VMID
-xt1 S1 TN VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 ua, half the tail on each side of the degeneration
-xt2 S2 TN VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 ua, half the tail on each side of the degeneration
-xpv PV PV VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xpd
-xpvm NB PV VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3x, 15 ua at VMID, +-10 ua over the window
+xn1 PV VCTRL S1 VSS sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt and long, keeps the tail in saturation down to 0.5 v
+xn2 VDD VMID S2 VSS sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xn1
+xrs S1 S2 VSS sky130_fd_pr__res_high_po w=0.35 l=43.5 $ 40 kohm, linear over about +-0.5 v around VMID
+xt1 S1 TN VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 ua, half the tail on each side of the degeneration
+xt2 S2 TN VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 ua, half the tail on each side of the degeneration
+xpv PV PV VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units of xpd's size
+xpvm NB PV VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3x xpv, 30 ua at VMID, +-20 ua over the window
 * foot and head references
-xnc NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 55 ua at VMID, vgs about 0.75 v at tt
-xnp PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xnc
-xpc PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ 2.5x xnc for the pfet's mobility
+* The references and the converter run at twice the current that one diode unit needs, which
+* halves the noise power of their own devices referred to VCTRL and doubles the speed of NB and PB.
+xnc NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 110 ua at VMID, vgs about 0.75 v at tt
+xnp PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xnc
+xpc PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 m=2 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ 2.5x xnp for the pfet's mobility
 * band switches
 xb0 BAND0 NB PB NB0 PB0 VDD VSS ring_band
 xb1 BAND1 NB PB NB1 PB1 VDD VSS ring_band
@@ -147,10 +171,10 @@ xb2 BAND2 NB PB NB2 PB2 VDD VSS ring_band
 
 * copy of NB and PB for the replica stages, and their band switches
 .subckt ring_rbias NB PB BAND2 BAND1 BAND0 NBR NBR2 NBR1 NBR0 PBR PBR2 PBR1 PBR0 VDD VSS
-xpr NBR PB VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ as xpc, the foot reference's current
-xnr NBR NBR VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xnc
-xnq PBR NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xnp
-xpq PBR PBR VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ as xpc
+xpr NBR PB VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ one unit of xpc, the foot reference's current
+xnr NBR NBR VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit of xnc
+xnq PBR NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit of xnp
+xpq PBR PBR VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ one unit of xpc
 xcn NBR VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, about the gate load the ring's stages put on NB
 xcp PBR VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, about the gate load the ring's stages put on PB
 xb0 BAND0 NBR PBR NBR0 PBR0 VDD VSS ring_band

@@ -19,9 +19,14 @@ NETLIST = ROOT / "netlist" / "ring.spice"
 IBRG = 10e-6
 IBRG_SS_HOT = 8.9e-6            # bias bench, where the headroom binds
 BIAS_MIRROR_HEADROOM = 0.55     # VDS left to the bias block's output cascode at IBRG
-FIXED_COPIES = 4                # fixed share of the starving reference, in IBRG units
-CONVERTER_COPIES = 3            # converter share, in units of its drain current
-TAIL = IBRG                     # converter tail, split in two halves
+# The starving references run at twice the current of one diode unit, with the converter doubled
+# to match, which halves the noise power of their own devices referred to VCTRL and doubles the
+# speed of NB and PB.
+REFERENCE_UNITS = 2
+FIXED_COPIES = 4 * REFERENCE_UNITS    # fixed share of the starving reference, in IBRG units
+CONVERTER_COPIES = 3                  # converter share, in units of its drain current
+TAIL = IBRG * REFERENCE_UNITS         # converter tail, split in two halves
+PAIR_W = 4.0                          # converter pair unit width, one unit per REFERENCE_UNITS
 LINEAR_RANGE = 0.53             # VCTRL - VMID over which the pair stays linear (V)
 BASE_UNITS = 5
 BAND_UNITS = (1, 2, 4)
@@ -34,6 +39,10 @@ HEAD_UNIT_W = 2.7
 RES_SHEET = 319.0               # res_high_po ohms a square
 RES_W = 0.35
 GRID = 0.05
+# IBRG filter of the copies' gates, far below the loop's bandwidth
+FILTER_RESISTANCE = 1.0e6
+FILTER_CAP_SIDE = 22.0          # cap_mim_m3_1 square, about 1 pF
+MIM_DENSITY = 2.0e-15           # F per um2
 
 
 def gm_id_at(device, corner, length, density):
@@ -56,7 +65,7 @@ def diode_width():
 
 def degeneration():
     """Resistor between the split tails for a linear range of LINEAR_RANGE, and its length."""
-    ratio = gm_id_at("nfet_01v8_lvt", "tt", 1.0, TAIL / 2 / 4.0)
+    ratio = gm_id_at("nfet_01v8_lvt", "tt", 1.0, TAIL / 2 / (PAIR_W * REFERENCE_UNITS))
     gm = ratio * TAIL / 2
     # I1 = TAIL/2 + dV / (R + 2/gm) reaches TAIL at dV = LINEAR_RANGE
     resistance = 2 * LINEAR_RANGE / TAIL - 2 / gm
@@ -96,14 +105,19 @@ def main():
     if used < width:
         failures.append(f"pd: netlist w={used} is narrower than {width}, short of headroom at ss_hot")
     expect(bias, "pf", used, 1.0, FIXED_COPIES)
-    expect(bias, "pvm", used, 1.0, CONVERTER_COPIES)
+    expect(bias, "pvm", used, 1.0, CONVERTER_COPIES * REFERENCE_UNITS)
+    expect(bias, "pv", used, 1.0, REFERENCE_UNITS)
+    expect(bias, "pt", used, 1.0, REFERENCE_UNITS)
+    expect(bias, "n1", PAIR_W, 1.0, REFERENCE_UNITS)
+    expect(bias, "n2", PAIR_W, 1.0, REFERENCE_UNITS)
     reference = FIXED_COPIES * IBRG + CONVERTER_COPIES * TAIL / 2
     print(f"starving reference at VMID: {reference * 1e6:.0f} uA, of which the converter "
           f"{CONVERTER_COPIES * TAIL / 2 / reference:.0%}")
 
     # converter
     ratio, gm, resistance, length = degeneration()
-    print(f"converter pair nfet_01v8_lvt w=4 l=1 at {TAIL / 2 * 1e6:.0f} uA: gm/id {ratio:.1f}, "
+    print(f"converter pair nfet_01v8_lvt w={PAIR_W:g} l=1 m={REFERENCE_UNITS} at "
+          f"{TAIL / 2 * 1e6:.0f} uA: gm/id {ratio:.1f}, "
           f"1/gm {1 / gm / 1e3:.1f} kohm; degeneration {resistance / 1e3:.0f} kohm, "
           f"res_high_po w={RES_W} l={length:.0f}")
     got = bias.get("rs")
@@ -113,14 +127,26 @@ def main():
     print(f"reference change over VCTRL near VMID: {gain:.2f} per volt, which a ring whose frequency "
           f"follows its current turns into about {gain * 625:.0f} MHz/V at 625 MHz")
 
+    # copies' gate filter
+    got = bias.get("rf")
+    length = FILTER_RESISTANCE / RES_SHEET * RES_W
+    capacitance = MIM_DENSITY * FILTER_CAP_SIDE**2
+    corner = 1 / (2 * np.pi * FILTER_RESISTANCE * capacitance)
+    print(f"copies' gate filter: res_high_po w={RES_W} l={length:.0f} and cap_mim_m3_1 "
+          f"{FILTER_CAP_SIDE:g} um square, {corner / 1e3:.0f} kHz")
+    if got is None or abs(got[1] - length) > 5:
+        failures.append(f"rf: netlist {got}, computed l={length:.0f}")
+    expect(bias, "cf", FILTER_CAP_SIDE, FILTER_CAP_SIDE)
+
     # head and foot
     foot_share = FOOT_UNIT_W / FOOT_DIODE_W
     head_share = HEAD_UNIT_W / HEAD_DIODE_W
-    print(f"foot unit nfet_01v8 w={FOOT_UNIT_W} l=0.5, {foot_share:.2f} of the foot diode, "
-          f"{foot_share * reference * 1e6:.0f} uA at VMID")
-    print(f"head unit pfet_01v8 w={HEAD_UNIT_W} l=0.5, {head_share:.2f} of the head diode")
-    expect(bias, "nc", FOOT_DIODE_W, 0.5)
-    expect(bias, "pc", HEAD_DIODE_W, 0.5)
+    print(f"foot unit nfet_01v8 w={FOOT_UNIT_W} l=0.5, {foot_share:.2f} of a foot diode unit, "
+          f"{foot_share * reference / REFERENCE_UNITS * 1e6:.0f} uA at VMID")
+    print(f"head unit pfet_01v8 w={HEAD_UNIT_W} l=0.5, {head_share:.2f} of a head diode unit")
+    expect(bias, "nc", FOOT_DIODE_W, 0.5, REFERENCE_UNITS)
+    expect(bias, "np", FOOT_DIODE_W, 0.5, REFERENCE_UNITS)
+    expect(bias, "pc", HEAD_DIODE_W, 0.5, REFERENCE_UNITS)
     for half in "AB":
         expect(quarter, f"fb{half}", FOOT_UNIT_W, 0.5, BASE_UNITS)
         expect(quarter, f"hb{half}", HEAD_UNIT_W, 0.5, BASE_UNITS)
