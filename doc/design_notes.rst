@@ -758,6 +758,20 @@ Loop bench over its CPU share
    rehearsal and 35.7, 35.1 and 39.8 in the sign-off run, against about 22 in the plan's table.
    Half of run B's cost was its two 8 ps windows. In runs J the three-run bench took 26.5 CPU
    minutes at tt and at ss_hot, with run C's 11 reference cycles at 7.9 ps at about 100 CPU s.
+   In the sign-off run of 70d3e19, with eight benches sharing the eight cores, the same decks took
+   32.6, 31.6 and 41.6 CPU minutes at tt, ss_hot and ff_cold, and the whole run 216 CPU minutes
+   (user 213.7, sys 2.7) in 58.7 minutes, over the 200-minute budget (open). Every bench ran 20
+   to 45 % slower there than alone: a mismatch sample of the offset bench took 94 to 136 CPU s
+   against 77 s in the run before, and the model bench 263 to 292 against 215 s. Summed from runs
+   with one to four benches at a time, the configuration needs about 172 CPU minutes. Fewer
+   parallel benches in `.ci/run` (signoff run -j) and shorter charge probes are the next attempt.
+
+Model agreement after the bias poles moved
+   With the starving references at twice the current, the poles from VCTRL to NB and PB moved from
+   25 to 50 MHz up to 45 to 89 MHz, and the step response's agreement with the model went from
+   20.3, 20.0 and 36.9 % (loop runs J) to 17.4, 20.5 and 34.8 % at tt, ss_hot and ff_cold
+   (sign-off run of 70d3e19). The transistors still answer a cycle late and overshoot about twice
+   as far as the model, which has no lag from VCTRL to frequency.
 
 Inline comments read as a cell name
    Device comments written after an asterisk in the middle of a line were read by signoff as the

@@ -203,8 +203,9 @@ The last column names the bench or run that covers each case, or the release tha
      - Stages 1 to 3 merge four quarters into devices of four times the multiplicity, a third of
        the cost of separate quarters. The offset bench now costs 65 to 130 CPU s a run and is in
        CI. The ring and model decks run on KLU (a third less). The loop bench costs 26.5 to 35
-       CPU minutes a corner (loop runs J), and the phases bench about 60 CPU minutes for its 16
-       samples, so the phases bench stays out of CI (open).
+       CPU minutes a corner alone (loop runs J and K) and 31.6 to 41.6 with eight benches at once
+       (sign-off run of 70d3e19), whose whole run took 216 CPU minutes, over the budget (open).
+       The phases bench needs about 60 CPU minutes for its 16 samples and stays out of CI (open).
      - closing note of each change (CPU of every bench).
    * - RV-12
      - Under realignment the phase flags fail only when the ring's error reaches 0.78 % at beta

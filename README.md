@@ -41,7 +41,7 @@ gm/ID and delay tables made by ngspice sweeps of the PDK's devices (`sizing/tabl
 
 | command | what it does | run time | exit status |
 |---|---|---|---|
-| `make sim` | runs the closed loop on transistors at tt and prints its figures | about 27 CPU minutes | 0 when the bench's own settling checks pass, else 1 after every figure is printed |
+| `make sim` | runs the closed loop on transistors at tt and prints its figures | 27 to 33 CPU minutes | 0 when the bench's own settling checks pass, else 1 after every figure is printed |
 | `make test` | runs the tests of the measurements, the model and the offset arithmetic | under a minute | 0 when every test passes |
 
 | further target | what it does |
@@ -80,37 +80,33 @@ gm/ID and delay tables made by ngspice sweeps of the PDK's devices (`sizing/tabl
 Figures from schematic runs of ngspice 45 at the corners of the specification (tt at 1.8 V and
 27 °C, ss_hot at 1.71 V and 125 °C, ff_cold at 1.89 V and −40 °C). The run column names the
 command that made each figure: "sign-off" is `signoff run signoff/trellisclock.toml` through
-`.ci/run` on a clean clone of the commit that added the second replica stage and the phase loads,
-before the select gates were resized; "offset J" is `signoff sim signoff/trellisclock.toml pfdcp
---corner CORNER --samples 0` and "loop J" is `signoff sim signoff/trellisclock.toml loop --corner
-CORNER`, both on the netlist with the resized select gates and the benches as committed (loop J
-with three cycles before run C's window, now five, and a first tuning probe 20 mV lower at
-ff_cold and 10 mV lower at ss_hot). The loop bench judged its beta 1/2 segment settled at every
-corner in loop J. Every unmet row is listed, with its reason, in `signoff/pending`.
+`.ci/run` on a clean clone of commit 70d3e19 (the filtered starving references, the resized select
+gates and the three-run loop bench), which ended `SIGNOFF OPEN` with every failure listed in
+`signoff/pending`. The loop bench judged its beta 1/2 segment settled at every corner there.
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 at 0.5 V (MHz) | 458.5 | 403.3 | 539.5 | at most 560 | sign-off, ring bench |
-| highest frequency, band 7 at 1.2 V (MHz) | 1121 | 859.1 | 1505 | at least 700 | sign-off, ring bench |
-| smallest band overlap (%) | 10.41 | 7.10 | 12.25 | at least 3 | sign-off, ring bench |
-| oscillator gain at 625 MHz (MHz/V) | 330 | 130 | 491 | 140 to 300 (plan) | sign-off, ring bench |
-| longer over shorter of R0's rise and fall, worst band and VCTRL | 1.200 | 1.179 | 1.172 | at most 1.2 (own row) | sign-off, ring bench |
-| band-hold margin, band picked at one temperature and supply extreme and held at the other (mV) | −840 | −1374 | none, the search fails at 125 °C and 1.89 V | at least 0 (own row) | sign-off, ring bench |
-| ring drift at a fixed band and VMID over −40 to 125 °C and 1.71 to 1.89 V (%) | 22.8 | 32.7 | 8.5 | | sign-off, ring bench |
-| offset Δ at the detector's null (ps) | −20.5 | −26.8 | −9.6 | ±30 | offset J |
-| offset Δ under mismatch, 3σ about the mean of 20 tt samples (ps) | −137 to +78 | | | ±30 | sign-off, offset bench |
-| injection gain β_eff for β = 1/4, 1/2, 3/4, 1 | 0.24, 0.56, 0.96, 1.41 | 0.18, 0.48, 0.89, 1.32 | 0.24, 0.64, 1.13, 1.68 | within 0.1 of β (plan) | offset J |
-| select rise and fall margins at the mux (ps) | 356, 273 | 205, 180 | 456, 327 | at least 100 | offset J |
-| detector lock error, every segment (ps) | 13.8 | 18.8 | 13.3 | at most 50 | loop J |
-| deterministic jitter at beta 1/2, window at 7.9 ps (ps pp) | 3.7 | 8.5 | 9.3 | at most 30 | loop J |
-| deterministic jitter at beta 0 (ps pp) | 1.4 | 1.6 | 3.5 | | loop J |
-| reference spur at beta 1/2 (dBc) | −52.2 | −45.5 | −44.9 | at most −32 | loop J |
-| supply power in lock at beta 1/2, buffers included (mW) | 4.08 | 3.68 | 4.72 | at most 14 at tt | loop J |
-| model against transistors after a 100 ps reference step (%) | 20.3 | 20.0 | 36.9 | at most 20 | loop J |
-| REFT minus R7 at the muxes at beta 0 (ps) | 0.6 | −7.5 | 3.3 | | loop J |
-| ngspice CPU per simulated microsecond at 32 ps and at 7.9 ps (s) | 516, 1426 | 454, 1358 | 675, 1441 | | loop J |
-| random jitter at beta 1/2, an estimate (ps rms) | 9.96 | 7.99 | 12.76 | at most 8 | sign-off, model bench |
-| crossover and phase margin at beta 0 (model) | 4.08 MHz, 55.3° | 2.05 MHz, 57.9° | 7.09 MHz, 51.6° | at least 45° (own row) | sign-off, model bench |
+| lowest frequency, band 0 at 0.5 V (MHz) | 451.8 | 397.5 | 530.6 | at most 560 | sign-off, ring bench |
+| highest frequency, band 7 at 1.2 V (MHz) | 1120 | 858.2 | 1502 | at least 700 | sign-off, ring bench |
+| smallest band overlap (%) | 10.66 | 7.26 | 12.63 | at least 3 | sign-off, ring bench |
+| oscillator gain at 625 MHz, read before the bias settles (MHz/V) | 253 | 122 | 492 | 140 to 300 (plan) | sign-off, ring bench |
+| longer over shorter of R0's rise and fall, worst band and VCTRL, read before the bias settles | 1.225 | 1.203 | 1.205 | at most 1.2 (own row) | sign-off, ring bench |
+| band-hold margin, band picked at one temperature and supply extreme and held at the other (mV) | none, the search fails at 125 °C and 1.89 V | −758 | none, the search fails at 125 °C and 1.89 V | at least 0 (own row) | sign-off, ring bench |
+| ring drift at a fixed band and VMID over −40 to 125 °C and 1.71 to 1.89 V (%) | 21.6 | 31.9 | 7.8 | | sign-off, ring bench |
+| offset Δ at the detector's null (ps) | −20.7 | −26.3 | −6.8 | ±30 | sign-off, offset bench |
+| offset Δ under mismatch, 3σ about the mean of 20 tt samples (ps) | −124.9 to +68.5 | | | ±30 | sign-off, offset bench |
+| injection gain β_eff for β = 1/4, 1/2, 3/4, 1 | 0.24, 0.54, 0.94, 1.38 | 0.19, 0.48, 0.88, 1.31 | 0.27, 0.67, 1.14, 1.59 | within 0.1 of β (plan) | sign-off, offset bench |
+| select rise and fall margins at the mux (ps) | 358, 276 | 208, 183 | 463, 343 | at least 100 | sign-off, offset bench |
+| detector lock error, every segment (ps) | 13.8 | 18.2 | 14.7 | at most 50 | sign-off, loop bench |
+| deterministic jitter at beta 1/2, window at 7.9 ps (ps pp) | 3.8 | 7.8 | 9.1 | at most 30 | sign-off, loop bench |
+| deterministic jitter at beta 0 (ps pp) | 1.4 | 1.7 | 3.7 | | sign-off, loop bench |
+| reference spur at beta 1/2 (dBc) | −51.9 | −45.6 | −44.9 | at most −32 | sign-off, loop bench |
+| supply power in lock at beta 1/2, buffers included (mW) | 4.29 | 3.87 | 4.97 | at most 14 at tt | sign-off, loop bench |
+| model against transistors after a 100 ps reference step (%) | 17.4 | 20.5 | 34.8 | at most 20 | sign-off, loop bench |
+| REFT minus R7 at the muxes at beta 0 (ps) | 0.6 | −12.5 | 5.0 | | sign-off, loop bench |
+| ngspice CPU per simulated microsecond at 32 ps and at 7.9 ps, eight benches at once (s) | 615, 1607 | 536, 1483 | 798, 1645 | | sign-off, loop bench |
+| random jitter at beta 1/2, an estimate (ps rms) | 4.19 | 3.35 | 5.35 | at most 8 | sign-off, model bench |
+| crossover and phase margin at beta 0 (model) | 4.11 MHz, 55.2° | 1.91 MHz, 57.9° | 7.10 MHz, 51.6° | at least 45° (own row) | sign-off, model bench |
 | cold start to locked at beta 1/2 (µs) | 4.166 | 4.166 | none, the band search ends in cal_fail | at most 5 | sign-off, model bench (RTL against the corner's fit) |
 | IBRG drift over −40 to 125 °C (%) | 0.42 | 0.44 | 0.19 | | bias deck |
 | C1 within 10 mV of VMID under HOLD (ns) | 101 | 128 | 69 | at most 200 (plan) | cp deck |
@@ -124,7 +120,8 @@ corner in loop J. Every unmet row is listed, with its reason, in `signoff/pendin
 | outputs unknown after reset | 0 | 0 | sign-off, logic bench |
 
 The bias and cp figures come from `signoff sim signoff/trellisclock.toml BENCH --corner CORNER`
-on the same blocks. The reference-stop run (`make refstop`, tt) keeps the ring running at about
+on the same bias and pump blocks. The reference-stop run (`make refstop`, tt, on the netlist before
+the select gates were resized and the starving references filtered, not run again since) keeps the ring running at about
 610 MHz while the reference is missing, stops the select 20.5 ns after the last edge, holds VCTRL
 within 0.05 mV and relocks in 0.53 µs at beta 1 and 0.56 µs at beta 1/2. The phases bench is
 out of the configuration (see `signoff/pending`).
