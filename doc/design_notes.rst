@@ -356,7 +356,8 @@ Select fall margin short at ss_hot
    are 1.26 um, so both edges of S agree within 10 ps. The offset bench (runs J, `signoff sim
    signoff/trellisclock.toml pfdcp --corner C --samples 0`) now reads rise and fall margins of
    356/273, 205/180 and 456/327 ps at tt, ss_hot and ff_cold, Delta -20.5, -26.8 and -9.6 ps, and
-   the tt sample that read 3 ps reads 108 ps. A close within about 120 ps of the next opposite
+   the tt sample that read 3 ps reads 108 ps in a scratch run (145 ps is the smallest of the
+   20 samples in the sign-off run of 70d3e19). A close within about 120 ps of the next opposite
    edge had cut the realignment step: at ss_hot beta_eff at beta 1 reads 0.94, 1.19 and 1.32 for
    fall margins of 20, 73 and 180 ps (scratch netlists), so the lower beta_eff of the old netlist
    was the late close, not a better injection.
