@@ -700,7 +700,11 @@ Slow beta 0 tail
 
 Run A's start is no clean step
    REFOK is low at the first comparison, so the pump starts one cycle late, and the kicked ring
-   runs about 3 % fast for 12 periods. Agreement with the model on that start was 55 % (tt) and
+   runs about 3 % fast for 12 periods. At ff_cold in the sign-off run of 70d3e19, VCTRL rose from
+   0.73 to 0.85 V between 25 and 30 ns, which fits the pump held up for several ns with its current
+   through R1, the ring then ran up to 7 % fast, and FB came up to 1.64 ns early before the loop
+   pulled in at about 0.1 us (doc/lock_transient_ff_cold.png). The cause of that first long pulse
+   has not been analysed (open). Agreement with the model on that start was 55 % (tt) and
    92 % (ss_hot). model_agreement now comes from a separate 100 ps reference step from run A's
    lock: 16.2 % at tt (run F) and 28.5 % at ff_cold (run G), where the transistors overshoot 46 ps
    against the model's 20 ps (open).
