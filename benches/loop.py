@@ -485,15 +485,20 @@ def charge_zero(points):
 
 # probes
 
-def free_frequency(setup, workdir, name, vctrl, stop, start):
-    """Ring frequency with VCTRL forced, from PH0's mean period after `start`."""
-    run = dict(setup, force=vctrl, vctrl_start=vctrl)
+def free_frequency(setup, workdir, name, vctrl, stop, start, ref_delay=None, minimum=10,
+                   **options):
+    """Ring frequency with VCTRL forced, from PH0's mean period after `start`.
+
+    Without ref_delay the reference comes only in the run's last 3 ns; options go into the
+    deck's setup, as a snapshot start or another time step."""
+    run = dict(setup, force=vctrl, vctrl_start=vctrl, **options)
     save = ["v(ph0)"]
-    cpu = run_ngspice(workdir, name, deck(run, stop - 3e-9, stop, save, f"{name}.txt"))
+    delay = stop - 3e-9 if ref_delay is None else ref_delay
+    cpu = run_ngspice(workdir, name, deck(run, delay, stop, save, f"{name}.txt"))
     data = load(workdir, f"{name}.txt", save, stop)
     edges = measure.crossings(data["time"], data["v(ph0)"], setup["vdd"] / 2)
     edges = edges[edges >= start]
-    if len(edges) < 10:
+    if len(edges) < minimum:
         raise BenchError(f"{name}: {len(edges)} PH0 edges after {start:.3e} s at {vctrl:.4f} V")
     return (len(edges) - 1) / (edges[-1] - edges[0]), cpu
 
@@ -514,10 +519,8 @@ def tune(setup, workdir, guess, step, probes, stop, start):
         if len(points) < 2:
             v = guess + step
             continue
-        (v1, f1), (v2, f2) = sorted(points, key=lambda p: abs(p[1] - target))[:2]
-        if f1 == f2:
-            raise BenchError(f"tuning probes at {v1:.4f} and {v2:.4f} V give one frequency")
-        estimate = v1 + (target - f1) * (v2 - v1) / (f2 - f1)
+        v1, f1 = min(points, key=lambda p: abs(p[1] - target))
+        estimate = v1 + (target - f1) / tuning_slope(points, target)
         if min(abs(estimate - p[0]) for p in points) < abs(step) / 4 or k == probes - 1:
             return sorted(points), estimate, cpu
         v = estimate
@@ -557,18 +560,11 @@ def step_shift(setup, workdir, ic_lines, vctrl, steps, stop, start):
     the coarse step holds a VCTRL a little above that of the fine step."""
     found, cpu = {}, 0.0
     for step in steps:
-        name = f"stepshift{round(step * 1e12)}"
-        run = dict(setup, force=vctrl, ic_lines=ic_lines, reset_release=None, kick_ring=False,
-                   max_step=step)
-        save = ["v(ph0)"]
-        cpu += run_ngspice(workdir, name, deck(run, setup["continued_delay"], stop, save,
-                                               f"{name}.txt"))
-        data = load(workdir, f"{name}.txt", save, stop)
-        edges = measure.crossings(data["time"], data["v(ph0)"], setup["vdd"] / 2)
-        edges = edges[edges >= start]
-        if len(edges) < 6:
-            raise BenchError(f"{name}: {len(edges)} PH0 edges after {start:.3e} s")
-        found[step] = (len(edges) - 1) / (edges[-1] - edges[0])
+        found[step], used = free_frequency(
+            setup, workdir, f"stepshift{round(step * 1e12)}", vctrl, stop, start,
+            ref_delay=setup["continued_delay"], minimum=6, ic_lines=ic_lines,
+            reset_release=None, kick_ring=False, max_step=step)
+        cpu += used
     return found, cpu
 
 

@@ -274,3 +274,35 @@ def test_agreement_of_mismatched_or_garbled_responses_fails():
         loop.agreement([-100e-12, float("nan")], [-100e-12, -50e-12])
     with pytest.raises(BenchError):
         loop.agreement([0.0, -50e-12], [0.0, -40e-12])
+
+
+# fine step's frequency shift
+
+def test_step_shift_reads_each_step_and_fails_without_edges(monkeypatch):
+    decks = []
+
+    def run_ngspice(workdir, name, text):
+        decks.append(text)
+        return 1.0
+
+    def load(workdir, name, columns, stop):
+        t = np.linspace(0.0, stop, 200001)
+        f = 625e6 * (1.001 if "stepshift8" in name else 1.0)
+        return {"time": t, "v(ph0)": 0.9 + 0.9 * np.sin(2 * np.pi * f * t)}
+
+    monkeypatch.setattr(loop, "run_ngspice", run_ngspice)
+    monkeypatch.setattr(loop, "load", load)
+    setup = dict(header="h", netlist="n", includes=[], vdd=1.8, band=1, vctrl_start=0.76,
+                 lpf_nodes=[], kick_ring=False, max_step=32e-12, reset_release=None,
+                 continued_delay=1.55e-9)
+    found, _ = loop.step_shift(setup, "/tmp", [".ic v(x1.r7)=1.8"], 0.74, (32e-12, 7.9e-12),
+                               19e-9, 3e-9)
+    assert found[32e-12] == pytest.approx(625e6, rel=1e-6)
+    assert found[7.9e-12] / found[32e-12] - 1 == pytest.approx(1e-3, rel=1e-3)
+    assert "tran 3.2000e-11" in decks[0] and "tran 7.9000e-12" in decks[1]
+    assert all("vforce vctrl 0 0.74" in text for text in decks)
+
+    monkeypatch.setattr(loop, "load", lambda w, n, c, stop: {"time": np.linspace(0, stop, 101),
+                                                            "v(ph0)": np.zeros(101)})
+    with pytest.raises(BenchError):
+        loop.step_shift(setup, "/tmp", [".ic v(x1.r7)=1.8"], 0.74, (32e-12,), 19e-9, 3e-9)
