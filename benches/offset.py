@@ -297,6 +297,29 @@ def injection_response(misalignments, steps):
     return gain, offset_from_step(intercept, 0.0, gain)
 
 
+def response_bend(misalignments, steps):
+    """Step of the middle point above the chord through the outermost two.
+
+    With more than three points the middle one is the point nearest the chord's middle.
+    """
+    misalignments = np.asarray(misalignments, dtype=float)
+    steps = np.asarray(steps, dtype=float)
+    if misalignments.ndim != 1 or misalignments.shape != steps.shape:
+        raise MeasureError("misalignments and steps must be equal-length lists")
+    if len(steps) < 3:
+        raise MeasureError(f"{len(steps)} steps, at least 3 are needed for a bend")
+    if not (np.all(np.isfinite(misalignments)) and np.all(np.isfinite(steps))):
+        raise MeasureError("a misalignment or a step is not finite")
+    order = np.argsort(misalignments)
+    misalignments, steps = misalignments[order], steps[order]
+    low, high = misalignments[0], misalignments[-1]
+    if not (low < misalignments[1:-1].min() and misalignments[1:-1].max() < high):
+        raise MeasureError("the middle points do not lie strictly between the outer two")
+    inner = 1 + int(np.argmin(np.abs(misalignments[1:-1] - (low + high) / 2)))
+    chord = steps[0] + (steps[-1] - steps[0]) * (misalignments[inner] - low) / (high - low)
+    return float(steps[inner] - chord)
+
+
 # select window
 
 def _nearest(edges, when, what):

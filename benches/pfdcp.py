@@ -31,8 +31,31 @@ BETA = {"0001": 0.25, "0011": 0.5, "0111": 0.75, "1111": 1.0}
 
 # starting band, control voltage and ring gain at each corner, near where the search ended on
 # the present ring; the search moves from here
-PRESET = {"tt": (1, 0.740, 330e6), "ss_hot": (2, 1.020, 130e6), "ff_cold": (0, 0.690, 490e6)}
+PRESET = {"tt": (1, 0.740, 345e6), "ss_hot": (2, 1.015, 158e6), "ff_cold": (0, 0.697, 577e6)}
 DEFAULT_PRESET = (3, 0.85, 300e6)
+
+# with the kit's mismatch models the tt ring reaches 625 MHz some 65 mV lower
+SAMPLE_PRESET = {"tt": (1, 0.674, 345e6)}
+
+# detector's null less the settled R7 to FB delay less the REF_IN to REF_PFD delay, in ps
+NULL_OFFSET = {"tt": 5.6, "ss_hot": 15.4, "ff_cold": 3.8}
+
+# length of the run from the kick (ns): at ss_hot the period still settles after 15 ns, and its
+# fit over a shorter run puts the ring 0.2 % fast
+SETTLE_NS = {"tt": 15.0, "ss_hot": 22.0, "ff_cold": 15.0}
+DEFAULT_SETTLE_NS = 24.0
+
+# a run with the reference runs the ring this much faster, in ppm, than the settling run and
+# the gain predict, so the control voltage is set for 625 MHz less that much on their line
+REFERENCE_SHIFT = {"tt": 340, "ss_hot": -510, "ff_cold": 700}
+
+# injection gain and offset (ps) of each code, for placing the cycles after an event
+RESPONSE = {"tt": {"1111": (1.43, -20.2), "0111": (0.95, -15.8), "0011": (0.59, -10.1),
+                   "0001": (0.29, -5.0)},
+            "ss_hot": {"1111": (1.31, -26.3), "0111": (0.88, -24.1), "0011": (0.48, -24.1),
+                       "0001": (0.19, -27.4)},
+            "ff_cold": {"1111": (1.59, -6.8), "0111": (1.14, 2.0), "0011": (0.67, 10.0),
+                        "0001": (0.27, 21.2)}}
 
 RING_NODES = [f"x1.r{k}" for k in range(8)]
 SELECT_NODES = [f"x1.xring.s{k}" for k in range(4)]
@@ -68,8 +91,14 @@ def parse_args():
                         help="reference offset of the bracketing cycles from the first estimate")
     parser.add_argument("--residue-ppm", type=float, default=2000.0,
                         help="largest frequency residue of the 625 MHz search")
+    parser.add_argument("--gain-tolerance", type=float, default=0.1,
+                        help="relative error of the preset gain, which decides whether a step "
+                        "to 625 MHz needs a tuning run")
     parser.add_argument("--attempts", type=int, default=2, help="measuring runs at most")
-    parser.add_argument("--settle-ns", type=float, default=24.0, help="run from the kick")
+    parser.add_argument("--settle-ns", type=float,
+                        help="run from the kick, by default the corner's settling length")
+    parser.add_argument("--lead-in", type=int, default=2,
+                        help="reference cycles before the null's cycles, which they leave unread")
     parser.add_argument("--round-trips", type=float, default=1.0,
                         help="ring periods after the select closes before edges are read")
     parser.add_argument("--fine-step-ps", type=float, default=8.0,
@@ -296,6 +325,7 @@ def deck(setup, run):
         f"wrdata {run['name']}.txt {vectors}",
         "set filetype=binary",
         f"write {run['name']}.raw",
+        "rusage all",
         "quit",
         ".endc",
         ".end",
@@ -420,14 +450,20 @@ def plan_enabled(previous, count, tau, half, target, first_after=1.5e-9):
 
 # runs
 
-def planned_run(setup, previous, label, band, vctrl, windows, estimate, tau, target,
-                prior=(1.0, 0.0)):
+def expected_step(prior, code, misalignment):
+    """Step of an event from the prior's (gain, offset) of its code, else beta times the
+    misalignment."""
+    gain, delta = prior.get(code, (BETA[code], 0.0))
+    return gain * (misalignment + delta)
+
+
+def planned_run(setup, previous, label, band, vctrl, windows, estimate, tau, target, prior):
     """Reference cycles after `previous`, each at the planned enabled R7 rise plus the
     estimated null, the window's misalignment and the steps of the events before it.
 
     windows holds (code, misalignment) pairs; a code other than 0000 drives INJ for that
-    cycle's select window alone. Each event is expected to move the ring by
-    beta * gain * (misalignment + offset), from the prior (gain, offset).
+    cycle's select window alone. prior maps a code to the gain and offset that its events
+    are expected to have.
     """
     half = setup["vdd"] / 2
     enabled = plan_enabled(previous, len(windows), tau, half, target,
@@ -439,7 +475,7 @@ def planned_run(setup, previous, label, band, vctrl, windows, estimate, tau, tar
         if when - T_REF / 2 > EDGE:
             schedule.append((when + moved - T_REF / 2, code))
         if code != "0000":
-            moved += BETA[code] * prior[0] * (misalignment + prior[1])
+            moved += expected_step(prior, code, misalignment)
     schedule.append((expected[-1] + T_REF / 2, "0000"))
     injected = [when for (code, _), when in zip(windows, expected) if code != "0000"]
     stop = expected[-1] + 0.75 * T_REF
@@ -455,7 +491,7 @@ def settle(setup, label, band, vctrl, stop):
     """A run from the kick without a reference until one edge near its end, its settled
     frequency, the R7 to FB delay and the REF_IN to REF_PFD delay."""
     half = setup["vdd"] / 2
-    rise = stop - 3.5e-9
+    rise = stop - setup["settle_tail"]
     run = dict(name=label, band=band, vctrl=vctrl, stop=stop, kick=True, snapshot=None,
                reference=[rise])
     data, snap = run_ngspice(setup, run)
@@ -464,9 +500,14 @@ def settle(setup, label, band, vctrl, stop):
     if min(len(times) for times in edges.values()) < 4:
         raise BenchError(f"{label}: the ring did not oscillate at band {band}, {vctrl:.4f} V")
     tau, fit = offset.settling_time_constant(edges, np.geomspace(2e-9, 40e-9, 31))
+    # FB from the kick's first 4 ns still lags by the unsettled bias
+    fb = crossing(data, "x1.fb", half)
     pairs = enabled_edges(data, half)
-    kind, lag = offset.feedback_edge(crossing(data, "x1.fb", half), crossing(data, "x1.r7", half),
-                                     crossing(data, "x1.r7", half, rising=False))
+    pairs = pairs[pairs[:, 0] > 4e-9]
+    if len(pairs) < 2:
+        raise BenchError(f"{label}: fewer than two FB edges after the kick's first 4 ns")
+    kind, lag = offset.feedback_edge(fb[fb > 4e-9], crossing(data, "x1.r7", half),
+                                     crossing(data, "x1.r7", half, rising=False), count=2)
     ref_pfd = crossing(data, "x1.ref_pfd", half)
     later = ref_pfd[(ref_pfd > rise) & (ref_pfd < rise + T_REF / 2)]
     if not len(later):
@@ -612,7 +653,7 @@ def main(figures, started):
     if os.environ.get("SIGNOFF_DIR"):
         workdir = Path(os.environ["SIGNOFF_DIR"])
     elif args.dir:
-        workdir = Path(args.dir)
+        workdir = Path(args.dir).resolve()
     else:
         workdir = Path(tempfile.mkdtemp(prefix=f"pfdcp_{args.corner}_"))
     workdir.mkdir(parents=True, exist_ok=True)
@@ -622,75 +663,101 @@ def main(figures, started):
 
     header, vdd, netlist, core = build_inputs(args, workdir)
     half = vdd / 2
-    band, vctrl, gain = PRESET.get(args.corner, DEFAULT_PRESET)
+    presets = SAMPLE_PRESET if sample else PRESET
+    band, vctrl, gain = presets.get(args.corner, PRESET.get(args.corner, DEFAULT_PRESET))
     band = args.band if args.band is not None else band
     vctrl = args.vctrl if args.vctrl is not None else vctrl
+    prior = {code: (gain_q, delta * 1e-12)
+             for code, (gain_q, delta) in RESPONSE.get(args.corner, {}).items()}
     vectors = [f"v({node})" for node in RING_NODES + SELECT_NODES]
     vectors += ["v(x1.reft)", "v(x1.ref_pfd)", "v(x1.fb)", "v(x1.sel)", "i(vforce)"]
     setup = dict(header=header, netlist=netlist, core=core, vdd=vdd, step=1 / F_RING / 50,
                  fine_step=args.fine_step_ps * 1e-12, pump_window=(-0.06e-9, 0.4e-9),
                  edge_margin=0.1e-9, select_window=(-0.35e-9, 0.45e-9), vectors=vectors,
-                 workdir=workdir, runs=0)
+                 settle_tail=2e-9, workdir=workdir, runs=0)
 
     # band of 625 MHz, from the kick without a reference
-    first = settle(setup, "settle", band, vctrl, args.settle_ns * 1e-9)
+    settle_ns = args.settle_ns or SETTLE_NS.get(args.corner, DEFAULT_SETTLE_NS)
+    first = settle(setup, "settle", band, vctrl, settle_ns * 1e-9)
     for _ in range(3):
         moved = next_band(band, vctrl + (F_RING - first["frequency"]) / gain)
         if moved == band or not 0 <= moved <= 7:
             break
         band = moved
-        first = settle(setup, f"settle_band{band}", band, vctrl, args.settle_ns * 1e-9)
+        first = settle(setup, f"settle_band{band}", band, vctrl, settle_ns * 1e-9)
     setup.update(ref_delay=first["ref_delay"], fb_delay=first["fb_delay"], tau=first["tau"],
                  feedback_edge=first["feedback_edge"], fb_lag=first["fb_lag"])
 
-    # control voltage from the preset gain, and a bracket of the null
-    step_v = (F_RING - first["frequency"]) / gain
-    step_v = math.copysign(min(max(abs(step_v), 0.005), 0.3), step_v)
-    estimate = first["fb_delay"] - first["ref_delay"]
-    bracket = args.bracket_ps * 1e-12
-    tune_windows = [("0000", 0.0), ("0000", -bracket), ("0000", bracket)]
-    tune = planned_run(setup, first, "tune", band, vctrl + step_v, tune_windows, estimate,
-                       first["tau"], 1 / (first["frequency"] + gain * step_v))
-    tuned = analyse(setup, tune, args.round_trips, "tune")
-    points = [(vctrl, first["frequency"]), (vctrl + step_v, tuned["frequency"])]
-    slope = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
-    # a short step gives the slope no better than the preset
-    if abs(step_v) >= 0.015 and 0.3 * gain < slope < 3 * gain:
-        gain = slope
-    print(f"gain {slope / 1e6:.1f} MHz/V measured, {gain / 1e6:.1f} MHz/V used", file=sys.stderr)
-    found = offset.pump_null(tuned["delays"][1:3], tuned["charges"][1:3])
-    estimate = found["null"]
-    print(f"bracket: null {estimate * 1e12:.2f} ps after R7 from delays "
-          f"{np.round(tuned['delays'][1:3] * 1e12, 1)} ps", file=sys.stderr)
-    vctrl625 = points[1][0] + (F_RING - points[1][1]) / gain
+    # 625 MHz on the preset gain where its error leaves the residue well inside its bound,
+    # and the null from the settled delays
+    points = [(vctrl, first["frequency"])]
+    shift = 1 + REFERENCE_SHIFT.get(args.corner, 0) * 1e-6
+    step_v = (F_RING / shift - first["frequency"]) / gain
+    estimate = first["fb_delay"] - first["ref_delay"] + NULL_OFFSET.get(args.corner, 0.0) * 1e-12
+    previous = first
+    miss = abs(step_v) * gain * args.gain_tolerance / F_RING
+    if miss <= args.residue_ppm * 1e-6 / 2:
+        vctrl625 = vctrl + step_v
+        print(f"{step_v * 1e3:+.1f} mV to 625 MHz on the preset gain of {gain / 1e6:.1f} MHz/V, "
+              f"null estimate {estimate * 1e12:.2f} ps after R7", file=sys.stderr)
+    else:
+        # a tuning run at the preset's step gives the gain, and a bracket of the null
+        step_v = math.copysign(min(max(abs(step_v), 0.005), 0.3), step_v)
+        bracket = args.bracket_ps * 1e-12
+        tune_windows = [("0000", 0.0), ("0000", -bracket), ("0000", bracket)]
+        tune = planned_run(setup, first, "tune", band, vctrl + step_v, tune_windows, estimate,
+                           first["tau"], 1 / (first["frequency"] + gain * step_v) / shift, prior)
+        tuned = analyse(setup, tune, args.round_trips, "tune")
+        points.append((vctrl + step_v, tuned["frequency"]))
+        slope = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
+        # a short step gives the slope no better than the preset
+        if abs(step_v) >= 0.015 and 0.3 * gain < slope < 3 * gain:
+            gain = slope
+        print(f"gain {slope / 1e6:.1f} MHz/V measured, {gain / 1e6:.1f} MHz/V used",
+              file=sys.stderr)
+        found = offset.pump_null(tuned["delays"][1:3], tuned["charges"][1:3])
+        estimate = found["null"]
+        print(f"bracket: null {estimate * 1e12:.2f} ps after R7 from delays "
+              f"{np.round(tuned['delays'][1:3] * 1e12, 1)} ps", file=sys.stderr)
+        vctrl625 = points[1][0] + (F_RING - points[1][1]) / gain
+        previous = dict(tune, fit=tuned["fit"], zones=tuned["zones"])
     figures["band"] = band
 
     # the null from cycles around the estimate, then realignments at beta 1 on both sides
+    # and, at a corner, at the null and at every other code
     spread = args.spread_ps * 1e-12
     a = args.misalignment_ps * 1e-12
-    sweep = [("0000", 0.0), ("0000", -spread), ("0000", spread), ("0000", 0.0)]
+    lead = args.lead_in
+    if lead < 1:
+        raise BenchError("at least one lead-in cycle is needed, since the first cycle's charge "
+                         "starts before its run")
+    # At ff_cold the FB edge comes up to 6 ps early in some cycles, more often late in a run,
+    # so the cycle at the estimate, which brackets the null most often, comes first.
+    sweep = [("0000", 0.0)] * lead + [("0000", 0.0), ("0000", -spread), ("0000", spread)]
     events = [("1111", -a), ("1111", a)]
-    previous = dict(tune, fit=tuned["fit"], zones=tuned["zones"])
+    if all_codes:
+        events += [("1111", 0.0)] + [(code, sign * a) for code in ("0111", "0011", "0001")
+                                     for sign in (-1, 1)]
     for attempt in range(args.attempts):
         if not WINDOW[0] <= vctrl625 <= WINDOW[1]:
             raise BenchError(f"625 MHz needs {vctrl625:.3f} V in band {band}, outside the window")
         label = "measure" if attempt == 0 else f"measure{attempt + 1}"
         result = planned_run(setup, previous, label, band, vctrl625, sweep + events, estimate,
-                             setup["tau"], 1 / F_RING)
+                             setup["tau"], 1 / F_RING, prior)
         found = analyse(setup, result, args.round_trips, label)
         # the pump's line gives its current, and the pair of cycles that brackets the null
         # gives the null, since the charge may bend over the points
-        null = offset.pump_null(found["delays"][1:len(sweep)], found["charges"][1:len(sweep)])
+        null_delays = found["delays"][lead:len(sweep)]
+        null_charges = found["charges"][lead:len(sweep)]
+        null = offset.pump_null(null_delays, null_charges)
         try:
-            null["null"] = offset.bracketed_null(found["delays"][1:len(sweep)],
-                                                 found["charges"][1:len(sweep)])
+            null["null"] = offset.bracketed_null(null_delays, null_charges)
         except MeasureError:
             null["inside"] = False
         residue = (found["frequency"] / F_RING - 1) * 1e6
         print(f"{label}: null {null['null'] * 1e12:.2f} ps after R7 from delays "
-              f"{np.round(found['delays'][1:len(sweep)] * 1e12, 1)} ps and charges "
-              f"{np.round(found['charges'][1:len(sweep)] * 1e15, 4)} fC, residue {residue:.0f} ppm",
-              file=sys.stderr)
+              f"{np.round(null_delays * 1e12, 1)} ps and charges "
+              f"{np.round(null_charges * 1e15, 4)} fC, residue {residue:.0f} ppm", file=sys.stderr)
         if (null["inside"] and abs(residue) <= args.residue_ppm) or attempt == args.attempts - 1:
             break
         move = null["null"] - estimate
@@ -704,47 +771,46 @@ def main(figures, started):
     cycles = [(code, found["delays"][m], found["charges"][m], found["steps"].get(m),
                found["inside"].get(m, True)) for m, (code, _) in enumerate(sweep + events)]
 
-    # The second event follows a step that is not known when it is planned, and may land on
-    # the first one's side of the null. One more realignment, the first of its own run and so
-    # placed within a few ps, then takes the other side. Two cycles without injection come
-    # first: INJ changes half a reference cycle before its window, and the fit's slots leave
-    # the period to a segment longer than a reference cycle.
+    # An event follows the steps before it, which are known only to the prior, so the
+    # realignments at beta 1 may all land on one side of the null. One more realignment,
+    # the first of its own run and so placed within a few ps, then takes the other side.
+    # Two cycles without injection come first: INJ changes half a reference cycle before its
+    # window, and the fit's slots leave the period to a segment longer than a reference cycle.
     failures = []
     rows = [(delay - null["null"], step) for code, delay, _, step, used in cycles
             if code == "1111" and used]
     reached = len(rows) >= 2
+    windows = []
     if reached:
         sides = [mis for mis, _ in rows]
-        short = not (min(sides) < -a / 4 and max(sides) > a / 4)
-        side = -a if np.mean(sides) > 0 else a
+        if not (min(sides) < -a / 4 and max(sides) > a / 4):
+            windows = [("0000", 0.0), ("0000", 0.0), ("1111", -a if np.mean(sides) > 0 else a)]
         try:
-            gain_1, offset_1 = offset.injection_response(*zip(*rows))
+            prior["1111"] = offset.injection_response(*zip(*rows))
         except MeasureError:
-            gain_1, offset_1 = 1.0, float(np.mean([step - mis for mis, step in rows]))
-        centre = 0.0
-        windows = [("0000", 0.0), ("0000", 0.0), ("1111", side if short else 0.0)]
+            prior["1111"] = (1.0, float(np.mean([step - mis for mis, step in rows])))
+        label = "side"
     else:
         # REFT missed the select window at the null, so realignments there show only the
         # window's closing. The next run realigns about the point where REFT meets the R7
         # rise, from REFT's delay at the null, and its realignments alone give the response.
-        short = True
-        centre = -(float(np.nanmean(found["reft_delay"][1:len(sweep)])) + null["null"])
-        gain_1, offset_1 = 1.0, -centre
+        centre = -(float(np.nanmean(found["reft_delay"][lead:len(sweep)])) + null["null"])
+        prior = {code: (BETA[code], -centre) for code in BETA}
         windows = [("0000", 0.0), ("0000", 0.0), ("1111", centre - a), ("1111", centre + a)]
+        if all_codes:
+            windows += [(code, centre + sign * a) for code in ("0111", "0011", "0001")
+                        for sign in (-1, 1)]
         cycles = [(code, delay, charge, step, used and code == "0000")
                   for code, delay, charge, step, used in cycles]
+        label = "centre"
         print(f"REFT fell inside the select window in {len(rows)} of the realignments at beta 1 "
               f"about the null; the next run realigns {centre * 1e12:.1f} ps from the null",
               file=sys.stderr)
-    if all_codes:
-        windows += [(code, centre + sign * a) for code in ("0111", "0011", "0001")
-                    for sign in (-1, 1)]
-    if short or all_codes:
-        label = "codes" if all_codes else "side"
+    if windows:
         try:
             more = planned_run(setup, dict(result, fit=found["fit"], zones=found["zones"]), label,
-                               band, vctrl625, windows, null["null"], setup["tau"], 1 / F_RING,
-                               prior=(gain_1, offset_1))
+                               band, vctrl625, windows, null["null"], setup["tau"],
+                               1 / found["frequency"], prior)
             extra = analyse(setup, more, args.round_trips, label)
             cycles += [(code, extra["delays"][m], extra["charges"][m], extra["steps"].get(m),
                         extra["inside"].get(m, True)) for m, (code, _) in enumerate(windows)]
@@ -758,8 +824,6 @@ def main(figures, started):
         for code, delay, charge, step, used in cycles), file=sys.stderr)
 
     # figures of the null
-    null_delays = found["delays"][1:len(sweep)]
-    null_charges = found["charges"][1:len(sweep)]
     figures["vctrl625_v"] = vctrl625
     figures["band"] = band
     figures["f_residue_ppm"] = residue
@@ -767,10 +831,10 @@ def main(figures, started):
     figures["pump_current_ua"] = -null["slope"] * 1e6
     figures["null_line_rms_fc"] = null["rms"] * 1e15
     figures["null_line_rms_ps"] = null["rms"] / -null["slope"] * 1e12
-    figures["net_charge_fc"] = null_charges[-1] * 1e15
-    figures["null_cycle_misalignment_ps"] = (null_delays[-1] - null["null"]) * 1e12
-    figures["ref_tap_delay_ps"] = float(np.nanmean(found["tap"][1:len(sweep)])) * 1e12
-    figures["reft_minus_r7_ps"] = (float(np.nanmean(found["reft_delay"][1:len(sweep)]))
+    figures["net_charge_fc"] = null_charges[0] * 1e15
+    figures["null_cycle_misalignment_ps"] = (null_delays[0] - null["null"]) * 1e12
+    figures["ref_tap_delay_ps"] = float(np.nanmean(found["tap"][lead:len(sweep)])) * 1e12
+    figures["reft_minus_r7_ps"] = (float(np.nanmean(found["reft_delay"][lead:len(sweep)]))
                                    + null["null"]) * 1e12
     figures["phase_fit_rms_ps"] = found["fit"]["rms"] * 1e12
 
@@ -795,9 +859,11 @@ def main(figures, started):
             figures[f"neutral_offset_{quarter}_ps"] = delta * 1e12
         except MeasureError as error:
             failures.append(f"response of {code}: {error}")
-        if len(rows) == 3:
-            (m0, s0), (m1, s1), (m2, s2) = sorted(rows)
-            figures[f"bend_{quarter}_ps"] = (s1 - (s0 + (s2 - s0) * (m1 - m0) / (m2 - m0))) * 1e12
+        if len(rows) >= 3:
+            try:
+                figures[f"bend_{quarter}_ps"] = offset.response_bend(*zip(*rows)) * 1e12
+            except MeasureError as error:
+                failures.append(f"bend of {code}: {error}")
     if "neutral_offset_4_ps" in figures:
         figures["static_phase_error_ps"] = figures["neutral_offset_4_ps"]
     else:
@@ -814,10 +880,9 @@ def main(figures, started):
     if worst:
         figures["beta_eff_error_max"] = max(worst)
 
-    # select margins at the event nearest the null at beta 1
-    nearest = min((m for m, (code, _) in enumerate(sweep + events) if code == "1111"),
-                  key=lambda m: abs(found["delays"][m] - null["null"]))
-    _, _, quarters = found["found"][nearest]
+    # select margins over the pair of realignments at beta 1 about the null, the earlier
+    # reference and its advancing step giving the smaller of each
+    quarters = [edges for m in (len(sweep), len(sweep) + 1) for edges in found["found"][m][2]]
     data = result["data"]
     reft = crossing(data, "x1.reft", half)
     r7 = crossing(data, "x1.r7", half)

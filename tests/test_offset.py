@@ -211,6 +211,41 @@ def test_injection_gain_refuses_bad_points(misalignments, steps, message):
         offset.injection_gain(misalignments, steps)
 
 
+def test_bend_of_three_points_is_the_middle_above_the_chord():
+    # a step that rises 2 ps above its chord at the middle, with the points in any order
+    misalignments = np.array([-16.0, 11.0, 57.0]) * PS
+    steps = 1.4 * misalignments - 20 * PS
+    steps[1] += 2.0 * PS
+    assert offset.response_bend(misalignments, steps) == pytest.approx(2.0 * PS, abs=1e-6 * PS)
+    order = [2, 0, 1]
+    assert offset.response_bend(misalignments[order], steps[order]) == pytest.approx(2.0 * PS,
+                                                                                     abs=1e-6 * PS)
+    steps[1] -= 5.0 * PS
+    assert offset.response_bend(misalignments, steps) == pytest.approx(-3.0 * PS, abs=1e-6 * PS)
+
+
+def test_bend_of_four_points_takes_the_one_nearest_the_middle():
+    misalignments = np.array([20.0, -20.0, 15.0, 1.0]) * PS
+    steps = 1.4 * misalignments
+    steps[3] += 1.5 * PS
+    steps[2] -= 4.0 * PS
+    assert offset.response_bend(misalignments, steps) == pytest.approx(1.5 * PS, abs=1e-6 * PS)
+    steps[[2, 3]] = steps[[3, 2]]
+    misalignments[[2, 3]] = misalignments[[3, 2]]
+    assert offset.response_bend(misalignments, steps) == pytest.approx(1.5 * PS, abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize("misalignments, steps, message", [
+    ([-20e-12, 20e-12], [0.0, 1e-12], "at least 3"),
+    ([-20e-12, 0.0, 20e-12], [0.0, math.nan, 1e-12], "not finite"),
+    ([-20e-12, 0.0, 20e-12], [0.0, 1e-12], "equal-length"),
+    ([-20e-12, -20e-12, 20e-12], [0.0, 1e-12, 2e-12], "strictly between"),
+])
+def test_bend_refuses_bad_points(misalignments, steps, message):
+    with pytest.raises(MeasureError, match=message):
+        offset.response_bend(misalignments, steps)
+
+
 def test_offset_refuses_a_vanishing_gain():
     with pytest.raises(MeasureError, match="under 0.05"):
         offset.offset_from_step(10 * PS, 0.0, 0.01)
