@@ -98,7 +98,8 @@ let tfb = -1
 let tfb_last = -1
 meas tran tfb when v(fb)=$&vh rise=1 from=$&t0 to=$&t1
 meas tran tfb_last when v(fb)=$&vh rise=16 from=$&t0 to=$&t1
-let tlo = tfb - tp/2
+* a whole period back, so an FB that follows the wrong ck edge still gives its delay
+let tlo = tfb - tp
 let tck = -1
 meas tran tck when v(ph7)=$&vh rise=1 from=$&tlo to=$&tfb
 let tsel_lo = tck - tp
