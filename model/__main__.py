@@ -33,10 +33,9 @@ def describe(fit):
 
 def describe_blocks(fit, pump):
     """Every fitted figure that the block decks gave."""
-    print("band  " + "  ".join(f"{v:.3f} V" for v in fitting.TUNING_VCTRL) + "  (MHz)")
+    print("band  VCTRL (V) and frequency (MHz) of each run")
     for band in fitting.BANDS:
-        points = dict(fit.tuning[band])
-        print(f"{band:4d}  " + "  ".join(f"{points[v] / 1e6:7.1f}" for v in fitting.TUNING_VCTRL))
+        print(f"{band:4d}  " + "  ".join(f"{v:.4f} {f / 1e6:8.3f}" for v, f in fit.tuning[band]))
     for band in fitting.BANDS:
         print(f"f_vmid_mhz_band{band} = {fit.frequency(fit.vmid, band) / 1e6:.5g}")
     print(f"vmid_v = {fit.vmid:.4f}")
@@ -226,8 +225,10 @@ def bench(args):
         print(f"lock_time_us = {figure}")
 
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    for name, seconds in spice.runs:
+    for name, seconds, count in spice.runs:
         print(f"cpu_s_{name} = {seconds:.1f}")
+        if count is not None:
+            print(f"ngspice_iterations_{name} = {count}")
     print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.1f}")
     return status
 

@@ -60,9 +60,19 @@ class Fit:
         points = sorted(self.tuning[band])
         return np.array([p[0] for p in points]), np.array([p[1] for p in points])
 
+    def _shape(self, band):
+        """Nearest band with two or more points, whose relative tuning a one-point band takes."""
+        measured = [b for b, points in self.tuning.items() if len(points) > 1]
+        if not measured:
+            raise FitError(f"no band of the {self.corner} table has two points")
+        return min(measured, key=lambda b: (abs(b - band), b))
+
     def frequency(self, vctrl, band):
         """Ring frequency, linear between table points and beyond its ends."""
         v, f = self.curve(band)
+        if v.size == 1:
+            shape = self._shape(band)
+            return f[0] * self.frequency(vctrl, shape) / self.frequency(v[0], shape)
         if vctrl <= v[0]:
             slope = (f[1] - f[0]) / (v[1] - v[0])
             return max(f[0] + slope * (vctrl - v[0]), 0.0)
@@ -73,6 +83,9 @@ class Fit:
 
     def gain(self, vctrl, band):
         v, f = self.curve(band)
+        if v.size == 1:
+            shape = self._shape(band)
+            return f[0] * self.gain(vctrl, shape) / self.frequency(v[0], shape)
         i = int(np.clip(np.searchsorted(v, vctrl) - 1, 0, len(v) - 2))
         return (f[i + 1] - f[i]) / (v[i + 1] - v[i])
 
@@ -276,14 +289,20 @@ def from_benches(corner, tuning_csv=None, pfdcp_log=None, cp_log=None, div_log=N
 # block decks of one corner
 
 BLOCK_CELLS = ("ring", "phbuf", "bias", "div", "cp", "lpf", "pfd")
-TUNING_VCTRL = (0.5, 0.85, 1.2)
+USAGE = "rusage totiter tranpoints"
 STEPS_PER_CYCLE = 50
-EDGES = 8
+VMID_EDGES = 6
+LOCK_EDGES = 8
+STOP_CYCLES = -0.05
 # KLU gives the sparse solver's periods to the printed digit in a third less time; ngspice's
-# .noise runs on the sparse solver only
-NOISE_OPTIONS = "rshunt=1e10"
+# .noise runs on the sparse solver only. Every operating point here ends in gmin stepping, and
+# noopiter goes there without the plain Newton search that fails first.
+NOISE_OPTIONS = "rshunt=1e10 noopiter"
 RING_OPTIONS = NOISE_OPTIONS + " klu"
 KVCO_SPAN_V = 0.05
+# the pump's currents change by under 0.1 % over the window, so 100 mV steps read them as well
+# as 50 mV, and each step costs a gmin search
+PUMP_LOW_V, PUMP_HIGH_V, PUMP_STEP_V = 0.5, 1.2, 0.1
 
 
 def subckt_ports(cells, name):
@@ -300,6 +319,12 @@ def instance(cells, name, label, nets):
     if unknown:
         raise FitError(f"{name} ports {unknown} have no bench connection")
     return f"{label} " + " ".join(nets[p.upper()] for p in ports) + f" {name}"
+
+
+def iterations(log):
+    """ngspice's Newton iterations of the whole run, from its last usage report, or None."""
+    found = re.findall(r"^Total iterations = (\d+)", log, re.M)
+    return int(found[-1]) if found else None
 
 
 def _children_cpu():
@@ -333,23 +358,94 @@ class Spice:
             self.cells = "".join((ROOT / "netlist" / f"{c}.spice").read_text() for c in BLOCK_CELLS)
             self.cells_from = "netlist/"
 
-    def run(self, name, body):
-        """Log of one deck in its own folder; any ngspice error raises."""
+    def deck(self, name, body):
+        """Folder of one deck, with the deck, its cells and ngspice's start-up file written."""
         folder = self.workdir / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
         (folder / "cells.spice").write_text(self.cells)
         (folder / f"{name}.sp").write_text(f"{name} deck of the model fit\n{self.header}\n"
                                            f".include cells.spice\n{body}")
+        return folder
+
+    def run(self, name, body):
+        """Log of one deck in its own folder; any ngspice error raises."""
+        head, end, tail = body.rpartition(".endc")
+        if end:
+            body = f"{head}{USAGE}\n{end}{tail}"
+        folder = self.deck(name, body)
         before = _children_cpu()
         proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
                               text=True)
         log = proc.stdout + proc.stderr
         (folder / f"{name}.log").write_text(log)
-        self.runs.append((name, _children_cpu() - before))
+        self.runs.append((name, _children_cpu() - before, iterations(log)))
         if proc.returncode or re.search(r"^\s*Error", log, re.M | re.I):
             raise FitError(f"ngspice failed in {folder / name}.sp (exit {proc.returncode})")
         return log
+
+
+class Session:
+    """One circuit loaded once into ngspice in pipe mode, for runs set from the runs before them.
+
+    Every command's output ends at an echoed marker. A line starting with Error raises, except a
+    measure that found no crossing, whose vector then keeps the value set before it.
+    """
+
+    MARK = "@@end-of-command@@"
+
+    def __init__(self, spice, name, body):
+        self.spice, self.name = spice, name
+        self.folder = spice.deck(name, body)
+        self.log = (self.folder / f"{name}.log").open("w")
+        self.before = _children_cpu()
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.command("")
+
+    def command(self, text):
+        try:
+            self.process.stdin.write(f"{text}\necho {self.MARK}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError as error:
+            raise FitError(f"ngspice stopped in {self.folder / self.name}.sp") from error
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == self.MARK:
+                break
+            if not line.rstrip().endswith(self.MARK):
+                lines.append(line)
+        else:
+            raise FitError(f"ngspice stopped in {self.folder / self.name}.sp")
+        output = "".join(lines)
+        errors = [line for line in lines if re.match(r"\s*error", line, re.I)
+                  and not re.match(r"\s*error: measure\s", line, re.I)]
+        if errors or re.search(r"no such command|unknown command", output, re.I):
+            raise FitError(f"ngspice failed in {self.folder / self.name}.sp: "
+                           f"{(errors or [output])[0].strip()}")
+        return output
+
+    def close(self):
+        count = None
+        if self.process.poll() is None:
+            try:
+                count = iterations(self.command(USAGE))
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except (BrokenPipeError, FitError):
+                pass
+        self.process.wait()
+        self.log.close()
+        self.spice.runs.append((self.name, _children_cpu() - self.before, count))
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+        return False
 
 
 def ring_bench(spice):
@@ -385,38 +481,22 @@ def ring_bench(spice):
     return "\n".join(lines) + "\n"
 
 
-def tuning_control(points, vdd, first_period=1.0e-9, edges=EDGES):
-    """One process sweeps every point, fastest first, each step from the period before it.
-
-    Every run starts from the operating point with the ring's nodes held, and the starving bias
-    then takes several cycles to settle while the ring starts, so each run prints the times of
-    its first rising edges of R0 for settled_period.
-    """
+def point_commands(band, vctrl, vdd, step, stop, edges):
+    """One run from the operating point with the ring's nodes held, then the times of R0's first
+    rising edges for settled_period, and PH7 and FB near the last of them for the divider delay."""
     half = vdd / 2
-    out = [".control", "save v(R0) v(PH7) v(FB)", f"set tprev = {first_period}"]
-    for band, vctrl in points:
-        out += [f"alter vb{k} dc = {((band >> k) & 1) * vdd}" for k in range(3)]
-        out += [f"alter vc dc = {vctrl}",
-                f"let tstep = $tprev / {STEPS_PER_CYCLE}",
-                f"let tstop = ({edges} + 1) * 1.3 * $tprev",
-                "set tstep = $&tstep", "set tstop = $&tstop",
-                "tran $tstep $tstop 0 $tstep"]
-        names = []
-        for k in range(1, edges + 1):
-            out += [f"let e{k} = -1", f"meas tran e{k} when v(R0)={half} rise={k}"]
-            names.append(f"$&e{k}")
-        out += ["let tfb = -1", "let tck = -1",
-                f"if e{edges} > e{edges - 2}",
-                f"  let tp = (e{edges} - e{edges - 2}) / 2",
-                "  set tprev = $&tp",
-                f"  meas tran tfb when v(FB)={half} rise=1 from=$&e{edges - 4}",
-                "  let tlo = tfb - tp / 2",
-                f"  meas tran tck when v(PH7)={half} rise=1 from=$&tlo to=$&tfb",
-                "end",
-                f'echo "point {band} {vctrl} $&tck $&tfb {" ".join(names)}"',
-                "destroy all"]
-    out += [".endc", ".end"]
-    return "\n".join(out) + "\n"
+    out = [f"alter vb{k} dc = {((band >> k) & 1) * vdd}" for k in range(3)]
+    out += [f"alter vc dc = {vctrl:.4f}", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}"]
+    for k in range(1, edges + 1):
+        out += [f"let e{k} = -1", f"meas tran e{k} when v(R0)={half} rise={k}"]
+    out += ["let tfb = -1", "let tck = -1",
+            f"meas tran tfb when v(FB)={half} rise=1 from=$&e{edges - 4}",
+            f"let tlo = tfb - (e{edges} - e{edges - 2}) / 4",
+            f"meas tran tck when v(PH7)={half} rise=1 from=$&tlo to=$&tfb",
+            f'echo "point {band} {vctrl:.4f} $&tck $&tfb '
+            + " ".join(f"$&e{k}" for k in range(1, edges + 1)) + '"',
+            "destroy all"]
+    return "\n".join(out)
 
 
 def settled_period(edges):
@@ -453,25 +533,141 @@ def parse_points(log, points):
     return found
 
 
-def measure_tuning(spice, vmid):
-    """Tuning table of every band, refined around 625 MHz in the lock band, and the FB delay."""
-    circuit = ring_bench(spice).replace("vm VMID 0 0.85", f"vm VMID 0 {vmid:.4f}")
-    points = [(b, v) for b in reversed(BANDS) for v in reversed(TUNING_VCTRL)]
-    found = parse_points(spice.run("tuning", circuit + tuning_control(points, spice.vdd)), points)
-    tuning = {b: sorted((v, found[(b, v)][0]) for v in TUNING_VCTRL) for b in BANDS}
+class RingSweep:
+    """Tuning points of the ring deck in one session, each run as short as its edges need.
 
-    # two more points 50 mV either side of 625 MHz, for the gain and the divider delay there
-    trial = Fit(corner=spice.corner, vdd=spice.vdd, vmid=vmid, tuning=tuning)
-    band, v625 = trial.lock_band()
-    extra = [(band, round(v625 + s * KVCO_SPAN_V, 4)) for s in (1, -1)]
-    period = 1 / trial.f_out
-    control = tuning_control(extra, spice.vdd, period)
-    found.update(parse_points(spice.run("lockband", circuit + control), extra))
-    tuning[band] = sorted(tuning[band] + [(v, found[(band, v)][0]) for _, v in extra])
-    delays = [found[p][1] for p in extra if found[p][1] is not None]
+    A run's time step is a fiftieth of a period known to be no longer than the point's, and its
+    stop follows the last wanted edge. A point whose run ended before that edge, or whose period
+    came out under fifty steps, is run again from what it gave.
+    """
+
+    def __init__(self, session, vdd, vmid):
+        self.session, self.vdd, self.vmid = session, vdd, vmid
+        self.runs = 0
+        session.command("save v(r0) v(ph7) v(fb)")
+
+    def point(self, band, vctrl, edges, period_low, period_high):
+        """(frequency, FB delay or None, period) of band at vctrl."""
+        step = period_low / STEPS_PER_CYCLE
+        stop = (edges + STOP_CYCLES) * period_high
+        vctrl = round(vctrl, 4)
+        for _ in range(3):
+            self.runs += 1
+            output = self.session.command(point_commands(band, vctrl, self.vdd, step, stop, edges))
+            try:
+                frequency, delay = parse_points(output, [(band, vctrl)])[(band, vctrl)]
+            except FitError:
+                stop *= 1.5
+                continue
+            if 1 / frequency >= STEPS_PER_CYCLE * step * 0.99:
+                return frequency, delay, 1 / frequency
+            step = 1 / frequency / STEPS_PER_CYCLE
+            stop = (edges + STOP_CYCLES) / frequency
+        raise FitError(f"ring deck: no settled frequency at band {band}, {vctrl} V")
+
+
+def measure_tuning(spice, vmid):
+    """Tuning table for the band search and the lock band, and the FB delay near 625 MHz.
+
+    Every band is run at VMID, fastest first, each run's period bounded from the bands before
+    it. Of the two bands on either side of 625 MHz at VMID, the one whose first guess of VCTRL
+    lies nearer VMID gets two points KVCO_SPAN_V either side of 625 MHz. The other is run once
+    at the same distance from VMID on its own side, and only if it reaches 625 MHz there does it
+    take the two points instead.
+    """
+    circuit = ring_bench(spice).replace("vm VMID 0 0.85", f"vm VMID 0 {vmid:.4f}")
+    guess = provisional(spice.corner)
+    f_out = guess.f_out
+    tuning = {}
+    with Session(spice, "tuning", circuit + ".end\n") as session:
+        sweep = RingSweep(session, spice.vdd, round(vmid, 4))
+
+        # every band at VMID, each run's period bounded by the step between the two before it
+        first = 1 / guess.frequency(vmid, BANDS[-1])
+        low, high = 0.88 * first, 1.02 * first
+        periods = []
+        for band in reversed(BANDS):
+            frequency, _, period = sweep.point(band, vmid, VMID_EDGES, low, high)
+            tuning[band] = [(round(vmid, 4), frequency)]
+            periods.append(period)
+            excess = periods[-1] / periods[-2] - 1 if len(periods) > 1 else None
+            low = period * (1 + 0.95 * excess if excess else 1)
+            high = period * (1 + 1.5 * excess + 0.02 if excess else 1.12)
+
+        # the bands either side of 625 MHz, the nearer at VMID first
+        at_vmid = {band: points[0][1] for band, points in tuning.items()}
+        slow = [b for b in BANDS if at_vmid[b] < f_out]
+        fast = [b for b in BANDS if at_vmid[b] >= f_out]
+        sides = ([max(slow)] if slow else []) + ([min(fast)] if fast else [])
+        gain = RELEASE1[spice.corner]["kvco"]
+        sides.sort(key=lambda b: abs(f_out - at_vmid[b]))
+        band = sides[0]
+        delays = lock_points(sweep, tuning, band, vmid + (f_out - at_vmid[band]) / gain, gain,
+                             f_out)
+        if len(sides) > 1:
+            other = sides[1]
+            trial = Fit(corner=spice.corner, vdd=spice.vdd, vmid=vmid, tuning=tuning)
+            if other_reaches(sweep, tuning, trial, band, other, gain):
+                trial = Fit(corner=spice.corner, vdd=spice.vdd, vmid=vmid, tuning=tuning)
+                delays = lock_points(sweep, tuning, other, trial.vctrl_for(f_out, other), gain,
+                                     f_out)
+        print(f"tuning: {sweep.runs} runs for {sum(len(p) for p in tuning.values())} points",
+              file=sys.stderr)
+    return tuning, delays
+
+
+def other_reaches(sweep, tuning, trial, band, other, gain):
+    """Whether other reaches 625 MHz at least as near VMID as band does, from one run of other
+    at band's distance from VMID on other's own side, which is added to tuning."""
+    vmid, f_out, (low, high) = trial.vmid, trial.f_out, trial.window
+    f_vmid = next(f for v, f in tuning[other] if abs(v - sweep.vmid) < 1e-4)
+    reach = trial.vctrl_for(f_out, band)
+    if reach is not None and low <= reach <= high:
+        distance = abs(reach - vmid)
+    else:
+        distance = max(vmid - low, high - vmid)
+    mirror = min(max(vmid + distance if f_vmid < f_out else vmid - distance, low), high)
+    extreme = f_vmid + 1.5 * gain * (mirror - vmid)
+    if mirror < vmid:
+        bounds = (1 / f_vmid, 1 / max(extreme, 0.5 * f_vmid))
+    else:
+        bounds = (1 / extreme, 1 / f_vmid)
+    frequency, _, _ = sweep.point(other, mirror, VMID_EDGES, *bounds)
+    tuning[other] = sorted(tuning[other] + [(round(mirror, 4), frequency)])
+    return frequency >= f_out if f_vmid < f_out else frequency <= f_out
+
+
+def lock_points(sweep, tuning, band, centre, gain, f_out):
+    """Two points of band KVCO_SPAN_V either side of 625 MHz, added to tuning; FB delay there.
+
+    The pair is centred on a first guess. Where 625 MHz falls outside it, the pair is run once
+    more about its own secant, which then replaces it.
+    """
+    v_vmid, f_vmid = next(p for p in tuning[band] if abs(p[0] - sweep.vmid) < 1e-4)
+    for _ in range(2):
+        points, delays = [], []
+        estimate = f_vmid + gain * (centre + KVCO_SPAN_V - v_vmid)
+        period_low, period_high = 0.96 / estimate, 1.06 / estimate
+        for v in (centre + KVCO_SPAN_V, centre - KVCO_SPAN_V):
+            frequency, delay, period = sweep.point(band, v, LOCK_EDGES, period_low, period_high)
+            points.append((round(v, 4), frequency))
+            if delay is not None:
+                delays.append(delay)
+
+            # the second run is bounded by the secant from VMID, the gain nearest the pair
+            if abs(v - v_vmid) > 0.01:
+                gain = (f_vmid - frequency) / (v_vmid - v)
+            step = 2 * KVCO_SPAN_V * gain / frequency
+            period_low, period_high = period * (1 + 0.8 * step), period * (1 + 1.5 * step + 0.02)
+        (v_high, f_high), (v_low, f_low) = points
+        if f_low <= f_out <= f_high:
+            break
+        gain = (f_high - f_low) / (v_high - v_low)
+        centre = v_low + (f_out - f_low) / gain
+    tuning[band] = sorted(tuning[band] + points)
     if not delays:
         raise FitError("ring deck: no FB edge after PH7 near 625 MHz")
-    return tuning, float(np.mean(delays))
+    return float(np.mean(delays))
 
 
 def cp_deck(spice, vctrl_lock):
@@ -494,12 +690,15 @@ def cp_deck(spice, vctrl_lock):
              f"vforce VCTRL 0 {vctrl_lock:.4f}",
              "* the held node's current as a voltage, for .noise",
              "hsense NOISE 0 vforce 1",
-             "vnin NIN 0 dc 0 ac 1", "rnin NIN 0 1k"]
+             "vnin NIN 0 dc 0 ac 1", "rnin NIN 0 1k", ".option noopiter"]
 
     # detector with coincident edges, both pump switches on until its reset
-    lines += [instance(cells, "pfd", "xpfd", {"REF": "PREF", "FB": "PFB", "REFOK": "VDD",
+    # Its own supply stays at 0 V until the transient, because its latches otherwise cost every
+    # point of the sweeps a longer Newton search.
+    lines += [instance(cells, "pfd", "xpfd", {"REF": "PREF", "FB": "PFB", "REFOK": "VDDPFD",
                                               "UP": "PUP", "UPB": "PUPB", "DN": "PDN",
-                                              "DNB": "PDNB", "VDD": "VDD", "VSS": "0"}),
+                                              "DNB": "PDNB", "VDD": "VDDPFD", "VSS": "0"}),
+              "vddpfd VDDPFD 0 0",
               "vpref PREFD 0 pulse(0 {vdd} 1n 50p 50p 3.2n 6.4n)",
               "vpfb PFBD 0 pulse(0 {vdd} 1n 50p 50p 3.2n 6.4n)",
               "rpref PREFD PREF 200", "rpfb PFBD PFB 200",
@@ -512,13 +711,13 @@ def cp_deck(spice, vctrl_lock):
         'echo "cp vmid_v $&vmid_v"',
         f"alter vup dc = {spice.vdd}",
         "alter vupb dc = 0",
-        "dc vforce 0.5 1.2 0.05",
+        f"dc vforce {PUMP_LOW_V} {PUMP_HIGH_V} {PUMP_STEP_V}",
         "let up = i(vforce)",
         'echo "cp up $&up"',
         "destroy all",
         "alter vup dc = 0", f"alter vupb dc = {spice.vdd}",
         f"alter vdn dc = {spice.vdd}", "alter vdnb dc = 0",
-        "dc vforce 0.5 1.2 0.05",
+        f"dc vforce {PUMP_LOW_V} {PUMP_HIGH_V} {PUMP_STEP_V}",
         "let dn = -i(vforce)",
         'echo "cp dn $&dn"',
         "destroy all",
@@ -533,6 +732,7 @@ def cp_deck(spice, vctrl_lock):
         "destroy all",
         "alter vup dc = 0", f"alter vupb dc = {spice.vdd}",
         "alter vdn dc = 0", f"alter vdnb dc = {spice.vdd}",
+        f"alter vddpfd dc = {spice.vdd}",
         "tran 5p 4n",
         "let tr = -1", "let tf = -1",
         f"meas tran tr when v(PUP)={half} rise=1 td=0.5n",
@@ -566,7 +766,7 @@ def measure_vmid(spice):
 
 def measure_pump(spice, vctrl_lock):
     log = spice.run("pump", cp_deck(spice, vctrl_lock))
-    window = np.round(np.arange(0.5, 1.2001, 0.05), 3)
+    window = np.round(np.arange(PUMP_LOW_V, PUMP_HIGH_V + 1e-4, PUMP_STEP_V), 3)
     up, down = _vector(log, "up"), _vector(log, "dn")
     if up.size != window.size or down.size != window.size:
         raise FitError("cp deck: the window sweep has the wrong length")

@@ -12,7 +12,11 @@ from .fit import NOISE_OPTIONS, RING_OPTIONS, FitError, Spice, instance
 KICK_C = 2e-15
 KICK_WIDTH_S = 10e-12
 KICKS = 20
-CYCLES_PER_KICK = 4
+CYCLES_PER_KICK = 2
+KICK_SHARE = 0.05
+SKIP_CYCLES = 1.0
+PERIOD_CYCLES = 4
+TAIL_CYCLES = 3.2
 STEPS_PER_CYCLE = 100
 SETTLE_CYCLES = 12
 NOISE_POINTS = 8
@@ -50,10 +54,15 @@ def ring_circuit(cells, vdd, band, vctrl, vmid, held=False):
 
 
 def kick_times(period, kicks=KICKS):
-    """Kicks CYCLES_PER_KICK and a golden share of a cycle apart, which spreads them over the
-    cycle even where the ring's period is a few per cent off the one given."""
+    """Kicks CYCLES_PER_KICK and KICK_SHARE of a cycle apart, so that twenty of them step once
+    round the cycle in order.
+
+    The period is the fit's, and the kick deck's ring runs a few tenths of a per cent off it,
+    without the divider. A scattered order such as the golden share then stacks kicks on a few
+    phases, while this one only stretches or shrinks its sweep by about 40 times that error.
+    """
     start = SETTLE_CYCLES * period
-    spacing = CYCLES_PER_KICK + (math.sqrt(5) - 1) / 2
+    spacing = CYCLES_PER_KICK + KICK_SHARE
     return [start + (k * spacing + 0.5) * period for k in range(kicks)]
 
 
@@ -65,15 +74,16 @@ def deck(cells, vdd, band, vctrl, vmid, kicks, stop, step):
     points = ["0 0"]
     for t in kicks:
         points += [f"{t:.6e} 0", f"{t + 1e-12:.6e} {amplitude:.6e}",
-                   f"{t + KICK_WIDTH_S + 1e-12:.6e} {amplitude:.6e}",
-                   f"{t + KICK_WIDTH_S + 2e-12:.6e} 0"]
+                   f"{t + KICK_WIDTH_S:.6e} {amplitude:.6e}",
+                   f"{t + KICK_WIDTH_S + 1e-12:.6e} 0"]
     if kicks:
         lines.append(f"ikick 0 R0 pwl({' '.join(points)})")
     pattern = (1, 1, 0, 0, 0, 0, 1, 1)
     lines.append(".ic " + " ".join(f"v(R{k})={vdd * bit}" for k, bit in enumerate(pattern)))
+    nodes = " ".join(f"v(R{k})" for k in range(8))
     lines += [f".option {RING_OPTIONS}", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-              "wrdata ring.txt " + " ".join(f"v(R{k})" for k in range(8)), ".endc", ".end"]
+              f"save {nodes}", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+              f"wrdata ring.txt {nodes}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -83,42 +93,55 @@ def crossings(t, v, level, rising):
     return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
-def without_drift(edges, before):
-    """Edges less the starving bias's settling, a decaying period change fitted before the kicks.
+def without_drift(edges, before, after=None):
+    """Edges less the starving bias's settling, a period change of two decaying terms fitted to
+    the periods before the kicks and, given after, to those after the last kick has settled.
 
     The ring starts from an operating point, and its period still creeps by a few tenths of a
     picosecond a cycle when the kicks start, which would read as part of the first kicks' steps.
+    The ring's own start settles within a few cycles and the bias far slower. At ss_hot the slow
+    term outlasts the settling time, and only the periods after the kicks show where it ends.
     """
-    early = edges[edges < before]
-    periods = np.diff(early[2:])
-    n = np.arange(periods.size)
+    index = np.arange(edges.size, dtype=float)
+    chosen = (index >= 2)[1:] & (edges[1:] < before)
+    if after is not None:
+        chosen |= edges[:-1] > after
+    periods = np.diff(edges)[chosen]
+    n = index[:-1][chosen] - 2
     best = None
-    for r in np.linspace(0.5, 0.97, 236):
-        basis = np.vstack([np.ones_like(periods), r**n]).T
-        coefficients = np.linalg.lstsq(basis, periods, rcond=None)[0]
-        error = float(np.sum((basis @ coefficients - periods) ** 2))
-        if best is None or error < best[0]:
-            best = (error, r, coefficients[1])
-    _, r, amplitude = best
-    index = np.arange(edges.size) - 3.0
-    creep = amplitude * (1 - r ** np.clip(index + 1, 0, None)) / (1 - r)
-    return edges - np.where(index >= 0, creep, 0.0)
+    for fast in np.linspace(0.3, 0.7, 41):
+        for slow in np.linspace(0.72, 0.97, 51):
+            basis = np.vstack([np.ones_like(periods), fast**n, slow**n]).T
+            coefficients = np.linalg.lstsq(basis, periods, rcond=None)[0]
+            error = float(np.sum((basis @ coefficients - periods) ** 2))
+            if best is None or error < best[0]:
+                best = (error, fast, slow, coefficients[1], coefficients[2])
+    _, fast, slow, a_fast, a_slow = best
+    count = np.clip(index - 2, 0, None)
+    creep = (a_fast * (1 - fast**count) / (1 - fast) + a_slow * (1 - slow**count) / (1 - slow))
+    return edges - np.where(index >= 3, creep, 0.0)
 
 
-def kick_steps(edges, kicks, period):
+def kick_steps(edges, kicks, period, times=None):
     """Time shift of the edges at each kick, from one period and one offset between kicks.
 
     Edges are counted in order, since a kick moves them but adds none. The edges of the first
-    cycle and a half after a kick are left out while the ring's amplitude recovers, and those
-    before the last four cycles of the settling time, while the starving bias settles.
+    cycle after a kick are left out while the ring's amplitude recovers, and those before the
+    last four cycles of the settling time, while the starving bias settles. Between kicks one
+    clean edge gives the offset, and the period comes from the four cycles before the first kick
+    and those after the last. Edges are sorted between kicks by their simulated times, which the
+    creep's removal would otherwise move across a kick.
     """
-    bounds = [kicks[0] - CYCLES_PER_KICK * period] + list(kicks) + [math.inf]
+    times = edges if times is None else np.asarray(times)
+    bounds = [kicks[0] - PERIOD_CYCLES * period] + list(kicks) + [math.inf]
     index = np.arange(edges.size, dtype=float)
     counts, segments = [], []
     for k in range(len(bounds) - 1):
-        chosen = (edges > bounds[k] + (1.5 * period if k else 0.0)) & (edges < bounds[k + 1])
-        if np.count_nonzero(chosen) < 2:
-            raise FitError(f"isf: under two clean edges after kick {k}")
+        skip = SKIP_CYCLES * period if k else 0.0
+        chosen = (times > bounds[k] + skip) & (times < bounds[k + 1])
+        needed = 2 if k in (0, len(bounds) - 2) else 1
+        if np.count_nonzero(chosen) < needed:
+            raise FitError(f"isf: under {needed} clean edges after kick {k}")
         counts.append(index[chosen])
         segments.append(edges[chosen])
     n = np.concatenate([c - c.mean() for c in counts])
@@ -132,7 +155,7 @@ def measure_isf(spice, band, vctrl, vmid, f_ring):
     """Phase step per charge (rad/C) at the kicks' phases, and the node voltages of one cycle."""
     period = 1 / f_ring
     kicks = kick_times(period)
-    stop = kicks[-1] + (CYCLES_PER_KICK + 0.5) * period
+    stop = kicks[-1] + (SKIP_CYCLES + TAIL_CYCLES) * period
     spice.run("isf", deck(spice.cells, spice.vdd, band, vctrl, vmid, kicks, stop,
                           period / STEPS_PER_CYCLE))
     data = np.loadtxt(spice.workdir / "isf" / "ring.txt", skiprows=1)
@@ -152,7 +175,8 @@ def measure_isf(spice, band, vctrl, vmid, f_ring):
     # both edge directions give one step each; their mean is the kick's
     steps = []
     for edges in (rising, falling):
-        step, slope = kick_steps(without_drift(edges, kicks[0]), kicks, measured)
+        settled = without_drift(edges, kicks[0], kicks[-1] + SKIP_CYCLES * measured)
+        step, slope = kick_steps(settled, kicks, measured, edges)
         steps.append(step)
     step = 0.5 * (steps[0] + steps[1])
     scatter = 0.5 * np.abs(steps[0] - steps[1])
@@ -230,11 +254,13 @@ def ring_inputs(isf, noise, f_ring, nodes=8):
     flicker = np.clip(low - white, 0.0, None) * FLICKER_HZ
     gamma = np.interp(isf["bias_phases"], isf["phases"], isf["sensitivity"], period=1.0)
     referred = noise["bias"] / noise["nb_per_v"] ** 2
+
+    # the kicks' own mean weights twice a stretch of the cycle that two kicks share
+    cycle = np.interp(np.arange(72) / 72, isf["phases"], isf["sensitivity"], period=1.0)
     return dict(ring_white_rad2hz=nodes * float(np.mean(gamma**2 * white)),
                 ring_flicker_rad2hz2=nodes * float(np.mean(gamma * np.sqrt(flicker))) ** 2,
                 bias_frequency_hz=[float(x) for x in f], bias_v2hz=[float(x) for x in referred],
-                isf_rms=float(np.sqrt(np.mean(isf["sensitivity"] ** 2))),
-                isf_dc=float(np.mean(isf["sensitivity"])),
+                isf_rms=float(np.sqrt(np.mean(cycle**2))), isf_dc=float(np.mean(cycle)),
                 node_white_a2hz=float(np.mean(white)),
                 node_flicker_corner_hz=float(np.mean(flicker) / np.mean(white)))
 

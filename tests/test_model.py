@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -257,6 +258,21 @@ def test_isf_deck_connects_every_ring_port():
     assert "ikick 0 R0 pwl(" in text
 
 
+def test_kick_pulses_carry_the_kick_charge_at_their_times():
+    from model import isf
+    kicks = isf.kick_times(1.6e-9, kicks=3)
+    assert kicks == pytest.approx(1.6e-9 * (isf.SETTLE_CYCLES + np.array([0.5, 2.55, 4.6])))
+    text = isf.deck(block_cells(), 1.8, 1, 0.665, 0.85, kicks, 30e-9, 16e-12)
+    pwl = re.search(r"^ikick 0 R0 pwl\((.*)\)$", text, re.M).group(1)
+    values = np.array([float(x) for x in pwl.split()]).reshape(-1, 2)
+    t, i = values[:, 0], values[:, 1]
+    assert np.all(np.diff(t) > 0)
+    for kick in kicks:
+        inside = (t >= kick) & (t <= kick + 20e-12)
+        assert np.trapezoid(i[inside], t[inside]) == pytest.approx(isf.KICK_C, rel=1e-6)
+    assert np.trapezoid(i, t) == pytest.approx(3 * isf.KICK_C, rel=1e-6)
+
+
 def test_instance_refuses_an_unconnected_port():
     with pytest.raises(fitting.FitError):
         fitting.instance(block_cells(), "lpf", "xlpf", {"VCTRL": "VCTRL", "VSS": "0"})
@@ -284,6 +300,14 @@ def test_kick_steps_need_edges_between_kicks():
     edges = period * np.arange(int(kicks[-1] / period) + 2)
     with pytest.raises(fitting.FitError):
         isf.kick_steps(edges, kicks, period)
+
+    # one clean edge between two kicks is enough, none is not
+    edges = period * np.arange(int(kicks[-1] / period) + 8)
+    steps, _ = isf.kick_steps(edges, kicks, period)
+    assert steps == pytest.approx([0.0] * 4, abs=1e-18)
+    late = kicks[1] + isf.SKIP_CYCLES * period
+    with pytest.raises(fitting.FitError):
+        isf.kick_steps(edges[(edges < late) | (edges > kicks[2])], kicks, period)
 
 
 def test_settled_period_known_answer():
@@ -337,5 +361,228 @@ def test_kick_steps_survive_the_settling_creep():
         edges[edges > t] += shift
     raw, _ = isf.kick_steps(edges, kicks, period)
     assert abs(raw[0] - shifts[0]) > 5e-12
-    steps, _ = isf.kick_steps(isf.without_drift(edges, kicks[0]), kicks, period)
+    steps, _ = isf.kick_steps(isf.without_drift(edges, kicks[0]), kicks, period, edges)
     assert steps == pytest.approx(shifts, abs=0.02e-12)
+
+
+def test_kick_steps_follow_a_creep_that_outlasts_the_settling():
+    from model import isf
+    period = 1.6e-9
+    kicks = isf.kick_times(period, kicks=6)
+    periods = period - 10e-12 * 0.5 ** np.arange(60) - 30e-12 * 0.85 ** np.arange(60)
+    edges = np.concatenate([[0.2e-9], 0.2e-9 + np.cumsum(periods)])
+    edges += np.random.default_rng(2).normal(0.0, 0.02e-12, edges.size)
+    shifts = [0.3e-12, -1.1e-12, 0.0, 2.0e-12, -0.5e-12, 0.7e-12]
+    for t, shift in zip(kicks, shifts):
+        edges[edges > t] += shift
+    after = kicks[-1] + isf.SKIP_CYCLES * period
+    before_only, _ = isf.kick_steps(isf.without_drift(edges, kicks[0]), kicks, period, edges)
+    assert np.max(np.abs(before_only - shifts)) > 0.2e-12
+    steps, _ = isf.kick_steps(isf.without_drift(edges, kicks[0], after), kicks, period, edges)
+    assert steps == pytest.approx(shifts, abs=0.03e-12)
+
+
+# tuning sweep of the model bench
+
+class FakeRing:
+    """Stands in for the ring deck's session: answers each point's run with the first rising
+    edges of R0 that fall before its stop, for a tuning surface with a settling creep."""
+
+    def __init__(self, surface, vdd=1.8):
+        self.surface, self.vdd = surface, vdd
+        self.runs, self.steps = [], []
+
+    def command(self, text):
+        if not text.startswith("alter vb0"):
+            return ""
+        values = dict(re.findall(r"^alter (v\w+) dc = (\S+)$", text, re.M))
+        band = sum(1 << k for k in range(3) if float(values[f"vb{k}"]) > self.vdd / 2)
+        vctrl = float(values["vc"])
+        step, stop = (float(x) for x in re.search(r"^tran (\S+) (\S+)", text, re.M).groups())
+        edges = int(re.findall(r"rise=(\d+)", text)[-1 if "v(PH7)" not in text else -3])
+        period = 1 / self.surface(band, vctrl)
+        self.runs.append((band, round(vctrl, 4)))
+        self.steps.append(period / step)
+        times = 0.95 * period + np.cumsum(
+            np.concatenate([[0.0], period * (1 - 0.03 * 0.6 ** np.arange(edges - 1))]))
+        shown = [f"{t:.6e}" if t <= stop else "-1" for t in times]
+        tfb = times[-3] + 0.1 * period
+        return (f"point {band} {vctrl:.4f} {tfb - 80e-12:.6e} {tfb:.6e} {' '.join(shown)}\n"
+                if tfb <= stop else f"point {band} {vctrl:.4f} -1 -1 {' '.join(shown)}\n")
+
+
+class FakeSpice:
+    corner, vdd = "tt", 1.8
+    cells = None
+
+
+def sweep_with(monkeypatch, surface, vmid=0.8506):
+    ring = FakeRing(surface)
+
+    class Session:
+        def __init__(self, spice, name, body):
+            assert name == "tuning" and "xdiv " in body
+
+        def __enter__(self):
+            return ring
+
+        def __exit__(self, *exc):
+            return False
+
+    monkeypatch.setattr(fitting, "Session", Session)
+    spice = FakeSpice()
+    spice.cells = block_cells()
+    tuning, delay = fitting.measure_tuning(spice, vmid)
+    return fitting.Fit(corner="tt", vdd=1.8, vmid=vmid, tuning=tuning), delay, ring
+
+
+def curved(centres, gains):
+    return lambda band, v: centres[band] + gains[band] * (v - 0.85) - 150e6 * (v - 0.85) ** 2
+
+
+TT_CENTRES = [555e6, 654e6, 743e6, 821e6, 895e6, 956e6, 1013e6, 1062e6]
+
+
+def test_sweep_runs_every_band_at_vmid_and_the_lock_band_about_625_mhz(monkeypatch):
+    surface = curved(TT_CENTRES, [180e6, 280e6, 300e6, 300e6, 280e6, 260e6, 240e6, 220e6])
+    fit, delay, ring = sweep_with(monkeypatch, surface)
+    for band in fitting.BANDS:
+        assert fit.frequency(0.8506, band) == pytest.approx(surface(band, 0.8506), rel=2e-3)
+    band, v625 = fit.lock_band()
+    assert band == 1
+    assert surface(1, v625) == pytest.approx(625e6, rel=1e-3)
+    pair = [v for v, _ in fit.tuning[1] if abs(v - 0.8506) > 1e-4]
+    assert len(pair) == 2 and min(pair) < v625 < max(pair)
+    assert max(pair) - min(pair) == pytest.approx(2 * fitting.KVCO_SPAN_V, abs=2e-4)
+
+    # band 0 run once at the lock band's distance above VMID, where it stays under 625 MHz
+    assert [v for v, _ in fit.tuning[0]] == pytest.approx([0.8506, 0.8506 + (0.8506 - v625)],
+                                                          abs=2e-4)
+    assert all(len(fit.tuning[b]) == 1 for b in range(2, 8))
+    assert delay == pytest.approx(80e-12, rel=1e-3)
+    assert min(ring.steps) >= 0.99 * fitting.STEPS_PER_CYCLE
+    assert len(ring.runs) <= 13
+
+
+def test_sweep_takes_the_other_band_where_it_reaches_625_mhz_nearer_vmid(monkeypatch):
+    centres = [610e6, 640e6] + TT_CENTRES[2:]
+    gains = [400e6, 100e6, 300e6, 300e6, 280e6, 260e6, 240e6, 220e6]
+    surface = lambda band, v: centres[band] + gains[band] * (v - 0.8506)
+    fit, _, _ = sweep_with(monkeypatch, surface)
+    band, v625 = fit.lock_band()
+    assert band == 0
+    assert v625 == pytest.approx(0.8506 + 15 / 400, abs=1e-3)
+    assert fit.kvco() == pytest.approx(400e6, rel=1e-2)
+
+    # and in the other order, band 1 the steeper
+    gains[0], gains[1] = 100e6, 400e6
+    centres[0], centres[1] = 600e6, 640e6
+    fit, _, _ = sweep_with(monkeypatch, surface)
+    assert fit.lock_band()[0] == 1
+    assert fit.kvco() == pytest.approx(400e6, rel=1e-2)
+
+
+def test_sweep_recentres_a_pair_that_misses_625_mhz(monkeypatch):
+    gains = [180e6, 120e6, 300e6, 300e6, 280e6, 260e6, 240e6, 220e6]
+    surface = lambda band, v: TT_CENTRES[band] + gains[band] * (v - 0.8506)
+    fit, _, ring = sweep_with(monkeypatch, surface)
+    band, v625 = fit.lock_band()
+    assert band == 1
+    assert v625 == pytest.approx(0.8506 - 29e6 / 120e6, abs=1e-3)
+    assert fit.kvco() == pytest.approx(120e6, rel=1e-3)
+    assert len([run for run in ring.runs if run[0] == 1]) == 5
+    assert len(fit.tuning[1]) == 3
+
+
+def test_sweep_runs_a_point_again_when_its_run_ended_early(monkeypatch):
+    surface = curved(TT_CENTRES, [180e6, 280e6, 300e6, 300e6, 280e6, 260e6, 240e6, 220e6])
+    real = fitting.provisional
+
+    def slow(corner):
+        fit = real(corner)
+        return fitting.Fit(**{**fit.__dict__, "tuning": {
+            b: [(v, 1.6 * f) for v, f in points] for b, points in fit.tuning.items()}})
+
+    monkeypatch.setattr(fitting, "provisional", slow)
+    fit, _, ring = sweep_with(monkeypatch, surface)
+    assert ring.runs[0] == ring.runs[1] == (7, 0.8506)
+    assert fit.frequency(0.8506, 7) == pytest.approx(surface(7, 0.8506), rel=2e-3)
+
+
+def test_one_point_bands_take_the_nearest_measured_bands_tuning():
+    tuning = {0: [(0.85, 500e6)], 1: [(0.7, 600e6), (0.85, 640e6), (1.0, 670e6)],
+              2: [(0.85, 800e6)], 3: [(0.85, 900e6)], 4: [(0.6, 900e6), (1.0, 1100e6)]}
+    fit = fitting.Fit(corner="tt", vdd=1.8, vmid=0.85, tuning=tuning)
+    assert fit.frequency(0.85, 2) == pytest.approx(800e6)
+    assert fit.frequency(0.7, 0) == pytest.approx(500e6 * 600 / 640)
+    assert fit.gain(0.9, 0) == pytest.approx(500e6 / 640e6 * 30e6 / 0.15)
+    assert fit.frequency(0.7, 2) == pytest.approx(800e6 * 600 / 640)
+    assert fit.frequency(1.0, 3) == pytest.approx(900e6 * 1100 / 1025)
+    assert fit.vctrl_for(625e6, 0) is None
+    assert fit.lock_band() == (1, pytest.approx(0.7 + 0.15 * 25 / 40))
+    with pytest.raises(fitting.FitError):
+        fitting.Fit(corner="tt", vdd=1.8, tuning={0: [(0.85, 5e8)]}).frequency(0.7, 0)
+
+
+def rc_session(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* no device models\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    spice = fitting.Spice("tt", tmp_path)
+    body = "v1 a 0 pulse(0 1 0 10p 10p 2n 4n)\nr1 a b 1k\nc1 b 0 1p\n.end\n"
+    return spice, fitting.Session(spice, "rc", body)
+
+
+def test_session_answers_each_command_and_keeps_its_log(tmp_path, monkeypatch):
+    spice, session = rc_session(tmp_path, monkeypatch)
+    with session:
+        session.command("save v(b)\ntran 10p 3n")
+        output = session.command("let t1 = -1\nmeas tran t1 when v(b)=0.5 rise=1\n"
+                                 'echo "t1 $&t1"')
+        assert float(re.search(r"^t1 (\S+)$", output, re.M).group(1)) == pytest.approx(
+            math.log(2) * 1e-9, rel=1e-2)
+
+        # a measure that finds no crossing leaves the value set before it
+        output = session.command("let t2 = -1\nmeas tran t2 when v(b)=0.5 rise=5\n"
+                                 'echo "t2 $&t2"')
+        assert re.search(r"^t2 -1$", output, re.M)
+        session.command("alter r1 = 2k\ntran 10p 3n\nmeas tran t1 when v(b)=0.5 rise=1")
+        output = session.command('echo "t1 $&t1"')
+        assert float(output.split()[-1]) == pytest.approx(2 * math.log(2) * 1e-9, rel=1e-2)
+    assert [name for name, _, _ in spice.runs] == ["rc"]
+    assert spice.runs[0][2] > 0
+    assert "t2 -1" in (tmp_path / "rc" / "rc.log").read_text()
+
+
+def test_session_fails_on_an_ngspice_error(tmp_path, monkeypatch):
+    _, session = rc_session(tmp_path, monkeypatch)
+    with session:
+        with pytest.raises(fitting.FitError):
+            session.command("tran 10p 3n\nlet x = nosuchvector + 1")
+        with pytest.raises(fitting.FitError):
+            session.command("nosuchcommand 1 2")
+        with pytest.raises(fitting.FitError):
+            session.command("quit")
+        with pytest.raises(fitting.FitError):
+            session.command("tran 10p 3n")
+
+
+def test_ring_terms_weigh_the_cycle_not_the_kicks():
+    from model import isf
+    uniform = np.arange(24) / 24
+    extra = np.array([0.05, 0.06, 0.07, 0.08])
+    phases = np.sort(np.concatenate([uniform, extra]))
+    sensitivity = 3e12 * np.sin(2 * np.pi * phases) + 1e12
+    kicks = dict(phases=phases, sensitivity=sensitivity, bias_phases=np.arange(8) / 8)
+    frequency = np.array([1e5, 1e6, 1e9])
+    noise = dict(frequency=frequency, spectra=np.full((8, 3), 2e-23), bias=np.full(3, 1e-12),
+                 nb_per_v=0.05)
+    terms = isf.ring_inputs(kicks, noise, 625e6)
+    assert terms["isf_dc"] == pytest.approx(1e12, rel=1e-2)
+    assert terms["isf_rms"] == pytest.approx(math.sqrt(1e24 + 4.5e24), rel=1e-2)
+    assert np.mean(sensitivity) > 1.15e12
+    assert terms["ring_white_rad2hz"] == pytest.approx(8 * (1e24 + 4.5e24) * 2e-23, rel=1e-6)
+    assert terms["ring_flicker_rad2hz2"] == 0
+    assert terms["bias_v2hz"] == pytest.approx([4e-10] * 3)
