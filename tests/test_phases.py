@@ -1,5 +1,6 @@
+import math
 import re
-import struct
+import shutil
 import sys
 from pathlib import Path
 
@@ -177,12 +178,13 @@ def pulse_fields(line):
 
 @pytest.mark.parametrize("high", [False, True])
 @pytest.mark.parametrize("rise_ps", [0, 150, 3300, 6300])
-def test_reference_keeps_its_level_until_an_edge_of_the_other_direction(high, rise_ps):
-    start, other, delay, edge, _, width, period = pulse_fields(
-        phases.reference_source(high, rise_ps * PS, VDD))
+@pytest.mark.parametrize("now_ns", [0.0, 37.3])
+def test_reference_holds_its_level_until_an_edge_of_the_other_direction(high, rise_ps, now_ns):
+    now = now_ns * 1e-9
+    start, other, delay, edge, _, width, period = phases.reference_wave(rise_ps * PS, now, high, VDD)
     assert (start, other) == ((VDD, 0.0) if high else (0.0, VDD))
     first = delay + edge / 2
-    assert first >= 0.2e-9
+    assert now + 0.2e-9 <= first < now + 0.2e-9 + phases.T_REF
     assert width + edge == pytest.approx(period / 2)
     # rises, at the 50 % point, stay on the requested phase
     rise = first + (period / 2 if high else 0.0)
@@ -190,17 +192,19 @@ def test_reference_keeps_its_level_until_an_edge_of_the_other_direction(high, ri
                                                                  abs=1e-9)
 
 
-def test_control_source_toggles_either_way():
-    assert "dc 1.8" in phases.control_source("inj1", 1, VDD)
-    rising = phases.control_source("inj1", 0, VDD, 2e-9)
-    falling = phases.control_source("inj1", 1, VDD, 2e-9)
-    assert "pwl(0 0 2.000000e-09 0 2.100000e-09 1.8)" in rising
-    assert "pwl(0 1.8 2.000000e-09 1.8 2.100000e-09 0)" in falling
-    assert rising.splitlines()[1] == "rinj1 inj1_drv inj1 1000"
+def test_control_source_is_a_pwl_the_run_may_alter():
+    assert phases.control_source("inj1", 1, VDD).splitlines() == ["vinj1 inj1_drv 0 pwl(0 1.8)",
+                                                                   "rinj1 inj1_drv inj1 1000"]
+    assert "pwl(0 0)" in phases.control_source("inj0", 0, VDD)
+
+
+def test_switch_wave_toggles_once_either_way():
+    assert phases.switch_wave(0, 2e-9, VDD) == pytest.approx([0, 0, 2e-9, 0, 2.1e-9, VDD])
+    assert phases.switch_wave(1, 2e-9, VDD) == pytest.approx([0, VDD, 2e-9, VDD, 2.1e-9, 0])
 
 
 @pytest.mark.parametrize("at_least_ps", [0, 350, 3150, 3200, 3250, 5000, 9599, 9601])
-def test_snapshot_time_keeps_clear_of_reference_edges(at_least_ps):
+def test_pause_keeps_clear_of_reference_edges(at_least_ps):
     rise = 1e-9
     stop = phases.align_stop(rise, at_least_ps * PS)
     assert stop >= at_least_ps * PS
@@ -244,6 +248,51 @@ def test_frequency_needs_enough_edges():
         phases.frequency({"time": t, "v(ph0)": v}, VDD / 2, 4e-9, 1)
 
 
+def test_window_starts_at_the_first_edge_from_its_start():
+    edges = 1e-9 + np.concatenate([[0.0], np.cumsum([1590, 1600, 1610, 1620, 1630, 1640]) * PS])
+    found, first, last = phases.window_after(edges, edges[1] - 1 * PS)
+    assert (first, last) == (edges[1], edges[5])
+    assert found == pytest.approx(4 / ((1600 + 1610 + 1620 + 1630) * PS))
+    assert phases.window_after(edges, edges[1])[1] == edges[1]
+    assert phases.window_after(edges, edges[2] + 1 * PS) is None
+
+
+@pytest.mark.parametrize("size", [8e6, -3e6])
+def test_start_estimate_finds_the_end_of_a_decay_either_way(size):
+    ratio = math.exp(-6.4 / 3.1)
+    final = 625e6
+    first, second = final + size, final + size * ratio
+    assert phases.start_estimate(first, second, ratio) == pytest.approx(final, abs=1.0)
+    # a ratio 20 % high moves the estimate by a small share of the decay
+    assert abs(phases.start_estimate(first, second, 1.2 * ratio) - final) < 0.05 * abs(size)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_lag_share_and_delay_invert_each_other(corner):
+    tau, amplitude, _ = phases.LAG[corner]
+    assert phases.lag_left(0.0, tau, amplitude) == pytest.approx(amplitude)
+    assert phases.lag_left(tau, tau, amplitude) == pytest.approx(amplitude / math.e)
+    assert phases.lag_left(-1e-9, tau, amplitude) == pytest.approx(amplitude)
+    for share in (0.5, 0.1, 0.002):
+        delay = phases.lag_delay(share, tau, amplitude)
+        assert phases.lag_left(delay, tau, amplitude) == pytest.approx(share)
+    assert phases.lag_delay(0.95, tau, amplitude) == 0.0
+    with pytest.raises(BenchError, match="positive"):
+        phases.lag_delay(0.0, tau, amplitude)
+
+
+def test_slow_corner_waits_longer():
+    assert (phases.lag_delay(0.01, *phases.LAG["ss_hot"][:2])
+            > 2 * phases.lag_delay(0.01, *phases.LAG["tt"][:2]))
+
+
+@pytest.mark.parametrize("before", [600e6, 650e6])
+def test_lag_correction_recovers_the_settled_frequency(before):
+    settled, share = 625e6, 0.2
+    found = settled - share * (settled - before)
+    assert phases.lag_corrected(found, before, share) == pytest.approx(settled, abs=1e-3)
+
+
 @pytest.mark.parametrize("offset_ps", [-300, -40, 0, 53, 250])
 def test_placement_reads_reft_against_the_last_select_pulse(offset_ps):
     pulses = [(3.1e-9 + k * phases.T_REF, 830 * PS) for k in range(3)]
@@ -255,6 +304,18 @@ def test_placement_reads_reft_against_the_last_select_pulse(offset_ps):
     offset, fall = phases.placement(data, VDD / 2)
     assert offset == pytest.approx(offset_ps * PS, abs=0.01 * PS)
     assert fall == pytest.approx(pulses[-1][0] + 830 * PS, abs=0.01 * PS)
+
+
+def test_placements_read_every_pulse_after_a_time():
+    pulses = [(3.1e-9 + k * phases.T_REF, 830 * PS) for k in range(3)]
+    t, select = square(pulses, 20e-9)
+    offsets = [90, 60, 75]
+    reft_rises = [start + 415 * PS + offset * PS for (start, _), offset in zip(pulses, offsets)]
+    _, reft = square([(rise, phases.T_REF / 2) for rise in reft_rises], 20e-9)
+    data = {"time": t, f"v({phases.SELECT})": select, f"v({phases.REFT})": reft}
+    found, windows = phases.placements(data, VDD / 2, after=pulses[1][0] - 1e-9)
+    assert found == pytest.approx([60 * PS, 75 * PS], abs=0.01 * PS)
+    assert len(windows) == 2
 
 
 def test_placement_needs_a_select_pulse():
@@ -277,55 +338,98 @@ def test_servo_steps_with_the_gain_then_with_the_secant():
         0.7401 + 0.7e6 / gain)
 
 
-def raw_file(path, names, row):
-    header = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
-    header += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
-    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + struct.pack(f"<{len(names)}d", *row))
-
-
-def test_snapshot_leaves_out_the_bench_driven_nodes(tmp_path):
-    names = ["time", "v(ph0)", "v(x1.xring.s0)", "v(vctrl)", "v(ref_drv)", "v(vdd)", "i(vsup)",
-             "v(x1.n#branch)", "v(ref_in)"]
-    raw_file(tmp_path / "free1.raw", names, [50e-9, 1.7, 0.1, 0.74, 1.8, 1.8, -1e-3, 0.0, 1.79])
-    path, values = phases.snapshot(tmp_path, "free1", VDD)
-    assert path.read_text().splitlines() == [".ic v(ph0)=1.7", ".ic v(x1.xring.s0)=0.1",
-                                             ".ic v(ref_in)=1.79"]
-    assert values["v(ref_in)"] == pytest.approx(1.79)
-    assert not (tmp_path / "free1.raw").exists()
-
-
-def test_snapshot_refuses_a_node_off_the_rails(tmp_path):
-    raw_file(tmp_path / "free1.raw", ["time", "v(ph0)", "v(x1.a)"], [50e-9, 1.7, 3.1])
-    with pytest.raises(BenchError, match="ends at"):
-        phases.snapshot(tmp_path, "free1", VDD)
-
-
-def test_deck_from_a_snapshot_switches_injection_on(tmp_path):
+def test_deck_kicks_the_ring_with_every_control_alterable(tmp_path):
     setup = dict(header=tmp_path / "h.spice", netlist=tmp_path / "c.spice", vdd=VDD, band=5,
-                 max_step=16 * PS, reset_release=2e-9)
-    run = dict(name="inject", vctrl=0.7403, high=True, rise=1.5e-9, stop=40e-9, save=["v(ph0)"],
-               snapshot=tmp_path / "free2.ic", inject=(0, 3e-9))
-    text = phases.deck(setup, run)
-    assert f".include {tmp_path / 'free2.ic'}" in text
-    assert ".ic v(x1.r0)" not in text
-    assert "vvctrl vctrl 0 dc 0.7403" in text
-    assert "vband2 band2_drv 0 dc 1.8" in text and "vband1 band1_drv 0 dc 0" in text
-    assert "vinj1 inj1_drv 0 pwl(0 0 3.000000e-09 0" in text
-    assert "vinj0 inj0_drv 0 pwl(0 0 3.000000e-09 0" in text
-    assert "vinj2 inj2_drv 0 dc 0" in text
-    assert "vrstb rstb_drv 0 dc 1.8" in text
-    assert "vref ref_drv 0 pulse(1.8 0 " in text
-    assert "tran 1.6000e-11 4.000000e-08 0 1.6000e-11" in text
-    assert "write inject.raw" not in text
-
-
-def test_first_deck_kicks_the_ring_and_releases_the_divider(tmp_path):
-    setup = dict(header=tmp_path / "h.spice", netlist=tmp_path / "c.spice", vdd=VDD, band=1,
-                 max_step=16 * PS, reset_release=2e-9)
-    run = dict(name="free0", vctrl=0.74, high=False, rise=1e-9, stop=25.6e-9, save=["v(ph0)"], keep=True)
-    text = phases.deck(setup, run)
+                 vctrl=0.7403, rise=1e-9, reset_release=2e-9)
+    text = phases.deck(setup)
     assert ".ic v(x1.r0)=1.8 v(x1.r1)=0" in text
+    assert "vvctrl vctrl 0 pwl(0 0.7403)" in text
+    assert "vband2 band2_drv 0 pwl(0 1.8)" in text and "vband1 band1_drv 0 pwl(0 0)" in text
+    assert "vinj1 inj1_drv 0 pwl(0 0)" in text and "vinj0 inj0_drv 0 pwl(0 0)" in text
     assert "vrstb rstb_drv 0 pwl(0 0 2.000000e-09 0" in text
-    assert "vinj1 inj1_drv 0 dc 0" in text
-    assert "write free0.raw" in text
+    assert pulse_fields(text.split("vref ")[1].splitlines()[0])[2] == pytest.approx(0.95e-9)
+    assert ".control" not in text and text.rstrip().endswith(".end")
+
+
+# the ngspice session, on a small RC deck
+
+RC_DECK = """* session test
+vin a 0 pwl(0 1)
+r1 a b 1k
+c1 b 0 1p
+vref ref_drv 0 pulse(0 1.8 1e-9 1e-10 1e-10 3.1e-9 6.4e-9)
+rref ref_drv ref_in 50
+.end
+"""
+
+
+@pytest.fixture
+def rc_session(tmp_path, monkeypatch):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    monkeypatch.setattr(phases, "SAVE", ["v(a)", "v(b)", "v(ref_in)"])
+    session = phases.Session(tmp_path, "rc", RC_DECK, 10e-12, 100e-9)
+    yield session
+    session.close()
+
+
+def test_session_runs_on_after_an_alter(rc_session):
+    rc_session.advance(5e-9)
+    data = rc_session.read(["v(b)"])
+    assert data["time"][-1] == pytest.approx(5e-9, abs=11e-12)
+    assert data["v(b)"][-1] == pytest.approx(1.0, abs=1e-3)
+    rc_session.alter("vin", "pwl", [0, 1, 5.1e-9, 1, 5.2e-9, 2])
+    rc_session.advance(20e-9)
+    data = rc_session.read(["v(a)", "v(b)"])
+    assert data["v(a)"][-1] == pytest.approx(2.0)
+    assert data["v(b)"][-1] == pytest.approx(2.0, abs=1e-3)
+    assert data["v(b)"][np.searchsorted(data["time"], 4.9e-9)] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_session_moves_the_reference_without_a_glitch(rc_session):
+    rc_session.advance(2.5e-9)
+    assert rc_session.read(["v(ref_in)"])["v(ref_in)"][-1] > 0.9
+    rc_session.alter("vref", "pulse", phases.reference_wave(1e-9 + 500 * PS, rc_session.now, True, VDD))
+    rc_session.advance(20e-9)
+    data = rc_session.read(["v(ref_in)"])
+    rises = measure.crossings(data["time"], data["v(ref_in)"], 0.9)
+    falls = measure.crossings(data["time"], data["v(ref_in)"], 0.9, rising=False)
+    # the high level stretches once, then every edge keeps the new phase
+    assert rises == pytest.approx([1.05e-9, 1.5e-9 + T_REF, 1.5e-9 + 2 * T_REF], abs=2 * PS)
+    assert falls[0] == pytest.approx(1.5e-9 + T_REF / 2, abs=2 * PS)
+
+
+def test_session_cpu_is_counted(rc_session):
+    rc_session.advance(50e-9)
+    assert rc_session.close() >= 0.0
+    assert "Transient timepoints" in (rc_session.workdir / "rc.log").read_text()
+
+
+def test_session_fails_on_a_missing_include(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    with pytest.raises(BenchError, match="ngspice"):
+        session = phases.Session(tmp_path, "bad", "* bad\n.include /nonexistent/file.spice\n.end\n",
+                                 10e-12, 100e-9)
+        session.advance(1e-9)
+        session.read(["v(a)"])
+
+
+def test_session_refuses_to_pass_its_end(rc_session):
+    with pytest.raises(BenchError, match="pass its end"):
+        rc_session.advance(200e-9)
+
+
+def test_every_corner_has_a_start_and_a_lag():
+    assert set(phases.START) == set(phases.LAG) == {"tt", "ss_hot", "ff_cold"}
+    assert set(phases.EMPHASIS) <= set(phases.LAG)
+    assert phases.SLOWEST in phases.LAG
+    for corner, (band, volts, gain, lead) in phases.START.items():
+        assert 0 <= band <= 7 and 0.5 <= volts <= 1.2 and gain > 0 and abs(lead) < 50
+        tau, amplitude, kick = phases.LAG[corner]
+        assert tau <= phases.LAG[phases.SLOWEST][0] and 0 < amplitude < 1 and 0 < kick < 0.05
+    for corner, (tau, amplitude) in phases.EMPHASIS.items():
+        # the emphasised step leaves less lag than the plain one at every delay
+        plain_tau, plain_amplitude, _ = phases.LAG[corner]
+        for delay in (0.0, 3e-9, 10e-9):
+            assert phases.lag_left(delay, tau, amplitude) < phases.lag_left(delay, plain_tau, plain_amplitude)
