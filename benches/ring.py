@@ -26,8 +26,19 @@ MID_WINDOW = 0.85
 STEPS_PER_CYCLE = 50
 SETTLE = 1.5e-9
 PERIODS = 4
-FIRST_PERIOD = 0.7e-9
-SLOWDOWN = 1.6
+# band 7 at 1.2 V runs at 1.5 GHz at ff_cold and at 860 MHz at ss_hot, so the first point steps for
+# the one and stops for the other
+FIRST_PERIOD = 0.6e-9
+FIRST_EXPECT = 1.2e-9
+
+# a run first stops 5.9 expected periods after SETTLE, where the fifth cycle's edges are in and
+# most reads have ended, and only a run that needs more grows by a quarter period at a time. Each
+# stop and resume adds about eight short time points, which move the edges after it by a few
+# tenths of a picosecond, so a read rarely sees one before its last edge.
+STOP_PERIODS = PERIODS + 1.9
+EXTEND = 0.25
+RUN_LIMIT = 34
+MAX_EXTENSIONS = int((RUN_LIMIT - STOP_PERIODS) / EXTEND) + 1
 
 # control window and the search's count window (rtl/sequencer.sv)
 WINDOW = (0.5, 1.2)
@@ -43,7 +54,6 @@ EXTREMES = {
 }
 HOLD_PAIR = ("cold_low", "hot_high")
 HOLD_VCTRL = (WINDOW[0], MID_WINDOW, WINDOW[1])
-MAX_PASSES = 8
 REPEAT_PCT = 0.1
 
 
@@ -140,73 +150,171 @@ def bench_circuit(vdd, has_bias, has_div):
     return "\n".join(lines) + "\n"
 
 
-def point_block(band, vctrl, vdd, steps):
-    """Control lines that run one point and echo its times, from the period in tprev."""
+def point_key(band, vctrl):
+    """Name of a point in the control language."""
+    return f"b{band}v{round(vctrl * 1000)}"
+
+
+def read_lines(vdd):
+    """Measures of one point's read, and `short` set while an edge of it is still missing."""
     half = vdd / 2
+    return [
+        *(f"let {name} = -1" for name in ("t1", "t2", "tr1", "tr2", "tf1", "tf2")),
+        f"meas tran t1 when v(R0)={half} rise=2 td={SETTLE}",
+        f"meas tran t2 when v(R0)={half} rise={2 + PERIODS} td={SETTLE}",
+        f"meas tran tr1 when v(R0)={0.2 * vdd} rise={1 + PERIODS} td={SETTLE}",
+        "if tr1 > 0", f"  meas tran tr2 when v(R0)={0.8 * vdd} rise=1 td=$&tr1", "end",
+        f"meas tran tf1 when v(R0)={0.8 * vdd} fall={1 + PERIODS} td={SETTLE}",
+        "if tf1 > 0", f"  meas tran tf2 when v(R0)={0.2 * vdd} fall=1 td=$&tf1", "end",
+        "let short = 0",
+        "if t1 <= 0 or t2 <= t1 or tr1 <= 0 or tr2 <= tr1 or tf1 <= 0 or tf2 <= tf1",
+        "  let short = 1",
+        "end",
+        "let tnow = time[length(time) - 1]",
+        "if tnow >= tlast - tstep",
+        "  let short = 0",
+        "end",
+    ]
+
+
+def point_block(band, vctrl, vdd, steps, period, expect, key=False):
+    """Control lines that run one point and echo its times. The step follows the expression
+    period, a period no longer than the point's own, and the run ends once the read is in, which
+    takes one stop for a point of the period expect. The period goes to p_KEY, and with key the
+    frequency goes to f_KEY and the point is skipped where have_KEY says that it has run."""
     bits = [(band >> k) & 1 for k in range(3)]
+    name = point_key(band, vctrl)
+    read = read_lines(vdd)
     out = [
         f"alter vb2 dc = {bits[2] * vdd}",
         f"alter vb1 dc = {bits[1] * vdd}",
         f"alter vb0 dc = {bits[0] * vdd}",
         f"alter vc dc = {vctrl}",
-        f"let tstep = $tprev / {steps}",
-        f"let tstop = {SETTLE} + {PERIODS + 3} * {SLOWDOWN} * $tprev",
+        f"let pstep = {period}",
+        f"let pexp = {expect}",
+        "if pexp < pstep",
+        "  let pexp = pstep",
+        "end",
+        f"let tstep = pstep / {steps}",
+        f"let tend = {SETTLE} + {STOP_PERIODS} * pexp",
+        f"let tlast = {SETTLE} + {RUN_LIMIT} * pexp",
         "set tstep = $&tstep",
-        "set tstop = $&tstop",
+        "set tlast = $&tlast",
+        "stop when time > $&tend",
+        "tran $tstep $tlast 0 $tstep",
+        *read,
+        "let extensions = 0",
+        "while short > 0",
+        f"  let tend = tend + {EXTEND} * pexp",
+        "  delete all",
+        "  stop when time > $&tend",
+        "  resume",
+        *("  " + line for line in read),
+        "  let extensions = extensions + 1",
+        f"  if extensions >= {MAX_EXTENSIONS}",
+        "    let short = 0",
+        "  end",
+        "end",
+        "delete all",
+        f'echo "extensions {band} {vctrl} $&extensions"',
+        "let ir = 0",
+        f"let p_{name} = -1",
     ]
-    # a point slower than expected gets one more run, three times as long
-    for attempt in range(2):
-        if attempt:
-            out += ["if t2 <= t1", "let tstop = 3 * tstop", "set tstop = $&tstop", "destroy all"]
-        out += [
-            "tran $tstep $tstop 0 $tstep",
-            "let t1 = -1",
-            "let t2 = -1",
-            "let ir = 0",
-            f"meas tran t1 when v(R0)={half} rise=2 td={SETTLE}",
-            f"meas tran t2 when v(R0)={half} rise={2 + PERIODS} td={SETTLE}",
-            "let tr1 = -1", "let tr2 = -1", "let tf1 = -1", "let tf2 = -1",
-            f"meas tran tr1 when v(R0)={0.2 * vdd} rise={1 + PERIODS} td={SETTLE}",
-            f"meas tran tr2 when v(R0)={0.8 * vdd} rise=1 td=$&tr1",
-            f"meas tran tf1 when v(R0)={0.8 * vdd} fall={1 + PERIODS} td={SETTLE}",
-            f"meas tran tf2 when v(R0)={0.2 * vdd} fall=1 td=$&tf1",
-        ]
-        if attempt:
-            out.append("end")
+    if key:
+        out.append(f"let f_{name} = -1")
     out += [
         "if t2 > t1",
         "  meas tran ir avg i(vddr) from=t1 to=t2",
-        f"  let tp = (t2 - t1) / {PERIODS}",
-        "  set tprev = $&tp",
-        "end",
+        f"  let p_{name} = (t2 - t1) / {PERIODS}",
+    ]
+    if key:
+        out.append(f"  let f_{name} = 1 / p_{name}")
+    out.append("end")
+    if key:
+        out.append(f"let have_{name} = 1")
+    out += [
         f'echo "point {band} {vctrl} $&t1 $&t2 $&ir $&tr1 $&tr2 $&tf1 $&tf2"',
         "destroy all",
     ]
+    if key:
+        out = [f"if have_{name} eq 0"] + ["  " + line for line in out] + ["end"]
     return out
 
 
+def operating_guess(context, band, vctrl):
+    """.nodeset lines of the corner's operating point at one point, from a run of its own. Every
+    point's run starts from an operating point, which takes about 200 Newton iterations from
+    nothing and about 20 from this guess, with the same solution."""
+    vdd = context["vdd"]
+    bits = [(band >> k) & 1 for k in range(3)]
+    control = [".control", *(f"alter vb{k} dc = {bits[k] * vdd}" for k in range(3)),
+               f"alter vc dc = {vctrl}", "tran 1p 1p", "wrnodev guess.ic", ".endc", ".end"]
+    rundir = context["workdir"] / "ring_guess"
+    run_deck(rundir, f"ring operating point\n{context['header']}{context['netlist']}"
+                     f"{bench_circuit(vdd, context['has_bias'], context['has_div'])}"
+                     + "\n".join(control) + "\n")
+    lines = []
+    for line in (rundir / "guess.ic").read_text().splitlines():
+        match = re.match(r"^\s*\.ic\s+v\(([^)#]+)\)\s*=\s*(\S+)\s*$", line, re.I)
+        if match:
+            value = float(match.group(2))
+            if not math.isfinite(value):
+                raise SystemExit(f"ring: the operating point has {match.group(1)} at {value}")
+            lines.append(f".nodeset v({match.group(1)})={value:.9g}")
+    if not any(line.lower().startswith(".nodeset v(r0)") for line in lines):
+        raise SystemExit(f"ring: no ring node in {rundir / 'guess.ic'}")
+    return "\n".join(lines) + "\n"
+
+
+def sweep_periods(points, index):
+    """Expressions of the step period and the expected period of the sweep's point at index.
+
+    Within a band the step follows the point before, which runs faster, and the first point of a
+    band follows the first point of the band before, the fastest point run so far that is faster
+    than it. The expected period scales the point before by the ratio that the band before showed
+    for the same step."""
+    band, vctrl = points[index]
+    order = []
+    for b, _ in points[:index]:
+        if b not in order:
+            order.append(b)
+    above = [b for b in order if b != band]
+
+    def period(b, v):
+        return f"p_{point_key(b, v)}"
+
+    if index == 0:
+        return repr(FIRST_PERIOD), repr(FIRST_EXPECT)
+    if points[index - 1][0] != band:
+        if not above:
+            return repr(FIRST_PERIOD), repr(FIRST_EXPECT)
+        step = period(above[-1], vctrl)
+        if len(above) < 2:
+            return step, step
+        return step, f"{step} * {step} / {period(above[-2], vctrl)}"
+    previous = points[index - 1][1]
+    step = period(band, previous)
+    if not above:
+        return step, step
+    return step, f"{step} * {period(above[-1], vctrl)} / {period(above[-1], previous)}"
+
+
 def control(points, vdd, steps):
-    """One ngspice process sweeps every point, fastest first, so the step of each run follows
-    the period of the run before it."""
-    out = [".control", "save v(R0) i(vddr)", f"set tprev = {FIRST_PERIOD}"]
-    for band, vctrl in points:
-        out += point_block(band, vctrl, vdd, steps)
-    out += [".endc", ".end"]
-    return "\n".join(out) + "\n"
-
-
-def extreme_control(requests, vdd, steps):
-    """Points of one extreme, each with the step that the sweep gave it at the corner."""
+    """One ngspice process sweeps every point, fastest first, so that each step follows a point
+    that has run already."""
+    # a vector made after a run goes with that run's plot at destroy, so the periods that later
+    # points read are made before the first run
     out = [".control", "save v(R0) i(vddr)"]
-    for band, vctrl, period in requests:
-        out.append(f"set tprev = {period!r}")
-        out += point_block(band, vctrl, vdd, steps)
-    out += [".endc", ".end"]
+    out += [f"let p_{point_key(*point)} = -1" for point in points]
+    for index, (band, vctrl) in enumerate(points):
+        out += point_block(band, vctrl, vdd, steps, *sweep_periods(points, index))
+    out += ["rusage all", ".endc", ".end"]
     return "\n".join(out) + "\n"
 
 
-def parse(log, points, vdd):
-    """Frequency and ring power of every point; a missing or failed point raises."""
+def parse_points(log, vdd):
+    """Frequency, ring power and edge times of every point in a log that has them; a point with
+    edge times but no supply current, or with broken edge times, raises."""
     found = {}
     for match in re.finditer(r"^point (\d+) (\S+)((?: \S+){7})\s*$", log, re.M):
         band, vctrl = int(match.group(1)), float(match.group(2))
@@ -219,6 +327,12 @@ def parse(log, points, vdd):
             raise SystemExit(f"ring: no edge times at band {band}, vctrl {vctrl}")
         period = (t2 - t1) / PERIODS
         found[(band, vctrl)] = (1e-6 / period, -ir * vdd * 1e3, tr2 - tr1, tf2 - tf1)
+    return found
+
+
+def parse(log, points, vdd):
+    """Frequency and ring power of every point; a missing or failed point raises."""
+    found = parse_points(log, vdd)
     missing = [p for p in points if p not in found]
     if missing:
         raise SystemExit(f"ring: no frequency at {len(missing)} points, first {missing[0]}")
@@ -376,6 +490,43 @@ def vctrl_for(curve, target=TARGET_MHZ):
     return v1 + x
 
 
+def hold_vctrl_needed(known, target=TARGET_MHZ):
+    """The control voltage of HOLD_VCTRL still to be measured before vctrl_from can place target
+    on a band's curve, from {V: MHz} of the points measured, or None.
+
+    vctrl_for takes the chord of the nearer pair where target lies beyond the points, so the third
+    point is needed only where target lies inside them."""
+    low, mid, high = HOLD_VCTRL
+    if mid not in known:
+        return mid
+    if known[mid] > target:
+        if low not in known:
+            return low
+        if known[low] > target or high in known:
+            return None
+        return high
+    if high not in known:
+        return high
+    if known[high] < target or low in known:
+        return None
+    return low
+
+
+def vctrl_from(known, target=TARGET_MHZ):
+    """VCTRL at which target falls on a band's curve, from {V: MHz} at HOLD_VCTRL: vctrl_for on
+    all three points, or the chord that it would take where target lies beyond a pair. Raises
+    ValueError where a point is missing or the points do not rise."""
+    needed = hold_vctrl_needed(known, target)
+    if needed is not None:
+        raise ValueError(f"the curve has no point at {needed} V")
+    if len(known) == 3:
+        return vctrl_for(sorted(known.items()), target)
+    (v0, f0), (v1, f1) = sorted(known.items())
+    if not all(math.isfinite(x) for x in (f0, f1)) or not f0 < f1:
+        raise ValueError(f"tuning curve does not rise: {sorted(known.items())!r}")
+    return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+
+
 def window_margin_mv(vctrl):
     """Distance in mV from a control voltage to the nearer edge of the window, negative outside."""
     return 1e3 * min(vctrl - WINDOW[0], WINDOW[1] - vctrl)
@@ -406,14 +557,15 @@ def band_hold(vmid_freqs, curves):
     """Figures of the band picked at each extreme of HOLD_PAIR and held at the other.
 
     vmid_freqs maps an extreme to its frequencies at VMID by band, curves maps (extreme, band)
-    to its three-point tuning curve. The margin is left out where the search fails at either
-    extreme, because no band is then held. Returns figures, picks and notes."""
+    to its tuning curve at HOLD_VCTRL, [(V, MHz)], with the points that vctrl_from needs. The
+    margin is left out where the search fails at either extreme, because no band is then held.
+    Returns figures, picks and notes."""
     picks, notes = search_picks(vmid_freqs)
     result = {f"hold_band_{extreme}": band for extreme, band in picks.items()}
     result["hold_search_failures"] = len(HOLD_PAIR) - len(picks)
     margins = []
     for picked, held in hold_directions(picks):
-        vctrl = vctrl_for(curves[(held, picks[picked])])
+        vctrl = vctrl_from(dict(curves.get((held, picks[picked]), [])))
         result[f"hold_vctrl_{held}_v"] = vctrl
         margins.append(window_margin_mv(vctrl))
     if len(picks) == len(HOLD_PAIR):
@@ -436,28 +588,57 @@ def child_cpu():
 
 
 def run_deck(rundir, deck):
-    """Run one deck in its own folder; returns the log, raises on an ngspice failure."""
+    """Run one deck in its own folder; returns the log, raises on an ngspice failure. A measure
+    that finds no crossing is not one, because every run measures before its read is in."""
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     (rundir / "ring.sp").write_text(deck)
     proc = subprocess.run(["ngspice", "-b", "ring.sp"], cwd=rundir, capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (rundir / "ring.log").write_text(log)
-    if proc.returncode != 0 or re.search(r"^\s*Error", log, re.M | re.I) and "point" not in log:
-        raise SystemExit(f"ring: ngspice failed (exit {proc.returncode}), see {rundir / 'ring.log'}")
+    fatal = [line for line in log.splitlines()
+             if re.search(r"^\s*error|timestep too small|singular matrix|aborted", line, re.I)
+             and not re.search(r"^\s*error: measure\s", line, re.I)]
+    if proc.returncode != 0 or fatal:
+        first = fatal[0].strip() if fatal else f"exit {proc.returncode}"
+        raise SystemExit(f"ring: ngspice failed ({first}), see {rundir / 'ring.log'}")
     return log
 
 
+def sweep_value(expression, table):
+    """Value of an expression of sweep_periods, with the periods of the sweep's table."""
+    tokens = expression.split()
+    names = tokens[::2]
+    values = []
+    for name in names:
+        match = re.fullmatch(r"p_b(\d)v(\d+)", name)
+        values.append(1e-6 / table[(int(match.group(1)), int(match.group(2)) / 1000)][0]
+                      if match else float(name))
+    value = values[0]
+    for operator, operand in zip(tokens[1::2], values[1:]):
+        if operator == "*":
+            value *= operand
+        elif operator == "/":
+            value /= operand
+        else:
+            raise ValueError(f"unreadable period expression {expression!r}")
+    return value
+
+
+def sweep_step(table, bands, vctrls, band, vctrl):
+    """The step period and the expected period that the sweep gave a point, so that a point at
+    an extreme runs with the step and stops that it had at the corner."""
+    points = [(b, v) for b in sorted(bands, reverse=True) for v in sorted(vctrls, reverse=True)]
+    if (band, vctrl) not in points:
+        period = expected_period(table, sorted(vctrls), band, vctrl)
+        return period, period
+    period, expect = sweep_periods(points, points.index((band, vctrl)))
+    return sweep_value(period, table), sweep_value(expect, table)
+
+
 def step_period(table, bands, vctrls, band, vctrl):
-    """The period from which the sweep set the step of a point, so that a point at an extreme
-    runs with the step it had at the corner."""
-    order = [(b, v) for b in reversed(bands) for v in reversed(vctrls)]
-    if (band, vctrl) not in order:
-        return expected_period(table, vctrls, band, vctrl)
-    index = order.index((band, vctrl))
-    if index == 0:
-        return FIRST_PERIOD
-    return 1e-6 / table[order[index - 1]][0]
+    """The period from which the sweep set the step of a point."""
+    return sweep_step(table, bands, vctrls, band, vctrl)[0]
 
 
 def expected_period(table, vctrls, band, vctrl):
@@ -475,9 +656,69 @@ def expected_period(table, vctrls, band, vctrl):
     return 1e-6 / freq
 
 
+def synthetic(point, fast):
+    """A frequency on the given side of the target, rising with band and control voltage, that
+    stands for a point not measured yet while a decision tree is built."""
+    band, vctrl = point
+    return TARGET_MHZ * ((1.5 if fast else 0.5) + 0.01 * band + 0.1 * vctrl)
+
+
+def walk_needed(start):
+    """The point at VMID that the search still needs, walking from band start, or None."""
+    def needed(known):
+        vmid = {b: f for (b, v), f in known.items() if v == MID_WINDOW}
+        if start not in vmid:
+            return (start, MID_WINDOW)
+        band, missing = pick_band(vmid, reach=None)
+        return None if band is not None else (missing, MID_WINDOW)
+    return needed
+
+
+def hold_needed(band):
+    """The point of band's curve that the hold figure still needs, or None."""
+    def needed(known):
+        curve = {v: f for (b, v), f in known.items() if b == band and v in HOLD_VCTRL}
+        vctrl = hold_vctrl_needed(curve)
+        return None if vctrl is None else (band, vctrl)
+    return needed
+
+
+def point_needed(point):
+    """The point itself until it is measured."""
+    return lambda known: None if point in known else point
+
+
+def decision_tree(needed, known):
+    """The points that needed asks for as a tree (point, slow, fast): the point to measure next,
+    then the subtree where its frequency comes out at or under the target and the one where it
+    comes out over. A branch that needed finds inconsistent, such as a band slower than the one
+    below, is left out."""
+    point = needed(known)
+    if point is None:
+        return None
+    branches = []
+    for fast in (False, True):
+        try:
+            branches.append(decision_tree(needed, {**known, point: synthetic(point, fast)}))
+        except ValueError:
+            branches.append(None)
+    return (point, *branches)
+
+
+def follow_tree(node, freqs):
+    """The points that a decision tree measures where the frequencies are freqs {point: MHz}."""
+    measured = []
+    while node is not None:
+        point, slow, fast = node
+        measured.append(point)
+        node = slow if 0 < freqs[point] <= TARGET_MHZ else fast
+    return measured
+
+
 class Extremes:
-    """Points at the temperature and supply extremes, measured on demand, one ngspice process
-    for each extreme and pass."""
+    """Points at the temperature and supply extremes. One ngspice process runs each extreme and
+    pass, and its control block decides from each point's frequency which point comes next, as
+    the search and the hold figure would."""
 
     def __init__(self, context, table, bands, vctrls, steps):
         self.context = context
@@ -486,36 +727,81 @@ class Extremes:
         self.vctrls = vctrls
         self.steps = steps
         self.found = {}
-        self.passes = 0
+        self.runs = 0
 
     def freq(self, extreme, band, vctrl):
         return self.found[(extreme, band, vctrl)][0]
 
-    def measure(self, wanted):
-        """Measure every (extreme, band, vctrl) of wanted that is not measured yet."""
-        todo = sorted({w for w in wanted if w not in self.found})
-        if not todo:
-            return
-        if self.passes >= MAX_PASSES:
-            raise ValueError(f"extreme points still missing after {MAX_PASSES} passes")
-        self.passes += 1
-        for extreme in EXTREMES:
-            requests = [(band, vctrl, step_period(self.table, self.bands, self.vctrls, band, vctrl))
-                        for e, band, vctrl in todo if e == extreme]
-            if requests:
-                self.run(extreme, requests)
+    def corner_period(self, band, vctrl):
+        return expected_period(self.table, self.vctrls, band, vctrl)
 
-    def run(self, extreme, requests):
+    def known(self, extreme):
+        return {(b, v): values[0] for (e, b, v), values in self.found.items() if e == extreme}
+
+    def render(self, extreme, node):
+        """Control lines of a decision tree: each point, then the branch that its frequency
+        takes against the target."""
+        if node is None:
+            return []
+        point, slow, fast = node
+        _, vdd = EXTREMES[extreme]
+        period, expect = sweep_step(self.table, self.bands, self.vctrls, *point)
+        corner = self.corner_period(*point)
+        name = point_key(*point)
+        lines = point_block(*point, vdd, self.steps, repr(period), f"{expect!r} * drift", key=True)
+        lines += [f"if f_{name} > 0", f"  let drift = 1 / (f_{name} * {corner!r})", "end"]
+        slow, fast = self.render(extreme, slow), self.render(extreme, fast)
+        target = f"{TARGET_MHZ * 1e6:.6g}"
+        if slow:
+            lines += [f"if f_{name} > 0 and f_{name} <= {target}", *("  " + line for line in slow)]
+            if fast:
+                lines += ["else", *("  " + line for line in fast)]
+            lines.append("end")
+        elif fast:
+            lines += [f"if f_{name} <= 0 or f_{name} > {target}", *("  " + line for line in fast),
+                      "end"]
+        return lines
+
+    def measure(self, extreme, needs):
+        """Run what each of needs asks for at one extreme; a point still needed after the run
+        raises."""
+        known = self.known(extreme)
+        trees = [tree for tree in (decision_tree(needed, known) for needed in needs) if tree]
+        if trees:
+            self.run(extreme, known, trees)
+        known = self.known(extreme)
+        for needed in needs:
+            point = needed(known)
+            if point is not None:
+                raise ValueError(f"no frequency at {extreme}, band {point[0]}, vctrl {point[1]}")
+
+    def run(self, extreme, known, trees):
         # each extreme has its own process, so that its .ic starts from its own supply
         context = self.context
+        lines = [line for tree in trees for line in self.render(extreme, tree)]
         temp, vdd = EXTREMES[extreme]
+        # the first point expects the drift of a point measured here before, if there is one
+        drift = 1.0
+        for point, freq in known.items():
+            drift = 1e-6 / freq / self.corner_period(*point)
+        init = [f"let drift = {drift!r}"]
+        for band in BANDS:
+            for vctrl in HOLD_VCTRL:
+                name = point_key(band, vctrl)
+                if (band, vctrl) in known:
+                    freq = known[(band, vctrl)] * 1e6
+                    init += [f"let have_{name} = 1", f"let f_{name} = {freq!r}"]
+                else:
+                    init += [f"let have_{name} = 0", f"let f_{name} = -1"]
+                init.append(f"let p_{name} = -1")
+        control = [".control", "save v(R0) i(vddr)", *init, *lines, "rusage all", ".endc", ".end"]
         deck = (f"ring bench at {temp} C and {vdd} V\n"
                 f"{extreme_header(context['header'], temp, vdd)}{context['netlist']}"
                 f"{bench_circuit(vdd, context['has_bias'], context['has_div'])}"
-                f"{extreme_control(requests, vdd, self.steps)}")
-        log = run_deck(context["workdir"] / "ring_extremes" / f"{extreme}_pass{self.passes}", deck)
-        points = [(band, vctrl) for band, vctrl, _ in requests]
-        for (band, vctrl), values in parse(log, points, vdd).items():
+                f"{context['guess']}" + "\n".join(control) + "\n")
+        self.runs += 1
+        log = run_deck(context["workdir"] / "ring_extremes" / f"{extreme}_run{self.runs}", deck)
+        for (band, vctrl), values in parse_points(log, vdd).items():
             self.found[(extreme, band, vctrl)] = values
 
 
@@ -539,12 +825,34 @@ def extreme_figures(context, table, bands, vctrls, steps, problems, notes):
         if drift_band is None:
             raise ValueError(f"band {missing} is missing from the corner's sweep")
 
-        # drift band at every extreme, and the corner's pair at the extremes searched
-        slow = [b for b in bands if corner_vmid[b] <= TARGET_MHZ]
-        pair = {drift_band} | ({slow[-1], min(slow[-1] + 1, BANDS[-1])} if slow else set())
-        wanted = [(e, drift_band, MID_WINDOW) for e in EXTREMES]
-        wanted += [(e, b, MID_WINDOW) for e in HOLD_PAIR for b in pair]
-        extremes.measure(wanted)
+        def vmid_freqs(extreme):
+            return {b: f for (b, v), f in extremes.known(extreme).items() if v == MID_WINDOW}
+
+        def search(extreme, picks):
+            try:
+                band, missing = pick_band(vmid_freqs(extreme))
+            except SearchFails:
+                return
+            if band is None:
+                raise ValueError(f"band {missing} is not measured at VMID at {extreme}")
+            picks[extreme] = band
+
+        # the search walks from the drift band at each extreme of HOLD_PAIR, and the run at the
+        # second also holds the band picked at the first, so only a pick at the second needs
+        # another run at the first
+        first, second = HOLD_PAIR
+        walk = walk_needed(drift_band)
+        picks = {}
+        extremes.measure(first, [walk])
+        search(first, picks)
+        extremes.measure(second, [walk] + ([hold_needed(picks[first])] if first in picks else []))
+        search(second, picks)
+        if second in picks:
+            extremes.measure(first, [hold_needed(picks[second])])
+        for extreme in EXTREMES:
+            if extreme not in HOLD_PAIR:
+                extremes.measure(extreme, [point_needed((drift_band, MID_WINDOW))])
+
         drift = {e: extremes.freq(e, drift_band, MID_WINDOW) for e in EXTREMES}
         result["drift_band"] = drift_band
         for extreme, freq in drift.items():
@@ -560,36 +868,20 @@ def extreme_figures(context, table, bands, vctrls, steps, problems, notes):
                     problems.append(f"the {extreme} run gives {repeat:+.3f} % against the sweep "
                                     f"at band {drift_band} and VMID")
 
-        # pairs the search compares at each extreme
-        def vmid_freqs(extreme):
-            return {b: values[0] for (e, b, v), values in extremes.found.items()
-                    if e == extreme and v == MID_WINDOW}
-
-        for _ in range(MAX_PASSES):
-            wanted = []
-            for extreme in HOLD_PAIR:
-                band, missing = pick_band(vmid_freqs(extreme), reach=None)
-                if band is None:
-                    wanted.append((extreme, missing, MID_WINDOW))
-            if not wanted:
-                break
-            extremes.measure(wanted)
-
-        # three control voltages of each band at the other extreme
         vmid = {extreme: vmid_freqs(extreme) for extreme in HOLD_PAIR}
         picks, _ = search_picks(vmid)
-        wanted = [(held, picks[picked], v) for picked, held in hold_directions(picks)
-                  for v in HOLD_VCTRL]
-        extremes.measure(wanted)
-        curves = {(held, picks[picked]): [(v, extremes.freq(held, picks[picked], v))
-                                          for v in HOLD_VCTRL]
-                  for picked, held in hold_directions(picks)}
+        curves = {}
+        for picked, held in hold_directions(picks):
+            band = picks[picked]
+            curves[(held, band)] = sorted((v, f) for (b, v), f in extremes.known(held).items()
+                                          if b == band and v in HOLD_VCTRL)
         hold, _, hold_notes = band_hold(vmid, curves)
         result.update(hold)
         notes += hold_notes
     except (ValueError, SystemExit) as error:
         problems.append(str(error).removeprefix("ring: "))
     result["extreme_points"] = len(extremes.found)
+    result["extreme_runs"] = extremes.runs
     return result
 
 
@@ -613,8 +905,9 @@ def main():
 
     # tuning sweep at the corner
     points = [(b, v) for b in reversed(bands) for v in reversed(vctrls)]
+    context["guess"] = operating_guess(context, *points[len(points) // 2])
     deck = (f"ring tuning bench\n{context['header']}{context['netlist']}"
-            f"{bench_circuit(vdd, context['has_bias'], context['has_div'])}"
+            f"{bench_circuit(vdd, context['has_bias'], context['has_div'])}{context['guess']}"
             f"{control(points, vdd, args.steps)}")
     log = run_deck(workdir / "ring", deck)
     table = parse(log, points, vdd)

@@ -277,5 +277,190 @@ def test_step_follows_the_sweep():
              for b in bands for v in vctrls}
     assert ring.step_period(table, bands, vctrls, 1, 1.2) == ring.FIRST_PERIOD
     assert ring.step_period(table, bands, vctrls, 1, 0.5) == pytest.approx(1e-6 / 720.0)
-    assert ring.step_period(table, bands, vctrls, 0, 1.2) == pytest.approx(1e-6 / 650.0)
+    # a band's first point follows the first point of the band above, which runs faster
+    assert ring.step_period(table, bands, vctrls, 0, 1.2) == pytest.approx(1e-6 / 720.0)
+    assert ring.step_period(table, bands, vctrls, 0, 0.5) == pytest.approx(1e-6 / 620.0)
     assert ring.step_period(table, bands, vctrls, 0, 0.85) == pytest.approx(1e-6 / 585.0)
+
+
+def test_sweep_steps_from_faster_points():
+    points = [(b, v) for b in (7, 6, 5) for v in (1.2, 0.85, 0.5)]
+    periods = [ring.sweep_periods(points, k) for k in range(len(points))]
+    assert periods[0] == (repr(ring.FIRST_PERIOD), repr(ring.FIRST_EXPECT))
+    assert periods[1] == ("p_b7v1200", "p_b7v1200")
+    assert periods[3] == ("p_b7v1200", "p_b7v1200")
+    assert periods[4] == ("p_b6v1200", "p_b6v1200 * p_b7v850 / p_b7v1200")
+    assert periods[5] == ("p_b6v850", "p_b6v850 * p_b7v500 / p_b7v850")
+    assert periods[6] == ("p_b6v1200", "p_b6v1200 * p_b6v1200 / p_b7v1200")
+    assert periods[8] == ("p_b5v850", "p_b5v850 * p_b6v500 / p_b6v850")
+    text = ring.control(points, 1.8, 50)
+    assert text.count("tran $tstep $tlast 0 $tstep") == len(points)
+    assert text.count("let p_b5v500 = (t2 - t1) / 4") == 1
+
+
+def test_extreme_points_repeat_the_sweeps_periods():
+    bands, vctrls = [5, 6, 7], [0.5, 0.85, 1.2]
+    table = {(b, v): (500.0 + 60.0 * b + 200.0 * v, 1.0, 1e-10, 1e-10)
+             for b in bands for v in vctrls}
+
+    def period(b, v):
+        return 1e-6 / table[(b, v)][0]
+
+    assert ring.sweep_step(table, bands, vctrls, 7, 1.2) == (ring.FIRST_PERIOD, ring.FIRST_EXPECT)
+    step, expect = ring.sweep_step(table, bands, vctrls, 6, 0.85)
+    assert step == pytest.approx(period(6, 1.2))
+    assert expect == pytest.approx(period(6, 1.2) * period(7, 0.85) / period(7, 1.2))
+    step, expect = ring.sweep_step(table, bands, vctrls, 5, 1.2)
+    assert step == pytest.approx(period(6, 1.2))
+    assert expect == pytest.approx(period(6, 1.2) ** 2 / period(7, 1.2))
+    with pytest.raises(ValueError):
+        ring.sweep_value("p_b6v1200 + p_b7v1200", table)
+
+
+def test_keyed_point_runs_once():
+    lines = ring.point_block(2, 0.85, 1.8, 50, "1.5e-09", "1.6e-09", key=True)
+    assert lines[0] == "if have_b2v850 eq 0" and lines[-1] == "end"
+    assert "  let have_b2v850 = 1" in lines
+    assert any(line.strip() == "let f_b2v850 = 1 / p_b2v850" for line in lines)
+    assert "  let pexp = 1.6e-09" in lines and "  let pstep = 1.5e-09" in lines
+
+
+@pytest.mark.parametrize("curve, needs", [
+    ({0.5: 650.0, 0.85: 700.0, 1.2: 760.0}, [0.85, 0.5]),
+    ({0.5: 560.0, 0.85: 600.0, 1.2: 640.0}, [0.85, 1.2, 0.5]),
+    ({0.5: 600.0, 0.85: 640.0, 1.2: 680.0}, [0.85, 0.5, 1.2]),
+    ({0.5: 500.0, 0.85: 550.0, 1.2: 600.0}, [0.85, 1.2]),
+])
+def test_hold_measures_only_what_the_figure_uses(curve, needs):
+    known = {}
+    while (vctrl := ring.hold_vctrl_needed(known)) is not None:
+        known[vctrl] = curve[vctrl]
+    assert list(known) == needs
+    assert ring.vctrl_from(known) == pytest.approx(ring.vctrl_for(sorted(curve.items())))
+
+
+@pytest.mark.parametrize("known", [
+    {0.85: 600.0},
+    {0.5: 520.0, 1.2: 660.0},
+    {0.5: 700.0, 0.85: 690.0},
+    {0.85: 560.0, 1.2: 550.0},
+    {0.5: 650.0, 0.85: float("nan")},
+])
+def test_hold_curve_unusable_fails(known):
+    with pytest.raises(ValueError):
+        ring.vctrl_from(known)
+
+
+def test_hold_from_a_chord():
+    vmid = {"cold_low": {1: 590.0, 2: 650.0}, "hot_high": {1: 600.0, 2: 780.0}}
+    curves = {("hot_high", 2): [(0.5, 710.0), (0.85, 780.0)],
+              ("cold_low", 1): [(0.5, 520.0), (0.85, 590.0), (1.2, 660.0)]}
+    figures, picks, notes = ring.band_hold(vmid, curves)
+    assert picks == {"cold_low": 2, "hot_high": 1}
+    assert figures["hold_vctrl_hot_high_v"] == pytest.approx(0.075)
+    assert figures["band_hold_margin_mv"] == pytest.approx(-425.0)
+
+
+def test_hold_with_a_missing_point_fails():
+    vmid = {"cold_low": {1: 590.0, 2: 650.0}, "hot_high": {1: 600.0, 2: 680.0}}
+    curves = {("hot_high", 2): [(0.5, 610.0), (0.85, 680.0)],
+              ("cold_low", 1): [(0.5, 520.0), (0.85, 590.0), (1.2, 660.0)]}
+    with pytest.raises(ValueError):
+        ring.band_hold(vmid, curves)
+    with pytest.raises(ValueError):
+        ring.band_hold(vmid, {("hot_high", 2): [(0.5, 610.0), (0.85, 680.0), (1.2, 750.0)]})
+
+
+def test_walk_tree_picks_as_the_rtl():
+    rng = random.Random(5)
+    for table in random_tables(2000, seed=17):
+        start = rng.choice(ring.BANDS)
+        tree = ring.decision_tree(ring.walk_needed(start), {})
+        freqs = {(b, ring.MID_WINDOW): f for b, f in table.items()}
+        measured = ring.follow_tree(tree, freqs)
+        assert measured[0] == (start, ring.MID_WINDOW)
+        assert len(set(measured)) == len(measured)
+        vmid = {b: table[b] for b, _ in measured}
+        try:
+            band = ring.pick_band(vmid)[0]
+        except ring.SearchFails:
+            band = None
+        assert band == rtl_search(table), (start, table)
+
+
+def test_hold_tree_measures_what_vctrl_from_needs():
+    rng = random.Random(23)
+    for _ in range(2000):
+        f0 = rng.uniform(450.0, 800.0)
+        f1 = f0 * (1 + rng.uniform(0.02, 0.2))
+        f2 = f1 * (1 + rng.uniform(0.02, 0.2))
+        curve = dict(zip(ring.HOLD_VCTRL, (f0, f1, f2)))
+        tree = ring.decision_tree(ring.hold_needed(3), {})
+        measured = ring.follow_tree(tree, {(3, v): f for v, f in curve.items()})
+        known = {v: curve[v] for _, v in measured}
+        inside = f0 <= ring.TARGET_MHZ <= f2
+        assert len(known) == (3 if inside else 2)
+        assert ring.vctrl_from(known) == pytest.approx(ring.vctrl_for(sorted(curve.items())))
+
+
+def test_tree_leaves_out_what_is_known():
+    known = {(3, 0.85): 640.0, (3, 0.5): 560.0}
+    assert ring.decision_tree(ring.hold_needed(3), known) == ((3, 1.2), None, None)
+    assert ring.decision_tree(ring.hold_needed(3), {**known, (3, 1.2): 700.0}) is None
+
+
+def corner_freq(band, vctrl):
+    return 430.0 * 1.13 ** band * (1.0 + 0.45 * (vctrl - 0.5))
+
+
+SCALES = {"cold_low": 0.86, "cold_high": 0.97, "hot_low": 1.03, "hot_high": 1.08}
+
+
+def fake_run(self, extreme, known, trees):
+    freqs = {(b, v): corner_freq(b, v) * SCALES[extreme]
+             for b in ring.BANDS for v in ring.HOLD_VCTRL}
+    for tree in trees:
+        for point in ring.follow_tree(tree, freqs):
+            self.found[(extreme, *point)] = (freqs[point], 1.0, 1e-10, 1e-10)
+    self.runs += 1
+
+
+def test_extremes_measure_what_the_figures_use(monkeypatch):
+    monkeypatch.setattr(ring.Extremes, "run", fake_run)
+    vctrls = list(ring.VCTRL_POINTS)
+    table = {(b, v): (corner_freq(b, v), 1.0, 1e-10, 1e-10) for b in ring.BANDS for v in vctrls}
+    problems, notes = [], []
+    result = ring.extreme_figures(dict(temp=27, vdd=1.8), table, list(ring.BANDS), vctrls, 50,
+                                  problems, notes)
+    assert problems == [] and notes == []
+
+    # the same figures from every band and control voltage at the extremes
+    vmid = {e: {b: corner_freq(b, 0.85) * SCALES[e] for b in ring.BANDS} for e in ring.HOLD_PAIR}
+    curves = {(e, b): [(v, corner_freq(b, v) * SCALES[e]) for v in ring.HOLD_VCTRL]
+              for e in ring.HOLD_PAIR for b in ring.BANDS}
+    expected, picks, _ = ring.band_hold(vmid, curves)
+    assert picks == {"cold_low": 3, "hot_high": 1}
+    for name, value in expected.items():
+        assert result[name] == pytest.approx(value), name
+    assert result["band_drift_pct"] == pytest.approx(100.0 * (1.08 / 0.86 - 1.0))
+    assert result["extreme_runs"] == 5
+
+    # the walks 2, 3, 4 and 2, 1, the chords of band 1 over 0.85 and 1.2 V cold and of band 3 over
+    # 0.5 and 0.85 V hot, and the drift band at the other two extremes
+    assert result["extreme_points"] == 11
+
+
+def test_extreme_point_without_frequency_is_a_problem(monkeypatch):
+    def lossy_run(self, extreme, known, trees):
+        fake_run(self, extreme, known, trees)
+        if extreme == "hot_high":
+            self.found.pop(("hot_high", 1, ring.MID_WINDOW))
+
+    monkeypatch.setattr(ring.Extremes, "run", lossy_run)
+    vctrls = list(ring.VCTRL_POINTS)
+    table = {(b, v): (corner_freq(b, v), 1.0, 1e-10, 1e-10) for b in ring.BANDS for v in vctrls}
+    problems, notes = [], []
+    result = ring.extreme_figures(dict(temp=27, vdd=1.8), table, list(ring.BANDS), vctrls, 50,
+                                  problems, notes)
+    assert len(problems) == 1 and "hot_high" in problems[0]
+    assert "band_hold_margin_mv" not in result and "band_drift_pct" not in result
