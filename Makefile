@@ -3,7 +3,7 @@ CONFIG := signoff/trellisclock.toml
 CORNERS := tt ss_hot ff_cold
 STAMP := build/.requirements
 
-.PHONY: setup sim loop-corners lock-plots test tables ring pfdcp phases injlock phases-known-answer cells logic model refstop crossings known-answer signoff clean
+.PHONY: setup sim loop-corners loop-full lock-plots test tables ring pfdcp phases injlock phases-known-answer cells logic model refstop crossings known-answer signoff clean
 
 setup: $(STAMP)
 
@@ -20,6 +20,11 @@ sim: setup
 # closed loop at every corner, about 90 CPU minutes, and its lock transients drawn into doc/
 loop-corners: setup
 	for c in $(CORNERS); do signoff sim $(CONFIG) loop --corner $$c --out build/signoff/loop_$$c || exit 1; done
+
+# outside CI: the transistor loop settled at beta 1/2 on two windows 1 us apart, then the fine
+# window, at every corner
+loop-full: setup
+	for c in $(CORNERS); do $(PYTHON) benches/loop.py --corner $$c --full --dir build/loop_full_$$c || exit 1; done
 
 lock-plots: setup
 	for c in $(CORNERS); do $(PYTHON) benches/loop.py --corner $$c --replot build/signoff/loop_$$c/spec/loop/$$c --run-name "loop sim" --plot doc/lock_transient_$$c.png || exit 1; done

@@ -6,7 +6,9 @@ requirements and the plan. Each finding below was shown with a failing case, wor
 and small behavioural recursions rather than circuit simulation, so its numbers are estimates. The
 plan was changed before the blocks were sized. A second reading of the plan later added cases R2-1 and R2-2.
 The first transistor loop was then read in the same way, with one open-loop deck of the tt ring
-and every edge of R0 to R7 tabulated, which gave findings RV-1 to RV-13.
+and every edge of R0 to R7 tabulated, which gave findings RV-1 to RV-13. Release 2 was read in
+the same way at d424cb6, with a clean-clone CI run, short scratch decks at tt and cocotb runs of
+the logic on a copy, which gave findings RV-14 to RV-27.
 The last column names the bench or run that covers each case, or the release that will bring it.
 
 .. list-table::
@@ -225,3 +227,97 @@ The last column names the bench or run that covers each case, or the release tha
        reset, and `make refstop` at tt shows the ring running, the last select pulse 20.5 ns after
        the last edge, VCTRL held within 0.05 mV, and relock in 0.53 us (beta 1) and 0.56 us (beta
        1/2) with the injection dropped in the gap as the logic does.
+   * - RV-14
+     - The search's fixed reach of 5 counts (7.8 %) sets cal_fail at ff_cold, where band 0 runs 7
+       counts fast at VMID although 625 MHz lies at 0.70 V inside the window.
+     - blocking
+     - Open. An end band outside the count's reach is acquired, and cal_fail waits for vcmon's flag
+       on that side over a count window.
+     - cocotb cases on each corner's fit; lock_time at every corner.
+   * - RV-15
+     - A reference stopped for 1 us inside a search window wraps the 8-bit count, and the search ends
+       in cal_fail. losses is never cleared, locked crosses from the DIV8 domain unsynchronised, and
+       the beta dwell is shorter than the model's settling.
+     - serious
+     - Open. A window with a stalled clk78 or REFOK low is void and repeated, losses clears once lock
+       has held, locked is synchronised and the dwell comes from the model.
+     - cocotb cases with the reference missing for 0.3, 1 and 1.5 us, and a second loss long after a
+       first.
+   * - RV-16
+     - The model and the logic's corner cases ran on the first ring's provisional fit.
+     - serious
+     - Open. The model bench measures delta and beta_eff itself and commits its fit as a generated
+       file for the logic bench.
+     - the model bench's distance from the committed fit as a row.
+   * - RV-17
+     - Two model tests checked the code against itself.
+     - moderate
+     - Open. Crossover and margin from hand values, and the phase against an open loop computed
+       apart.
+     - tests/test_model.py.
+   * - RV-18
+     - FB is clocked from the user's PH7, so 6 fF of user routing moves the offset out of +-30 ps at
+       tt.
+     - serious
+     - Open. FB from an internal phase buffer on R7 whose load matches the detector tap's in kind.
+     - the offset with PH7 loaded 10 fF above nominal.
+   * - RV-19
+     - With PD high the ring floats, the phase buffers sit in crowbar (0.239 mW) and refbuf still
+       toggles.
+     - serious
+     - Open. The ring parks at static levels, refbuf's input is gated and REFOK is held low.
+     - a power-down deck at every corner.
+   * - RV-20
+     - PH3 and PH5 carry 9 um of gate and the other phases 8 um.
+     - moderate
+     - Open. Equal loads.
+     - phase_spacing_corners.
+   * - RV-21
+     - The replica stages' nodes lack the ring nodes' 3 fF of wire load.
+     - moderate
+     - Open. The same wire loads, and the tap trimmed again.
+     - the offset at every corner.
+   * - RV-22
+     - The divider deck runs at 1.4 GHz while band 7 reaches 1.5 GHz at ff_cold.
+     - moderate
+     - Open. The divider deck at the ring's true maximum, or VCTRL clamped below the divider's limit.
+     - the divider deck at that frequency.
+   * - RV-23
+     - A band drifts 8 to 32 % at VMID over temperature and supply, a third of it from the
+       converter's starved tail copies and half from the unstarved mux gate.
+     - serious
+     - Open. Headroom for the converter's tails before the ring is drawn, and the mux gate after the
+       specification is built.
+     - band_hold and the ring bench's drift at a fixed band.
+   * - RV-24
+     - Under mismatch the offset spans -124.9 to +68.5 ps at 3 sigma over 20 tt samples.
+     - serious
+     - Open. A breakdown with mismatch in one block at a time, then the fix where the spread lies.
+     - static_phase_error.
+   * - RV-25
+     - One realignment at beta 1 moves the ring 1.26 to 1.62 times the misalignment.
+     - moderate
+     - Open. Find why the realigned edge gains on its way round, and give REFTB against REFT the skew
+       of R3 against R7.
+     - beta_eff of every code from the offset bench.
+   * - RV-26
+     - A clean-clone CI run of d424cb6 on eight loaded cores ended in SIGNOFF FAIL after 83.6 minutes
+       and 307 CPU minutes, with the loop bench cut off at 50 minutes at every corner, and a two-core
+       machine cannot finish such a run in 120 minutes. The phases bench was left out for cost.
+     - blocking
+     - The loop bench runs the specification's two-run form: the beta 0 lock from presets on
+       transistors, judged at the same drift per microsecond on closer windows, then at least ten
+       reference cycles at beta 1/2 on transistors from the model's operating point. The full beta
+       1/2 run is `make loop-full`. The offset, phases, ring and model benches measure less often in
+       fewer runs, the phases bench is in the configuration, and the feedback-inverter fault runs the
+       divider deck. Every bench's `minutes` is at least twice its CPU minutes. The whole run's CPU
+       against its budget of 150 minutes is recorded in `signoff/pending`.
+     - the two-core clean-clone run of `.ci/run` (`taskset -c 0,1`), whose wall and CPU minutes the
+       README gives.
+   * - RV-27
+     - The offset is read at the pump's null without injection, while every row holds at beta 1/2, so
+       beta_eff times delta does not predict the loop's DJ.
+     - serious
+     - Open. The offset read at the null with injection at beta 1/2, with the null without injection
+       printed beside it.
+     - `make known-answer` and one loop run against the bench's figure.
