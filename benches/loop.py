@@ -34,12 +34,36 @@ TUNING = {
     "transistor": {"tt": (1, 0.74), "ss_hot": (2, 1.01), "ff_cold": (0, 0.70)},
 }
 
-# run A (beta 0) length in us at each corner. After the first overshoot the phase error decays
-# with the filter zero's time constant (about 0.2 us), and the period holds 0.01 % only after
-# about 0.55 us at tt, so the second of two windows 0.3 us apart ends near 0.95 us. 0.8 us left
-# 0.014 % at tt and 0.013 % at ff_cold, and 0.9 us at ff_cold 0.0094 % after one start.
-SEGMENT_BETA0 = {"tt": 0.95, "ss_hot": 1.2, "ff_cold": 1.0}
+# Run A (beta 0) at each corner: its length in us, and the gap of its two judging windows, over
+# which the bounds scale so that the drift a microsecond they pass stays that of 1 mV and 1e-4
+# over 0.3 us. At ff_cold VCTRL wanders by about 0.6 mV from cycle to cycle in lock, which
+# scatters the windows' mean periods by about 5e-5, and at ss_hot the detector error still
+# drifts by about 30 ps a microsecond after 0.7 us, so the gap stays 0.3 us at both. That drift
+# read into the reference step put the model agreement at 28 % from a lock of 0.7 us against
+# 21 % from 1.0 us, so run A at ss_hot keeps 1.0 us.
+SEGMENT_BETA0 = {"tt": 0.6, "ss_hot": 1.0, "ff_cold": 0.8}
 SEGMENT_BETA0_OTHERWISE = 1.0
+GAP_BETA0 = {"tt": 0.15, "ss_hot": 0.3, "ff_cold": 0.3}
+GAP_BETA0_OTHERWISE = 0.3
+
+# Reference cycles of the fine run before its window, until the change of time step and the
+# move to the predicted VCTRL have died out. At ss_hot, after 2, 4, 5 and 8 cycles, DJ read
+# 7.55, 7.68, 7.71 and 7.73 ps and the spur -46.8, -46.1, -45.9 and -45.5 dBc.
+FINE_LEAD = {"tt": 2, "ss_hot": 5, "ff_cold": 5}
+FINE_LEAD_OTHERWISE = 5
+
+# The tuning probes read the ring 20 to 46 ns after its cold start, while its bias still settles
+# for about 100 ns at ss_hot, so the loop locks away from their 625 MHz point by about this much
+# (V), which the preset adds.
+LOCK_SHIFT = {"tt": -0.0007, "ss_hot": 0.0042, "ff_cold": -0.0002}
+
+# Preset control offset above the expected lock (V). The ring starts fast and early, so the pump
+# takes charge from C1 while it removes the phase error. An offset near that charge leaves little
+# of the slow tail of the filter's zero, which a 20 mV offset drew out over 0.9 us. The model
+# puts the charge at 2.8, 3.9 and 3.0 mV at tt, ss_hot and ff_cold, and run A's waveforms put it
+# near 3 mV at tt and 4.4 mV at ss_hot. At ff_cold the lock's own wander hides the tail.
+VCTRL_OFFSET = {"tt": 0.0028, "ss_hot": 0.0043, "ff_cold": 0.004}
+VCTRL_OFFSET_OTHERWISE = 0.004
 
 # snapshot point: three quarters of a reference cycle after a rising REF_IN edge, where REF_IN is
 # flat, the detector and pump are idle and SEL is closed
@@ -58,25 +82,31 @@ def parse_args():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--behavioural", default="",
                         help="cells replaced by benches/behavioural models, comma list or all")
+    parser.add_argument("--full", action="store_true",
+                        help="beta 1/2 settled on transistors (run B, two windows 1 us apart) and "
+                             "its window at the fine step (run C), in place of the fine run")
     parser.add_argument("--band", type=int, help="preset band, 0 to 7")
     parser.add_argument("--vctrl-guess", type=float,
                         help="first probe of the control voltage of 625 MHz in that band")
     parser.add_argument("--tune-step", type=float, default=0.03,
                         help="second probe's control voltage above the first (V)")
     parser.add_argument("--tune-probes", type=int, default=3)
-    parser.add_argument("--tune-ns", type=float, default=45.0)
     parser.add_argument("--tune-from-ns", type=float, default=20.0,
                         help="start of the period measurement in a tuning probe")
-    parser.add_argument("--vctrl-offset", type=float, default=0.02)
+    parser.add_argument("--tune-periods", type=int, default=16,
+                        help="ring periods read in a tuning probe, a whole number of divider "
+                             "patterns, before its reference edge")
+    parser.add_argument("--vctrl-offset", type=float,
+                        help="run A's start above the expected lock (V), default by corner")
+    parser.add_argument("--lock-shift", type=float,
+                        help="lock above the tuning probes' 625 MHz point (V), default by corner")
     parser.add_argument("--phase-error-ps", type=float, default=150.0,
                         help="first detector comparison, REF_PFD minus FB")
     parser.add_argument("--segment1-us", type=float, help="run A at beta 0, default by corner")
-    parser.add_argument("--charge-step-mv", type=float, default=4.0,
-                        help="C1 of the first two charge probes, either side of run A's VCTRL")
     parser.add_argument("--charge-probes", type=int, default=4,
                         help="most charge probes; the third and later sit at the secant's zero")
     parser.add_argument("--charge-tol-fc", type=float, default=0.1,
-                        help="net charge a cycle at which a third or later probe ends the search")
+                        help="net charge a cycle at which a second or later probe ends the search")
     parser.add_argument("--charge-settle-cycles", type=int, default=8)
     parser.add_argument("--charge-cycles", type=int, default=8)
     parser.add_argument("--first-window-us", type=float, default=0.07,
@@ -84,21 +114,28 @@ def parse_args():
     parser.add_argument("--window-cycles", type=int, default=16,
                         help="reference cycles of each judging window")
     parser.add_argument("--window-gap-us", type=float, default=1.0)
-    parser.add_argument("--fine-lead-cycles", type=int, default=5,
-                        help="reference cycles of run C before its window")
+    parser.add_argument("--fine-lead-cycles", type=int,
+                        help="reference cycles at the fine step before its window, default by corner")
     parser.add_argument("--fine-window-cycles", type=int, default=8,
-                        help="reference cycles of run C's window at the fine step")
+                        help="reference cycles of the window at the fine step")
+    parser.add_argument("--fine-cycles", type=int, default=10,
+                        help="fewest reference cycles at beta 1/2 in the fine run")
     parser.add_argument("--max-step-ps", type=float, default=32.0,
                         help="50 steps a cycle while settling")
     parser.add_argument("--window-step-ps", type=float, default=7.9,
-                        help="200 steps a cycle or more in run C")
+                        help="200 steps a cycle or more in the fine run and run C")
     parser.add_argument("--step-probe-ns", type=float, default=19.0,
                         help="free-running probes of the fine step's frequency shift")
     parser.add_argument("--step-probe-from-ns", type=float, default=3.0)
-    parser.add_argument("--window-gap-beta0-us", type=float, default=0.3,
-                        help="gap of the two windows that judge run A")
+    parser.add_argument("--window-gap-beta0-us", type=float,
+                        help="gap of the two windows that judge run A, default by corner")
+    parser.add_argument("--drift-gap-us", type=float, default=0.3,
+                        help="gap over which --settle-vctrl-mv and --period-tol hold in run A; "
+                             "a shorter gap scales both, so the drift a microsecond stays")
     parser.add_argument("--settle-vctrl-mv", type=float, default=1.0,
                         help="largest change of VCTRL's window mean in a settled segment")
+    parser.add_argument("--period-tol", type=float, default=1e-4,
+                        help="largest relative change of the windows' mean period")
     parser.add_argument("--dj-floor-ps", type=float, default=0.5)
     parser.add_argument("--agreement-cycles", type=int, default=25,
                         help="detector comparisons after the reference phase step")
@@ -385,10 +422,12 @@ def plot(path, title, time, vctrl, ref_edges, errors):
 
 
 def plot_runs(path, title, workdir, vdd):
-    """Lock transient of a finished bench's runs A and B, run B drawn after run A."""
+    """Lock transient of a finished bench's run A and its beta 1/2 run (run B, else the fine
+    run), drawn one after the other."""
     save = ["v(x1.ref_pfd)", "v(x1.fb)", "v(vctrl)"]
     times, vctrls, refs, errors, offset = [], [], [], [], 0.0
-    for name in ("run_a", "run_b"):
+    second = "run_b" if (Path(workdir) / "run_b.txt").exists() else "fine"
+    for name in ("run_a", second):
         data = measure.read_wrdata(Path(workdir) / f"{name}.txt", save)
         t = data["time"]
         ref = measure.crossings(t, data["v(x1.ref_pfd)"], vdd / 2)
@@ -483,6 +522,31 @@ def charge_zero(points):
     return float(v[i] - q[i] * (v[i + 1] - v[i]) / (q[i + 1] - q[i]))
 
 
+def charge_line_zero(points):
+    """Control voltage where the least-squares line through every (vctrl, charge) point crosses
+    zero, for probes whose charge wanders by more than their spacing asks for; the line must
+    fall."""
+    if len(points) < 2:
+        raise BenchError("two charge probes are needed")
+    v = np.array([p[0] for p in points], dtype=float)
+    q = np.array([p[1] for p in points], dtype=float)
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(q))) or np.ptp(v) == 0:
+        raise BenchError(f"charge probes give no line: {points}")
+    slope, intercept = np.polyfit(v - v.mean(), q, 1)
+    if slope >= 0:
+        raise BenchError(f"net charge does not fall as VCTRL rises: {points}")
+    return float(v.mean() - intercept / slope)
+
+
+def charge_estimate(points):
+    """Zero of the net charge and whether it comes from the line through every probe, because
+    the charge did not fall monotonically over them."""
+    try:
+        return charge_zero(points), False
+    except BenchError:
+        return charge_line_zero(points), True
+
+
 # probes
 
 def free_frequency(setup, workdir, name, vctrl, stop, start, ref_delay=None, minimum=10,
@@ -527,6 +591,94 @@ def tune(setup, workdir, guess, step, probes, stop, start):
     raise BenchError("tuning needs two or more probes")
 
 
+def tuning_probe(setup, workdir, name, vctrl, start, periods):
+    """Frequency, first FB edge and REF_IN to REF_PFD delay of run A's start at another VCTRL.
+
+    The core starts as run A does, VCTRL on the filter from vctrl, and PH0 is read over
+    `periods` periods after `start`, before the reference's first edge arrives. Until then
+    REFOK holds the pump off and VCTRL stays where it started, which the probe checks. The
+    first FB edge after the divider's release and the reference's delay through refbuf and the
+    replica stages place run A's first reference edge to within a few ps."""
+    probe_ref = start + (periods + 2) / (4 * F_REF)
+    stop = probe_ref + 2.5e-9
+    run = dict(setup, vctrl_start=vctrl)
+    save = ["v(ph0)", "v(x1.fb)", "v(x1.ref_pfd)", "v(vctrl)"]
+    cpu = run_ngspice(workdir, name, deck(run, probe_ref, stop, save, f"{name}.txt"))
+    data = load(workdir, f"{name}.txt", save, stop)
+    half = setup["vdd"] / 2
+    t = data["time"]
+    ph0 = measure.crossings(t, data["v(ph0)"], half)
+    fb = measure.crossings(t, data["v(x1.fb)"], half)
+    ref = measure.crossings(t, data["v(x1.ref_pfd)"], half)
+    edges = ph0[(ph0 >= start) & (ph0 <= probe_ref)]
+    if len(edges) < periods + 1:
+        raise BenchError(f"{name}: {len(edges)} PH0 edges between {start:.3e} and {probe_ref:.3e} s "
+                         f"at {vctrl:.4f} V, {periods + 1} are needed")
+    edges = edges[:periods + 1]
+    held = measure.net_charge(t, data["v(vctrl)"], edges[0], edges[-1]) / (edges[-1] - edges[0])
+    if abs(held - vctrl) > 0.1e-3:
+        raise BenchError(f"{name}: VCTRL moved to {held:.5f} V from {vctrl:.5f} V before the "
+                         "reference came")
+    fb = fb[fb > setup["reset_release"]]
+    if not len(fb) or fb[0] > probe_ref:
+        raise BenchError(f"{name}: no FB edge before the reference; the ring or divider did not start")
+    ref = ref[ref > probe_ref]
+    if not len(ref):
+        raise BenchError(f"{name}: no REF_PFD edge after the reference edge")
+    found = dict(vctrl=vctrl, frequency=periods / (edges[-1] - edges[0]), first_fb=float(fb[0]),
+                 ring_edges=int(np.sum(ph0 < fb[0])), refbuf_delay=float(ref[0] - probe_ref))
+    return found, cpu
+
+
+def tune_start(setup, workdir, guess, step, probes, start, periods):
+    """Tuning probes and the control voltage of 625 MHz in the preset band.
+
+    The second probe is `step` above the first and every further one sits at the secant's
+    estimate, until the estimate lies within a quarter step of a probe."""
+    found, cpu = [], 0.0
+    target = 4 * F_REF
+    v = guess
+    for k in range(probes):
+        probe, used = tuning_probe(setup, workdir, f"tune{k}", v, start, periods)
+        cpu += used
+        found.append(probe)
+        print(f"tuning probe {k}: {v:.4f} V, {probe['frequency'] / 1e6:.3f} MHz, first FB edge "
+              f"{probe['first_fb'] * 1e9:.4f} ns after {probe['ring_edges']} PH0 edges, REF_IN to "
+              f"REF_PFD {probe['refbuf_delay'] * 1e12:.1f} ps", file=sys.stderr)
+        points = [(p["vctrl"], p["frequency"]) for p in found]
+        if len(points) < 2:
+            v = guess + step
+            continue
+        v1, f1 = min(points, key=lambda p: abs(p[1] - target))
+        estimate = v1 + (target - f1) / tuning_slope(points, target)
+        if min(abs(estimate - p[0]) for p in points) < abs(step) / 4 or k == probes - 1:
+            return sorted(found, key=lambda p: p["vctrl"]), estimate, cpu
+        v = estimate
+    raise BenchError("tuning needs two or more probes")
+
+
+def start_from_probes(probes, vctrl, phase_error):
+    """First FB edge, REF_IN to REF_PFD delay and the reference delay that puts run A's first
+    comparison phase_error after FB, from the two tuning probes nearest vctrl.
+
+    Both follow the ring's phase since its cold start, which is linear in VCTRL over a probe's
+    step. None when the two probes' first FB edges end different counts of ring edges, since the
+    divider then started on another ring edge in one of them."""
+    if len(probes) < 2:
+        raise BenchError("two tuning probes are needed to place the first reference edge")
+    one, two = sorted(sorted(probes, key=lambda p: abs(p["vctrl"] - vctrl))[:2],
+                      key=lambda p: p["vctrl"])
+    if one["ring_edges"] != two["ring_edges"] or one["vctrl"] == two["vctrl"]:
+        return None
+    share = (vctrl - one["vctrl"]) / (two["vctrl"] - one["vctrl"])
+    first_fb = one["first_fb"] + share * (two["first_fb"] - one["first_fb"])
+    refbuf_delay = one["refbuf_delay"] + share * (two["refbuf_delay"] - one["refbuf_delay"])
+    ref_delay = first_fb + phase_error - refbuf_delay
+    if ref_delay <= 0:
+        raise BenchError("first FB edge comes before the reference can; raise --reset-release-ns")
+    return first_fb, refbuf_delay, ref_delay
+
+
 def pump_charge(setup, workdir, name, ic_lines, vctrl, settle_cycles, cycles):
     """Net pump charge per reference cycle with C1's node forced, INJ at beta 1/2 and the
     realignment settled, from the forcing source's current over whole reference cycles.
@@ -550,6 +702,43 @@ def pump_charge(setup, workdir, name, ic_lines, vctrl, settle_cycles, cycles):
     except MeasureError:
         error = math.nan
     return charge, error, cpu
+
+
+def start_probe(setup, workdir, ref_delay, phase_error):
+    """Run A's own start to just past its first comparison, and the reference delay that
+    corrects that comparison to phase_error.
+
+    At ff_cold the reference's first edge moves the next FB edge by about 5 ps, and REF_IN to
+    REF_PFD read at another moment differed by up to 4 ps, so neither a probe with the reference
+    late nor the tuning probes place the first comparison within a few ps."""
+    half = setup["vdd"] / 2
+    stop = ref_delay + 3e-9
+    save = ["v(x1.fb)", "v(x1.ref_pfd)"]
+    cpu = run_ngspice(workdir, "start", deck(setup, ref_delay, stop, save, "start.txt"))
+    data = load(workdir, "start.txt", save, stop)
+    fb = measure.crossings(data["time"], data["v(x1.fb)"], half)
+    ref = measure.crossings(data["time"], data["v(x1.ref_pfd)"], half)
+    ref = ref[ref > ref_delay]
+    if not len(ref):
+        raise BenchError("start probe: no REF_PFD edge after the reference edge")
+    if not len(fb):
+        raise BenchError("start probe: no FB edge")
+    nearest = fb[np.argmin(np.abs(fb - ref[0]))]
+    if abs(nearest - ref[0]) > T_REF / 2:
+        raise BenchError("start probe: no FB edge within half a period of the first REF_PFD edge")
+    first = float(ref[0] - nearest)
+    return ref_delay + phase_error - first, first, stop, cpu
+
+
+def charge_slope(fit, band, vctrl, beta_code=2):
+    """Net pump charge a cycle per volt of C1 near the beta-code operating point, from the fit.
+
+    Realignment holds the ring's error at the drift a cycle over beta, which the pump turns into
+    charge, and the pump's mean current through R1 moves VCTRL away from C1 by q R1 / T."""
+    frequency = fit.frequency(vctrl, band)
+    drift = fit.n * fit.gain(vctrl, band) / frequency ** 2
+    slope = -fit.icp(1) * drift / fit.beta_eff[beta_code]
+    return slope / (1 + abs(slope) * fit.r1 / fit.t_ref)
 
 
 def step_shift(setup, workdir, ic_lines, vctrl, steps, stop, start):
@@ -618,10 +807,13 @@ def whole_cycles(seconds):
     return max(1, round(seconds / T_REF)) * T_REF
 
 
-def judge(failures, label, t, vctrl, edges, begin, end, width, gap, args, dj_tol):
+def judge(failures, label, t, vctrl, edges, begin, end, width, gap, args, dj_tol, vctrl_tol=None,
+          period_tol=None):
+    vctrl_tol = args.settle_vctrl_mv * 1e-3 if vctrl_tol is None else vctrl_tol
+    period_tol = args.period_tol if period_tol is None else period_tol
     try:
-        found = measure.settling(t, vctrl, edges, begin, end, width, gap,
-                                 args.settle_vctrl_mv * 1e-3, dj_tol=dj_tol,
+        found = measure.settling(t, vctrl, edges, begin, end, width, gap, vctrl_tol,
+                                 period_tol=period_tol, dj_tol=dj_tol,
                                  dj_floor=args.dj_floor_ps * 1e-12)
     except MeasureError as error:
         failures.append(f"{label} segment cannot be judged: {error}")
@@ -629,8 +821,9 @@ def judge(failures, label, t, vctrl, edges, begin, end, width, gap, args, dj_tol
     if not found["settled"]:
         windows = found["windows"]
         failures.append(f"{label} segment UNSETTLED: VCTRL window means span "
-                        f"{found['vctrl_span'] * 1e3:.2f} mV, period "
-                        f"{windows['period_difference']:.2e} apart, DJ "
+                        f"{found['vctrl_span'] * 1e3:.2f} mV against {vctrl_tol * 1e3:.2f} mV, "
+                        f"period {windows['period_difference']:.2e} apart against "
+                        f"{period_tol:.2e}, DJ "
                         f"{windows['first']['dj_pp'] * 1e12:.2f} and "
                         f"{windows['second']['dj_pp'] * 1e12:.2f} ps")
     return found
@@ -668,8 +861,238 @@ def attempt(failures, label, function, *arguments, **options):
         return None
 
 
+def charge_search(args, setup, workdir, snapshot, fit, band, vctrl_a, runs):
+    """(vctrl, charge a cycle) of each charge probe.
+
+    The first probe holds C1 at run A's VCTRL and the second one the fit's charge slope away
+    from it, so the second lands near the zero. Each later one sits at the secant's zero, or at
+    the zero of the line through every probe where the charge wandered by more than the probes'
+    spacing. The search ends at the first probe after the first whose charge lies within the
+    tolerance."""
+    if args.charge_probes < 2:
+        raise BenchError("two charge probes are needed")
+    stop = (args.charge_settle_cycles + args.charge_cycles) * T_REF
+    slope = charge_slope(fit, band, vctrl_a)
+    least, most = 0.25e-3, 20e-3
+    charges = []
+    for k in range(args.charge_probes):
+        if k == 0:
+            v = vctrl_a
+        elif k == 1:
+            move = -charges[0][1] / slope
+            v = vctrl_a + math.copysign(min(max(abs(move), least), most), move)
+        else:
+            v, _ = charge_estimate(charges)
+        held = filter_nodes(snapshot, v, v)
+        del held["x1.zero"]
+        probe_ic = snapshot_lines(snapshot, held, drop=("x1.zero",))
+        charge, error, used = pump_charge(setup, workdir, f"charge{k}", probe_ic, v,
+                                          args.charge_settle_cycles, args.charge_cycles)
+        runs.add("charge", stop, used)
+        charges.append((v, charge))
+        print(f"charge probe {k}: {v:.5f} V, {charge * 1e15:.4f} fC a cycle, detector error "
+              f"{error * 1e12:.1f} ps", file=sys.stderr)
+        if k >= 1 and abs(charge) < args.charge_tol_fc * 1e-15:
+            break
+    return charges
+
+
+def fine_run(args, setup, workdir, snapshot, ref_delay, predicted, shift_v, runs, figures,
+             failures):
+    """Beta 1/2 on transistors at the fine step, started in lock from run A's snapshot with
+    VCTRL and C1 at the model's operating point moved by the fine step's shift. Its figures go
+    into figures, and its lock error is returned in a list."""
+    half = setup["vdd"] / 2
+    cycles = max(args.fine_lead_cycles + args.fine_window_cycles, args.fine_cycles)
+    stop = cycles * T_REF + T_REF / 8 + T_REF / 4
+    start_vctrl = predicted["vctrl"] + shift_v
+    moved = filter_nodes(snapshot, start_vctrl, predicted["v_c1"] + shift_v)
+    save = ["v(x1.ref_pfd)", "v(x1.fb)", "v(ph0)", "v(x1.r0)", "v(x1.r7)", "v(x1.reft)",
+            "v(vctrl)", "i(vvdd)"]
+    run = dict(setup, ic_lines=snapshot_lines(snapshot, moved), inj_high=True, reset_release=None,
+               kick_ring=False, max_step=args.window_step_ps * 1e-12)
+    runs.add("fine", stop, run_ngspice(workdir, "fine", deck(run, ref_delay, stop, save, "fine.txt")))
+    data = load(workdir, "fine.txt", save, stop)
+    t = data["time"]
+    edges = {name: measure.crossings(t, data[f"v({name})"], half)
+             for name in ("x1.ref_pfd", "x1.fb", "ph0", "x1.r0", "x1.r7", "x1.reft")}
+    ref, fb, ph0 = edges["x1.ref_pfd"], edges["x1.fb"], edges["ph0"]
+
+    end = aligned_end(ph0, stop)
+    second = end - args.fine_window_cycles * T_REF - T_REF / 8
+    stats = attempt(failures, "fine window", measure.window_stats, ph0, second, end)
+    if stats is not None:
+        figures["dj_pp_ps"] = stats["dj_pp"] * 1e12
+        figures["period_fine_ps"] = stats["mean_period"] * 1e12
+    spur = attempt(failures, "spur", measure.spur_dbc, ph0[(ph0 >= second) & (ph0 <= end)], F_REF)
+    if spur is not None:
+        figures["spur_dbc"] = spur
+    power = attempt(failures, "power", measure.mean_power, t, data["i(vvdd)"], setup["vdd"],
+                    second, end)
+    if power is not None:
+        figures["power_mw"] = power * 1e3
+    vctrl = measure.net_charge(t, data["v(vctrl)"], second, end) / (end - second)
+    figures["vctrl_fine_drift_mv"] = (vctrl - start_vctrl) * 1e3
+
+    # count: every reference cycle holds four ring periods, and FB pairs with REF one to one
+    errors = attempt(failures, "fine run detector errors", measure.phase_errors, ref, fb, t_end=stop)
+    lock = None
+    if errors is not None:
+        figures["fine_cycles"] = len(errors)
+        if len(errors) < args.fine_cycles:
+            failures.append(f"the fine run holds {len(errors)} reference cycles, under "
+                            f"{args.fine_cycles}")
+        window = errors[ref[:len(errors)] >= second]
+        if len(window):
+            lock = float(np.max(np.abs(window)))
+            figures["lock_error_fine_ps"] = lock * 1e12
+        else:
+            failures.append("the fine run has no detector comparison in its window")
+    counts = attempt(failures, "fine run periods", measure.periods_per_cycle, ref, ph0)
+    if counts is not None:
+        figures["fine_periods_min"] = int(counts.min())
+        figures["fine_periods_max"] = int(counts.max())
+        if np.any(counts != 4):
+            failures.append(f"reference cycles of the fine run hold {counts.tolist()} ring periods")
+    pairs = attempt(failures, "fine run pairing", measure.feedback_per_reference, ref, fb, t_end=stop)
+    if pairs is not None:
+        figures["fine_unpaired_references"] = int(np.sum(pairs != 1))
+        if np.any(pairs != 1):
+            failures.append(f"REF_PFD edges of the fine run have {pairs.tolist()} FB edges")
+
+    # Correction: injection moves stage 0's edge toward the reference, so its step falls as the
+    # misalignment at the mux rises, and the detector error dies down rather than growing. The
+    # step's sign alone is no test, because the mux leaves alone a misalignment of a few ps
+    # (about -4 ps at ff_cold, where the ring settles near it and steps by 0.1 ps).
+    steps = attempt(failures, "fine run injection steps", measure.injection_steps,
+                    edges["x1.reft"], edges["x1.r7"], edges["x1.r0"])
+    if steps is not None:
+        misalignment, step = steps["misalignment"], steps["step"]
+        figures["fine_misalignment_min_ps"] = float(misalignment.min()) * 1e12
+        figures["fine_misalignment_max_ps"] = float(misalignment.max()) * 1e12
+        figures["fine_step_min_ps"] = float(step.min()) * 1e12
+        figures["fine_step_max_ps"] = float(step.max()) * 1e12
+        if len(step) < args.fine_cycles:
+            failures.append(f"the fine run holds {len(step)} injected cycles, under "
+                            f"{args.fine_cycles}")
+        response = attempt(failures, "fine run injection gain", measure.realignment_gain,
+                           misalignment, step)
+        if response is not None:
+            figures["fine_injection_gain"] = response["gain"]
+            figures["fine_neutral_misalignment_ps"] = response["neutral"] * 1e12
+            if not 0 < response["gain"] < 2:
+                failures.append(f"injection gain {response['gain']:.3f} in the fine run, so the "
+                                "ring's steps do not pull it toward the reference")
+    if errors is not None and len(errors) >= 2:
+        half_run = len(errors) // 2
+        early = float(np.max(np.abs(errors[:half_run])))
+        late = float(np.max(np.abs(errors[half_run:])))
+        figures["fine_error_first_half_ps"] = early * 1e12
+        figures["fine_error_last_half_ps"] = late * 1e12
+        if late > early + args.dj_floor_ps * 1e-12:
+            failures.append(f"the fine run's detector error grows from {early * 1e12:.2f} to "
+                            f"{late * 1e12:.2f} ps")
+    return [lock]
+
+
+def full_beta_half(args, setup, workdir, snapshot, continued, predicted, shift_v, runs, figures,
+                   failures, printed):
+    """Run B, beta 1/2 from run A's snapshot at the settling step judged on two windows
+    `--window-gap-us` apart, and run C, its window at the fine step. Returns their lock errors."""
+    half = setup["vdd"] / 2
+    width = args.window_cycles * T_REF + T_REF / 8
+    save = ["v(x1.ref_pfd)", "v(x1.fb)", "v(ph0)", "v(x1.reft)", "v(x1.r7)", "v(vctrl)", "i(vvdd)"]
+    gap = whole_cycles(args.window_gap_us * 1e-6)
+    cycles_b = math.ceil((args.first_window_us * 1e-6 + gap + width - continued - EDGE / 2
+                          - SNAPSHOT_PHASE * T_REF) / T_REF)
+    stop_b = split_time(continued, cycles_b)
+    replace = filter_nodes(snapshot, predicted["vctrl"], predicted["v_c1"])
+    run_b = dict(setup, ic_lines=snapshot_lines(snapshot, replace), snapshot="run_b.ic",
+                 inj_high=True, reset_release=None, kick_ring=False)
+    runs.add("run_b", stop_b, run_ngspice(workdir, "run_b", deck(run_b, continued, stop_b, save,
+                                                                   "run_b.txt")))
+    data_b = load(workdir, "run_b.txt", save, stop_b)
+    snapshot_b = read_snapshot(workdir / "run_b.ic")
+    t_b = data_b["time"]
+    ref_b = measure.crossings(t_b, data_b["v(x1.ref_pfd)"], half)
+    fb_b = measure.crossings(t_b, data_b["v(x1.fb)"], half)
+    ph0_b = measure.crossings(t_b, data_b["v(ph0)"], half)
+
+    end_b = aligned_end(ph0_b, stop_b)
+    found_b = judge(failures, "beta 1/2", t_b, data_b["v(vctrl)"], ph0_b, 0.0, end_b, width, gap,
+                    args, 0.05)
+    lock_b = attempt(failures, "beta 1/2 lock error", measure.lock_error, ref_b, fb_b, 32, t_end=stop_b)
+    vctrl_b = measure.net_charge(t_b, data_b["v(vctrl)"], end_b - width, end_b) / width
+    figures["vctrl_settled_v"] = vctrl_b
+    figures["vctrl_prediction_error_mv"] = (vctrl_b - predicted["vctrl"]) * 1e3
+    if found_b is not None:
+        figures.update(settling_figures("beta_half", found_b))
+    flush(figures, failures, printed)
+
+    # run C: the window at the fine step, from run B's end with VCTRL and C1 moved by the fine
+    # step's frequency shift, so the loop need not follow a step change of the simulator inside
+    # the window. With a step of exactly 8 ps, a time point fell 1e-23 s before the break at the
+    # end of a reference edge and ngspice stopped there at every corner, so the step is 7.9 ps.
+    continued_c = continued_delay(continued, stop_b)
+    stop_c = (args.fine_lead_cycles + args.fine_window_cycles) * T_REF + T_REF / 8 + T_REF / 4
+    moved = filter_nodes(snapshot_b, snapshot_b["vctrl"] + shift_v, snapshot_b["x1.zero"] + shift_v)
+    run_c = dict(setup, ic_lines=snapshot_lines(snapshot_b, moved), inj_high=True,
+                 reset_release=None, kick_ring=False, max_step=args.window_step_ps * 1e-12)
+    runs.add("run_c", stop_c, run_ngspice(workdir, "run_c", deck(run_c, continued_c, stop_c, save,
+                                                                   "run_c.txt")))
+    data_c = load(workdir, "run_c.txt", save, stop_c)
+    t_c = data_c["time"]
+    ref_c = measure.crossings(t_c, data_c["v(x1.ref_pfd)"], half)
+    fb_c = measure.crossings(t_c, data_c["v(x1.fb)"], half)
+    ph0_c = measure.crossings(t_c, data_c["v(ph0)"], half)
+    end_c = aligned_end(ph0_c, stop_c)
+    second = end_c - args.fine_window_cycles * T_REF - T_REF / 8
+    stats = attempt(failures, "beta 1/2 fine window", measure.window_stats, ph0_c, second, end_c)
+    if stats is not None:
+        figures["dj_pp_ps"] = stats["dj_pp"] * 1e12
+        figures["period_fine_ps"] = stats["mean_period"] * 1e12
+    spur = attempt(failures, "spur", measure.spur_dbc, ph0_c[(ph0_c >= second) & (ph0_c <= end_c)],
+                   F_REF)
+    if spur is not None:
+        figures["spur_dbc"] = spur
+    power = attempt(failures, "power", measure.mean_power, t_c, data_c["i(vvdd)"], setup["vdd"],
+                    second, end_c)
+    if power is not None:
+        figures["power_mw"] = power * 1e3
+    vctrl_c = measure.net_charge(t_c, data_c["v(vctrl)"], second, end_c) / (end_c - second)
+    figures["vctrl_fine_drift_mv"] = (vctrl_c - vctrl_b - shift_v) * 1e3
+    errors_c = attempt(failures, "beta 1/2 fine window errors", measure.phase_errors,
+                       ref_c[ref_c >= second], fb_c, t_end=end_c)
+    lock_c = None
+    if errors_c is not None:
+        lock_c = float(np.max(np.abs(errors_c)))
+        figures["lock_error_fine_ps"] = lock_c * 1e12
+    return [lock_b, lock_c]
+
+
+class Runs:
+    """Simulated time and CPU of each group of ngspice runs."""
+
+    def __init__(self):
+        self.simulated, self.cpu = {}, {}
+
+    def add(self, name, simulated, cpu):
+        self.simulated[name] = self.simulated.get(name, 0.0) + simulated
+        self.cpu[name] = self.cpu.get(name, 0.0) + cpu
+
+    def figures(self):
+        found = {}
+        for name in self.cpu:
+            found[f"{name}_sim_ns"] = self.simulated[name] * 1e9
+            found[f"{name}_cpu_s"] = self.cpu[name]
+        return found
+
+
 def main():
     args = parse_args()
+    if args.fine_lead_cycles is None:
+        # run C starts from run B's settled end and keeps its five cycles
+        args.fine_lead_cycles = 5 if args.full else FINE_LEAD.get(args.corner, FINE_LEAD_OTHERWISE)
     if args.replot:
         if not args.plot:
             raise BenchError("--replot needs --plot")
@@ -683,7 +1106,7 @@ def main():
     if os.environ.get("SIGNOFF_DIR"):
         workdir = Path(os.environ["SIGNOFF_DIR"])
     elif args.dir:
-        workdir = Path(args.dir)
+        workdir = Path(args.dir).resolve()
     else:
         workdir = Path(tempfile.mkdtemp(prefix=f"loop_{args.corner}_"))
     workdir.mkdir(parents=True, exist_ok=True)
@@ -711,39 +1134,58 @@ def main():
                  kick_ring="ring" not in behavioural, max_step=args.max_step_ps * 1e-12,
                  reset_release=args.reset_release_ns * 1e-9)
     half = vdd / 2
-    cpu_runs = {}
+    runs = Runs()
+    failures = []
+    figures = {}
+    printed = set()
 
-    # control voltage of 625 MHz in the preset band, free-running with VCTRL forced
-    points, vctrl625, cpu_runs["tune"] = tune(
-        setup, workdir, guess, args.tune_step, args.tune_probes, args.tune_ns * 1e-9,
-        args.tune_from_ns * 1e-9)
-    print(f"vctrl_625_v = {vctrl625:.6g}", flush=True)
-    printed = {"vctrl_625_v"}
+    # tuning probes: the control voltage of 625 MHz, and where run A's first reference edge goes
+    start = args.tune_from_ns * 1e-9
+    probes, vctrl625, cpu = tune_start(setup, workdir, guess, args.tune_step, args.tune_probes,
+                                       start, args.tune_periods)
+    runs.add("tune", len(probes) * (start + (args.tune_periods + 2) / (4 * F_REF) + 2.5e-9), cpu)
+    points = [(p["vctrl"], p["frequency"]) for p in probes]
+    figures["vctrl_625_v"] = vctrl625
+    flush(figures, failures, printed)
     if not 0.5 <= vctrl625 <= 1.2:
         raise BenchError(f"625 MHz needs {vctrl625:.3f} V in band {band}, outside 0.5 to 1.2 V; "
                          "give another --band")
-    # free-running start: the first FB edge and the REF_IN to REF_PFD delay, with the reference late
-    setup["vctrl_start"] = vctrl625 + args.vctrl_offset
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    first_fb, refbuf_delay, ref_delay = first_reference(setup, workdir, args.phase_error_ps * 1e-12)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_runs["start"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    lock_shift = args.lock_shift
+    if lock_shift is None:
+        lock_shift = LOCK_SHIFT.get(args.corner, 0.0) if ring_kind == "transistor" else 0.0
+    offset = args.vctrl_offset
+    if offset is None:
+        offset = VCTRL_OFFSET.get(args.corner, VCTRL_OFFSET_OTHERWISE)
+    setup["vctrl_start"] = vctrl625 + lock_shift + offset
+    phase_error = args.phase_error_ps * 1e-12
+    placed = start_from_probes(probes, setup["vctrl_start"], phase_error)
+    if placed is None:
+        # the divider started on different ring edges in the two probes, so run the start itself
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        placed = first_reference(setup, workdir, phase_error)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        runs.add("start", setup["reset_release"] + 28e-9,
+                 (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime))
+    first_fb, refbuf_delay, estimate = placed
+    ref_delay, first, stop, cpu = start_probe(setup, workdir, estimate, phase_error)
+    runs.add("start", stop, cpu)
+    figures["start_probe_comparison_ps"] = first * 1e12
     print(f"first FB edge {first_fb * 1e9:.4f} ns, REF_IN to REF_PFD {refbuf_delay * 1e12:.1f} ps, "
-          f"reference delay {ref_delay * 1e9:.4f} ns", file=sys.stderr)
+          f"reference delay {estimate * 1e9:.4f} ns, corrected to {ref_delay * 1e9:.4f} ns",
+          file=sys.stderr)
 
-    # run A at beta 0, ending at the snapshot point
+    # run A at beta 0 from the presets, ending at the snapshot point
     segment1_us = args.segment1_us or SEGMENT_BETA0.get(args.corner, SEGMENT_BETA0_OTHERWISE)
     cycles1 = round((segment1_us * 1e-6 - ref_delay) / T_REF)
     stop_a = split_time(ref_delay, cycles1)
     save = ["v(x1.ref_pfd)", "v(x1.fb)", "v(ph0)", "v(x1.reft)", "v(x1.r7)", "v(vctrl)", "i(vvdd)"]
     run_a = dict(setup, snapshot="run_a.ic")
-    cpu_runs["run_a"] = run_ngspice(workdir, "run_a", deck(run_a, ref_delay, stop_a, save, "run_a.txt"))
+    runs.add("run_a", stop_a, run_ngspice(workdir, "run_a", deck(run_a, ref_delay, stop_a, save,
+                                                                   "run_a.txt")))
     data_a = load(workdir, "run_a.txt", save, stop_a)
     snapshot = read_snapshot(workdir / "run_a.ic")
     continued = continued_delay(ref_delay, stop_a)
 
-    failures = []
-    figures = {"vctrl_625_v": vctrl625}
     t_a = data_a["time"]
     ref_a = measure.crossings(t_a, data_a["v(x1.ref_pfd)"], half)
     fb_a = measure.crossings(t_a, data_a["v(x1.fb)"], half)
@@ -756,24 +1198,33 @@ def main():
     if abs(first - args.phase_error_ps * 1e-12) > 10e-12:
         failures.append(f"first comparison is {first * 1e12:.1f} ps, not {args.phase_error_ps:.1f} ps")
 
+    # the windows' gap may be shorter than the one the bounds are set for, with both bounds
+    # scaled by it, so the drift a microsecond that reads settled stays the same
     width = args.window_cycles * T_REF + T_REF / 8
     end_a = aligned_end(ph0_a, stop_a)
-    found_a = judge(failures, "beta 0", t_a, data_a["v(vctrl)"], ph0_a, 0.0, end_a, width,
-                    whole_cycles(args.window_gap_beta0_us * 1e-6), args, math.inf)
+    gap_us = args.window_gap_beta0_us or GAP_BETA0.get(args.corner, GAP_BETA0_OTHERWISE)
+    gap_a = whole_cycles(gap_us * 1e-6)
+    scale_a = gap_a / whole_cycles(args.drift_gap_us * 1e-6)
+    found_a = judge(failures, "beta 0", t_a, data_a["v(vctrl)"], ph0_a, 0.0, end_a, width, gap_a,
+                    args, math.inf, vctrl_tol=args.settle_vctrl_mv * 1e-3 * scale_a,
+                    period_tol=args.period_tol * scale_a)
     if found_a is not None:
         figures.update(settling_figures("beta0", found_a))
     lock_a = attempt(failures, "beta 0 lock error", measure.lock_error, ref_a, fb_a, 32, t_end=stop_a)
+    if lock_a is not None:
+        figures["lock_error_beta0_ps"] = lock_a * 1e12
     last_a = reft_a > stop_a - 32 * T_REF
     delta_a = attempt(failures, "beta 0 delta", measure.phase_errors, reft_a[last_a], r7_a)
     if delta_a is not None:
         figures["delta_beta0_ps"] = -float(np.mean(delta_a)) * 1e12
     vctrl_a = measure.net_charge(t_a, data_a["v(vctrl)"], end_a - width, end_a) / width
     figures["vctrl_beta0_v"] = vctrl_a
-
+    figures["vctrl_beta0_from_preset_mv"] = (vctrl_a - setup["vctrl_start"]) * 1e3
+    figures["lock_shift_mv"] = (vctrl_a - vctrl625) * 1e3
     flush(figures, failures, printed)
 
-    # The ring locks a little away from the free-running probes' 625 MHz point (the reference
-    # pulls it), so the model's tuning keeps the probes' gain and moves to run A's lock.
+    # The ring locks away from the tuning probes' 625 MHz point (LOCK_SHIFT), so the model's
+    # tuning keeps the probes' gain and moves to run A's lock.
     shift = vctrl_a - vctrl625
     fit, operating = model_fit(args.corner, band, [(v + shift, f) for v, f in points])
     setup["continued_delay"] = continued
@@ -786,8 +1237,8 @@ def main():
     step_stop = (args.agreement_cycles + 1) * T_REF
     step_run = dict(setup, ic_lines=snapshot_lines(snapshot), reset_release=None, kick_ring=False)
     step_save = ["v(x1.ref_pfd)", "v(x1.fb)"]
-    cpu_runs["step"] = run_ngspice(workdir, "step", deck(step_run, continued + args.step_ps * 1e-12,
-                                                         step_stop, step_save, "step.txt"))
+    runs.add("step", step_stop, run_ngspice(workdir, "step", deck(
+        step_run, continued + args.step_ps * 1e-12, step_stop, step_save, "step.txt")))
     data_s = load(workdir, "step.txt", step_save, step_stop)
     ref_s = measure.crossings(data_s["time"], data_s["v(x1.ref_pfd)"], half)
     fb_s = measure.crossings(data_s["time"], data_s["v(x1.fb)"], half)
@@ -803,121 +1254,49 @@ def main():
           file=sys.stderr)
 
     # beta 1/2 operating point: the charge probes give the VCTRL of zero net pump charge, which
-    # fits the model's delta; the model settled at beta 1/2 then gives VCTRL and C1 for run B.
-    # The first two probes sit either side of run A's VCTRL and each later one at the secant's
-    # zero until one holds the charge near zero, because the charge bends over the probes' span
-    # (at tt two probes 10 mV either side put the zero about 2 mV above the loop's)
-    charges, cpu_runs["charge"] = [], 0.0
-    step_v = args.charge_step_mv * 1e-3
-    if args.charge_probes < 2:
-        raise BenchError("two charge probes are needed")
-    for k in range(args.charge_probes):
-        v = vctrl_a + (-step_v, step_v)[k] if k < 2 else charge_zero(charges)
-        held = filter_nodes(snapshot, v, v)
-        del held["x1.zero"]
-        probe_ic = snapshot_lines(snapshot, held, drop=("x1.zero",))
-        charge, error, used = pump_charge(setup, workdir, f"charge{k}", probe_ic, v,
-                                          args.charge_settle_cycles, args.charge_cycles)
-        cpu_runs["charge"] += used
-        charges.append((v, charge))
-        print(f"charge probe {k}: {v:.5f} V, {charge * 1e15:.4f} fC a cycle, detector error "
-              f"{error * 1e12:.1f} ps", file=sys.stderr)
-        if k >= 2 and abs(charge) < args.charge_tol_fc * 1e-15:
-            break
-    vctrl_zero = charge_zero(charges)
+    # fits the model's delta; the model settled at beta 1/2 then gives VCTRL and C1
+    charges = charge_search(args, setup, workdir, snapshot, fit, band, vctrl_a, runs)
+    vctrl_zero, from_line = charge_estimate(charges)
     fit.delta_s = operating.delta_from_zero(fit, band, 2, vctrl_zero)
     predicted = operating.operating_point(fit, band, 2, phase=SNAPSHOT_PHASE)
     figures.update(vctrl_charge_zero_v=vctrl_zero, delta_fit_ps=fit.delta_s * 1e12,
                    vctrl_closed_form_v=operating.closed_form(fit, band, 2),
                    vctrl_predicted_v=predicted["vctrl"], c1_predicted_v=predicted["v_c1"],
-                   charge_last_probe_fc=charges[-1][1] * 1e15)
+                   charge_probes=len(charges), charge_last_probe_fc=charges[-1][1] * 1e15,
+                   charge_zero_from_line=float(from_line))
     flush(figures, failures, printed)
 
-    # run B at beta 1/2 from the snapshot with the predicted VCTRL and C1, at the settling step
-    # throughout, judged on two windows `gap` apart; it ends in a snapshot for run C
-    gap = whole_cycles(args.window_gap_us * 1e-6)
-    cycles_b = math.ceil((args.first_window_us * 1e-6 + gap + width - continued - EDGE / 2
-                          - SNAPSHOT_PHASE * T_REF) / T_REF)
-    stop_b = split_time(continued, cycles_b)
-    replace = filter_nodes(snapshot, predicted["vctrl"], predicted["v_c1"])
-    run_b = dict(setup, ic_lines=snapshot_lines(snapshot, replace), snapshot="run_b.ic",
-                 inj_high=True, reset_release=None, kick_ring=False)
-    cpu_runs["run_b"] = run_ngspice(workdir, "run_b", deck(run_b, continued, stop_b, save, "run_b.txt"))
-    data_b = load(workdir, "run_b.txt", save, stop_b)
-    snapshot_b = read_snapshot(workdir / "run_b.ic")
-    t_b = data_b["time"]
-    ref_b = measure.crossings(t_b, data_b["v(x1.ref_pfd)"], half)
-    fb_b = measure.crossings(t_b, data_b["v(x1.fb)"], half)
-    ph0_b = measure.crossings(t_b, data_b["v(ph0)"], half)
-
-    end_b = aligned_end(ph0_b, stop_b)
-    found_b = judge(failures, "beta 1/2", t_b, data_b["v(vctrl)"], ph0_b, 0.0, end_b, width, gap,
-                    args, 0.05)
-    lock_b = attempt(failures, "beta 1/2 lock error", measure.lock_error, ref_b, fb_b, 32, t_end=stop_b)
-    vctrl_b = measure.net_charge(t_b, data_b["v(vctrl)"], end_b - width, end_b) / width
-    figures["vctrl_settled_v"] = vctrl_b
-    figures["vctrl_prediction_error_mv"] = (vctrl_b - predicted["vctrl"]) * 1e3
-    if found_b is not None:
-        figures.update(settling_figures("beta_half", found_b))
-    flush(figures, failures, printed)
-
-    # run C: the window at the fine step, from run B's end with VCTRL and C1 moved by the fine
-    # step's frequency shift, measured free-running from run A's lock, so the loop need not
-    # follow a step change of the simulator inside the window. With a step of exactly 8 ps, a
-    # time point fell 1e-23 s before the break at the end of a reference edge and ngspice stopped
-    # there at every corner, so the step is 7.9 ps.
+    # the fine step's frequency shift, free-running from run A's lock
     k_hz_per_v = tuning_slope(points)
     shift_ic = snapshot_lines(snapshot, drop=("vctrl",))
     coarse_step, fine_step = args.max_step_ps * 1e-12, args.window_step_ps * 1e-12
-    shift_f, cpu_runs["step_shift"] = step_shift(
+    shift_f, cpu = step_shift(
         setup, workdir, shift_ic, vctrl_a, (coarse_step, fine_step), args.step_probe_ns * 1e-9,
         args.step_probe_from_ns * 1e-9)
+    runs.add("step_shift", 2 * args.step_probe_ns * 1e-9, cpu)
     shift_v = -(shift_f[fine_step] - shift_f[coarse_step]) / k_hz_per_v
     figures["fine_step_frequency_ppm"] = (shift_f[fine_step] / shift_f[coarse_step] - 1) * 1e6
     figures["fine_step_vctrl_shift_mv"] = shift_v * 1e3
-    continued_c = continued_delay(continued, stop_b)
-    stop_c = (args.fine_lead_cycles + args.fine_window_cycles) * T_REF + T_REF / 8 + T_REF / 4
-    moved = filter_nodes(snapshot_b, snapshot_b["vctrl"] + shift_v, snapshot_b["x1.zero"] + shift_v)
-    run_c = dict(setup, ic_lines=snapshot_lines(snapshot_b, moved), inj_high=True,
-                 reset_release=None, kick_ring=False, max_step=fine_step)
-    cpu_runs["run_c"] = run_ngspice(workdir, "run_c", deck(run_c, continued_c, stop_c, save, "run_c.txt"))
-    data_c = load(workdir, "run_c.txt", save, stop_c)
-    t_c = data_c["time"]
-    ref_c = measure.crossings(t_c, data_c["v(x1.ref_pfd)"], half)
-    fb_c = measure.crossings(t_c, data_c["v(x1.fb)"], half)
-    ph0_c = measure.crossings(t_c, data_c["v(ph0)"], half)
-    end_c = aligned_end(ph0_c, stop_c)
-    second = end_c - args.fine_window_cycles * T_REF - T_REF / 8
-    stats = attempt(failures, "beta 1/2 fine window", measure.window_stats, ph0_c, second, end_c)
-    if stats is not None:
-        figures["dj_pp_ps"] = stats["dj_pp"] * 1e12
-        figures["period_fine_ps"] = stats["mean_period"] * 1e12
-    spur = attempt(failures, "spur", measure.spur_dbc, ph0_c[(ph0_c >= second) & (ph0_c <= end_c)],
-                   F_REF)
-    if spur is not None:
-        figures["spur_dbc"] = spur
-    power = attempt(failures, "power", measure.mean_power, t_c, data_c["i(vvdd)"], vdd, second,
-                    end_c)
-    if power is not None:
-        figures["power_mw"] = power * 1e3
-    vctrl_c = measure.net_charge(t_c, data_c["v(vctrl)"], second, end_c) / (end_c - second)
-    figures["vctrl_fine_drift_mv"] = (vctrl_c - vctrl_b - shift_v) * 1e3
-    errors_c = attempt(failures, "beta 1/2 fine window errors", measure.phase_errors,
-                       ref_c[ref_c >= second], fb_c, t_end=end_c)
-    if errors_c is not None:
-        figures["lock_error_fine_ps"] = float(np.max(np.abs(errors_c))) * 1e12
-    locks = [lock_a, lock_b, figures.get("lock_error_fine_ps", math.nan) * 1e-12]
+    flush(figures, failures, printed)
+
+    if args.full:
+        locks = full_beta_half(args, setup, workdir, snapshot, continued, predicted, shift_v, runs,
+                               figures, failures, printed)
+    else:
+        locks = fine_run(args, setup, workdir, snapshot, continued, predicted, shift_v, runs,
+                         figures, failures)
+    locks = [lock_a] + locks
     if all(lock is not None and math.isfinite(lock) for lock in locks):
         figures["lock_error_ps"] = max(locks) * 1e12
 
-    simulated = stop_a + step_stop + stop_b
-    figures["cpu_s_per_us"] = (cpu_runs["run_a"] + cpu_runs["step"] + cpu_runs["run_b"]) / (simulated * 1e6)
-    figures["cpu_s_per_us_fine"] = cpu_runs["run_c"] / (stop_c * 1e6)
+    coarse = [name for name in ("run_a", "step", "run_b") if name in runs.cpu]
+    figures["cpu_s_per_us"] = (sum(runs.cpu[name] for name in coarse)
+                               / (sum(runs.simulated[name] for name in coarse) * 1e6))
+    fine = "run_c" if args.full else "fine"
+    figures["cpu_s_per_us_fine"] = runs.cpu[fine] / (runs.simulated[fine] * 1e6)
+    figures.update(runs.figures())
     usage = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
     figures["cpu_s"] = sum(u.ru_utime + u.ru_stime for u in usage)
-    for name, cpu in cpu_runs.items():
-        print(f"cpu {name} {cpu:.1f} s", file=sys.stderr)
-
     flush(figures, failures, printed)
 
     if args.plot:

@@ -451,3 +451,116 @@ def settling(t, vctrl, edges, t_start, t_stop, width, gap, vctrl_tol, period_tol
     return dict(settled=bool(vctrl_settled and agree), vctrl_settled=bool(vctrl_settled),
                 period_settled=bool(agree), settle_time=float(starts[first] - t_start),
                 vctrl_span=float(np.ptp(means[held])), vctrl_means=means, windows=stats)
+
+
+# count and pairing of a locked loop
+
+def periods_per_cycle(ref_edges, ring_edges):
+    """Ring periods in each reference cycle.
+
+    Each cycle is counted from half a ring period before the ring edge that typically follows
+    its reference edge, so a boundary falls midway between ring edges and the count of a locked
+    ring does not hang on where its edges sit against the reference. Cycles that the ring edges
+    do not cover at both ends are left out.
+    """
+    ref = _edges(ref_edges, 2, "reference edges")
+    ring = _edges(ring_edges, 3, "ring edges")
+    ring_period = float(np.median(np.diff(ring)))
+    place = np.searchsorted(ring, ref)
+    inside = place < len(ring)
+    if not np.any(inside):
+        raise MeasureError("no ring edge follows a reference edge")
+    lag = ring[place[inside]] - ref[inside]
+    angle = np.angle(np.mean(np.exp(2j * math.pi * lag / ring_period)))
+    offset = (angle % (2 * math.pi)) / (2 * math.pi) * ring_period - ring_period / 2
+    bounds = ref + offset
+    covered = (bounds[:-1] >= ring[0]) & (bounds[1:] <= ring[-1])
+    if not np.any(covered):
+        raise MeasureError("the ring edges cover no whole reference cycle")
+    counts = np.searchsorted(ring, bounds[1:]) - np.searchsorted(ring, bounds[:-1])
+    return counts[covered]
+
+
+def feedback_per_reference(ref_edges, fb_edges, t_end=None):
+    """Feedback edges within half a reference period of each reference edge.
+
+    A loop whose feedback and reference edges pair one to one gives 1 for every edge. With
+    t_end (the end of the simulation) the reference edges later than half a period before it
+    are dropped, since their feedback edge may not have happened.
+    """
+    ref = _edges(ref_edges, 2, "reference edges")
+    fb = _finite_array(fb_edges, "feedback edges")
+    if len(fb) > 1 and np.any(np.diff(fb) <= 0):
+        raise MeasureError("feedback edges are not strictly increasing")
+    period = _reference_period(ref)
+    if t_end is not None:
+        t_end = _finite_number(t_end, "end time")
+        ref = ref[ref <= t_end - period / 2]
+        if not len(ref):
+            raise MeasureError("no reference edge ends half a period before the end time")
+    low = np.searchsorted(fb, ref - period / 2, side="left")
+    high = np.searchsorted(fb, ref + period / 2, side="left")
+    return high - low
+
+
+def injection_steps(reference_edges, input_edges, output_edges):
+    """Misalignment at the mux and phase step of the injected stage in each injected cycle.
+
+    reference_edges are the reference's edges at the mux (REFT), input_edges the ring's own
+    input edges there (R7) and output_edges the stage's output edges that follow them (R0). The
+    misalignment is the ring's input edge minus the reference edge, positive when the ring is
+    late. The step is the stage's delay in the injected cycle less its median delay in the
+    cycles without a reference edge, negative when injection brings the output edge forward.
+    """
+    reference = _edges(reference_edges, 1, "reference edges")
+    ring = _edges(input_edges, 3, "ring input edges")
+    output = _edges(output_edges, 3, "stage output edges")
+    period = float(np.median(np.diff(ring)))
+    nearest = np.clip(np.searchsorted(ring, reference), 1, len(ring) - 1)
+    nearest = np.where(np.abs(ring[nearest - 1] - reference) < np.abs(ring[nearest] - reference),
+                       nearest - 1, nearest)
+    misalignment = ring[nearest] - reference
+    if np.any(np.abs(misalignment) >= period / 4):
+        raise MeasureError(f"a reference edge lies {np.max(np.abs(misalignment)):.4g} s from the "
+                           "ring's edge, outside a quarter period")
+
+    following = np.searchsorted(output, ring, side="right")
+    has_output = following < len(output)
+    delay = np.full(len(ring), np.nan)
+    delay[has_output] = output[following[has_output]] - ring[has_output]
+    delay[delay >= period / 2] = np.nan
+    free = np.ones(len(ring), dtype=bool)
+    free[nearest] = False
+    free_delays = delay[free & np.isfinite(delay)]
+    if len(free_delays) < 3:
+        raise MeasureError(f"{len(free_delays)} stage delays without injection, at least 3 are needed")
+    free_delay = float(np.median(free_delays))
+    injected = delay[nearest]
+    known = np.isfinite(injected)
+    if not np.any(known):
+        raise MeasureError("no injected cycle has its stage output edge")
+    return dict(misalignment=misalignment[known], step=injected[known] - free_delay,
+                free_delay=free_delay)
+
+
+def realignment_gain(misalignment, step, minimum_span=2e-12):
+    """Gain and neutral point of injection from the misalignments and steps of injected cycles.
+
+    The step is taken as -gain * (misalignment - neutral), so a stage that pulls its edge toward
+    the reference has a positive gain, and the neutral point is the misalignment that injection
+    leaves alone. The misalignments must span minimum_span for the line to mean anything.
+    """
+    misalignment = _finite_array(misalignment, "misalignments")
+    step = _finite_array(step, "steps")
+    if len(misalignment) != len(step):
+        raise MeasureError(f"{len(misalignment)} misalignments against {len(step)} steps")
+    if len(step) < 3:
+        raise MeasureError(f"{len(step)} injected cycles, at least 3 are needed")
+    span = float(np.ptp(misalignment))
+    if span < minimum_span:
+        raise MeasureError(f"misalignments span {span:.3g} s, under {minimum_span:.3g} s")
+    slope, intercept = np.polyfit(misalignment - misalignment.mean(), step, 1)
+    gain = -float(slope)
+    if abs(gain) < 1e-3:
+        raise MeasureError(f"the steps do not follow the misalignment (gain {gain:.2g})")
+    return dict(gain=gain, neutral=float(misalignment.mean() - intercept / slope), span=span)

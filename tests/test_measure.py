@@ -516,3 +516,177 @@ def test_vctrl_outside_the_data_fails():
     t, v = control(0.73)
     with pytest.raises(MeasureError, match="outside the data"):
         measure.settling(t[t < 2e-6], v[t < 2e-6], SETTLED_EDGES, 0.0, T_SEG, WIDTH, GAP, 1e-3)
+
+
+# count and pairing of a locked loop
+
+REF_EDGES = 0.4e-9 + np.arange(14) / F_REF
+
+
+def ring_after(lag, periods=4, count=70):
+    return REF_EDGES[0] - 3 / F_OUT + lag + np.arange(count) / (periods * F_REF)
+
+
+@pytest.mark.parametrize("lag", [0.0, 30 * PS, 0.8e-9 - 1 * PS, 0.8e-9 + 1 * PS, 1.6e-9 - 2 * PS])
+def test_locked_ring_holds_four_periods_a_cycle_wherever_its_edges_sit(lag):
+    edges = ring_after(lag)
+    # realignment pattern of a few picoseconds on every fourth period
+    edges = edges + np.where(np.arange(len(edges)) % 4 == 1, 6 * PS, 0.0)
+    counts = measure.periods_per_cycle(REF_EDGES, edges)
+    assert len(counts) >= 12
+    assert np.all(counts == 4)
+
+
+@pytest.mark.parametrize("periods", [3, 5])
+def test_ring_at_another_multiple_is_counted(periods):
+    counts = measure.periods_per_cycle(REF_EDGES, ring_after(0.2e-9, periods, 90))
+    assert np.all(counts == periods)
+
+
+def test_missing_and_extra_ring_edges_show_in_their_cycle():
+    edges = ring_after(0.2e-9)
+    missing = measure.periods_per_cycle(REF_EDGES, np.delete(edges, 25))
+    assert sorted(missing.tolist()).count(3) == 1 and np.sum(missing != 4) == 1
+    extra = np.sort(np.append(edges, edges[30] + 0.5 / F_OUT))
+    found = measure.periods_per_cycle(REF_EDGES, extra)
+    assert found.tolist().count(5) == 1 and np.sum(found != 4) == 1
+
+
+def test_cycles_the_ring_edges_do_not_cover_are_left_out():
+    edges = ring_after(0.2e-9)
+    short = edges[(edges > REF_EDGES[3]) & (edges < REF_EDGES[9])]
+    counts = measure.periods_per_cycle(REF_EDGES, short)
+    assert 4 <= len(counts) <= 6 and np.all(counts == 4)
+
+
+def test_period_count_of_garbled_edges_fails():
+    edges = ring_after(0.2e-9)
+    with pytest.raises(MeasureError):
+        measure.periods_per_cycle(REF_EDGES, np.append(edges[:10], np.nan))
+    with pytest.raises(MeasureError):
+        measure.periods_per_cycle(REF_EDGES[:1], edges)
+    with pytest.raises(MeasureError):
+        measure.periods_per_cycle(REF_EDGES, edges[::-1])
+    with pytest.raises(MeasureError, match="cover"):
+        measure.periods_per_cycle(REF_EDGES, edges[:4])
+
+
+@pytest.mark.parametrize("error", [-150 * PS, 0.0, 40 * PS])
+def test_feedback_pairs_one_to_one_in_lock(error):
+    pairs = measure.feedback_per_reference(REF_EDGES, REF_EDGES + error)
+    assert pairs.tolist() == [1] * len(REF_EDGES)
+
+
+def test_missing_and_extra_feedback_edges_show_at_their_reference_edge():
+    fb = REF_EDGES + 20 * PS
+    pairs = measure.feedback_per_reference(REF_EDGES, np.delete(fb, 5))
+    assert pairs[5] == 0 and np.sum(pairs != 1) == 1
+    pairs = measure.feedback_per_reference(REF_EDGES, np.sort(np.append(fb, fb[8] + 1e-9)))
+    assert pairs[8] == 2 and np.sum(pairs != 1) == 1
+    # feedback at twice the reference rate
+    doubled = np.sort(np.concatenate([fb, fb + 0.5 / F_REF + 10 * PS]))
+    assert np.all(measure.feedback_per_reference(REF_EDGES, doubled)[1:] == 2)
+
+
+def test_feedback_pairing_drops_reference_edges_at_the_end():
+    fb = REF_EDGES[:-1] + 20 * PS
+    pairs = measure.feedback_per_reference(REF_EDGES, fb, t_end=REF_EDGES[-1] + 1e-9)
+    assert pairs.tolist() == [1] * (len(REF_EDGES) - 1)
+
+
+def test_feedback_pairing_of_garbled_edges_fails():
+    with pytest.raises(MeasureError):
+        measure.feedback_per_reference(REF_EDGES, [1e-9, np.inf])
+    with pytest.raises(MeasureError):
+        measure.feedback_per_reference(REF_EDGES, REF_EDGES[::-1])
+    with pytest.raises(MeasureError):
+        measure.feedback_per_reference([1e-9], REF_EDGES)
+    with pytest.raises(MeasureError):
+        measure.feedback_per_reference(REF_EDGES, REF_EDGES, t_end=REF_EDGES[0])
+
+
+# realignment at the mux
+
+def injected_ring(misalignments, gain=0.5, offset=-14 * PS, delay=200 * PS):
+    """REFT, R7 and R0 edges of a ring whose stage delay shrinks by gain * (m - offset) in each
+    injected cycle, m being R7 minus REFT there."""
+    cycles = len(misalignments)
+    r7 = 0.3e-9 + np.arange(4 * cycles + 3) / F_OUT
+    reft = r7[np.arange(cycles) * 4 + 2] - np.asarray(misalignments)
+    r0 = r7 + delay
+    for k, m in enumerate(misalignments):
+        r0[4 * k + 2] -= gain * (m - offset)
+    return reft, r7, r0
+
+
+@pytest.mark.parametrize("misalignments", [[9.4 * PS, 2.5 * PS, 4.0 * PS, 4.4 * PS],
+                                           [-30 * PS, -20 * PS, -16 * PS, -15 * PS]])
+def test_injection_steps_known_answer(misalignments):
+    reft, r7, r0 = injected_ring(misalignments)
+    found = measure.injection_steps(reft, r7, r0)
+    assert found["free_delay"] == pytest.approx(200 * PS, abs=1e-3 * PS)
+    assert found["misalignment"] == pytest.approx(misalignments, abs=1e-3 * PS)
+    expected = [-0.5 * (m + 14 * PS) for m in misalignments]
+    assert found["step"] == pytest.approx(expected, abs=1e-3 * PS)
+
+
+def test_injection_step_of_a_late_ring_is_negative_and_of_an_early_ring_positive():
+    late = measure.injection_steps(*injected_ring([20 * PS] * 3, offset=0.0))
+    early = measure.injection_steps(*injected_ring([-20 * PS] * 3, offset=0.0))
+    assert np.all(late["misalignment"] > 0) and np.all(late["step"] < 0)
+    assert np.all(early["misalignment"] < 0) and np.all(early["step"] > 0)
+    # a stage that pushed the ring away from the reference
+    wrong = measure.injection_steps(*injected_ring([20 * PS] * 3, gain=-0.5, offset=0.0))
+    assert np.all(wrong["step"] > 0)
+
+
+def test_injection_steps_skip_a_cycle_whose_output_edge_is_missing():
+    reft, r7, r0 = injected_ring([5 * PS] * 4)
+    found = measure.injection_steps(reft, r7, np.delete(r0, 6))
+    assert len(found["step"]) == 3
+    assert found["free_delay"] == pytest.approx(200 * PS, abs=1e-3 * PS)
+
+
+def test_injection_steps_of_garbled_edges_fail():
+    reft, r7, r0 = injected_ring([5 * PS] * 4)
+    with pytest.raises(MeasureError, match="quarter"):
+        measure.injection_steps(reft + 0.5 / F_OUT, r7, r0)
+    with pytest.raises(MeasureError):
+        measure.injection_steps(reft, r7[::-1], r0)
+    with pytest.raises(MeasureError):
+        measure.injection_steps([], r7, r0)
+    with pytest.raises(MeasureError):
+        measure.injection_steps(reft, r7, np.append(r0[:-1], np.nan))
+    with pytest.raises(MeasureError, match="without injection"):
+        measure.injection_steps(reft[:1], r7[:3], r0[:3])
+
+
+@pytest.mark.parametrize("gain, neutral", [(0.5, -14 * PS), (0.67, -4.4 * PS), (1.38, 20 * PS)])
+def test_realignment_gain_known_answer(gain, neutral):
+    misalignment = np.array([4.6, -1.4, -3.8, -4.6, -4.7, -4.6]) * PS
+    step = -gain * (misalignment - neutral)
+    found = measure.realignment_gain(misalignment, step)
+    assert found["gain"] == pytest.approx(gain, abs=1e-9)
+    assert found["neutral"] == pytest.approx(neutral, abs=1e-3 * PS)
+    assert found["span"] == pytest.approx(9.3 * PS, abs=1e-3 * PS)
+
+
+def test_realignment_gain_of_a_stage_pushing_away_is_negative():
+    misalignment = np.array([9.4, 2.5, 3.1, 3.9, 4.4]) * PS
+    found = measure.realignment_gain(misalignment, 0.5 * misalignment)
+    assert found["gain"] == pytest.approx(-0.5, abs=1e-9)
+    # swapped arguments read another gain, never the right one
+    assert measure.realignment_gain(0.5 * misalignment, misalignment)["gain"] == pytest.approx(-2.0)
+
+
+def test_realignment_gain_without_span_or_with_garbled_input_fails():
+    with pytest.raises(MeasureError, match="span"):
+        measure.realignment_gain([4.0 * PS, 4.5 * PS, 4.2 * PS], [-1 * PS, -1.2 * PS, -1.1 * PS])
+    with pytest.raises(MeasureError):
+        measure.realignment_gain([1 * PS, 5 * PS], [-1 * PS, -3 * PS])
+    with pytest.raises(MeasureError):
+        measure.realignment_gain([1 * PS, 5 * PS, np.nan], [-1 * PS, -3 * PS, -2 * PS])
+    with pytest.raises(MeasureError):
+        measure.realignment_gain([1 * PS, 5 * PS, 3 * PS], [-1 * PS, -3 * PS])
+    with pytest.raises(MeasureError, match="follow"):
+        measure.realignment_gain([1 * PS, 5 * PS, 3 * PS], [-1 * PS, -1 * PS, -1 * PS])
