@@ -36,15 +36,16 @@ TUNING = {
 
 # Run A (beta 0) at each corner: its length in us, and the gap of its two judging windows, over
 # which the bounds scale so that the drift a microsecond they pass stays that of 1 mV and 1e-4
-# over 0.3 us. At ff_cold VCTRL wanders by about 0.6 mV from cycle to cycle in lock, which
-# scatters the windows' mean periods by about 5e-5, and at ss_hot the detector error still
-# drifts by about 30 ps a microsecond after 0.7 us, so the gap stays 0.3 us at both. That drift
-# read into the reference step put the model agreement at 28 % from a lock of 0.7 us against
-# 21 % from 1.0 us, so run A at ss_hot keeps 1.0 us.
+# over 0.3 us. At ff_cold VCTRL wanders by about 0.6 mV over some 16 reference cycles in lock,
+# which scatters the mean periods of 16-cycle windows by about 5e-5, so the windows there span
+# 24 cycles. At ss_hot the detector error still drifts by about 30 ps a microsecond after 0.7 us.
+# The gap stays 0.3 us at both. That drift read into the reference step put the model agreement
+# at 28 % from a lock of 0.7 us against 21 % from 1.0 us, so run A at ss_hot keeps 1.0 us.
 SEGMENT_BETA0 = {"tt": 0.6, "ss_hot": 1.0, "ff_cold": 0.8}
 SEGMENT_BETA0_OTHERWISE = 1.0
 GAP_BETA0 = {"tt": 0.15, "ss_hot": 0.3, "ff_cold": 0.3}
 GAP_BETA0_OTHERWISE = 0.3
+WINDOW_BETA0 = {"ff_cold": 24}
 
 # Reference cycles of the fine run before its window, until the change of time step and the
 # move to the predicted VCTRL have died out. At ss_hot, after 2, 4, 5 and 8 cycles, DJ read
@@ -56,6 +57,11 @@ FINE_LEAD_OTHERWISE = 5
 # for about 100 ns at ss_hot, so the loop locks away from their 625 MHz point by about this much
 # (V), which the preset adds.
 LOCK_SHIFT = {"tt": -0.0007, "ss_hot": 0.0042, "ff_cold": -0.0002}
+
+# Smallest move of the second charge probe from the first (V). At ff_cold the net charge of
+# 8-cycle windows scatters by about +-0.1 fC about its mean, which falls by about 0.3 fC a mV,
+# so probes 0.25 to 0.8 mV apart read charges out of order; 1 mV keeps their order.
+CHARGE_MOVE_LEAST_V = 1e-3
 
 # Preset control offset above the expected lock (V). The ring starts fast and early, so the pump
 # takes charge from C1 while it removes the phase error. An offset near that charge leaves little
@@ -524,7 +530,7 @@ def charge_zero(points):
 
 def charge_line_zero(points):
     """Control voltage where the least-squares line through every (vctrl, charge) point crosses
-    zero, for probes whose charge wanders by more than their spacing asks for; the line must
+    zero, for probes whose charge wanders by more than their spacing asks for. The line must
     fall."""
     if len(points) < 2:
         raise BenchError("two charge probes are needed")
@@ -538,13 +544,28 @@ def charge_line_zero(points):
     return float(v.mean() - intercept / slope)
 
 
-def charge_estimate(points):
-    """Zero of the net charge and whether it comes from the line through every probe, because
-    the charge did not fall monotonically over them."""
+def charge_slope_zero(points, slope):
+    """Control voltage of zero net charge from every probe with the fit's slope: the mean of each
+    probe's own zero, v - q / slope, for probes whose scatter hides the slope between them."""
+    if not points or not slope < 0:
+        raise BenchError(f"no falling charge slope for the probes {points}")
+    return float(np.mean([v - q / slope for v, q in points]))
+
+
+def charge_estimate(points, slope=None):
+    """Zero of the net charge, and where it comes from: "secant" where the charge falls
+    monotonically over the probes, else "line" through every probe where that line falls, else
+    "slope", the fit's slope through every probe."""
     try:
-        return charge_zero(points), False
+        return charge_zero(points), "secant"
     except BenchError:
-        return charge_line_zero(points), True
+        pass
+    try:
+        return charge_line_zero(points), "line"
+    except BenchError:
+        if slope is None:
+            raise
+    return charge_slope_zero(points, slope), "slope"
 
 
 # probes
@@ -867,13 +888,13 @@ def charge_search(args, setup, workdir, snapshot, fit, band, vctrl_a, runs):
     The first probe holds C1 at run A's VCTRL and the second one the fit's charge slope away
     from it, so the second lands near the zero. Each later one sits at the secant's zero, or at
     the zero of the line through every probe where the charge wandered by more than the probes'
-    spacing. The search ends at the first probe after the first whose charge lies within the
+    spacing. The search ends after the second probe once any probe's charge lies within the
     tolerance."""
     if args.charge_probes < 2:
         raise BenchError("two charge probes are needed")
     stop = (args.charge_settle_cycles + args.charge_cycles) * T_REF
     slope = charge_slope(fit, band, vctrl_a)
-    least, most = 0.25e-3, 20e-3
+    least, most = CHARGE_MOVE_LEAST_V, 20e-3
     charges = []
     for k in range(args.charge_probes):
         if k == 0:
@@ -882,7 +903,7 @@ def charge_search(args, setup, workdir, snapshot, fit, band, vctrl_a, runs):
             move = -charges[0][1] / slope
             v = vctrl_a + math.copysign(min(max(abs(move), least), most), move)
         else:
-            v, _ = charge_estimate(charges)
+            v, _ = charge_estimate(charges, slope)
         held = filter_nodes(snapshot, v, v)
         del held["x1.zero"]
         probe_ic = snapshot_lines(snapshot, held, drop=("x1.zero",))
@@ -892,7 +913,7 @@ def charge_search(args, setup, workdir, snapshot, fit, band, vctrl_a, runs):
         charges.append((v, charge))
         print(f"charge probe {k}: {v:.5f} V, {charge * 1e15:.4f} fC a cycle, detector error "
               f"{error * 1e12:.1f} ps", file=sys.stderr)
-        if k >= 1 and abs(charge) < args.charge_tol_fc * 1e-15:
+        if k >= 1 and min(abs(q) for _, q in charges) < args.charge_tol_fc * 1e-15:
             break
     return charges
 
@@ -1200,7 +1221,7 @@ def main():
 
     # the windows' gap may be shorter than the one the bounds are set for, with both bounds
     # scaled by it, so the drift a microsecond that reads settled stays the same
-    width = args.window_cycles * T_REF + T_REF / 8
+    width = WINDOW_BETA0.get(args.corner, args.window_cycles) * T_REF + T_REF / 8
     end_a = aligned_end(ph0_a, stop_a)
     gap_us = args.window_gap_beta0_us or GAP_BETA0.get(args.corner, GAP_BETA0_OTHERWISE)
     gap_a = whole_cycles(gap_us * 1e-6)
@@ -1256,14 +1277,15 @@ def main():
     # beta 1/2 operating point: the charge probes give the VCTRL of zero net pump charge, which
     # fits the model's delta; the model settled at beta 1/2 then gives VCTRL and C1
     charges = charge_search(args, setup, workdir, snapshot, fit, band, vctrl_a, runs)
-    vctrl_zero, from_line = charge_estimate(charges)
+    vctrl_zero, source = charge_estimate(charges, charge_slope(fit, band, vctrl_a))
     fit.delta_s = operating.delta_from_zero(fit, band, 2, vctrl_zero)
     predicted = operating.operating_point(fit, band, 2, phase=SNAPSHOT_PHASE)
     figures.update(vctrl_charge_zero_v=vctrl_zero, delta_fit_ps=fit.delta_s * 1e12,
                    vctrl_closed_form_v=operating.closed_form(fit, band, 2),
                    vctrl_predicted_v=predicted["vctrl"], c1_predicted_v=predicted["v_c1"],
                    charge_probes=len(charges), charge_last_probe_fc=charges[-1][1] * 1e15,
-                   charge_zero_from_line=float(from_line))
+                   charge_zero_from_line=float(source == "line"),
+                   charge_zero_from_slope=float(source == "slope"))
     flush(figures, failures, printed)
 
     # the fine step's frequency shift, free-running from run A's lock

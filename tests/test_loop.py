@@ -489,7 +489,7 @@ def test_charge_search_takes_the_secant_when_the_second_probe_misses(monkeypatch
 def test_charge_search_moves_off_a_first_probe_at_the_zero(monkeypatch, tmp_path):
     charges, placed, _ = charge_case(monkeypatch, tmp_path, lambda v: -0.18e-12 * (v - 0.7396))
     assert len(charges) == 2
-    assert abs(placed[1] - placed[0]) == pytest.approx(0.25e-3, abs=1e-9)
+    assert abs(placed[1] - placed[0]) == pytest.approx(loop.CHARGE_MOVE_LEAST_V, abs=1e-9)
     assert loop.charge_zero(charges) == pytest.approx(0.7396, abs=1e-9)
 
 
@@ -504,11 +504,25 @@ def test_wandering_charge_falls_back_to_the_line():
     points = [(0.69743, 0.6726e-15), (0.69920, -0.3058e-15), (0.70000, -0.3048e-15)]
     with pytest.raises(BenchError):
         loop.charge_zero(points)
-    zero, from_line = loop.charge_estimate(points)
-    assert from_line
+    zero, source = loop.charge_estimate(points)
+    assert source == "line"
     assert 0.6985 < zero < 0.6992
-    zero, from_line = loop.charge_estimate(points[:2])
-    assert not from_line and zero == pytest.approx(loop.charge_zero(points[:2]), abs=1e-12)
+    zero, source = loop.charge_estimate(points[:2])
+    assert source == "secant" and zero == pytest.approx(loop.charge_zero(points[:2]), abs=1e-12)
+
+
+def test_scattered_charge_falls_back_to_the_fit_slope():
+    # probes closer than their scatter: the line through them rises, the fit's slope does not
+    points = [(0.6990, -0.10e-15), (0.6995, 0.05e-15), (0.7000, 0.02e-15)]
+    with pytest.raises(BenchError):
+        loop.charge_estimate(points)
+    slope = -0.3e-12
+    zero, source = loop.charge_estimate(points, slope)
+    assert source == "slope"
+    expected = sum(v - q / slope for v, q in points) / 3
+    assert zero == pytest.approx(expected, abs=1e-12)
+    with pytest.raises(BenchError):
+        loop.charge_estimate(points, 0.3e-12)
 
 
 def test_charge_line_that_rises_or_has_no_span_fails():
