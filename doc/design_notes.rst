@@ -543,9 +543,9 @@ Ring frequency depends on the time step
 
 Mismatch moves the ring's operating point
    At tt the 625 MHz point moves by -118 to +230 mV under mismatch, and spacing errors reach 40 to
-   50 ps on samples 1 to 3. The bench servoes such a ring coarsely first, and a sample costs 220 to
-   370 CPU s, so 16 samples take about 60 CPU minutes, twice the bench's share, and the bench is
-   not in the configuration (open).
+   50 ps on samples 1 to 3. The snapshot bench servoed such a ring coarsely first, and a sample
+   cost 220 to 370 CPU s, so the bench stayed out of the configuration. The one-transient bench
+   (see "Phases bench in one transient") is in it.
 
 Known answer on the present ring
    Servoed 0.3 % fast or slow, the realigned pair moves by 14.6 to 23.1 ps against 19.2 ps
@@ -781,6 +781,183 @@ Model agreement after the bias poles moved
 Inline comments read as a cell name
    Device comments written after an asterisk in the middle of a line were read by signoff as the
    subcircuit name of the device (a cell named "matching"). Inline comments use the dollar form.
+
+Bench cost
+----------
+
+The figures come from `signoff sim signoff/trellisclock.toml BENCH --corner CORNER` (schematic,
+add `--samples 2` for the mismatch samples) on the netlist of 70d3e19, on an eight-core machine
+carrying four to eight other simulations. The baseline runs ("cost runs 0") are the benches of
+d424cb6 at tt, five at once, and cost runs 1 are the cheaper benches that each note describes.
+Cost runs 2 are the loop bench of a4c8a76 at every corner, three at once with a fourth simulation
+on six cores beside a two-core CI run. CPU seconds are user plus system. ngspice's own counts (time points,
+Newton iterations) compare runs independently of the load, and the whole core costs about 33 ms a
+time point at a 32 ps step on this machine, about 1.8 times what the machine behind the sign-off
+run of 70d3e19 took.
+
+Offset bench in two runs
+   The four-run bench took 287 CPU s at tt (cost runs 0): 24 ns from the kick, a 24 ns tuning run
+   with the null's bracket, 38 ns for the null and two realignments and 58 ns for the other codes,
+   6,745 time points in all. The tuning run is now left out where a 10 % error in the preset gain
+   keeps the frequency residue under half its 2,000 ppm bound, and the null's cycles, three
+   realignments at beta 1 and two at every other code share one run, each placed from the code's
+   preset gain and offset. The bench took 217, 207 and 244 CPU s at tt, ss_hot and ff_cold, and
+   113 and 152 CPU s on two tt samples against 203 and 155 s (cost runs 1). The null, the static
+   phase error and the select margins moved by at most 1.4 ps.
+
+Reference path slower in the second cycle
+   With one lead-in cycle straight after the kick, the tt null read -475.8 ps and the pump slope
+   39.8 uA against -472.65 ps and 42.6 uA, because REF_IN to REF_PFD is about 4 ps longer in the
+   second reference cycle after the reference returns. Two lead-in cycles give -472.65 ps. After
+   realignments the tap runs about 9 ps faster and recovers by about 1 ps a reference cycle, and at
+   ff_cold the R7 to FB delay takes one of two values about 6 ps apart from cycle to cycle, more
+   often the short one late in a run, so the null's cycle at the estimate comes first (cost runs 1).
+
+Injection gain read at planned misalignments
+   The realignment step is not linear in the misalignment. At tt, beta 1/4 gives 0.24 through
+   points at -29 and +7 ps and 0.30 through -14 and +29 ps. The four-run bench placed every code's
+   events from beta alone and landed them at -24 to -29 and +7 to +13 ps. The two-run bench lands
+   them within 2 ps of +-20 ps and reads beta_eff 0.28, 0.59, 0.96 and 1.43 at tt, 0.21, 0.51,
+   0.89 and 1.34 at ss_hot, and 0.40, 0.79, 1.17 and 1.66 at ff_cold (cost runs 1).
+
+Model bench tuning in one session
+   The model bench now runs its ring tuning in one ngspice process in pipe mode, each run's step
+   and stop set from the runs before it. Every band runs once at VMID for the band search, the
+   lock band twice 50 mV either side of 625 MHz for the gain and the FB delay, and the other band
+   next to 625 MHz once to show that it is not nearer. A band run at VMID alone takes the relative
+   tuning of the nearest band run at two or more voltages. At tt the tuning takes 11 runs and
+   18,746 Newton iterations against 26 runs and 76,706 before. The pair now sits 14, 3 and 4 mV
+   from 625 MHz at tt, ss_hot and ff_cold against 16, 23 and 9 mV, so the gain at ss_hot reads
+   125.5 instead of 119.4 MHz/V, inside the 137 and 93 MHz/V that the old table gave either side
+   of its pair (cost runs 1).
+
+Kicks read between close kicks
+   The kick deck spaces its 20 kicks 2.05 cycles apart, so that they step once round the cycle,
+   and reads each kick's step from the clean edges of R0 before the next one. A golden-share
+   spacing at two cycles stacked the kicks on eight phases, because the kick deck's ring has no
+   divider and runs 0.3 % fast. The settling creep is fitted with a fast and a slow term before
+   the first kick and after the last, since at ss_hot the slow term outlasts the 12 settling
+   cycles and left the rising and falling kicks 1.0e12 rad/C apart against 0.2e12 now. The kicks
+   carried 2.2 fC, not the 2 fC that the sensitivity divides by. The baseline waveforms read again
+   give 4.16, 3.18 and 5.30 ps of random jitter, and the new deck 4.19, 3.32 and 5.42 ps (model,
+   cost runs 1).
+
+Operating points in gmin stepping
+   Every operating point of the ring, noise and pump decks of the model bench ended in gmin
+   stepping after a failed plain Newton search, and `.option noopiter` goes there at once. The
+   noise deck takes 594 instead of 1,705 iterations with its spectra unchanged. The pump deck
+   holds the detector's supply at 0 V through its sweeps and steps VCTRL by 100 mV, over which the
+   currents change by under 0.1 %, for 8,118 instead of 20,566 iterations with every figure
+   unchanged. The whole bench took 194 to 210, 163 and 226 to 246 CPU s at tt, ss_hot and ff_cold
+   against 591, 578 and 655 s (cost runs 0 and 1). In the core's closed-loop decks the same option
+   moved the operating point from 997 to 896 iterations only.
+
+Phases bench in one transient
+   The phases bench now simulates each corner or sample as one ngspice transient at a 16 ps step,
+   paused between reference cycles, and moves VCTRL, the reference's phase and INJ1 and INJ0 at
+   the pauses, where it used seven to eleven restarts from snapshots. The residue is the mean of
+   two consecutive free-running reference cycles, read once the bias lag left in both is under
+   0.003 %. REFT is held at its measured lead on R7 (11.8 ps at tt), which predicts the lock place
+   three times better than its place in the select pulse, and injection at beta 1/2 runs until
+   the read cycle is within 0.004 % of 625 MHz and REFT moves less than 0.3 ps over it. The tt run
+   took 136 CPU s and samples 1 and 2 took 182 and 219 s, against 424, 739 and 704 s. The spacing
+   error moved by -0.04, +0.26 and -0.22 ps at tt, ss_hot and ff_cold and by under 0.02 ps on the
+   samples (cost runs 1).
+
+Bias lag after a control step
+   A reference-cycle window that starts t after a VCTRL step still misses 0.75 exp(-t / 3.1 ns) of
+   the step at tt (20 mV), 0.65 exp(-t / 8.5 ns) at ss_hot (10 mV) and 0.6 exp(-t / 2.9 ns) at
+   ff_cold (2 mV), and the kicked ring starts 1.35, 1.39 and 0.79 % fast with about the same pole.
+   The phases bench drives a fine step twice as far for tau ln 2, which leaves 2 % of a 20 mV step
+   in a window 5.2 ns later at tt against 20 % without. Between 50 and 100 ns into a run REFT
+   still drifts about 0.2 ps a cycle in lock, so the read cycle is 0.002 to 0.003 % off 625 MHz,
+   inside the 0.005 % check, where the snapshot bench read near 0.0002 % at 250 ns. The realigned
+   7 to 0 pair moves by up to 0.53 ps on the samples for that reason (cost runs 1).
+
+Ring bench points end with their read
+   Each ring bench point still starts from its own operating point and reads the frequency over
+   four periods from the second rising edge of R0 after 1.5 ns and the rise and fall of the fifth
+   cycle. A run used to last 1.5 ns and 11.2 periods of the point before it, and now stops 5.9
+   expected periods after the 1.5 ns, growing a quarter period at a time only while an edge of its
+   read is missing. The operating point starts from a `.nodeset` of the corner's own operating
+   point, about 15 Newton iterations against 206 with the same solution. The extreme runs choose
+   their next point in the run, walking the search as `rtl/sequencer.sv` does and holding a band
+   only at the control voltages its VCTRL figure uses. The bench took 447, 452 and 487 CPU s at
+   tt, ss_hot and ff_cold against 784 to 847 s (cost runs 0 and 1), 19,199 time points at tt
+   against about 31,100. A transient stepped from one point to the next settled no sooner than a
+   fresh operating point (a scratch run at tt, band 1, VCTRL stepped every 50 ns, then band 2),
+   and its edge ratio overshot after every step, so each point keeps its own operating point.
+
+Ring bench step at a band's first point
+   The first point of a band took its step from the slowest point of the band above, about 45
+   steps a cycle. It now follows the first point of the band above, and every point runs at 50
+   or more. The eight points at 1.2 V read 0.03 to 0.11 % faster, nearer the converged value
+   (band 0 at 1.2 V at tt reads 617.67 MHz at 45 steps a cycle, 618.34 at 58 and 619.05 at 135,
+   scratch runs), which moves the band overlap from 10.66 to 10.75 % at tt. At 50 steps a cycle
+   the edge ratio of one cycle moves by up to 0.003 at band 0 and 0.012 at fast bands with the
+   placement of the time points, so ring_edges reads 1.228, 1.206 and 1.205 against 1.225, 1.203
+   and 1.205 (cost runs 1).
+
+Feedback-inverter fault on the divider deck
+   The extra inverter in the feedback path was caught by the offset bench, which reran at every
+   corner for 8.6 CPU minutes in the sign-off run of 70d3e19. The divider deck found nothing for
+   its PH7 edge under the patch, because it looked only half a period before FB, and the run was
+   void. It now looks a whole period back and reads FB 500 ps after the enabled PH7 rise at tt
+   with the patch (81 ps without), FB high in reset, and div_ok 0, which the project's own row
+   div_feedback holds at every corner for about 20 CPU s a corner.
+
+Loop bench in two runs
+   The loop bench keeps the beta 0 lock from the presets with a 150 ps phase error on transistors
+   (run A, 0.6, 1.0 and 0.8 us at tt, ss_hot and ff_cold) and takes the beta 1/2 operating point
+   from the model fitted in the same run, moved to the zero of the charge probes. Ten to thirteen
+   reference cycles at beta 1/2 and the fine step start from that point and give DJ, spur and
+   power. Every reference cycle holds four ring periods and one FB edge, and the detector error
+   falls over the run (from 8.1 to 4.8 ps at ff_cold). The bench took 1542, 1891 and 2149 CPU s at
+   tt, ss_hot and ff_cold (cost runs 2), against about 50 CPU minutes a corner for the three-run
+   bench (cost runs 0). Run A takes 42 to 54 % of it. The tuning and start probes take 162 to 225
+   s, the reference step 171 to 225 s, the two charge probes 201 to 296 s, the step shift 83 to
+   91 s and the fine run 178 to 245 s. The settled beta 1/2 run is `make loop-full`.
+
+Full beta 1/2 runs outside CI
+   `make loop-full` on a4c8a76 runs beta 1/2 on transistors from the model's operating point for
+   1.18 us at 32 ps (run B) and then the fine window (run C). Run B's VCTRL and period settle at
+   every corner (0.19 mV and under 1e-5 between the windows), and the prediction lies 0.19, -0.34
+   and -0.46 mV from the settled VCTRL at tt, ss_hot and ff_cold. Run B's DJ at 32 ps reads 5.70
+   and 4.90 ps at tt and 8.10 and 9.57 ps at ff_cold, more than 5 % apart, so the bench exits 1
+   there. Run C gives DJ 3.96, 7.73 and 9.62 ps, spurs of -51.5, -45.6 and -44.3 dBc and power of
+   4.293, 3.873 and 4.971 mW, against 4.20, 7.51 and 10.98 ps, -51.1, -46.1 and -42.9 dBc and
+   4.293, 3.873 and 4.971 mW from the ten to thirteen cycles of the two-run form (cost runs 2).
+   The runs took 47, 51 and 64 CPU minutes.
+
+Run A near its shortest
+   Judged again from the waveforms of cost runs 2 at earlier ends, with the same windows and
+   bounds, run A reads settled from 0.55 us at tt, 0.75 us at ss_hot and 0.70 us at ff_cold,
+   against its 0.6, 1.0 and 0.8 us. VCTRL holds within its bound much earlier (from 0.03 us at
+   ff_cold), but the first window's mean period still carries the pull-in of the 150 ps phase
+   error until about 0.25 us. A shorter run A saves at most about 0.1 us at tt and ff_cold. At
+   ss_hot run A keeps 1.0 us, because the lock's remaining drift read into the reference step put
+   the model agreement at 28 % after 0.7 us against 21 % after 1.0 us.
+
+Charge probes read out of order at ff_cold
+   The second charge probe moved at least 0.25 mV from the first. At ff_cold the net charge of an
+   8-cycle window scatters by about 0.1 fC either way about a mean that falls by 0.3 fC a mV
+   (+0.74, +0.47, 0.00, -0.24, -0.51 and -0.75 fC from 0.6965 to 0.7015 V in 1 mV steps, scratch
+   runs from the snapshot of the ff_cold run A), so probes under a millivolt apart read their
+   charges out of order. One cost run ended after four probes whose charge did not fall, and the
+   CI run of bcec664 ended with exit status 1 at ff_cold after its first charge probe. The second
+   probe now moves at least 1 mV, the search ends once any probe is within 0.1 fC, and where
+   neither the secant nor the line through every probe falls, the fit's slope through every probe
+   gives the zero. At ff_cold two probes now put the zero at 0.6991 V (cost runs 2).
+
+Two-core sign-off run
+   `.ci/run` on a clean clone of a4c8a76, pinned to two cores, took 140 minutes and 262 CPU
+   minutes and ended SIGNOFF OPEN (the README gives each bench's share). With two benches at a
+   time the same decks took about 7 % less CPU than in cost runs 2 (the loop at tt 1432 against
+   1542 s). The offset bench's samples took 97 to 301 CPU s. The nine that needed a second pass of
+   the null search took 164 to 301 s, against 97 to 199 s for the other eleven. A phases sample
+   took 131 to 363 s. Samples 4 and 8 used 14 servo windows. Over their last 70 to 80 ns the servo
+   raised VCTRL by 0.9 and 2 mV, worth 0.2 and 0.5 MHz at the tt gain, and their frequency moved
+   by 0.03 MHz or less, because the ring was still drifting down after its first large steps.
 
 Crossings
 ---------

@@ -207,7 +207,8 @@ The last column names the bench or run that covers each case, or the release tha
        CI. The ring and model decks run on KLU (a third less). The loop bench costs 26.5 to 35
        CPU minutes a corner alone (loop runs J and K) and 31.6 to 41.6 with eight benches at once
        (sign-off run of 70d3e19), whose whole run took 216 CPU minutes, over the budget (open).
-       The phases bench needs about 60 CPU minutes for its 16 samples and stays out of CI (open).
+       The phases bench is in CI at 62.4 CPU minutes with its 16 samples (two-core sign-off run of
+       a4c8a76).
      - closing note of each change (CPU of every bench).
    * - RV-12
      - Under realignment the phase flags fail only when the ring's error reaches 0.78 % at beta
@@ -310,8 +311,9 @@ The last column names the bench or run that covers each case, or the release tha
        reference cycles at beta 1/2 on transistors from the model's operating point. The full beta
        1/2 run is `make loop-full`. The offset, phases, ring and model benches measure less often in
        fewer runs, the phases bench is in the configuration, and the feedback-inverter fault runs the
-       divider deck. Every bench's `minutes` is at least twice its CPU minutes. The whole run's CPU
-       against its budget of 150 minutes is recorded in `signoff/pending`.
+       divider deck. Every bench's `minutes` is at least twice its CPU minutes. The two-core run of
+       a4c8a76 ended SIGNOFF OPEN after 140 minutes and 262 CPU minutes, over the 110 and 150
+       minutes (open, recorded in `signoff/pending`).
      - the two-core clean-clone run of `.ci/run` (`taskset -c 0,1`), whose wall and CPU minutes the
        README gives.
    * - RV-27

@@ -41,13 +41,15 @@ gm/ID and delay tables made by ngspice sweeps of the PDK's devices (`sizing/tabl
 
 | command | what it does | run time | exit status |
 |---|---|---|---|
-| `make sim` | runs the closed loop on transistors at tt and prints its figures | 27 to 33 CPU minutes | 0 when the bench's own settling checks pass, else 1 after every figure is printed |
+| `make sim` | runs the loop bench at tt: the beta 0 lock from presets and ten reference cycles at beta 1/2 on transistors, and prints its figures | 26 CPU minutes | 0 when the bench's own checks pass, else 1 after every figure is printed |
 | `make test` | runs the tests of the measurements, the model and the offset arithmetic | under a minute | 0 when every test passes |
+| `.ci/run` | installs what it uses, runs `make test` and the sign-off, and prints `signoff/pending` | 140 minutes and 262 CPU minutes on two cores | 0 when the sign-off ends `SIGNOFF PASS` or `SIGNOFF OPEN` |
 
 | further target | what it does |
 |---|---|
 | `make ring`, `make pfdcp`, `make phases`, `make injlock` | that bench at tt, ss_hot and ff_cold (injlock holds VCTRL and finds the beta 1/2 operating point by the pump's net charge) |
-| `make loop-corners`, `make lock-plots` | the closed loop at every corner, and its lock transients drawn into `doc/` from those runs |
+| `make loop-corners`, `make lock-plots` | the loop bench at every corner, and its lock transients drawn into `doc/` from those runs |
+| `make loop-full` | the loop bench with the whole beta 1/2 run on transistors, judged on two windows 1 us apart, then the fine window, at every corner (outside CI, 47, 51 and 64 CPU minutes at tt, ss_hot and ff_cold; exits 1 at tt and ff_cold, where DJ at the 32 ps step differs by more than 5 % between the windows) |
 | `make cells` | the bias, pump, divider and monitor decks at the three corners |
 | `make logic` | the logic's cocotb cases and reset test |
 | `make model` | crossover, phase margin and settling of the loop model at every corner and beta code |
@@ -80,33 +82,36 @@ gm/ID and delay tables made by ngspice sweeps of the PDK's devices (`sizing/tabl
 Figures from schematic runs of ngspice 45 at the corners of the specification (tt at 1.8 V and
 27 °C, ss_hot at 1.71 V and 125 °C, ff_cold at 1.89 V and −40 °C). The run column names the
 command that made each figure: "sign-off" is `signoff run signoff/trellisclock.toml` through
-`.ci/run` on a clean clone of commit 70d3e19 (the filtered starving references, the resized select
-gates and the three-run loop bench), which ended `SIGNOFF OPEN` with every failure listed in
-`signoff/pending`. The loop bench judged its beta 1/2 segment settled at every corner there.
+`.ci/run` on a clean clone of commit a4c8a76, pinned to two cores, which ended `SIGNOFF OPEN` with
+every failure listed in `signoff/pending`. Its loop bench is the two-run form: the beta 0 lock from
+presets on transistors, then ten or more reference cycles at beta 1/2 from the operating point of
+the model fitted in the same run.
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
 | lowest frequency, band 0 at 0.5 V (MHz) | 451.8 | 397.5 | 530.6 | at most 560 | sign-off, ring bench |
-| highest frequency, band 7 at 1.2 V (MHz) | 1120 | 858.2 | 1502 | at least 700 | sign-off, ring bench |
-| smallest band overlap (%) | 10.66 | 7.26 | 12.63 | at least 3 | sign-off, ring bench |
+| highest frequency, band 7 at 1.2 V (MHz) | 1120 | 858.5 | 1503 | at least 700 | sign-off, ring bench |
+| smallest band overlap (%) | 10.75 | 7.32 | 12.72 | at least 3 | sign-off, ring bench |
 | oscillator gain at 625 MHz, read before the bias settles (MHz/V) | 253 | 122 | 492 | 140 to 300 (plan) | sign-off, ring bench |
-| longer over shorter of R0's rise and fall, worst band and VCTRL, read before the bias settles | 1.225 | 1.203 | 1.205 | at most 1.2 (own row) | sign-off, ring bench |
-| band-hold margin, band picked at one temperature and supply extreme and held at the other (mV) | none, the search fails at 125 °C and 1.89 V | −758 | none, the search fails at 125 °C and 1.89 V | at least 0 (own row) | sign-off, ring bench |
+| longer over shorter of R0's rise and fall, worst band and VCTRL, read before the bias settles | 1.228 | 1.206 | 1.205 | at most 1.2 (own row) | sign-off, ring bench |
+| band-hold margin, band picked at one temperature and supply extreme and held at the other (mV) | none, the search fails at 125 °C and 1.89 V | −755 | none, the search fails at 125 °C and 1.89 V | at least 0 (own row) | sign-off, ring bench |
 | ring drift at a fixed band and VMID over −40 to 125 °C and 1.71 to 1.89 V (%) | 21.6 | 31.9 | 7.8 | | sign-off, ring bench |
-| offset Δ at the detector's null (ps) | −20.7 | −26.3 | −6.8 | ±30 | sign-off, offset bench |
-| offset Δ under mismatch, 3σ about the mean of 20 tt samples (ps) | −124.9 to +68.5 | | | ±30 | sign-off, offset bench |
-| injection gain β_eff for β = 1/4, 1/2, 3/4, 1 | 0.24, 0.54, 0.94, 1.38 | 0.19, 0.48, 0.88, 1.31 | 0.27, 0.67, 1.14, 1.59 | within 0.1 of β (plan) | sign-off, offset bench |
-| select rise and fall margins at the mux (ps) | 358, 276 | 208, 183 | 463, 343 | at least 100 | sign-off, offset bench |
-| detector lock error, every segment (ps) | 13.8 | 18.2 | 14.7 | at most 50 | sign-off, loop bench |
-| deterministic jitter at beta 1/2, window at 7.9 ps (ps pp) | 3.8 | 7.8 | 9.1 | at most 30 | sign-off, loop bench |
-| deterministic jitter at beta 0 (ps pp) | 1.4 | 1.7 | 3.7 | | sign-off, loop bench |
-| reference spur at beta 1/2 (dBc) | −51.9 | −45.6 | −44.9 | at most −32 | sign-off, loop bench |
+| offset Δ at the detector's null (ps) | −20.6 | −24.9 | −6.9 | ±30 | sign-off, offset bench |
+| offset Δ under mismatch, 3σ about the mean of 20 tt samples (ps) | −124.6 to +69.1 | | | ±30 | sign-off, offset bench |
+| injection gain β_eff for β = 1/4, 1/2, 3/4, 1 | 0.28, 0.59, 0.96, 1.43 | 0.21, 0.51, 0.89, 1.34 | 0.40, 0.79, 1.17, 1.66 | within 0.1 of β (plan) | sign-off, offset bench |
+| select rise and fall margins at the mux (ps) | 358, 275 | 212, 190 | 466, 356 | at least 100 | sign-off, offset bench |
+| adjacent phase-spacing error at beta 1/2, ring servoed to 625 MHz within 0.02 % (ps) | 4.53 | 3.69 | 6.53 | at most 10 | sign-off, phases bench |
+| the same under mismatch, 3σ band about the mean of 16 tt samples (ps) | 6.0 to 81.4 | | | at most 10 | sign-off, phases bench |
+| detector lock error, every segment (ps) | 2.7 | 18.6 | 14.9 | at most 50 | sign-off, loop bench |
+| deterministic jitter at beta 1/2, window at 7.9 ps (ps pp) | 4.2 | 7.5 | 11.0 | at most 30 | sign-off, loop bench |
+| deterministic jitter at beta 0 (ps pp) | 1.4 | 1.6 | 3.5 | | sign-off, loop bench |
+| reference spur at beta 1/2 (dBc) | −51.1 | −46.1 | −42.9 | at most −32 | sign-off, loop bench |
 | supply power in lock at beta 1/2, buffers included (mW) | 4.29 | 3.87 | 4.97 | at most 14 at tt | sign-off, loop bench |
-| model against transistors after a 100 ps reference step (%) | 17.4 | 20.5 | 34.8 | at most 20 | sign-off, loop bench |
-| REFT minus R7 at the muxes at beta 0 (ps) | 0.6 | −12.5 | 5.0 | | sign-off, loop bench |
-| ngspice CPU per simulated microsecond at 32 ps and at 7.9 ps, eight benches at once (s) | 615, 1607 | 536, 1483 | 798, 1645 | | sign-off, loop bench |
-| random jitter at beta 1/2, an estimate (ps rms) | 4.19 | 3.35 | 5.35 | at most 8 | sign-off, model bench |
-| crossover and phase margin at beta 0 (model) | 4.11 MHz, 55.2° | 1.91 MHz, 57.9° | 7.10 MHz, 51.6° | at least 45° (own row) | sign-off, model bench |
+| model against transistors after a 100 ps reference step (%) | 15.8 | 21.7 | 31.5 | at most 20 | sign-off, loop bench |
+| REFT minus R7 at the muxes at beta 0 (ps) | −5.6 | −7.5 | 5.9 | | sign-off, loop bench |
+| ngspice CPU per simulated microsecond at 32 ps and at 7.9 ps, two benches on two cores (s) | 1118, 2345 | 905, 2416 | 1125, 3010 | | sign-off, loop bench |
+| random jitter at beta 1/2, an estimate (ps rms) | 4.19 | 3.32 | 5.42 | at most 8 | sign-off, model bench |
+| crossover and phase margin at beta 0 (model) | 4.16 MHz, 55.1° | 1.99 MHz, 57.9° | 7.22 MHz, 51.3° | at least 45° (own row) | sign-off, model bench |
 | cold start to locked at beta 1/2 (µs) | 4.166 | 4.166 | none, the band search ends in cal_fail | at most 5 | sign-off, model bench (RTL against the corner's fit) |
 | IBRG drift over −40 to 125 °C (%) | 0.42 | 0.44 | 0.19 | | bias deck |
 | C1 within 10 mV of VMID under HOLD (ns) | 101 | 128 | 69 | at most 200 (plan) | cp deck |
@@ -123,8 +128,7 @@ The bias and cp figures come from `signoff sim signoff/trellisclock.toml BENCH -
 on the same bias and pump blocks. The reference-stop run (`make refstop`, tt, on the netlist before
 the select gates were resized and the starving references filtered, not run again since) keeps the ring running at about
 610 MHz while the reference is missing, stops the select 20.5 ns after the last edge, holds VCTRL
-within 0.05 mV and relocks in 0.53 µs at beta 1 and 0.56 µs at beta 1/2. The phases bench is
-out of the configuration (see `signoff/pending`).
+within 0.05 mV and relocks in 0.53 µs at beta 1 and 0.56 µs at beta 1/2.
 
 ## Sign-off
 
@@ -134,6 +138,21 @@ and to the project's own rows in `signoff/trellisclock.toml`. `SIGNOFF OPEN` mea
 everything that failed is listed in `signoff/pending`, with its reason. `.ci/run` installs what it
 needs, runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending`.
+
+The sign-off run of a4c8a76 took 140 minutes and 262 CPU minutes (259 user, 3.2 system) pinned to
+two cores, against the 110 minutes and 150 CPU minutes that a two-core CI machine allows (open, see
+`signoff/pending`). Each bench's share, from its own CPU figure or, for the decks, from the first
+and last file of its run folder:
+
+| bench | CPU minutes |
+|---|---|
+| ring, three corners | 20.9 |
+| phases, three corners and 16 mismatch samples | 6.5 + 55.9 |
+| pfdcp (offset), three corners and 20 mismatch samples | 8.5 + 62.5 |
+| loop, tt, ss_hot and ff_cold | 23.9, 27.4, 30.9 |
+| model, three corners | 6.1 |
+| div, lockdet, refmon and vcmon decks, logic | 7.1 |
+| faults (filter C1, feedback inverter, logic) | 8.0, 0.9, 2.2 |
 
 ## Layout of the repository
 
