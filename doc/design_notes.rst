@@ -959,6 +959,15 @@ Two-core sign-off run
    raised VCTRL by 0.9 and 2 mV, worth 0.2 and 0.5 MHz at the tt gain, and their frequency moved
    by 0.03 MHz or less, because the ring was still drifting down after its first large steps.
 
+Drift in the phases samples' servo
+   A 20 mV VCTRL step at tt (band 1, 0.74 to 0.76 V, no reference) reaches 630.59 MHz 17 ns after
+   the step and then stays within 0.02 % of it out to 460 ns, the same with IBRGF held by an ideal
+   source at its operating point as without (scratch runs, schematic). Neither the bias lag nor
+   the IBRG filter therefore explains the 0.2 to 0.5 MHz that samples 4 and 8 of the phases bench
+   lost over 70 to 80 ns. Those samples had stepped VCTRL by 90 and 190 mV in all, and their free
+   ring runs beside a reference whose edge pulls it (see "Servo residue read with the reference
+   elsewhere"). Large steps and that pull are the next suspects.
+
 Crossings
 ---------
 
