@@ -882,18 +882,17 @@ def attempt(failures, label, function, *arguments, **options):
         return None
 
 
-def charge_search(args, setup, workdir, snapshot, fit, band, vctrl_a, runs):
+def charge_search(args, setup, workdir, snapshot, slope, vctrl_a, runs):
     """(vctrl, charge a cycle) of each charge probe.
 
-    The first probe holds C1 at run A's VCTRL and the second one the fit's charge slope away
-    from it, so the second lands near the zero. Each later one sits at the secant's zero, or at
+    The first probe holds C1 at run A's VCTRL and the second one moves from it along slope, the
+    fit's net charge a cycle per volt, so the second lands near the zero. Each later one sits at the secant's zero, or at
     the zero of the line through every probe where the charge wandered by more than the probes'
     spacing. The search ends after the second probe once any probe's charge lies within the
     tolerance."""
     if args.charge_probes < 2:
         raise BenchError("two charge probes are needed")
     stop = (args.charge_settle_cycles + args.charge_cycles) * T_REF
-    slope = charge_slope(fit, band, vctrl_a)
     least, most = CHARGE_MOVE_LEAST_V, 20e-3
     charges = []
     for k in range(args.charge_probes):
@@ -1276,8 +1275,9 @@ def main():
 
     # beta 1/2 operating point: the charge probes give the VCTRL of zero net pump charge, which
     # fits the model's delta; the model settled at beta 1/2 then gives VCTRL and C1
-    charges = charge_search(args, setup, workdir, snapshot, fit, band, vctrl_a, runs)
-    vctrl_zero, source = charge_estimate(charges, charge_slope(fit, band, vctrl_a))
+    slope = charge_slope(fit, band, vctrl_a)
+    charges = charge_search(args, setup, workdir, snapshot, slope, vctrl_a, runs)
+    vctrl_zero, source = charge_estimate(charges, slope)
     fit.delta_s = operating.delta_from_zero(fit, band, 2, vctrl_zero)
     predicted = operating.operating_point(fit, band, 2, phase=SNAPSHOT_PHASE)
     figures.update(vctrl_charge_zero_v=vctrl_zero, delta_fit_ps=fit.delta_s * 1e12,

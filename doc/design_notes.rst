@@ -919,15 +919,17 @@ Loop bench in two runs
    91 s and the fine run 178 to 245 s. The settled beta 1/2 run is `make loop-full`.
 
 Full beta 1/2 runs outside CI
-   `make loop-full` on a4c8a76 runs beta 1/2 on transistors from the model's operating point for
-   1.18 us at 32 ps (run B) and then the fine window (run C). Run B's VCTRL and period settle at
-   every corner (0.19 mV and under 1e-5 between the windows), and the prediction lies 0.19, -0.34
+   `make loop-full` on a4c8a76 (schematic) runs beta 1/2 on transistors from the model's
+   operating point for 1.18 us at 32 ps (run B) and then the fine window (run C). Run B's VCTRL
+   and period settle at every corner (0.19 mV and under 1e-5 between the windows), and the
+   prediction lies 0.19, -0.34
    and -0.46 mV from the settled VCTRL at tt, ss_hot and ff_cold. Run B's DJ at 32 ps reads 5.70
    and 4.90 ps at tt and 8.10 and 9.57 ps at ff_cold, more than 5 % apart, so the bench exits 1
    there. Run C gives DJ 3.96, 7.73 and 9.62 ps, spurs of -51.5, -45.6 and -44.3 dBc and power of
    4.293, 3.873 and 4.971 mW, against 4.20, 7.51 and 10.98 ps, -51.1, -46.1 and -42.9 dBc and
    4.293, 3.873 and 4.971 mW from the ten to thirteen cycles of the two-run form (cost runs 2).
-   The runs took 47, 51 and 64 CPU minutes.
+   The runs took 47, 51 and 64 CPU minutes. Why DJ at the coarse step still moves while VCTRL and
+   the period hold has not been found (open, see signoff/pending).
 
 Run A near its shortest
    Judged again from the waveforms of cost runs 2 at earlier ends, with the same windows and

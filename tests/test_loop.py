@@ -457,8 +457,8 @@ def charge_case(monkeypatch, tmp_path, charge_of):
     path = tmp_path / "run_a.ic"
     path.write_text(SNAPSHOT)
     runs = loop.Runs()
-    charges = loop.charge_search(args, setup, tmp_path, loop.read_snapshot(path), fit_tt(), 1,
-                                 0.7396, runs)
+    charges = loop.charge_search(args, setup, tmp_path, loop.read_snapshot(path),
+                                 loop.charge_slope(fit_tt(), 1, 0.7396), 0.7396, runs)
     return charges, placed, runs
 
 

@@ -41,7 +41,7 @@ gm/ID and delay tables made by ngspice sweeps of the PDK's devices (`sizing/tabl
 
 | command | what it does | run time | exit status |
 |---|---|---|---|
-| `make sim` | runs the loop bench at tt: the beta 0 lock from presets and ten reference cycles at beta 1/2 on transistors, and prints its figures | 26 CPU minutes | 0 when the bench's own checks pass, else 1 after every figure is printed |
+| `make sim` | runs the loop bench at tt: the beta 0 lock from presets and ten reference cycles at beta 1/2 on transistors, and prints its figures | 26 CPU minutes (loop bench of a4c8a76 at tt) | 0 when the bench's own checks pass, else 1 after every figure is printed |
 | `make test` | runs the tests of the measurements, the model and the offset arithmetic | under a minute | 0 when every test passes |
 | `.ci/run` | installs what it uses, runs `make test` and the sign-off, and prints `signoff/pending` | 140 minutes and 262 CPU minutes on two cores | 0 when the sign-off ends `SIGNOFF PASS` or `SIGNOFF OPEN` |
 
@@ -49,7 +49,7 @@ gm/ID and delay tables made by ngspice sweeps of the PDK's devices (`sizing/tabl
 |---|---|
 | `make ring`, `make pfdcp`, `make phases`, `make injlock` | that bench at tt, ss_hot and ff_cold (injlock holds VCTRL and finds the beta 1/2 operating point by the pump's net charge) |
 | `make loop-corners`, `make lock-plots` | the loop bench at every corner, and its lock transients drawn into `doc/` from those runs |
-| `make loop-full` | the loop bench with the whole beta 1/2 run on transistors, judged on two windows 1 us apart, then the fine window, at every corner (outside CI, 47, 51 and 64 CPU minutes at tt, ss_hot and ff_cold; exits 1 at tt and ff_cold, where DJ at the 32 ps step differs by more than 5 % between the windows) |
+| `make loop-full` | the loop bench with the whole beta 1/2 run on transistors, judged on two windows 1 us apart, then the fine window, at every corner (outside CI, 47, 51 and 64 CPU minutes at tt, ss_hot and ff_cold in the runs of a4c8a76; exits 1 at tt and ff_cold, where DJ at the 32 ps step differs by more than 5 % between the windows) |
 | `make cells` | the bias, pump, divider and monitor decks at the three corners |
 | `make logic` | the logic's cocotb cases and reset test |
 | `make model` | crossover, phase margin and settling of the loop model at every corner and beta code |
