@@ -701,10 +701,13 @@ def main(figures, started):
         print(f"{step_v * 1e3:+.1f} mV to 625 MHz on the preset gain of {gain / 1e6:.1f} MHz/V, "
               f"null estimate {estimate * 1e12:.2f} ps after R7", file=sys.stderr)
     else:
-        # a tuning run at the preset's step gives the gain, and a bracket of the null
+        # a tuning run at the preset's step gives the gain, and a bracket of the null. The
+        # pump's charge bends over +-100 ps, so a line through the two outer cycles alone put the
+        # null 15 to 33 ps early in most samples and the measuring run missed it; a cycle at the
+        # estimate as well lets the bracketing pair span 100 ps.
         step_v = math.copysign(min(max(abs(step_v), 0.005), 0.3), step_v)
         bracket = args.bracket_ps * 1e-12
-        tune_windows = [("0000", 0.0), ("0000", -bracket), ("0000", bracket)]
+        tune_windows = [("0000", 0.0), ("0000", -bracket), ("0000", bracket), ("0000", 0.0)]
         tune = planned_run(setup, first, "tune", band, vctrl + step_v, tune_windows, estimate,
                            first["tau"], 1 / (first["frequency"] + gain * step_v) / shift, prior)
         tuned = analyse(setup, tune, args.round_trips, "tune")
@@ -715,10 +718,15 @@ def main(figures, started):
             gain = slope
         print(f"gain {slope / 1e6:.1f} MHz/V measured, {gain / 1e6:.1f} MHz/V used",
               file=sys.stderr)
-        found = offset.pump_null(tuned["delays"][1:3], tuned["charges"][1:3])
-        estimate = found["null"]
-        print(f"bracket: null {estimate * 1e12:.2f} ps after R7 from delays "
-              f"{np.round(tuned['delays'][1:3] * 1e12, 1)} ps", file=sys.stderr)
+        try:
+            estimate = offset.bracketed_null(tuned["delays"][1:4], tuned["charges"][1:4])
+            source = "the bracketing pair"
+        except MeasureError:
+            estimate = offset.pump_null(tuned["delays"][1:4], tuned["charges"][1:4])["null"]
+            source = "their line"
+        print(f"bracket: null {estimate * 1e12:.2f} ps after R7 by {source} of delays "
+              f"{np.round(tuned['delays'][1:4] * 1e12, 1)} ps and charges "
+              f"{np.round(tuned['charges'][1:4] * 1e15, 4)} fC", file=sys.stderr)
         vctrl625 = points[1][0] + (F_RING - points[1][1]) / gain
         previous = dict(tune, fit=tuned["fit"], zones=tuned["zones"])
     figures["band"] = band

@@ -217,6 +217,26 @@ VMID from a divider of VDD
    supply, but moves by up to 24 mV from 1.71 to 1.89 V at ss, because the pump mix follows the
    supply by 0.8 % over 90 mV (open).
 
+VMID moved by VCTRL's steps through IBCP
+   The idle buffer's tail (xmbt) and output device (xmbp, 20 units) hung on IBCP, beside VMID's
+   source xmpv. When VCTRL moves, IDLE follows it, and the charge coupled through xmbp's gate-drain
+   capacitance moved IBCP by up to 0.8 mV, VMID's 10 uA with it, and VMID by -3.7 mV 40 ns after a
+   190 mV step (0.60 to 0.79 V at tt), back within about 250 ns. The ring's converter is referred
+   to VMID, so the ring lost 0.1 % over that time (639.03 to 638.36 MHz), and a step down mirrored
+   it. The path was found in a scratch deck of the bias, pump, filter and ring bias alone, with
+   ideal sources: an ideal gate for xmpv removed the dip; ideal gates for every mirror on IBCP but
+   xmpr and xmbp, and an ideal current in place of the bias block, each left the kick on IBCP. Fix:
+   xmbt and xmbp take a gate line of their own, one reference unit with its cascode (xmbr, xmbrc)
+   fed by a copy of the pump's nmos line (xmnb, xmnbc). In the same deck IBCP then stays within
+   0.01 mV, and VMID rises 0.7 mV at the step (the converter's gate capacitance) and is back within
+   0.1 mV in 100 ns (scratch runs, schematic). A 2 pF capacitor on the new line changed nothing in
+   the cp bench and was left out. Cost, from the cp bench (signoff sim at tt, ss_hot and ff_cold,
+   schematic): the pump draws 10 uA more (cp_power_mw 0.632 to 0.651 at tt); HOLD settles in 139
+   against 131 ns at ss_hot, with C1 3.5 against 1.4 mV from VMID after 200 ns; and VCTRL now
+   passes below VMID by 5 to 8 mV when HOLD brings it down from 1.2 V (hold_undershoot_mv), where
+   VMID had moved down with it before. Each added device also moves the draws of every mismatch
+   sample, so the tt samples after this change are other samples than those before it.
+
 Beta-multiplier current followed temperature
    The first bias gave IBRG of 0.83 to 1.22 times its 27 C value from -40 to 125 C. The bias now
    adds a weak-inversion beta multiplier (5.4 uA, rising with temperature) and a Vgs over R core
@@ -940,6 +960,19 @@ Run A near its shortest
    ss_hot run A keeps 1.0 us, because the lock's remaining drift read into the reference step put
    the model agreement at 28 % after 0.7 us against 21 % after 1.0 us.
 
+Null estimate from the tuning run
+   Where a sample's ring starts too far from 625 MHz for the preset gain, the offset bench's tuning
+   run places two cycles 100 ps either side of the first estimate, and a line through them gave
+   the null for the measuring run's three cycles, 25 ps apart. In the two-core run of a4c8a76 that
+   estimate lay -16 to +33 ps from the null found (15 samples), and 9 of the 20 samples needed a
+   second measuring run. The tuning run now ends with a cycle at the estimate too, and the
+   bracketing pair, 100 ps apart, gives the null. In six tt samples run outside signoff in the
+   sign-off tool's form (seeds 4, 8, 9, 11, 12 and 13, after the pump's bias line change) the
+   estimate lay +8 to +19 ps from the null found; four samples needed one measuring run (167 to
+   173 CPU s a sample, six at once) and two needed a second (302 and 304 s), whose first
+   measuring runs missed 625 MHz by -1555 and -895 ppm, so that their cycles came out up to 20 ps
+   from where they were placed. The estimate is still early in every sample; why was not found.
+
 Charge probes read out of order at ff_cold
    The second charge probe moved at least 0.25 mV from the first. At ff_cold the net charge of an
    8-cycle window scatters by about 0.1 fC either way about a mean that falls by 0.3 fC a mV
@@ -966,9 +999,12 @@ Drift in the phases samples' servo
    the step and then stays within 0.02 % of it out to 460 ns, the same with IBRGF held by an ideal
    source at its operating point as without (scratch runs, schematic). Neither the bias lag nor
    the IBRG filter therefore explains the 0.2 to 0.5 MHz that samples 4 and 8 of the phases bench
-   lost over 70 to 80 ns. Those samples had stepped VCTRL by 90 and 190 mV in all, and their free
-   ring runs beside a reference whose edge pulls it (see "Servo residue read with the reference
-   elsewhere"). Large steps and that pull are the next suspects.
+   lost over 70 to 80 ns. Those samples had stepped VCTRL by 90 and 190 mV in all. A 190 mV step
+   in the same scratch deck showed the cause: the ring rose to 639.03 MHz and then lost 0.1 % over
+   about 250 ns while VMID dipped by 3.7 mV, moved by the pump's idle buffer through IBCP (see "VMID
+   moved by VCTRL's steps through IBCP" under the charge pump). The buffer now has a bias line of
+   its own. In the offset bench the same drift had shown in the tuning run, up to 38 ps over its
+   cycles.
 
 Crossings
 ---------

@@ -81,14 +81,23 @@ xmsmp INP HOLDB VMID VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xmhdn VCTRL HOLD IDLE VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt, keeps its drive with VCTRL at VMID at 1.71 V
 xmhdp VCTRL HOLDB IDLE VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt, conducts at VMID where xmhdn has lost its drive to the body effect at 1.71 V
 
+* buffer bias
+* xmbt and xmbp hang on a gate line of their own. On IBCP, the charge that IDLE's swing couples
+* through xmbp's gate-drain capacitance moved xmpv and so VMID: 3.7 mV down 40 ns after a 190 mV
+* step of VCTRL, 0.1 % of the ring's frequency for about 200 ns (scratch run at tt, schematic).
+xmnb KB NB VSS VSS sky130_fd_pr__nfet_01v8 w=5.0 l=1.0 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit of the nmos copy, 10 uA
+xmnbc BB NC KB VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode, as xmnac
+xmbr PBR BB VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ the line's reference, one unit as xmpr, takes the kick at 1/gm of 8 kohm
+xmbrc BB PC PBR VDD sky130_fd_pr__pfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode, as xmprc, so the line sits where IBCP does
+
 * buffer
-xmbt TS IBCP VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=1.0 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 uA tail, four units, slews the 3 pF miller capacitor at 13 V/us
+xmbt TS BB VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=1.0 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 uA tail, four units, slews the 3 pF miller capacitor at 13 V/us
 xmbi1 O1 INP TS TS sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA each, lvt for inputs up to 1.2 V
 xmbi2 OM IDLE TS TS sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA each, lvt for inputs up to 1.2 V
 xmbl1 OM OM VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=1.0 m=2 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ two load units, gm/id 10 at 10 uA a unit
 xmbl2 O1 OM VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=1.0 m=2 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ two load units, gm/id 10 at 10 uA a unit
 xmbo IDLE O1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=1.0 m=20 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ twenty load units, 200 uA matched to xmbp
-xmbp IDLE IBCP VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=1.0 m=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 200 uA, slews C1 and C2 under HOLD within 0.1 us
+xmbp IDLE BB VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=1.0 m=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 200 uA, slews C1 and C2 under HOLD within 0.1 us
 xrz IDLE CZ VSS sky130_fd_pr__res_high_po w=1 l=6 $ about 2 kohm nulling resistor
 xcc O1 CZ sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3 pF miller capacitor, for C1 and C2 behind the hold switch
 .ends cp
