@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Logic bench: the cocotb cases against the loop model, and the reset test, both under Icarus."""
 
+import argparse
 import json
+import math
 import os
 import re
 import resource
@@ -15,10 +17,76 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = "trellis_logic"
+CORNERS = ("tt", "ss_hot", "ff_cold")
+BETA_CODES = range(5)
+BEFORE_STEP_S = 8e-6
+AFTER_STEP_S = 16e-6
 
 
 class BenchError(Exception):
     pass
+
+
+def settling_time(times, errors):
+    """Last time at which the error lies more than 1/e of its largest excursion from where it
+    ends, with the times counted from the step."""
+    if len(times) != len(errors) or len(times) < 3:
+        raise ValueError(f"{len(times)} times against {len(errors)} errors")
+    if not all(math.isfinite(x) for x in (*times, *errors)):
+        raise ValueError("a time or error is not finite")
+    final = errors[-1]
+    excursion = max(abs(e - final) for e in errors)
+    if not excursion > 0:
+        raise ValueError("the error never moves")
+    outside = [t for t, e in zip(times, errors) if abs(e - final) > excursion / math.e]
+
+    # within a third of the record the decay ends within 5 % of where the record ends
+    if outside[-1] > times[-1] / 3:
+        raise ValueError(f"the error settles at {outside[-1]:.3g} s of a {times[-1]:.3g} s record")
+    return outside[-1]
+
+
+def beta_settling(fit, code):
+    """Settling of the detector error in the loop model after a step into a beta code from the
+    code beside it, with the loop settled at its lock band before the step."""
+    sys.path.insert(0, str(ROOT))
+    from model import Loop
+
+    loop = Loop(fit)
+    band, vctrl = fit.lock_band()
+    loop.preset(band, vctrl)
+    loop.beta_code = code - 1 if code else 1
+    t = 0.0
+    for _ in range(round(BEFORE_STEP_S / fit.t_ref)):
+        t += fit.t_ref
+        loop.advance(t)
+    loop.beta_code = code
+    step = t
+    times, errors = [], []
+    for _ in range(round(AFTER_STEP_S / fit.t_ref)):
+        t += fit.t_ref
+        loop.advance(t)
+        times.append(t - step)
+        errors.append(loop.error_s)
+    return settling_time(times, errors)
+
+
+def settling(folder):
+    """The settling after a step into each beta code on every corner's fit, which sizes the
+    sequencer's dwells."""
+    sys.path.insert(0, str(ROOT))
+    from model import Fit
+
+    slowest = {}
+    for corner in CORNERS:
+        fit = Fit.from_json((Path(folder) / f"{corner}.json").read_text())
+        for code in BETA_CODES:
+            value = beta_settling(fit, code)
+            print(f"settling_{corner}_b{code}_us = {value * 1e6:.3f}", flush=True)
+            slowest[code] = max(slowest.get(code, 0.0), value)
+    for code, value in slowest.items():
+        print(f"dwell_b{code}_cycles = {math.ceil(value * 78.125e6)}")
+    return 0
 
 
 def reset_test(work):
@@ -78,6 +146,15 @@ def cocotb_cases(work):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--settling", action="store_true",
+                        help="print the model's settling after each beta step, for the dwells")
+    parser.add_argument("--fits", default=str(ROOT / "model" / "params"),
+                        help="folder of the corner fits")
+    args = parser.parse_args()
+    if args.settling:
+        return settling(args.fits)
+
     sys.dont_write_bytecode = True
     os.environ["PYTHONDONTWRITEBYTECODE"] = "1"
     for tool in ("iverilog", "vvp"):

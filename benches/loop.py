@@ -786,12 +786,23 @@ def tuning_slope(points, target=4 * F_REF):
     return (f2 - f1) / (v2 - v1)
 
 
-def model_fit(corner, band, points):
-    """The model's provisional fit of the corner with the preset band's tuning measured here."""
+def model_fit(corner, band, points, workdir=None):
+    """The model's fit of the corner from its own filter, pump and lag decks, with the preset
+    band's tuning measured here."""
     sys.path.insert(0, str(ROOT))
     from model import fit as fitting, operating
-    base = fitting.provisional(corner if corner in fitting.RELEASE1 else "tt")
-    return operating.measured(base, band, points), operating
+    folder = Path(workdir or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="loop_fit_"))
+    try:
+        fit = fitting.agreement_fit(corner, folder / "fit", band, points)
+    except fitting.FitError as error:
+        raise BenchError(f"model fit: {error}") from error
+    print(f"model fit: {fit.source}", file=sys.stderr)
+    print(f"fit_icp_unit_ua = {fit.icp_unit * 1e6:.6g}")
+    print(f"fit_lag_delay_ns = {fitting.lag_delay(fit) * 1e9:.6g}")
+    print(f"fit_r1_kohm = {fit.r1 / 1e3:.6g}")
+    print(f"fit_c1_pf = {fit.c1 * 1e12:.6g}")
+    print(f"fit_c2_pf = {fit.c2 * 1e12:.6g}", flush=True)
+    return fit, operating
 
 
 # figures
@@ -1246,7 +1257,7 @@ def main():
     # The ring locks away from the tuning probes' 625 MHz point (LOCK_SHIFT), so the model's
     # tuning keeps the probes' gain and moves to run A's lock.
     shift = vctrl_a - vctrl625
-    fit, operating = model_fit(args.corner, band, [(v + shift, f) for v, f in points])
+    fit, operating = model_fit(args.corner, band, [(v + shift, f) for v, f in points], workdir)
     setup["continued_delay"] = continued
 
     # reference phase step from run A's lock, against the model from the same lock

@@ -40,10 +40,8 @@ EXTEND = 0.25
 RUN_LIMIT = 34
 MAX_EXTENSIONS = int((RUN_LIMIT - STOP_PERIODS) / EXTEND) + 1
 
-# control window and the search's count window (rtl/sequencer.sv)
+# control window
 WINDOW = (0.5, 1.2)
-TARGET_COUNTS = 64
-REACH_COUNTS = 5
 
 # temperature and supply extremes of the specification, at the corner's process
 EXTREMES = {
@@ -407,23 +405,15 @@ def figures(table, bands, vctrls, problems=None):
     return result
 
 
-def count_error(freq):
-    """The search's count error, in counts of its window, at a ring frequency in MHz."""
-    return abs(freq / TARGET_MHZ - 1.0) * TARGET_COUNTS
-
-
-class SearchFails(ValueError):
-    """The search sets cal_fail: the nearest band lies beyond its reach."""
-
-
-def pick_band(freqs, reach=REACH_COUNTS):
-    """Band the search settles on, from ring frequencies at VMID (MHz by band).
+def pick_band(freqs):
+    """Band the search of rtl/sequencer.sv acquires, from ring frequencies at VMID (MHz by band).
 
     The binary steps keep the highest band at or under the target, and the neighbour check takes
     the nearer of that band and the one above, a tie going up; on a table that rises with band
-    this needs only that pair. Returns (band, None), or (None, band) when that band must be
-    measured first. Raises SearchFails where the nearest band lies more than reach counts from
-    the target (None takes the nearest band), and ValueError for a table it cannot read."""
+    this needs only that pair. The band is acquired however far it lies from the target, because
+    the search leaves the reach to the acquisition. tests/test_ring_figures.py runs the RTL's
+    search in Icarus on the same tables. Returns (band, None), or (None, band) when that band
+    must be measured first, and raises ValueError for a table it cannot read."""
     for band, freq in freqs.items():
         if band not in BANDS or not math.isfinite(freq) or freq <= 0:
             raise ValueError(f"unreadable frequency {freq!r} at band {band!r}")
@@ -445,10 +435,7 @@ def pick_band(freqs, reach=REACH_COUNTS):
     else:
         pair = [slow[-1], fast[0]]
 
-    band = min(pair, key=lambda b: (count_error(freqs[b]), -b))
-    if reach is not None and count_error(freqs[band]) > reach:
-        raise SearchFails(f"no band within {reach} counts of the target, nearest band {band} "
-                          f"at {freqs[band]:.1f} MHz")
+    band = min(pair, key=lambda b: (abs(freqs[b] / TARGET_MHZ - 1.0), -b))
     return band, None
 
 
@@ -533,44 +520,31 @@ def window_margin_mv(vctrl):
 
 
 def search_picks(vmid_freqs):
-    """Band the search picks at each extreme of HOLD_PAIR where it succeeds, and a note for each
-    extreme where it fails."""
-    picks, notes = {}, []
+    """Band the search picks at each extreme of HOLD_PAIR."""
+    picks = {}
     for extreme in HOLD_PAIR:
-        try:
-            band, missing = pick_band(vmid_freqs[extreme])
-        except SearchFails as error:
-            notes.append(f"the search fails at {extreme}: {error}")
-            continue
+        band, missing = pick_band(vmid_freqs[extreme])
         if band is None:
             raise ValueError(f"band {missing} is not measured at VMID at {extreme}")
         picks[extreme] = band
-    return picks, notes
-
-
-def hold_directions(picks):
-    """(picked, held) pairs of extremes whose pick exists."""
-    return [(picked, held) for picked, held in (HOLD_PAIR, HOLD_PAIR[::-1]) if picked in picks]
+    return picks
 
 
 def band_hold(vmid_freqs, curves):
     """Figures of the band picked at each extreme of HOLD_PAIR and held at the other.
 
     vmid_freqs maps an extreme to its frequencies at VMID by band, curves maps (extreme, band)
-    to its tuning curve at HOLD_VCTRL, [(V, MHz)], with the points that vctrl_from needs. The
-    margin is left out where the search fails at either extreme, because no band is then held.
-    Returns figures, picks and notes."""
-    picks, notes = search_picks(vmid_freqs)
+    to its tuning curve at HOLD_VCTRL, [(V, MHz)], with the points that vctrl_from needs.
+    Returns figures and picks."""
+    picks = search_picks(vmid_freqs)
     result = {f"hold_band_{extreme}": band for extreme, band in picks.items()}
-    result["hold_search_failures"] = len(HOLD_PAIR) - len(picks)
     margins = []
-    for picked, held in hold_directions(picks):
+    for picked, held in (HOLD_PAIR, HOLD_PAIR[::-1]):
         vctrl = vctrl_from(dict(curves.get((held, picks[picked]), [])))
         result[f"hold_vctrl_{held}_v"] = vctrl
         margins.append(window_margin_mv(vctrl))
-    if len(picks) == len(HOLD_PAIR):
-        result["band_hold_margin_mv"] = min(margins)
-    return result, picks, notes
+    result["band_hold_margin_mv"] = min(margins)
+    return result, picks
 
 
 def band_drift(freqs):
@@ -669,7 +643,7 @@ def walk_needed(start):
         vmid = {b: f for (b, v), f in known.items() if v == MID_WINDOW}
         if start not in vmid:
             return (start, MID_WINDOW)
-        band, missing = pick_band(vmid, reach=None)
+        band, missing = pick_band(vmid)
         return None if band is not None else (missing, MID_WINDOW)
     return needed
 
@@ -810,10 +784,9 @@ def vmid_column(table, vctrls, bands):
     return {b: 1e-6 / expected_period(table, vctrls, b, MID_WINDOW) for b in bands}
 
 
-def extreme_figures(context, table, bands, vctrls, steps, problems, notes):
+def extreme_figures(context, table, bands, vctrls, steps, problems):
     """Band drift and band hold at the temperature and supply extremes. A figure that cannot be
-    made is a problem, and every figure made before it is returned. Where the search fails at an
-    extreme there is no band to hold, so the margin is left out and a note says why."""
+    made is a problem, and every figure made before it is returned."""
     result = {}
     if list(bands) != list(BANDS):
         problems.append("band hold needs the sweep of every band")
@@ -821,34 +794,27 @@ def extreme_figures(context, table, bands, vctrls, steps, problems, notes):
     extremes = Extremes(context, table, bands, vctrls, steps)
     try:
         corner_vmid = vmid_column(table, vctrls, bands)
-        drift_band, missing = pick_band(corner_vmid, reach=None)
+        drift_band, missing = pick_band(corner_vmid)
         if drift_band is None:
             raise ValueError(f"band {missing} is missing from the corner's sweep")
 
         def vmid_freqs(extreme):
             return {b: f for (b, v), f in extremes.known(extreme).items() if v == MID_WINDOW}
 
-        def search(extreme, picks):
-            try:
-                band, missing = pick_band(vmid_freqs(extreme))
-            except SearchFails:
-                return
+        def search(extreme):
+            band, missing = pick_band(vmid_freqs(extreme))
             if band is None:
                 raise ValueError(f"band {missing} is not measured at VMID at {extreme}")
-            picks[extreme] = band
+            return band
 
         # the search walks from the drift band at each extreme of HOLD_PAIR, and the run at the
-        # second also holds the band picked at the first, so only a pick at the second needs
+        # second also holds the band picked at the first, so only the pick at the second needs
         # another run at the first
         first, second = HOLD_PAIR
         walk = walk_needed(drift_band)
-        picks = {}
         extremes.measure(first, [walk])
-        search(first, picks)
-        extremes.measure(second, [walk] + ([hold_needed(picks[first])] if first in picks else []))
-        search(second, picks)
-        if second in picks:
-            extremes.measure(first, [hold_needed(picks[second])])
+        extremes.measure(second, [walk, hold_needed(search(first))])
+        extremes.measure(first, [hold_needed(search(second))])
         for extreme in EXTREMES:
             if extreme not in HOLD_PAIR:
                 extremes.measure(extreme, [point_needed((drift_band, MID_WINDOW))])
@@ -869,15 +835,14 @@ def extreme_figures(context, table, bands, vctrls, steps, problems, notes):
                                     f"at band {drift_band} and VMID")
 
         vmid = {extreme: vmid_freqs(extreme) for extreme in HOLD_PAIR}
-        picks, _ = search_picks(vmid)
+        picks = search_picks(vmid)
         curves = {}
-        for picked, held in hold_directions(picks):
+        for picked, held in (HOLD_PAIR, HOLD_PAIR[::-1]):
             band = picks[picked]
             curves[(held, band)] = sorted((v, f) for (b, v), f in extremes.known(held).items()
                                           if b == band and v in HOLD_VCTRL)
-        hold, _, hold_notes = band_hold(vmid, curves)
+        hold, _ = band_hold(vmid, curves)
         result.update(hold)
-        notes += hold_notes
     except (ValueError, SystemExit) as error:
         problems.append(str(error).removeprefix("ring: "))
     result["extreme_points"] = len(extremes.found)
@@ -922,7 +887,7 @@ def main():
 
     print("ibrg fed by " + ("the bias block" if context["has_bias"] else "a bench 10 uA source"))
     print("div load is " + ("the div block" if context["has_div"] else "an inverter gate on PH5 and PH7"))
-    problems, notes = [], []
+    problems = []
     sweep_cpu = child_cpu()
     for name, value in figures(table, bands, vctrls, problems).items():
         print(f"{name} = {value:.4g}", flush=True)
@@ -930,13 +895,10 @@ def main():
 
     if not args.no_hold:
         for name, value in extreme_figures(context, table, bands, vctrls, args.steps,
-                                           problems, notes).items():
+                                           problems).items():
             print(f"{name} = {value:.4g}", flush=True)
         print(f"extreme_cpu_s = {child_cpu() - sweep_cpu:.4g}", flush=True)
 
-    # a search that fails is a result, judged by the missing band-hold figure
-    for text in notes:
-        print(f"ring: {text}", file=sys.stderr)
     for text in problems:
         print(f"ring: {text}", file=sys.stderr)
     if problems:

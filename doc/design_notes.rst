@@ -134,10 +134,11 @@ Ring drifts 23 to 33 % at a fixed band and VMID (open)
    extreme then needs 0.11 to 2.57 V at the other, and band_hold reads -836 mV at tt and -1371 mV at
    ss_hot. Not fixed.
 
-Search cannot pick a band at ff_cold (open)
+Search cannot pick a band at ff_cold
    Band 0 runs at about 690 to 696 MHz at VMID at ff_cold, 7 counts over the target against the
-   logic's reach of 5, so the search sets cal_fail there although band 0 reaches 625 MHz at 0.70 V.
-   It needs a slower lowest band or a reach rule that looks at the control range.
+   logic's reach of 5, so the search set cal_fail there although band 0 reaches 625 MHz at 0.70 V.
+   The search now acquires the band it picks however far its count lies (see "A count cannot
+   judge the reach" under Logic), and the ring bench picks bands by the same rule.
 
 Phase buffers loaded unevenly
    The divider's clock inputs put 8 um of gate on PH5, 5 um on PH3, 4 um on PH0 and 3.5 um on PH7
@@ -427,7 +428,8 @@ Logic
 
 The figures come from the logic bench (`signoff sim signoff/trellisclock.toml logic`), which runs
 the cocotb cases of tb/test_logic.py against the loop model under Icarus and the reset test
-tb/reset_tb.sv. The model's fit there is the provisional one.
+tb/reset_tb.sv. The model's fits there are the model bench's fits of this ring in model/params
+(model); before they were committed, the provisional fits of the first ring.
 
 Register writes lost after reset
    The register block leaves reset two clk78 cycles after rst_n, so the first writes were lost and
@@ -444,11 +446,56 @@ Lock declared at the edge of the window
    it at the first beta step. Lock now also needs no vcmon flag lasting a whole window, and such a
    flag from the second window of acquire moves the search to the neighbour on the flagged side.
 
+A count cannot judge the reach
+   The search gave up when its nearest band lay more than 5 counts from 64, but the oscillator
+   gain moves from 125 to 522 MHz/V over the corners, so a count cannot tell whether the control
+   window reaches 625 MHz. It now acquires the band it picks. cal_fail is set when VLOW holds for
+   a whole acquire window after the first at band 0, or VHIGH at band 7, and, as before, when
+   acquisition fails after the neighbour band and a fresh search. On the fits in model/params the
+   RTL locks in band 0 at ff_cold at 0.701 V, and with band 0 seven counts fast at 0.694 V
+   (logic bench, model). On the RTL before the change the same cases ended in cal_fail at ff_cold
+   and at both end bands at tt with targets inside the window. A target 25 mV outside the window
+   sets cal_fail at 3.33 us on band 0 and 2.86 us on band 7.
+
+A reference gap wrapped the search's count
+   A count window is void when REFOK was low in any of its cycles or the watchdog's stall event
+   fell in it, and a void window is repeated in search, check and acquire. The stall event is
+   delayed one cycle so that it lands in the window whose count holds the edges that piled up
+   during the stall. With the reference missing for 0.3, 1.0 and 1.5 us inside the band-4 window,
+   the search picks band 1 once and locks at 5.53, 6.23 and 6.73 us (logic bench, model); before,
+   the 1 us gap wrapped the count from about 304 to 48 and ended in cal_fail at band 4. A stall
+   shorter than refmon's 20 ns is not seen.
+
+Every loss after the first forced a search
+   The count of losses was never cleared, so every loss after a first one went back to a band
+   search under HOLD. Lock that holds for one window in ramp or run now clears it, and a second
+   loss 2.5 us after a relock returns to acquire without HOLD and relocks in 1.91 us (logic bench,
+   model). `locked` reaches the status register through two flops.
+
+Beta dwell shorter than the loop's settling
+   The one dwell of 0.41 us was shorter than the loop's settling after a beta step. Each code is
+   now held until the model's detector error after the step into it has fallen to 1/e at ss_hot,
+   the slowest corner: 0.37, 0.99, 1.97, 3.17 and 3.37 us for codes 0 to 4 (`python3
+   benches/logic.py --settling` on model/params, model). A single dwell of 1.97 us would have
+   put lock at beta 1/2 at about 5.7 us. Only the beta 1/4 dwell lies between lock at 3.73 us and
+   beta 1/2, which comes at 4.755 us at every corner, 0.245 us under its limit.
+
+Cases built on the first ring's fit (open)
+   On the ss_hot fit of this ring two cases miss (logic bench, model). low_gain_icp0_phases pushes
+   the search's band 5 % under 625 MHz and the next band 6 % over, which read 61 and 67 counts, a
+   tie that the search gives to the upper band as it is built to. pinned_beta_one drifts the ring
+   at beta 1, where beta_eff is 1.34 at ss_hot. Injection holds the detector within 20 ps while the
+   ring runs 0.95 % slow and VCTRL stays under VHIGH, so lock is not lost within 24 us. The first
+   needs a wider split in its construction, the second a figure that sees a frequency error which
+   injection hides. Both stay in as listed misses.
+
 Model
 -----
 
-The figures come from `python3 -m model report --corner CORNER` and the tests in tests/test_model.py
-and tests/test_model_loop.py (model, provisional fit).
+The figures come from the model bench (`signoff sim signoff/trellisclock.toml model --corner
+CORNER`), `python3 -m model report --corner CORNER` and the tests in tests/test_model.py and
+tests/test_model_loop.py (model). Notes written before the fit of this ring used the provisional
+fit of the first ring.
 
 Pump loop sees the edge before its correction
    The detector compares the reference with the R7 edge before the mux moves it, so the pump
@@ -528,6 +575,54 @@ A pump-current fault moves no model row
    A pump mirror with a quarter of its current still gives 51.7 degrees and a lock time of
    4.58 us, so it cannot serve as the model-row fault. C1 with a fifth of its units (4 pF) drops
    the phase margin at beta 0 to 29 degrees, and that is the planted fault.
+
+Offset and injection gain from the first ring
+   The model took delta and beta_eff from the first ring's provisional figures (-87.7, -11.1 and
+   -117.2 ps) while the offset bench of this ring read -20.7, -26.3 and -6.8 ps. The model bench
+   now runs the offset bench's measurement in its own folder and uses its offset as delta and its
+   injection gains as beta_eff: -21.07, -24.94 and -5.45 ps, and beta_eff 0.285, 0.590, 0.962 and
+   1.434 at tt, 0.209, 0.512, 0.893 and 1.343 at ss_hot, 0.391, 0.786, 1.165 and 1.666 at ff_cold
+   (model bench at each corner, schematic). The realignment pole is modelled as beta (1 + s
+   tau_r) with tau_r = T / abs(ln abs(1 - beta)), since beta_eff above 1 put the earlier form's pole
+   in the right half-plane. The fit of each corner is committed in model/params, and the model
+   bench prints how far its new fit lies from it (0 % and 0 ps at ss_hot and ff_cold in the runs
+   of this change). The offset run costs 158 to 215 CPU s of the model bench's 400 to 470.
+
+Lag from VCTRL to the ring's frequency
+   The model bench steps VCTRL 20 mV up and back down about the lock point in its tuning deck and
+   fits R0's rising edges with two poles in cascade and a share of the step through a third pole,
+   with the step's size held at the deck's gain. The ring's creep from its operating point is
+   fitted with the same time constants, since a single step from the operating point read the
+   ss_hot tail about twice as large. The model bench gives 0.63 and 1.44 ns with 0.98 of the step
+   also through 2.9 ns at tt, 1.90 and 2.28 ns with 0.37 through 9.4 ns at ss_hot, and 1.09 and
+   1.20 ns with 0.97 through 1.3 ns at ff_cold (schematic). The lag lowers the beta 0 phase margin
+   from 55.1, 57.9 and 51.3 to 47.8, 52.5 and 42.2 degrees, so ff_cold misses the 45 degrees of
+   its row (open): the loop needs less gain there.
+
+Model against transistors with the lag (open)
+   The loop bench's agreement model now takes R1, C1, C2, the pump current and the lag from its
+   own decks and the band's tuning from its own probes, and never the provisional fit. A loop
+   bench run at ff_cold with it (`signoff sim signoff/trellisclock.toml loop --corner ff_cold`,
+   schematic) reads model_agreement 20.14 % at cycle 6, against 31.5 % in the sign-off run of
+   a4c8a76. The transistors still cross zero about a cycle earlier and overshoot to 47.6 ps
+   against 30.8 ps, and in lock their detector error wanders by about 7 ps from cycle to cycle.
+   The offset run reads the pump's charge slope at 66.7 uA against 49.5 uA of DC current at
+   ff_cold. Replaying the step responses of a4c8a76 through the new fit with that slope as the
+   pump gain read worse (24.1 against 17.2 % at ff_cold), so the model keeps the DC current.
+
+Start-up from power-down
+   The cold start now begins where power-down leaves VCTRL and C1, 0.172, 0.168 and 0.177 V at tt,
+   ss_hot and ff_cold, and HOLD's time constants come from the model bench's own hold deck, 55 and
+   57, 76 and 79, 40 and 41 ns for VCTRL and C1. They bring both within 10 mV of VMID in 232 to
+   239, 320 to 336 and 169 to 172 ns, inside the 512 ns of HOLD in the sequencer's bias wait and
+   hold settle (model bench, schematic decks).
+
+Jitter against beta with every source
+   The jitter table recorded only the reference's share, so it rose with beta whatever the ring
+   did. doc/model_tables.rst now lists at each code and corner the ring's, the bias's and the
+   pump's shares and 1 or 3 ps rms of reference jitter through H_ref, each beside the total. At
+   beta 1/2 with 1 ps of reference jitter the totals are 3.74, 3.29 and 3.87 ps (model, fits of
+   model/params).
 
 Phases bench
 ------------

@@ -232,29 +232,37 @@ The last column names the bench or run that covers each case, or the release tha
      - The search's fixed reach of 5 counts (7.8 %) sets cal_fail at ff_cold, where band 0 runs 7
        counts fast at VMID although 625 MHz lies at 0.70 V inside the window.
      - blocking
-     - Open. An end band outside the count's reach is acquired, and cal_fail waits for vcmon's flag
-       on that side over a count window.
-     - cocotb cases on each corner's fit; lock_time at every corner.
+     - Repaired. The search acquires the band it picks however far its count lies; cal_fail is set
+       when VLOW holds for an acquire window after the first at band 0, or VHIGH at band 7. The ring
+       bench picks bands by the same rule, and a test runs the RTL's search in Icarus against it.
+     - cocotb cases band0_fast_ff_cold and end_band_window_edges on the fits of model/params
+       (both failed on the RTL before the repair); lock_time 4.755 us at every corner (model bench).
    * - RV-15
      - A reference stopped for 1 us inside a search window wraps the 8-bit count, and the search ends
        in cal_fail. losses is never cleared, locked crosses from the DIV8 domain unsynchronised, and
        the beta dwell is shorter than the model's settling.
      - serious
-     - Open. A window with a stalled clk78 or REFOK low is void and repeated, losses clears once lock
-       has held, locked is synchronised and the dwell comes from the model.
-     - cocotb cases with the reference missing for 0.3, 1 and 1.5 us, and a second loss long after a
-       first.
+     - Repaired. A window with a stall event or REFOK low is void and repeated in search, check and
+       acquire, losses clears once lock has held a window, locked reaches the status register
+       through two flops, and each beta code has its own dwell from the model's settling at ss_hot.
+       A stall shorter than refmon's 20 ns is not seen.
+     - cocotb cases reference_gap_in_search (0.3, 1 and 1.5 us; the 1 us gap failed on the RTL
+       before the repair) and second_loss_late.
    * - RV-16
      - The model and the logic's corner cases ran on the first ring's provisional fit.
      - serious
-     - Open. The model bench measures delta and beta_eff itself and commits its fit as a generated
-       file for the logic bench.
-     - the model bench's distance from the committed fit as a row.
+     - Repaired. The model bench runs the offset measurement in its own folder, measures the lag
+       from VCTRL to the ring's frequency and HOLD's time constants in its own decks, and commits
+       its fit to model/params, which the logic bench reads. The loop bench's agreement model uses
+       its own decks. With the lag, the phase margin at ff_cold reads 42.2 degrees (open), and two
+       logic cases built on the first fit miss on this one (open).
+     - rows model_params_change and model_params_delta_change (the committed fit against the one
+       just made); model_phase_margin; logic_failures.
    * - RV-17
      - Two model tests checked the code against itself.
      - moderate
-     - Open. Crossover and margin from hand values, and the phase against an open loop computed
-       apart.
+     - Repaired. Crossover and margin are checked against hand values written as numbers, and
+       phase_deg against the angle of an open loop written out in the test.
      - tests/test_model.py.
    * - RV-18
      - FB is clocked from the user's PH7, so 6 fF of user routing moves the offset out of +-30 ps at

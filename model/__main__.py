@@ -4,6 +4,7 @@ import os
 import resource
 import sys
 import tempfile
+from dataclasses import asdict
 from pathlib import Path
 
 from . import fit as fitting
@@ -11,6 +12,9 @@ from . import isf, jitter, transfer
 
 ROOT = Path(__file__).resolve().parent.parent
 RJ_CODE = 2
+TABLES = ROOT / "doc" / "model_tables.rst"
+PLOT = ROOT / "doc" / "jitter_vs_beta.png"
+QUARTERS = ("0", "1/4", "1/2", "3/4", "1")
 
 
 def load_fit(args):
@@ -19,20 +23,35 @@ def load_fit(args):
         return fitting.Fit.from_json(Path(args.fit).read_text())
     if any((args.tuning, args.pfdcp, args.cp, args.div)):
         return fitting.from_benches(corner, args.tuning, args.pfdcp, args.cp, args.div)
-    return fitting.provisional(corner)
+    return fitting.committed(corner)
 
 
 def describe(fit):
+    """The lock point and every figure of the fit that the loop model uses."""
     band, vctrl = fit.lock_band()
     print(f"fit: {fit.corner}, {fit.source}")
     print(f"lock_band = {band}")
     print(f"vctrl_lock_v = {vctrl:.4f}")
     print(f"kvco_mhz_per_v = {fit.kvco() / 1e6:.4g}")
     print(f"delta_ps = {fit.delta_s * 1e12:.4g}")
+    for code, beta in enumerate(fit.beta_eff):
+        print(f"beta_eff_b{code} = {beta:.4g}")
+    for k, tau in enumerate(fit.lag_poles_s):
+        print(f"lag_pole{k + 1}_ns = {tau * 1e9:.4g}")
+    if fit.lag_tail:
+        print(f"lag_tail_share = {fit.lag_tail[0]:.4g}")
+        print(f"lag_tail_ns = {fit.lag_tail[1] * 1e9:.4g}")
+    print(f"lag_delay_ns = {fitting.lag_delay(fit) * 1e9:.4g}")
+    print(f"hold_tau_ns = {fit.hold_tau_s * 1e9:.4g}")
+    print(f"hold_c1_tau_ns = {fit.hold_c1_tau_s * 1e9:.4g}")
+    for name in ("power_down_vctrl_v", "power_down_c1_v"):
+        if getattr(fit, name) is not None:
+            print(f"{name} = {getattr(fit, name):.4g}")
 
 
-def describe_blocks(fit, pump):
-    """Every fitted figure that the block decks gave."""
+def describe_blocks(fit, facts):
+    """Every figure that the block decks gave."""
+    pump = facts["pump"]
     print("band  VCTRL (V) and frequency (MHz) of each run")
     for band in fitting.BANDS:
         print(f"{band:4d}  " + "  ".join(f"{v:.4f} {f / 1e6:8.3f}" for v, f in fit.tuning[band]))
@@ -50,9 +69,23 @@ def describe_blocks(fit, pump):
     print(f"c1_pf = {fit.c1 * 1e12:.4g}")
     print(f"c2_pf = {fit.c2 * 1e12:.4g}")
     print(f"fb_delay_ps = {fit.div_delay_s * 1e12:.4g}")
-    print("beta_eff and delta are provisional, from the release-1 figures")
-    for code, beta in enumerate(fit.beta_eff):
-        print(f"beta_eff_b{code} = {beta:.4g}")
+
+    lag = facts["lag"]
+    print(f"lag: VCTRL stepped {fitting.LAG_STEP_V * 1e3:.0f} mV up and down about the lock point, "
+          f"{lag['step'] / 1e6:.3f} MHz held from the tuning's gain")
+    print(f"lag_fit_rms_ps = {lag['rms_s'] * 1e12:.3g}")
+
+    hold = facts["hold"]
+    print(f"hold_vctrl_settle_ns = {hold['vctrl_settle_s'] * 1e9:.4g}")
+    print(f"hold_c1_settle_ns = {hold['c1_settle_s'] * 1e9:.4g}")
+
+    offset = facts["offset"]
+    if offset["taken"]:
+        print("offset: cells not in the configuration's netlist, from netlist/: "
+              + ", ".join(offset["taken"]))
+    for name, value in offset["figures"].items():
+        if isinstance(value, (int, float)) and not isinstance(value, bool):
+            print(f"offset_{name} = {value:.6g}")
 
 
 def phase_margins(fit, icp):
@@ -77,18 +110,31 @@ def phase_margins(fit, icp):
     return 0
 
 
-def reference_jitter(fit, icp, png=None):
-    rows = jitter.jitter_table(fit, icp)
-    print("code  beta_eff  output jitter at 1 ps ref (ps rms)  at 3 ps ref (ps rms)")
+def noise_of(fit, path=None):
+    """Noise inputs from a JSON file, else those the fit carries."""
+    if path:
+        return jitter.NoiseInputs.read(path)
+    if not fit.noise:
+        raise jitter.MissingData(f"the {fit.corner} fit carries no noise inputs")
+    return jitter.NoiseInputs(**fit.noise)
+
+
+def jitter_rows(fit, inputs, icp):
+    """Output jitter at every beta code with 1 and 3 ps of reference jitter, each share beside
+    the total."""
+    rows = jitter.jitter_table(fit, inputs, icp)
+    print("code  beta_eff  ring  bias  pump  ref 1 ps  total  ref 3 ps  total (ps rms)")
     for row in rows:
-        print(f"{row['code']:4d}  {row['beta']:8.3f}  {row['jitter_1ps_s'] * 1e12:34.3f}"
-              f"  {row['jitter_3ps_s'] * 1e12:19.3f}")
+        print(f"{row['code']:4d}  {row['beta']:8.3f}  " + "  ".join(
+            f"{row[key] * 1e12:.3f}" for key in ("ring_s", "bias_s", "pump_s", "reference_1ps_s",
+                                                  "total_1ps_s", "reference_3ps_s", "total_3ps_s")))
     for row in rows:
-        print(f"jitter_ref1ps_ps_b{row['code']} = {row['jitter_1ps_s'] * 1e12:.4g}")
-        print(f"jitter_ref3ps_ps_b{row['code']} = {row['jitter_3ps_s'] * 1e12:.4g}")
-    if png:
-        jitter.plot([(fit, rows)], png)
-        print(f"plot: {png}")
+        code = row["code"]
+        for name, key in (("ring", "ring_s"), ("bias", "bias_s"), ("pump", "pump_s"),
+                          ("ref1ps", "reference_1ps_s"), ("ref3ps", "reference_3ps_s"),
+                          ("total_ref1ps", "total_1ps_s"), ("total_ref3ps", "total_3ps_s")):
+            print(f"jitter_{name}_ps_b{code} = {row[key] * 1e12:.4g}")
+    return rows
 
 
 def random_jitter(fit, code, inputs, icp):
@@ -114,8 +160,12 @@ def report(args):
 def jitter_report(args):
     fit = load_fit(args)
     describe(fit)
-    reference_jitter(fit, args.icp, args.png)
-    inputs = jitter.NoiseInputs.read(args.noise) if args.noise else None
+    try:
+        inputs = noise_of(fit, args.noise)
+    except jitter.MissingData as error:
+        print(f"FAIL: rj_rms_ps not computed: {error}")
+        return 1
+    jitter_rows(fit, inputs, args.icp)
     return random_jitter(fit, args.code, inputs, args.icp)
 
 
@@ -181,31 +231,53 @@ def lock_time(fit_path, workdir):
     return record["figures"].get("lock_time_us"), record["figures"]
 
 
+def compare_committed(fit):
+    """How far the fit in model/params/ lies from this run's fit, as figures."""
+    try:
+        committed = fitting.committed(fit.corner)
+    except fitting.FitError as error:
+        print(f"params: {error}")
+        return
+    change, worst, delta = fitting.params_change(committed, fit)
+    print(f"params: the committed fit differs most in {worst}")
+    print(f"params_change_pct = {change:.4g}")
+    print(f"params_delta_change_ps = {delta:.4g}")
+
+
 def bench(args):
-    """The fit from this corner's block decks, its loop figures, random jitter and lock time.
+    """The fit from this corner's block decks, its loop figures, jitter and lock time.
 
     Every figure is printed before the run fails on any part.
     """
     workdir = Path(os.environ.get("SIGNOFF_DIR") or args.out or tempfile.mkdtemp(prefix="model_"))
     spice = fitting.Spice(args.corner, workdir)
     status = 0
-    fit, pump = fitting.from_blocks(args.corner, workdir, spice)
+    fit, facts = fitting.from_blocks(args.corner, workdir, spice)
     describe(fit)
-    describe_blocks(fit, pump)
-    fit_path = workdir / "fit.json"
-    fit_path.write_text(fit.to_json() + "\n")
-    print(f"fit written to {fit_path}")
-    # the phase margin is judged by its own row, which needs the figures of a passing run
-    phase_margins(fit, args.icp)
-    reference_jitter(fit, args.icp)
+    describe_blocks(fit, facts)
+    if facts["offset"]["error"]:
+        print(f"FAIL: offset run: {facts['offset']['error']}")
+        status = 1
+    if fit.provisional:
+        print("FAIL: delta and beta_eff were not measured")
+        status = 1
 
     try:
-        inputs = noise_inputs(spice, fit, pump)
-        (workdir / "noise.json").write_text(inputs.to_json() + "\n")
+        inputs = noise_inputs(spice, fit, facts["pump"])
+        fit.noise = asdict(inputs)
     except fitting.FitError as error:
         print(f"FAIL: rj_rms_ps not computed: {error}")
         inputs, status = None, 1
+
+    fit_path = workdir / "fit.json"
+    fit_path.write_text(fit.to_json() + "\n")
+    print(f"fit written to {fit_path}")
+    compare_committed(fit)
+
+    # the phase margin is judged by its own row, which needs the figures of a passing run
+    phase_margins(fit, args.icp)
     if inputs is not None:
+        jitter_rows(fit, inputs, args.icp)
         status = max(status, random_jitter(fit, args.code, inputs, args.icp))
 
     # a cold start that did not lock leaves the row without a figure, and only one that could
@@ -233,14 +305,109 @@ def bench(args):
     return status
 
 
-def plot_command(args):
-    results = []
-    for corner in fitting.CORNERS:
-        fit = fitting.provisional(corner)
-        results.append((fit, jitter.jitter_table(fit, args.icp)))
-    jitter.plot(results, args.png)
-    print(f"plot: {args.png}")
+def params_command(args):
+    """model/params/CORNER.json from the fit.json that a model bench run wrote at that corner."""
+    for path in args.fits:
+        fit = fitting.Fit.from_json(Path(path).read_text())
+        if fit.provisional or not fit.noise or not fit.lag_poles_s:
+            print(f"FAIL: {path} is an incomplete fit ({fit.source})")
+            return 1
+        fitting.PARAMS.mkdir(exist_ok=True)
+        (fitting.PARAMS / f"{fit.corner}.json").write_text(fit.to_json() + "\n")
+        print(f"params: {path} written to {fitting.PARAMS / fit.corner}.json")
     return 0
+
+
+def tables_command(args):
+    """doc/model_tables.rst and doc/jitter_vs_beta.png from the fits in model/params/."""
+    fits = [fitting.committed(corner) for corner in fitting.CORNERS]
+    results = [(fit, jitter.jitter_table(fit, noise_of(fit), args.icp)) for fit in fits]
+    Path(args.rst).write_text(tables_text(fits, results, args.icp))
+    jitter.plot(results, args.png)
+    print(f"tables: {args.rst}, plot: {args.png}")
+    return 0
+
+
+def rst_table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(c).ljust(w) for c, w in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(c).ljust(w) for c, w in zip(row, widths)).rstrip() for row in rows]
+    return "\n".join(lines + [rule]) + "\n"
+
+
+def tables_text(fits, results, icp):
+    parts = ["""..
+   Generated by python3 -m model tables from model/params/, which python3 -m model params
+   writes from the fit.json of model bench runs. Edit the generator in model/, not this file.
+
+Loop model tables
+=================
+
+These figures come from the loop model in ``model/`` with the fit of each corner in
+``model/params/``, which the model bench made from the block decks of that corner (schematic).
+Every figure is model output, not a transistor result. The pump runs at ICP = {icp}.
+
+Fits
+----
+
+""".format(icp=icp)]
+    rows = []
+    for fit in fits:
+        band, vctrl = fit.lock_band()
+        share, tail = fit.lag_tail if fit.lag_tail else (0.0, None)
+        rows.append([fit.corner, band, f"{vctrl:.3f}", f"{fit.kvco() / 1e6:.0f}",
+                     f"{fit.icp(icp) * 1e6:.1f}", f"{fit.delta_s * 1e12:.1f}",
+                     ", ".join(f"{b:.2f}" for b in fit.beta_eff[1:]),
+                     ", ".join(f"{tau * 1e9:.2f}" for tau in fit.lag_poles_s), f"{share:.2f}",
+                     "" if tail is None else f"{tail * 1e9:.1f}",
+                     f"{fit.hold_tau_s * 1e9:.0f}, {fit.hold_c1_tau_s * 1e9:.0f}"])
+    parts.append(rst_table(["corner", "band", "VCTRL (V)", "Kvco (MHz/V)", "Icp (µA)", "Δ (ps)",
+                            "β_eff, codes 1 to 4", "lag poles (ns)", "tail share",
+                            "tail pole (ns)", "HOLD τ, VCTRL and C1 (ns)"], rows))
+    parts.append("""
+The lag is the response of the ring's frequency to VCTRL through the starving references. The
+step passes two poles in cascade, and the tail's share of it passes a third pole as well. Under
+HOLD, VCTRL and C1 approach VMID from where the powered-down pump leaves them, with time constants
+that bring them within 10 mV of VMID as late after PD falls as the transistors do.
+
+Crossover and phase margin
+--------------------------
+
+``python3 -m model report --corner CORNER`` prints these rows. The detector compares the reference
+with the injected edge before its correction, so the pump loop's gain carries
+(1 − z⁻¹) / (1 − (1 − β) z⁻¹), about sT / β at low frequency. The settling time constant is that of
+the slowest closed-loop pole.
+
+""")
+    rows = []
+    for fit in fits:
+        for row in transfer.table(fit, icp):
+            rows.append([fit.corner, QUARTERS[row["code"]], f"{row['beta']:.2f}",
+                         f"{row['crossover_hz'] / 1e6:.3g}", f"{row['phase_margin_deg']:.1f}",
+                         f"{row['settling_tau_s'] * 1e6:.2f}"])
+    parts.append(rst_table(["corner", "β", "β_eff", "crossover (MHz)", "phase margin (°)",
+                            "settling τ (µs)"], rows))
+    parts.append("""
+Jitter against β
+----------------
+
+``python3 -m model jitter --corner CORNER`` prints the output jitter at every code, integrated from
+100 kHz to 78 MHz: the ring's, the starving bias's and the pump's noise through their transfer
+functions, from the corner's kick, noise and pump decks, and 1 or 3 ps rms of white reference
+jitter through H_ref. ``jitter_vs_beta.png`` draws the totals.
+
+""")
+    rows = []
+    for fit, jitter_rows_of in results:
+        for row in jitter_rows_of:
+            rows.append([fit.corner, QUARTERS[row["code"]]] + [
+                f"{row[key] * 1e12:.2f}" for key in ("ring_s", "bias_s", "pump_s",
+                                                     "reference_1ps_s", "total_1ps_s",
+                                                     "reference_3ps_s", "total_3ps_s")])
+    parts.append(rst_table(["corner", "β", "ring (ps)", "bias (ps)", "pump (ps)",
+                            "1 ps ref (ps)", "total (ps)", "3 ps ref (ps)", "total (ps)"], rows))
+    return "".join(parts)
 
 
 def fit_command(args):
@@ -259,12 +426,15 @@ def main(argv=None):
             ("bench", bench, "the fit from the corner's block decks and every model figure"),
             ("jitter", jitter_report, "output jitter against beta and the random-jitter estimate"),
             ("fit", fit_command, "write the fit of a corner as JSON"),
-            ("plot", plot_command, "jitter against beta at every corner of the provisional fit")):
+            ("params", params_command, "model/params/ from the fit.json of model bench runs"),
+            ("tables", tables_command, "doc/model_tables.rst and its plot from model/params/")):
         command = commands.add_parser(name, help=help_text)
         command.set_defaults(function=function)
         command.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
         command.add_argument("--icp", type=int, default=1, help="pump code, 0 to 3")
-        if name != "bench":
+        if name == "params":
+            command.add_argument("fits", nargs="+", help="fit.json of a model bench run")
+        if name not in ("bench", "tables", "params"):
             command.add_argument("--fit", help="fit JSON written by the fit command")
             command.add_argument("--tuning", help="tuning.csv of benches/ring.py")
             command.add_argument("--pfdcp", help="log of the pfdcp bench")
@@ -274,14 +444,15 @@ def main(argv=None):
             command.add_argument("--code", type=int, default=RJ_CODE,
                                  help="beta code of the rj figure")
         if name == "jitter":
-            command.add_argument("--png", help="plot of jitter against beta")
-            command.add_argument("--noise", help="JSON of the transistor noise inputs")
+            command.add_argument("--noise", help="JSON of the transistor noise inputs, else the "
+                                 "fit's own")
         if name == "bench":
             command.add_argument("--out", help="work folder outside signoff")
         if name == "fit":
             command.add_argument("--out", required=True)
-        if name == "plot":
-            command.add_argument("--png", default="doc/jitter_vs_beta.png")
+        if name == "tables":
+            command.add_argument("--rst", default=str(TABLES))
+            command.add_argument("--png", default=str(PLOT))
     args = parser.parse_args(argv)
     try:
         return args.function(args)

@@ -1,4 +1,6 @@
+import contextlib
 import csv
+import io
 import json
 import math
 import os
@@ -12,9 +14,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+PARAMS = ROOT / "model" / "params"
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 BANDS = range(8)
+F_OUT = 625e6
 
 
 class FitError(Exception):
@@ -41,7 +45,12 @@ class Fit:
     vcmon_margin_v: float = 0.05
     hold_tau_s: float = 15e-9
     hold_c1_tau_s: float = 40e-9
+    power_down_vctrl_v: float = None
+    power_down_c1_v: float = None
+    lag_poles_s: list = field(default_factory=list)
+    lag_tail: list = field(default_factory=list)
     refmon_timeout_s: float = 20e-9
+    noise: dict = None
     provisional: bool = False
     source: str = ""
 
@@ -128,6 +137,55 @@ class Fit:
         data["tuning"] = {int(b): [tuple(p) for p in pts] for b, pts in data["tuning"].items()}
         data["window"] = tuple(data["window"])
         return cls(**data)
+
+    def lag(self, f):
+        """Response of the ring's frequency to VCTRL at f, relative to its dc gain."""
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        response = np.ones_like(s)
+        for tau in self.lag_poles_s:
+            response = response / (1 + s * tau)
+        if self.lag_tail:
+            share, tau = self.lag_tail
+            response = response * (1 - share + share / (1 + s * tau))
+        return response
+
+
+def committed(corner):
+    """The fit of a corner that the model bench wrote into model/params/."""
+    path = PARAMS / f"{corner}.json"
+    try:
+        return Fit.from_json(path.read_text())
+    except (OSError, ValueError, TypeError, KeyError) as error:
+        raise FitError(f"{path}: no readable fit ({error})") from error
+
+
+def lag_delay(fit):
+    """Low-frequency delay of the starving lag, the sum of its time constants."""
+    tail = fit.lag_tail[0] * fit.lag_tail[1] if fit.lag_tail else 0.0
+    return sum(fit.lag_poles_s) + tail
+
+
+def params_change(old, new):
+    """Largest relative change (%) from old to new over every fitted figure but delta, the
+    figure that sets it, and the change of delta (ps)."""
+    changes = {}
+    for band, points in new.tuning.items():
+        for v, _ in points:
+            changes[f"band {band} at {v:.4f} V"] = (old.frequency(v, band), new.frequency(v, band))
+    for name in ("vmid", "icp_unit", "r1", "c1", "c2", "div_delay_s", "hold_tau_s",
+                 "hold_c1_tau_s", "power_down_vctrl_v", "power_down_c1_v"):
+        changes[name] = (getattr(old, name), getattr(new, name))
+    for code in range(1, len(new.beta_eff)):
+        changes[f"beta_eff code {code}"] = (old.beta_eff[code], new.beta_eff[code])
+    changes["lag delay"] = (lag_delay(old), lag_delay(new))
+    relative = {}
+    for name, (before, after) in changes.items():
+        if before is None or after is None or not math.isfinite(before) or after == 0:
+            relative[name] = math.inf
+        else:
+            relative[name] = abs(before / after - 1) * 100
+    worst = max(relative, key=relative.get)
+    return relative[worst], worst, abs(old.delta_s - new.delta_s) * 1e12
 
 
 # provisional figures of the release-1 schematic runs
@@ -289,6 +347,8 @@ def from_benches(corner, tuning_csv=None, pfdcp_log=None, cp_log=None, div_log=N
 # block decks of one corner
 
 BLOCK_CELLS = ("ring", "phbuf", "bias", "div", "cp", "lpf", "pfd")
+OFFSET_CELLS = ("refbuf", "pfd", "cp", "lpf", "bias", "ring", "phbuf", "div", "lockdet", "vcmon",
+                "refmon", "phload")
 USAGE = "rusage totiter tranpoints"
 STEPS_PER_CYCLE = 50
 VMID_EDGES = 6
@@ -303,6 +363,17 @@ KVCO_SPAN_V = 0.05
 # the pump's currents change by under 0.1 % over the window, so 100 mV steps read them as well
 # as 50 mV, and each step costs a gmin search
 PUMP_LOW_V, PUMP_HIGH_V, PUMP_STEP_V = 0.5, 1.2, 0.1
+LAG_SKIP_S = 2e-9
+LAG_STEP_V = 0.02
+LAG_TIMES_S = (12e-9, 28e-9, 44e-9)
+LAG_EDGE_S = 50e-12
+LAG_RMS_LIMIT_S = 1e-12
+HOLD_PD_FALL_S = 5e-9
+HOLD_STEP_S = 0.5e-9
+HOLD_STOP_S = 600e-9
+HOLD_WITHIN_V = 0.01
+LAG_POLE_GRID_S = tuple(np.geomspace(0.3e-9, 12e-9, 21))
+LAG_TAIL_GRID_S = tuple(np.geomspace(1e-9, 40e-9, 15))
 
 
 def subckt_ports(cells, name):
@@ -566,6 +637,125 @@ class RingSweep:
         raise FitError(f"ring deck: no settled frequency at band {band}, {vctrl} V")
 
 
+def _cascade_ramp(t, taus):
+    """Integral of the step response of low-passes in cascade, each of its time constant."""
+    t = np.clip(t, 0.0, None)
+    total = t.copy()
+    for i, tau in enumerate(taus):
+        weight = tau ** (len(taus) - 1) / np.prod([tau - other for j, other in enumerate(taus)
+                                                   if j != i])
+        total -= weight * tau * -np.expm1(-t / tau)
+    return total
+
+
+def _lag_error(edges, count, steps, taus, tail, step=None):
+    """(squared error, line frequency, step, tail share) of the edges with these time constants,
+    or None where the tail's share falls outside 0 to 1. A given step size (Hz) is held."""
+    def response(times):
+        return sum(sign * _cascade_ramp(edges - when, times) for when, sign in steps)
+
+    fast = response(taus)
+    every = taus if tail is None else taus + (tail,)
+    columns = [np.ones_like(edges), edges]
+    if step is None:
+        columns.append(fast)
+        if tail is not None:
+            columns.append(response(every))
+        target = count
+    else:
+        if tail is not None:
+            columns.append(step * (response(every) - fast))
+        target = count - step * fast
+    columns += [tau * -np.expm1(-edges / tau) for tau in every]
+    basis = np.vstack(columns).T
+    sizes, *_ = np.linalg.lstsq(basis, target, rcond=None)
+    if step is None:
+        step = sizes[2] + (sizes[3] if tail is not None else 0.0)
+        share = sizes[3] / step if tail is not None and step else 0.0
+    else:
+        share = sizes[2] if tail is not None else 0.0
+    if step == 0 or not 0 <= share <= 1:
+        return None
+    return float(np.sum((basis @ sizes - target) ** 2)), float(sizes[1]), float(step), share
+
+
+def fit_lag(edges, steps, step=None, skip=LAG_SKIP_S, poles=LAG_POLE_GRID_S,
+            tails=LAG_TAIL_GRID_S):
+    """Poles and tail of the ring's frequency after VCTRL steps, from R0's rising edges.
+
+    steps holds (time, sign) of each step of one size. The frequency follows a step through two
+    poles in cascade, and a share of it through a third, slower one. The ring also creeps from
+    its start with the same time constants. The edges' count is then a line in time plus those
+    terms, linear in their sizes, so only the time constants are searched, on a coarse grid and
+    then about its best point.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or np.any(~np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise FitError("lag: the edges are not increasing times")
+    edges = edges[edges > skip]
+    first_step = min(when for when, _ in steps)
+    if np.count_nonzero(edges < first_step) < 4 or np.count_nonzero(edges > first_step) < 8:
+        raise FitError(f"lag: {edges.size} edges, too few either side of the first step")
+    count = np.arange(edges.size, dtype=float)
+
+    def search(pairs, tail_grid):
+        best = None
+        for first, second in pairs:
+            for tail in (None,) + tuple(t for t in tail_grid if t > second):
+                found = _lag_error(edges, count, steps, (first, second), tail, step)
+                if found is not None and (best is None or found[0] < best[0][0]):
+                    best = (found, first, second, tail)
+        return best
+
+    coarse = search([(a, b) for i, a in enumerate(poles) for b in poles[i + 1:]], tails)
+    if coarse is None:
+        raise FitError("lag: no fit of the step")
+    _, first, second, tail = coarse
+    ratio = (poles[1] / poles[0]) ** np.linspace(-1, 1, 5)
+    fine_tails = tails if tail is None else tuple(tail * (tails[1] / tails[0]) ** np.linspace(-1, 1, 5))
+    pairs = [(a, b) for a in first * ratio for b in second * ratio if b > a]
+    (error, frequency, step, share), first, second, tail = search(pairs, fine_tails)
+    return dict(poles=[float(first), float(second)],
+                tail=[] if tail is None else [float(share), float(tail)],
+                frequency=frequency, step=step,
+                rms_s=float(math.sqrt(error / edges.size) / frequency))
+
+
+def lag_deck(spice, band, vctrl):
+    """The tuning deck at band with VCTRL stepped up by LAG_STEP_V about vctrl and back down."""
+    low, high = vctrl - LAG_STEP_V / 2, vctrl + LAG_STEP_V / 2
+    up, down, stop = LAG_TIMES_S
+    wave = (f"vc VCTRL 0 dc {low:.5f} pwl(0 {low:.5f} {up:.4e} {low:.5f} {up + LAG_EDGE_S:.4e} "
+            f"{high:.5f} {down:.4e} {high:.5f} {down + LAG_EDGE_S:.4e} {low:.5f})")
+    body = ring_bench(spice).replace("vc VCTRL 0 0.85", wave)
+    for k in range(3):
+        body = body.replace(f"vb{k} BAND{k} 0 0", f"vb{k} BAND{k} 0 {((band >> k) & 1) * spice.vdd:g}")
+    step = 1 / (1.05 * F_OUT) / STEPS_PER_CYCLE
+    body += "\n".join([".control", "save v(R0)", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+                       "set wr_singlescale", "set wr_vecnames", "wrdata lag.txt v(R0)",
+                       ".endc", ".end"]) + "\n"
+    return body
+
+
+def measure_lag(spice, band, vctrl, gain, name="lag"):
+    """Poles and tail from VCTRL to the ring's frequency at band and vctrl, the step's size held
+    at gain (Hz/V) times LAG_STEP_V."""
+    from .isf import crossings
+    spice.run(name, lag_deck(spice, band, vctrl))
+    try:
+        data = np.loadtxt(spice.workdir / name / "lag.txt", skiprows=1)
+    except (OSError, ValueError) as error:
+        raise FitError(f"lag deck: unreadable lag.txt in {spice.workdir / name}") from error
+    if data.ndim != 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise FitError("lag deck: unreadable lag.txt")
+    edges = crossings(data[:, 0], data[:, 1], spice.vdd / 2, True)
+    up, down, _ = LAG_TIMES_S
+    found = fit_lag(edges, [(up, 1), (down, -1)], step=gain * LAG_STEP_V)
+    if found["rms_s"] > LAG_RMS_LIMIT_S:
+        raise FitError(f"lag: the edges lie {found['rms_s'] * 1e12:.2f} ps rms from the fit")
+    return found
+
+
 def measure_tuning(spice, vmid):
     """Tuning table for the band search and the lock band, and the FB delay near 625 MHz.
 
@@ -781,6 +971,85 @@ def measure_pump(spice, vctrl_lock):
     return pump
 
 
+def hold_deck(spice):
+    """Pump, bias and filter powered down, then PD low with HOLD high, as the start-up runs."""
+    cells, vdd = spice.cells, spice.vdd
+    lines = [instance(cells, "bias", "xbias", {"PD": "PD", "IBCP": "IBCP", "IBRG": "IBRG",
+                                               "IBMON": "IBMON", "VDD": "VDD", "VSS": "0"}),
+             instance(cells, "cp", "xcp", {"UP": "0", "UPB": "VDD", "DN": "0", "DNB": "VDD",
+                                           "IBCP": "IBCP", "ICP1": "0", "ICP0": "VDD",
+                                           "HOLD": "VDD", "VCTRL": "VCTRL", "ZERO": "ZERO",
+                                           "VMID": "VMID", "VDD": "VDD", "VSS": "0"}),
+             instance(cells, "lpf", "xlpf", {"VCTRL": "VCTRL", "ZERO": "ZERO", "VSS": "0"}),
+             "xring_load IBRG IBRG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 "
+             "pd=16.58 ps=16.58",
+             "xmon_load IBMON IBMON VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 "
+             "pd=8.58 ps=8.58",
+             "cw_vmid VMID 0 30f", "cw_vctrl VCTRL 0 10f", "cw_zero ZERO 0 5f",
+             f"vdd VDD 0 {vdd}",
+             f"vpd PDD 0 dc {vdd} pwl(0 {vdd} {HOLD_PD_FALL_S:.4e} {vdd} "
+             f"{HOLD_PD_FALL_S + 100e-12:.4e} 0)",
+             "rpd PDD PD 1k",
+             f".option {NOISE_OPTIONS}",
+             ".control",
+             "op",
+             "let vctrl_v = v(vctrl)", "let c1_v = v(zero)",
+             'echo "hold power_down $&vctrl_v $&c1_v"',
+             "set wr_singlescale", "set wr_vecnames",
+             f"tran {HOLD_STEP_S:.4e} {HOLD_STOP_S:.4e} 0 {HOLD_STEP_S:.4e}",
+             "wrdata hold.txt v(vctrl) v(zero) v(vmid)",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def settle_time(t, v, target, within):
+    """Time after which v stays within `within` of target, or None if it never does."""
+    outside = np.flatnonzero(np.abs(v - target) > within)
+    if outside.size == 0:
+        return float(t[0])
+    if outside[-1] == v.size - 1:
+        return None
+    return float(t[outside[-1] + 1])
+
+
+def hold_figures(t, vctrl, c1, vmid, start):
+    """Settling times after PD falls and HOLD's time constants of VCTRL and C1, from their
+    powered-down voltages `start` to within HOLD_WITHIN_V of VMID's last value.
+
+    Each time constant takes its node there as late after PD falls as the transistors do, so the
+    model's start-up reaches the band search as settled as the circuit does.
+    """
+    final = float(vmid[-1])
+    result = dict(power_down=[float(x) for x in start], vmid=final)
+    for name, v, first in (("vctrl", vctrl, start[0]), ("c1", c1, start[1])):
+        settled = settle_time(t, v, final, HOLD_WITHIN_V)
+        if settled is None:
+            raise FitError(f"hold deck: {name} not within {HOLD_WITHIN_V * 1e3:.0f} mV of VMID "
+                           f"by {t[-1] * 1e9:.0f} ns")
+        settled = max(settled - HOLD_PD_FALL_S, HOLD_STEP_S)
+        span = abs(first - final)
+        result[f"{name}_settle_s"] = settled
+        result[f"{name}_tau_s"] = (settled / math.log(span / HOLD_WITHIN_V)
+                                  if span > HOLD_WITHIN_V * math.e else settled)
+    return result
+
+
+def measure_hold(spice):
+    """Where the powered-down pump leaves VCTRL and C1, and HOLD's time constants from there."""
+    folder = spice.workdir / "hold"
+    log = spice.run("hold", hold_deck(spice))
+    found = re.search(r"^hold power_down (\S+) (\S+)\s*$", log, re.M)
+    try:
+        data = np.loadtxt(folder / "hold.txt", skiprows=1)
+        start = [float(x) for x in found.groups()]
+    except (OSError, ValueError, AttributeError) as error:
+        raise FitError(f"hold deck: unreadable result in {folder}") from error
+    if data.ndim != 2 or data.shape[1] != 4 or not np.all(np.isfinite(data)) or not all(
+            math.isfinite(x) for x in start):
+        raise FitError("hold deck: unreadable hold.txt")
+    return hold_figures(data[:, 0], data[:, 1], data[:, 2], data[:, 3], start)
+
+
 def lpf_deck(spice):
     lines = [instance(spice.cells, "lpf", "xlpf", {"VCTRL": "VCTRL", "ZERO": "ZERO", "VSS": "0"}),
              "vdrive VCTRL 0 dc 0.85 ac 1",
@@ -820,21 +1089,114 @@ def solve_filter(y_low, w_low, y_high, w_high, rounds=20):
     return r1, c1, c2
 
 
-def from_blocks(corner, workdir, spice=None):
-    """Fit of a corner from its own block decks, with the pump and ring facts kept for jitter."""
+def offset_netlist(spice, folder):
+    """The configuration's netlist with every cell that the offset deck's core needs, those it
+    lacks taken from netlist/, and the names of the cells taken."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    text = Path(given).read_text() if given and Path(given).exists() else ""
+    taken = [cell for cell in OFFSET_CELLS
+             if not re.search(rf"^\.subckt\s+{cell}\s", text, re.M | re.I)]
+    text += "".join((ROOT / "netlist" / f"{cell}.spice").read_text() for cell in taken)
+    path = folder / "offset_cells.spice"
+    path.write_text(text)
+    return path, taken
+
+
+def measure_offset(spice):
+    """Delta, beta_eff of every code and the pump's charge slope at the null, from the offset
+    bench's own measurement run in this bench's folder.
+
+    The offset bench prints its figures, which are kept here and printed again under this bench's
+    own names, so that none of them reads as a figure of the model bench.
+    """
+    folder = spice.workdir / "offset"
+    folder.mkdir(parents=True, exist_ok=True)
+    sys.path.insert(0, str(ROOT / "benches"))
+    import pfdcp
+
+    saved_argv, saved_env = sys.argv, dict(os.environ)
+    sys.argv = ["pfdcp.py", "--corner", spice.corner, "--dir", str(folder)]
+    os.environ.pop("SIGNOFF_DIR", None)
+    taken = []
+    if "SIGNOFF_HEADER" in os.environ:
+        path, taken = offset_netlist(spice, folder)
+        os.environ["SIGNOFF_NETLIST"] = str(path)
+    figures, error = {}, None
+    before = _children_cpu()
+    started = (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN))
+    output = io.StringIO()
+    try:
+        with contextlib.redirect_stdout(output):
+            pfdcp.main(figures, started)
+    except (pfdcp.BenchError, pfdcp.MeasureError, OSError, subprocess.SubprocessError) as caught:
+        error = str(caught)
+    finally:
+        sys.argv = saved_argv
+        os.environ.clear()
+        os.environ.update(saved_env)
+    (folder / "offset.log").write_text(output.getvalue() + (f"failed: {error}\n" if error else ""))
+    spice.runs.append(("offset", _children_cpu() - before, None))
+    return dict(figures=figures, error=error, taken=taken)
+
+
+def agreement_fit(corner, workdir, band, points, spice=None):
+    """Fit of one band for a step response at beta 0: the filter, pump and lag decks of the
+    corner, and the band's tuning from (VCTRL, frequency) points measured elsewhere in the run.
+
+    Delta and beta_eff stay at zero and nominal. A step at beta 0 does not see them, and a
+    bench that sets delta from its own operating point at a code fits their product there.
+    """
     spice = spice or Spice(corner, workdir)
-    base = provisional(corner)
+    r1, c1, c2 = measure_filter(spice)
+    points = sorted((float(v), float(f)) for v, f in points)
+    if len(points) < 2 or points[-1][0] <= points[0][0]:
+        raise FitError(f"band {band} needs two points at distinct voltages, got {points}")
+    fit = Fit(corner=corner, vdd=spice.vdd, tuning={band: points}, r1=r1, c1=c1, c2=c2)
+    vctrl = fit.vctrl_for(fit.f_out, band)
+    if vctrl is None:
+        vctrl = float(np.mean([v for v, _ in points]))
+    pump = measure_pump(spice, vctrl)
+    fit.vmid = pump["vmid"]
+    fit.icp_unit = 0.25 * (pump["up_lock"] + pump["down_lock"])
+    lag = measure_lag(spice, band, vctrl, fit.gain(vctrl, band))
+    fit.lag_poles_s, fit.lag_tail = lag["poles"], lag["tail"]
+    fit.source = (f"filter, pump and lag decks of {corner} on {spice.cells_from}, band {band} "
+                  "from the given points")
+    return fit
+
+
+def from_blocks(corner, workdir, spice=None):
+    """Fit of a corner from its own block decks, with the pump, lag, hold and offset facts kept
+    for printing and jitter."""
+    spice = spice or Spice(corner, workdir)
     r1, c1, c2 = measure_filter(spice)
     vmid = measure_vmid(spice)
     tuning, fb_delay = measure_tuning(spice, vmid)
     fit = Fit(corner=corner, vdd=spice.vdd, vmid=vmid, tuning=tuning, r1=r1, c1=c1, c2=c2,
-              delta_s=base.delta_s, beta_eff=list(base.beta_eff), div_delay_s=fb_delay)
+              div_delay_s=fb_delay)
     band, vctrl = fit.lock_band()
     pump = measure_pump(spice, vctrl)
 
     # the deck runs the pump at code 01, two units
     fit.icp_unit = 0.25 * (pump["up_lock"] + pump["down_lock"])
-    fit.provisional = True
-    fit.source = (f"block decks of {corner} on {spice.cells_from} (ring tuning, pump, filter, "
-                  "divider delay), with delta and beta_eff provisional from the release-1 figures")
-    return fit, pump
+
+    lag = measure_lag(spice, band, vctrl, fit.kvco())
+    fit.lag_poles_s, fit.lag_tail = lag["poles"], lag["tail"]
+
+    hold = measure_hold(spice)
+    fit.power_down_vctrl_v, fit.power_down_c1_v = hold["power_down"]
+    fit.hold_tau_s, fit.hold_c1_tau_s = hold["vctrl_tau_s"], hold["c1_tau_s"]
+
+    offset = measure_offset(spice)
+    figures = offset["figures"]
+    codes = [figures.get(f"beta_eff_{code}") for code in range(1, 5)]
+    found = "static_phase_error_ps" in figures and all(c is not None for c in codes)
+    if found:
+        fit.delta_s = figures["static_phase_error_ps"] * 1e-12
+        fit.beta_eff = [0.0] + [float(c) for c in codes]
+    fit.provisional = not found or offset["error"] is not None
+    fit.source = (f"python3 -m model bench at {corner}: block decks on {spice.cells_from} (filter, "
+                  "VMID, ring tuning, pump, lag, hold, divider delay) and the offset bench's run "
+                  "in the same folder (delta, beta_eff)"
+                  + ("" if found else "; delta and beta_eff not measured"))
+    return fit, dict(pump=pump, lag=lag, hold=hold, offset=offset)

@@ -1,6 +1,6 @@
 import json
 import math
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -35,13 +35,6 @@ def output_jitter_from_reference(fit, code, sigma_s, icp=1):
     f = _grid()
     gain = np.abs(Plant(fit, code, icp).reference_to_output(f)) ** 2
     return math.sqrt(_integrate(gain * reference_psd(fit, sigma_s), f))
-
-
-def jitter_table(fit, icp=1, sigmas=REFERENCE_JITTER_S):
-    return [dict(code=code, beta=fit.beta_eff[code],
-                 **{f"jitter_{s * 1e12:g}ps_s": output_jitter_from_reference(fit, code, s, icp)
-                    for s in sigmas})
-            for code in range(len(fit.beta_eff))]
 
 
 def simulated_jitter_from_reference(fit, code, sigma_s, duration_s=10e-6, seed=1, icp=1):
@@ -141,26 +134,40 @@ def random_jitter(fit, code, inputs, icp=1):
     return math.sqrt(sum(parts.values())), {k: math.sqrt(v) for k, v in parts.items()}
 
 
+def jitter_table(fit, inputs, icp=1, sigmas=REFERENCE_JITTER_S):
+    """Output jitter at every beta code, 100 kHz to 78 MHz: the ring's, the bias's and the
+    pump's shares, and each reference jitter's share with the total it gives."""
+    rows = []
+    for code in range(len(fit.beta_eff)):
+        row = dict(code=code, beta=fit.beta_eff[code])
+        for sigma in sigmas:
+            total, parts = random_jitter(fit, code, replace(inputs, reference_jitter_s=sigma), icp)
+            row[f"reference_{sigma * 1e12:g}ps_s"] = parts["reference"]
+            row[f"total_{sigma * 1e12:g}ps_s"] = total
+        row.update(ring_s=parts["ring"], bias_s=parts["bias"], pump_s=parts["pump"])
+        rows.append(row)
+    return rows
+
+
 def plot(results, path):
-    """Jitter against beta for [(fit, rows), ...], one line per corner and reference jitter."""
+    """Total output jitter against beta_eff for [(fit, rows), ...], one line per corner and
+    reference jitter."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=100)
-    styles = {"jitter_1ps_s": ("1 ps", "o--"), "jitter_3ps_s": ("3 ps", "s-")}
+    styles = {"total_1ps_s": ("1 ps", "o--"), "total_3ps_s": ("3 ps", "s-")}
     for fit, rows in results:
         betas = [row["beta"] for row in rows]
         for key, (label, style) in styles.items():
             axes.plot(betas, [row[key] * 1e12 for row in rows], style, markersize=3,
                       label=f"{fit.corner}, {label} rms reference")
-    provisional = any(fit.provisional for fit, _ in results)
-    axes.set_title("output jitter against beta_eff, 100 kHz to 78 MHz (model, "
-                   + ("provisional fit)" if provisional else "fitted)"), fontsize=9)
+    axes.set_title("total output jitter against beta_eff, 100 kHz to 78 MHz (model)", fontsize=9)
     axes.set_xlabel("beta_eff")
     axes.set_ylabel("output jitter (ps rms)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
-    figure.savefig(path, metadata={"Software": "python3 -m model plot (model/jitter.py)"})
+    figure.savefig(path, metadata={"Software": "python3 -m model tables (model/__main__.py)"})
     plt.close(figure)

@@ -3,6 +3,36 @@ import math
 import numpy as np
 
 HEADROOM_V = 0.2
+SMALLEST_MISMATCH = 1e-6
+
+
+# a voltage a + b t + sum c exp(-r t) over one interval, as (a, b, [(r, c), ...])
+
+def _value(terms, t):
+    a, b, decays = terms
+    return a + b * t + sum(c * math.exp(-r * t) for r, c in decays)
+
+
+def _area(terms, t):
+    a, b, decays = terms
+    return a * t + 0.5 * b * t * t + sum(c * -math.expm1(-r * t) / r for r, c in decays)
+
+
+def _lowpass(terms, tau, start):
+    """Terms of a first-order low-pass of time constant tau driven by terms, from start."""
+    a, b, decays = terms
+
+    # a pole at the rate of a decay it is driven by moves off it by a hair, which keeps the form
+    for r, _ in decays:
+        if abs(1 - r * tau) < SMALLEST_MISMATCH:
+            tau = (1 - SMALLEST_MISMATCH) / r
+    out = []
+    forced = a - b * tau
+    for r, c in decays:
+        out.append((r, c / (1 - r * tau)))
+        forced += c / (1 - r * tau)
+    out.append((1 / tau, start - forced))
+    return a - b * tau, b, out
 
 
 class Loop:
@@ -31,8 +61,9 @@ class Loop:
 
         # state
         self.t = 0.0
-        self.vctrl = fit.vmid
-        self.v_c1 = fit.vmid
+        self.vctrl = fit.vmid if fit.power_down_vctrl_v is None else fit.power_down_vctrl_v
+        self.v_c1 = fit.vmid if fit.power_down_c1_v is None else fit.power_down_c1_v
+        self.lag = self._settled_lag(self.vctrl)
         self.phase = 0.0
         self.div_origin = 0
         self.fb_from = 0
@@ -61,6 +92,7 @@ class Loop:
         self.band = band
         self.vctrl = vctrl
         self.v_c1 = vctrl if v_c1 is None else v_c1
+        self.lag = self._settled_lag(vctrl)
         t_ref = self._ref_time(self._next_ref_index(self.t))
         f = self.fit.frequency(vctrl, band)
         target = math.floor(self.phase) + self.fit.n
@@ -72,7 +104,23 @@ class Loop:
     def f_ring(self):
         if self.pd:
             return 0.0
-        return self.fit.frequency(self.vctrl, self.band) * (1 + self._drift(self.t))
+        return self.fit.frequency(self.v_ring, self.band) * (1 + self._drift(self.t))
+
+    @property
+    def v_ring(self):
+        """Control voltage that the ring's frequency follows, VCTRL after the starving lag."""
+        return self._lagged(self.lag, self.vctrl)
+
+    def _settled_lag(self, vctrl):
+        return [vctrl] * (len(self.fit.lag_poles_s) + (1 if self.fit.lag_tail else 0))
+
+    def _lagged(self, states, vctrl):
+        poles = len(self.fit.lag_poles_s)
+        last = states[poles - 1] if poles else vctrl
+        if not self.fit.lag_tail:
+            return last
+        share = self.fit.lag_tail[0]
+        return (1 - share) * last + share * states[poles]
 
     @property
     def beta(self):
@@ -111,14 +159,19 @@ class Loop:
         return current
 
     def _evolve(self, dt):
-        """(phase, v_c1, vctrl) after dt, with the filter solved in closed form."""
+        """(phase, v_c1, vctrl, lag states) after dt, with the filter and the lag solved in
+        closed form."""
         fit = self.fit
         v2, v1 = self.vctrl, self.v_c1
-        if self.hold:
+        if self.hold and not self.pd:
             a, b = math.exp(-dt / fit.hold_tau_s), math.exp(-dt / fit.hold_c1_tau_s)
             v2_end = fit.vmid + (v2 - fit.vmid) * a
             v1_end = fit.vmid + (v1 - fit.vmid) * b
-            area = fit.vmid * dt + (v2 - fit.vmid) * fit.hold_tau_s * (1 - a)
+            terms = (fit.vmid, 0.0, [(1 / fit.hold_tau_s, v2 - fit.vmid)])
+        elif self.hold:
+            # no bias, so HOLD's buffer cannot drive
+            v2_end, v1_end = v2, v1
+            terms = (v2, 0.0, [])
         else:
             current = self._current()
             c = fit.c1 + fit.c2
@@ -129,17 +182,30 @@ class Loop:
             x = x_inf + (x0 - x_inf) * decay
             v2_end = (q0 + current * dt + fit.c1 * x) / c
             v1_end = v2_end - x
-            area = (q0 * dt + current * dt * dt / 2
-                    + fit.c1 * (x_inf * dt + (x0 - x_inf) * tau * (1 - decay))) / c
+            terms = ((q0 + fit.c1 * x_inf) / c, current / c,
+                     [(1 / tau, fit.c1 * (x0 - x_inf) / c)])
+
+        # starving lag from VCTRL to the ring's frequency
+        states = []
+        for tau, start in zip(fit.lag_poles_s, self.lag):
+            terms = _lowpass(terms, tau, start)
+            states.append(_value(terms, dt))
+        area = _area(terms, dt)
+        if fit.lag_tail:
+            share, tau = fit.lag_tail
+            tail = _lowpass(terms, tau, self.lag[-1])
+            states.append(_value(tail, dt))
+            area = (1 - share) * area + share * _area(tail, dt)
         if self.pd:
-            return self.phase, v1_end, v2_end
-        f = fit.frequency(v2, self.band)
-        k = fit.gain(v2, self.band)
+            return self.phase, v1_end, v2_end, states
+        v_ring = self.v_ring
+        f = fit.frequency(v_ring, self.band)
+        k = fit.gain(v_ring, self.band)
         scale = 1 + self._drift(self.t)
-        return self.phase + scale * (f * dt + k * (area - v2 * dt)), v1_end, v2_end
+        return self.phase + scale * (f * dt + k * (area - v_ring * dt)), v1_end, v2_end, states
 
     def _commit(self, dt):
-        self.phase, self.v_c1, self.vctrl = self._evolve(dt)
+        self.phase, self.v_c1, self.vctrl, self.lag = self._evolve(dt)
         self.t += dt
 
     def _crossing(self, target, dt_max):

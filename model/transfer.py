@@ -62,7 +62,8 @@ class Plant:
         """Icp Kvco Z / (s N), the plain pump loop (ring phase per reference phase)."""
         fit = self.fit
         s = 2j * np.pi * np.asarray(f, dtype=float)
-        return self.icp * self.kvco * z_filter(f, fit.r1, fit.c1, fit.c2) / (s * self.n)
+        return (self.icp * self.kvco * z_filter(f, fit.r1, fit.c1, fit.c2) * fit.lag(f)
+                / (s * self.n))
 
     def open_loop(self, f, view="detector"):
         if view == "detector":
@@ -85,7 +86,8 @@ class Plant:
         """Output time error per ampere of pump noise current."""
         fit = self.fit
         s = 2j * np.pi * np.asarray(f, dtype=float)
-        ring_seconds = self.kvco * z_filter(f, fit.r1, fit.c1, fit.c2) / (s * fit.f_out)
+        ring_seconds = (self.kvco * z_filter(f, fit.r1, fit.c1, fit.c2) * fit.lag(f)
+                        / (s * fit.f_out))
         return h_vco(f, self.beta, self.t_ref) * ring_seconds / (1 + self.open_loop(f))
 
     def crossover(self, view="detector"):
@@ -115,19 +117,44 @@ class Plant:
         extra = (h_detector(f, self.beta, self.t_ref) if view == "detector"
                  else h_vco(f, self.beta, self.t_ref))
         phase = math.atan(w * fit.r1 * fit.c1) - math.atan(w * tau_p) - math.pi + np.angle(extra)
+        phase -= sum(math.atan(w * tau) for tau in fit.lag_poles_s)
+        if fit.lag_tail:
+            share, tau = fit.lag_tail
+            phase += math.atan(w * (1 - share) * tau) - math.atan(w * tau)
         return math.degrees(phase)
 
     def settling_tau(self):
-        """Time constant of the slowest closed-loop pole, with G near sT / (beta + (1 - beta) sT)."""
+        """Time constant of the slowest closed-loop pole, with G near sT / (beta (1 + s tau_r)).
+
+        tau_r = T / |ln |1 - beta|| puts G's pole where realignment's own error decays, by
+        |1 - beta| a reference cycle. The form beta + (1 - beta) sT holds that pole only for beta
+        below 1, and puts it in the right half-plane above.
+        """
         fit = self.fit
         c = fit.c1 + fit.c2
         tau_p = fit.r1 * fit.c1 * fit.c2 / c
         t = self.t_ref
         gain = self.icp * self.kvco * t
-        # n C s (1 + s tau_p) (beta + (1 - beta) s T) + Icp K T (1 + s R1 C1) = 0
-        left = np.polymul(np.polymul([self.n * c, 0.0], [tau_p, 1.0]), [(1 - self.beta) * t, self.beta])
-        right = np.array([gain * fit.r1 * fit.c1, gain])
-        roots = np.roots(np.polyadd(left, right))
+        remaining = abs(1 - self.beta)
+        if self.beta == 0:
+            slope = t
+        elif remaining == 0:
+            slope = 0.0
+        else:
+            slope = t * self.beta / abs(math.log(remaining))
+
+        # n C s (1 + s tau_p) (beta + slope s) D(s) + Icp K T (1 + s R1 C1) N(s) = 0, with N / D
+        # the starving lag
+        lag_n, lag_d = np.array([1.0]), np.array([1.0])
+        for tau in fit.lag_poles_s:
+            lag_d = np.polymul(lag_d, [tau, 1.0])
+        if fit.lag_tail:
+            share, tau = fit.lag_tail
+            lag_d = np.polymul(lag_d, [tau, 1.0])
+            lag_n = np.array([(1 - share) * tau, 1.0])
+        left = np.polymul(np.polymul([self.n * c, 0.0], [tau_p, 1.0]), [slope, self.beta])
+        right = np.polymul([gain * fit.r1 * fit.c1, gain], lag_n)
+        roots = np.roots(np.polyadd(np.polymul(left, lag_d), right))
         return 1.0 / min(-r.real for r in roots)
 
 

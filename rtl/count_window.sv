@@ -11,6 +11,7 @@ module count_window #(
     input  logic       vlow,
     input  logic       vhigh,
     input  logic       refok,
+    input  logic       stall,
     output logic       done,
     output logic [7:0] count,
     output logic [5:0] flag_fails,
@@ -18,7 +19,8 @@ module count_window #(
     output logic       vhigh_all,
     output logic       vlow_any,
     output logic       vhigh_any,
-    output logic       refok_all
+    output logic       refok_all,
+    output logic       voided
 );
 
     typedef enum logic [1:0] {IDLE, SETTLE, COUNT} phase_t;
@@ -27,10 +29,10 @@ module count_window #(
     logic [$clog2(CYCLES+GAP+1)-1:0] cycle;
     logic [7:0] snapshot;
     logic [5:0] fails;
-    logic low_all, high_all, low_any, high_any, ref_all;
+    logic low_all, high_all, low_any, high_any, ref_all, stalled, stall_late;
 
     logic [5:0] fails_next;
-    logic low_all_next, high_all_next, low_any_next, high_any_next, ref_all_next;
+    logic low_all_next, high_all_next, low_any_next, high_any_next, ref_all_next, stalled_next;
 
     assign fails_next    = fails + {5'd0, !flags_good};
     assign low_all_next  = low_all && vlow;
@@ -38,6 +40,15 @@ module count_window #(
     assign low_any_next  = low_any || vlow;
     assign high_any_next = high_any || vhigh;
     assign ref_all_next  = ref_all && refok;
+    assign stalled_next  = stalled || stall_late;
+
+    // the edges that piled up during a stall reach the count one cycle after the stall event
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            stall_late <= 1'b0;
+        else
+            stall_late <= stall;
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -50,6 +61,7 @@ module count_window #(
             low_any    <= 1'b0;
             high_any   <= 1'b0;
             ref_all    <= 1'b1;
+            stalled    <= 1'b0;
             done       <= 1'b0;
             count      <= '0;
             flag_fails <= '0;
@@ -58,6 +70,7 @@ module count_window #(
             vlow_any   <= 1'b0;
             vhigh_any  <= 1'b0;
             refok_all  <= 1'b0;
+            voided     <= 1'b0;
         end else begin
             done <= 1'b0;
 
@@ -82,6 +95,7 @@ module count_window #(
                             low_any  <= 1'b0;
                             high_any <= 1'b0;
                             ref_all  <= 1'b1;
+                            stalled  <= 1'b0;
                         end else begin
                             cycle <= cycle + 1'b1;
                         end
@@ -97,6 +111,7 @@ module count_window #(
                             vlow_any   <= low_any_next;
                             vhigh_any  <= high_any_next;
                             refok_all  <= ref_all_next;
+                            voided     <= stalled_next || !ref_all_next;
 
                             // next window starts at once
                             cycle    <= '0;
@@ -107,6 +122,7 @@ module count_window #(
                             low_any  <= 1'b0;
                             high_any <= 1'b0;
                             ref_all  <= 1'b1;
+                            stalled  <= 1'b0;
                         end else begin
                             cycle    <= cycle + 1'b1;
                             fails    <= fails_next;
@@ -115,6 +131,7 @@ module count_window #(
                             low_any  <= low_any_next;
                             high_any <= high_any_next;
                             ref_all  <= ref_all_next;
+                            stalled  <= stalled_next;
                         end
                     end
 

@@ -2,11 +2,17 @@ module sequencer #(
     parameter int BIAS_WAIT_CYCLES = 24,
     parameter int HOLD_SETTLE_CYCLES = 16,
     parameter int WINDOW_CYCLES = 32,
-    parameter int REACH_COUNTS = 5,
     parameter int ACQUIRE_WINDOWS = 8,
     parameter int FLAG_RUN = 32,
     parameter int FLAG_FAILS_LOSS = 4,
-    parameter int BETA_DWELL_CYCLES = 32
+    // Each beta code is held until the detector error has fallen to 1/e of the excursion that
+    // the step into it caused at ss_hot, the slowest corner: 0.37, 0.99, 1.97, 3.17 and 3.37 us
+    // (model/loop.py through benches/logic.py --settling, on model/params/ss_hot.json).
+    parameter int DWELL_CYCLES_0 = 30,
+    parameter int DWELL_CYCLES_1 = 78,
+    parameter int DWELL_CYCLES_2 = 155,
+    parameter int DWELL_CYCLES_3 = 249,
+    parameter int DWELL_CYCLES_4 = 264
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -31,6 +37,7 @@ module sequencer #(
     input  logic       window_vlow_any,
     input  logic       window_vhigh_any,
     input  logic       window_refok_all,
+    input  logic       window_void,
     output logic       window_start,
     output logic       window_enable,
 
@@ -55,7 +62,7 @@ module sequencer #(
     } state_t;
 
     state_t state;
-    logic [7:0] timer;
+    logic [8:0] timer;
     logic       search_next;
     logic [1:0] step;
     logic [2:0] result;
@@ -71,7 +78,7 @@ module sequencer #(
 
     // window figures
     logic [7:0] error;
-    logic       count_ok, count_off, count_slow, edge_flag, flags_lost;
+    logic       count_ok, count_off, count_slow, edge_flag, flags_lost, pinned_outward, lost;
 
     assign error      = window_count >= TARGET[7:0] ? window_count - TARGET[7:0]
                                                     : TARGET[7:0] - window_count;
@@ -80,6 +87,10 @@ module sequencer #(
     assign count_slow = window_count < TARGET[7:0];
     assign edge_flag  = window_vlow_all || window_vhigh_all;
     assign flags_lost = window_flag_fails >= FLAG_FAILS_LOSS[5:0] && beta_blank == 2'd0;
+    assign lost       = count_off || flags_lost || !window_refok_all || (beta != 3'd0 && edge_flag);
+
+    // an end band whose flag holds on the side with no band beyond it
+    assign pinned_outward = (band == 3'd0 && window_vlow_all) || (band == 3'd7 && window_vhigh_all);
 
     // search figures
     logic       trial_slow;
@@ -93,12 +104,10 @@ module sequencer #(
     assign measured_error = error;
 
     // a tie goes to the upper band
-    logic       take_measured;
-    logic [7:0] best_error;
+    logic take_measured;
 
     assign take_measured = measured_error < known_error
                            || (measured_error == known_error && band > known_band);
-    assign best_error    = take_measured ? measured_error : known_error;
 
     // neighbour on the flagged side
     logic go_up, neighbour_ok;
@@ -108,9 +117,22 @@ module sequencer #(
     assign neighbour    = go_up ? band + 3'd1 : band - 3'd1;
     assign neighbour_ok = !band_override && !neighbour_tried && (go_up ? band != 3'd7 : band != 3'd0);
 
-    logic beta_is_target;
+    logic       beta_is_target;
+    logic [2:0] beta_next;
+    logic [8:0] dwell;
 
     assign beta_is_target = beta == beta_target;
+    assign beta_next      = beta_target > beta ? beta + 3'd1 : beta - 3'd1;
+
+    always_comb begin
+        case (beta_next)
+            3'd0:    dwell = DWELL_CYCLES_0[8:0] - 9'd1;
+            3'd1:    dwell = DWELL_CYCLES_1[8:0] - 9'd1;
+            3'd2:    dwell = DWELL_CYCLES_2[8:0] - 9'd1;
+            3'd3:    dwell = DWELL_CYCLES_3[8:0] - 9'd1;
+            default: dwell = DWELL_CYCLES_4[8:0] - 9'd1;
+        endcase
+    end
 
     assign pd            = state == OFF;
     assign rstb          = !(state == OFF || state == BIAS_WAIT);
@@ -240,14 +262,14 @@ module sequencer #(
                     end
 
                     BIAS_WAIT: begin
-                        timer <= timer + 8'd1;
-                        if (timer == BIAS_WAIT_CYCLES[7:0] - 8'd1)
+                        timer <= timer + 9'd1;
+                        if (timer == BIAS_WAIT_CYCLES[8:0] - 9'd1)
                             enter_settle(search_next);
                     end
 
                     HOLD_SETTLE: begin
-                        timer <= timer + 8'd1;
-                        if (timer == HOLD_SETTLE_CYCLES[7:0] - 8'd1) begin
+                        timer <= timer + 9'd1;
+                        if (timer == HOLD_SETTLE_CYCLES[8:0] - 9'd1) begin
                             if (band_override) begin
                                 band <= override_band;
                                 enter_acquire();
@@ -259,19 +281,19 @@ module sequencer #(
                         end
                     end
 
+                    // A window that clk78 stalled through or that lost REFOK is repeated as it
+                    // stands, because the edges that piled up meanwhile can wrap the count.
+
                     // binary steps: keep each bit whose band still counts at or under the target
-                    SEARCH: if (window_done) begin
+                    SEARCH: if (window_done && window_void) begin
+                        window_start <= 1'b1;
+                    end else if (window_done) begin
                         result <= trial_result;
                         if (step == 2'd0) begin
                             known_band  <= band;
                             known_count <= window_count;
                             if (trial_slow && band == 3'd7) begin
-                                if (measured_error > REACH_COUNTS[7:0]) begin
-                                    state <= FAIL;
-                                end else begin
-                                    band <= 3'd7;
-                                    enter_acquire();
-                                end
+                                enter_acquire();
                             end else begin
                                 band         <= trial_slow ? band + 3'd1 : band - 3'd1;
                                 state        <= CHECK;
@@ -284,57 +306,69 @@ module sequencer #(
                         end
                     end
 
-                    // the last trial and its neighbour, whichever lies nearer the target
-                    CHECK: if (window_done) begin
+                    // The nearer of the last trial and its neighbour is acquired however far off
+                    // its count lies, because the gain moves fourfold over the corners and a count
+                    // cannot tell whether the window reaches the target.
+                    CHECK: if (window_done && window_void) begin
+                        window_start <= 1'b1;
+                    end else if (window_done) begin
                         if (!take_measured)
                             band <= known_band;
-                        if (best_error > REACH_COUNTS[7:0])
-                            state <= FAIL;
-                        else
-                            enter_acquire();
+                        enter_acquire();
                     end
 
-                    ACQUIRE: if (window_done) begin
+                    ACQUIRE: if (window_done && window_void) begin
+                        window_start      <= 1'b1;
+                        previous_count_ok <= 1'b0;
+                    end else if (window_done) begin
                         windows           <= windows + 4'd1;
                         previous_count_ok <= count_ok;
                         if (count_ok && previous_count_ok && flag_streak == FLAG_RUN[5:0]
-                            && !edge_flag && window_refok_all) begin
+                            && !edge_flag) begin
                             locked          <= 1'b1;
                             searches        <= '0;
                             neighbour_tried <= 1'b0;
                             state           <= RAMP;
                             timer           <= '0;
+                        end else if (windows != 4'd0 && pinned_outward) begin
+                            state <= FAIL;
                         end else if (windows == ACQUIRE_WINDOWS[3:0] - 4'd1
                                      || (edge_flag && windows != 4'd0)) begin
                             give_up_band();
                         end
                     end
 
-                    // one code, then a dwell
+                    // one code, then a dwell; lock that holds a window forgives an earlier loss
                     RAMP: begin
-                        if (stall_event || (window_done && (count_off || flags_lost || !window_refok_all
-                                                            || (beta != 3'd0 && edge_flag)))) begin
+                        if (stall_event || (window_done && lost)) begin
                             lose_lock();
-                        end else if (timer == 8'd0) begin
-                            if (beta_is_target) begin
-                                state <= RUN;
-                            end else begin
-                                beta       <= beta_target > beta ? beta + 3'd1 : beta - 3'd1;
-                                beta_blank <= 2'd2;
-                                timer      <= BETA_DWELL_CYCLES[7:0] - 8'd1;
-                            end
                         end else begin
-                            timer <= timer - 8'd1;
+                            if (window_done)
+                                losses <= 1'b0;
+                            if (timer == 9'd0) begin
+                                if (beta_is_target) begin
+                                    state <= RUN;
+                                end else begin
+                                    beta       <= beta_next;
+                                    beta_blank <= 2'd2;
+                                    timer      <= dwell;
+                                end
+                            end else begin
+                                timer <= timer - 9'd1;
+                            end
                         end
                     end
 
                     RUN: begin
-                        if (stall_event || (window_done && (count_off || flags_lost || !window_refok_all
-                                                            || (beta != 3'd0 && edge_flag)))) begin
+                        if (stall_event || (window_done && lost)) begin
                             lose_lock();
-                        end else if (!beta_is_target) begin
-                            state <= RAMP;
-                            timer <= '0;
+                        end else begin
+                            if (window_done)
+                                losses <= 1'b0;
+                            if (!beta_is_target) begin
+                                state <= RAMP;
+                                timer <= '0;
+                            end
                         end
                     end
 

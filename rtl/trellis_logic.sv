@@ -95,13 +95,14 @@ module trellis_logic (
     logic       enable, restart, band_override;
     logic [2:0] override_band, beta_target, band, beta;
     logic [1:0] icp;
-    logic       locked_state, vctrl_warning;
+    logic       locked_state, locked_read, vctrl_warning;
     logic [3:0] state_code;
 
     logic       window_start, window_enable, window_done;
     logic [7:0] window_count;
     logic [5:0] window_flag_fails;
     logic       window_vlow_all, window_vhigh_all, window_vlow_any, window_vhigh_any, window_refok_all;
+    logic       window_void;
 
     register_block registers (
         .clk(clk78), .rst_n(rst_sync_n),
@@ -109,7 +110,7 @@ module trellis_logic (
         .read_data(reg_read_data),
         .enable(enable), .restart(restart), .band_override(band_override),
         .override_band(override_band), .beta_target(beta_target), .icp(icp),
-        .locked(locked), .cal_fail(cal_fail), .vctrl_warning(vctrl_warning), .refok(refok),
+        .locked(locked_read), .cal_fail(cal_fail), .vctrl_warning(vctrl_warning), .refok(refok),
         .band(band), .state_code(state_code), .last_count(window_count)
     );
 
@@ -117,9 +118,11 @@ module trellis_logic (
         .clk(clk78), .rst_n(rst_sync_n),
         .start(window_start), .enable(window_enable), .edges(edges),
         .flags_good(early && late), .vlow(vlow), .vhigh(vhigh), .refok(refok),
-        .done(window_done), .count(window_count), .flag_fails(window_flag_fails),
+        .stall(stall_event), .done(window_done), .count(window_count),
+        .flag_fails(window_flag_fails),
         .vlow_all(window_vlow_all), .vhigh_all(window_vhigh_all),
-        .vlow_any(window_vlow_any), .vhigh_any(window_vhigh_any), .refok_all(window_refok_all)
+        .vlow_any(window_vlow_any), .vhigh_any(window_vhigh_any), .refok_all(window_refok_all),
+        .voided(window_void)
     );
 
     sequencer #(.WINDOW_CYCLES(WINDOW_CYCLES)) control (
@@ -131,7 +134,7 @@ module trellis_logic (
         .window_flag_fails(window_flag_fails),
         .window_vlow_all(window_vlow_all), .window_vhigh_all(window_vhigh_all),
         .window_vlow_any(window_vlow_any), .window_vhigh_any(window_vhigh_any),
-        .window_refok_all(window_refok_all),
+        .window_refok_all(window_refok_all), .window_void(window_void),
         .window_start(window_start), .window_enable(window_enable),
         .band(band), .beta(beta), .hold(HOLD), .pd(PD), .rstb(RSTB),
         .locked(locked_state), .cal_fail(cal_fail), .vctrl_warning(vctrl_warning),
@@ -161,5 +164,8 @@ module trellis_logic (
     assign ICP    = icp;
     assign INJ    = inhibit ? 4'b0000 : thermometer;
     assign locked = locked_state && !inhibit;
+
+    // inhibit comes from the DIV8 domain
+    synchronizer locked_sync (.clk(clk78), .rst_n(rst_sync_n), .d(locked), .q(locked_read));
 
 endmodule

@@ -1,11 +1,12 @@
 import copy
 import json
 import os
+from pathlib import Path
 
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
-from model import Loop
+from model import Fit, Loop
 
 T_REF = 6.4e-9
 REF_LOG_DELAY = 0.2e-9
@@ -14,6 +15,10 @@ CODE = {value: code for code, value in THERMOMETER.items()}
 LOCKDET_TAU = 100e-12
 
 REGISTER = {"control": 0, "beta": 1, "band": 2, "icp": 3, "status": 4, "state": 5, "count": 6}
+
+# the model bench's fit of each corner; LOGIC_FITS names another folder of them
+FITS = Path(os.environ.get("LOGIC_FITS")
+            or Path(__file__).resolve().parent.parent / "model" / "params")
 
 
 def ps(t):
@@ -69,6 +74,15 @@ class Harness:
     def figure(self, name, value):
         self.figures[name] = value
         self.dut._log.info("%s: %s = %s", self.name, name, value)
+
+    def corner_fit(self, corner):
+        """The fit of corner from FITS; a missing or unreadable file ends the case as a miss."""
+        path = FITS / f"{corner}.json"
+        try:
+            return Fit.from_json(path.read_text())
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            self.check(False, f"no fit of {corner} at {path}: {error}")
+            self.report()
 
     def report(self):
         for miss in self.misses:
@@ -126,6 +140,10 @@ class Harness:
 
     # outputs
 
+    def dwell(self, code):
+        """The sequencer's dwell after a step into a beta code, in seconds."""
+        return int(getattr(self.dut.control, f"DWELL_CYCLES_{code}").value) * 2 * T_REF
+
     def read(self, name):
         value = getattr(self.dut, name).value
         if not value.is_resolvable:
@@ -180,7 +198,6 @@ class Harness:
             loop.hold = bool(self.read("HOLD"))
             loop.pd = bool(self.read("PD"))
             loop.rstb = bool(self.read("RSTB"))
-            loop.ref_running = self.ref_running
             if code != self.inj:
                 self.beta_steps.append((self.t, self.inj, code, loop.error_s))
                 self.inj = code
@@ -195,6 +212,7 @@ class Harness:
                 return True
 
             # one reference cycle of the model, with REF_LOG made here
+            loop.ref_running = self.ref_running
             t_next = self.t + T_REF
             events = loop.advance(t_next)
             if self.ref_running:

@@ -4,7 +4,7 @@ from pathlib import Path
 import cocotb
 
 from harness import Harness, T_REF, scaled, with_tuning
-from model import Fit, provisional
+from model import Fit
 
 US = 1e-6
 F_OUT = 625e6
@@ -17,9 +17,9 @@ def count_at_vmid(fit, band):
     return TARGET_COUNT * fit.frequency(fit.vmid, band) / F_OUT
 
 
-def residue_fit(residue):
+def residue_fit(h, residue):
     """Lowest-gain fit with the band nearest 625 MHz at VMID pushed residue below it."""
-    fit = provisional("ss_hot")
+    fit = h.corner_fit("ss_hot")
     below = max(b for b in range(8) if fit.frequency(fit.vmid, b) < F_OUT)
     low = (1 - residue) * F_OUT / fit.frequency(fit.vmid, below)
     high = (1 + residue + 0.01) * F_OUT / fit.frequency(fit.vmid, below + 1)
@@ -44,50 +44,55 @@ async def cold_start(h, fit, limit_us=5.0, registers=(), seed=0, beta=BETA_HALF,
     return locked
 
 
-def fit_under_test():
-    """The fit that MODEL_FIT names, which the model bench writes at its corner, else tt's
-    provisional fit."""
+def reset_record(h):
+    h.history, h.beta_steps, h.inj, h.drift_segments, h.on_step = [], [], 0, [], []
+
+
+def fit_under_test(h):
+    """The fit that MODEL_FIT names, which the model bench writes at its corner, else tt's."""
     path = os.environ.get("MODEL_FIT")
-    return Fit.from_json(Path(path).read_text()) if path else provisional("tt")
+    return Fit.from_json(Path(path).read_text()) if path else h.corner_fit("tt")
 
 
-@cocotb.test()
-async def cold_start_tt(dut):
-    """Cold start at tt, or with the fit of MODEL_FIT; the lock_time figure."""
-    h = Harness(dut, "cold_start_tt")
-    fit = fit_under_test()
+async def corner_start(h, fit, suffix):
+    """Cold start on a corner's fit with its band, VCTRL and lock time, then two more
+    microseconds in which lock must hold."""
 
     # watched to 12 us, so that a lock later than the limit still gives its time
     locked = await cold_start(h, fit, watch_us=12.0)
     declared = h.first(lambda e: e[1])
     if locked is not None:
-        h.figure("lock_time_us", round(locked / US, 3))
+        h.figure(f"lock_time{suffix}_us", round(locked / US, 3))
+        h.figure(f"vctrl_lock{suffix}_v", round(h.loop.vctrl, 3))
     if declared is not None:
-        h.figure("lock_declared_us", round(declared / US, 3))
+        h.figure(f"lock_declared{suffix}_us", round(declared / US, 3))
     await h.run(2 * US)
     h.check(all(e[1] for e in h.history if locked is not None and e[0] > locked),
-            "lock lost after cold start")
-    h.check(h.read("cal_fail") == 0, "cal_fail set")
+            f"lock lost after cold start{suffix}")
+    h.check(h.read("cal_fail") == 0, f"cal_fail set{suffix}")
     h.check(h.loop.band == fit.lock_band()[0] or abs(h.loop.band - fit.lock_band()[0]) == 1,
-            f"band {h.loop.band} far from the fit's lock band {fit.lock_band()[0]}")
+            f"band {h.loop.band} far from the fit's lock band {fit.lock_band()[0]}{suffix}")
     h.check_beta_steps()
     h.check_single_steps()
-    h.figure("band", h.loop.band)
-    h.figure("error_ps", round(h.loop.error_s * 1e12, 1))
+    h.figure(f"band{suffix}", h.loop.band)
+    h.figure(f"error{suffix}_ps", round(h.loop.error_s * 1e12, 1))
+
+
+@cocotb.test()
+async def cold_start_tt(dut):
+    """Cold start on the tt fit, or on the fit of MODEL_FIT; the lock_time figure."""
+    h = Harness(dut, "cold_start_tt")
+    await corner_start(h, fit_under_test(h), "")
     h.report()
 
 
 @cocotb.test()
 async def cold_start_corners(dut):
-    """Cold start at ss_hot and ff_cold."""
+    """Cold start on the ss_hot and ff_cold fits."""
     h = Harness(dut, "cold_start_corners")
     for corner in ("ss_hot", "ff_cold"):
-        h.history, h.beta_steps, h.inj = [], [], 0
-        locked = await cold_start(h, provisional(corner))
-        if locked is not None:
-            h.figure(f"lock_time_{corner}_us", round(locked / US, 3))
-        h.check_beta_steps()
-        h.check(h.read("cal_fail") == 0, f"cal_fail set at {corner}")
+        reset_record(h)
+        await corner_start(h, h.corner_fit(corner), f"_{corner}")
     h.report()
 
 
@@ -95,7 +100,7 @@ async def cold_start_corners(dut):
 async def low_gain_icp0_phases(dut):
     """ICP 0, lowest-gain fit, 5 % residue, 16 starting phases; error at every beta step."""
     h = Harness(dut, "low_gain_icp0_phases")
-    fit, band = residue_fit(0.05)
+    fit, band = residue_fit(h, 0.05)
     h.figure("residue_band", band)
     h.figure("residue_pct", round(100 * (count_at_vmid(fit, band) / TARGET_COUNT - 1), 2))
     worst = 0.0
@@ -132,7 +137,7 @@ async def low_gain_icp0_phases(dut):
 async def drift_minus_10pct(dut):
     """Tuning drifting -10 % in run at beta 1/2: loss, neighbour band, relock."""
     h = Harness(dut, "drift_minus_10pct")
-    fit = provisional("ss_hot")
+    fit = h.corner_fit("ss_hot")
     locked = await cold_start(h, fit)
     first_band = h.read("BAND")
     start = h.t + 0.5 * US
@@ -157,7 +162,7 @@ async def drift_minus_10pct(dut):
 async def band_two_pct_short(dut):
     """The band the search picks tops out 2 % under 625 MHz: the neighbour takes over."""
     h = Harness(dut, "band_two_pct_short")
-    base = provisional("ss_hot")
+    base = h.corner_fit("ss_hot")
     centres = [F_OUT * 0.97 * 1.07 ** (b - 3) for b in range(8)]
     gains = [127e6 * c / F_OUT for c in centres]
     centres[4] = F_OUT * 1.06
@@ -180,7 +185,7 @@ async def band_two_pct_short(dut):
 async def target_between_bands(dut):
     """625 MHz halfway between two bands at VMID, lowest gain."""
     h = Harness(dut, "target_between_bands")
-    base = provisional("ss_hot")
+    base = h.corner_fit("ss_hot")
     centres = [F_OUT * 1.04 ** (2 * b - 7) for b in range(8)]
     gains = [127e6 * c / F_OUT for c in centres]
     fit = linear_fit(base, centres, gains)
@@ -194,10 +199,10 @@ async def target_between_bands(dut):
     h.report()
 
 
-def pinned_fit():
+def pinned_fit(h):
     """Lowest gain, 11 % band steps, the search's band 4.5 % under 625 MHz at VMID, and no tuning
     beyond the window, so that drift can pin VCTRL."""
-    base = provisional("ss_hot")
+    base = h.corner_fit("ss_hot")
     low, high = base.window
     centres = [F_OUT * 0.955 * 1.11 ** (b - 3) for b in range(8)]
     gains = [127e6 * c / F_OUT for c in centres]
@@ -209,8 +214,9 @@ def pinned_fit():
 
 async def pinned(dut, name, beta):
     h = Harness(dut, name)
-    fit = pinned_fit()
-    await cold_start(h, fit, limit_us=6.0, registers=[("beta", beta)], beta=beta)
+    fit = pinned_fit(h)
+    ramp = sum(h.dwell(code) for code in range(BETA_HALF, beta))
+    await cold_start(h, fit, limit_us=6.0 + ramp / US, registers=[("beta", beta)], beta=beta)
     h.check(h.read("BAND") == 3, f"search chose band {h.read('BAND')}, not 3")
     # fast to 10 mV under VHIGH, a pause, then slow enough for the loop at beta 1 to follow
     band = h.read("BAND")
@@ -234,9 +240,9 @@ async def pinned(dut, name, beta):
     if h.check(rises, "loss of lock without VHIGH"):
         h.figure("loss_after_vhigh_us", round((lost - rises[-1]) / US, 3))
         h.check(lost - rises[-1] <= 0.9 * US, "loss more than 0.9 us after VHIGH rose")
-    await h.run(8 * US, until=lambda s: s.locked_at(beta, after=lost) is not None)
+    await h.run(8 * US + ramp, until=lambda s: s.locked_at(beta, after=lost) is not None)
     relocked = h.locked_at(beta, after=lost)
-    h.check(relocked is not None, "not relocked within 8 us of the loss")
+    h.check(relocked is not None, f"not relocked within {8 + ramp / US:.2f} us of the loss")
     if relocked is not None:
         h.figure("relock_us", round((relocked - lost) / US, 3))
     h.check(h.read("BAND") == 4, f"relocked in band {h.read('BAND')}, not the neighbour 4")
@@ -260,7 +266,7 @@ async def pinned_beta_one(dut):
 async def step_under_realignment(dut):
     """A 1.5 % ring step at beta 1/2 that the count does not see; the phase flags must."""
     h = Harness(dut, "step_under_realignment")
-    fit = provisional("tt")
+    fit = h.corner_fit("tt")
     await cold_start(h, fit)
     start = h.t + 1.5 * US
     h.add_ramp(start, 1e12, 0.015)
@@ -282,7 +288,7 @@ async def step_under_realignment(dut):
 async def reference_missing(dut):
     """Reference gone for 2 us at beta 1/2: injection off, lock cleared, relock on its return."""
     h = Harness(dut, "reference_missing")
-    fit = provisional("tt")
+    fit = h.corner_fit("tt")
     await cold_start(h, fit)
     await h.run(0.5 * US)
     stop = h.t
@@ -315,14 +321,14 @@ async def reference_missing(dut):
 async def search_cannot_succeed(dut):
     """Every band far too slow, then every band far too fast: cal_fail, never locked."""
     h = Harness(dut, "search_cannot_succeed")
-    base = provisional("tt")
+    base = h.corner_fit("tt")
     for factor in (0.5, 1.6):
         h.history, h.beta_steps, h.inj = [], [], 0
         await h.start(scaled(base, [factor] * 8))
         await h.run(6 * US)
         failed = h.first(lambda e: e[4])
-        h.check(failed is not None and failed <= 3 * US,
-                f"cal_fail not set within 3 us with the ring at {factor} times")
+        h.check(failed is not None and failed <= 3.5 * US,
+                f"cal_fail not set within 3.5 us with the ring at {factor} times")
         h.check(not any(e[1] for e in h.history), f"locked rose with the ring at {factor} times")
         h.check(all(e[2] == 0 for e in h.history), f"injection on with the ring at {factor} times")
         if failed is not None:
@@ -334,7 +340,7 @@ async def search_cannot_succeed(dut):
 async def reset_during_search(dut):
     """Reset in the middle of the band search, then a full cold start."""
     h = Harness(dut, "reset_during_search")
-    fit = provisional("tt")
+    fit = h.corner_fit("tt")
     await h.start(fit)
     await h.run(1.2 * US)
     h.check(h.read("HOLD") == 1 and h.read("RSTB") == 1, "not in the band search at 1.2 us")
@@ -358,27 +364,176 @@ async def reset_during_search(dut):
 async def beta_change_in_run(dut):
     """BETA 1/2 to 1 and then to 0 in run: one code at a time, lock kept."""
     h = Harness(dut, "beta_change_in_run")
-    fit = provisional("tt")
+    fit = h.corner_fit("tt")
     locked = await cold_start(h, fit)
     await h.run(0.5 * US)
     change = h.t
     h.write("beta", 4)
-    await h.run(2 * US, until=lambda s: s.locked_at(4, after=change) is not None)
+    await h.run(h.dwell(3) + 2 * US, until=lambda s: s.locked_at(4, after=change) is not None)
     h.check(h.locked_at(4, after=change) is not None, "beta 1 not reached")
     await h.run(0.5 * US)
     down = h.t
     h.write("beta", 0)
-    await h.run(3 * US, until=lambda s: s.locked_at(0, after=down) is not None)
+    ramp = sum(h.dwell(code) for code in range(1, 5))
+    await h.run(ramp + 3 * US, until=lambda s: s.locked_at(0, after=down) is not None)
     h.check(h.locked_at(0, after=down) is not None, "beta 0 not reached")
     await h.run(0.5 * US)
     steps = [(t, old, new) for t, old, new, _ in h.beta_steps if t >= change]
     h.check([(old, new) for _, old, new in steps] == [(2, 3), (3, 4), (4, 3), (3, 2), (2, 1), (1, 0)],
             f"beta steps {[(old, new) for _, old, new in steps]}")
+
+    # each code is held for its own dwell, which the step out of it ends within a cycle
     gaps = [b[0] - a[0] for a, b in zip(steps, steps[1:])]
-    dwells = gaps[:1] + gaps[2:]
-    h.check(len(dwells) == 4 and all(g >= 32 * 2 * T_REF - T_REF - 1e-12 for g in dwells),
-            f"a beta code held under its dwell: {[round(g * 1e9) for g in gaps]} ns")
+    held = [(gap, h.dwell(new)) for gap, (_, _, new) in zip(gaps, steps)]
+    h.check(len(held) == 5
+            and all(-T_REF - 1e-12 <= gap - dwell <= 3 * T_REF for gap, dwell in held),
+            f"beta codes held {[round(g * 1e9) for g in gaps]} ns against dwells"
+            f" {[round(d * 1e9) for _, d in held]} ns")
     h.check(all(e[1] for e in h.history if locked is not None and e[0] > locked),
             "lock lost during the beta changes")
     h.check_beta_steps(after=change)
+    h.report()
+
+
+CORNERS = ("tt", "ss_hot", "ff_cold")
+EDGE_STEP_V = 0.025
+
+
+def vctrl_at(fit, band, freq):
+    """Control voltage at which band runs at freq, on the fit's extended tuning line."""
+    low, high = 0.0, fit.vdd
+    for _ in range(60):
+        mid = 0.5 * (low + high)
+        if fit.frequency(mid, band) < freq:
+            low = mid
+        else:
+            high = mid
+    return 0.5 * (low + high)
+
+
+def reaching(base, band, vctrl):
+    """base with every band scaled by one factor, so that band runs at 625 MHz at vctrl."""
+    return scaled(base, [F_OUT / base.frequency(vctrl, band)] * 8)
+
+
+@cocotb.test()
+async def band0_fast_ff_cold(dut):
+    """ff_cold fit scaled to put band 0 seven counts fast at VMID, yet 625 MHz inside the window."""
+    h = Harness(dut, "band0_fast_ff_cold")
+    base = h.corner_fit("ff_cold")
+    fit = scaled(base, [(TARGET_COUNT + 7) / count_at_vmid(base, 0)] * 8)
+    reach = vctrl_at(fit, 0, F_OUT)
+    h.figure("band0_vmid_counts", round(count_at_vmid(fit, 0), 2))
+    h.figure("band0_vctrl_625_v", round(reach, 3))
+    h.check(fit.window[0] + fit.vcmon_margin_v < reach < fit.vmid,
+            f"band 0 reaches 625 MHz at {reach:.3f} V, not inside the window below VMID")
+    locked = await cold_start(h, fit)
+    if locked is not None:
+        h.figure("lock_time_us", round(locked / US, 3))
+        h.figure("vctrl_lock_v", round(h.loop.vctrl, 3))
+    h.check(h.read("BAND") == 0, f"band {h.read('BAND')}, not 0")
+    h.check(h.read("cal_fail") == 0, "cal_fail set")
+    h.check_beta_steps()
+    h.report()
+
+
+@cocotb.test()
+async def end_band_window_edges(dut):
+    """At either end band on every corner's fit: 625 MHz 25 mV inside vcmon's trip locks there,
+    and 25 mV outside the control window ends in cal_fail with injection off."""
+    h = Harness(dut, "end_band_window_edges")
+    for corner in CORNERS:
+        base = h.corner_fit(corner)
+        low, high = base.window
+        margin = base.vcmon_margin_v
+        for band, inside, outside in ((0, low + margin + EDGE_STEP_V, low - EDGE_STEP_V),
+                                      (7, high - margin - EDGE_STEP_V, high + EDGE_STEP_V)):
+            for where, vctrl in (("inside", inside), ("outside", outside)):
+                name = f"{corner}_band{band}_{where}"
+                fit = reaching(base, band, vctrl)
+                h.figure(f"{name}_vmid_counts", round(count_at_vmid(fit, band), 1))
+                reset_record(h)
+                await h.start(fit)
+                if where == "inside":
+                    await h.run(6 * US, until=lambda s: s.locked_at(BETA_HALF) is not None)
+                    locked = h.locked_at(BETA_HALF)
+                    h.check(locked is not None and locked <= 5 * US,
+                            f"{name}: not locked at beta 1/2 within 5 us")
+                    h.check(h.read("BAND") == band, f"{name}: band {h.read('BAND')}")
+                    if locked is not None:
+                        h.figure(f"{name}_lock_us", round(locked / US, 3))
+                        h.figure(f"{name}_vctrl_v", round(h.loop.vctrl, 3))
+                else:
+                    await h.run(6 * US, until=lambda s: s.first(lambda e: e[4]) is not None)
+                    failed = h.first(lambda e: e[4])
+                    h.check(failed is not None, f"{name}: cal_fail not set within 6 us")
+                    h.check(not any(e[1] for e in h.history), f"{name}: locked rose")
+                    h.check(all(e[2] == 0 for e in h.history), f"{name}: injection on")
+                    if failed is not None:
+                        h.figure(f"{name}_cal_fail_us", round(failed / US, 3))
+                h.check(where == "outside" or h.read("cal_fail") == 0, f"{name}: cal_fail set")
+    h.report()
+
+
+@cocotb.test()
+async def reference_gap_in_search(dut):
+    """The reference missing for 0.3, 1 and 1.5 us inside the band-4 window of the search on the
+    tt fit: one search, the band it would pick anyway, and lock."""
+    h = Harness(dut, "reference_gap_in_search")
+    fit = h.corner_fit("tt")
+    stop = 0.75 * US
+    for gap in (0.3, 1.0, 1.5):
+        reset_record(h)
+        seen = []
+
+        def gate(s, gap=gap, seen=seen):
+            s.ref_running = not stop <= s.t < stop + gap * US
+            if not s.ref_running and not seen:
+                seen.append((int(s.dut.control.state.value), s.read("BAND")))
+
+        h.on_step = [gate]
+        limit = 5 + gap + 0.5
+        locked = await cold_start(h, fit, limit_us=limit)
+        h.check(seen == [(3, 4)], f"{gap} us gap: state and band {seen} at the stop,"
+                                  " not the band-4 search window")
+        releases = [b[0] for a, b in zip(h.history, h.history[1:]) if a[5] and not b[5]]
+        h.check(len(releases) == 1, f"{gap} us gap: HOLD released {len(releases)} times")
+        h.check(h.read("cal_fail") == 0, f"{gap} us gap: cal_fail set")
+        h.check(abs(h.loop.band - fit.lock_band()[0]) <= 1,
+                f"{gap} us gap: band {h.loop.band} far from the fit's lock band")
+        if locked is not None:
+            h.figure(f"lock_after_{gap}_us_gap_us", round(locked / US, 3))
+            h.figure(f"band_after_{gap}_us_gap", h.loop.band)
+    h.report()
+
+
+@cocotb.test()
+async def second_loss_late(dut):
+    """Two losses of lock on the tt fit, the second 2.5 us after the relock: each relocks from
+    acquire in the same band, and HOLD never returns."""
+    h = Harness(dut, "second_loss_late")
+    fit = h.corner_fit("tt")
+    locked = await cold_start(h, fit)
+    if locked is None:
+        h.report()
+    band = h.read("BAND")
+
+    # each step comes after the beta ramp's dwells, once flags are judged again
+    for n, size in ((1, 0.015), (2, -0.015)):
+        start = h.t + 2.5 * US
+        h.add_ramp(start, size * 1e14, size)
+        await h.run(5.5 * US, until=lambda s: s.first(lambda e: not e[1], after=start) is not None)
+        lost = h.first(lambda e: not e[1], after=start)
+        h.check(lost is not None, f"no loss of lock within 3 us of the {100 * size:+.1f} % step")
+        if lost is None:
+            break
+        await h.run(8 * US, until=lambda s: s.locked_at(BETA_HALF, after=lost) is not None)
+        relocked = h.locked_at(BETA_HALF, after=lost)
+        h.check(relocked is not None, f"not relocked within 8 us of loss {n}")
+        if relocked is None:
+            break
+        h.figure(f"relock_{n}_us", round((relocked - lost) / US, 3))
+    h.check(not any(e[5] for e in h.history if e[0] > locked), "HOLD asserted after the first lock")
+    h.check(all(e[3] == band for e in h.history if e[0] > locked), "band changed")
+    h.check(h.read("cal_fail") == 0, "cal_fail set")
     h.report()

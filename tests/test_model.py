@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import sys
 from dataclasses import replace
@@ -20,17 +21,21 @@ N = 4
 FREQS = np.array([1e4, 1e5, 1e6, 1e7, 5e7, 7.8e7])
 
 
-def ideal_fit(fc=3e6, kvco=200e6):
-    """Filter with its zero at fc / 4 and its pole at 3 fc, scaled for unity gain at fc."""
-    wc = 2 * math.pi * fc
-    fit = replace(fitting.provisional("tt"))
-    icp = fit.icp(1)
-    r1 = 1e4
-    c1 = 4 / (wc * r1)
-    c2 = c1 / 11
-    plant_gain = icp * kvco * abs(transfer.z_filter(fc, r1, c1, c2)) / (wc * N)
-    fit.r1, fit.c1, fit.c2 = r1, c1, c2
-    return fit, kvco / plant_gain
+# hand values: omega_c = Icp R1 Kvco / N = 2.5e7 rad/s (3.979 MHz), the zero a decade below it
+# (C1 = 10 / (omega_c R1)) and C2 a hundredth of C1, so the pole lies near a decade above
+R1 = 10e3
+C1 = 40e-12
+C2 = 0.4e-12
+ICP = 40e-6
+KVCO = 250e6
+FC_HAND = 3.979e6
+MARGIN_HAND = 78.58
+
+
+def hand_fit(lag_poles=(), lag_tail=()):
+    return fitting.Fit(corner="tt", vdd=1.8, vmid=0.85, tuning={0: [(0.5, 400e6), (1.2, 800e6)]},
+                       icp_unit=ICP / 2, r1=R1, c1=C1, c2=C2, lag_poles_s=list(lag_poles),
+                       lag_tail=list(lag_tail))
 
 
 # causal hold and the realignment transfer functions
@@ -48,12 +53,23 @@ def test_beta_zero_is_a_plain_pump_loop():
     assert np.allclose(transfer.h_detector(FREQS, 0.0, T), 1.0)
 
 
-def test_beta_zero_crossover_and_margin_closed_form():
-    fit, kvco = ideal_fit()
-    plant = transfer.Plant(fit, 0, icp=1, kvco=kvco)
+def test_beta_zero_crossover_and_margin_from_hand_values():
+    plant = transfer.Plant(hand_fit(), 0, icp=1, kvco=KVCO)
     fc, margin = plant.crossover()
-    assert fc == pytest.approx(3e6, rel=1e-4)
-    assert margin == pytest.approx(math.degrees(math.atan(4) - math.atan(1 / 3)), abs=0.01)
+    assert fc == pytest.approx(FC_HAND, rel=0.02)
+    assert margin == pytest.approx(MARGIN_HAND, abs=0.5)
+
+
+def test_lag_pole_takes_its_angle_from_the_margin():
+    # a 4 ns pole at omega_c = 2.5e7 rad/s costs atan(0.1) = 5.71 degrees
+    plant = transfer.Plant(hand_fit(lag_poles=[4e-9]), 0, icp=1, kvco=KVCO)
+    fc, margin = plant.crossover()
+    assert fc == pytest.approx(FC_HAND, rel=0.02)
+    assert margin == pytest.approx(MARGIN_HAND - 5.71, abs=0.5)
+
+    # the same 4 ns for half the step alone: atan(0.1) - atan(0.05) = 2.85 degrees
+    plant = transfer.Plant(hand_fit(lag_tail=[0.5, 4e-9]), 0, icp=1, kvco=KVCO)
+    assert plant.crossover()[1] == pytest.approx(MARGIN_HAND - 2.85, abs=0.5)
 
 
 def test_beta_one_closed_forms():
@@ -64,10 +80,29 @@ def test_beta_one_closed_forms():
     assert np.allclose(transfer.h_detector(FREQS, 1.0, T), 1 - z1)
 
 
-@pytest.mark.parametrize("beta", [0.25, 0.5, 0.75, 1.0])
-def test_common_phase_passes_at_every_beta(beta):
-    total = transfer.h_vco(FREQS, beta, T) + transfer.h_ref(FREQS, beta, T, N) / N
-    assert np.allclose(total, 1.0)
+def open_loop_apart(f, beta, lag_poles=()):
+    """The pump loop's gain at f from the hand values, written out here."""
+    s = 2j * math.pi * f
+    z = np.exp(s * T)
+    filter_impedance = (1 + s * R1 * C1) / (s * (C1 + C2) * (1 + s * R1 * C1 * C2 / (C1 + C2)))
+    loop = ICP * KVCO * filter_impedance / (s * N) * (1 - 1 / z) / (1 - (1 - beta) / z)
+    for tau in lag_poles:
+        loop /= 1 + s * tau
+    return loop
+
+
+@pytest.mark.parametrize("beta", [0.0, 0.25, 0.5, 0.75, 1.0])
+@pytest.mark.parametrize("lag_poles", [(), (2e-9, 3e-9)])
+def test_phase_is_the_angle_of_the_open_loop(beta, lag_poles):
+    fit = hand_fit(lag_poles=lag_poles)
+    fit.beta_eff = [0.0, 0.25, 0.5, 0.75, 1.0]
+    plant = transfer.Plant(fit, [0.0, 0.25, 0.5, 0.75, 1.0].index(beta), icp=1, kvco=KVCO)
+    for f in (1e5, 1e6, 4e6, 2e7, 7e7):
+        expected = math.degrees(np.angle(open_loop_apart(f, beta, lag_poles)))
+        difference = (plant.phase_deg(f) - expected + 180) % 360 - 180
+        assert difference == pytest.approx(0.0, abs=1e-6)
+        assert abs(plant.open_loop(f)) == pytest.approx(abs(open_loop_apart(f, beta, lag_poles)),
+                                                        rel=1e-9)
 
 
 @pytest.mark.parametrize("beta", [0.25, 0.5, 1.0])
@@ -81,16 +116,25 @@ def test_low_frequency_forms(beta):
 
 
 def test_beta_one_crossover_closed_form():
-    fit, kvco = ideal_fit()
-    plant = transfer.Plant(fit, 4, icp=1, kvco=kvco)
-    c = fit.c1 + fit.c2
-    a, b = fit.r1 * fit.c1, fit.r1 * fit.c1 * fit.c2 / c
-    gain = fit.icp(1) * kvco * T / (N * c)
+    fit = hand_fit()
+    plant = transfer.Plant(fit, 4, icp=1, kvco=KVCO)
+    c = C1 + C2
+    a, b = R1 * C1, R1 * C1 * C2 / c
+    gain = ICP * KVCO * T / (N * c)
     # b^2 w^4 + (1 - gain^2 a^2) w^2 - gain^2 = 0 from |gain (1 + jwa) / (jw (1 + jwb))| = 1
     w2 = max(np.roots([b * b, 1 - gain**2 * a**2, -gain**2]).real)
     fc, margin = plant.crossover()
     assert fc == pytest.approx(math.sqrt(w2) / (2 * math.pi), rel=0.01)
     assert 90 < margin < 180
+
+
+def test_lag_response_known_values():
+    fit = hand_fit(lag_poles=[2e-9], lag_tail=[0.25, 10e-9])
+    f = 1 / (2 * math.pi * 2e-9)
+    expected = (1 / (1 + 1j)) * (0.75 + 0.25 / (1 + 5j))
+    assert fit.lag(f) == pytest.approx(expected, rel=1e-12)
+    assert fit.lag(1.0) == pytest.approx(1.0, abs=1e-6)
+    assert fitting.lag_delay(fit) == pytest.approx(4.5e-9)
 
 
 # fit
@@ -146,17 +190,19 @@ def test_report_prints_then_fails_under_45_degrees(tmp_path, capsys):
     assert out.rstrip().splitlines()[-1].startswith("FAIL")
 
 
-def test_report_passes_provisional_tt(capsys):
+def test_report_passes_committed_tt(capsys):
     assert command.main(["report", "--corner", "tt"]) == 0
     assert "phase_margin_min_deg" in capsys.readouterr().out
 
 
 # jitter
 
-def test_random_jitter_fails_without_transistor_inputs(capsys):
+def test_random_jitter_fails_without_transistor_inputs(tmp_path, capsys):
     with pytest.raises(jitter.MissingData):
         jitter.random_jitter(fitting.provisional("tt"), 2, None)
-    assert command.main(["jitter", "--corner", "tt"]) == 1
+    path = tmp_path / "fit.json"
+    path.write_text(fitting.provisional("tt").to_json())
+    assert command.main(["jitter", "--fit", str(path)]) == 1
     assert "FAIL: rj_rms_ps" in capsys.readouterr().out
 
 
@@ -216,13 +262,34 @@ def test_noise_inputs_round_trip(tmp_path):
         jitter.NoiseInputs.read(path)
 
 
-def test_reference_jitter_rises_with_beta():
+def test_jitter_table_lists_every_share_beside_the_total():
     fit = fitting.provisional("tt")
-    rows = jitter.jitter_table(fit)
-    values = [row["jitter_3ps_s"] for row in rows]
-    assert all(b > a for a, b in zip(values, values[1:]))
-    assert rows[2]["jitter_1ps_s"] * 3 == pytest.approx(rows[2]["jitter_3ps_s"], rel=1e-9)
-    assert values[-1] < 3e-12
+    inputs = quiet_inputs(ring_white_rad2hz=1e5, bias_v2hz=[1e-15, 1e-15],
+                          pump_a2hz=[1e-24, 1e-24])
+    rows = jitter.jitter_table(fit, inputs)
+    assert [row["code"] for row in rows] == [0, 1, 2, 3, 4]
+    for row in rows:
+        for sigma in (1, 3):
+            shares = [row["ring_s"], row["bias_s"], row["pump_s"], row[f"reference_{sigma}ps_s"]]
+            assert row[f"total_{sigma}ps_s"] == pytest.approx(math.sqrt(sum(x * x for x in shares)),
+                                                              rel=1e-9)
+        assert row["reference_3ps_s"] == pytest.approx(3 * row["reference_1ps_s"], rel=1e-9)
+        assert row["total_3ps_s"] > row["total_1ps_s"]
+
+    # realignment takes the ring's own noise out, the reference's in
+    ring = [row["ring_s"] for row in rows]
+    reference = [row["reference_1ps_s"] for row in rows]
+    assert all(b < a for a, b in zip(ring, ring[1:]))
+    assert all(b > a for a, b in zip(reference, reference[1:]))
+
+
+def test_jitter_table_with_the_reference_alone_matches_its_integral():
+    fit = fitting.provisional("tt")
+    rows = jitter.jitter_table(fit, quiet_inputs())
+    for row in rows:
+        expected = jitter.output_jitter_from_reference(fit, row["code"], 3e-12)
+        assert row["total_3ps_s"] == pytest.approx(expected, rel=1e-3)
+        assert row["ring_s"] < 1e-18
 
 
 def test_fit_reads_block_bench_output():
@@ -586,3 +653,216 @@ def test_ring_terms_weigh_the_cycle_not_the_kicks():
     assert terms["ring_white_rad2hz"] == pytest.approx(8 * (1e24 + 4.5e24) * 2e-23, rel=1e-6)
     assert terms["ring_flicker_rad2hz2"] == 0
     assert terms["bias_v2hz"] == pytest.approx([4e-10] * 3)
+
+
+# starving lag from the ring deck
+
+def edges_of(frequency, stop, dt=5e-13):
+    """Rising edges of a ring whose frequency follows frequency(t), by its integrated phase."""
+    t = np.arange(0.0, stop, dt)
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (frequency(t[1:]) + frequency(t[:-1])) * dt)])
+    counts = np.arange(1, int(phase[-1]))
+    return np.interp(counts, phase, t)
+
+
+def cascade_step(t, taus):
+    """Step response of low-passes in cascade, written out for two and three time constants."""
+    t = np.clip(t, 0.0, None)
+    if len(taus) == 2:
+        a, b = taus
+        return 1 - (a * np.exp(-t / a) - b * np.exp(-t / b)) / (a - b)
+    a, b, c = taus
+    return 1 - (a * a * np.exp(-t / a) / ((a - b) * (a - c)) + b * b * np.exp(-t / b) / ((b - a) * (b - c))
+                + c * c * np.exp(-t / c) / ((c - a) * (c - b)))
+
+
+def lag_ring(poles, tail, step=5e6, creep=30e6, up=12e-9, down=28e-9):
+    share, slow = tail if tail else (0.0, None)
+
+    def response(t):
+        fast = cascade_step(t, poles)
+        return fast if slow is None else (1 - share) * fast + share * cascade_step(t, poles + [slow])
+
+    return lambda t: (625e6 + creep * np.exp(-t / poles[1])
+                      + step * (response(t - up) - response(t - down)))
+
+
+@pytest.mark.parametrize("poles, tail", [([1.0e-9, 2.5e-9], []),
+                                         ([2.0e-9, 2.3e-9], [0.35, 10e-9])])
+def test_lag_fit_recovers_a_known_ring(poles, tail):
+    ring = lag_ring(poles, tail)
+    edges = edges_of(ring, 44e-9)
+    found = fitting.fit_lag(edges, [(12e-9, 1), (28e-9, -1)], step=5e6)
+    fit = hand_fit(found["poles"], found["tail"])
+    known = hand_fit(poles, tail)
+    assert fitting.lag_delay(fit) == pytest.approx(fitting.lag_delay(known), rel=0.05)
+    for f in (10e6, 30e6, 80e6):
+        assert abs(fit.lag(f) - known.lag(f)) < 0.03
+    assert found["rms_s"] < 0.05e-12
+
+
+def test_lag_fit_with_the_steps_swapped_fits_badly():
+    edges = edges_of(lag_ring([1.0e-9, 2.5e-9], []), 44e-9)
+    swapped = fitting.fit_lag(edges, [(12e-9, -1), (28e-9, 1)], step=5e6)
+    assert swapped["rms_s"] > fitting.LAG_RMS_LIMIT_S
+
+    # without a size, the swapped steps come out negative
+    free = fitting.fit_lag(edges, [(12e-9, -1), (28e-9, 1)])
+    assert free["step"] == pytest.approx(-5e6, rel=0.03)
+
+
+def test_lag_fit_refuses_garbled_edges():
+    edges = edges_of(lag_ring([1.0e-9, 2.5e-9], []), 44e-9)
+    with pytest.raises(fitting.FitError):
+        fitting.fit_lag(edges[::-1], [(12e-9, 1), (28e-9, -1)])
+    with pytest.raises(fitting.FitError):
+        fitting.fit_lag(np.where(np.arange(edges.size) == 5, np.nan, edges), [(12e-9, 1)])
+    with pytest.raises(fitting.FitError):
+        fitting.fit_lag(edges[edges < 14e-9], [(12e-9, 1)])
+
+
+def test_lag_deck_steps_vctrl_about_the_lock_point():
+    class Cells:
+        corner, vdd = "tt", 1.8
+        cells = block_cells()
+
+    text = fitting.lag_deck(Cells(), 5, 0.74)
+    wave = re.search(r"^vc VCTRL 0 dc (\S+) pwl\((.*)\)$", text, re.M)
+    values = np.array([float(x) for x in wave.group(2).split()]).reshape(-1, 2)
+    assert float(wave.group(1)) == pytest.approx(0.73)
+    assert values[:, 1].max() == pytest.approx(0.75)
+    assert values[-1, 1] == pytest.approx(0.73)
+    assert re.search(r"^vb0 BAND0 0 1.8$", text, re.M) and re.search(r"^vb1 BAND1 0 0$", text, re.M)
+    assert re.search(r"^vb2 BAND2 0 1.8$", text, re.M)
+
+
+# start-up under HOLD
+
+def test_hold_figures_known_answer():
+    t = np.arange(0.0, 600e-9, 0.5e-9)
+    after = np.clip(t - fitting.HOLD_PD_FALL_S, 0.0, None)
+    vmid = np.full_like(t, 0.85)
+    vctrl = 0.85 - 0.68 * np.exp(-after / 50e-9)
+    c1 = 0.85 - 0.68 * np.exp(-after / 80e-9)
+    found = fitting.hold_figures(t, vctrl, c1, vmid, [0.17, 0.17])
+    assert found["power_down"] == [0.17, 0.17]
+    assert found["vctrl_settle_s"] == pytest.approx(50e-9 * math.log(68), abs=1e-9)
+    assert found["vctrl_tau_s"] == pytest.approx(50e-9, rel=0.01)
+    assert found["c1_tau_s"] == pytest.approx(80e-9, rel=0.01)
+
+    # C1 still away at the end of the run
+    with pytest.raises(fitting.FitError):
+        fitting.hold_figures(t[:300], vctrl[:300], c1[:300], vmid[:300], [0.17, 0.17])
+
+
+def test_settle_time_is_the_last_exit():
+    t = np.arange(10.0)
+    v = np.array([0, 5, 0, 0, 5, 0, 0, 0, 0, 0], dtype=float)
+    assert fitting.settle_time(t, v, 0.0, 1.0) == 5.0
+    assert fitting.settle_time(t, v, 0.0, 10.0) == 0.0
+    assert fitting.settle_time(t, np.append(v, 5.0), 0.0, 1.0) is None
+
+
+# committed fits
+
+def test_committed_fits_load_for_every_corner():
+    for corner in fitting.CORNERS:
+        fit = fitting.committed(corner)
+        assert fit.corner == corner
+        band, vctrl = fit.lock_band()
+        assert fit.window[0] <= vctrl <= fit.window[1]
+    with pytest.raises(fitting.FitError):
+        fitting.committed("nokit")
+
+
+def test_params_change_names_the_worst_figure_in_either_order():
+    old = fitting.Fit(corner="tt", vdd=1.8, tuning={0: [(0.5, 400e6), (1.2, 800e6)]},
+                      lag_poles_s=[2e-9, 3e-9], power_down_vctrl_v=0.17, power_down_c1_v=0.17)
+    new = replace(old, tuning={0: [(0.5, 408e6), (1.2, 800e6)]}, icp_unit=old.icp_unit * 1.01,
+                  delta_s=-3e-12)
+    change, worst, delta = fitting.params_change(old, new)
+    assert change == pytest.approx(100 * (400 / 408 - 1) * -1, rel=1e-6)
+    assert worst == "band 0 at 0.5000 V"
+    assert delta == pytest.approx(3.0)
+
+    new = replace(old, tuning={0: [(0.5, 404e6), (1.2, 800e6)]}, icp_unit=old.icp_unit * 1.03)
+    change, worst, _ = fitting.params_change(old, new)
+    assert worst == "icp_unit" and change == pytest.approx(100 * (1 - 1 / 1.03), rel=1e-6)
+
+    new = replace(old, lag_poles_s=[2e-9, 4.5e-9])
+    assert fitting.params_change(old, new)[1] == "lag delay"
+    assert fitting.params_change(old, old)[0] == 0.0
+
+    # a figure that the committed fit lacks is a change without bound
+    assert fitting.params_change(replace(old, power_down_c1_v=None), old)[0] == math.inf
+
+
+def test_offset_netlist_takes_only_missing_cells(tmp_path, monkeypatch):
+    given = tmp_path / "given.spice"
+    given.write_text((ROOT / "netlist" / "ring.spice").read_text()
+                     + (ROOT / "netlist" / "cp.spice").read_text())
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
+
+    class Cells:
+        corner = "tt"
+
+    path, taken = fitting.offset_netlist(Cells(), tmp_path)
+    assert "ring" not in taken and "cp" not in taken
+    assert sorted(taken) == sorted(set(fitting.OFFSET_CELLS) - {"ring", "cp"})
+    text = path.read_text()
+    for cell in fitting.OFFSET_CELLS:
+        assert len(re.findall(rf"^\.subckt\s+{cell}\s", text, re.M | re.I)) == 1
+
+
+def test_offset_run_keeps_its_figures_off_this_bench(tmp_path, monkeypatch, capsys):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import pfdcp
+
+    def planted(figures, started):
+        figures.update(static_phase_error_ps=-20.0, beta_eff_1=0.3)
+        print("static_phase_error_ps = -20")
+        raise pfdcp.BenchError("residue over its bound")
+
+    monkeypatch.setattr(pfdcp, "main", planted)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", "/nonexistent")
+
+    class Cells:
+        corner = "tt"
+        workdir = tmp_path
+        runs = []
+
+    found = fitting.measure_offset(Cells())
+    assert found["figures"]["static_phase_error_ps"] == -20.0
+    assert "residue" in found["error"]
+    assert capsys.readouterr().out == ""
+    assert "static_phase_error_ps = -20" in (tmp_path / "offset" / "offset.log").read_text()
+    assert os.environ["SIGNOFF_DIR"] == "/nonexistent"
+    assert sys.argv[0] != "pfdcp.py"
+
+
+def test_agreement_fit_refuses_a_single_point(tmp_path, monkeypatch):
+    monkeypatch.setattr(fitting, "measure_filter", lambda spice: (10e3, 20e-12, 2e-12))
+
+    class Cells:
+        corner, vdd = "tt", 1.8
+
+    with pytest.raises(fitting.FitError):
+        fitting.agreement_fit("tt", tmp_path, 1, [(0.74, 625e6)], spice=Cells())
+    with pytest.raises(fitting.FitError):
+        fitting.agreement_fit("tt", tmp_path, 1, [(0.74, 625e6), (0.74, 630e6)], spice=Cells())
+
+
+def test_params_command_writes_complete_fits_only(tmp_path, monkeypatch, capsys):
+    fit = fitting.committed("tt")
+    monkeypatch.setattr(fitting, "PARAMS", tmp_path / "params")
+    good = tmp_path / "fit.json"
+    good.write_text(fit.to_json())
+    assert command.main(["params", str(good)]) == 0
+    assert fitting.Fit.from_json((tmp_path / "params" / "tt.json").read_text()) == fit
+
+    for change in (dict(provisional=True), dict(noise=None), dict(lag_poles_s=[])):
+        bad = tmp_path / "bad.json"
+        bad.write_text(replace(fit, **change).to_json())
+        assert command.main(["params", str(bad)]) == 1
+    assert "FAIL" in capsys.readouterr().out

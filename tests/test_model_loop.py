@@ -2,6 +2,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -150,3 +151,114 @@ def test_vcmon_sees_a_drift_that_the_phase_flags_miss():
     assert ("vhigh", 1) in [(name, value) for _, name, value in events]
     flags = [value for _, name, value in events if name in ("early", "late")][-64:]
     assert all(flags)
+
+
+# starving lag
+
+def held(fit, band, before, after):
+    """Loop at `before` with its lag settled, VCTRL and C1 moved to `after` at once, no pump."""
+    loop = Loop(fit)
+    loop.preset(band, before)
+    loop.vctrl = loop.v_c1 = after
+    return loop
+
+
+@pytest.mark.parametrize("poles, tail", [([2e-9], []), ([1e-9, 3e-9], []),
+                                         ([1e-9, 3e-9], [0.3, 10e-9])])
+def test_ring_follows_a_control_step_through_the_lag(poles, tail):
+    fit = provisional("tt")
+    fit.lag_poles_s, fit.lag_tail = poles, tail
+    band, vctrl = fit.lock_band()
+    step, dt = 0.01, 2.5e-9
+
+    def follows(t):
+        taus = poles
+        if len(taus) == 1:
+            fast = 1 - math.exp(-t / taus[0])
+        else:
+            a, b = taus
+            fast = 1 - (a * math.exp(-t / a) - b * math.exp(-t / b)) / (a - b)
+        if not tail:
+            return fast
+        a, b, c = poles + [tail[1]]
+        slow = 1 - (a * a * math.exp(-t / a) / ((a - b) * (a - c))
+                    + b * b * math.exp(-t / b) / ((b - a) * (b - c))
+                    + c * c * math.exp(-t / c) / ((c - a) * (c - b)))
+        return (1 - tail[0]) * fast + tail[0] * slow
+
+    loop = held(fit, band, vctrl, vctrl + step)
+    start = loop.phase
+    loop._commit(dt)
+    assert loop.v_ring == pytest.approx(vctrl + step * follows(dt), abs=1e-9)
+    assert loop.vctrl == pytest.approx(vctrl + step, abs=1e-12)
+
+    # the phase takes the lagged voltage's area, on the gain at the start
+    grid = np.linspace(0.0, dt, 4001)
+    area = np.trapezoid([step * follows(t) for t in grid], grid)
+    k = fit.gain(vctrl, band)
+    expected = fit.frequency(vctrl, band) * dt + k * area
+    assert loop.phase - start == pytest.approx(expected, abs=1e-7)
+
+
+def test_lag_at_the_filter_pole_stays_finite():
+    fit = provisional("tt")
+    tau_p = fit.r1 * fit.c1 * fit.c2 / (fit.c1 + fit.c2)
+    band, vctrl = fit.lock_band()
+    results = []
+    for tau in (tau_p, tau_p * 1.001):
+        fit.lag_poles_s = [tau]
+        loop = Loop(fit)
+        loop.preset(band, vctrl, v_c1=vctrl - 0.05)
+        loop._commit(20e-9)
+        results.append((loop.v_ring, loop.phase))
+    assert results[0][0] == pytest.approx(results[1][0], abs=1e-5)
+    assert results[0][1] == pytest.approx(results[1][1], abs=1e-4)
+
+
+@pytest.mark.parametrize("code", [0, 2, 4])
+def test_beta_step_with_the_lag_against_the_settling_tau(code):
+    # beta_eff above 1 at code 4, as the offset bench measures it
+    fit = provisional("tt")
+    fit.lag_poles_s, fit.lag_tail = [2e-9, 2.5e-9], [0.3, 10e-9]
+    fit.beta_eff = [0.0, 0.28, 0.59, 0.96, 1.43]
+    band, vctrl = fit.lock_band()
+    loop = Loop(fit)
+    loop.preset(band, vctrl + 0.01)
+    tau = transfer.Plant(fit, code, kvco=fit.gain(vctrl, band)).settling_tau()
+    loop.beta_code = code
+
+    # C1 read a whole number of reference cycles apart, so each read sees the same phase
+    spacing = 8 * fit.t_ref
+    trace = []
+    while loop.t < 5.5 * tau:
+        loop.advance(loop.t + spacing)
+        trace.append((loop.t, loop.v_c1))
+    moves = [(t, abs(b - a)) for (t, a), (_, b) in zip(trace, trace[1:]) if 2 * tau < t < 5 * tau]
+    decay = math.log(moves[0][1] / moves[-1][1]) / (moves[-1][0] - moves[0][0])
+    assert 1 / decay == pytest.approx(tau, rel=0.15)
+
+
+# start-up
+
+def test_start_is_where_the_powered_down_pump_leaves_vctrl_and_c1():
+    fit = provisional("tt")
+    fit.power_down_vctrl_v, fit.power_down_c1_v = 0.17, 0.2
+    fit.hold_tau_s, fit.hold_c1_tau_s = 50e-9, 80e-9
+    loop = Loop(fit)
+    assert (loop.vctrl, loop.v_c1) == (0.17, 0.2)
+
+    # HOLD drives nothing while PD holds the bias down
+    loop.pd, loop.hold = True, True
+    loop.advance(100e-9)
+    assert (loop.vctrl, loop.v_c1) == (0.17, 0.2)
+
+    loop.pd = False
+    loop.advance(200e-9)
+    assert loop.vctrl == pytest.approx(fit.vmid + (0.17 - fit.vmid) * math.exp(-2), rel=1e-6)
+    assert loop.v_c1 == pytest.approx(fit.vmid + (0.2 - fit.vmid) * math.exp(-1.25), rel=1e-6)
+
+
+def test_a_fit_without_a_power_down_state_starts_at_vmid():
+    fit = provisional("tt")
+    loop = Loop(fit)
+    assert loop.vctrl == loop.v_c1 == fit.vmid

@@ -1,11 +1,15 @@
 import csv
+import math
 import random
+import re
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 import ring  # noqa: E402
 
 PERIOD = 1.6e-9
@@ -86,41 +90,11 @@ def load_case(name):
     return vmid, curves
 
 
-def rtl_search(freqs):
-    """The search of rtl/sequencer.sv on exact counts: three binary steps from band 4, then the
-    last trial against its neighbour, a tie going up; None where it sets cal_fail."""
-    def count(band):
-        return ring.TARGET_COUNTS * freqs[band] / ring.TARGET_MHZ
-
-    def error(value):
-        return abs(value - ring.TARGET_COUNTS)
-
-    band, result, step = 4, 0, 2
-    while True:
-        slow = count(band) <= ring.TARGET_COUNTS
-        trial = band if slow else result
-        if step == 0:
-            known = band
-            if slow and band == 7:
-                return 7 if error(count(7)) <= ring.REACH_COUNTS else None
-            band = band + 1 if slow else band - 1
-            take = (error(count(band)) < error(count(known))
-                    or (error(count(band)) == error(count(known)) and band > known))
-            chosen = band if take else known
-            return chosen if error(count(chosen)) <= ring.REACH_COUNTS else None
-        result = trial
-        band = trial | (1 << (step - 1))
-        step -= 1
-
-
 def bench_pick(table, start):
     """The bench's pick, measuring from table only the bands that pick_band asks for."""
     measured = {b: table[b] for b in start}
     for _ in range(len(ring.BANDS)):
-        try:
-            band, missing = ring.pick_band(measured)
-        except ring.SearchFails:
-            return None
+        band, missing = ring.pick_band(measured)
         if band is not None:
             return band
         measured[missing] = table[missing]
@@ -138,19 +112,82 @@ def random_tables(count, seed):
         yield table
 
 
-def test_pick_matches_rtl_search():
-    for table in random_tables(3000, seed=11):
-        expected = rtl_search(table)
-        start = [3, 4]
-        assert bench_pick(table, start) == expected, table
+def counts(freq):
+    """Counts of the search's window, 32 cycles of clk78 on both edges of DIV8."""
+    return 64.0 * freq / ring.TARGET_MHZ
+
+
+def clear_of_the_count(table):
+    """Whether the RTL's count, which lands on either integer beside the exact one, cannot move
+    a binary step or the choice between the last pair."""
+    if any(64.0 < counts(f) < 65.5 for f in table.values()):
+        return False
+    slow = [f for f in table.values() if f <= ring.TARGET_MHZ]
+    fast = [f for f in table.values() if f > ring.TARGET_MHZ]
+    if not slow or not fast:
+        return True
+    return abs((64.0 - counts(max(slow))) - (counts(min(fast)) - 64.0)) > 2.5
+
+
+def rtl_picks(tables, folder):
+    """The band that rtl/sequencer.sv picks from each table, from tb/search_tb.sv in Icarus."""
+    path = folder / "tables.txt"
+    path.write_text("".join(" ".join(f"{table[b]:.4f}" for b in ring.BANDS) + "\n"
+                            for table in tables))
+    image = folder / "search.vvp"
+    sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "search_tb", *sources,
+                    str(ROOT / "tb" / "search_tb.sv")], check=True, capture_output=True)
+    run = subprocess.run(["vvp", "-n", str(image), f"+tables={path}"], check=True,
+                         capture_output=True, text=True, timeout=120)
+    picks = {int(i): int(b) for i, b in re.findall(r"^pick (\d+) (\d+)$", run.stdout, re.M)}
+    assert f"tables {len(tables)}" in run.stdout, run.stdout[-500:]
+    assert sorted(picks) == list(range(len(tables))), run.stdout[-500:]
+    return [picks[i] for i in range(len(tables))]
+
+
+def search_tables(count, seed):
+    """Rising tables with 625 MHz anywhere from below band 0 to above band 7."""
+    rng = random.Random(seed)
+    for _ in range(count):
+        freq = ring.TARGET_MHZ * math.exp(rng.uniform(-1.3, 0.25))
+        table = {}
+        for band in ring.BANDS:
+            table[band] = freq
+            freq *= 1.0 + rng.uniform(0.03, 0.25)
+        yield table
+
+
+@pytest.fixture(scope="module")
+def rtl_tables(tmp_path_factory):
+    tables = [t for t in search_tables(400, seed=11) if clear_of_the_count(t)][:160]
+    return tables, rtl_picks(tables, tmp_path_factory.mktemp("search"))
+
+
+def test_rtl_tables_cover_both_ends(rtl_tables):
+    tables, picks = rtl_tables
+    assert len(tables) == 160
+    fast = [p for t, p in zip(tables, picks) if min(t.values()) > ring.TARGET_MHZ]
+    slow = [p for t, p in zip(tables, picks) if max(t.values()) <= ring.TARGET_MHZ]
+    assert len(fast) >= 10 and set(fast) == {0}
+    assert len(slow) >= 10 and set(slow) == {7}
+
+
+def test_pick_matches_rtl_search(rtl_tables):
+    for table, expected in zip(*rtl_tables):
+        assert bench_pick(table, [3, 4]) == expected, table
         assert bench_pick(table, list(ring.BANDS)) == expected, table
 
 
+def test_rtl_search_known_answer(tmp_path):
+    table = {b: 500.0 + 40.0 * b for b in ring.BANDS}
+    assert rtl_picks([table], tmp_path) == [3]
+    assert bench_pick(table, list(ring.BANDS)) == 3
+
+
 def test_pick_tie_goes_up():
-    table = {b: 400.0 + 100.0 * b for b in ring.BANDS}
-    table[1], table[2] = 600.0, 650.0
-    assert rtl_search(table) == 2
     assert ring.pick_band({1: 600.0, 2: 650.0}) == (2, None)
+    assert ring.pick_band({1: 600.0, 2: 651.0}) == (1, None)
 
 
 def test_pick_asks_for_the_pair():
@@ -164,14 +201,13 @@ def test_pick_ends_of_the_range():
     assert ring.pick_band({0: 650.0, 1: 700.0}) == (0, None)
 
 
-@pytest.mark.parametrize("freqs", [
-    {6: 520.0, 7: 560.0},
-    {0: 680.0, 1: 740.0},
+@pytest.mark.parametrize("freqs, band", [
+    ({6: 520.0, 7: 560.0}, 7),
+    ({0: 680.0, 1: 740.0}, 0),
+    ({0: 560.0, 1: 700.0}, 0),
 ])
-def test_pick_out_of_reach_fails(freqs):
-    with pytest.raises(ring.SearchFails):
-        ring.pick_band(freqs)
-    assert ring.pick_band(freqs, reach=None)[0] in freqs
+def test_pick_far_from_the_target_acquires(freqs, band):
+    assert ring.pick_band(freqs) == (band, None)
 
 
 @pytest.mark.parametrize("freqs", [
@@ -208,7 +244,7 @@ def test_vctrl_garbled_curve_fails(curve):
 
 
 def test_hold_limited_cold_to_hot():
-    figures, picks, notes = ring.band_hold(*load_case("ring_hold_cold_limits.csv"))
+    figures, picks = ring.band_hold(*load_case("ring_hold_cold_limits.csv"))
     assert picks == {"cold_low": 2, "hot_high": 1}
     assert figures["hold_vctrl_hot_high_v"] == pytest.approx(0.575)
     assert figures["hold_vctrl_cold_low_v"] == pytest.approx(1.025)
@@ -216,7 +252,7 @@ def test_hold_limited_cold_to_hot():
 
 
 def test_hold_limited_hot_to_cold():
-    figures, picks, notes = ring.band_hold(*load_case("ring_hold_hot_limits.csv"))
+    figures, picks = ring.band_hold(*load_case("ring_hold_hot_limits.csv"))
     assert picks == {"cold_low": 3, "hot_high": 3}
     assert figures["hold_vctrl_hot_high_v"] == pytest.approx(0.775)
     assert figures["hold_vctrl_cold_low_v"] == pytest.approx(0.975)
@@ -224,19 +260,24 @@ def test_hold_limited_hot_to_cold():
 
 
 def test_hold_band_that_cannot_reach():
-    figures, picks, notes = ring.band_hold(*load_case("ring_hold_unreachable.csv"))
+    figures, picks = ring.band_hold(*load_case("ring_hold_unreachable.csv"))
     assert picks == {"cold_low": 2, "hot_high": 1}
     assert figures["hold_vctrl_hot_high_v"] == pytest.approx(0.075)
     assert figures["band_hold_margin_mv"] == pytest.approx(-425.0)
 
 
-def test_hold_without_a_band_has_no_margin():
-    figures, picks, notes = ring.band_hold(*load_case("ring_hold_no_band.csv"))
-    assert picks == {"hot_high": 6}
-    assert figures["hold_search_failures"] == 1
-    assert figures["hold_vctrl_cold_low_v"] == pytest.approx(1.2 + 65.0 / (40.0 / 0.35))
-    assert "band_hold_margin_mv" not in figures
-    assert len(notes) == 1 and "cold_low" in notes[0]
+def test_hold_end_band_far_from_the_target():
+    # band 7 at cold_low runs 6.6 counts slow at VMID and is still acquired and held
+    figures, picks = ring.band_hold(*load_case("ring_hold_end_band.csv"))
+    assert picks == {"cold_low": 7, "hot_high": 6}
+    assert figures["hold_vctrl_hot_high_v"] == pytest.approx(0.605)
+    assert figures["hold_vctrl_cold_low_v"] == pytest.approx(0.85 + 105.0 / (40.0 / 0.35))
+    assert figures["band_hold_margin_mv"] == pytest.approx(-568.75)
+
+
+def test_hold_end_band_without_its_curve_fails():
+    with pytest.raises(ValueError):
+        ring.band_hold(*load_case("ring_hold_no_band.csv"))
 
 
 def test_hold_falling_table_fails():
@@ -355,7 +396,7 @@ def test_hold_from_a_chord():
     vmid = {"cold_low": {1: 590.0, 2: 650.0}, "hot_high": {1: 600.0, 2: 780.0}}
     curves = {("hot_high", 2): [(0.5, 710.0), (0.85, 780.0)],
               ("cold_low", 1): [(0.5, 520.0), (0.85, 590.0), (1.2, 660.0)]}
-    figures, picks, notes = ring.band_hold(vmid, curves)
+    figures, picks = ring.band_hold(vmid, curves)
     assert picks == {"cold_low": 2, "hot_high": 1}
     assert figures["hold_vctrl_hot_high_v"] == pytest.approx(0.075)
     assert figures["band_hold_margin_mv"] == pytest.approx(-425.0)
@@ -381,11 +422,7 @@ def test_walk_tree_picks_as_the_rtl():
         assert measured[0] == (start, ring.MID_WINDOW)
         assert len(set(measured)) == len(measured)
         vmid = {b: table[b] for b, _ in measured}
-        try:
-            band = ring.pick_band(vmid)[0]
-        except ring.SearchFails:
-            band = None
-        assert band == rtl_search(table), (start, table)
+        assert ring.pick_band(vmid)[0] == bench_pick(table, list(ring.BANDS)), (start, table)
 
 
 def test_hold_tree_measures_what_vctrl_from_needs():
@@ -429,16 +466,16 @@ def test_extremes_measure_what_the_figures_use(monkeypatch):
     monkeypatch.setattr(ring.Extremes, "run", fake_run)
     vctrls = list(ring.VCTRL_POINTS)
     table = {(b, v): (corner_freq(b, v), 1.0, 1e-10, 1e-10) for b in ring.BANDS for v in vctrls}
-    problems, notes = [], []
+    problems = []
     result = ring.extreme_figures(dict(temp=27, vdd=1.8), table, list(ring.BANDS), vctrls, 50,
-                                  problems, notes)
-    assert problems == [] and notes == []
+                                  problems)
+    assert problems == []
 
     # the same figures from every band and control voltage at the extremes
     vmid = {e: {b: corner_freq(b, 0.85) * SCALES[e] for b in ring.BANDS} for e in ring.HOLD_PAIR}
     curves = {(e, b): [(v, corner_freq(b, v) * SCALES[e]) for v in ring.HOLD_VCTRL]
               for e in ring.HOLD_PAIR for b in ring.BANDS}
-    expected, picks, _ = ring.band_hold(vmid, curves)
+    expected, picks = ring.band_hold(vmid, curves)
     assert picks == {"cold_low": 3, "hot_high": 1}
     for name, value in expected.items():
         assert result[name] == pytest.approx(value), name
@@ -450,6 +487,23 @@ def test_extremes_measure_what_the_figures_use(monkeypatch):
     assert result["extreme_points"] == 11
 
 
+def test_extremes_hold_an_end_band_far_from_the_target(monkeypatch):
+    # band 0 runs 8.8 counts fast at VMID at hot_high, so the search there acquires band 0
+    monkeypatch.setattr(ring.Extremes, "run", fake_run)
+    monkeypatch.setitem(SCALES, "hot_high", 1.40)
+    vctrls = list(ring.VCTRL_POINTS)
+    table = {(b, v): (corner_freq(b, v), 1.0, 1e-10, 1e-10) for b in ring.BANDS for v in vctrls}
+    problems = []
+    result = ring.extreme_figures(dict(temp=27, vdd=1.8), table, list(ring.BANDS), vctrls, 50,
+                                  problems)
+    assert problems == []
+    assert result["hold_band_cold_low"] == 3 and result["hold_band_hot_high"] == 0
+    assert result["hold_vctrl_cold_low_v"] == pytest.approx(
+        0.5 + (625.0 / (430.0 * 0.86) - 1.0) / 0.45)
+    assert "band_hold_margin_mv" in result
+    assert result["extreme_runs"] == 5
+
+
 def test_extreme_point_without_frequency_is_a_problem(monkeypatch):
     def lossy_run(self, extreme, known, trees):
         fake_run(self, extreme, known, trees)
@@ -459,8 +513,8 @@ def test_extreme_point_without_frequency_is_a_problem(monkeypatch):
     monkeypatch.setattr(ring.Extremes, "run", lossy_run)
     vctrls = list(ring.VCTRL_POINTS)
     table = {(b, v): (corner_freq(b, v), 1.0, 1e-10, 1e-10) for b in ring.BANDS for v in vctrls}
-    problems, notes = [], []
+    problems = []
     result = ring.extreme_figures(dict(temp=27, vdd=1.8), table, list(ring.BANDS), vctrls, 50,
-                                  problems, notes)
+                                  problems)
     assert len(problems) == 1 and "hot_high" in problems[0]
     assert "band_hold_margin_mv" not in result and "band_drift_pct" not in result

@@ -53,6 +53,7 @@ gm/ID and delay tables made by ngspice sweeps of the PDK's devices (`sizing/tabl
 | `make cells` | the bias, pump, divider and monitor decks at the three corners |
 | `make logic` | the logic's cocotb cases and reset test |
 | `make model` | crossover, phase margin and settling of the loop model at every corner and beta code |
+| `python3 -m model params RUN/fit.json ...`, `python3 -m model tables` | `model/params/CORNER.json` from the `fit.json` that a model bench run wrote at that corner (generated files, which the logic bench reads and the model bench's rows model_params_change and model_params_delta_change compare with each new fit), then `doc/model_tables.rst` and its plot from them |
 | `make refstop` | the reference stopped for 300 ns in a transistor run of the core at beta 1/2 and 1 (outside CI) |
 | `make phases-known-answer` | the phases bench with the ring servoed 0.3 % fast and slow (outside CI) |
 | `make crossings` | each block's shortest bench at slow and cold, fast and hot at 1.71 V, and the passives against the transistors (outside CI) |
@@ -94,7 +95,7 @@ the model fitted in the same run.
 | smallest band overlap (%) | 10.75 | 7.32 | 12.72 | at least 3 | sign-off, ring bench |
 | oscillator gain at 625 MHz, read before the bias settles (MHz/V) | 253 | 122 | 492 | 140 to 300 (plan) | sign-off, ring bench |
 | longer over shorter of R0's rise and fall, worst band and VCTRL, read before the bias settles | 1.228 | 1.206 | 1.205 | at most 1.2 (own row) | sign-off, ring bench |
-| band-hold margin, band picked at one temperature and supply extreme and held at the other (mV) | none, the search fails at 125 °C and 1.89 V | −755 | none, the search fails at 125 °C and 1.89 V | at least 0 (own row) | sign-off, ring bench |
+| band-hold margin, band picked at one temperature and supply extreme and held at the other (mV) | −854.9 | −755 | +220 | at least 0 (own row) | ring bench with the RTL's band rule at tt and ff_cold; sign-off run of a4c8a76 at ss_hot |
 | ring drift at a fixed band and VMID over −40 to 125 °C and 1.71 to 1.89 V (%) | 21.6 | 31.9 | 7.8 | | sign-off, ring bench |
 | offset Δ at the detector's null (ps) | −20.6 | −24.9 | −6.9 | ±30 | sign-off, offset bench |
 | offset Δ under mismatch, 3σ about the mean of 20 tt samples (ps) | −124.6 to +69.1 | | | ±30 | sign-off, offset bench |
@@ -110,18 +111,18 @@ the model fitted in the same run.
 | model against transistors after a 100 ps reference step (%) | 15.8 | 21.7 | 31.5 | at most 20 | sign-off, loop bench |
 | REFT minus R7 at the muxes at beta 0 (ps) | −5.6 | −7.5 | 5.9 | | sign-off, loop bench |
 | ngspice CPU per simulated microsecond at 32 ps and at 7.9 ps, two benches on two cores (s) | 1118, 2345 | 905, 2416 | 1125, 3010 | | sign-off, loop bench |
-| random jitter at beta 1/2, an estimate (ps rms) | 4.19 | 3.32 | 5.42 | at most 8 | sign-off, model bench |
-| crossover and phase margin at beta 0 (model) | 4.16 MHz, 55.1° | 1.99 MHz, 57.9° | 7.22 MHz, 51.3° | at least 45° (own row) | sign-off, model bench |
-| cold start to locked at beta 1/2 (µs) | 4.166 | 4.166 | none, the band search ends in cal_fail | at most 5 | sign-off, model bench (RTL against the corner's fit) |
+| random jitter at beta 1/2, an estimate (ps rms) | 3.74 | 3.29 | 3.87 | at most 8 | model bench of the fit in model/params, each corner |
+| crossover and phase margin at beta 0, with the lag from VCTRL to the ring's frequency (model) | 4.15 MHz, 47.8° | 1.98 MHz, 52.5° | 7.19 MHz, 42.2° | at least 45° (own row) | model bench of the fit in model/params, each corner |
+| cold start to locked at beta 1/2 (µs) | 4.755 | 4.755 | 4.755 | at most 5 | model bench of the fit in model/params, each corner (RTL against the corner's fit) |
 | IBRG drift over −40 to 125 °C (%) | 0.42 | 0.44 | 0.19 | | bias deck |
-| C1 within 10 mV of VMID under HOLD (ns) | 101 | 128 | 69 | at most 200 (plan) | cp deck |
+| C1 within 10 mV of VMID under HOLD (ns) | 106 | 145 | 72 | at most 200 (plan) | cp deck, the pump with the buffer's own bias line |
 | lockdet window, early and late (ps) | 106 | 138 | 82 | 60 to 160 (own row) | sign-off, lockdet deck |
 | vcmon trips over 1.71 to 1.89 V (V) | 0.545 to 0.556, 1.139 to 1.161 | 0.548 to 0.559, 1.145 to 1.168 | 0.548 to 0.559, 1.145 to 1.168 | 0.53 to 0.57, 1.12 to 1.18 (own rows) | sign-off, vcmon deck |
 | REFOK falls after the reference stops (ns) | 20.5 | 28.9 | 14.8 | at most 50 (own row) | sign-off, refmon deck |
 
 | logic figure | value | limit | run |
 |---|---|---|---|
-| cocotb cases against the model | 13, none failed | at least 7, no failure | sign-off, logic bench |
+| cocotb cases against the model, on the fits in model/params | 17, two failed (listed in `signoff/pending`) | at least 7, no failure | logic bench |
 | outputs unknown after reset | 0 | 0 | sign-off, logic bench |
 
 The bias and cp figures come from `signoff sim signoff/trellisclock.toml BENCH --corner CORNER`
