@@ -232,7 +232,7 @@ VMID moved by VCTRL's steps through IBCP
    0.01 mV, and VMID rises 0.7 mV at the step (the converter's gate capacitance) and is back within
    0.1 mV in 100 ns (scratch runs, schematic). A 2 pF capacitor on the new line changed nothing in
    the cp bench and was left out. Cost, from the cp bench (signoff sim at tt, ss_hot and ff_cold,
-   schematic): the pump draws 10 uA more (cp_power_mw 0.632 to 0.651 at tt); HOLD settles in 139
+   schematic): the pump draws 10 uA more (cp_power_mw 0.632 to 0.651 at tt); HOLD settles in 145
    against 131 ns at ss_hot, with C1 3.5 against 1.4 mV from VMID after 200 ns; and VCTRL now
    passes below VMID by 5 to 8 mV when HOLD brings it down from 1.2 V (hold_undershoot_mv), where
    VMID had moved down with it before. Each added device also moves the draws of every mismatch
@@ -1088,6 +1088,23 @@ Two-core sign-off run
    took 131 to 363 s. Samples 4 and 8 used 14 servo windows. Over their last 70 to 80 ns the servo
    raised VCTRL by 0.9 and 2 mV, worth 0.2 and 0.5 MHz at the tt gain, and their frequency moved
    by 0.03 MHz or less, because the ring was still drifting down after its first large steps.
+
+Third attempt at the budget
+   The third attempt took the two causes of repeated runs found in the run of a4c8a76: the drift
+   after large steps in the phases servo (the pump's buffer moving VMID, now on a bias line of its
+   own) and the null estimate of the offset bench's tuning run (now with a cycle at the estimate).
+   The two-core run of 4a3fbfb (clean clone, empty HOME, `taskset -c 0,1 bash .ci/run`) ended
+   SIGNOFF OPEN with exit status 0 in 168 minutes and 303 CPU minutes, while the other six cores
+   carried other bench runs and a second sign-off run for the whole time. The phases samples used
+   4 to 8 servo windows (4 to 14 before) and 53.0 CPU minutes (55.9). Eight of the 20 offset
+   samples still needed a second measuring run (nine before), and the tuning run's estimate lay
+   -9 to +47 ps from the null found; they took 71.3 CPU minutes (62.5). The loop at ff_cold took
+   three charge probes instead of two. Every bench took more CPU than in the run of a4c8a76,
+   by 7 % in the ring and 12 to 38 % in the loop, whose runs were the same but for that probe, so
+   the load hides whatever the two changes saved. Neither brought the run near 150 CPU minutes, and none
+   could: with every check kept, the benches spend about 33 ms a time point simulating the whole
+   core. The loop and model benches' minutes go to 88 and 19, twice the 43 and 9.0 CPU minutes
+   they took at ff_cold on the busy machine (runs of 4a3fbfb and bebf709).
 
 Drift in the phases samples' servo
    A 20 mV VCTRL step at tt (band 1, 0.74 to 0.76 V, no reference) reaches 630.59 MHz 17 ns after

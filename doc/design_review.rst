@@ -321,7 +321,11 @@ The last column names the bench or run that covers each case, or the release tha
        fewer runs, the phases bench is in the configuration, and the feedback-inverter fault runs the
        divider deck. Every bench's `minutes` is at least twice its CPU minutes. The two-core run of
        a4c8a76 ended SIGNOFF OPEN after 140 minutes and 262 CPU minutes, over the 110 and 150
-       minutes (open, recorded in `signoff/pending`).
+       minutes. A third attempt put the pump's buffer on a bias line of its own, which ended the
+       drift that misled the phases servo, and added a cycle at the null's estimate to the offset
+       bench's tuning run; the two-core run of 4a3fbfb, with the other cores busy, ended SIGNOFF
+       OPEN after 168 minutes and 303 CPU minutes. Open after three attempts, recorded in
+       `signoff/pending` (ci-budget): the budget needs a cheaper simulation of the core.
      - the two-core clean-clone run of `.ci/run` (`taskset -c 0,1`), whose wall and CPU minutes the
        README gives.
    * - RV-27

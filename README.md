@@ -43,7 +43,7 @@ gm/ID and delay tables made by ngspice sweeps of the PDK's devices (`sizing/tabl
 |---|---|---|---|
 | `make sim` | runs the loop bench at tt: the beta 0 lock from presets and ten reference cycles at beta 1/2 on transistors, and prints its figures | 26 CPU minutes (loop bench of a4c8a76 at tt) | 0 when the bench's own checks pass, else 1 after every figure is printed |
 | `make test` | runs the tests of the measurements, the model and the offset arithmetic | under a minute | 0 when every test passes |
-| `.ci/run` | installs what it uses, runs `make test` and the sign-off, and prints `signoff/pending` | 140 minutes and 262 CPU minutes on two cores | 0 when the sign-off ends `SIGNOFF PASS` or `SIGNOFF OPEN` |
+| `.ci/run` | installs what it uses, runs `make test` and the sign-off, and prints `signoff/pending` | 168 minutes and 303 CPU minutes on two cores of a busy machine (4a3fbfb); 140 and 262 with the machine otherwise idle (a4c8a76) | 0 when the sign-off ends `SIGNOFF PASS` or `SIGNOFF OPEN` |
 
 | further target | what it does |
 |---|---|
@@ -142,18 +142,24 @@ needs, runs `make test`, runs `signoff run` on each configuration in `signoff/`,
 
 The sign-off run of a4c8a76 took 140 minutes and 262 CPU minutes (259 user, 3.2 system) pinned to
 two cores, against the 110 minutes and 150 CPU minutes that a two-core CI machine allows (open, see
-`signoff/pending`). Each bench's share, from its own CPU figure or, for the decks, from the first
-and last file of its run folder:
+`signoff/pending`). The run of 4a3fbfb, pinned to two cores while the other six carried other
+bench runs and a second sign-off run, took 168 minutes and 303 CPU minutes (292 user, 10.7
+system). Each bench's share, from its own CPU figure or, for the decks, from the first and last
+file of its run folder:
 
-| bench | CPU minutes |
-|---|---|
-| ring, three corners | 20.9 |
-| phases, three corners and 16 mismatch samples | 6.5 + 55.9 |
-| pfdcp (offset), three corners and 20 mismatch samples | 8.5 + 62.5 |
-| loop, tt, ss_hot and ff_cold | 23.9, 27.4, 30.9 |
-| model, three corners | 6.1 |
-| div, lockdet, refmon and vcmon decks, logic | 7.1 |
-| faults (filter C1, feedback inverter, logic) | 8.0, 0.9, 2.2 |
+| bench | CPU minutes, a4c8a76 | CPU minutes, 4a3fbfb on a busy machine |
+|---|---|---|
+| ring, three corners | 20.9 | 22.3 |
+| phases, three corners and 16 mismatch samples | 6.5 + 55.9 | 8.1 + 53.0 |
+| pfdcp (offset), three corners and 20 mismatch samples | 8.5 + 62.5 | 10.6 + 71.3 |
+| loop, tt, ss_hot and ff_cold | 23.9, 27.4, 30.9 | 26.7, 32.6, 42.7 |
+| model, three corners | 6.1 | 9.3 |
+| div, lockdet, refmon and vcmon decks, logic | 7.1 | 9.6 |
+| faults (filter C1, feedback inverter, logic) | 8.0, 0.9, 2.2 | 9.9, 0.9, 1.8 |
+
+Since bebf709 the model bench runs the offset measurement, the lag deck and the hold deck itself,
+7 to 9 CPU minutes a corner in the runs of bebf709 on a busy machine instead of 2.5 to 3.6, and
+the filter C1 fault reruns it at every corner.
 
 ## Layout of the repository
 
