@@ -98,17 +98,17 @@ the model fitted in the same run.
 | band-hold margin, band picked at one temperature and supply extreme and held at the other (mV) | −854.9 | −755 | +220 | at least 0 (own row) | ring bench with the RTL's band rule at tt and ff_cold; sign-off run of a4c8a76 at ss_hot |
 | ring drift at a fixed band and VMID over −40 to 125 °C and 1.71 to 1.89 V (%) | 21.6 | 31.9 | 7.8 | | sign-off, ring bench |
 | offset Δ at the detector's null (ps) | −20.6 | −24.9 | −6.9 | ±30 | sign-off, offset bench |
-| offset Δ under mismatch, 3σ about the mean of 20 tt samples (ps) | −124.6 to +69.1 | | | ±30 | sign-off, offset bench |
+| offset Δ under mismatch, 3σ about the mean of 20 tt samples (ps) | −114.6 to +76.9 | | | ±30 | two-core sign-off run of 4a3fbfb, offset bench |
 | injection gain β_eff for β = 1/4, 1/2, 3/4, 1 | 0.28, 0.59, 0.96, 1.43 | 0.21, 0.51, 0.89, 1.34 | 0.40, 0.79, 1.17, 1.66 | within 0.1 of β (plan) | sign-off, offset bench |
 | select rise and fall margins at the mux (ps) | 358, 275 | 212, 190 | 466, 356 | at least 100 | sign-off, offset bench |
 | adjacent phase-spacing error at beta 1/2, ring servoed to 625 MHz within 0.02 % (ps) | 4.53 | 3.69 | 6.53 | at most 10 | sign-off, phases bench |
-| the same under mismatch, 3σ band about the mean of 16 tt samples (ps) | 6.0 to 81.4 | | | at most 10 | sign-off, phases bench |
+| the same under mismatch, 3σ band about the mean of 16 tt samples (ps) | 3.9 to 89.0 | | | at most 10 | two-core sign-off run of 4a3fbfb, phases bench |
 | detector lock error, every segment (ps) | 2.7 | 18.6 | 14.9 | at most 50 | sign-off, loop bench |
 | deterministic jitter at beta 1/2, window at 7.9 ps (ps pp) | 4.2 | 7.5 | 11.0 | at most 30 | sign-off, loop bench |
 | deterministic jitter at beta 0 (ps pp) | 1.4 | 1.6 | 3.5 | | sign-off, loop bench |
 | reference spur at beta 1/2 (dBc) | −51.1 | −46.1 | −42.9 | at most −32 | sign-off, loop bench |
 | supply power in lock at beta 1/2, buffers included (mW) | 4.29 | 3.87 | 4.97 | at most 14 at tt | sign-off, loop bench |
-| model against transistors after a 100 ps reference step (%) | 15.8 | 21.7 | 31.5 | at most 20 | sign-off, loop bench |
+| model against transistors after a 100 ps reference step (%) | 10.5 | 12.5 | 20.1 | at most 20 | sign-off run of bebf709, loop bench, agreement model from the bench's own decks |
 | REFT minus R7 at the muxes at beta 0 (ps) | −5.6 | −7.5 | 5.9 | | sign-off, loop bench |
 | ngspice CPU per simulated microsecond at 32 ps and at 7.9 ps, two benches on two cores (s) | 1118, 2345 | 905, 2416 | 1125, 3010 | | sign-off, loop bench |
 | random jitter at beta 1/2, an estimate (ps rms) | 3.74 | 3.29 | 3.87 | at most 8 | model bench of the fit in model/params, each corner |
