@@ -624,6 +624,14 @@ Jitter against beta with every source
    beta 1/2 with 1 ps of reference jitter the totals are 3.74, 3.29 and 3.87 ps (model, fits of
    model/params).
 
+Faults on rows that already miss (open)
+   The sign-off run of bebf709 (clean clone, six cores) ended SIGNOFF FAIL in its faults alone:
+   model_phase_margin now misses at ff_cold and logic_failures misses by two cases, so the filter
+   C1 fault and the wrong-way search fault could not show that they catch anything, although with
+   them the margin falls to 21.8, 18.9 and 21.9 degrees and all 17 cases fail (its fault runs,
+   model). Both faults are listed in signoff/pending until their rows pass, as the sign-off tool
+   asks.
+
 Phases bench
 ------------
 

@@ -860,27 +860,32 @@ def lock_points(sweep, tuning, band, centre, gain, f_out):
     return float(np.mean(delays))
 
 
+def bias_lines(cells, pd):
+    """The bias block with the ring's and the monitors' diode loads on its other outputs."""
+    return [instance(cells, "bias", "xbias", {"PD": pd, "IBCP": "IBCP", "IBRG": "IBRG",
+                                              "IBMON": "IBMON", "VDD": "VDD", "VSS": "0"}),
+            "xring_load IBRG IBRG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 "
+            "pd=16.58 ps=16.58",
+            "xmon_load IBMON IBMON VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 "
+            "pd=8.58 ps=8.58"]
+
+
 def cp_deck(spice, vctrl_lock):
     """Pump with its bias, VCTRL held: currents over the window, VMID, and the detector's reset."""
     cells = spice.cells
-    lines = [instance(cells, "bias", "xbias", {"PD": "0", "IBCP": "IBCP", "IBRG": "IBRG",
-                                               "IBMON": "IBMON", "VDD": "VDD", "VSS": "0"}),
-             instance(cells, "cp", "xcp", {"UP": "UP", "UPB": "UPB", "DN": "DN", "DNB": "DNB",
-                                           "IBCP": "IBCP", "ICP1": "0", "ICP0": "ICP0",
-                                           "HOLD": "0", "VCTRL": "VCTRL", "ZERO": "ZERO",
-                                           "VMID": "VMID", "VDD": "VDD", "VSS": "0"}),
-             "xring_load IBRG IBRG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 "
-             "pd=16.58 ps=16.58",
-             "xmon_load IBMON IBMON VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 "
-             "pd=8.58 ps=8.58",
-             "cw_vmid VMID 0 30f", "czero ZERO 0 20p",
-             "vdd VDD 0 {vdd}", "vicp0 ICP0 0 {vdd}",
-             "vup UPD 0 0", "vupb UPBD 0 {vdd}", "vdn DND 0 0", "vdnb DNBD 0 {vdd}",
-             "rup UPD UP 500", "rupb UPBD UPB 500", "rdn DND DN 500", "rdnb DNBD DNB 500",
-             f"vforce VCTRL 0 {vctrl_lock:.4f}",
-             "* the held node's current as a voltage, for .noise",
-             "hsense NOISE 0 vforce 1",
-             "vnin NIN 0 dc 0 ac 1", "rnin NIN 0 1k", ".option noopiter"]
+    lines = bias_lines(cells, "0") + [
+        instance(cells, "cp", "xcp", {"UP": "UP", "UPB": "UPB", "DN": "DN", "DNB": "DNB",
+                                      "IBCP": "IBCP", "ICP1": "0", "ICP0": "ICP0",
+                                      "HOLD": "0", "VCTRL": "VCTRL", "ZERO": "ZERO",
+                                      "VMID": "VMID", "VDD": "VDD", "VSS": "0"}),
+        "cw_vmid VMID 0 30f", "czero ZERO 0 20p",
+        "vdd VDD 0 {vdd}", "vicp0 ICP0 0 {vdd}",
+        "vup UPD 0 0", "vupb UPBD 0 {vdd}", "vdn DND 0 0", "vdnb DNBD 0 {vdd}",
+        "rup UPD UP 500", "rupb UPBD UPB 500", "rdn DND DN 500", "rdnb DNBD DNB 500",
+        f"vforce VCTRL 0 {vctrl_lock:.4f}",
+        "* the held node's current as a voltage, for .noise",
+        "hsense NOISE 0 vforce 1",
+        "vnin NIN 0 dc 0 ac 1", "rnin NIN 0 1k", ".option noopiter"]
 
     # detector with coincident edges, both pump switches on until its reset
     # Its own supply stays at 0 V until the transient, because its latches otherwise cost every
@@ -974,31 +979,26 @@ def measure_pump(spice, vctrl_lock):
 def hold_deck(spice):
     """Pump, bias and filter powered down, then PD low with HOLD high, as the start-up runs."""
     cells, vdd = spice.cells, spice.vdd
-    lines = [instance(cells, "bias", "xbias", {"PD": "PD", "IBCP": "IBCP", "IBRG": "IBRG",
-                                               "IBMON": "IBMON", "VDD": "VDD", "VSS": "0"}),
-             instance(cells, "cp", "xcp", {"UP": "0", "UPB": "VDD", "DN": "0", "DNB": "VDD",
-                                           "IBCP": "IBCP", "ICP1": "0", "ICP0": "VDD",
-                                           "HOLD": "VDD", "VCTRL": "VCTRL", "ZERO": "ZERO",
-                                           "VMID": "VMID", "VDD": "VDD", "VSS": "0"}),
-             instance(cells, "lpf", "xlpf", {"VCTRL": "VCTRL", "ZERO": "ZERO", "VSS": "0"}),
-             "xring_load IBRG IBRG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 "
-             "pd=16.58 ps=16.58",
-             "xmon_load IBMON IBMON VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 "
-             "pd=8.58 ps=8.58",
-             "cw_vmid VMID 0 30f", "cw_vctrl VCTRL 0 10f", "cw_zero ZERO 0 5f",
-             f"vdd VDD 0 {vdd}",
-             f"vpd PDD 0 dc {vdd} pwl(0 {vdd} {HOLD_PD_FALL_S:.4e} {vdd} "
-             f"{HOLD_PD_FALL_S + 100e-12:.4e} 0)",
-             "rpd PDD PD 1k",
-             f".option {NOISE_OPTIONS}",
-             ".control",
-             "op",
-             "let vctrl_v = v(vctrl)", "let c1_v = v(zero)",
-             'echo "hold power_down $&vctrl_v $&c1_v"',
-             "set wr_singlescale", "set wr_vecnames",
-             f"tran {HOLD_STEP_S:.4e} {HOLD_STOP_S:.4e} 0 {HOLD_STEP_S:.4e}",
-             "wrdata hold.txt v(vctrl) v(zero) v(vmid)",
-             ".endc", ".end"]
+    lines = bias_lines(cells, "PD") + [
+        instance(cells, "cp", "xcp", {"UP": "0", "UPB": "VDD", "DN": "0", "DNB": "VDD",
+                                      "IBCP": "IBCP", "ICP1": "0", "ICP0": "VDD",
+                                      "HOLD": "VDD", "VCTRL": "VCTRL", "ZERO": "ZERO",
+                                      "VMID": "VMID", "VDD": "VDD", "VSS": "0"}),
+        instance(cells, "lpf", "xlpf", {"VCTRL": "VCTRL", "ZERO": "ZERO", "VSS": "0"}),
+        "cw_vmid VMID 0 30f", "cw_vctrl VCTRL 0 10f", "cw_zero ZERO 0 5f",
+        f"vdd VDD 0 {vdd}",
+        f"vpd PDD 0 dc {vdd} pwl(0 {vdd} {HOLD_PD_FALL_S:.4e} {vdd} "
+        f"{HOLD_PD_FALL_S + 100e-12:.4e} 0)",
+        "rpd PDD PD 1k",
+        f".option {NOISE_OPTIONS}",
+        ".control",
+        "op",
+        "let vctrl_v = v(vctrl)", "let c1_v = v(zero)",
+        'echo "hold power_down $&vctrl_v $&c1_v"',
+        "set wr_singlescale", "set wr_vecnames",
+        f"tran {HOLD_STEP_S:.4e} {HOLD_STOP_S:.4e} 0 {HOLD_STEP_S:.4e}",
+        "wrdata hold.txt v(vctrl) v(zero) v(vmid)",
+        ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

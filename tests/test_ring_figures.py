@@ -462,7 +462,8 @@ def fake_run(self, extreme, known, trees):
     self.runs += 1
 
 
-def test_extremes_measure_what_the_figures_use(monkeypatch):
+def extremes_of_corner_table(monkeypatch):
+    """extreme_figures on the corner table, with the extreme runs faked."""
     monkeypatch.setattr(ring.Extremes, "run", fake_run)
     vctrls = list(ring.VCTRL_POINTS)
     table = {(b, v): (corner_freq(b, v), 1.0, 1e-10, 1e-10) for b in ring.BANDS for v in vctrls}
@@ -470,6 +471,11 @@ def test_extremes_measure_what_the_figures_use(monkeypatch):
     result = ring.extreme_figures(dict(temp=27, vdd=1.8), table, list(ring.BANDS), vctrls, 50,
                                   problems)
     assert problems == []
+    return result
+
+
+def test_extremes_measure_what_the_figures_use(monkeypatch):
+    result = extremes_of_corner_table(monkeypatch)
 
     # the same figures from every band and control voltage at the extremes
     vmid = {e: {b: corner_freq(b, 0.85) * SCALES[e] for b in ring.BANDS} for e in ring.HOLD_PAIR}
@@ -489,14 +495,8 @@ def test_extremes_measure_what_the_figures_use(monkeypatch):
 
 def test_extremes_hold_an_end_band_far_from_the_target(monkeypatch):
     # band 0 runs 8.8 counts fast at VMID at hot_high, so the search there acquires band 0
-    monkeypatch.setattr(ring.Extremes, "run", fake_run)
     monkeypatch.setitem(SCALES, "hot_high", 1.40)
-    vctrls = list(ring.VCTRL_POINTS)
-    table = {(b, v): (corner_freq(b, v), 1.0, 1e-10, 1e-10) for b in ring.BANDS for v in vctrls}
-    problems = []
-    result = ring.extreme_figures(dict(temp=27, vdd=1.8), table, list(ring.BANDS), vctrls, 50,
-                                  problems)
-    assert problems == []
+    result = extremes_of_corner_table(monkeypatch)
     assert result["hold_band_cold_low"] == 3 and result["hold_band_hot_high"] == 0
     assert result["hold_vctrl_cold_low_v"] == pytest.approx(
         0.5 + (625.0 / (430.0 * 0.86) - 1.0) / 0.45)
