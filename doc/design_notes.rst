@@ -478,7 +478,10 @@ Beta dwell shorter than the loop's settling
    the slowest corner: 0.37, 0.99, 1.97, 3.17 and 3.37 us for codes 0 to 4 (`python3
    benches/logic.py --settling` on model/params, model). A single dwell of 1.97 us would have
    put lock at beta 1/2 at about 5.7 us. Only the beta 1/4 dwell lies between lock at 3.73 us and
-   beta 1/2, which comes at 4.755 us at every corner, 0.245 us under its limit.
+   beta 1/2, which came at 4.755 us at every corner, 0.245 us under its limit. On the fits with
+   C2 halved the settling reads 0.40, 1.01, 1.95, 3.07 and 3.23 us, so the dwells are 32, 80, 153,
+   240 and 253 clk78 cycles, and lock at beta 1/2 comes at 4.781 us at every corner, 0.219 us
+   under its limit (logic bench and model bench, model).
 
 Cases built on the first ring's fit (open)
    On the ss_hot fit of this ring two cases miss (logic bench, model). low_gain_icp0_phases pushes
@@ -487,7 +490,9 @@ Cases built on the first ring's fit (open)
    at beta 1, where beta_eff is 1.34 at ss_hot. Injection holds the detector within 20 ps while the
    ring runs 0.95 % slow and VCTRL stays under VHIGH, so lock is not lost within 24 us. The first
    needs a wider split in its construction, the second a figure that sees a frequency error which
-   injection hides. Both stay in as listed misses.
+   injection hides. Both stay in as listed misses. On the fits with C2 halved, low_gain_icp0_phases
+   passes: all 16 of its starting phases pick the 5 % band (logic bench, model). Its two bands
+   still sit 5 % under and 6 % over 625 MHz, so its pick rests on a count of one either way.
 
 Model
 -----
@@ -596,8 +601,21 @@ Lag from VCTRL to the ring's frequency
    ss_hot tail about twice as large. The model bench gives 0.63 and 1.44 ns with 0.98 of the step
    also through 2.9 ns at tt, 1.90 and 2.28 ns with 0.37 through 9.4 ns at ss_hot, and 1.09 and
    1.20 ns with 0.97 through 1.3 ns at ff_cold (schematic). The lag lowers the beta 0 phase margin
-   from 55.1, 57.9 and 51.3 to 47.8, 52.5 and 42.2 degrees, so ff_cold misses the 45 degrees of
-   its row (open): the loop needs less gain there.
+   from 55.1, 57.9 and 51.3 to 47.8, 52.5 and 42.2 degrees, so ff_cold missed the 45 degrees of
+   its row; the next note mends it.
+
+Phase margin at ff_cold: C2 halved
+   With the ring's gain at 522 MHz/V at ff_cold against the filter's 200 MHz/V, the beta 0
+   crossover lay at 7.2 MHz, and C2's pole at 12.2 MHz took 30.6 degrees there and the lag 9.2.
+   Lowering the loop's gain instead (the pump current or R1 scaled by k, C1 and C2 by 1/k) needs
+   k = 0.7 for 48.6 degrees at ff_cold, and lengthens ss_hot's settling at beta 1/4 from 0.99 to
+   1.30 us and at beta 1/2 from 2.08 to 2.86 us (model, committed fits scaled). The beta 1/4 dwell
+   follows the first, which puts lock at beta 1/2 near 5.06 us, over its limit. Halving C2 moves
+   the pole alone: 0.91 pF (21.2 um square) gives 57.9, 60.2 and 53.2 degrees at 4.59, 2.12 and
+   8.20 MHz at tt, ss_hot and ff_cold, and barely moves the settling (model bench at each
+   corner, schematic decks, now in model/params). The larger ripple on VCTRL stays small: a
+   correction of 20 ps at 40 uA puts 0.9 mV on C2 for about 10 ns. With C1 at a fifth, the
+   planted fault, the margin falls to 30.6, 26.1 and 31.3 degrees (model, the new fits).
 
 Model against transistors with the lag (open)
    The loop bench's agreement model now takes R1, C1, C2, the pump current and the lag from its
@@ -621,8 +639,8 @@ Jitter against beta with every source
    The jitter table recorded only the reference's share, so it rose with beta whatever the ring
    did. doc/model_tables.rst now lists at each code and corner the ring's, the bias's and the
    pump's shares and 1 or 3 ps rms of reference jitter through H_ref, each beside the total. At
-   beta 1/2 with 1 ps of reference jitter the totals are 3.74, 3.29 and 3.87 ps (model, fits of
-   model/params).
+   beta 1/2 with 1 ps of reference jitter the totals were 3.74, 3.29 and 3.87 ps, and 3.66, 3.25
+   and 3.79 ps with C2 halved (model, fits of model/params).
 
 Faults on rows that already miss (open)
    The sign-off run of bebf709 (clean clone, six cores) ended SIGNOFF FAIL in its faults alone:
@@ -630,7 +648,8 @@ Faults on rows that already miss (open)
    C1 fault and the wrong-way search fault could not show that they catch anything, although with
    them the margin falls to 21.8, 18.9 and 21.9 degrees and all 17 cases fail (its fault runs,
    model). Both faults are listed in signoff/pending until their rows pass, as the sign-off tool
-   asks.
+   asks. With C2 halved model_phase_margin passes at every corner, so the filter C1 fault leaves
+   the list; the wrong-way search fault stays on it while pinned_beta_one misses.
 
 Phases bench
 ------------

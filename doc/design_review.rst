@@ -236,7 +236,7 @@ The last column names the bench or run that covers each case, or the release tha
        when VLOW holds for an acquire window after the first at band 0, or VHIGH at band 7. The ring
        bench picks bands by the same rule, and a test runs the RTL's search in Icarus against it.
      - cocotb cases band0_fast_ff_cold and end_band_window_edges on the fits of model/params
-       (both failed on the RTL before the repair); lock_time 4.755 us at every corner (model bench).
+       (both failed on the RTL before the repair); lock_time 4.781 us at every corner (model bench).
    * - RV-15
      - A reference stopped for 1 us inside a search window wraps the 8-bit count, and the search ends
        in cal_fail. losses is never cleared, locked crosses from the DIV8 domain unsynchronised, and
@@ -254,8 +254,9 @@ The last column names the bench or run that covers each case, or the release tha
      - Repaired. The model bench runs the offset measurement in its own folder, measures the lag
        from VCTRL to the ring's frequency and HOLD's time constants in its own decks, and commits
        its fit to model/params, which the logic bench reads. The loop bench's agreement model uses
-       its own decks. With the lag, the phase margin at ff_cold reads 42.2 degrees (open), and two
-       logic cases built on the first fit miss on this one (open).
+       its own decks. With the lag, the phase margin at ff_cold read 42.2 degrees, and C2 halved
+       brings it to 53.2 degrees (57.9 and 60.2 at tt and ss_hot). Of two logic cases built on the
+       first fit that missed on this one, pinned_beta_one still misses (open).
      - rows model_params_change and model_params_delta_change (the committed fit against the one
        just made); model_phase_margin; logic_failures.
    * - RV-17

@@ -240,8 +240,9 @@ def compare_committed(fit):
         return
     change, worst, delta = fitting.params_change(committed, fit)
     print(f"params: the committed fit differs most in {worst}")
-    print(f"params_change_pct = {change:.4g}")
-    print(f"params_delta_change_ps = {delta:.4g}")
+    # to a thousandth: float noise in a rerun of the same decks reads as zero, not as 1e-9
+    print(f"params_change_pct = {change:.3f}")
+    print(f"params_delta_change_ps = {delta:.3f}")
 
 
 def bench(args):

@@ -37,7 +37,7 @@ class Fit:
     icp_unit: float = 20e-6
     r1: float = 10.5e3
     c1: float = 20.3e-12
-    c2: float = 1.83e-12
+    c2: float = 0.91e-12
     delta_s: float = 0.0
     beta_eff: list = field(default_factory=lambda: [0.0, 0.25, 0.5, 0.75, 1.0])
     div_delay_s: float = 0.2e-9

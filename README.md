@@ -111,9 +111,9 @@ the model fitted in the same run.
 | model against transistors after a 100 ps reference step (%) | 10.5 | 12.5 | 20.1 | at most 20 | sign-off run of bebf709, loop bench, agreement model from the bench's own decks |
 | REFT minus R7 at the muxes at beta 0 (ps) | −5.6 | −7.5 | 5.9 | | sign-off, loop bench |
 | ngspice CPU per simulated microsecond at 32 ps and at 7.9 ps, two benches on two cores (s) | 1118, 2345 | 905, 2416 | 1125, 3010 | | sign-off, loop bench |
-| random jitter at beta 1/2, an estimate (ps rms) | 3.74 | 3.29 | 3.87 | at most 8 | model bench of the fit in model/params, each corner |
-| crossover and phase margin at beta 0, with the lag from VCTRL to the ring's frequency (model) | 4.15 MHz, 47.8° | 1.98 MHz, 52.5° | 7.19 MHz, 42.2° | at least 45° (own row) | model bench of the fit in model/params, each corner |
-| cold start to locked at beta 1/2 (µs) | 4.755 | 4.755 | 4.755 | at most 5 | model bench of the fit in model/params, each corner (RTL against the corner's fit) |
+| random jitter at beta 1/2, an estimate (ps rms) | 3.66 | 3.25 | 3.79 | at most 8 | model bench of the fit in model/params, each corner |
+| crossover and phase margin at beta 0, with the lag from VCTRL to the ring's frequency (model) | 4.59 MHz, 57.9° | 2.12 MHz, 60.2° | 8.20 MHz, 53.2° | at least 45° (own row) | model bench of the fit in model/params, each corner |
+| cold start to locked at beta 1/2 (µs) | 4.781 | 4.781 | 4.781 | at most 5 | model bench of the fit in model/params, each corner (RTL against the corner's fit) |
 | IBRG drift over −40 to 125 °C (%) | 0.42 | 0.44 | 0.19 | | bias deck |
 | C1 within 10 mV of VMID under HOLD (ns) | 106 | 145 | 72 | at most 200 (plan) | cp deck, the pump with the buffer's own bias line |
 | lockdet window, early and late (ps) | 106 | 138 | 82 | 60 to 160 (own row) | sign-off, lockdet deck |
@@ -122,7 +122,7 @@ the model fitted in the same run.
 
 | logic figure | value | limit | run |
 |---|---|---|---|
-| cocotb cases against the model, on the fits in model/params | 17, two failed (listed in `signoff/pending`) | at least 7, no failure | logic bench |
+| cocotb cases against the model, on the fits in model/params | 17, one failed (listed in `signoff/pending`) | at least 7, no failure | logic bench |
 | outputs unknown after reset | 0 | 0 | sign-off, logic bench |
 
 The bias and cp figures come from `signoff sim signoff/trellisclock.toml BENCH --corner CORNER`
