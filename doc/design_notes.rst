@@ -617,7 +617,7 @@ Phase margin at ff_cold: C2 halved
    correction of 20 ps at 40 uA puts 0.9 mV on C2 for about 10 ns. With C1 at a fifth, the
    planted fault, the margin falls to 30.6, 26.1 and 31.3 degrees (model, the new fits).
 
-Model against transistors with the lag (open)
+Model against transistors with the lag
    The loop bench's agreement model now takes R1, C1, C2, the pump current and the lag from its
    own decks and the band's tuning from its own probes, and never the provisional fit. A loop
    bench run at ff_cold with it (`signoff sim signoff/trellisclock.toml loop --corner ff_cold`,
@@ -627,6 +627,8 @@ Model against transistors with the lag (open)
    The offset run reads the pump's charge slope at 66.7 uA against 49.5 uA of DC current at
    ff_cold. Replaying the step responses of a4c8a76 through the new fit with that slope as the
    pump gain read worse (24.1 against 17.2 % at ff_cold), so the model keeps the DC current.
+   With C2 halved the transistors overshoot less, and the sign-off run of cc98005 reads 8.88,
+   11.17 and 19.13 % at tt, ss_hot and ff_cold (loop bench, schematic), so the row is met.
 
 Start-up from power-down
    The cold start now begins where power-down leaves VCTRL and C1, 0.172, 0.168 and 0.177 V at tt,

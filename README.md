@@ -103,17 +103,17 @@ the model fitted in the same run.
 | select rise and fall margins at the mux (ps) | 358, 275 | 212, 190 | 466, 356 | at least 100 | sign-off, offset bench |
 | adjacent phase-spacing error at beta 1/2, ring servoed to 625 MHz within 0.02 % (ps) | 4.53 | 3.69 | 6.53 | at most 10 | sign-off, phases bench |
 | the same under mismatch, 3σ band about the mean of 16 tt samples (ps) | 3.9 to 89.0 | | | at most 10 | two-core sign-off run of 4a3fbfb, phases bench |
-| detector lock error, every segment (ps) | 2.7 | 18.6 | 14.9 | at most 50 | sign-off, loop bench |
-| deterministic jitter at beta 1/2, window at 7.9 ps (ps pp) | 4.2 | 7.5 | 11.0 | at most 30 | sign-off, loop bench |
-| deterministic jitter at beta 0 (ps pp) | 1.4 | 1.6 | 3.5 | | sign-off, loop bench |
-| reference spur at beta 1/2 (dBc) | −51.1 | −46.1 | −42.9 | at most −32 | sign-off, loop bench |
-| supply power in lock at beta 1/2, buffers included (mW) | 4.29 | 3.87 | 4.97 | at most 14 at tt | sign-off, loop bench |
-| model against transistors after a 100 ps reference step (%) | 10.5 | 12.5 | 20.1 | at most 20 | sign-off run of bebf709, loop bench, agreement model from the bench's own decks |
+| detector lock error, every segment (ps) | 2.7 | 18.0 | 12.8 | at most 50 | sign-off run of cc98005, loop bench |
+| deterministic jitter at beta 1/2, window at 7.9 ps (ps pp) | 3.95 | 7.33 | 9.84 | at most 30 | sign-off run of cc98005, loop bench |
+| deterministic jitter at beta 0 (ps pp) | 1.4 | 1.6 | 4.3 | | sign-off run of cc98005, loop bench |
+| reference spur at beta 1/2 (dBc) | −51.5 | −46.2 | −44.0 | at most −32 | sign-off run of cc98005, loop bench |
+| supply power in lock at beta 1/2, buffers included (mW) | 4.31 | 3.89 | 4.99 | at most 14 at tt | sign-off run of cc98005, loop bench |
+| model against transistors after a 100 ps reference step (%) | 8.88 | 11.17 | 19.13 | at most 20 | sign-off run of cc98005, loop bench, agreement model from the bench's own decks |
 | REFT minus R7 at the muxes at beta 0 (ps) | −5.6 | −7.5 | 5.9 | | sign-off, loop bench |
 | ngspice CPU per simulated microsecond at 32 ps and at 7.9 ps, two benches on two cores (s) | 1118, 2345 | 905, 2416 | 1125, 3010 | | sign-off, loop bench |
 | random jitter at beta 1/2, an estimate (ps rms) | 3.66 | 3.25 | 3.79 | at most 8 | model bench of the fit in model/params, each corner |
-| crossover and phase margin at beta 0, with the lag from VCTRL to the ring's frequency (model) | 4.59 MHz, 57.9° | 2.12 MHz, 60.2° | 8.20 MHz, 53.2° | at least 45° (own row) | model bench of the fit in model/params, each corner |
-| cold start to locked at beta 1/2 (µs) | 4.781 | 4.781 | 4.781 | at most 5 | model bench of the fit in model/params, each corner (RTL against the corner's fit) |
+| crossover and phase margin at beta 0, with the lag from VCTRL to the ring's frequency (model) | 4.59 MHz, 57.9° | 2.12 MHz, 60.2° | 8.20 MHz, 53.2° | at least 45° (own row) | sign-off run of cc98005, model bench |
+| cold start to locked at beta 1/2 (µs) | 4.781 | 4.781 | 4.781 | at most 5 | sign-off run of cc98005, model bench (RTL against the corner's fit) |
 | IBRG drift over −40 to 125 °C (%) | 0.42 | 0.44 | 0.19 | | bias deck |
 | C1 within 10 mV of VMID under HOLD (ns) | 106 | 145 | 72 | at most 200 (plan) | cp deck, the pump with the buffer's own bias line |
 | lockdet window, early and late (ps) | 106 | 138 | 82 | 60 to 160 (own row) | sign-off, lockdet deck |
@@ -156,6 +156,11 @@ file of its run folder:
 | model, three corners | 6.1 | 9.3 |
 | div, lockdet, refmon and vcmon decks, logic | 7.1 | 9.6 |
 | faults (filter C1, feedback inverter, logic) | 8.0, 0.9, 2.2 | 9.9, 0.9, 1.8 |
+
+The run of cc98005 on a clean clone, pinned to six cores, took 88 minutes and ended `SIGNOFF FAIL`
+for one reason alone: model_agreement, met at every corner, still stood in `signoff/pending`, and
+the row has been removed since. Its CPU minutes: ring 26.1, phases 59.9 (16 samples 52.4), pfdcp
+81.0 (20 samples 70.4), loop 27.7, 38.4 and 44.3, model 23.2, logic 3.4, decks 7.6, faults 19.5.
 
 Since bebf709 the model bench runs the offset measurement, the lag deck and the hold deck itself,
 7 to 9 CPU minutes a corner in the runs of bebf709 on a busy machine instead of 2.5 to 3.6, and
