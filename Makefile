@@ -3,7 +3,7 @@ CONFIG := signoff/trellisclock.toml
 CORNERS := tt ss_hot ff_cold
 STAMP := build/.requirements
 
-.PHONY: setup sim loop-corners loop-full lock-plots test tables ring pfdcp phases injlock phases-known-answer cells logic model refstop crossings known-answer signoff clean
+.PHONY: setup sim loop-corners loop-full lock-plots test tables ring pfdcp phases injlock phases-known-answer cells logic model refstop crossings known-answer ph7-load breakdown signoff clean
 
 setup: $(STAMP)
 
@@ -66,6 +66,18 @@ phases-known-answer: setup
 # outside CI: the offset bench against a planted delay in the detector's reference tap
 known-answer: setup
 	PFDCP_KNOWN_ANSWER=1 $(PYTHON) -m pytest -q -s tests/test_offset.py -k planted_reference_tap
+
+# outside CI: the offset with 10 fF more on PH7, the user's output, against the same bench with
+# the nominal 20 fF, at every corner, about 25 CPU minutes
+ph7-load: setup
+	for c in $(CORNERS); do for x in 0 10; do $(PYTHON) benches/pfdcp.py --corner $$c --ph7-extra-ff $$x --dir build/ph7_$${c}_$$x > build/ph7_$${c}_$$x.log || exit 1; done; \
+	  echo "$$c: static_phase_error_ps at 20 and 30 fF on PH7:" $$(grep -h '^static_phase_error_ps' build/ph7_$${c}_0.log build/ph7_$${c}_10.log | cut -d' ' -f3); done
+
+# outside CI: the offset under mismatch with one group of blocks mismatched at a time, 8 tt
+# samples each, about 190 CPU minutes on JOBS cores
+JOBS ?= 2
+breakdown: setup
+	$(PYTHON) benches/breakdown.py --samples 8 --jobs $(JOBS) --dir build/breakdown
 
 signoff: setup
 	signoff run $(CONFIG)

@@ -16,7 +16,7 @@ r3 s3 r3 200
 v0 s0 0 pulse(0 {vdd} {2.375*tper} {tedge} {tedge} {tper/2-tedge} {tper})
 r0 s0 r0 200
 xph5 r5 ph5 vdd 0 phbuf
-xph7 r7 ph7 vdd 0 phbuf
+xph7 r7 ph7 ckw vdd 0 phbuf_fb
 xph3 r3 ph3 vdd 0 phbuf
 xph0 r0 ph0 vdd 0 phbuf
 cpad5 ph5 0 20f
@@ -25,10 +25,11 @@ cpad3 ph3 0 20f
 cpad0 ph0 0 20f
 cw_ph5 ph5 0 4f
 cw_ph7 ph7 0 4f
+cw_ckw ckw 0 4f
 cw_ph3 ph3 0 4f
 cw_ph0 ph0 0 4f
 vrst rstb 0 pwl(0 0 {6*tper} 0 {6*tper+100p} {vdd})
-xdut ph5 ph7 ph3 ph0 vdd rstb fb sel div8 vdd 0 div
+xdut ph5 ckw ph3 ph0 vdd rstb fb sel div8 vdd 0 div
 * next stages: both detector inputs on FB (a heavier load than in use), mux select wiring, one logic gate
 xload fb fb vdd upl upbl dnl dnbl vdd 0 pfd
 csel sel 0 30f
@@ -101,7 +102,7 @@ meas tran tfb_last when v(fb)=$&vh rise=16 from=$&t0 to=$&t1
 * a whole period back, so an FB that follows the wrong ck edge still gives its delay
 let tlo = tfb - tp
 let tck = -1
-meas tran tck when v(ph7)=$&vh rise=1 from=$&tlo to=$&tfb
+meas tran tck when v(ckw)=$&vh rise=1 from=$&tlo to=$&tfb
 let tsel_lo = tck - tp
 let tsel_rise = -1
 let tsel_fall = -1

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-CELLS = ("refbuf", "pfd", "cp", "lpf", "bias", "ring", "phbuf", "div", "lockdet", "vcmon", "refmon", "phload")
+CELLS = ("refbuf", "pfd", "cp", "lpf", "bias", "ring", "phbuf", "phbuf_fb", "div", "lockdet", "vcmon", "refmon", "phload")
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
 CORE = ROOT / "netlist" / "trellis_core.spice"
 

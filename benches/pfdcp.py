@@ -19,7 +19,7 @@ import measure  # noqa: E402
 import offset  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-CELLS = ("refbuf", "pfd", "cp", "lpf", "bias", "ring", "phbuf", "div", "lockdet", "vcmon", "refmon", "phload")
+CELLS = ("refbuf", "pfd", "cp", "lpf", "bias", "ring", "phbuf", "phbuf_fb", "div", "lockdet", "vcmon", "refmon", "phload")
 
 F_REF = 156.25e6
 T_REF = 1 / F_REF
@@ -49,13 +49,14 @@ DEFAULT_SETTLE_NS = 24.0
 # the gain predict, so the control voltage is set for 625 MHz less that much on their line
 REFERENCE_SHIFT = {"tt": 340, "ss_hot": -510, "ff_cold": 700}
 
-# injection gain and offset (ps) of each code, for placing the cycles after an event
-RESPONSE = {"tt": {"1111": (1.43, -20.2), "0111": (0.95, -15.8), "0011": (0.59, -10.1),
-                   "0001": (0.29, -5.0)},
-            "ss_hot": {"1111": (1.31, -26.3), "0111": (0.88, -24.1), "0011": (0.48, -24.1),
-                       "0001": (0.19, -27.4)},
-            "ff_cold": {"1111": (1.59, -6.8), "0111": (1.14, 2.0), "0011": (0.67, 10.0),
-                        "0001": (0.27, 21.2)}}
+# injection gain and offset (ps) of each code, for placing the cycles after an event (offset
+# bench at each corner with the feedback clock on its own stage of R7's buffer)
+RESPONSE = {"tt": {"1111": (1.44, -25.0), "0111": (0.98, -20.0), "0011": (0.65, -17.0),
+                   "0001": (0.27, -12.0)},
+            "ss_hot": {"1111": (1.31, -16.0), "0111": (0.89, -13.0), "0011": (0.60, -10.0),
+                       "0001": (0.22, -5.0)},
+            "ff_cold": {"1111": (1.65, -21.0), "0111": (1.19, -13.0), "0011": (0.75, -6.0),
+                        "0001": (0.39, 2.0)}}
 
 RING_NODES = [f"x1.r{k}" for k in range(8)]
 SELECT_NODES = [f"x1.xring.s{k}" for k in range(4)]
@@ -63,7 +64,8 @@ SELECT_NODES = [f"x1.xring.s{k}" for k in range(4)]
 FIGURES = ("static_phase_error_ps", "beta_eff_1", "beta_eff_2", "beta_eff_3", "beta_eff_4",
            "beta_eff_error_max", "neutral_offset_1_ps", "neutral_offset_2_ps",
            "neutral_offset_3_ps", "neutral_offset_4_ps", "bend_4_ps", "null_after_r7_ps",
-           "null_shift_injected_ps",
+           "null_shift_injected_ps", "null_shift_half_ps", "offset_no_injection_ps",
+           "offset_beta1_ps",
            "net_charge_fc", "null_cycle_misalignment_ps", "pump_current_ua", "null_line_rms_fc",
            "null_line_rms_ps", "phase_fit_rms_ps", "sel_rise_margin_ps", "sel_fall_margin_ps",
            "reft_minus_r7_ps", "ref_tap_delay_ps", "vctrl625_v", "band", "f_residue_ppm",
@@ -103,6 +105,8 @@ def parse_args():
                         help="ring periods after the select closes before edges are read")
     parser.add_argument("--fine-step-ps", type=float, default=8.0,
                         help="time step around the pump's events and the select windows")
+    parser.add_argument("--ph7-extra-ff", type=float, default=0.0,
+                        help="load on PH7 above the 20 fF of every phase, for the user's load")
     parser.add_argument("--seed", type=int, help="mismatch sample outside signoff")
     parser.add_argument("--dir", help="work folder outside signoff")
     return parser.parse_args()
@@ -300,7 +304,8 @@ def deck(setup, run):
         "x1 ref_in band2 band1 band0 inj3 inj2 inj1 inj0 icp1 icp0 hold pd rstb",
         "+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ref_log div8 vctrl vdd 0 trellis_core",
     ]
-    lines += [f"cload{k} ph{k} 0 20f" for k in range(8)]
+    lines += [f"cload{k} ph{k} 0 {20 + (setup['ph7_extra_ff'] if k == 7 else 0):g}f"
+              for k in range(8)]
     lines += ["cref_log ref_log 0 5f", "cdiv8 div8 0 5f", ""]
     if run["kick"]:
         # a running ring's snapshot, so it does not sit at its metastable point
@@ -674,7 +679,7 @@ def main(figures, started):
     setup = dict(header=header, netlist=netlist, core=core, vdd=vdd, step=1 / F_RING / 50,
                  fine_step=args.fine_step_ps * 1e-12, pump_window=(-0.06e-9, 0.4e-9),
                  edge_margin=0.1e-9, select_window=(-0.35e-9, 0.45e-9), vectors=vectors,
-                 settle_tail=2e-9, workdir=workdir, runs=0)
+                 settle_tail=2e-9, workdir=workdir, runs=0, ph7_extra_ff=args.ph7_extra_ff)
 
     # band of 625 MHz, from the kick without a reference
     settle_ns = args.settle_ns or SETTLE_NS.get(args.corner, DEFAULT_SETTLE_NS)
@@ -742,16 +747,24 @@ def main(figures, started):
     # At ff_cold the FB edge comes up to 6 ps early in some cycles, more often late in a run,
     # so the cycle at the estimate, which brackets the null most often, comes first.
     sweep = [("0000", 0.0)] * lead + [("0000", 0.0), ("0000", -spread), ("0000", spread)]
-    events = [("1111", -a), ("1111", a)]
+    # beta 1 on both sides of the null, and beta 1/2, whose own response sets the operating
+    # point, in every run
+    events = [("1111", -a), ("1111", a), ("0011", -a), ("0011", a)]
     if all_codes:
-        events += [("1111", 0.0)] + [(code, sign * a) for code in ("0111", "0011", "0001")
+        events += [("1111", 0.0)] + [(code, sign * a) for code in ("0111", "0001")
                                      for sign in (-1, 1)]
+    # the pump's null with injection running at beta 1/2, the operating point of every row: two
+    # cycles at beta 1/2 at the null, read along the pump's line from their own charge. They come
+    # straight after the null's cycles, where the ring still sits at the null: after the events
+    # they landed 36 ps from it at ss_hot, and the charge's bend moved the reading by 3.5 ps.
+    half_cycles = [("0011", 0.0), ("0011", 0.0)]
     for attempt in range(args.attempts):
         if not WINDOW[0] <= vctrl625 <= WINDOW[1]:
             raise BenchError(f"625 MHz needs {vctrl625:.3f} V in band {band}, outside the window")
         label = "measure" if attempt == 0 else f"measure{attempt + 1}"
-        result = planned_run(setup, previous, label, band, vctrl625, sweep + events, estimate,
-                             setup["tau"], 1 / F_RING, prior)
+        result = planned_run(setup, previous, label, band, vctrl625,
+                             sweep + half_cycles + events, estimate, setup["tau"], 1 / F_RING,
+                             prior)
         found = analyse(setup, result, args.round_trips, label)
         # the pump's line gives its current, and the pair of cycles that brackets the null
         # gives the null, since the charge may bend over the points
@@ -777,7 +790,11 @@ def main(figures, started):
         vctrl625 += (F_RING - found["frequency"]) / gain
         previous = dict(result, fit=found["fit"], zones=found["zones"])
     cycles = [(code, found["delays"][m], found["charges"][m], found["steps"].get(m),
-               found["inside"].get(m, True)) for m, (code, _) in enumerate(sweep + events)]
+               found["inside"].get(m, True))
+              for m, (code, _) in enumerate(sweep + half_cycles + events)]
+    # the cycles that read the null at beta 1/2 stay out of the responses
+    half_null = cycles[len(sweep):len(sweep) + len(half_cycles)]
+    cycles = cycles[:len(sweep)] + cycles[len(sweep) + len(half_cycles):]
 
     # An event follows the steps before it, which are known only to the prior, so the
     # realignments at beta 1 may all land on one side of the null. One more realignment,
@@ -859,6 +876,13 @@ def main(figures, started):
                 if code == "1111" and np.isfinite(charge)]
     if injected:
         figures["null_shift_injected_ps"] = (float(np.mean(injected)) - null["null"]) * 1e12
+    half_injected = [delay - charge / null["slope"] for code, delay, charge, _, used in half_null
+                     if used and np.isfinite(charge)]
+    print("cycles at beta 1/2 for the null (delay after R7, net charge): " + "; ".join(
+        f"{delay * 1e12:.1f} ps {charge * 1e15:.4f} fC" + ("" if used else " unused")
+        for _, delay, charge, _, used in half_null), file=sys.stderr)
+    if half_injected:
+        figures["null_shift_half_ps"] = (float(np.mean(half_injected)) - null["null"]) * 1e12
     for code, rows in response.items():
         quarter = round(BETA[code] * 4)
         try:
@@ -872,9 +896,22 @@ def main(figures, started):
                 figures[f"bend_{quarter}_ps"] = offset.response_bend(*zip(*rows)) * 1e12
             except MeasureError as error:
                 failures.append(f"bend of {code}: {error}")
+    # A code's neutral point lies -offset after the null without injection. From the null with
+    # injection at beta 1/2, null_shift_half later, it lies -(offset + shift) after. The loop at
+    # beta 1/2 settles where the pump's charge is zero with that injection, and drifts by the
+    # beta 1/2 response there, so the offset is beta 1/2's own; beta 1's, which equals it only
+    # where the injection is linear in beta, is printed beside it.
     if "neutral_offset_4_ps" in figures:
-        figures["static_phase_error_ps"] = figures["neutral_offset_4_ps"]
-    else:
+        figures["offset_no_injection_ps"] = figures["neutral_offset_4_ps"]
+    if "null_shift_half_ps" not in figures:
+        failures.append("no cycle at beta 1/2 gave the pump's null with injection")
+    elif "neutral_offset_2_ps" in figures:
+        figures["static_phase_error_ps"] = (figures["neutral_offset_2_ps"]
+                                            + figures["null_shift_half_ps"])
+        if "neutral_offset_4_ps" in figures:
+            figures["offset_beta1_ps"] = (figures["neutral_offset_4_ps"]
+                                          + figures["null_shift_half_ps"])
+    if "static_phase_error_ps" not in figures:
         # no usable gain, as when the reference lands outside the select window: the step
         # nearest the null over the programmed beta of 1, so the figure still shows the fault
         every = [(delay - null["null"], step) for code, delay, _, step, _ in cycles
@@ -890,7 +927,8 @@ def main(figures, started):
 
     # select margins over the pair of realignments at beta 1 about the null, the earlier
     # reference and its advancing step giving the smaller of each
-    quarters = [edges for m in (len(sweep), len(sweep) + 1) for edges in found["found"][m][2]]
+    first_event = len(sweep) + len(half_cycles)
+    quarters = [edges for m in (first_event, first_event + 1) for edges in found["found"][m][2]]
     data = result["data"]
     reft = crossing(data, "x1.reft", half)
     r7 = crossing(data, "x1.r7", half)

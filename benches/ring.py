@@ -77,7 +77,7 @@ def setup(args):
         if args.temp is not None:
             header_text = re.sub(r"^\.temp .*$", f".temp {args.temp}", header_text, flags=re.M)
             temp = args.temp
-        parts = [(ROOT / "netlist" / f"{cell}.spice") for cell in ("ring", "phbuf", "bias", "div")]
+        parts = [(ROOT / "netlist" / f"{cell}.spice") for cell in ("ring", "phbuf", "phbuf_fb", "bias", "div")]
         cells = "".join(p.read_text() for p in parts if p.exists())
         workdir = Path(args.out).resolve()
         workdir.mkdir(parents=True, exist_ok=True)
@@ -114,10 +114,11 @@ def bench_circuit(vdd, has_bias, has_div):
     ]
     # injection is off: sel low, refp low and refn high as refbuf leaves them
     for k in range(8):
-        lines.append(f"xph{k} R{k} PH{k} VDD 0 phbuf")
+        # R7's buffer clocks the divider's feedback gate from a stage of its own, as in trellis_core
+        lines.append(f"xph{k} R{k} PH{k} CKW VDD 0 phbuf_fb" if k == 7 else f"xph{k} R{k} PH{k} VDD 0 phbuf")
         lines.append(f"cpad{k} PH{k} 0 20f")
         lines.append(f"cw_r{k} R{k} 0 3f")
-    lines += ["cw_ph5 PH5 0 4f", "cw_ph7 PH7 0 4f"]
+    lines += ["cw_ph5 PH5 0 4f", "cw_ph7 PH7 0 4f", "cw_ckw CKW 0 4f"]
 
     if has_bias:
         lines += ["xbias 0 IBCP IBRG IBMON VDD 0 bias",
@@ -130,14 +131,14 @@ def bench_circuit(vdd, has_bias, has_div):
     lines.append("cw_ibrg IBRG 0 5f")
 
     if has_div:
-        lines += ["xdiv PH5 PH7 PH3 PH0 VDD VDD FB SEL_DIV DIV8 VDD 0 div",
+        lines += ["xdiv PH5 CKW PH3 PH0 VDD VDD FB SEL_DIV DIV8 VDD 0 div",
                   "cw_fb FB 0 4f", "cw_sel SEL_DIV 0 8f", "cw_ph3 PH3 0 4f", "cw_ph0 PH0 0 4f"]
     else:
-        for k in (5, 7):
+        for k, node in ((5, "PH5"), (7, "CKW")):
             lines += [
-                f"xdivn{k} DL{k} PH{k} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 "
+                f"xdivn{k} DL{k} {node} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 "
                 "ad=0.29 as=0.29 pd=2.58 ps=2.58",
-                f"xdivp{k} DL{k} PH{k} VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 "
+                f"xdivp{k} DL{k} {node} VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 "
                 "ad=0.58 as=0.58 pd=4.58 ps=4.58",
             ]
     # start from a travelling-wave pattern, held only for the operating point
@@ -886,7 +887,7 @@ def main():
                              f"{rise * 1e12:.1f}", f"{fall * 1e12:.1f}"])
 
     print("ibrg fed by " + ("the bias block" if context["has_bias"] else "a bench 10 uA source"))
-    print("div load is " + ("the div block" if context["has_div"] else "an inverter gate on PH5 and PH7"))
+    print("div load is " + ("the div block" if context["has_div"] else "an inverter gate on PH5 and CKW"))
     problems = []
     sweep_cpu = child_cpu()
     for name, value in figures(table, bands, vctrls, problems).items():

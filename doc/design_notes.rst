@@ -175,6 +175,62 @@ Tap trimmed to the neutral point
    over corners, so injlock reads +14 ps at ss_hot and -23 ps at ff_cold, with DJ at the beta 1/2
    operating point of 1.6, 7.0 and 12.7 ps at tt, ss_hot and ff_cold (before the phase loads).
 
+Feedback clocked from the user's PH7
+   The divider's feedback gate took its clock from the output port PH7, and the detector's tap
+   matched it with a 33 fF MIM pad of which 9 fF was trim. Any user load on PH7 other than the
+   bench's 20 fF moved the offset by about 1.7 ps a fF, and a MIM tracks the corners unlike a
+   gate. Every phase buffer now has a second output stage on its MID node (0.5 and 1.25 um). R7's
+   (phbuf_fb) drives CKW, the feedback gate's clock, and the other seven drive a copy of CKW's 3.5
+   um of gate, so every phase still sees the same load. The tap in refbuf copies phbuf_fb: its
+   feedback stage drives the copies of the divider's gates on CKW and CKW's 4 fF of estimated
+   wire, and its output stage a phase's 8 um of gate. The MIM pad is gone. With 10 fF more on PH7
+   the offset moves from -10.12 to -10.66 ps at tt, from -4.37 to -4.27 ps at ss_hot and from
+   +6.34 to +6.13 ps at ff_cold (`python3 benches/pfdcp.py --corner CORNER --ph7-extra-ff 0` and
+   `10`, schematic, the netlist with the trim below).
+
+Phase loads unequal
+   PH3 and PH5 carried 9 um of gate, the divider's clock input and a dummy, and the other phases
+   8 um. PH5's dummy is gone and PH3's is 0.5 and 0.5 um, so every phase carries 8 um, and PH7,
+   whose buffer no longer clocks the divider, takes the 4 and 4 um dummy of the phases without a
+   divider input. The phases bench reads a largest spacing error of 4.00 ps at tt, against 4.53
+   ps before (`signoff sim signoff/trellisclock.toml phases --corner tt --samples 0`, schematic,
+   before the trim).
+
+Replica nodes without wire load
+   R2, R3 and R6 carry 3 fF of estimated wire in trellis_core, while the replica stages' REFU,
+   REFUB and REFTB carried none, about 8 ps of one stage at tt. ring.spice now gives them 3 fF
+   each, removed once the ring is drawn with the rest.
+
+Offset read at the null without injection
+   The offset bench read the offset at the pump's null without injection, while every row holds
+   at beta 1/2, and injection moves the null: in the injected cycles the pump's charge puts it
+   later. The measuring run now has two cycles at beta 1/2 straight after the null's cycles, where
+   the ring still sits at the null, and takes their null along the pump's line from their own
+   charge (null_shift_half_ps). Placed after the other events instead, they landed 36 ps from the
+   null at ss_hot, and the shift read 9.59 and 6.06 ps in two runs that differed only by 10 fF on
+   PH7.
+
+   The offset is then read from that null, and with beta 1/2's own response: every run now
+   realigns at beta 1/2 on both sides of the null as well as at beta 1. Beta 1's response, which
+   the first definition used, has another neutral point, since the injection is not linear in
+   beta (see "Injection gain above beta"): before the trim, at tt, beta 1 gave +3.84 ps and beta
+   1/2 +13.3 ps from the same null, and a loop run at tt on that netlist settled where its own
+   charge probes put the offset at +13.16 ps, with DJ of 7.98 ps against 0.60 times 13.3 (`signoff
+   sim signoff/trellisclock.toml loop --corner tt`, schematic). Beta 1's offset from the same null
+   (offset_beta1_ps) and the offset without injection (offset_no_injection_ps) stay printed.
+
+   Against a known answer, `make known-answer` plants two inverters and 10 fF in the tap: an
+   88.28 ps later REF_PFD moved the offset by -87.54 ps and the null by -86.32 ps (two offset
+   runs at tt, schematic, on the beta 1 reading before the trim).
+
+Tap trimmed with gates
+   After the repairs, without a trim, the offset read +9.57, +17.78 and +21.78 ps at tt, ss_hot
+   and ff_cold. A trim of 1 and 1.25 um of gate on the tap's output, gates as the load it trims,
+   brings it to -10.12, -4.37 and +6.34 ps, with beta 1's offset at -16.98, -10.58 and -7.97 ps,
+   the offset without injection at -25.43, -18.50 and -13.80 ps and the null's shift at beta 1/2
+   +8.45, +7.92 and +5.83 ps (offset bench at each corner, schematic). A first trim of 2 and 2.5
+   um moved the offset by 37, 43 and 30 ps.
+
 Charge pump and bias
 --------------------
 
@@ -352,10 +408,11 @@ Pump charge bent at ff_cold
    line), which moved the null by 2.5 ps. The null now comes from the pair of cycles of
    opposite charge, and the line gives only the pump current.
 
-Detector null moved by injection (open)
+Detector null moved by injection
    In cycles with injection at beta 1, REF_PFD comes about 9 ps earlier and the charge gives a
    null 6 ps (ss_hot) to 20 ps (ff_cold) later than without injection (null_shift_injected_ps).
-   The offset is measured at the null without injection, and the shift is printed beside it.
+   The offset was measured at the null without injection, with the shift printed beside it; it is
+   now read from the null at beta 1/2 (see "Offset read at the null without injection").
 
 Injection gain above beta (open)
    The persistent step of one realignment at beta 1 is 1.26 (ss_hot) to 1.62 (ff_cold) times the
@@ -482,8 +539,12 @@ Beta dwell shorter than the loop's settling
    C2 halved the settling reads 0.40, 1.01, 1.95, 3.07 and 3.23 us, so the dwells are 32, 80, 153,
    240 and 253 clk78 cycles, and lock at beta 1/2 comes at 4.781 us at every corner, 0.219 us
    under its limit (logic bench and model bench, model).
+   On the fits after the feedback-clock repairs and the offset read at beta 1/2 the settling
+   reads 0.40, 1.12, 2.00, 3.09 and 3.21 us at ss_hot, the dwells are 32, 88, 157, 242 and 252
+   cycles, and lock at beta 1/2 comes at 4.883, 4.474 and 4.883 us at tt, ss_hot and ff_cold
+   (logic bench, model), 0.117 us under the limit at tt and ff_cold.
 
-Cases built on the first ring's fit (open)
+Cases built on the first ring's fit
    On the ss_hot fit of this ring two cases miss (logic bench, model). low_gain_icp0_phases pushes
    the search's band 5 % under 625 MHz and the next band 6 % over, which read 61 and 67 counts, a
    tie that the search gives to the upper band as it is built to. pinned_beta_one drifts the ring
@@ -493,6 +554,18 @@ Cases built on the first ring's fit (open)
    injection hides. Both stay in as listed misses. On the fits with C2 halved, low_gain_icp0_phases
    passes: all 16 of its starting phases pick the 5 % band (logic bench, model). Its two bands
    still sit 5 % under and 6 % over 625 MHz, so its pick rests on a count of one either way.
+   On the fits after the feedback-clock repairs pinned_beta_one passes as well: VCTRL reaches
+   VHIGH 19.7 us after the drift starts, and lock is lost 0.59 us later by vcmon's rule, with the
+   ring 0.26 % slow (logic bench, model). The lock detector still does not see a frequency error
+   that injection hides; only vcmon ends such a lock.
+
+Ring edge emitted twice at beta above 1
+   With beta_eff above 1 and the ring early at the reference, a realignment pulls the model's
+   ring phase back behind the edge it has just emitted, and the model emitted that edge again, so
+   the detector paired the wrong edges and the loop slipped. It showed at ff_cold once the offset
+   there turned positive (+6.34 ps): `benches/logic.py --settling` found no settling at beta 3/4.
+   The loop model now emits each edge once; tests/test_model_loop.py runs beta_eff of 1.15 and
+   1.75 with a positive offset and counts one edge a ring period.
 
 Model
 -----

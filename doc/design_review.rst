@@ -269,8 +269,12 @@ The last column names the bench or run that covers each case, or the release tha
      - FB is clocked from the user's PH7, so 6 fF of user routing moves the offset out of +-30 ps at
        tt.
      - serious
-     - Open. FB from an internal phase buffer on R7 whose load matches the detector tap's in kind.
-     - the offset with PH7 loaded 10 fF above nominal.
+     - Repaired. R7's buffer (phbuf_fb) clocks the feedback gate from a second output stage, CKW;
+       every other buffer's second stage drives a copy of CKW's gates, and the tap copies
+       phbuf_fb with CKW's load of gates and estimated wire, without the MIM pad, and is trimmed
+       with gates. 10 fF more on PH7 moves the offset by -0.54, +0.10 and -0.21 ps at tt, ss_hot
+       and ff_cold.
+     - `make ph7-load`; the offset bench's `--ph7-extra-ff`.
    * - RV-19
      - With PD high the ring floats, the phase buffers sit in crowbar (0.239 mW) and refbuf still
        toggles.
@@ -280,12 +284,13 @@ The last column names the bench or run that covers each case, or the release tha
    * - RV-20
      - PH3 and PH5 carry 9 um of gate and the other phases 8 um.
      - moderate
-     - Open. Equal loads.
+     - Repaired. Every phase carries 8 um of gate; the largest spacing error at tt reads 4.00 ps.
      - phase_spacing_corners.
    * - RV-21
      - The replica stages' nodes lack the ring nodes' 3 fF of wire load.
      - moderate
-     - Open. The same wire loads, and the tap trimmed again.
+     - Repaired. REFU, REFUB and REFTB carry 3 fF each, and the tap is trimmed with 1 and 1.25 um
+       of gate: the offset at beta 1/2 reads -10.12, -4.37 and +6.34 ps at tt, ss_hot and ff_cold.
      - the offset at every corner.
    * - RV-22
      - The divider deck runs at 1.4 GHz while band 7 reaches 1.5 GHz at ff_cold.
@@ -333,6 +338,9 @@ The last column names the bench or run that covers each case, or the release tha
      - The offset is read at the pump's null without injection, while every row holds at beta 1/2, so
        beta_eff times delta does not predict the loop's DJ.
      - serious
-     - Open. The offset read at the null with injection at beta 1/2, with the null without injection
-       printed beside it.
+     - Repaired. Two cycles at beta 1/2 at the null give the null with injection along the pump's
+       line, and the offset is beta 1/2's own response from it, since beta 1's has another neutral
+       point; beta 1's, the offset without injection and both null shifts stay printed. A loop
+       run at tt settled at +13.16 ps where the bench read +13.3 ps (beta 1 form +3.84), before the
+       trim. `make known-answer` moved the offset by -87.54 ps for a planted 88.28 ps in the tap.
      - `make known-answer` and one loop run against the bench's figure.

@@ -346,8 +346,8 @@ def from_benches(corner, tuning_csv=None, pfdcp_log=None, cp_log=None, div_log=N
 
 # block decks of one corner
 
-BLOCK_CELLS = ("ring", "phbuf", "bias", "div", "cp", "lpf", "pfd")
-OFFSET_CELLS = ("refbuf", "pfd", "cp", "lpf", "bias", "ring", "phbuf", "div", "lockdet", "vcmon",
+BLOCK_CELLS = ("ring", "phbuf", "phbuf_fb", "bias", "div", "cp", "lpf", "pfd")
+OFFSET_CELLS = ("refbuf", "pfd", "cp", "lpf", "bias", "ring", "phbuf", "phbuf_fb", "div", "lockdet", "vcmon",
                 "refmon", "phload")
 USAGE = "rusage totiter tranpoints"
 STEPS_PER_CYCLE = 50
@@ -531,8 +531,11 @@ def ring_bench(spice):
              "vb2 BAND2 0 0", "vb1 BAND1 0 0", "vb0 BAND0 0 0",
              instance(cells, "ring", "xring", nets)]
     for k in range(8):
-        lines += [f"xph{k} R{k} PH{k} VDD 0 phbuf", f"cpad{k} PH{k} 0 20f", f"cw_r{k} R{k} 0 3f"]
+        # R7's buffer clocks the divider's feedback gate, as in trellis_core
+        buffer = f"xph{k} R{k} PH{k} CKW VDD 0 phbuf_fb" if k == 7 else f"xph{k} R{k} PH{k} VDD 0 phbuf"
+        lines += [buffer, f"cpad{k} PH{k} 0 20f", f"cw_r{k} R{k} 0 3f"]
     lines += ["cw_ph5 PH5 0 4f", "cw_ph7 PH7 0 4f", "cw_ph3 PH3 0 4f", "cw_ph0 PH0 0 4f",
+              "cw_ckw CKW 0 4f",
               instance(cells, "bias", "xbias", {"PD": "0", "IBCP": "IBCP", "IBRG": "IBRG",
                                                 "IBMON": "IBMON", "VDD": "VDD", "VSS": "0"}),
               "xmondiode IBMON IBMON VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 "
@@ -540,7 +543,7 @@ def ring_bench(spice):
               "xcpdiode IBCP IBCP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 "
               "ad=0.58 as=0.58 pd=4.58 ps=4.58",
               "cw_ibrg IBRG 0 5f",
-              instance(cells, "div", "xdiv", {"CK": "PH5", "CKW": "PH7", "CKS": "PH3", "CKE": "PH0",
+              instance(cells, "div", "xdiv", {"CK": "PH5", "CKW": "CKW", "CKS": "PH3", "CKE": "PH0",
                                               "REFOK": "VDD", "RSTB": "VDD", "FB": "FB",
                                               "SEL": "SEL_DIV", "DIV8": "DIV8", "VDD": "VDD",
                                               "VSS": "0"}),
@@ -554,7 +557,7 @@ def ring_bench(spice):
 
 def point_commands(band, vctrl, vdd, step, stop, edges):
     """One run from the operating point with the ring's nodes held, then the times of R0's first
-    rising edges for settled_period, and PH7 and FB near the last of them for the divider delay."""
+    rising edges for settled_period, and CKW and FB near the last of them for the divider delay."""
     half = vdd / 2
     out = [f"alter vb{k} dc = {((band >> k) & 1) * vdd}" for k in range(3)]
     out += [f"alter vc dc = {vctrl:.4f}", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}"]
@@ -563,7 +566,7 @@ def point_commands(band, vctrl, vdd, step, stop, edges):
     out += ["let tfb = -1", "let tck = -1",
             f"meas tran tfb when v(FB)={half} rise=1 from=$&e{edges - 4}",
             f"let tlo = tfb - (e{edges} - e{edges - 2}) / 4",
-            f"meas tran tck when v(PH7)={half} rise=1 from=$&tlo to=$&tfb",
+            f"meas tran tck when v(CKW)={half} rise=1 from=$&tlo to=$&tfb",
             f'echo "point {band} {vctrl:.4f} $&tck $&tfb '
             + " ".join(f"$&e{k}" for k in range(1, edges + 1)) + '"',
             "destroy all"]
@@ -615,7 +618,7 @@ class RingSweep:
     def __init__(self, session, vdd, vmid):
         self.session, self.vdd, self.vmid = session, vdd, vmid
         self.runs = 0
-        session.command("save v(r0) v(ph7) v(fb)")
+        session.command("save v(r0) v(ckw) v(fb)")
 
     def point(self, band, vctrl, edges, period_low, period_high):
         """(frequency, FB delay or None, period) of band at vctrl."""
@@ -856,7 +859,7 @@ def lock_points(sweep, tuning, band, centre, gain, f_out):
         centre = v_low + (f_out - f_low) / gain
     tuning[band] = sorted(tuning[band] + points)
     if not delays:
-        raise FitError("ring deck: no FB edge after PH7 near 625 MHz")
+        raise FitError("ring deck: no FB edge after CKW near 625 MHz")
     return float(np.mean(delays))
 
 

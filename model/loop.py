@@ -65,6 +65,9 @@ class Loop:
         self.v_c1 = fit.vmid if fit.power_down_c1_v is None else fit.power_down_c1_v
         self.lag = self._settled_lag(self.vctrl)
         self.phase = 0.0
+        # the last ring edge emitted: a realignment at beta above 1 can pull the phase back below
+        # it, and that edge must not come a second time
+        self.last_edge = 0
         self.div_origin = 0
         self.fb_from = 0
         self.div8 = 0
@@ -97,6 +100,7 @@ class Loop:
         f = self.fit.frequency(vctrl, band)
         target = math.floor(self.phase) + self.fit.n
         self.phase = target - (t_ref + theta_s - self.t) * f
+        self.last_edge = math.floor(self.phase)
         self.div_origin = target
         self.fb_from = target
 
@@ -274,6 +278,9 @@ class Loop:
             if t <= deadline:
                 self._realign(t - t_ref)
 
+    def _next_edge(self):
+        return max(math.floor(self.phase), self.last_edge) + 1
+
     def _realign(self, theta):
         self.theta_s = theta
         self.phase += self.beta * theta * self.f_ring
@@ -317,7 +324,7 @@ class Loop:
                 self.div8 = 0
                 self._emit(self.t, "div8", 0)
         if rstb and not was_rstb:
-            self.div_origin = math.floor(self.phase) + 1
+            self.div_origin = self._next_edge()
             self.fb_from = self.div_origin + self.fit.n
         self._was = (pd, rstb)
 
@@ -344,11 +351,12 @@ class Loop:
             t_next, kind = min(candidates)
             dt = max(t_next - self.t, 0.0)
 
-            index = math.floor(self.phase) + 1
+            index = self._next_edge()
             crossing = self._crossing(index, dt)
             if crossing is not None:
                 self._commit(crossing)
                 self.phase = max(self.phase, float(index))
+                self.last_edge = index
                 self._ring_edge(index)
                 continue
             self._commit(dt)

@@ -24,14 +24,23 @@ xpon REFN Y VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 p
 * logic copy
 xnlog REF_LOG X VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one small gate
 xplog REF_LOG X VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one small gate
-* replica of the phase buffer
-xrn1 TAP_MID REFT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the ring node
-xrp1 TAP_MID REFT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n, 1.7 fF input
-xrn2 TAP TAP_MID VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout 3.3 into 24 fF, 56 ps fall
-xrp2 TAP TAP_MID VDD VDD sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ 2.5x n, 62 ps rise at tt
-xcpad TAP VSS sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85 $ 33 fF, the 24 fF phase load and wire and 9 fF (15 ps at tt) that put the pump's null on the injection's neutral point
-xrldn VSS TAP VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ PH7's dummy load
-xrldp VDD TAP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PH7's dummy load
+* replica of R7's phase buffer, phbuf_fb: the detector's reference comes from the copy of its
+* feedback stage, loaded as CKW is, and the copy of its output stage carries a phase's gate load
+xrn1 TAP_MID REFT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as phbuf's first stage
+xrp1 TAP_MID REFT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as phbuf's first stage
+xrn2 TAP_OUT TAP_MID VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as phbuf's output stage
+xrp2 TAP_OUT TAP_MID VDD VDD sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ as phbuf's output stage
+xrldn VSS TAP_OUT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a phase's 8 um of gate, as PH7's phload
+xrldp VDD TAP_OUT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a phase's 8 um of gate, as PH7's phload
+xrn3 TAP TAP_MID VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as phbuf_fb's feedback stage
+xrp3 TAP TAP_MID VDD VDD sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as phbuf_fb's feedback stage
+* TAP carries CKW's load: the estimated wire, the divider's local inverter and the feedback gate
+cw_tap TAP VSS 4f
+* trim, gate load as the rest: REF_PFD later by about 18 ps at tt, so the pump's null with
+* injection at beta 1/2 sits on that injection's neutral point (+9.6, +17.8 and +21.8 ps from it
+* at tt, ss_hot and ff_cold without the trim)
+xrtn VSS TAP VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate only, trim
+xrtp VDD TAP VDD VDD sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ gate only, trim
 * replica of the divider load on ckw
 xrnckw TAP_CKWB TAP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ local inverted ckw, one flop clock
 xrpckw TAP_CKWB TAP VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local inverted ckw, one flop clock

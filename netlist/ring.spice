@@ -205,7 +205,7 @@ xsel3 SEL INJ3 S3 SB3 VDD VSS ring_select
 * reference through two replica stages on a copy of NB and PB
 * REFP and REFN from refbuf are far sharper than a ring node, and a stage's edge follows its input
 * edge. The second stage sees ring edges at its inputs, so REFT and REFTB match R7 and R3 in slope
-* and skew, and REFT taps them for the detector through the same buffer and gate as PH7. With one
+* and skew, and REFT taps them for the detector through the same buffer and gate as CKW. With one
 * stage the injection's neutral point lay 43 ps from R7 = REFT at tt. On the ring's own bias lines
 * the replica kicked every stage once a reference cycle, 12 ps pk-pk of period at beta 0.
 xrbias NB PB BAND2 BAND1 BAND0 NBR NBR2 NBR1 NBR0 PBR PBR2 PBR1 PBR0 VDD VSS ring_rbias
@@ -217,6 +217,11 @@ xdrubip REFUB_X REFUB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 xrep REFUB REFU NBR2 NBR1 NBR0 NBR PBR2 PBR1 PBR0 PBR REFT REFTB VDD VSS ring_stage
 xdrbi REFTB_X REFTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy phase buffer input, as R3's
 xdrbip REFTB_X REFTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dummy phase buffer input, as R3's
+* estimated wire loads of the replica nodes, as trellis_core gives R2, R6 and R3, removed once
+* the ring is drawn
+cw_refu REFU VSS 3f
+cw_refub REFUB VSS 3f
+cw_reftb REFTB VSS 3f
 
 * stage 0, one quarter per injection bit
 xq00 R7 R3 REFT REFTB S0 SB0 NB2 NB1 NB0 NB PB2 PB1 PB0 PB R4 R0 VDD VSS ring_quarter

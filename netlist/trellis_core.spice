@@ -24,19 +24,21 @@ xph3 R3 PH3 VDD VSS phbuf
 xph4 R4 PH4 VDD VSS phbuf
 xph5 R5 PH5 VDD VSS phbuf
 xph6 R6 PH6 VDD VSS phbuf
-xph7 R7 PH7 VDD VSS phbuf
+* R7's buffer also clocks the divider's feedback gate, from a stage of its own (CKW), so the
+* user's load on PH7 does not move FB
+xph7 R7 PH7 CKW VDD VSS phbuf_fb
 
-xdiv PH5 PH7 PH3 PH0 REFOK RSTB FB SEL DIV8 VDD VSS div
+xdiv PH5 CKW PH3 PH0 REFOK RSTB FB SEL DIV8 VDD VSS div
 
-* dummy loads, so every phase buffer drives the load of the divider's CK input
+* dummy loads, so every phase drives 8 um of gate, the divider's CK input (PH5, 4 um n and 4 um
+* p, no dummy), CKS (PH3, 3 and 4 um) and CKE (PH0, 2 and 2 um) topped up
 xload0 PH0 VDD VSS phload wn=2 wp=2
 xload1 PH1 VDD VSS phload wn=4 wp=4
 xload2 PH2 VDD VSS phload wn=4 wp=4
-xload3 PH3 VDD VSS phload wn=1.5 wp=0.5
+xload3 PH3 VDD VSS phload wn=0.5 wp=0.5
 xload4 PH4 VDD VSS phload wn=4 wp=4
-xload5 PH5 VDD VSS phload wn=0.5 wp=0.5
 xload6 PH6 VDD VSS phload wn=4 wp=4
-xload7 PH7 VDD VSS phload wn=2.5 wp=2
+xload7 PH7 VDD VSS phload wn=4 wp=4
 
 * estimated wire loads, 0.1 fF/um of minimum metal 2, removed once the blocks are drawn
 cw_refp REFP VSS 8f
@@ -65,6 +67,7 @@ cw_r7 R7 VSS 3f
 cw_reft REFT VSS 3f
 cw_ph5 PH5 VSS 4f
 cw_ph7 PH7 VSS 4f
+cw_ckw CKW VSS 4f
 cw_ph3 PH3 VSS 4f
 cw_ph0 PH0 VSS 4f
 cw_ph1 PH1 VSS 4f

@@ -6,13 +6,13 @@ module sequencer #(
     parameter int FLAG_RUN = 32,
     parameter int FLAG_FAILS_LOSS = 4,
     // Each beta code is held until the detector error has fallen to 1/e of the excursion that
-    // the step into it caused at ss_hot, the slowest corner: 0.40, 1.01, 1.95, 3.07 and 3.23 us
+    // the step into it caused at ss_hot, the slowest corner: 0.40, 1.12, 2.00, 3.09 and 3.21 us
     // (model/loop.py through benches/logic.py --settling, on model/params/ss_hot.json).
     parameter int DWELL_CYCLES_0 = 32,
-    parameter int DWELL_CYCLES_1 = 80,
-    parameter int DWELL_CYCLES_2 = 153,
-    parameter int DWELL_CYCLES_3 = 240,
-    parameter int DWELL_CYCLES_4 = 253
+    parameter int DWELL_CYCLES_1 = 88,
+    parameter int DWELL_CYCLES_2 = 157,
+    parameter int DWELL_CYCLES_3 = 242,
+    parameter int DWELL_CYCLES_4 = 252
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -466,7 +466,7 @@ class FakeRing:
         band = sum(1 << k for k in range(3) if float(values[f"vb{k}"]) > self.vdd / 2)
         vctrl = float(values["vc"])
         step, stop = (float(x) for x in re.search(r"^tran (\S+) (\S+)", text, re.M).groups())
-        edges = int(re.findall(r"rise=(\d+)", text)[-1 if "v(PH7)" not in text else -3])
+        edges = int(re.findall(r"rise=(\d+)", text)[-1 if "v(CKW)" not in text else -3])
         period = 1 / self.surface(band, vctrl)
         self.runs.append((band, round(vctrl, 4)))
         self.steps.append(period / step)

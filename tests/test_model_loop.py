@@ -262,3 +262,23 @@ def test_a_fit_without_a_power_down_state_starts_at_vmid():
     fit = provisional("tt")
     loop = Loop(fit)
     assert loop.vctrl == loop.v_c1 == fit.vmid
+
+
+@pytest.mark.parametrize("code", [3, 4])
+def test_overcorrecting_realignment_emits_each_edge_once(code):
+    # beta_eff above 1 and the ring early at the reference pull the phase back behind the edge
+    # just emitted; that edge must not come again, or the detector pairs the wrong edges
+    fit = provisional("ff_cold")
+    fit.delta_s = 6e-12
+    fit.beta_eff = [0.0, 0.3, 0.6, 1.15, 1.75]
+    band, vctrl = fit.lock_band()
+    loop = Loop(fit)
+    loop.preset(band, vctrl)
+    loop.beta_code = code
+    loop.record_edges = True
+    loop.advance(4e-6)
+    edges = np.array(loop.edges)
+    late = edges[edges > 2e-6]
+    assert np.all(np.diff(late) > 0.5 / 625e6)
+    assert len(late) == pytest.approx(2e-6 * 625e6, abs=2)
+    assert abs(loop.error_s) < 1e-12

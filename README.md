@@ -58,6 +58,8 @@ gm/ID and delay tables made by ngspice sweeps of the PDK's devices (`sizing/tabl
 | `make phases-known-answer` | the phases bench with the ring servoed 0.3 % fast and slow (outside CI) |
 | `make crossings` | each block's shortest bench at slow and cold, fast and hot at 1.71 V, and the passives against the transistors (outside CI) |
 | `make known-answer` | the offset bench against a planted delay in the detector's reference tap (outside CI) |
+| `make ph7-load` | the offset bench with PH7 at its nominal 20 fF and at 30 fF, at every corner, and the two offsets (outside CI) |
+| `make breakdown JOBS=N` | the offset under mismatch with one group of blocks mismatched at a time (tap and phase buffers, detector, pump, replica stages and ring bias), 8 tt samples each, and the whole circuit on the same seeds (outside CI) |
 | `make signoff` | the whole sign-off |
 | `make tables` | remakes the sizing tables |
 
@@ -72,7 +74,7 @@ gm/ID and delay tables made by ngspice sweeps of the PDK's devices (`sizing/tabl
 | HOLD | in | drives VCTRL to mid-rail for the band search |
 | PD | in | powers the bias block down |
 | RSTB | in | holds the divider in reset while low |
-| PH0..PH7 | out | eight phases 45° apart, each for a 20 fF load |
+| PH0..PH7 | out | eight phases 45° apart, each for a 20 fF load; the detector's feedback is clocked from a stage of R7's buffer of its own, so PH7's load does not move the offset |
 | REF_LOG | out | buffered reference for the logic |
 | DIV8 | out | ring divided by 8 for the frequency counter |
 | VCTRL | analog | control voltage, for monitoring |
