@@ -424,6 +424,31 @@ Offset spread under mismatch (open)
    with them (+15.9, -69.7 and -36.3 ps against -12.7 nominal), so most of the spread lies
    between the detector's tap and the feedback path, not in the injection.
 
+Offset spread by block (open)
+   `make breakdown` (benches/breakdown.py) gives every transistor mult = 1e12 outside the group
+   under test, which leaves its size and removes its mismatch draw in the kit's model, and runs
+   the offset bench on the same eight tt seeds for each group, so the groups split the same
+   samples. With no device mismatched it reads -11.73 ps against -10.12 ps from the corner run,
+   the difference of the kit's mismatch library from its tt section. On the repaired netlist
+   with the trim (offset at beta 1/2, schematic, eight samples each):
+
+   ==========================================================  =========  =========  ==============
+   mismatched                                                  mean (ps)  sigma (ps) null shift
+                                                                                     sigma (ps)
+   ==========================================================  =========  =========  ==============
+   every device                                                -19.54     36.94      1.26
+   the tap, the phase buffers and the divider's feedback gate  -18.44     24.77      0.79
+   the pump with its buffer                                    -13.07     11.95      0.77
+   the detector                                                -10.34      6.40      0.93
+   the replica stages and the ring's bias                      -15.60      4.56      1.23
+   ==========================================================  =========  =========  ==============
+
+   The four groups add to 28.7 ps in quadrature, so about 23 ps lies in the rest: the ring's own
+   stages, refbuf's input stage and drivers, the divider's flops and the bias. The null's shift
+   under injection hardly moves with mismatch (0.8 to 1.3 ps). The tap and feedback group is the
+   largest; its stages, each at or near minimum size, are the first place to look, and the rest
+   needs its own split.
+
 Select fall margin short at ss_hot
    In the sign-off run of the netlist with the phase loads and the second replica stage, the
    offset bench read the select's fall margin as 73 ps at ss_hot, and one mismatch sample at tt
