@@ -27,6 +27,14 @@ GROUPS = {
     "tap": ({"xph0", "xph1", "xph2", "xph3", "xph4", "xph5", "xph6", "xph7"},
             {"refbuf": r"xr\w*", "div": r"x(n|p)(ckw|ga|gb|g)\b"},
             "the detector's tap, the phase buffers and the divider's feedback gate"),
+    # the tap group split: R7's buffer and the tap's copy of it, stage by stage, and the gates
+    # behind them
+    "tap_first": (set(), {"phbuf_fb": r"x(n|p)1", "refbuf": r"xr(n|p)1"},
+                  "the first stages of R7's buffer and of the tap"),
+    "tap_second": (set(), {"phbuf_fb": r"x(n|p)3", "refbuf": r"xr(n|p)3"},
+                   "the feedback stages of R7's buffer and of the tap"),
+    "fb_gate": (set(), {"div": r"x(n|p)(ckw|ga|gb|g)\b", "refbuf": r"xr(n|p)(ckw|ga|gb|g)|xrd(n|p)"},
+                "the divider's feedback gate and the tap's copy of it"),
     "pfd": ({"xpfd"}, {}, "the detector"),
     "pump": ({"xcp"}, {}, "the pump with its buffer"),
     "replica": (set(), {"ring": r"xrepu|xrep|xrbias|xbias"},
@@ -118,7 +126,7 @@ def main():
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--samples", type=int, default=8)
     parser.add_argument("--first-seed", type=int, default=1)
-    parser.add_argument("--groups", default="all,none," + ",".join(GROUPS),
+    parser.add_argument("--groups", default="all,none,tap,pfd,pump,replica",
                         help="comma list of groups; all and none are every device and no device")
     parser.add_argument("--jobs", type=int, default=2, help="offset runs at once, one thread each")
     parser.add_argument("--dir", default="build/breakdown")

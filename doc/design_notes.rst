@@ -446,8 +446,17 @@ Offset spread by block (open)
    The four groups add to 28.7 ps in quadrature, so about 23 ps lies in the rest: the ring's own
    stages, refbuf's input stage and drivers, the divider's flops and the bias. The null's shift
    under injection hardly moves with mismatch (0.8 to 1.3 ps). The tap and feedback group is the
-   largest; its stages, each at or near minimum size, are the first place to look, and the rest
-   needs its own split.
+   largest, and the rest needs its own split.
+
+   The tap group split on the first four seeds (`python3 benches/breakdown.py --groups
+   tap_first,tap_second,fb_gate --samples 4`, schematic): the first stages of R7's buffer and of
+   the tap alone, four transistors at 0.42 and 0.84 um, read -34.15, -17.84, -44.28 and -32.22 ps,
+   6 to 33 ps from the nominal -11.73 ps and within 5 ps of the whole group's -38.86, -14.42,
+   -48.56 and -33.74 ps. The feedback stages read -12.48, -6.33, -15.84 and -11.40 ps and the
+   divider's feedback gate with the tap's copy of it -18.76, -13.33, -13.52 and -12.86 ps. Those
+   first stages take the ring's slow edges and now drive two output stages, 7 um of gate; larger
+   first stages in every phase buffer, the tap and the ring's dummy buffer inputs, so that the
+   ring nodes stay equally loaded, are the next attempt.
 
 Select fall margin short at ss_hot
    In the sign-off run of the netlist with the phase loads and the second replica stage, the
