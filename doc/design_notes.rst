@@ -218,6 +218,9 @@ Offset read at the null without injection
    charge probes put the offset at +13.16 ps, with DJ of 7.98 ps against 0.60 times 13.3 (`signoff
    sim signoff/trellisclock.toml loop --corner tt`, schematic). Beta 1's offset from the same null
    (offset_beta1_ps) and the offset without injection (offset_no_injection_ps) stay printed.
+   With the trim, beta_eff at 1/2 times the offset predicts DJ of 5.3, 2.4 and 3.9 ps at tt,
+   ss_hot and ff_cold, and the loop bench reads 5.35, 3.00 and 4.97 ps, its charge probes the
+   offset at -15.0, -11.1 and +3.4 ps (sign-off run of 2a798ca, schematic).
 
    Against a known answer, `make known-answer` plants two inverters and 10 fF in the tap: an
    88.28 ps later REF_PFD moved the offset by -87.54 ps and the null by -86.32 ps (two offset

@@ -307,7 +307,9 @@ The last column names the bench or run that covers each case, or the release tha
    * - RV-24
      - Under mismatch the offset spans -124.9 to +68.5 ps at 3 sigma over 20 tt samples.
      - serious
-     - Open. A breakdown with mismatch in one block at a time, then the fix where the spread lies.
+     - Open. `make breakdown` puts 24.8 ps sigma in the tap and phase-buffer group, almost all in
+       the first stages of R7's buffer and of the tap, 12.0 in the pump, 6.4 in the detector and
+       4.6 in the replica stages; larger first stages are the next attempt.
      - static_phase_error.
    * - RV-25
      - One realignment at beta 1 moves the ring 1.26 to 1.62 times the misalignment.
@@ -342,5 +344,7 @@ The last column names the bench or run that covers each case, or the release tha
        line, and the offset is beta 1/2's own response from it, since beta 1's has another neutral
        point; beta 1's, the offset without injection and both null shifts stay printed. A loop
        run at tt settled at +13.16 ps where the bench read +13.3 ps (beta 1 form +3.84), before the
-       trim. `make known-answer` moved the offset by -87.54 ps for a planted 88.28 ps in the tap.
+       trim. With the trim, beta_eff times the offset predicts DJ of 5.3, 2.4 and 3.9 ps and the
+       loop reads 5.35, 3.00 and 4.97 ps (sign-off run of 2a798ca). `make known-answer` moved the
+       offset by -87.54 ps for a planted 88.28 ps in the tap.
      - `make known-answer` and one loop run against the bench's figure.

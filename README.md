@@ -96,26 +96,27 @@ the model fitted in the same run.
 | highest frequency, band 7 at 1.2 V (MHz) | 1120 | 858.5 | 1503 | at least 700 | sign-off, ring bench |
 | smallest band overlap (%) | 10.75 | 7.32 | 12.72 | at least 3 | sign-off, ring bench |
 | oscillator gain at 625 MHz, read before the bias settles (MHz/V) | 253 | 122 | 492 | 140 to 300 (plan) | sign-off, ring bench |
-| longer over shorter of R0's rise and fall, worst band and VCTRL, read before the bias settles | 1.228 | 1.206 | 1.205 | at most 1.2 (own row) | sign-off, ring bench |
-| band-hold margin, band picked at one temperature and supply extreme and held at the other (mV) | −854.9 | −755 | +220 | at least 0 (own row) | ring bench with the RTL's band rule at tt and ff_cold; sign-off run of a4c8a76 at ss_hot |
+| longer over shorter of R0's rise and fall, worst band and VCTRL, read before the bias settles | 1.223 | 1.203 | 1.206 | at most 1.2 (own row) | sign-off run of 2a798ca, ring bench |
+| band-hold margin, band picked at one temperature and supply extreme and held at the other (mV) | −853.6 | −753.8 | +219 | at least 0 (own row) | sign-off run of 2a798ca, ring bench with the RTL's band rule |
 | ring drift at a fixed band and VMID over −40 to 125 °C and 1.71 to 1.89 V (%) | 21.6 | 31.9 | 7.8 | | sign-off, ring bench |
-| offset Δ at the detector's null (ps) | −20.6 | −24.9 | −6.9 | ±30 | sign-off, offset bench |
-| offset Δ under mismatch, 3σ about the mean of 20 tt samples (ps) | −114.6 to +76.9 | | | ±30 | two-core sign-off run of 4a3fbfb, offset bench |
-| injection gain β_eff for β = 1/4, 1/2, 3/4, 1 | 0.28, 0.59, 0.96, 1.43 | 0.21, 0.51, 0.89, 1.34 | 0.40, 0.79, 1.17, 1.66 | within 0.1 of β (plan) | sign-off, offset bench |
-| select rise and fall margins at the mux (ps) | 358, 275 | 212, 190 | 466, 356 | at least 100 | sign-off, offset bench |
-| adjacent phase-spacing error at beta 1/2, ring servoed to 625 MHz within 0.02 % (ps) | 4.53 | 3.69 | 6.53 | at most 10 | sign-off, phases bench |
-| the same under mismatch, 3σ band about the mean of 16 tt samples (ps) | 3.9 to 89.0 | | | at most 10 | two-core sign-off run of 4a3fbfb, phases bench |
-| detector lock error, every segment (ps) | 2.7 | 18.0 | 12.8 | at most 50 | sign-off run of cc98005, loop bench |
-| deterministic jitter at beta 1/2, window at 7.9 ps (ps pp) | 3.95 | 7.33 | 9.84 | at most 30 | sign-off run of cc98005, loop bench |
-| deterministic jitter at beta 0 (ps pp) | 1.4 | 1.6 | 4.3 | | sign-off run of cc98005, loop bench |
-| reference spur at beta 1/2 (dBc) | −51.5 | −46.2 | −44.0 | at most −32 | sign-off run of cc98005, loop bench |
-| supply power in lock at beta 1/2, buffers included (mW) | 4.31 | 3.89 | 4.99 | at most 14 at tt | sign-off run of cc98005, loop bench |
-| model against transistors after a 100 ps reference step (%) | 8.88 | 11.17 | 19.13 | at most 20 | sign-off run of cc98005, loop bench, agreement model from the bench's own decks |
+| offset at beta 1/2, from the pump's null with injection at beta 1/2 (ps) | −10.12 | −4.37 | +6.34 | ±30 | sign-off run of 2a798ca, offset bench |
+| the same with 10 fF more on PH7 (ps) | −10.66 | −4.27 | +6.13 | | `python3 benches/pfdcp.py --ph7-extra-ff 10` at each corner |
+| offset under mismatch, 3σ about the mean of 20 tt samples (ps) | −134.4 to +109.8 | | | ±30 | sign-off run of 2a798ca, offset bench |
+| injection gain β_eff for β = 1/4, 1/2, 3/4, 1 | 0.25, 0.52, 0.95, 1.45 | 0.25, 0.55, 0.93, 1.33 | 0.30, 0.61, 1.15, 1.77 | within 0.1 of β (plan) | sign-off run of 2a798ca, offset bench |
+| select rise and fall margins at the mux (ps) | 324, 234 | 181, 166 | 426, 294 | at least 100 | sign-off run of 2a798ca, offset bench |
+| adjacent phase-spacing error at beta 1/2, ring servoed to 625 MHz within 0.02 % (ps) | 4.00 | 3.76 | 6.56 | at most 10 | sign-off run of 2a798ca, phases bench |
+| the same under mismatch, 3σ band about the mean of 16 tt samples (ps) | 7.6 to 90.7 | | | at most 10 | sign-off run of 2a798ca, phases bench |
+| detector lock error, every segment (ps) | 8.7 | 15.9 | 4.5 | at most 50 | sign-off run of 2a798ca, loop bench |
+| deterministic jitter at beta 1/2, window at 7.9 ps (ps pp) | 5.35 | 3.00 | 4.97 | at most 30 | sign-off run of 2a798ca, loop bench |
+| deterministic jitter at beta 0 (ps pp) | 1.3 | 1.7 | 3.1 | | sign-off run of 2a798ca, loop bench |
+| reference spur at beta 1/2 (dBc) | −49.1 | −54.3 | −51.7 | at most −32 | sign-off run of 2a798ca, loop bench |
+| supply power in lock at beta 1/2, buffers included (mW) | 4.44 | 4.00 | 5.13 | at most 14 at tt | sign-off run of 2a798ca, loop bench |
+| model against transistors after a 100 ps reference step (%) | 12.00 | 13.04 | 9.98 | at most 20 | sign-off run of 2a798ca, loop bench, agreement model from the bench's own decks |
 | REFT minus R7 at the muxes at beta 0 (ps) | −5.6 | −7.5 | 5.9 | | sign-off, loop bench |
 | ngspice CPU per simulated microsecond at 32 ps and at 7.9 ps, two benches on two cores (s) | 1118, 2345 | 905, 2416 | 1125, 3010 | | sign-off, loop bench |
-| random jitter at beta 1/2, an estimate (ps rms) | 3.66 | 3.25 | 3.79 | at most 8 | model bench of the fit in model/params, each corner |
-| crossover and phase margin at beta 0, with the lag from VCTRL to the ring's frequency (model) | 4.59 MHz, 57.9° | 2.12 MHz, 60.2° | 8.20 MHz, 53.2° | at least 45° (own row) | sign-off run of cc98005, model bench |
-| cold start to locked at beta 1/2 (µs) | 4.781 | 4.781 | 4.781 | at most 5 | sign-off run of cc98005, model bench (RTL against the corner's fit) |
+| random jitter at beta 1/2, an estimate (ps rms) | 4.01 | 3.16 | 4.66 | at most 8 | sign-off run of 2a798ca, model bench |
+| crossover and phase margin at beta 0, with the lag from VCTRL to the ring's frequency (model) | 4.58 MHz, 58.0° | 2.18 MHz, 60.0° | 8.21 MHz, 53.2° | at least 45° (own row) | sign-off run of 2a798ca, model bench |
+| cold start to locked at beta 1/2 (µs) | 4.883 | 4.474 | 4.883 | at most 5 | sign-off run of 2a798ca, model bench (RTL against the corner's fit) |
 | IBRG drift over −40 to 125 °C (%) | 0.42 | 0.44 | 0.19 | | bias deck |
 | C1 within 10 mV of VMID under HOLD (ns) | 106 | 145 | 72 | at most 200 (plan) | cp deck, the pump with the buffer's own bias line |
 | lockdet window, early and late (ps) | 106 | 138 | 82 | 60 to 160 (own row) | sign-off, lockdet deck |
@@ -124,7 +125,7 @@ the model fitted in the same run.
 
 | logic figure | value | limit | run |
 |---|---|---|---|
-| cocotb cases against the model, on the fits in model/params | 17, one failed (listed in `signoff/pending`) | at least 7, no failure | logic bench |
+| cocotb cases against the model, on the fits in model/params | 17, none failed | at least 7, no failure | sign-off run of 2a798ca, logic bench |
 | outputs unknown after reset | 0 | 0 | sign-off, logic bench |
 
 The bias and cp figures come from `signoff sim signoff/trellisclock.toml BENCH --corner CORNER`
@@ -163,6 +164,11 @@ The run of cc98005 on a clean clone, pinned to six cores, took 88 minutes and en
 for one reason alone: model_agreement, met at every corner, still stood in `signoff/pending`, and
 the row has been removed since. Its CPU minutes: ring 26.1, phases 59.9 (16 samples 52.4), pfdcp
 81.0 (20 samples 70.4), loop 27.7, 38.4 and 44.3, model 23.2, logic 3.4, decks 7.6, faults 19.5.
+
+The run of 2a798ca on a clean clone, pinned to six cores, took 86 minutes and ended `SIGNOFF
+OPEN` with exit status 0 and every fault caught. Its CPU minutes: ring 26.2, phases 58.4 (16
+samples 49.9), pfdcp 102.2 (20 samples 91.4, up to 6.2 a sample with the cycles at beta 1/2),
+loop 27.7, 36.5 and 38.4, model 23.3, logic 3.2, decks 7.0, faults 19.7.
 
 Since bebf709 the model bench runs the offset measurement, the lag deck and the hold deck itself,
 7 to 9 CPU minutes a corner in the runs of bebf709 on a busy machine instead of 2.5 to 3.6, and
