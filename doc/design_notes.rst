@@ -461,6 +461,14 @@ Offset spread by block (open)
    first stages in every phase buffer, the tap and the ring's dummy buffer inputs, so that the
    ring nodes stay equally loaded, are the next attempt.
 
+   First attempt, in a scratch copy of the netlist (not in netlist/): the first stage of every
+   phase buffer, of R7's buffer and of the tap, and the ring's three dummy buffer inputs, at 0.84
+   and 1.68 um instead of 0.42 and 0.84 um. On the same eight tt seeds the offset reads -25.48,
+   -4.35, -37.33, -22.45, -33.08, +5.34, -23.82 and +35.06 ps, sigma 24.1 ps against 36.9 ps,
+   about a nominal -14.39 ps (`python3 benches/pfdcp.py --corner tt --seed N --netlist-dir`,
+   schematic). The 3 sigma band, about -86 to +59 ps, still misses +-30 ps; the ring's tuning, the
+   corners and the phases were not run on it.
+
 Select fall margin short at ss_hot
    In the sign-off run of the netlist with the phase loads and the second replica stage, the
    offset bench read the select's fall margin as 73 ps at ss_hot, and one mismatch sample at tt
