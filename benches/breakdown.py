@@ -20,12 +20,18 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.fit import read_figures  # noqa: E402
+
 OFF = "1e12"
+
+# the divider's feedback gate with its local inverted CKW, and the tap's copy of both
+FB_GATE = {"div": r"x(n|p)(ckw|ga|gb|g)\b", "refbuf": r"xr(n|p)(ckw|ga|gb|g)|xrd(n|p)"}
 
 # name: (instances of trellis_core, {subcircuit: devices or instances inside it}, about)
 GROUPS = {
     "tap": ({"xph0", "xph1", "xph2", "xph3", "xph4", "xph5", "xph6", "xph7"},
-            {"refbuf": r"xr\w*", "div": r"x(n|p)(ckw|ga|gb|g)\b"},
+            {"refbuf": r"xr\w*", "div": FB_GATE["div"]},
             "the detector's tap, the phase buffers and the divider's feedback gate"),
     # the tap group split: R7's buffer and the tap's copy of it, stage by stage, and the gates
     # behind them
@@ -33,8 +39,7 @@ GROUPS = {
                   "the first stages of R7's buffer and of the tap"),
     "tap_second": (set(), {"phbuf_fb": r"x(n|p)3", "refbuf": r"xr(n|p)3"},
                    "the feedback stages of R7's buffer and of the tap"),
-    "fb_gate": (set(), {"div": r"x(n|p)(ckw|ga|gb|g)\b", "refbuf": r"xr(n|p)(ckw|ga|gb|g)|xrd(n|p)"},
-                "the divider's feedback gate and the tap's copy of it"),
+    "fb_gate": (set(), FB_GATE, "the divider's feedback gate and the tap's copy of it"),
     "pfd": ({"xpfd"}, {}, "the detector"),
     "pump": ({"xcp"}, {}, "the pump with its buffer"),
     "replica": (set(), {"ring": r"xrepu|xrep|xrbias|xbias"},
@@ -106,19 +111,14 @@ def make_copy(folder, core_instances, inside):
 
 
 def run(folder, seed, workdir):
-    log = workdir.with_suffix(".log")
     proc = subprocess.run([sys.executable, str(ROOT / "benches" / "pfdcp.py"), "--corner", "tt",
                            "--seed", str(seed), "--netlist-dir", str(folder),
                            "--dir", str(workdir)], capture_output=True, text=True, cwd=ROOT)
-    log.write_text(proc.stdout + proc.stderr)
-    figures = {}
-    for line in proc.stdout.splitlines():
-        key, _, value = line.partition(" = ")
-        try:
-            figures[key.strip()] = float(value)
-        except ValueError:
-            pass
-    return figures, proc.returncode
+    workdir.with_suffix(".log").write_text(proc.stdout + proc.stderr)
+    # the bench prints its figures on stdout alone
+    printed = workdir.with_suffix(".figures")
+    printed.write_text(proc.stdout)
+    return read_figures(printed), proc.returncode
 
 
 def main():
