@@ -40,7 +40,7 @@ ring pfdcp phases injlock: setup
 	for corner in $(CORNERS); do echo "$@ at $$corner"; signoff sim $(CONFIG) $@ --corner $$corner || exit 1; done
 
 cells: setup
-	for bench in bias cp div lockdet vcmon refmon; do \
+	for bench in bias cp div lockdet vcmon refmon pd restart; do \
 	  for corner in $(CORNERS); do echo "$$bench at $$corner"; signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
 	done
 

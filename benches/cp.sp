@@ -4,7 +4,7 @@ charge pump with its bias and loop filter: current, mismatch, leakage, VMID, hol
 
 * blocks
 xbias PD IBCP IBRG IBMON VDDB VSS bias
-xcp UP UPB DN DNB IBCP ICP1 ICP0 HOLD VPUMP ZERO VMID VDDC VSS cp
+xcp UP UPB DN DNB IBCP ICP1 ICP0 HOLD PD VPUMP ZERO VMID VDDC VSS cp
 vpump VPUMP VCTRL 0
 xlpf VCTRL ZERO VSS lpf
 cw_ibcp IBCP VSS 5f

@@ -16,7 +16,7 @@ xnr ref srr 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 xpr ref srr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnf fb sff 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpf fb sff vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdut ref fb early late vdd 0 lockdet
+xdut ref fb 0 early late vdd 0 lockdet
 * next stages: the detector on the same inputs, one logic gate on each flag
 xpfd ref fb vdd up upb dn dnb vdd 0 pfd
 cw_ref ref 0 4f

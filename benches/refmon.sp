@@ -10,7 +10,7 @@ xcp_load ibcp ibcp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=3
 xring_load ibrg ibrg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * the other monitor on IBMON, as in the core, with VCTRL mid-window
 vvctrl vctrl 0 0.85
-xpartner vctrl ibmon vlow vhigh vdd 0 vcmon
+xpartner vctrl ibmon 0 vlow vhigh vdd 0 vcmon
 cw_ibmon ibmon 0 5f
 
 * reference gated by two nand gates: ena low stops it low, enb low stops it high
@@ -26,7 +26,7 @@ xnb2 nb1 enb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 xpb1 ref_log xa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpb2 ref_log enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cw_ref_log ref_log 0 10f
-xdut ref_log ibmon refok vddm 0 refmon
+xdut ref_log ibmon 0 refok vddm 0 refmon
 * next stages: the logic's input on REF_LOG, the divider's select gate and the detector's reset foot on REFOK
 xnl lb ref_log 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpl lb ref_log vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

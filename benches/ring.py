@@ -110,7 +110,7 @@ def bench_circuit(vdd, has_bias, has_div):
         "vb2 BAND2 0 0",
         "vb1 BAND1 0 0",
         "vb0 BAND0 0 0",
-        "xring VCTRL VMID BAND2 BAND1 BAND0 0 0 0 0 0 0 VDD IBRG R0 R1 R2 R3 R4 R5 R6 R7 REFT VDDR 0 ring",
+        "xring VCTRL VMID BAND2 BAND1 BAND0 0 0 0 0 0 0 VDD IBRG 0 R0 R1 R2 R3 R4 R5 R6 R7 REFT VDDR 0 ring",
     ]
     # injection is off: sel low, refp low and refn high as refbuf leaves them
     for k in range(8):
@@ -131,7 +131,7 @@ def bench_circuit(vdd, has_bias, has_div):
     lines.append("cw_ibrg IBRG 0 5f")
 
     if has_div:
-        lines += ["xdiv PH5 CKW PH3 PH0 VDD VDD FB SEL_DIV DIV8 VDD 0 div",
+        lines += ["xdiv PH5 CKW PH3 PH0 VDD VDD 0 FB SEL_DIV DIV8 VDD 0 div",
                   "cw_fb FB 0 4f", "cw_sel SEL_DIV 0 8f", "cw_ph3 PH3 0 4f", "cw_ph0 PH0 0 4f"]
     else:
         for k, node in ((5, "PH5"), (7, "CKW")):

@@ -8,13 +8,13 @@ xcp_load ibcp ibcp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=3
 xring_load ibrg ibrg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * the other monitor on IBMON, as in the core, with its reference stopped
 vref_log ref_log 0 0
-xpartner ref_log ibmon refok vdd 0 refmon
+xpartner ref_log ibmon 0 refok vdd 0 refmon
 cw_ibmon ibmon 0 5f
 * VCTRL held mid-window, then up past the top threshold and down past the bottom one, 18 uV/ns
 vramp vsrc 0 pwl(0 0.85 1u 0.85 26u 1.3 76u 0.4 81u 0.4 86u 0.85)
 rvc vsrc vctrl 10k
 cw_vctrl vctrl 0 10f
-xdut vctrl ibmon vlow vhigh vddm 0 vcmon
+xdut vctrl ibmon 0 vlow vhigh vddm 0 vcmon
 * next stages: one logic gate on each flag
 xnl lb vlow 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpl lb vlow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -523,7 +523,7 @@ def ring_bench(spice):
     """Ring with eight loaded phase buffers, the divider on its phases and IBRG from the bias."""
     cells, vdd = spice.cells, spice.vdd
     nets = {"VCTRL": "VCTRL", "VMID": "VMID", "SEL": "0", "REFP": "0", "REFN": "VDD",
-            "REFT": "REFT", "IBRG": "IBRG", "VDD": "VDD", "VSS": "0"}
+            "REFT": "REFT", "IBRG": "IBRG", "PD": "0", "VDD": "VDD", "VSS": "0"}
     nets.update({f"BAND{k}": f"BAND{k}" for k in range(3)})
     nets.update({f"INJ{k}": "0" for k in range(4)})
     nets.update({f"R{k}": f"R{k}" for k in range(8)})
@@ -544,7 +544,7 @@ def ring_bench(spice):
               "ad=0.58 as=0.58 pd=4.58 ps=4.58",
               "cw_ibrg IBRG 0 5f",
               instance(cells, "div", "xdiv", {"CK": "PH5", "CKW": "CKW", "CKS": "PH3", "CKE": "PH0",
-                                              "REFOK": "VDD", "RSTB": "VDD", "FB": "FB",
+                                              "REFOK": "VDD", "RSTB": "VDD", "PD": "0", "FB": "FB",
                                               "SEL": "SEL_DIV", "DIV8": "DIV8", "VDD": "VDD",
                                               "VSS": "0"}),
               "cw_fb FB 0 4f", "cw_sel SEL_DIV 0 8f"]
@@ -879,7 +879,7 @@ def cp_deck(spice, vctrl_lock):
     lines = bias_lines(cells, "0") + [
         instance(cells, "cp", "xcp", {"UP": "UP", "UPB": "UPB", "DN": "DN", "DNB": "DNB",
                                       "IBCP": "IBCP", "ICP1": "0", "ICP0": "ICP0",
-                                      "HOLD": "0", "VCTRL": "VCTRL", "ZERO": "ZERO",
+                                      "HOLD": "0", "PD": "0", "VCTRL": "VCTRL", "ZERO": "ZERO",
                                       "VMID": "VMID", "VDD": "VDD", "VSS": "0"}),
         "cw_vmid VMID 0 30f", "czero ZERO 0 20p",
         "vdd VDD 0 {vdd}", "vicp0 ICP0 0 {vdd}",
@@ -985,7 +985,7 @@ def hold_deck(spice):
     lines = bias_lines(cells, "PD") + [
         instance(cells, "cp", "xcp", {"UP": "0", "UPB": "VDD", "DN": "0", "DNB": "VDD",
                                       "IBCP": "IBCP", "ICP1": "0", "ICP0": "VDD",
-                                      "HOLD": "VDD", "VCTRL": "VCTRL", "ZERO": "ZERO",
+                                      "HOLD": "VDD", "PD": "PD", "VCTRL": "VCTRL", "ZERO": "ZERO",
                                       "VMID": "VMID", "VDD": "VDD", "VSS": "0"}),
         instance(cells, "lpf", "xlpf", {"VCTRL": "VCTRL", "ZERO": "ZERO", "VSS": "0"}),
         "cw_vmid VMID 0 30f", "cw_vctrl VCTRL 0 10f", "cw_zero ZERO 0 5f",

@@ -33,7 +33,7 @@ def ring_ports(cells):
 def ring_circuit(cells, vdd, band, vctrl, vmid, held=False):
     """Ring, eight loaded phase buffers and the bias block; held puts a source on every node."""
     nets = {"VCTRL": "VCTRL", "VMID": "VMID", "SEL": "0", "REFP": "0", "REFN": "VDD",
-            "REFT": "REFT", "IBRG": "IBRG", "VDD": "VDD", "VSS": "0"}
+            "REFT": "REFT", "IBRG": "IBRG", "PD": "0", "VDD": "VDD", "VSS": "0"}
     nets.update({f"BAND{k}": "VDD" if (band >> k) & 1 else "0" for k in range(3)})
     nets.update({f"INJ{k}": "0" for k in range(4)})
     nets.update({f"R{k}": f"R{k}" for k in range(8)})

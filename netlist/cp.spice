@@ -1,6 +1,6 @@
 * current-steering charge pump with replica-biased idle buffer
 
-.subckt cp UP UPB DN DNB IBCP ICP1 ICP0 HOLD VCTRL ZERO VMID VDD VSS
+.subckt cp UP UPB DN DNB IBCP ICP1 ICP0 HOLD PD VCTRL ZERO VMID VDD VSS
 
 * pmos reference and copies
 xmpr PR IBCP VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=1.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/id 12 at 10 uA a unit, long for matching
@@ -17,8 +17,11 @@ xmnrc NB NC NR VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 
 xmna NA NB VSS VSS sky130_fd_pr__nfet_01v8 w=5.0 l=1.0 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/id 13.6 at 10 uA a unit, long for matching
 xmnac PC NC NA VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode, gm/id 17 at 10 uA a unit
 * xmnk keeps current in xmpcb, because the cascode bias loop otherwise has a second state
-* with PC at VDD and every cascode off
-xmnk PC VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few uA, long and narrow
+* with PC at VDD and every cascode off. It is the pump's one path that IBCP does not stop, so PD
+* turns it off.
+xmnk PC PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few uA, long and narrow
+xmpdn PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+xmpdp PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum
 xmncb NC NC VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets about 0.2 V across the nmos mirror
 
 * source slices

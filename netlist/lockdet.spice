@@ -1,6 +1,6 @@
 * phase window detector, each input delayed by tau samples the other
 
-.subckt lockdet REF FB EARLY LATE VDD VSS
+.subckt lockdet REF FB PD EARLY LATE VDD VSS
 * input gates, one small gate on each detector input
 xnri REFB REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on REF
 xpri REFB REF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, light load on REF
@@ -76,4 +76,15 @@ xnoe1 EARLY3 EARLY2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xpoe1 EARLY3 EARLY2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 xnoe2 EARLY EARLY3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic input and wire
 xpoe2 EARLY EARLY3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic input and wire
+
+* power-down
+* REF_PFD sits high and FB low in power-down, which leaves sl_y, EARLYB1, LATE2 and EARLY2
+* floating in these flops. Each is pulled low, where nothing drives it, and each sampler node
+* carries the same drain on both sides so that tau stays even.
+xzsl sl_y PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, LATEB1 high
+xzse se_y VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, as xzsl
+xzeb EARLYB1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xzlb LATEB1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, as xzeb
+xzrl LATE2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, LATE low
+xzre EARLY2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, EARLY low
 .ends lockdet

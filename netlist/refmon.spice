@@ -1,6 +1,6 @@
 * missing-reference detector, a timing capacitor charged from IBMON and emptied on each rising REF_LOG edge
 
-.subckt refmon REF_LOG IBMON REFOK VDD VSS
+.subckt refmon REF_LOG IBMON PD REFOK VDD VSS
 * timing current and capacitor
 xmd IBMON IBMON VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode, half of IBMON, equal to the one in vcmon
 xmc CT IBMON VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the diode, 1.25 uA charging current
@@ -28,4 +28,9 @@ xnt2 N2 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xpt2 N2 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 xno REFOK N2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ select gate in the divider and wire
 xpo REFOK N2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ select gate in the divider and wire
+
+* power-down: the capacitor held full, so REFOK stays low until the first reference edge after it
+xpdn PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+xpdp PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum
+xmf CT PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 2 % on the timing capacitor
 .ends refmon

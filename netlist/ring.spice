@@ -65,7 +65,7 @@ xknb OUTB OUTA FB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 p
 * the feedback and reference gates held off. Multiplicity on the quarter instance itself ran
 * 16 % slow against four instances, because ngspice does not scale a stack inside an instance
 * of multiplicity m as m parallel stacks. Device multiplicity matches separate devices exactly.
-.subckt ring_stage FBA FBB NB2 NB1 NB0 NB PB2 PB1 PB0 PB OUTA OUTB VDD VSS
+.subckt ring_stage FBA FBB NB2 NB1 NB0 NB PB2 PB1 PB0 PB PD PDB OUTA OUTB VDD VSS
 
 * half a mux
 xtfnA FBA VDD MA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four quarters
@@ -106,6 +106,14 @@ xkpa OUTA OUTB HA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 m=4 ad=0.1218 as=0.12
 xkna OUTA OUTB FA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four quarters
 xkpb OUTB OUTA HB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four quarters
 xknb OUTB OUTA FB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four quarters
+
+* power-down parking
+* OUTA goes high and OUTB low in every stage, a snapshot of the running wave, so the ring leaves
+* power-down in its own mode. Each output carries one nfet and one pfet drain, used or not.
+xzpA OUTA PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, heads and feet are off
+xznA OUTA VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, OUTB's load
+xznB OUTB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, heads and feet are off
+xzpB OUTB VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, OUTA's load
 .ends ring_stage
 
 
@@ -121,7 +129,7 @@ xgpn PB BAND PBK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xzp PBK BAND VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the heads off
 .ends ring_band
 
-.subckt ring_bias VCTRL VMID BAND2 BAND1 BAND0 IBRG NB NB2 NB1 NB0 PB PB2 PB1 PB0 VDD VSS
+.subckt ring_bias VCTRL VMID BAND2 BAND1 BAND0 IBRG PD PDB NB NB2 NB1 NB0 PB PB2 PB1 PB0 VDD VSS
 * IBRG diode and its filtered copies
 * The copies' gates see IBRG through a low-pass far below the loop's bandwidth, so the bias block's
 * noise and the diode's own stay out of NB. A start-up switch shorts the resistor for a few hundred
@@ -163,6 +171,9 @@ xpvm NB PV VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 m=6 ad=1.16 as=1.16 pd=8.
 xnc NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 110 ua at VMID, vgs about 0.75 v at tt
 xnp PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xnc
 xpc PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 m=2 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ 2.5x xnp for the pfet's mobility
+* power-down, every foot and head held off
+xzn NB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xzp PB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 * band switches
 xb0 BAND0 NB PB NB0 PB0 VDD VSS ring_band
 xb1 BAND1 NB PB NB1 PB1 VDD VSS ring_band
@@ -170,13 +181,15 @@ xb2 BAND2 NB PB NB2 PB2 VDD VSS ring_band
 .ends ring_bias
 
 * copy of NB and PB for the replica stages, and their band switches
-.subckt ring_rbias NB PB BAND2 BAND1 BAND0 NBR NBR2 NBR1 NBR0 PBR PBR2 PBR1 PBR0 VDD VSS
+.subckt ring_rbias NB PB BAND2 BAND1 BAND0 PD PDB NBR NBR2 NBR1 NBR0 PBR PBR2 PBR1 PBR0 VDD VSS
 xpr NBR PB VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ one unit of xpc, the foot reference's current
 xnr NBR NBR VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit of xnc
 xnq PBR NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit of xnp
 xpq PBR PBR VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ one unit of xpc
 xcn NBR VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, about the gate load the ring's stages put on NB
 xcp PBR VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, about the gate load the ring's stages put on PB
+xzn NBR PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xzp PBR PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 xb0 BAND0 NBR PBR NBR0 PBR0 VDD VSS ring_band
 xb1 BAND1 NBR PBR NBR1 PBR1 VDD VSS ring_band
 xb2 BAND2 NBR PBR NBR2 PBR2 VDD VSS ring_band
@@ -191,10 +204,12 @@ xsip S SB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3
 xsin S SB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ s falls as fast as it rises
 .ends ring_select
 
-.subckt ring VCTRL VMID BAND2 BAND1 BAND0 INJ3 INJ2 INJ1 INJ0 SEL REFP REFN IBRG
+.subckt ring VCTRL VMID BAND2 BAND1 BAND0 INJ3 INJ2 INJ1 INJ0 SEL REFP REFN IBRG PD
 + R0 R1 R2 R3 R4 R5 R6 R7 REFT VDD VSS
 
-xbias VCTRL VMID BAND2 BAND1 BAND0 IBRG NB NB2 NB1 NB0 PB PB2 PB1 PB0 VDD VSS ring_bias
+xpdn PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+xpdp PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum
+xbias VCTRL VMID BAND2 BAND1 BAND0 IBRG PD PDB NB NB2 NB1 NB0 PB PB2 PB1 PB0 VDD VSS ring_bias
 
 * injection select, s = sel and inj
 xsel0 SEL INJ0 S0 SB0 VDD VSS ring_select
@@ -208,13 +223,13 @@ xsel3 SEL INJ3 S3 SB3 VDD VSS ring_select
 * and skew, and REFT taps them for the detector through the same buffer and gate as CKW. With one
 * stage the injection's neutral point lay 43 ps from R7 = REFT at tt. On the ring's own bias lines
 * the replica kicked every stage once a reference cycle, 12 ps pk-pk of period at beta 0.
-xrbias NB PB BAND2 BAND1 BAND0 NBR NBR2 NBR1 NBR0 PBR PBR2 PBR1 PBR0 VDD VSS ring_rbias
-xrepu REFN REFP NBR2 NBR1 NBR0 NBR PBR2 PBR1 PBR0 PBR REFU REFUB VDD VSS ring_stage
+xrbias NB PB BAND2 BAND1 BAND0 PD PDB NBR NBR2 NBR1 NBR0 PBR PBR2 PBR1 PBR0 VDD VSS ring_rbias
+xrepu REFN REFP NBR2 NBR1 NBR0 NBR PBR2 PBR1 PBR0 PBR PD PDB REFU REFUB VDD VSS ring_stage
 xdrui REFU_X REFU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy phase buffer input, as R2's
 xdruip REFU_X REFU VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dummy phase buffer input, as R2's
 xdrubi REFUB_X REFUB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy phase buffer input, as R6's
 xdrubip REFUB_X REFUB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dummy phase buffer input, as R6's
-xrep REFUB REFU NBR2 NBR1 NBR0 NBR PBR2 PBR1 PBR0 PBR REFT REFTB VDD VSS ring_stage
+xrep REFUB REFU NBR2 NBR1 NBR0 NBR PBR2 PBR1 PBR0 PBR PD PDB REFT REFTB VDD VSS ring_stage
 xdrbi REFTB_X REFTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy phase buffer input, as R3's
 xdrbip REFTB_X REFTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dummy phase buffer input, as R3's
 * estimated wire loads of the replica nodes, as trellis_core gives R2, R6 and R3, removed once
@@ -228,10 +243,15 @@ xq00 R7 R3 REFT REFTB S0 SB0 NB2 NB1 NB0 NB PB2 PB1 PB0 PB R4 R0 VDD VSS ring_qu
 xq01 R7 R3 REFT REFTB S1 SB1 NB2 NB1 NB0 NB PB2 PB1 PB0 PB R4 R0 VDD VSS ring_quarter
 xq02 R7 R3 REFT REFTB S2 SB2 NB2 NB1 NB0 NB PB2 PB1 PB0 PB R4 R0 VDD VSS ring_quarter
 xq03 R7 R3 REFT REFTB S3 SB3 NB2 NB1 NB0 NB PB2 PB1 PB0 PB R4 R0 VDD VSS ring_quarter
+* stage 0's parking, once for the four quarters, as in ring_stage
+xzpA R4 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as ring_stage
+xznA R4 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as ring_stage
+xznB R0 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as ring_stage
+xzpB R0 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as ring_stage
 
 * stages 1 to 3
-xq1 R0 R4 NB2 NB1 NB0 NB PB2 PB1 PB0 PB R5 R1 VDD VSS ring_stage
-xq2 R1 R5 NB2 NB1 NB0 NB PB2 PB1 PB0 PB R6 R2 VDD VSS ring_stage
-xq3 R2 R6 NB2 NB1 NB0 NB PB2 PB1 PB0 PB R7 R3 VDD VSS ring_stage
+xq1 R0 R4 NB2 NB1 NB0 NB PB2 PB1 PB0 PB PD PDB R5 R1 VDD VSS ring_stage
+xq2 R1 R5 NB2 NB1 NB0 NB PB2 PB1 PB0 PB PD PDB R6 R2 VDD VSS ring_stage
+xq3 R2 R6 NB2 NB1 NB0 NB PB2 PB1 PB0 PB PD PDB R7 R3 VDD VSS ring_stage
 
 .ends ring

@@ -3,18 +3,18 @@
 .subckt trellis_core REF_IN BAND2 BAND1 BAND0 INJ3 INJ2 INJ1 INJ0 ICP1 ICP0 HOLD PD RSTB
 + PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 REF_LOG DIV8 VCTRL VDD VSS
 
-xrefbuf REF_IN REFT REF_PFD REF_LOG REFP REFN VDD VSS refbuf
+xrefbuf REF_IN PD REFT REF_PFD REF_LOG REFP REFN VDD VSS refbuf
 xpfd REF_PFD FB REFOK UP UPB DN DNB VDD VSS pfd
-xcp UP UPB DN DNB IBCP ICP1 ICP0 HOLD VCTRL ZERO VMID VDD VSS cp
+xcp UP UPB DN DNB IBCP ICP1 ICP0 HOLD PD VCTRL ZERO VMID VDD VSS cp
 xlpf VCTRL ZERO VSS lpf
 xbias PD IBCP IBRG IBMON VDD VSS bias
 
 * monitors for the logic
-xlockdet REF_PFD FB EARLY LATE VDD VSS lockdet
-xvcmon VCTRL IBMON VLOW VHIGH VDD VSS vcmon
-xrefmon REF_LOG IBMON REFOK VDD VSS refmon
+xlockdet REF_PFD FB PD EARLY LATE VDD VSS lockdet
+xvcmon VCTRL IBMON PD VLOW VHIGH VDD VSS vcmon
+xrefmon REF_LOG IBMON PD REFOK VDD VSS refmon
 
-xring VCTRL VMID BAND2 BAND1 BAND0 INJ3 INJ2 INJ1 INJ0 SEL REFP REFN IBRG
+xring VCTRL VMID BAND2 BAND1 BAND0 INJ3 INJ2 INJ1 INJ0 SEL REFP REFN IBRG PD
 + R0 R1 R2 R3 R4 R5 R6 R7 REFT VDD VSS ring
 
 xph0 R0 PH0 VDD VSS phbuf
@@ -28,7 +28,7 @@ xph6 R6 PH6 VDD VSS phbuf
 * user's load on PH7 does not move FB
 xph7 R7 PH7 CKW VDD VSS phbuf_fb
 
-xdiv PH5 CKW PH3 PH0 REFOK RSTB FB SEL DIV8 VDD VSS div
+xdiv PH5 CKW PH3 PH0 REFOK RSTB PD FB SEL DIV8 VDD VSS div
 
 * dummy loads, so every phase drives 8 um of gate, the divider's CK input (PH5, 4 um n and 4 um
 * p, no dummy), CKS (PH3, 3 and 4 um) and CKE (PH0, 2 and 2 um) topped up

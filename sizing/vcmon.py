@@ -60,8 +60,8 @@ vr REF_LOG 0 0
 xb PD IBCP IBRG IBMON VDD 0 bias
 xl1 IBCP IBCP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1
 xl2 IBRG IBRG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1
-xv VCTRL IBMON VLOW VHIGH VDD 0 vcmon
-xr REF_LOG IBMON REFOK VDD 0 refmon
+xv VCTRL IBMON PD VLOW VHIGH VDD 0 vcmon
+xr REF_LOG IBMON PD REFOK VDD 0 refmon
 .op
 .control
 run

@@ -1,6 +1,6 @@
 * behavioural charge pump
 
-.subckt cp UP UPB DN DNB IBCP ICP1 ICP0 HOLD VCTRL ZERO VMID VDD VSS
+.subckt cp UP UPB DN DNB IBCP ICP1 ICP0 HOLD PD VCTRL ZERO VMID VDD VSS
 .param iunit=20u rhold=1k rbypass=1k vmid=0.85
 
 * diode load at the bias port

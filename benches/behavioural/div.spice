@@ -1,6 +1,6 @@
 * behavioural divider: counter on CK, FB gate on CKW
 
-.subckt div CK CKW CKS CKE REFOK RSTB FB SEL DIV8 VDD VSS
+.subckt div CK CKW CKS CKE REFOK RSTB PD FB SEL DIV8 VDD VSS
 .param td_gate=30p
 cck CK VSS 2f
 cckw CKW VSS 2f

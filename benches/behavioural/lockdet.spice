@@ -1,6 +1,6 @@
 * behavioural phase window detector
 
-.subckt lockdet REF FB EARLY LATE VDD VSS
+.subckt lockdet REF FB PD EARLY LATE VDD VSS
 .param tau=100p
 cref REF VSS 2f
 cfb FB VSS 2f

@@ -1,6 +1,6 @@
 * behavioural reference buffer
 
-.subckt refbuf REF_IN REFT REF_PFD REF_LOG REFP REFN VDD VSS
+.subckt refbuf REF_IN PD REFT REF_PFD REF_LOG REFP REFN VDD VSS
 .param td_buf=60p td_tap=100p td_log=80p
 cin REF_IN VSS 5f
 

@@ -1,6 +1,6 @@
 * behavioural missing-reference detector
 
-.subckt refmon REF_LOG IBMON REFOK VDD VSS
+.subckt refmon REF_LOG IBMON PD REFOK VDD VSS
 .param t_out=20n td_pulse=200p
 cref REF_LOG VSS 2f
 rmon VDD IBMON 100k

@@ -1,6 +1,6 @@
 * behavioural eight-phase ring with realignment
 
-.subckt ring VCTRL VMID BAND2 BAND1 BAND0 INJ3 INJ2 INJ1 INJ0 SEL REFP REFN IBRG
+.subckt ring VCTRL VMID BAND2 BAND1 BAND0 INJ3 INJ2 INJ1 INJ0 SEL REFP REFN IBRG PD
 + R0 R1 R2 R3 R4 R5 R6 R7 REFT VDD VSS
 .param fnom=0.625 fmid=0.625 fstep=0.05 kvco=0.2 vmid=0.85 sharp=15 window=0.1
 

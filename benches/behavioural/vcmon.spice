@@ -1,6 +1,6 @@
 * behavioural control-voltage monitor
 
-.subckt vcmon VCTRL IBMON VLOW VHIGH VDD VSS
+.subckt vcmon VCTRL IBMON PD VLOW VHIGH VDD VSS
 .param vlow_trip=0.55 vhigh_trip=1.15 width=5m
 cvctrl VCTRL VSS 5f
 
