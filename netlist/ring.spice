@@ -140,7 +140,10 @@ xcf IBRGF VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf, small enough for the 
 xsw IBRG FAST IBRGF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its charge is a small step on the filter
 xpf NB IBRGF VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 ua, four fifths of the starving current at VMID
 xpt TN IBRGF VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 ua tail copy, so the converter scales with IBRG
-xtn TN TN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail mirror input
+* xtn's drain sits where the tails' drains sit at VMID, below a copy of the pair's input device
+* at the pair's current density, so the tails copy it at equal vds at every temperature.
+xtn REPLICA TN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail mirror input
+xreplica TN VMID REPLICA VSS sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice xn1 for twice its current
 * start-up switch timing
 * xct couples TIMER up with the supply, and xtr recharges it while IBRG carries no current. A copy
 * of the tail current discharges it once the filtered line has come down to its operating point,
@@ -159,11 +162,15 @@ xfp FAST TIMEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xfn FAST TIMEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
 * converter, degenerated pair of split tails
 xn1 PV VCTRL S1 VSS sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt and long, keeps the tail in saturation down to 0.5 v
-xn2 VDD VMID S2 VSS sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xn1
+xn2 DUMMY VMID S2 VSS sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xn1
 xrs S1 S2 VSS sky130_fd_pr__res_high_po w=0.35 l=43.5 $ 40 kohm, linear over about +-0.5 v around VMID
-xt1 S1 TN VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 ua, half the tail on each side of the degeneration
-xt2 S2 TN VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 ua, half the tail on each side of the degeneration
+* The tails take xtn's unit width, because 1 um and 2 um devices differ in threshold in the kit's model.
+xt1 S1 TN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua, half the tail on each side of the degeneration
+xt2 S2 TN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua, half the tail on each side of the degeneration
 xpv PV PV VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units of xpd's size
+* xn2 drains into a copy of xpv. With its drain at the supply, drain-induced barrier lowering
+* gave it 5 % more current than xn1 at VMID.
+xdummy DUMMY DUMMY VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xpv, so xn2 sees xn1's vds
 xpvm NB PV VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3x xpv, 30 ua at VMID, +-20 ua over the window
 * foot and head references
 * The references and the converter run at twice the current that one diode unit needs, which
