@@ -41,7 +41,9 @@ TUNING = {
 # 24 cycles. At ss_hot the detector error still drifts by about 30 ps a microsecond after 0.7 us.
 # The gap stays 0.3 us at both. That drift read into the reference step put the model agreement
 # at 28 % from a lock of 0.7 us against 21 % from 1.0 us, so run A at ss_hot keeps 1.0 us.
-SEGMENT_BETA0 = {"tt": 0.6, "ss_hot": 1.0, "ff_cold": 0.8}
+# At ff_cold, where the converter's full tail current raised the gain at the lock to 659 MHz/V,
+# the two windows' mean periods still lay 5.9e-4 apart after 0.8 us and 1.2e-5 apart after 1.2 us.
+SEGMENT_BETA0 = {"tt": 0.6, "ss_hot": 1.0, "ff_cold": 1.2}
 SEGMENT_BETA0_OTHERWISE = 1.0
 GAP_BETA0 = {"tt": 0.15, "ss_hot": 0.3, "ff_cold": 0.3}
 GAP_BETA0_OTHERWISE = 0.3

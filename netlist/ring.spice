@@ -131,15 +131,17 @@ xzp PBK BAND VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 
 .subckt ring_bias VCTRL VMID BAND2 BAND1 BAND0 IBRG PD PDB NB NB2 NB1 NB0 PB PB2 PB1 PB0 VDD VSS
 * IBRG diode and its filtered copies
+* The diode and its copies are 2 um long, so that xpt's drain at TN, up to 0.47 V above xpd's at
+* IBRG (-40 C, 1.71 V), moves the tails' current by half as much as at 1 um.
 * The copies' gates see IBRG through a low-pass far below the loop's bandwidth, so the bias block's
 * noise and the diode's own stay out of NB. A start-up switch shorts the resistor for a few hundred
 * ns after IBRG appears, because the filter alone would take microseconds to settle.
-xpd IBRG IBRG VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua diode, 0.75 v at ss_hot leaves the bias mirror its headroom
-xrf IBRG IBRGF VSS sky130_fd_pr__res_high_po w=0.35 l=1097 $ 1 mohm, with xcf a low-pass near 160 khz
-xcf IBRGF VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf, small enough for the bias to slew it at start-up
+xpd IBRG IBRG VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=2.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 ua diode, 0.75 v at ss_hot leaves the bias mirror its headroom; long, see below
+xrf IBRG IBRGF VSS sky130_fd_pr__res_high_po w=0.35 l=1097 $ 1 mohm, with xcf and the copies' gates a low-pass near 130 khz
+xcf IBRGF VDD sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 $ 0.37 pf, with the 0.85 pf of xpf's and xpt's gates the 1.2 pf that the bias slews at start-up
 xsw IBRG FAST IBRGF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its charge is a small step on the filter
-xpf NB IBRGF VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 ua, four fifths of the starving current at VMID
-xpt TN IBRGF VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 ua tail copy, so the converter scales with IBRG
+xpf NB IBRGF VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=2.0 m=8 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 75 ua, with the converter's 30 ua the starving current at VMID
+xpt TN IBRGF VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=2.0 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 ua tail copy, so the converter scales with IBRG
 * xtn's drain sits where the tails' drains sit at VMID, below a copy of the pair's input device
 * at the pair's current density, so the tails copy it at equal vds at every temperature.
 xtn REPLICA TN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail mirror input
@@ -148,7 +150,7 @@ xreplica TN VMID REPLICA VSS sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 m=4 mult=4 
 * xct couples TIMER up with the supply, and xtr recharges it while IBRG carries no current. A copy
 * of the tail current discharges it once the filtered line has come down to its operating point,
 * and FAST follows TIMER through two inverters.
-xsa ALIVE IBRG VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xpd, 10 ua against xsb1 once IBRG runs
+xsa ALIVE IBRG VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=2.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xpd, 10 ua against xsb1 once IBRG runs
 * The sink is two 10 um devices in series, because the kit's model of one 20 um device draws
 * hundreds of microamps at ss and 125 C.
 xsb1 ALIVE VDD SINK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with xsb2 1.5 to 4.8 ua, holds ALIVE low below about a third of IBRG
@@ -178,9 +180,10 @@ xpvm NB PV VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 m=6 ad=1.16 as=1.16 pd=8.
 xnc NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 110 ua at VMID, vgs about 0.75 v at tt
 xnp PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xnc
 xpc PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 m=2 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ 2.5x xnp for the pfet's mobility
-* power-down, every foot and head held off
+* power-down, every foot and head held off, and the converter's tails
 xzn NB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 xzp PB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xzt TN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static; xpt's leakage would lift TN and turn the tails on
 * band switches
 xb0 BAND0 NB PB NB0 PB0 VDD VSS ring_band
 xb1 BAND1 NB PB NB1 PB1 VDD VSS ring_band

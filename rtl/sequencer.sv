@@ -1,6 +1,9 @@
 module sequencer #(
     parameter int BIAS_WAIT_CYCLES = 24,
-    parameter int HOLD_SETTLE_CYCLES = 16,
+    // VCTRL leaves power-down near 0.15 V, and HOLD brings it to VMID with a time constant of
+    // 80 ns at ss_hot (model/params/ss_hot.json). With 16 cycles the logic bench's cases on the
+    // ss_hot fit picked another band or locked after 5 us; doc/design_notes.rst gives the runs.
+    parameter int HOLD_SETTLE_CYCLES = 20,
     parameter int WINDOW_CYCLES = 32,
     parameter int ACQUIRE_WINDOWS = 8,
     parameter int FLAG_RUN = 32,
