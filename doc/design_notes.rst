@@ -59,6 +59,55 @@ Frequency rises with temperature (open)
    ring's own drift at a fixed band and VCTRL over temperature and supply has not been run on this
    ring, so band-drift stays open.
 
+Converter's tails short of IBRG
+   At VCTRL = VMID the converter should add three times IBRG (30 uA) to NB. With a 10 uA IBRG at
+   tt it gave 21.8 uA at -40 C and 1.71 V and 27.0 uA at 125 C and 1.89 V, because its tail
+   copies ran at 7.6 to 9.2 uA. Three causes, each taken out alone in a scratch deck of ring_bias
+   with an ideal IBRG (not kept): the tails (1 um units) and their diode (2 um units) fall in
+   different bins of the kit's model and differ in threshold; the tails' drains sat at about
+   0.22 V against the diode's 0.81 V; and xn2 drained into VDD, which gave it 5 % more current
+   than xn1 at balance. Fix: the tails take the diode's 2 um unit; the diode xtn sits under a copy
+   of the pair's input device at the pair's current density (xreplica, gate on VMID), so its drain
+   sits where the tails' drains sit at balance; and xn2 drains into a copy of xpv. The tails now
+   run at 9.87 to 10.00 uA and the converter's output over IBRG reads 2.930, 2.964, 2.972 and
+   3.004 at (-40 C, 1.71 V), (-40 C, 1.89 V), (125 C, 1.71 V) and (125 C, 1.89 V) at tt, against
+   2.184 to 2.699 before. The first is 2.3 % short, of which 1.1 % is xpt's drain at TN against
+   xpd's at IBRG and 1.0 % is xpvm's drain at NB against xpv's at PV. Neither pmos copy has room
+   for a cascode at 1.71 V.
+
+   Second attempt: xpd and its copies xpt, xpf and xsa are 2 um long at the same W/L, which halves
+   the channel-length error of xpt, whose drain sits up to 0.47 V above xpd's. The ratio reads
+   2.946, 2.972, 2.979 and 3.004 at the same four extremes (-1.79, -0.93, -0.70 and +0.12 %), within
+   the 2 % of the converter's design (scratch deck of ring_bias with an ideal 10 uA IBRG at tt, not
+   kept). Making xpv and xpvm 2 um long as well gave -1.34 % at the first extreme, but puts 1 pF on
+   PV, a pole near 30 MHz in the path from VCTRL to the ring, where the loop's phase margin at
+   ff_cold reads 49.7 deg (model bench); it was not taken. The copies' gates now put about 0.85 pF on the filtered line, so xcf
+   is 0.37 pF, keeping the 1.2 pF that the bias slews at start-up: with xcf left at 1 pF the ring
+   started 290.5 ns after PD fell at ss_hot, against 300 ns allowed.
+
+   The ring's drift at a fixed band and VMID reads 21.37, 31.76 and 7.75 % at tt, ss_hot and
+   ff_cold before the tails changed (netlist of bb30dda), 18.27, 27.86 and 6.61 % after the first
+   attempt, and 17.31, 27.52 and 6.12 % now (ring bench, `signoff sim signoff/trellisclock.toml
+   ring --corner CORNER`, schematic, each on its own netlist). That is less than the third
+   expected. The converter now moves about 2.5 % over the extremes at tt, so most of what remains
+   lies in the stage, as the review found for the mux's transmission gate.
+
+Band plan after the converter's tails
+   With its designed 30 uA the converter put every band's VMID frequency about 3.5 % higher, and
+   625 MHz fell lower in its band: at ff_cold the loop locked in band 0 at 0.669 V, where the
+   tuning is steepest, and the loop bench's lag fit lay 1.07 ps rms from the edges against its
+   1 ps bound, so every loop row at ff_cold went unmeasured. xpf now gives 75 uA instead of 80, so
+   the starving current at VMID is 105 uA, about what it was before the tails changed; the lock at ff_cold moved
+   to 0.714 V. The loop's gain at the lock, from the model bench's fit, reads 325, 221 and
+   659 MHz/V at tt, ss_hot and ff_cold (523 MHz/V at ff_cold before the tails changed), and the
+   ring bench's secant at 625 MHz 299, 101 and 480 MHz/V. With the higher gain, run A of the loop
+   bench at ff_cold had its two windows' mean periods 5.9e-4 apart after 0.8 us, against 1e-4, and
+   1.2e-5 apart after 1.2 us, which is now its length. band_hold reads -60.4, -663.9 and
+   +254.8 mV, against -908, -812 and +238 mV before the tails changed (ring bench). A third
+   attempt, in a scratch copy, raised the converter's degeneration from 40 to 50 kohm: the gain at
+   the lock fell only to 299, 241 and 633 MHz/V, the loop's model agreement at ss_hot rose to
+   26.5 % and the lag fit at ff_cold to 1.41 ps rms, so it was not taken.
+
 Band pass gates of nfet alone
    NB reaches 1.07 V at ss_hot, above what an nfet passes cleanly. Each band pass is a full
    transmission gate.
@@ -358,6 +407,22 @@ Select enable held for two windows at 1.4 GHz
    degrees before CKS rises. The deck then counts 16 at tt and ff_cold, and still 20 at ss_hot,
    where the ring tops out at 859 MHz (open at 1.4 GHz and ss_hot only).
 
+Divider at the ring's highest frequency (RV-22)
+   The divider deck clocked the divider at 1.4 GHz, while band 7 reaches about 1.5 GHz at ff_cold,
+   and a divider that drops edges there would let the pump run VCTRL to its rail. The deck now
+   also runs the ring at its fastest (band 7, VCTRL held at the supply, with its bias, the pump
+   for VMID, the eight phase buffers and their loads) and a divider of its own on it, then parks
+   that ring with its PD and steps the sources' frequency up from the ring's in 25 % steps until
+   the divider no longer gives its FB and DIV8 edge counts. Above 1.2 V the converter has run out
+   of current, so the ring at the supply runs barely faster than at 1.2 V: 1121, 855 and 1511 MHz
+   at tt, ss_hot and ff_cold, against 1117, 852 and 1503 MHz at 1.2 V in the ring bench. The
+   divider counts at every step up to 1681 MHz at tt, where it first fails at 1962 MHz, and up to
+   the last step, twice the ring's frequency, at ss_hot (1710 MHz) and ff_cold (3022 MHz), so its
+   margin over the ring reads 50, 100 and 100 %. The divider on the ring itself gives one FB edge
+   every four ring periods at every corner. No clamp of VCTRL is needed. (div bench, `signoff sim
+   signoff/trellisclock.toml div --corner
+   CORNER`, schematic, netlist of c0b90a2.)
+
 Pump held off while the reference is missing
    REFOK now switches a foot under the detector's reset NOR and a small pull-up on its output, so
    the pump stays off while the reference is missing. A NAND in the reset driver lengthened the
@@ -525,6 +590,81 @@ lockdet deck too slow
    2.5 ps skew steps over 196 cycles took 160 CPU seconds a corner. 4 ps steps over 114 cycles
    take 45 s, with a threshold resolution of 2 ps.
 
+Power-down
+----------
+
+These figures come from benches/pd.sp and benches/restart.sp (`signoff sim
+signoff/trellisclock.toml pd --corner CORNER` and the same for restart, schematic, on the netlist of
+bb30dda), and from the same pd deck run on the netlist before it.
+
+PD stopped the bias and nothing else
+   PD gated only the bias block. With PD high and REF_IN low the ring's heads and feet lost their
+   current, but nothing held its nodes, which settled at 0.34 to 0.99 V (tt). The phase buffers,
+   the tap and the divider's clocks then sat near mid-rail in crowbar, refbuf still followed
+   REF_IN, and with IBMON at zero REFOK, VLOW and VHIGH were set by leakage. The core drew 137.8,
+   26.3 and 134.8 uA at tt, ss_hot and ff_cold, with a block output up to 890 mV from its nearer
+   rail (pd deck on the netlist of be75533).
+   Fix, block by block:
+
+   * ring: an inverter makes PDB, NB and NBR are pulled to VSS and PB and PBR to VDD, so every
+     head and foot is off, and each stage parks OUTA high and OUTB low through a minimum switch.
+     That pattern is a snapshot of the running wave (R0 to R3 low, R4 to R7 high), so the ring
+     leaves power-down in its own mode. Each node carries one nfet and one pfet drain, the unused
+     one gated off, so the eight nodes and the replica nodes keep equal loads;
+   * refbuf: the input stage is a nor with PD, its pmos stack twice as wide so the edge keeps its
+     speed, so X sits low and REFP high, REFN low, REF_LOG high. The replica stages park in the
+     same pattern, which is the one REFP and REFN would drive;
+   * bias: IBCP, IBRG and IBMON are pulled to VDD, so every pmos mirror they feed is off rather
+     than left to leakage;
+   * refmon: the timing capacitor is held full, so REFOK is low and stays low after power-down
+     until the first reference edge empties it;
+   * vcmon: both flags are held low;
+   * div: the flops are dynamic, and with the clocks parked their latch nodes float, so PD joins
+     RSTB in an internal reset;
+   * lockdet: REF_PFD sits high and FB low in power-down, which leaves four nodes of its flops
+     floating (two of them crowbarred 7.4 uA at ff_cold). Each is pulled low where nothing drives
+     it, with a matching dummy drain on the other sampler so that tau stays even (110 and 110 ps at
+     tt, lockdet deck);
+   * cp: the cascode keeper xmnk drew 8.5 uA at ff_cold whatever IBCP did. Its gate is now PDB.
+
+   After the fix the core drew 0.028, 0.533 and 0.0064 uA at tt, ss_hot and ff_cold, and every
+   output lay within 0.025 mV of a rail. Leaving power-down, PH0 made its fourth rise 149.5, 239.9
+   and 107.8 ns after PD fell (netlist of bb30dda). The pump being off, VCTRL in power-down is set
+   by leakage (0.897, 0.049 and 0.945 V). The start-up sequence holds VCTRL at VMID under HOLD
+   from the bias wait on, so it does not bear on lock.
+
+The converter's tails on in power-down
+   The tails' new reference (xtn under xreplica) left TN without a diode: with xpt off and VMID at
+   zero in power-down, xpt's leakage lifted TN and turned the tails and the timer's sink on, and
+   the core drew 4.47 uA at ff_cold (pd deck). xzt now holds TN low with PD; the core draws
+   0.0064 uA there again.
+
+refbuf's input held high in power-down
+   With PD high, REF_IN low and X held only by xnis, a minimum nfet, the pd deck's operating point
+   at tt once came out with X near 0.7 V, REF_LOG at 1.1 V and 435 uA, after an unrelated device
+   was added elsewhere. A scratch run of the core at tt that enters power-down from a running
+   loop with REF_IN low (not kept) showed the cause: the weak cross pair's 2 um pfet holds T, and
+   through the pass gate X, high against xnis, and X was still at 1.25 V 39 ns after PD rose. xnis
+   is now 2 um; in the same run X falls to 9 uV and REF_LOG rises to the rail. The pd deck itself
+   starts from the operating point in power-down, so it does not enter power-down from a running
+   core; that case stays a scratch run (signoff/pending, pd-entry).
+
+   With both fixes and the tails changed, the core draws 0.028, 0.533 and 0.0064 uA at tt, ss_hot
+   and ff_cold, every output lies within 0.025 mV of a rail, and PH0 makes its fourth rise 107.7,
+   179.3 and 75.4 ns after PD falls, at 744, 445 and 1352 MHz (pd and restart decks, `signoff sim
+   signoff/trellisclock.toml pd --corner CORNER` and the same for restart, schematic, netlist of
+   c0b90a2). In a scratch run of the bias, the pump and ring_bias alone at ff_cold (not
+   kept), NB stood at 0.77 V 80 ns after PD fell, against 0.29 V on the netlist of bb30dda, so the
+   ring starts earlier than before.
+
+Divider counts once as it leaves reset
+   The restart runs show DIV8 rising about 0.5 ns after PD falls. PH5 is parked high, so the
+   first flop is in its evaluate phase when its reset lets go, and its output falls with no clock
+   edge. The decks hold RSTB high to show that PD alone defines the outputs. In the start-up
+   sequence the logic holds RSTB low through the bias wait (rtl/sequencer.sv), while the ring
+   starts, so the divider leaves reset with its clocks running and this count does not occur. It
+   is left as it is.
+
 Logic
 -----
 
@@ -532,6 +672,22 @@ The figures come from the logic bench (`signoff sim signoff/trellisclock.toml lo
 the cocotb cases of tb/test_logic.py against the loop model under Icarus and the reset test
 tb/reset_tb.sv. The model's fits there are the model bench's fits of this ring in model/params
 (model); before they were committed, the provisional fits of the first ring.
+
+Search started before HOLD had settled (RV-32 in part)
+   With the fits refitted after the power-down change and the converter's tails (model/params of
+   c0b90a2), six logic cases missed: the cold start on the ss_hot fit locked at 5.293 us, the
+   residue case picked band 3 in all 16 phases instead of the 5 % band 2, both pinned cases picked
+   band 4 instead of 3 and so saw no loss of lock, the -10 % drift case locked at 5.293 us, and
+   the end-band case at ss_hot band 0 did not lock within 5 us. The ss_hot fit's HOLD time
+   constant had grown from 74 to 80 ns and its power-down VCTRL fallen from 0.167 to 0.152 V. In a
+   scratch copy with those four figures put back to the fit committed in bb30dda, made before the
+   power-down change, five of the six passed (logic bench), so the search's first windows ran before VCTRL had reached VMID. HOLD_SETTLE_CYCLES is
+   now 20 (0.256 us, 0.2 us in the plan's budget, taken from its margin): the logic bench misses
+   only the end-band case, whose lock at ss_hot band 0 (VCTRL 0.574 V) comes at 5.344 us (open).
+   With 24 cycles the residue case picked band 3 again, which is not understood yet. The model's
+   cold start now locks at 4.934, 4.525 and 4.525 us at tt, ss_hot and ff_cold (a scratch cocotb
+   run of cold_start_tt on each corner's fit.json from the model bench of c0b90a2; the logic bench
+   reads 4.934 us at tt).
 
 Register writes lost after reset
    The register block leaves reset two clk78 cycles after rst_n, so the first writes were lost and
@@ -1192,6 +1348,15 @@ Full beta 1/2 runs outside CI
    4.293, 3.873 and 4.971 mW from the ten to thirteen cycles of the two-run form (cost runs 2).
    The runs took 47, 51 and 64 CPU minutes. Why DJ at the coarse step still moves while VCTRL and
    the period hold has not been found (open, see signoff/pending).
+
+Model agreement at ss_hot above 20 % (open)
+   The loop bench's agreement at ss_hot read 21.70 % in the sign-off run of bb30dda, 16.26 % on
+   the netlist of 10a80e7 and 20.66 % on c0b90a2 (loop bench, `signoff sim
+   signoff/trellisclock.toml loop --corner ss_hot`, schematic), against 13.08 and 13.59 % at tt and
+   ff_cold on c0b90a2. The 50 kohm degeneration tried for the band plan read 26.5 %. The figure
+   moves by several per cent with changes that leave the loop's margin alone, as the lock's
+   remaining drift at ss_hot read into the reference step did before (run A near its shortest).
+   Judging the step against the drift measured before it is the next attempt.
 
 Run A near its shortest
    Judged again from the waveforms of cost runs 2 at earlier ends, with the same windows and

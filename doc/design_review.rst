@@ -279,8 +279,13 @@ The last column names the bench or run that covers each case, or the release tha
      - With PD high the ring floats, the phase buffers sit in crowbar (0.239 mW) and refbuf still
        toggles.
      - serious
-     - Open. The ring parks at static levels, refbuf's input is gated and REFOK is held low.
-     - a power-down deck at every corner.
+     - Repaired. PD parks every ring node at a rail with the heads and feet off, gates refbuf's
+       input, holds REFOK, VLOW, VHIGH, EARLY and LATE low, resets the divider and stops every
+       current, the converter's tails included. The core draws 0.028, 0.533 and 0.0064 uA at tt,
+       ss_hot and ff_cold with every output within 0.025 mV of a rail, and PH0 makes its fourth
+       rise 107.7, 179.3 and 75.4 ns after PD falls (pd and restart decks of c0b90a2, schematic).
+       Entering power-down from a running core is checked only by a scratch run.
+     - rows pd_supply, pd_levels and pd_restart; the fault ring_park_switch_missing.
    * - RV-20
      - PH3 and PH5 carry 9 um of gate and the other phases 8 um.
      - moderate
@@ -295,14 +300,21 @@ The last column names the bench or run that covers each case, or the release tha
    * - RV-22
      - The divider deck runs at 1.4 GHz while band 7 reaches 1.5 GHz at ff_cold.
      - moderate
-     - Open. The divider deck at the ring's true maximum, or VCTRL clamped below the divider's limit.
-     - the divider deck at that frequency.
+     - Repaired. The divider deck runs the ring at its fastest (band 7, VCTRL at the supply:
+       1121, 855 and 1511 MHz at tt, ss_hot and ff_cold) with a divider of its own, and steps
+       the divider's clock above it: it counts up to 1.50, 2.0 and 2.0 times the ring's highest
+       frequency (div deck of c0b90a2, schematic), so VCTRL needs no clamp.
+     - rows div_at_ring_max and div_margin.
    * - RV-23
      - A band drifts 8 to 32 % at VMID over temperature and supply, a third of it from the
        converter's starved tail copies and half from the unstarved mux gate.
      - serious
-     - Open. Headroom for the converter's tails before the ring is drawn, and the mux gate after the
-       specification is built.
+     - Partly repaired. The tails take their diode's unit and drain voltage, xn2 drains into a copy
+       of xpv, and the reference and its copies are 2 um long: the converter's output at VMID
+       over IBRG lies within -1.79 to +0.12 % of its designed 3 at the four extremes at tt
+       (scratch deck of ring_bias). The drift at a fixed band fell from 21.37, 31.76 and 7.75 %
+       to 17.31, 27.52 and 6.12 %, and band_hold reads -60.4, -663.9 and +254.8 mV (ring bench of
+       c0b90a2). The mux gate waits until the specification is built (open).
      - band_hold and the ring bench's drift at a fixed band.
    * - RV-24
      - Under mismatch the offset spans -124.9 to +68.5 ps at 3 sigma over 20 tt samples.

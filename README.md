@@ -22,6 +22,7 @@ and the injection compare edges of the same shape without the reference kicking 
 The select window is made from PH3 and PH0 and is centred on the injected edge. Every phase buffer
 drives the same gate load, the divider's where it clocks from that phase and a dummy elsewhere.
 While refmon finds no reference, REFOK low holds the detector in reset and keeps the select off.
+PD high stops every current in the core and parks every node at a rail (see the ports below).
 
 Every analog block is a hand-written subcircuit of SKY130 devices in `netlist/`, one block a file,
 and `netlist/trellis_core.spice` connects them. Sizes come from the scripts in `sizing/`, which read
@@ -72,8 +73,8 @@ gm/ID and delay tables made by ngspice sweeps of the PDK's devices (`sizing/tabl
 | INJ3..INJ0 | in | β as a thermometer code (β = 1/2 is 0011) |
 | ICP1, ICP0 | in | pump current, 20 µA × (ICP + 1) |
 | HOLD | in | drives VCTRL to mid-rail for the band search |
-| PD | in | powers the bias block down |
-| RSTB | in | holds the divider in reset while low |
+| PD | in | powers the core down while high: every current stops, the ring parks with R0 to R3 low and R4 to R7 high, REF_IN is ignored, REFOK, VLOW and VHIGH are low, the divider is reset, and every output lies at a rail |
+| RSTB | in | holds the divider in reset while low (PD high resets it too) |
 | PH0..PH7 | out | eight phases 45° apart, each for a 20 fF load; the detector's feedback is clocked from a stage of R7's buffer of its own, so PH7's load does not move the offset |
 | REF_LOG | out | buffered reference for the logic |
 | DIV8 | out | ring divided by 8 for the frequency counter |
@@ -89,34 +90,42 @@ command that made each figure: "sign-off" is `signoff run signoff/trellisclock.t
 every failure listed in `signoff/pending`. Its loop bench is the two-run form: the beta 0 lock from
 presets on transistors, then ten or more reference cycles at beta 1/2 from the operating point of
 the model fitted in the same run.
+"BENCH bench of c0b90a2" or "BENCH deck of c0b90a2" is `signoff sim signoff/trellisclock.toml BENCH
+--corner CORNER` on that commit's netlist at each corner, schematic, outside a sign-off run.
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 at 0.5 V (MHz) | 451.8 | 397.5 | 530.6 | at most 560 | sign-off, ring bench |
-| highest frequency, band 7 at 1.2 V (MHz) | 1120 | 858.5 | 1503 | at least 700 | sign-off, ring bench |
-| smallest band overlap (%) | 10.75 | 7.32 | 12.72 | at least 3 | sign-off, ring bench |
-| oscillator gain at 625 MHz, read before the bias settles (MHz/V) | 253 | 122 | 492 | 140 to 300 (plan) | sign-off, ring bench |
-| longer over shorter of R0's rise and fall, worst band and VCTRL, read before the bias settles | 1.223 | 1.203 | 1.206 | at most 1.2 (own row) | sign-off run of 2a798ca, ring bench |
-| band-hold margin, band picked at one temperature and supply extreme and held at the other (mV) | −853.6 | −753.8 | +219 | at least 0 (own row) | sign-off run of 2a798ca, ring bench with the RTL's band rule |
-| ring drift at a fixed band and VMID over −40 to 125 °C and 1.71 to 1.89 V (%) | 21.6 | 31.9 | 7.8 | | sign-off, ring bench |
-| offset at beta 1/2, from the pump's null with injection at beta 1/2 (ps) | −10.12 | −4.37 | +6.34 | ±30 | sign-off run of 2a798ca, offset bench |
+| lowest frequency, band 0 at 0.5 V (MHz) | 425.6 | 378.1 | 492.2 | at most 560 | ring bench of c0b90a2 |
+| highest frequency, band 7 at 1.2 V (MHz) | 1117 | 852.4 | 1503 | at least 700 | ring bench of c0b90a2 |
+| smallest band overlap (%) | 13.82 | 9.27 | 16.61 | at least 3 | ring bench of c0b90a2 |
+| oscillator gain at 625 MHz, read before the bias settles (MHz/V) | 299 | 101 | 480 | 140 to 300 (plan) | ring bench of c0b90a2 |
+| longer over shorter of R0's rise and fall, worst band and VCTRL, read before the bias settles | 1.228 | 1.210 | 1.208 | at most 1.2 (own row) | ring bench of c0b90a2 |
+| band-hold margin, band picked at one temperature and supply extreme and held at the other (mV) | −60.4 | −663.9 | +254.8 | at least 0 (own row) | ring bench of c0b90a2 with the RTL's band rule |
+| ring drift at a fixed band and VMID over −40 to 125 °C and 1.71 to 1.89 V (%) | 17.31 | 27.52 | 6.12 | | ring bench of c0b90a2 (21.37, 31.76 and 7.75 on bb30dda, before the converter's tails) |
+| offset at beta 1/2, from the pump's null with injection at beta 1/2 (ps) | −11.71 | −9.10 | +6.61 | ±30 | `python3 benches/pfdcp.py --corner CORNER` on c0b90a2 |
 | the same with 10 fF more on PH7 (ps) | −10.66 | −4.27 | +6.13 | | `python3 benches/pfdcp.py --ph7-extra-ff 10` at each corner |
 | offset under mismatch, 3σ about the mean of 20 tt samples (ps) | −134.4 to +109.8 | | | ±30 | sign-off run of 2a798ca, offset bench |
-| injection gain β_eff for β = 1/4, 1/2, 3/4, 1 | 0.25, 0.52, 0.95, 1.45 | 0.25, 0.55, 0.93, 1.33 | 0.30, 0.61, 1.15, 1.77 | within 0.1 of β (plan) | sign-off run of 2a798ca, offset bench |
-| select rise and fall margins at the mux (ps) | 324, 234 | 181, 166 | 426, 294 | at least 100 | sign-off run of 2a798ca, offset bench |
+| injection gain β_eff for β = 1/4, 1/2, 3/4, 1 | 0.23, 0.50, 0.90, 1.41 | 0.27, 0.54, 0.89, 1.24 | 0.29, 0.60, 1.10, 1.73 | within 0.1 of β (plan) | `python3 benches/pfdcp.py --corner CORNER` on c0b90a2 |
+| select rise and fall margins at the mux (ps) | 318, 227 | 190, 179 | 425, 293 | at least 100 | `python3 benches/pfdcp.py --corner CORNER` on c0b90a2 |
 | adjacent phase-spacing error at beta 1/2, ring servoed to 625 MHz within 0.02 % (ps) | 4.00 | 3.76 | 6.56 | at most 10 | sign-off run of 2a798ca, phases bench |
 | the same under mismatch, 3σ band about the mean of 16 tt samples (ps) | 7.6 to 90.7 | | | at most 10 | sign-off run of 2a798ca, phases bench |
-| detector lock error, every segment (ps) | 8.7 | 15.9 | 4.5 | at most 50 | sign-off run of 2a798ca, loop bench |
-| deterministic jitter at beta 1/2, window at 7.9 ps (ps pp) | 5.35 | 3.00 | 4.97 | at most 30 | sign-off run of 2a798ca, loop bench |
+| detector lock error, every segment (ps) | 10.8 | 23.4 | 5.7 | at most 50 | loop bench of c0b90a2 |
+| deterministic jitter at beta 1/2, window at 7.9 ps (ps pp) | 4.62 | 2.49 | 5.33 | at most 30 | loop bench of c0b90a2 |
 | deterministic jitter at beta 0 (ps pp) | 1.3 | 1.7 | 3.1 | | sign-off run of 2a798ca, loop bench |
-| reference spur at beta 1/2 (dBc) | −49.1 | −54.3 | −51.7 | at most −32 | sign-off run of 2a798ca, loop bench |
-| supply power in lock at beta 1/2, buffers included (mW) | 4.44 | 4.00 | 5.13 | at most 14 at tt | sign-off run of 2a798ca, loop bench |
-| model against transistors after a 100 ps reference step (%) | 12.00 | 13.04 | 9.98 | at most 20 | sign-off run of 2a798ca, loop bench, agreement model from the bench's own decks |
+| reference spur at beta 1/2 (dBc) | −50.1 | −62.4 | −50.8 | at most −32 | loop bench of c0b90a2 |
+| supply power in lock at beta 1/2, buffers included (mW) | 4.47 | 4.03 | 5.16 | at most 14 at tt | loop bench of c0b90a2 |
+| model against transistors after a 100 ps reference step (%) | 13.08 | 20.66 | 13.59 | at most 20 | loop bench of c0b90a2, agreement model from the bench's own decks |
 | REFT minus R7 at the muxes at beta 0 (ps) | −5.6 | −7.5 | 5.9 | | sign-off, loop bench |
 | ngspice CPU per simulated microsecond at 32 ps and at 7.9 ps, two benches on two cores (s) | 1118, 2345 | 905, 2416 | 1125, 3010 | | sign-off, loop bench |
-| random jitter at beta 1/2, an estimate (ps rms) | 4.01 | 3.16 | 4.66 | at most 8 | sign-off run of 2a798ca, model bench |
-| crossover and phase margin at beta 0, with the lag from VCTRL to the ring's frequency (model) | 4.58 MHz, 58.0° | 2.18 MHz, 60.0° | 8.21 MHz, 53.2° | at least 45° (own row) | sign-off run of 2a798ca, model bench |
-| cold start to locked at beta 1/2 (µs) | 4.883 | 4.474 | 4.883 | at most 5 | sign-off run of 2a798ca, model bench (RTL against the corner's fit) |
+| random jitter at beta 1/2, an estimate (ps rms) | 4.33 | 2.73 | 4.92 | at most 8 | model bench of c0b90a2 |
+| crossover and phase margin at beta 0, with the lag from VCTRL to the ring's frequency (model) | 5.17 MHz, 56.6° | 3.55 MHz, 56.1° | 9.67 MHz, 49.7° | at least 45° (own row) | model bench of c0b90a2 |
+| cold start to locked at beta 1/2 (µs) | 4.934 | 4.525 | 4.525 | at most 5 | the RTL of c0b90a2 against the model bench's fits of c0b90a2, one cocotb cold start each (model) |
+| supply current with PD high and REF_IN low (µA) | 0.028 | 0.533 | 0.0064 | at most 10 (own row) | pd deck of c0b90a2 |
+| farthest block output from its rail with PD high (mV) | 0.0013 | 0.024 | 0.0010 | at most 100 (own row) | pd deck of c0b90a2 |
+| PD falling to PH0's fourth rise (ns) | 107.7 | 179.3 | 75.4 | at most 300 (own row) | restart deck of c0b90a2 |
+| ring at its fastest, band 7 with VCTRL at the supply (MHz) | 1121 | 855 | 1511 | | div deck of c0b90a2 |
+| highest divider clock that still counts, 25 % steps up to twice the ring's (MHz) | 1681 | 1710 (last step) | 3022 (last step) | | div deck of c0b90a2 |
+| divider margin over the ring at its fastest (%) | 50 | 100 | 100 | at least 25 (own row) | div deck of c0b90a2 |
 | IBRG drift over −40 to 125 °C (%) | 0.42 | 0.44 | 0.19 | | bias deck |
 | C1 within 10 mV of VMID under HOLD (ns) | 106 | 145 | 72 | at most 200 (plan) | cp deck, the pump with the buffer's own bias line |
 | lockdet window, early and late (ps) | 106 | 138 | 82 | 60 to 160 (own row) | sign-off, lockdet deck |
@@ -125,7 +134,7 @@ the model fitted in the same run.
 
 | logic figure | value | limit | run |
 |---|---|---|---|
-| cocotb cases against the model, on the fits in model/params | 17, none failed | at least 7, no failure | sign-off run of 2a798ca, logic bench |
+| cocotb cases against the model, on the fits in model/params | 17, one failed (end_band_window_edges: ss_hot band 0 locks at 5.344 µs) | at least 7, no failure | logic bench of c0b90a2 |
 | outputs unknown after reset | 0 | 0 | sign-off, logic bench |
 
 The bias and cp figures come from `signoff sim signoff/trellisclock.toml BENCH --corner CORNER`
