@@ -289,6 +289,14 @@ Charge pump and bias
 These figures come from benches/cp.sp and benches/bias.sp, run with plain ngspice and the corner
 headers of sizing/kit.py at tt, ss_hot and ff_cold, and from `python3 sizing/cp.py --check`.
 
+bias's multi-unit devices shared one mismatch draw
+   Nine device lines in netlist/bias.spice had m=N without mult=N, so the kit drew one mismatch
+   value for their N units. They now carry mult=N, as the kit's symbols write it. The nominal
+   figures do not move: one nfet of 2/2 um at m=2 reads 13.78 uA with and without mult=2 (scratch
+   deck, tt), and the pd and restart decks read 0.028 uA and 107.73 ns at tt as before (netlist
+   after this change, schematic). Only the mismatch samples change; the other blocks' m=N lines
+   follow with the matching work.
+
 Bias start-up fought the core
    The sensing NMOS of the start-up circuit was too weak against its pull-up, so start-up kept
    injecting current. A 0.42/20 um pull-up and a 2/0.5 um sense device fixed it.
