@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Logic bench: the cocotb cases against the loop model, and the reset test, both under Icarus."""
+"""Logic bench: the cocotb cases against the loop model, and the reset test, both under Icarus,
+with REF_LOG in power-down taken from the core's transistors."""
 
 import argparse
 import json
@@ -21,6 +22,45 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 BETA_CODES = range(5)
 BEFORE_STEP_S = 8e-6
 AFTER_STEP_S = 16e-6
+
+# REF_LOG of trellis_core with PD high and the reference running: the logic's outputs in OFF
+# (PD and HOLD high, RSTB low, band 0, beta 0, pump code 1), 156.25 MHz through 50 ohm with
+# 50 ps edges, the loads of the loop bench; five reference cycles
+PD_CELLS = ("refbuf", "pfd", "cp", "lpf", "ring", "div", "bias", "phbuf", "phbuf_fb", "lockdet",
+            "vcmon", "refmon", "phload", "trellis_core")
+PD_REFERENCE_CYCLES = 5
+T_REF = 6.4e-9
+PD_DECK = """* REF_LOG of trellis_core with PD high and the reference running
+.include {header}
+{includes}
+vsup vdd 0 {vdd}
+vref ref_drv 0 pulse(0 {vdd} 1n 50p 50p 3.15n 6.4n)
+rref ref_drv ref_in 50
+vband2 band2 0 0
+vband1 band1 0 0
+vband0 band0 0 0
+vinj3 inj3 0 0
+vinj2 inj2 0 0
+vinj1 inj1 0 0
+vinj0 inj0 0 0
+vicp1 icp1 0 0
+vicp0 icp0 0 {vdd}
+vhold hold 0 {vdd}
+vpd pd 0 {vdd}
+vrstb rstb 0 0
+x1 ref_in band2 band1 band0 inj3 inj2 inj1 inj0 icp1 icp0 hold pd rstb
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ref_log div8 vctrl vdd 0 trellis_core
+{loads}
+cref_log ref_log 0 5f
+cdiv8 div8 0 5f
+.control
+set wr_singlescale
+set wr_vecnames
+tran 100p {stop}
+wrdata ref_log_pd.txt v(ref_in) v(ref_log)
+.endc
+.end
+"""
 
 
 class BenchError(Exception):
@@ -89,6 +129,45 @@ def settling(folder):
     return 0
 
 
+def ref_log_in_power_down(work):
+    """REF_LOG as trellis_core makes it with PD high and REF_IN running, on transistors at tt:
+    "follows" when it rises with every reference edge, else the rail, "0" or "1", it sits at."""
+    sys.path.insert(0, str(ROOT / "sizing"))
+    sys.path.insert(0, str(ROOT / "benches"))
+    import kit
+    import measure
+
+    folder = work / "ref_log_pd"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(kit.header("tt"))
+    vdd = kit.CORNERS["tt"]["vdd"]
+    deck = PD_DECK.format(
+        header=folder / "header.spice", vdd=vdd, stop=f"{PD_REFERENCE_CYCLES * T_REF:.4g}",
+        includes="\n".join(f".include {ROOT / 'netlist' / f'{cell}.spice'}" for cell in PD_CELLS),
+        loads="\n".join(f"cph{k} ph{k} 0 20f" for k in range(8)))
+    try:
+        kit.run(deck, folder)
+        data = measure.read_wrdata(folder / "ref_log_pd.txt", ["v(ref_in)", "v(ref_log)"])
+    except (RuntimeError, measure.MeasureError) as error:
+        raise BenchError(f"REF_LOG in power-down: {error}") from error
+    t = data["time"]
+    reference = measure.crossings(t, data["v(ref_in)"], vdd / 2)
+    rises = measure.crossings(t, data["v(ref_log)"], vdd / 2)
+    level = data["v(ref_log)"]
+    late = level[t > T_REF]
+    print(f"REF_LOG with PD high at tt: {len(rises)} rises against {len(reference)} of REF_IN,"
+          f" {late.min():.3f} to {late.max():.3f} V after the first cycle")
+    if len(reference) != PD_REFERENCE_CYCLES:
+        raise BenchError(f"REF_LOG in power-down: REF_IN rose {len(reference)} times")
+    if len(rises) == len(reference):
+        return "follows"
+    for rail, value in (("0", 0.0), ("1", vdd)):
+        if len(rises) <= 1 and all(abs(v - value) < 0.1 * vdd for v in late):
+            return rail
+    raise BenchError(f"REF_LOG in power-down neither follows REF_IN nor sits at a rail"
+                     f" ({len(rises)} rises, {late.min():.3f} to {late.max():.3f} V)")
+
+
 def reset_test(work):
     image = work / "reset.vvp"
     sources = [str(p) for p in RTL] + [str(ROOT / "tb" / "reset_tb.sv")]
@@ -104,7 +183,7 @@ def reset_test(work):
     return int(found.group(1))
 
 
-def cocotb_cases(work):
+def cocotb_cases(work, ref_log_pd):
     try:
         from cocotb_tools.runner import get_runner
     except ImportError as error:
@@ -123,7 +202,7 @@ def cocotb_cases(work):
     xml = runner.test(test_module="test_logic", hdl_toplevel=TOP, test_dir=ROOT / "tb",
                       build_dir=work / "sim_build", log_file=work / "cocotb.log", seed=1,
                       results_xml=str(work / "results.xml"),
-                      extra_env={"LOGIC_RESULTS": str(results)})
+                      extra_env={"LOGIC_RESULTS": str(results), "LOGIC_REF_LOG_PD": ref_log_pd})
 
     # the junit file lists every case, including one that crashed before it reported
     try:
@@ -157,7 +236,7 @@ def main():
 
     sys.dont_write_bytecode = True
     os.environ["PYTHONDONTWRITEBYTECODE"] = "1"
-    for tool in ("iverilog", "vvp"):
+    for tool in ("iverilog", "vvp", "ngspice"):
         if shutil.which(tool) is None:
             print(f"logic bench: {tool} is not on PATH", file=sys.stderr)
             return 1
@@ -166,7 +245,8 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     try:
         unknown = reset_test(work)
-        cases, records = cocotb_cases(work)
+        ref_log_pd = ref_log_in_power_down(work)
+        cases, records = cocotb_cases(work, ref_log_pd)
     except (BenchError, subprocess.TimeoutExpired) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1

@@ -16,6 +16,10 @@ LOCKDET_TAU = 100e-12
 
 REGISTER = {"control": 0, "beta": 1, "band": 2, "icp": 3, "status": 4, "state": 5, "count": 6}
 
+# REF_LOG of the core's transistors with PD high, which the logic bench measures: "follows" the
+# reference, or sits at the rail "0" or "1"
+REF_LOG_PD = os.environ.get("LOGIC_REF_LOG_PD")
+
 # the model bench's fit of each corner; LOGIC_FITS names another folder of them
 FITS = Path(os.environ.get("LOGIC_FITS")
             or Path(__file__).resolve().parent.parent / "model" / "params")
@@ -52,6 +56,8 @@ class Harness:
         self.now_ps = 0
         self.t = 0.0
         self.ref_running = True
+        self.core_ref_log = None
+        self.release_t = 0.0
         self.writes = []
         self.write_steps = 0
         self.flags = {}
@@ -116,21 +122,37 @@ class Harness:
 
     # start
 
-    async def start(self, fit, seed=0, registers=()):
-        """Reset the logic, then start the model at the release of reset."""
+    def ref_log_as_core(self):
+        """Drive REF_LOG in power-down as the core's transistors make it, from the logic bench's
+        measurement; without it the case ends as a miss."""
+        if not self.check(REF_LOG_PD in ("follows", "0", "1"),
+                          f"REF_LOG in power-down not measured (LOGIC_REF_LOG_PD {REF_LOG_PD!r})"):
+            self.report()
+        self.core_ref_log = REF_LOG_PD
+        self.figure("ref_log_in_power_down", REF_LOG_PD)
+
+    async def start(self, fit, seed=0, registers=(), reset_s=None):
+        """Reset the logic, then start the model at the release of reset; with reset_s, the
+        model and the reference run from the start and rst_n is released after reset_s."""
         dut = self.dut
         for name in ("REF_LOG", "DIV8", "EARLY", "LATE", "VLOW", "VHIGH", "REFOK",
                      "reg_write", "reg_address", "reg_write_data"):
             getattr(dut, name).value = 0
         dut.rst_n.value = 0
-        await Timer(20, unit="ns")
-        dut.rst_n.value = 1
+        if reset_s is None:
+            await Timer(20, unit="ns")
+            dut.rst_n.value = 1
         await Timer(1, unit="ns")
         self.base_ps = self.now_ps = await self._sim_ps()
         self.t = 0.0
+        self.release_t = 0.0 if reset_s is None else reset_s
         self.loop = Loop(fit, seed=seed, drift=self.drift)
         self.flags = {}
         self.writes = [(REGISTER[name], value) for name, value in registers]
+        if reset_s is not None:
+            await self.run(reset_s)
+            dut.rst_n.value = 1
+            self.release_t = self.t
 
     async def _sim_ps(self):
         return int(get_sim_time("ps"))
@@ -170,7 +192,7 @@ class Harness:
         dut = self.dut
 
         # the register block leaves reset two clk78 cycles after rst_n
-        if self.t < 64e-9:
+        if self.t < self.release_t + 64e-9:
             return
         if self.write_steps:
             self.write_steps -= 1
@@ -198,12 +220,14 @@ class Harness:
             loop.hold = bool(self.read("HOLD"))
             loop.pd = bool(self.read("PD"))
             loop.rstb = bool(self.read("RSTB"))
+            if self.core_ref_log in ("0", "1") and loop.pd:
+                self.dut.REF_LOG.value = int(self.core_ref_log)
             if code != self.inj:
                 self.beta_steps.append((self.t, self.inj, code, loop.error_s))
                 self.inj = code
             locked = self.read("locked")
             self.history.append((self.t, locked, code, loop.band, self.read("cal_fail"),
-                                 loop.hold))
+                                 loop.hold, loop.pd))
             for hook in self.on_step:
                 hook(self)
             if self.trace:
@@ -232,6 +256,8 @@ class Harness:
                 elif name == "div8":
                     name = "DIV8"
                 await self._at(t)
+                if name == "REF_LOG" and self.core_ref_log in ("0", "1") and self.read("PD"):
+                    value = int(self.core_ref_log)
                 getattr(self.dut, name).value = value
             await self._at(t_next)
             self.t = t_next

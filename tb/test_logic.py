@@ -360,6 +360,69 @@ async def reset_during_search(dut):
     h.report()
 
 
+RESET_S = 0.9e-6
+PD_FALL_LIMIT_S = 0.1e-6
+
+
+async def start_from_reset(h, fit, after=None, suffix=""):
+    """Lock at beta 1/2 with REF_LOG as the core makes it in power-down: from rst_n's release
+    with the reference running throughout, or, with after, from that time in the record. PD must
+    fall within 0.1 us, three clk78 cycles and margin, and lock come within 5 us."""
+    if after is None:
+        await h.start(fit, reset_s=RESET_S)
+        after = h.t
+    await h.run(6 * US, until=lambda s: s.locked_at(BETA_HALF, after=after) is not None)
+    pd_low = h.first(lambda e: not e[6], after=after)
+    locked = h.locked_at(BETA_HALF, after=after)
+    h.check(pd_low is not None and pd_low - after <= PD_FALL_LIMIT_S,
+            f"PD not low within 0.1 us{suffix}" + (f" (low at {(pd_low - after) / US:.3f} us)"
+                                          if pd_low is not None else ""))
+    h.check(locked is not None and locked - after <= 5 * US,
+            f"not locked at beta code {BETA_HALF} within 5 us{suffix}"
+            + (f" (locked at {(locked - after) / US:.3f} us)" if locked is not None else ""))
+    if pd_low is not None:
+        h.figure(f"pd_low{suffix}_us", round((pd_low - after) / US, 3))
+    if locked is not None:
+        h.figure(f"lock{suffix}_us", round((locked - after) / US, 3))
+    return locked
+
+
+@cocotb.test()
+async def cold_start_from_reset(dut):
+    """Cold start from rst_n on the tt fit, the reference running from the start and REF_LOG
+    as the core makes it while PD is high: PD falls, and lock at beta 1/2 within 5 us."""
+    h = Harness(dut, "cold_start_from_reset")
+    h.ref_log_as_core()
+    await start_from_reset(h, h.corner_fit("tt"))
+    h.report()
+
+
+@cocotb.test()
+async def enable_off_on(dut):
+    """From lock, CONTROL written with enable 0 and then with enable 1, REF_LOG as the core
+    makes it while PD is high: PD rises and locked falls, then PD falls and lock returns within
+    5 us of the second write."""
+    h = Harness(dut, "enable_off_on")
+    h.ref_log_as_core()
+    if await start_from_reset(h, h.corner_fit("tt")) is None:
+        h.report()
+    await h.run(0.5 * US)
+    off = h.t
+    h.write("control", 0)
+    await h.run(0.5 * US)
+    pd_high = h.first(lambda e: e[6], after=off)
+    h.check(pd_high is not None and pd_high - off <= PD_FALL_LIMIT_S,
+            "PD not high within 0.1 us of the write of enable 0")
+    h.check(not h.read("locked") and h.read("INJ") == 0,
+            "locked or injection on 0.5 us after the write of enable 0")
+    if pd_high is not None:
+        h.figure("pd_high_us", round((pd_high - off) / US, 3))
+    on = h.t
+    h.write("control", 1)
+    await start_from_reset(h, None, after=on, suffix="_after_enable")
+    h.report()
+
+
 @cocotb.test()
 async def beta_change_in_run(dut):
     """BETA 1/2 to 1 and then to 0 in run: one code at a time, lock kept."""
