@@ -57,7 +57,7 @@ cdiv8 div8 0 5f
 set wr_singlescale
 set wr_vecnames
 tran 100p {stop}
-wrdata ref_log_pd.txt v(ref_in) v(ref_log)
+wrdata ref_log_pd.txt v(ref_in) v(ref_log) i(vsup)
 .endc
 .end
 """
@@ -147,16 +147,20 @@ def ref_log_in_power_down(work):
         loads="\n".join(f"cph{k} ph{k} 0 20f" for k in range(8)))
     try:
         kit.run(deck, folder)
-        data = measure.read_wrdata(folder / "ref_log_pd.txt", ["v(ref_in)", "v(ref_log)"])
+        data = measure.read_wrdata(folder / "ref_log_pd.txt", ["v(ref_in)", "v(ref_log)", "i(vsup)"])
+        t = data["time"]
+
+        # the current that vsup delivers, from the end of the first cycle
+        supply = measure.net_charge(t, -data["i(vsup)"], T_REF, t[-1]) / (t[-1] - T_REF)
     except (RuntimeError, measure.MeasureError) as error:
         raise BenchError(f"REF_LOG in power-down: {error}") from error
-    t = data["time"]
     reference = measure.crossings(t, data["v(ref_in)"], vdd / 2)
     rises = measure.crossings(t, data["v(ref_log)"], vdd / 2)
     level = data["v(ref_log)"]
     late = level[t > T_REF]
     print(f"REF_LOG with PD high at tt: {len(rises)} rises against {len(reference)} of REF_IN,"
-          f" {late.min():.3f} to {late.max():.3f} V after the first cycle")
+          f" {late.min():.3f} to {late.max():.3f} V after the first cycle; the core's supply"
+          f" {supply * 1e6:.2f} uA over cycles 2 to {PD_REFERENCE_CYCLES}")
     if len(reference) != PD_REFERENCE_CYCLES:
         raise BenchError(f"REF_LOG in power-down: REF_IN rose {len(reference)} times")
     if len(rises) == len(reference):

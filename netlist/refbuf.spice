@@ -1,7 +1,7 @@
 * reference buffer: injection pair, detector replica tap and logic copy
 
 .subckt refbuf REF_IN PD REFT REF_PFD REF_LOG REFP REFN VDD VSS
-* input stage, a nor with PD, so REF_IN moves nothing in power-down and X sits low
+* input stage, a nor with PD, so in power-down X sits low and REF_IN moves only the logic copy
 xnin X REF_IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives both legs, 50 ohm source
 xpin X REF_IN XS VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ twice the lone inverter's 12 um, for the stack
 xpis XS PD VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ static, as wide as xpin so the stack keeps the edge
@@ -23,9 +23,12 @@ xnop REFP T VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58
 xpop REFP T VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ four selected mux legs and wire, 52 ps edge at ss
 xnon REFN Y VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ four selected mux legs and wire, 52 ps edge at ss
 xpon REFN Y VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ four selected mux legs and wire, 52 ps edge at ss
-* logic copy
-xnlog REF_LOG X VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one small gate
-xplog REF_LOG X VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one small gate
+* logic copy, straight from REF_IN and not gated by PD: the logic's clock, clk78, must run while
+* the logic holds PD high, or the sequencer could never leave power-down
+xnli XL REF_IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one small gate, 1.5 um on the 30 um of REF_IN
+xpli XL REF_IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one small gate, 1.5 um on the 30 um of REF_IN
+xnlog REF_LOG XL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one small gate
+xplog REF_LOG XL VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one small gate
 * replica of R7's phase buffer, phbuf_fb: the detector's reference comes from the copy of its
 * feedback stage, loaded as CKW is, and the copy of its output stage carries a phase's gate load
 xrn1 TAP_MID REFT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as phbuf's first stage
