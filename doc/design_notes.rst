@@ -620,7 +620,8 @@ PD stopped the bias and nothing else
      leaves power-down in its own mode. Each node carries one nfet and one pfet drain, the unused
      one gated off, so the eight nodes and the replica nodes keep equal loads;
    * refbuf: the input stage is a nor with PD, its pmos stack twice as wide so the edge keeps its
-     speed, so X sits low and REFP high, REFN low, REF_LOG high. The replica stages park in the
+     speed, so X sits low and REFP high, REFN low, REF_LOG high (REF_LOG has since left this
+     gate; see "The logic's clock stopped by power-down" below). The replica stages park in the
      same pattern, which is the one REFP and REFN would drive;
    * bias: IBCP, IBRG and IBMON are pulled to VDD, so every pmos mirror they feed is off rather
      than left to leakage;
@@ -672,6 +673,48 @@ Divider counts once as it leaves reset
    sequence the logic holds RSTB low through the bias wait (rtl/sequencer.sv), while the ring
    starts, so the divider leaves reset with its clocks running and this count does not occur. It
    is left as it is.
+
+The logic's clock stopped by power-down
+   The logic is clocked by clk78, REF_LOG halved, and its sequencer holds PD high in OFF, the
+   state it leaves reset in. refbuf made REF_LOG as the inverse of X, the nor of REF_IN and PD,
+   so PD high held REF_LOG at VDD: the reset synchroniser never saw the two clk78 edges it
+   waits for, OFF never the one more it needs, and the core stayed in power-down. A write of
+   enable 0 led to the same state, and with the register port in the clk78 domain enable 1 could
+   not be written back. The logic bench missed it because its harness made REF_LOG from the
+   model's reference whatever PD was, and the pd deck only asks that REF_LOG lie at a rail.
+
+   The logic bench now runs trellis_core at tt with PD high and the reference running for five
+   cycles (the logic's outputs in OFF, 50 ohm and 50 ps edges, the loop bench's loads), and its
+   harness drives REF_LOG as the core does there in two cases that start from rst_n held low for
+   0.9 us: cold_start_from_reset, and enable_off_on, which writes enable 0 and then enable 1. On
+   the netlist and RTL of ee58fa4 the deck read REF_LOG at 1.798 to 1.801 V with no rise against
+   5 of REF_IN, and both cases missed: PD never fell and lock never came (logic bench of
+   ee58fa4).
+
+   Fix: REF_LOG comes from two small inverters of its own on REF_IN, not gated by PD, which adds
+   1.5 um of gate to the 30 um on REF_IN and takes 1.5 um off X. refmon's input inverter is now a
+   nand with PDB, so the running REF_LOG makes no pulse in power-down and the held capacitor keeps
+   REFOK low. The path through X to REFP, REFN and REF_PFD is gated as before. The logic keeps its
+   one clk78 domain. On the netlist of b0579b8 REF_LOG rises 5 times against 5 rises of REF_IN
+   with PD high, and both cases pass: PD falls 0.032 us after rst_n's release and lock at beta 1/2
+   comes at 4.934 us; after enable 0 PD rises at 0.019 us, and after enable 1 it falls at 0.026 us
+   and lock comes at 4.928 us (logic bench of b0579b8, tt fit). With the reference running the
+   core draws 3.23 uA in power-down at tt (the same deck), near C V f for the 11 fF or so that
+   REF_LOG's chain and load switch at 156.25 MHz (an estimate);
+   the pd rows, with REF_IN low, read 0.028, 0.532 and 0.0064 uA and at most 0.024 mV from a rail
+   at tt, ss_hot and ff_cold, and PH0 makes its fourth rise 107.7, 179.3 and 75.4 ns after PD
+   falls, as before (pd and restart decks of b0579b8, schematic). REFOK falls 20.6, 29.0 and
+   15.0 ns after the reference stops (refmon deck of b0579b8, schematic).
+
+   The loop bench's model agreement at ff_cold moved with this change from 13.59 % to 21.14 %,
+   against at most 20 (loop bench of b0579b8; a rerun on the netlist of ee58fa4 reads 13.59 %
+   again). Both runs' step decks, rerun from the same snapshot without the 100 ps step, stay
+   within 1.2 ps of the lock, so the lock's drift is not the cause. The largest difference lies at
+   the fourth cycle after the step in both, 13.4 and 20.9 ps, where the transistors' response
+   climbs by irregular steps (+28.4, +15.4 and +22.7 ps at cycles 3 to 5 on b0579b8) that the
+   model's smooth response has not. The two netlists differ there only by 1.5 um of gate on REF_IN
+   and on X and by 1.1 ps in REFT against R7. The cause is not found (signoff/pending,
+   model_agreement).
 
 Logic
 -----

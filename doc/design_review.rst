@@ -272,16 +272,16 @@ The last column names the bench or run that covers each case, or the release tha
      - Repaired. R7's buffer (phbuf_fb) clocks the feedback gate from a second output stage, CKW;
        every other buffer's second stage drives a copy of CKW's gates, and the tap copies
        phbuf_fb with CKW's load of gates and estimated wire, without the MIM pad, and is trimmed
-       with gates. 10 fF more on PH7 moves the offset by -0.54, +0.10 and -0.21 ps at tt, ss_hot
-       and ff_cold.
+       with gates. 10 fF more on PH7 moves the offset by -0.78, -0.55 and +0.92 ps at tt, ss_hot
+       and ff_cold (offset bench of b0579b8, schematic).
      - `make ph7-load`; the offset bench's `--ph7-extra-ff`.
    * - RV-19
      - With PD high the ring floats, the phase buffers sit in crowbar (0.239 mW) and refbuf still
        toggles.
      - serious
      - Repaired. PD parks every ring node at a rail with the heads and feet off, gates refbuf's
-       input, holds REFOK, VLOW, VHIGH, EARLY and LATE low, resets the divider and stops every
-       current, the converter's tails included. The core draws 0.028, 0.533 and 0.0064 uA at tt,
+       input, holds REFOK, VLOW, VHIGH, EARLY and LATE low, resets the divider and turns off every
+       bias current, the converter's tails included. The core draws 0.028, 0.533 and 0.0064 uA at tt,
        ss_hot and ff_cold with every output within 0.025 mV of a rail, and PH0 makes its fourth
        rise 107.7, 179.3 and 75.4 ns after PD falls (pd and restart decks of c0b90a2, schematic).
        Entering power-down from a running core is checked only by a scratch run.
@@ -360,3 +360,8 @@ The last column names the bench or run that covers each case, or the release tha
        loop reads 5.35, 3.00 and 4.97 ps (sign-off run of 2a798ca). `make known-answer` moved the
        offset by -87.54 ps for a planted 88.28 ps in the tap.
      - `make known-answer` and one loop run against the bench's figure.
+   * - PD-1
+     - From rst_n the logic never left power-down: PD high held REF_LOG, its clock, high.
+     - blocking
+     - Repaired. REF_LOG follows REF_IN whatever PD is; refmon ignores it in power-down.
+     - logic cases cold_start_from_reset and enable_off_on.

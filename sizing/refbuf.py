@@ -13,7 +13,7 @@ SIZES = {
     "inner cross pair (n / p)": (1.0, 2.0),
     "output cross pair (n / p)": (3.0, 7.0),
     "output drivers (n / p)": (14.0, 30.0),
-    "logic copy (n / p)": (0.5, 1.0),
+    "logic copy, two inverters on REF_IN, not gated by PD (n / p)": (0.5, 1.0),
     "replica pad, cap_mim_m3_1 (w x l)": (3.85, 3.85),
 }
 # the first replica stage's inputs (four quarters merged) and 8 fF of wire
@@ -23,7 +23,7 @@ DRIVER_CIN_PER_UM = 1.5e-15
 
 def main():
     for name, size in SIZES.items():
-        print(f"{name:36s} {size}")
+        print(f"{name:60s} {size}")
     wn, wp = SIZES["output drivers (n / p)"]
     cin = (wn + wp) * DRIVER_CIN_PER_UM
     print(f"output driver fanout {LOAD / cin:.1f} into about {LOAD * 1e15:.0f} fF")

@@ -22,7 +22,9 @@ and the injection compare edges of the same shape without the reference kicking 
 The select window is made from PH3 and PH0 and is centred on the injected edge. Every phase buffer
 drives the same gate load, the divider's where it clocks from that phase and a dummy elsewhere.
 While refmon finds no reference, REFOK low holds the detector in reset and keeps the select off.
-PD high stops every current in the core and parks every node at a rail (see the ports below).
+PD high turns off every bias current in the core and parks every node at a rail; only REF_LOG
+keeps following REF_IN, so that the logic's clock runs while the logic holds PD high (see the
+ports below).
 
 Every analog block is a hand-written subcircuit of SKY130 devices in `netlist/`, one block a file,
 and `netlist/trellis_core.spice` connects them. Sizes come from the scripts in `sizing/`, which read
@@ -52,7 +54,7 @@ gm/ID and delay tables made by ngspice sweeps of the PDK's devices (`sizing/tabl
 | `make loop-corners`, `make lock-plots` | the loop bench at every corner, and its lock transients drawn into `doc/` from those runs |
 | `make loop-full` | the loop bench with the whole beta 1/2 run on transistors, judged on two windows 1 us apart, then the fine window, at every corner (outside CI, 47, 51 and 64 CPU minutes at tt, ss_hot and ff_cold in the runs of a4c8a76; exits 1 at tt and ff_cold, where DJ at the 32 ps step differs by more than 5 % between the windows) |
 | `make cells` | the bias, pump, divider and monitor decks at the three corners |
-| `make logic` | the logic's cocotb cases and reset test |
+| `make logic` | the logic's cocotb cases and reset test, with a deck of the core at tt that tells the cases what REF_LOG does while PD is high |
 | `make model` | crossover, phase margin and settling of the loop model at every corner and beta code |
 | `python3 -m model params RUN/fit.json ...`, `python3 -m model tables` | `model/params/CORNER.json` from the `fit.json` that a model bench run wrote at that corner (generated files, which the logic bench reads and the model bench's rows model_params_change and model_params_delta_change compare with each new fit), then `doc/model_tables.rst` and its plot from them |
 | `make refstop` | the reference stopped for 300 ns in a transistor run of the core at beta 1/2 and 1 (outside CI) |
@@ -73,10 +75,10 @@ gm/ID and delay tables made by ngspice sweeps of the PDK's devices (`sizing/tabl
 | INJ3..INJ0 | in | β as a thermometer code (β = 1/2 is 0011) |
 | ICP1, ICP0 | in | pump current, 20 µA × (ICP + 1) |
 | HOLD | in | drives VCTRL to mid-rail for the band search |
-| PD | in | powers the core down while high: every current stops, the ring parks with R0 to R3 low and R4 to R7 high, REF_IN is ignored, REFOK, VLOW and VHIGH are low, the divider is reset, and every output lies at a rail |
+| PD | in | powers the core down while high: every bias current is off, the ring parks with R0 to R3 low and R4 to R7 high, REF_IN reaches REF_LOG alone, REFOK, VLOW and VHIGH are low, the divider is reset, and every other output lies at a rail |
 | RSTB | in | holds the divider in reset while low (PD high resets it too) |
 | PH0..PH7 | out | eight phases 45° apart, each for a 20 fF load; the detector's feedback is clocked from a stage of R7's buffer of its own, so PH7's load does not move the offset |
-| REF_LOG | out | buffered reference for the logic |
+| REF_LOG | out | buffered reference for the logic; it follows REF_IN whatever PD is, so that clk78 runs in power-down |
 | DIV8 | out | ring divided by 8 for the frequency counter |
 | VCTRL | analog | control voltage, for monitoring |
 | VDD, VSS | supply | 1.8 V |
@@ -90,8 +92,10 @@ command that made each figure: "sign-off" is `signoff run signoff/trellisclock.t
 every failure listed in `signoff/pending`. Its loop bench is the two-run form: the beta 0 lock from
 presets on transistors, then ten or more reference cycles at beta 1/2 from the operating point of
 the model fitted in the same run.
-"BENCH bench of c0b90a2" or "BENCH deck of c0b90a2" is `signoff sim signoff/trellisclock.toml BENCH
---corner CORNER` on that commit's netlist at each corner, schematic, outside a sign-off run.
+"BENCH bench of COMMIT" or "BENCH deck of COMMIT" (c0b90a2 or b0579b8) is `signoff sim
+signoff/trellisclock.toml BENCH --corner CORNER` on that commit's netlist at each corner,
+schematic, outside a sign-off run. The logic bench of b0579b8 read the fits that the model bench of b0579b8 made,
+which `model/params` holds from the commit after it.
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
@@ -102,27 +106,31 @@ the model fitted in the same run.
 | longer over shorter of R0's rise and fall, worst band and VCTRL, read before the bias settles | 1.228 | 1.210 | 1.208 | at most 1.2 (own row) | ring bench of c0b90a2 |
 | band-hold margin, band picked at one temperature and supply extreme and held at the other (mV) | −60.4 | −663.9 | +254.8 | at least 0 (own row) | ring bench of c0b90a2 with the RTL's band rule |
 | ring drift at a fixed band and VMID over −40 to 125 °C and 1.71 to 1.89 V (%) | 17.31 | 27.52 | 6.12 | | ring bench of c0b90a2 (21.37, 31.76 and 7.75 on bb30dda, before the converter's tails) |
-| offset at beta 1/2, from the pump's null with injection at beta 1/2 (ps) | −11.71 | −9.10 | +6.61 | ±30 | `python3 benches/pfdcp.py --corner CORNER` on c0b90a2 |
-| the same with 10 fF more on PH7 (ps) | −10.66 | −4.27 | +6.13 | | `python3 benches/pfdcp.py --ph7-extra-ff 10` at each corner |
+| offset at beta 1/2, from the pump's null with injection at beta 1/2 (ps) | −11.81 | −9.22 | +6.02 | ±30 | `python3 benches/pfdcp.py --corner CORNER` on b0579b8 |
+| the same with 10 fF more on PH7 (ps) | −12.59 | −9.77 | +6.94 | | `python3 benches/pfdcp.py --ph7-extra-ff 10 --corner CORNER` on b0579b8 |
 | offset under mismatch, 3σ about the mean of 20 tt samples (ps) | −134.4 to +109.8 | | | ±30 | sign-off run of 2a798ca, offset bench |
-| injection gain β_eff for β = 1/4, 1/2, 3/4, 1 | 0.23, 0.50, 0.90, 1.41 | 0.27, 0.54, 0.89, 1.24 | 0.29, 0.60, 1.10, 1.73 | within 0.1 of β (plan) | `python3 benches/pfdcp.py --corner CORNER` on c0b90a2 |
-| select rise and fall margins at the mux (ps) | 318, 227 | 190, 179 | 425, 293 | at least 100 | `python3 benches/pfdcp.py --corner CORNER` on c0b90a2 |
+| injection gain β_eff for β = 1/4, 1/2, 3/4, 1 | 0.22, 0.49, 0.91, 1.42 | 0.26, 0.54, 0.89, 1.24 | 0.29, 0.60, 1.09, 1.74 | within 0.1 of β (plan) | `python3 benches/pfdcp.py --corner CORNER` on b0579b8 |
+| select rise and fall margins at the mux (ps) | 317, 227 | 190, 179 | 425, 294 | at least 100 | `python3 benches/pfdcp.py --corner CORNER` on b0579b8 |
 | adjacent phase-spacing error at beta 1/2, ring servoed to 625 MHz within 0.02 % (ps) | 4.00 | 3.76 | 6.56 | at most 10 | sign-off run of 2a798ca, phases bench |
 | the same under mismatch, 3σ band about the mean of 16 tt samples (ps) | 7.6 to 90.7 | | | at most 10 | sign-off run of 2a798ca, phases bench |
-| detector lock error, every segment (ps) | 10.8 | 23.4 | 5.7 | at most 50 | loop bench of c0b90a2 |
-| deterministic jitter at beta 1/2, window at 7.9 ps (ps pp) | 4.62 | 2.49 | 5.33 | at most 30 | loop bench of c0b90a2 |
+| detector lock error, every segment, in bands 1, 2 and 0 (ps) | 9.9 | 22.5 | 7.4 | at most 50 | loop bench of b0579b8 |
+| deterministic jitter at beta 1/2, window at 7.9 ps, in bands 1, 2 and 0 (ps pp) | 5.38 | 2.03 | 6.27 | at most 30 | loop bench of b0579b8 |
+| the same at ss_hot in band 3 (ps pp) | | 8.38 | | at most 30 | `python3 benches/loop.py --corner ss_hot --band 3 --vctrl-guess 0.70` on b0579b8 |
 | deterministic jitter at beta 0 (ps pp) | 1.3 | 1.7 | 3.1 | | sign-off run of 2a798ca, loop bench |
-| reference spur at beta 1/2 (dBc) | −50.1 | −62.4 | −50.8 | at most −32 | loop bench of c0b90a2 |
-| supply power in lock at beta 1/2, buffers included (mW) | 4.47 | 4.03 | 5.16 | at most 14 at tt | loop bench of c0b90a2 |
-| model against transistors after a 100 ps reference step (%) | 13.08 | 20.66 | 13.59 | at most 20 | loop bench of c0b90a2, agreement model from the bench's own decks |
+| reference spur at beta 1/2, in bands 1, 2 and 0 (dBc) | −48.9 | −67.0 | −48.8 | at most −32 | loop bench of b0579b8 |
+| the same at ss_hot in band 3 (dBc) | | −45.0 | | at most −32 | `python3 benches/loop.py --corner ss_hot --band 3 --vctrl-guess 0.70` on b0579b8 |
+| supply power in lock at beta 1/2, buffers included, in bands 1, 2 and 0 (mW) | 4.47 | 4.03 | 5.17 | at most 14 at tt | loop bench of b0579b8 (3.95 at ss_hot in band 3, `python3 benches/loop.py --corner ss_hot --band 3 --vctrl-guess 0.70` on b0579b8) |
+| model against transistors after a 100 ps reference step, in bands 1, 2 and 0 (%) | 7.85 | 21.81 | 21.14 | at most 20 | loop bench of b0579b8, agreement model from the bench's own decks (11.88 at ss_hot in band 3, `python3 benches/loop.py --corner ss_hot --band 3 --vctrl-guess 0.70` on b0579b8) |
 | REFT minus R7 at the muxes at beta 0 (ps) | −5.6 | −7.5 | 5.9 | | sign-off, loop bench |
 | ngspice CPU per simulated microsecond at 32 ps and at 7.9 ps, two benches on two cores (s) | 1118, 2345 | 905, 2416 | 1125, 3010 | | sign-off, loop bench |
-| random jitter at beta 1/2, an estimate (ps rms) | 4.33 | 2.73 | 4.92 | at most 8 | model bench of c0b90a2 |
-| crossover and phase margin at beta 0, with the lag from VCTRL to the ring's frequency (model) | 5.17 MHz, 56.6° | 3.55 MHz, 56.1° | 9.67 MHz, 49.7° | at least 45° (own row) | model bench of c0b90a2 |
-| cold start to locked at beta 1/2 (µs) | 4.934 | 4.525 | 4.525 | at most 5 | the RTL of c0b90a2 against the model bench's fits of c0b90a2, one cocotb cold start each (model) |
-| supply current with PD high and REF_IN low (µA) | 0.028 | 0.533 | 0.0064 | at most 10 (own row) | pd deck of c0b90a2 |
-| farthest block output from its rail with PD high (mV) | 0.0013 | 0.024 | 0.0010 | at most 100 (own row) | pd deck of c0b90a2 |
-| PD falling to PH0's fourth rise (ns) | 107.7 | 179.3 | 75.4 | at most 300 (own row) | restart deck of c0b90a2 |
+| random jitter at beta 1/2, an estimate (ps rms) | 4.36 | 2.73 | 4.92 | at most 8 | model bench of b0579b8 |
+| crossover and phase margin at beta 0, with the lag from VCTRL to the ring's frequency (model) | 5.17 MHz, 56.6° | 3.55 MHz, 56.1° | 9.67 MHz, 49.7° | at least 45° (own row) | model bench of b0579b8 |
+| cold start to locked at beta 1/2 (µs) | 4.934 | 4.525 | 4.525 | at most 5 | the RTL of b0579b8 against the model bench's fits of b0579b8, one cocotb cold start each (model) |
+| the same from rst_n, the reference running throughout and REF_LOG from the core's transistors while PD is high (µs) | 4.934 | | | at most 5 | logic bench of b0579b8, case cold_start_from_reset (model, tt fit) |
+| supply current with PD high and REF_IN low (µA) | 0.028 | 0.532 | 0.0064 | at most 10 (own row) | pd deck of b0579b8 |
+| the same with the reference running, REF_LOG following it (µA) | 3.23 | | | | logic bench of b0579b8, its deck of the core at tt |
+| farthest block output from its rail with PD high and REF_IN low (mV) | 0.0013 | 0.024 | 0.0010 | at most 100 (own row) | pd deck of b0579b8 |
+| PD falling to PH0's fourth rise (ns) | 107.7 | 179.3 | 75.4 | at most 300 (own row) | restart deck of b0579b8 |
 | ring at its fastest, band 7 with VCTRL at the supply (MHz) | 1121 | 855 | 1511 | | div deck of c0b90a2 |
 | highest divider clock that still counts, 25 % steps up to twice the ring's (MHz) | 1681 | 1710 (last step) | 3022 (last step) | | div deck of c0b90a2 |
 | divider margin over the ring at its fastest (%) | 50 | 100 | 100 | at least 25 (own row) | div deck of c0b90a2 |
@@ -130,11 +138,20 @@ the model fitted in the same run.
 | C1 within 10 mV of VMID under HOLD (ns) | 106 | 145 | 72 | at most 200 (plan) | cp deck, the pump with the buffer's own bias line |
 | lockdet window, early and late (ps) | 106 | 138 | 82 | 60 to 160 (own row) | sign-off, lockdet deck |
 | vcmon trips over 1.71 to 1.89 V (V) | 0.545 to 0.556, 1.139 to 1.161 | 0.548 to 0.559, 1.145 to 1.168 | 0.548 to 0.559, 1.145 to 1.168 | 0.53 to 0.57, 1.12 to 1.18 (own rows) | sign-off, vcmon deck |
-| REFOK falls after the reference stops (ns) | 20.5 | 28.9 | 14.8 | at most 50 (own row) | sign-off, refmon deck |
+| REFOK falls after the reference stops (ns) | 20.6 | 29.0 | 15.0 | at most 50 (own row) | refmon deck of b0579b8 |
+
+The loop bench presets band 1, 2 and 0 at tt, ss_hot and ff_cold, and its rows above hold for
+those bands. At tt and ff_cold these are the bands that the model's fit names (`doc/model_tables.rst`,
+Fits) and the search picks. At ss_hot the fit names band 3, whose 625 MHz point at 0.704 V lies
+nearer VMID, and the model's gain, phase margin and random jitter there are band 3's; the search,
+run against the same fit, picks band 2 and locks at 1.041 V (logic bench of b0579b8, case
+cold_start_corners), since band 2 counts 61.5 against 64 at VMID and band 3 counts 67.2 (model).
+Both bands reach 625 MHz inside the control window at ss_hot, so the rows for band 3 give the
+worse of the two: 8.38 ps pp and −45.0 dBc.
 
 | logic figure | value | limit | run |
 |---|---|---|---|
-| cocotb cases against the model, on the fits in model/params | 17, one failed (end_band_window_edges: ss_hot band 0 locks at 5.344 µs) | at least 7, no failure | logic bench of c0b90a2 |
+| cocotb cases against the model, on the fits in model/params | 19, one failed (end_band_window_edges: ss_hot band 0 locks at 5.344 µs) | at least 7, no failure | logic bench of b0579b8 |
 | outputs unknown after reset | 0 | 0 | sign-off, logic bench |
 
 The bias and cp figures come from `signoff sim signoff/trellisclock.toml BENCH --corner CORNER`
