@@ -1469,6 +1469,21 @@ Third attempt at the budget
    core. The loop and model benches' minutes go to 88 and 19, twice the 43 and 9.0 CPU minutes
    they took at ff_cold on the busy machine (runs of 4a3fbfb and bebf709).
 
+Divider deck over its time-out on a slower machine
+   The landing CI run of a4ca877 ended SIGNOFF FAIL with exit status 1 after 5807 s. The divider
+   deck had not finished inside its 7 minutes, so div_feedback had no figure and the feedback
+   inverter fault had nothing to catch. The 7 minutes were twice the deck's CPU on a fast day.
+   On the same netlist, the two-core run of e021c17 took 6.8 and 6.9 minutes at tt and ss_hot.
+   Its loop bench took 28.8, 34.8 and 53.6 minutes at tt, ss_hot and ff_cold, and its model bench
+   took up to 11.3. Neither the netlist nor the deck made the difference. The deck on the netlist
+   of c0b90a2, where the 7 minutes were set, also timed out at tt on this machine
+   (`signoff sim signoff/trellisclock.toml div --corner tt`). The deck's first run took 151 s and
+   each step of the margin search 56 to 63 s (ngspice's own analysis times, same deck). With a
+   longer time-out the deck at tt took 7.8 CPU minutes. It gives div_ok 1, ring_div_ok 1 and
+   div_margin_pct 50.0, as before (run of a4ca877, schematic). Each time-out is now twice the
+   slowest reading on record: div 16, loop 108, model 23 and pfdcp 14 minutes, the last from a
+   6.9-minute offset sample. The phases (3.8) and ring (5.4) benches were already within theirs.
+
 Drift in the phases samples' servo
    A 20 mV VCTRL step at tt (band 1, 0.74 to 0.76 V, no reference) reaches 630.59 MHz 17 ns after
    the step and then stays within 0.02 % of it out to 460 ns, the same with IBRGF held by an ideal

@@ -200,6 +200,14 @@ Since bebf709 the model bench runs the offset measurement, the lag deck and the 
 7 to 9 CPU minutes a corner in the runs of bebf709 on a busy machine instead of 2.5 to 3.6, and
 the filter C1 fault reruns it at every corner.
 
+The same decks take up to three times as much CPU on some days as on others. Each bench's
+`minutes` in `signoff/trellisclock.toml` is twice the slowest run recorded for it. The loop's
+108 comes from 53.6 minutes at ff_cold, the model's 23 from 11.3 at ss_hot and the offset
+bench's 14 from 6.9 minutes for one sample. These readings come from the two-core run of e021c17.
+The divider deck's 16 comes from 7.8 minutes at tt in the run of a4ca877. The divider deck had
+7 minutes before, and the landing CI run of a4ca877 timed it out (see "Divider deck over its
+time-out on a slower machine" in `doc/design_notes.rst`).
+
 ## Layout of the repository
 
 | folder | contents |
