@@ -25,20 +25,20 @@ xmpdp PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xmncb NC NC VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets about 0.2 V across the nmos mirror
 
 * source slices
-xmps0 PS0 IBCP VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=1.0 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/id 12 at 10 uA a unit, long for matching
-xmps0c SP PC PS0 VDD sky130_fd_pr__pfet_01v8 w=16.0 l=0.5 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode, gm/id 14 at 10 uA a unit
-xmps1 PS1 IBCP VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=1.0 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/id 12 at 10 uA a unit, long for matching
-xmps1c SP PC0 PS1 VDD sky130_fd_pr__pfet_01v8 w=16.0 l=0.5 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode, gm/id 14 at 10 uA a unit
-xmps2 PS2 IBCP VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=1.0 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/id 12 at 10 uA a unit, long for matching
-xmps2c SP PC1 PS2 VDD sky130_fd_pr__pfet_01v8 w=16.0 l=0.5 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode, gm/id 14 at 10 uA a unit
+xmps0 PS0 IBCP VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=1.0 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/id 12 at 10 uA a unit, long for matching
+xmps0c SP PC PS0 VDD sky130_fd_pr__pfet_01v8 w=16.0 l=0.5 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode, gm/id 14 at 10 uA a unit
+xmps1 PS1 IBCP VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=1.0 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/id 12 at 10 uA a unit, long for matching
+xmps1c SP PC0 PS1 VDD sky130_fd_pr__pfet_01v8 w=16.0 l=0.5 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode, gm/id 14 at 10 uA a unit
+xmps2 PS2 IBCP VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=1.0 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/id 12 at 10 uA a unit, long for matching
+xmps2c SP PC1 PS2 VDD sky130_fd_pr__pfet_01v8 w=16.0 l=0.5 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode, gm/id 14 at 10 uA a unit
 
 * sink slices
-xmns0 NS0 NB VSS VSS sky130_fd_pr__nfet_01v8 w=5.0 l=1.0 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/id 13.6 at 10 uA a unit, long for matching
-xmns0c SN NC NS0 VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode, gm/id 17 at 10 uA a unit
-xmns1 NS1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=5.0 l=1.0 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/id 13.6 at 10 uA a unit, long for matching
-xmns1c SN NC0 NS1 VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode, gm/id 17 at 10 uA a unit
-xmns2 NS2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=5.0 l=1.0 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/id 13.6 at 10 uA a unit, long for matching
-xmns2c SN NC1 NS2 VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.5 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode, gm/id 17 at 10 uA a unit
+xmns0 NS0 NB VSS VSS sky130_fd_pr__nfet_01v8 w=5.0 l=1.0 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/id 13.6 at 10 uA a unit, long for matching
+xmns0c SN NC NS0 VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.5 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode, gm/id 17 at 10 uA a unit
+xmns1 NS1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=5.0 l=1.0 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/id 13.6 at 10 uA a unit, long for matching
+xmns1c SN NC0 NS1 VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.5 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode, gm/id 17 at 10 uA a unit
+xmns2 NS2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=5.0 l=1.0 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/id 13.6 at 10 uA a unit, long for matching
+xmns2c SN NC1 NS2 VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.5 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode, gm/id 17 at 10 uA a unit
 
 * slice enables
 xmie0n ICPB0 ICP0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
@@ -94,13 +94,13 @@ xmbr PBR BB VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=1.0 ad=4.64 as=4.64 pd=32.5
 xmbrc BB PC PBR VDD sky130_fd_pr__pfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode, as xmprc, so the line sits where IBCP does
 
 * buffer
-xmbt TS BB VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=1.0 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 uA tail, four units, slews the 3 pF miller capacitor at 13 V/us
+xmbt TS BB VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=1.0 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 uA tail, four units, slews the 3 pF miller capacitor at 13 V/us
 xmbi1 O1 INP TS TS sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA each, lvt for inputs up to 1.2 V
 xmbi2 OM IDLE TS TS sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA each, lvt for inputs up to 1.2 V
-xmbl1 OM OM VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=1.0 m=2 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ two load units, gm/id 10 at 10 uA a unit
-xmbl2 O1 OM VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=1.0 m=2 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ two load units, gm/id 10 at 10 uA a unit
-xmbo IDLE O1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=1.0 m=20 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ twenty load units, 200 uA matched to xmbp
-xmbp IDLE BB VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=1.0 m=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 200 uA, slews C1 and C2 under HOLD within 0.1 us
+xmbl1 OM OM VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=1.0 m=2 mult=2 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ two load units, gm/id 10 at 10 uA a unit
+xmbl2 O1 OM VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=1.0 m=2 mult=2 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ two load units, gm/id 10 at 10 uA a unit
+xmbo IDLE O1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=1.0 m=20 mult=20 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ twenty load units, 200 uA matched to xmbp
+xmbp IDLE BB VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=1.0 m=20 mult=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 200 uA, slews C1 and C2 under HOLD within 0.1 us
 xrz IDLE CZ VSS sky130_fd_pr__res_high_po w=1 l=6 $ about 2 kohm nulling resistor
 xcc O1 CZ sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3 pF miller capacitor, for C1 and C2 behind the hold switch
 .ends cp

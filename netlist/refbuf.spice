@@ -49,8 +49,8 @@ xrtp VDD TAP VDD VDD sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 p
 * replica of the divider load on ckw
 xrnckw TAP_CKWB TAP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ local inverted ckw, one flop clock
 xrpckw TAP_CKWB TAP VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local inverted ckw, one flop clock
-xrdn VSS TAP_CKWB VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clock gates of the retiming flop
-xrdp VDD TAP_CKWB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clock gates of the retiming flop
+xrdn VSS TAP_CKWB VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clock gates of the retiming flop
+xrdp VDD TAP_CKWB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clock gates of the retiming flop
 * replica of the feedback gate, enable tied high
 xrpga TAP_FBN TAP VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the one gate on ckw
 xrpgb TAP_FBN VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the one gate on ckw

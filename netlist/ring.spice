@@ -21,15 +21,15 @@ xddnA VSS MDA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435
 xdpA OUTA MA HA VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3x the starving current at vgs 1.2 v, so the head sets the edge
 xdnA OUTA MA FA VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt for headroom at 1.71 v, 3x the starving current
 * half a head
-xhbA HA PB VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=5 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ base, 5 units of a fifth of the head diode, sized for equal rise and fall
+xhbA HA PB VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=5 mult=5 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ base, 5 units of a fifth of the head diode, sized for equal rise and fall
 xh0A HA PB0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ band slice 0, 1 unit
-xh1A HA PB1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=2 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ band slice 1, 2 units
-xh2A HA PB2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=4 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ band slice 2, 4 units
+xh1A HA PB1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=2 mult=2 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ band slice 1, 2 units
+xh2A HA PB2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=4 mult=4 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ band slice 2, 4 units
 * half a foot
-xfbA FA NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=5 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ base, 5 units of the foot diode / 3.2, 20 % steps at band 0
+xfbA FA NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=5 mult=5 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ base, 5 units of the foot diode / 3.2, 20 % steps at band 0
 xf0A FA NB0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ band slice 0, 1 unit
-xf1A FA NB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=2 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ band slice 1, 2 units
-xf2A FA NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=4 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ band slice 2, 4 units
+xf1A FA NB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=2 mult=2 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ band slice 1, 2 units
+xf2A FA NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=4 mult=4 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ band slice 2, 4 units
 
 * half b
 xtfnB FBB SB MB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as half a
@@ -44,14 +44,14 @@ xddpB VDD MDB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 xddnB VSS MDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as half a
 xdpB OUTB MB HB VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as half a
 xdnB OUTB MB FB VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as half a
-xhbB HB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=5 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ as half a
+xhbB HB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=5 mult=5 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ as half a
 xh0B HB PB0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ as half a
-xh1B HB PB1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=2 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ as half a
-xh2B HB PB2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=4 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ as half a
-xfbB FB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=5 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ as half a
+xh1B HB PB1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=2 mult=2 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ as half a
+xh2B HB PB2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=4 mult=4 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ as half a
+xfbB FB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=5 mult=5 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ as half a
 xf0B FB NB0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ as half a
-xf1B FB NB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=2 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ as half a
-xf2B FB NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=4 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ as half a
+xf1B FB NB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=2 mult=2 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ as half a
+xf2B FB NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=4 mult=4 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ as half a
 
 * Keepers return to their half's head and foot. Returned to the rails they charge or discharge
 * the switching node unstarved, and the head and foot lose control of the frequency.
@@ -68,44 +68,44 @@ xknb OUTB OUTA FB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 p
 .subckt ring_stage FBA FBB NB2 NB1 NB0 NB PB2 PB1 PB0 PB PD PDB OUTA OUTB VDD VSS
 
 * half a mux
-xtfnA FBA VDD MA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four quarters
-xtfpA FBA VSS MA VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 m=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ four quarters
-xtrnA FBA VSS MA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four quarters
-xtrpA FBA VDD MA VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 m=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ four quarters
+xtfnA FBA VDD MA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4 mult=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four quarters
+xtfpA FBA VSS MA VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 m=4 mult=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ four quarters
+xtrnA FBA VSS MA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4 mult=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four quarters
+xtrpA FBA VDD MA VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 m=4 mult=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ four quarters
 * half a driver
-xdpA OUTA MA HA VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ four quarters
-xdnA OUTA MA FA VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four quarters
+xdpA OUTA MA HA VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=4 mult=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ four quarters
+xdnA OUTA MA FA VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 m=4 mult=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four quarters
 * half a head
-xhbA HA PB VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=20 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ four quarters
-xh0A HA PB0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=4 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ four quarters
-xh1A HA PB1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=8 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ four quarters
-xh2A HA PB2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=16 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ four quarters
+xhbA HA PB VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=20 mult=20 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ four quarters
+xh0A HA PB0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=4 mult=4 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ four quarters
+xh1A HA PB1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=8 mult=8 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ four quarters
+xh2A HA PB2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=16 mult=16 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ four quarters
 * half a foot
-xfbA FA NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=20 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ four quarters
-xf0A FA NB0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=4 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ four quarters
-xf1A FA NB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=8 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ four quarters
-xf2A FA NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=16 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ four quarters
+xfbA FA NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=20 mult=20 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ four quarters
+xf0A FA NB0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=4 mult=4 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ four quarters
+xf1A FA NB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=8 mult=8 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ four quarters
+xf2A FA NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=16 mult=16 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ four quarters
 
 * half b
-xtfnB FBB VDD MB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four quarters
-xtfpB FBB VSS MB VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 m=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ four quarters
-xtrnB FBB VSS MB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four quarters
-xtrpB FBB VDD MB VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 m=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ four quarters
-xdpB OUTB MB HB VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ four quarters
-xdnB OUTB MB FB VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four quarters
-xhbB HB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=20 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ four quarters
-xh0B HB PB0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=4 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ four quarters
-xh1B HB PB1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=8 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ four quarters
-xh2B HB PB2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=16 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ four quarters
-xfbB FB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=20 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ four quarters
-xf0B FB NB0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=4 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ four quarters
-xf1B FB NB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=8 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ four quarters
-xf2B FB NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=16 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ four quarters
+xtfnB FBB VDD MB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4 mult=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four quarters
+xtfpB FBB VSS MB VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 m=4 mult=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ four quarters
+xtrnB FBB VSS MB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4 mult=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four quarters
+xtrpB FBB VDD MB VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 m=4 mult=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ four quarters
+xdpB OUTB MB HB VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=4 mult=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ four quarters
+xdnB OUTB MB FB VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 m=4 mult=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four quarters
+xhbB HB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=20 mult=20 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ four quarters
+xh0B HB PB0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=4 mult=4 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ four quarters
+xh1B HB PB1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=8 mult=8 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ four quarters
+xh2B HB PB2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=16 mult=16 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ four quarters
+xfbB FB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=20 mult=20 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ four quarters
+xf0B FB NB0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=4 mult=4 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ four quarters
+xf1B FB NB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=8 mult=8 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ four quarters
+xf2B FB NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 m=16 mult=16 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ four quarters
 
-xkpa OUTA OUTB HA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four quarters
-xkna OUTA OUTB FA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four quarters
-xkpb OUTB OUTA HB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four quarters
-xknb OUTB OUTA FB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four quarters
+xkpa OUTA OUTB HA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four quarters
+xkna OUTA OUTB FA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four quarters
+xkpb OUTB OUTA HB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four quarters
+xknb OUTB OUTA FB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four quarters
 
 * power-down parking
 * OUTA goes high and OUTB low in every stage, a snapshot of the running wave, so the ring leaves
@@ -140,11 +140,11 @@ xpd IBRG IBRG VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=2.0 ad=2.32 as=2.32 pd=16.
 xrf IBRG IBRGF VSS sky130_fd_pr__res_high_po w=0.35 l=1097 $ 1 mohm, with xcf and the copies' gates a low-pass near 130 khz
 xcf IBRGF VDD sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 $ 0.37 pf, with the 0.85 pf of xpf's and xpt's gates the 1.2 pf that the bias slews at start-up
 xsw IBRG FAST IBRGF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its charge is a small step on the filter
-xpf NB IBRGF VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=2.0 m=8 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 75 ua, with the converter's 30 ua the starving current at VMID
-xpt TN IBRGF VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=2.0 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 ua tail copy, so the converter scales with IBRG
+xpf NB IBRGF VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=2.0 m=8 mult=8 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 75 ua, with the converter's 30 ua the starving current at VMID
+xpt TN IBRGF VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=2.0 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 ua tail copy, so the converter scales with IBRG
 * xtn's drain sits where the tails' drains sit at VMID, below a copy of the pair's input device
 * at the pair's current density, so the tails copy it at equal vds at every temperature.
-xtn REPLICA TN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail mirror input
+xtn REPLICA TN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail mirror input
 xreplica TN VMID REPLICA VSS sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice xn1 for twice its current
 * start-up switch timing
 * xct couples TIMER up with the supply, and xtr recharges it while IBRG carries no current. A copy
@@ -163,23 +163,23 @@ xbn TIMEB TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xfp FAST TIMEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum
 xfn FAST TIMEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
 * converter, degenerated pair of split tails
-xn1 PV VCTRL S1 VSS sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt and long, keeps the tail in saturation down to 0.5 v
-xn2 DUMMY VMID S2 VSS sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xn1
+xn1 PV VCTRL S1 VSS sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt and long, keeps the tail in saturation down to 0.5 v
+xn2 DUMMY VMID S2 VSS sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xn1
 xrs S1 S2 VSS sky130_fd_pr__res_high_po w=0.35 l=43.5 $ 40 kohm, linear over about +-0.5 v around VMID
 * The tails take xtn's unit width, because 1 um and 2 um devices differ in threshold in the kit's model.
 xt1 S1 TN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua, half the tail on each side of the degeneration
 xt2 S2 TN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua, half the tail on each side of the degeneration
-xpv PV PV VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units of xpd's size
+xpv PV PV VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units of xpd's size
 * xn2 drains into a copy of xpv. With its drain at the supply, drain-induced barrier lowering
 * gave it 5 % more current than xn1 at VMID.
 xdummy DUMMY DUMMY VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xpv, so xn2 sees xn1's vds
-xpvm NB PV VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3x xpv, 30 ua at VMID, +-20 ua over the window
+xpvm NB PV VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3x xpv, 30 ua at VMID, +-20 ua over the window
 * foot and head references
 * The references and the converter run at twice the current that one diode unit needs, which
 * halves the noise power of their own devices referred to VCTRL and doubles the speed of NB and PB.
-xnc NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 110 ua at VMID, vgs about 0.75 v at tt
-xnp PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xnc
-xpc PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 m=2 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ 2.5x xnp for the pfet's mobility
+xnc NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 110 ua at VMID, vgs about 0.75 v at tt
+xnp PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xnc
+xpc PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 m=2 mult=2 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ 2.5x xnp for the pfet's mobility
 * power-down, every foot and head held off, and the converter's tails
 xzn NB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 xzp PB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
