@@ -297,6 +297,18 @@ bias's multi-unit devices shared one mismatch draw
    after this change, schematic). Only the mismatch samples change; the other blocks' m=N lines
    follow with the matching work.
 
+The other blocks' multi-unit devices shared one draw too
+   Seventy-four more lines had m=N without mult=N: 17 in netlist/cp.spice, 54 in
+   netlist/ring.spice, the two dummy loads in netlist/refbuf.spice and C1 in netlist/lpf.spice.
+   They now carry mult=N, and the filter C1 fault's patch follows the C1 line. In the kit's
+   models mult appears only in the mismatch terms, which MC_MM_SWITCH turns off outside the
+   samples. The clean-clone CI run of 6240d3c gives the same nominal figures as that of 556c0a1:
+   the ring bench's figures and the phases bench's 3.952, 3.772 and 6.298 ps match to the last
+   digit. Over the 20 tt samples the offset at beta 1/2 reads -80.6 to +61.0 ps, a 3 sigma band
+   of -112.3 to +106.5 ps with sigma 36.5 ps, against -116.1 to +112.0 ps and 38.0 ps before. The
+   16 tt phases samples read 23.1 to 88.8 ps, a 3 sigma band of -1.1 to 94.0 ps, against 0.1 to
+   99.0 ps. Both rows stay open.
+
 Bias start-up fought the core
    The sensing NMOS of the start-up circuit was too weak against its pull-up, so start-up kept
    injecting current. A 0.42/20 um pull-up and a 2/0.5 um sense device fixed it.
@@ -1480,9 +1492,14 @@ Divider deck over its time-out on a slower machine
    (`signoff sim signoff/trellisclock.toml div --corner tt`). The deck's first run took 151 s and
    each step of the margin search 56 to 63 s (ngspice's own analysis times, same deck). With a
    longer time-out the deck at tt took 7.8 CPU minutes. It gives div_ok 1, ring_div_ok 1 and
-   div_margin_pct 50.0, as before (run of a4ca877, schematic). Each time-out is now twice the
-   slowest reading on record: div 16, loop 108, model 23 and pfdcp 14 minutes, the last from a
-   6.9-minute offset sample. The phases (3.8) and ring (5.4) benches were already within theirs.
+   div_margin_pct 50.0, as before (run of a4ca877, schematic). The clean-clone CI runs of 556c0a1
+   and 6240d3c ran eight benches at a time on eight cores, and each run took longer there. Their
+   slowest runs were the divider deck at ff_cold in 11.8 and 11.3 minutes, the ring at ff_cold in
+   10.3 and 6.1, and the loop at ff_cold in 55.1 and 49.5. One offset sample took 7.6 minutes and
+   6.5 at worst, the model at ss_hot 11.5 and 10.5, and one phases sample 5.0 and 3.3.
+   Each time-out is now at least twice the slowest of these and of the two-core run of e021c17:
+   div 24, ring 21, loop 111, model 23, pfdcp 16 and phases 15 minutes. The decks without a
+   minutes key keep the default 30. Their slowest is the restart deck at 6.9 minutes.
 
 Drift in the phases samples' servo
    A 20 mV VCTRL step at tt (band 1, 0.74 to 0.76 V, no reference) reaches 630.59 MHz 17 ns after
