@@ -46,7 +46,7 @@ gm/ID and delay tables made by ngspice sweeps of the PDK's devices (`sizing/tabl
 |---|---|---|---|
 | `make sim` | runs the loop bench at tt: the beta 0 lock from presets and ten reference cycles at beta 1/2 on transistors, and prints its figures | 26 CPU minutes (loop bench of a4c8a76 at tt) | 0 when the bench's own checks pass, else 1 after every figure is printed |
 | `make test` | runs the tests of the measurements, the model and the offset arithmetic | under a minute | 0 when every test passes |
-| `.ci/run` | installs what it uses, runs `make test` and the sign-off, and prints `signoff/pending` | 100.8 minutes and 491.6 CPU minutes on all eight cores of an otherwise idle machine (556c0a1, eight runs at a time); 81.1 minutes and 161.1 CPU minutes on two cores of an otherwise idle machine (7536af7, with the search fault not yet listed as pending); 168 and 303 on two cores of a busy machine (4a3fbfb) | 0 when the sign-off ends `SIGNOFF PASS` or `SIGNOFF OPEN` |
+| `.ci/run` | installs what it uses, runs `make test` and the sign-off, and prints `signoff/pending` | 84.5 minutes and 393.4 CPU minutes on all eight cores of an otherwise idle machine (6240d3c, eight runs at a time); 81.1 minutes and 161.1 CPU minutes on two cores of an otherwise idle machine (7536af7, with the search fault not yet listed as pending); 168 and 303 on two cores of a busy machine (4a3fbfb) | 0 when the sign-off ends `SIGNOFF PASS` or `SIGNOFF OPEN` |
 
 | further target | what it does |
 |---|---|
@@ -95,7 +95,8 @@ the model fitted in the same run.
 "BENCH bench of COMMIT" or "BENCH deck of COMMIT" (c0b90a2 or b0579b8) is `signoff sim
 signoff/trellisclock.toml BENCH --corner CORNER` on that commit's netlist at each corner,
 schematic, outside a sign-off run. The logic bench of b0579b8 read the fits that the model bench of b0579b8 made,
-which `model/params` holds from the commit after it.
+which `model/params` holds from the commit after it. "Clean-clone CI run of COMMIT" is `.ci/run` on a clean clone of that
+commit, with all eight cores of an otherwise idle machine, schematic.
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
@@ -108,11 +109,11 @@ which `model/params` holds from the commit after it.
 | ring drift at a fixed band and VMID over −40 to 125 °C and 1.71 to 1.89 V (%) | 17.31 | 27.52 | 6.12 | | ring bench of c0b90a2 (21.37, 31.76 and 7.75 on bb30dda, before the converter's tails) |
 | offset at beta 1/2, from the pump's null with injection at beta 1/2 (ps) | −11.81 | −9.22 | +6.02 | ±30 | `python3 benches/pfdcp.py --corner CORNER` on b0579b8 |
 | the same with 10 fF more on PH7 (ps) | −12.59 | −9.77 | +6.94 | | `python3 benches/pfdcp.py --ph7-extra-ff 10 --corner CORNER` on b0579b8 |
-| offset under mismatch, 3σ about the mean of 20 tt samples (ps) | −116.1 to +112.0 | | | ±30 | clean-clone CI run of 556c0a1, offset bench |
+| offset under mismatch, 3σ about the mean of 20 tt samples (ps) | −112.3 to +106.5 | | | ±30 | clean-clone CI run of 6240d3c, offset bench |
 | injection gain β_eff for β = 1/4, 1/2, 3/4, 1 | 0.22, 0.49, 0.91, 1.42 | 0.26, 0.54, 0.89, 1.24 | 0.29, 0.60, 1.09, 1.74 | within 0.1 of β (plan) | `python3 benches/pfdcp.py --corner CORNER` on b0579b8 |
 | select rise and fall margins at the mux (ps) | 317, 227 | 190, 179 | 425, 294 | at least 100 | `python3 benches/pfdcp.py --corner CORNER` on b0579b8 |
 | adjacent phase-spacing error at beta 1/2, ring servoed to 625 MHz within 0.02 % (ps) | 3.95 | 3.77 | 6.30 | at most 10 | clean-clone CI run of 556c0a1, phases bench |
-| the same under mismatch, 3σ band about the mean of 16 tt samples (ps) | 0.1 to 99.0 | | | at most 10 | clean-clone CI run of 556c0a1, phases bench |
+| the same under mismatch, 3σ band about the mean of 16 tt samples (ps) | −1.1 to 94.0 | | | at most 10 | clean-clone CI run of 6240d3c, phases bench |
 | detector lock error, every segment, in bands 1, 2 and 0 (ps) | 9.9 | 22.5 | 7.4 | at most 50 | loop bench of b0579b8 |
 | deterministic jitter at beta 1/2, window at 7.9 ps, in bands 1, 2 and 0 (ps pp) | 5.38 | 2.03 | 6.27 | at most 30 | loop bench of b0579b8 |
 | the same at ss_hot in band 3 (ps pp) | | 8.38 | | at most 30 | `python3 benches/loop.py --corner ss_hot --band 3 --vctrl-guess 0.70` on b0579b8 |
@@ -201,12 +202,9 @@ Since bebf709 the model bench runs the offset measurement, the lag deck and the 
 the filter C1 fault reruns it at every corner.
 
 The same decks take up to three times as much CPU on some days as on others. Each bench's
-`minutes` in `signoff/trellisclock.toml` is twice the slowest run recorded for it. The loop's
-108 comes from 53.6 minutes at ff_cold, the model's 23 from 11.3 at ss_hot and the offset
-bench's 14 from 6.9 minutes for one sample. These readings come from the two-core run of e021c17.
-The divider deck's 16 comes from 7.8 minutes at tt in the run of a4ca877. The divider deck had
-7 minutes before, and the landing CI run of a4ca877 timed it out (see "Divider deck over its
-time-out on a slower machine" in `doc/design_notes.rst`).
+`minutes` in `signoff/trellisclock.toml` is at least twice the slowest run recorded for it; the
+readings and their runs are in "Divider deck over its time-out on a slower machine" in
+`doc/design_notes.rst`.
 
 ## Layout of the repository
 
