@@ -39,8 +39,9 @@ TUNING = {
 # over 0.3 us. At ff_cold VCTRL wanders by about 0.6 mV over some 16 reference cycles in lock,
 # which scatters the mean periods of 16-cycle windows by about 5e-5, so the windows there span
 # 24 cycles. At ss_hot the detector error still drifts by about 30 ps a microsecond after 0.7 us.
-# The gap stays 0.3 us at both. That drift read into the reference step put the model agreement
-# at 28 % from a lock of 0.7 us against 21 % from 1.0 us, so run A at ss_hot keeps 1.0 us.
+# The gap stays 0.3 us at both. When the reference step was read against run A's lock, that
+# drift put the model agreement at 28 % from a lock of 0.7 us against 21 % from 1.0 us, and run A
+# at ss_hot kept 1.0 us.
 # At ff_cold, where the converter's full tail current raised the gain at the lock to 659 MHz/V,
 # the two windows' mean periods still lay 5.9e-4 apart after 0.8 us and 1.2e-5 apart after 1.2 us.
 SEGMENT_BETA0 = {"tt": 0.6, "ss_hot": 1.0, "ff_cold": 1.2}
@@ -1262,20 +1263,27 @@ def main():
     fit, operating = model_fit(args.corner, band, [(v + shift, f) for v, f in points], workdir)
     setup["continued_delay"] = continued
 
-    # reference phase step from run A's lock, against the model from the same lock
-    lock_errors = errors_a[ref_a[:len(errors_a)] > stop_a - 8 * T_REF]
-    if not len(lock_errors):
-        raise BenchError("run A has no detector comparison in its last 8 reference cycles")
-    lock_offset = float(np.mean(lock_errors))
+    # Reference phase step from run A's lock, against the model from the same lock. Two runs
+    # leave run A's snapshot at the fine step, one with the reference args.step_ps later and one
+    # without, and the response is their difference cycle by cycle. At the coarse step the
+    # trapezoidal rule moved the pump's charge and the FB edge of single cycles by up to 15 ps at
+    # ff_cold, where fine steps of 7.9 and 4 ps agree within 0.25 ps. At the fine step the ring
+    # runs faster than at the coarse one, and the run without the step moves from the lock by up
+    # to 38 ps at ff_cold, which the difference removes.
     step_stop = (args.agreement_cycles + 1) * T_REF
-    step_run = dict(setup, ic_lines=snapshot_lines(snapshot), reset_release=None, kick_ring=False)
+    step_run = dict(setup, ic_lines=snapshot_lines(snapshot), reset_release=None, kick_ring=False,
+                    max_step=args.window_step_ps * 1e-12)
     step_save = ["v(x1.ref_pfd)", "v(x1.fb)"]
-    runs.add("step", step_stop, run_ngspice(workdir, "step", deck(
-        step_run, continued + args.step_ps * 1e-12, step_stop, step_save, "step.txt")))
-    data_s = load(workdir, "step.txt", step_save, step_stop)
-    ref_s = measure.crossings(data_s["time"], data_s["v(x1.ref_pfd)"], half)
-    fb_s = measure.crossings(data_s["time"], data_s["v(x1.fb)"], half)
-    errors_s = measure.phase_errors(ref_s, fb_s, t_end=step_stop) - lock_offset
+    step_errors = {}
+    for name, delay in (("step", continued + args.step_ps * 1e-12), ("step_base", continued)):
+        runs.add(name, step_stop, run_ngspice(workdir, name, deck(
+            step_run, delay, step_stop, step_save, f"{name}.txt")))
+        data_s = load(workdir, f"{name}.txt", step_save, step_stop)
+        ref_s = measure.crossings(data_s["time"], data_s["v(x1.ref_pfd)"], half)
+        fb_s = measure.crossings(data_s["time"], data_s["v(x1.fb)"], half)
+        step_errors[name] = measure.phase_errors(ref_s, fb_s, t_end=step_stop)
+    paired = min(len(step_errors["step"]), len(step_errors["step_base"]))
+    errors_s = step_errors["step"][:paired] - step_errors["step_base"][:paired]
     cycles = min(args.agreement_cycles, len(errors_s))
     model_errors = np.array(operating.step_response(fit, band, vctrl_a, errors_s[0], cycles))
     figures["step_first_ps"] = errors_s[0] * 1e12
@@ -1324,7 +1332,7 @@ def main():
     if all(lock is not None and math.isfinite(lock) for lock in locks):
         figures["lock_error_ps"] = max(locks) * 1e12
 
-    coarse = [name for name in ("run_a", "step", "run_b") if name in runs.cpu]
+    coarse = [name for name in ("run_a", "run_b") if name in runs.cpu]
     figures["cpu_s_per_us"] = (sum(runs.cpu[name] for name in coarse)
                                / (sum(runs.simulated[name] for name in coarse) * 1e6))
     fine = "run_c" if args.full else "fine"
