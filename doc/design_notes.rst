@@ -720,13 +720,9 @@ The logic's clock stopped by power-down
 
    The loop bench's model agreement at ff_cold moved with this change from 13.59 % to 21.14 %,
    against at most 20 (loop bench of b0579b8; a rerun on the netlist of ee58fa4 reads 13.59 %
-   again). Both runs' step decks, rerun from the same snapshot without the 100 ps step, stay
-   within 1.2 ps of the lock, so the lock's drift is not the cause. The largest difference lies at
-   the fourth cycle after the step in both, 13.4 and 20.9 ps, where the transistors' response
-   climbs by irregular steps (+28.4, +15.4 and +22.7 ps at cycles 3 to 5 on b0579b8) that the
-   model's smooth response has not. The two netlists differ there only by 1.5 um of gate on REF_IN
-   and on X and by 1.1 ps in REFT against R7. The cause is not found (signoff/pending,
-   model_agreement).
+   again). The move was the 32 ps time step's, not this change's: read at 7.9 ps against a run
+   without the step, the two netlists' responses lie within 0.5 ps of each other at every cycle
+   (see Model agreement read at the coarse time step).
 
 Logic
 -----
@@ -1259,6 +1255,41 @@ Model agreement after the bias poles moved
    (sign-off run of 70d3e19). The transistors still answer a cycle late and overshoot about twice
    as far as the model, which has no lag from VCTRL to frequency.
 
+Model agreement read at the coarse time step
+   The loop bench read its 100 ps reference step at run A's 32 ps time step, against the mean
+   detector error of run A's last 8 cycles. It read 21.81 % at ss_hot and 21.14 % at ff_cold on
+   the netlist of b0579b8, and 13.59 % at ff_cold on that of ee58fa4, with single cycles jumping
+   by up to 10 ps where the model is smooth. Scratch reruns of the ff_cold step deck on the
+   netlist of 3b7aec5 (schematic), each against a rerun from the same snapshot without the step,
+   split the detector error cycle by cycle. At 32 ps the FB gate's delay after CKW moved by
+   -5.4 ps at cycle 4 and +0.5 ps at cycle 8, against about -4 ps at the cycles beside them. Over
+   cycles 0 to 13, away from the zero crossing, the pump's charge in a cycle, read from C1's and
+   C2's voltages and from a sense source in a scratch copy of the core, lay from 0.04 to 1.60
+   times the DC current times the detector error. At 7.9 and 4 ps the same decks agree within
+   0.25 ps a cycle over the 11 cycles of the 4 ps run, and at 7.9 ps the FB gate's delay holds
+   within 0.25 ps and the charge lies from 0.86 to 1.08 times current times error.
+   The jumps were the coarse step's, not the circuit's, and a few picoseconds of reference-path
+   timing moved where its time points fell on the edges.
+
+   Fix: the step and the reference run both leave run A's snapshot at the bench's fine step
+   (7.9 ps), one with the reference 100 ps later and one without, and the response is their
+   difference. The ring runs faster at the fine step, so the run without the step moves from the
+   lock to -41 ps at ff_cold, and the difference removes that. Agreement reads 6.04, 5.19 and
+   8.12 % at tt, ss_hot and ff_cold (`signoff sim signoff/trellisclock.toml loop --corner CORNER`
+   on f3f2b5e, schematic), and 7.71 % at ff_cold on a checkout of ee58fa4 with this bench
+   (`python3 benches/loop.py --corner ff_cold`, stopped after its step).
+   The loop rows' other figures (lock error, DJ, spur and power) read as on b0579b8 to the
+   README's digits. The two fine runs took 664 to 719 CPU s a corner in these runs, three corners
+   at a time, against 125 to 162 s for the coarse one at run A's CPU a microsecond, and the loop
+   bench's time-out rose from 111 to 134 minutes.
+
+   What remains at ff_cold is a lag of the transistors at cycles 1 to 4, 8.1 ps at most, at cycle
+   3. Driven by the transistors' own VCTRL through the fit's gain at the lock (648 MHz/V) and its
+   lag, the model's ring edges lie within 2.1 ps of the transistors' over the step. The pump's
+   first two charges are 94.5 % of the DC current times the error, and the model's response with
+   95 % of that current reads 5.27 % (scratch model runs on the same fit). The model keeps the DC
+   current.
+
 Inline comments read as a cell name
    Device comments written after an asterisk in the middle of a line were read by signoff as the
    subcircuit name of the device (a cell named "matching"). Inline comments use the dollar form.
@@ -1412,14 +1443,15 @@ Full beta 1/2 runs outside CI
    The runs took 47, 51 and 64 CPU minutes. Why DJ at the coarse step still moves while VCTRL and
    the period hold has not been found (open, see signoff/pending).
 
-Model agreement at ss_hot above 20 % (open)
+Model agreement at ss_hot above 20 %
    The loop bench's agreement at ss_hot read 21.70 % in the sign-off run of bb30dda, 16.26 % on
    the netlist of 10a80e7 and 20.66 % on c0b90a2 (loop bench, `signoff sim
    signoff/trellisclock.toml loop --corner ss_hot`, schematic), against 13.08 and 13.59 % at tt and
    ff_cold on c0b90a2. The 50 kohm degeneration tried for the band plan read 26.5 %. The figure
    moves by several per cent with changes that leave the loop's margin alone, as the lock's
    remaining drift at ss_hot read into the reference step did before (run A near its shortest).
-   Judging the step against the drift measured before it is the next attempt.
+   Read at the fine step against a run without the step, it reads 5.19 % at ss_hot (see Model
+   agreement read at the coarse time step).
 
 Run A near its shortest
    Judged again from the waveforms of cost runs 2 at earlier ends, with the same windows and
@@ -1498,8 +1530,10 @@ Divider deck over its time-out on a slower machine
    10.3 and 6.1, and the loop at ff_cold in 55.1 and 49.5. One offset sample took 7.6 minutes and
    6.5 at worst, the model at ss_hot 11.5 and 10.5, and one phases sample 5.0 and 3.3.
    Each time-out is now at least twice the slowest of these and of the two-core run of e021c17:
-   div 24, ring 21, loop 111, model 23, pfdcp 16 and phases 15 minutes. The decks without a
-   minutes key keep the default 30. Their slowest is the restart deck at 6.9 minutes.
+   div 24, ring 21, loop 111, model 23, pfdcp 16 and phases 15 minutes. The loop's became 134
+   when its reference step moved to the fine step (Model agreement read at the coarse time step).
+   The decks without a minutes key keep the default 30. Their slowest is the restart deck at 6.9
+   minutes.
 
 Drift in the phases samples' servo
    A 20 mV VCTRL step at tt (band 1, 0.74 to 0.76 V, no reference) reaches 630.59 MHz 17 ns after

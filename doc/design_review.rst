@@ -365,3 +365,8 @@ The last column names the bench or run that covers each case, or the release tha
      - blocking
      - Repaired. REF_LOG follows REF_IN whatever PD is; refmon ignores it in power-down.
      - logic cases cold_start_from_reset and enable_off_on.
+   * - MA-1
+     - Model agreement at ff_cold fell from 13.59 to 21.14 % with the power-down clock repair.
+     - moderate
+     - Repaired. The 32 ps time step made its jumps; the step and a run without it now run at 7.9 ps.
+     - row model_agreement.

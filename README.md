@@ -121,7 +121,7 @@ commit, with all eight cores of an otherwise idle machine, schematic.
 | reference spur at beta 1/2, in bands 1, 2 and 0 (dBc) | −48.9 | −67.0 | −48.8 | at most −32 | loop bench of b0579b8 |
 | the same at ss_hot in band 3 (dBc) | | −45.0 | | at most −32 | `python3 benches/loop.py --corner ss_hot --band 3 --vctrl-guess 0.70` on b0579b8 |
 | supply power in lock at beta 1/2, buffers included, in bands 1, 2 and 0 (mW) | 4.47 | 4.03 | 5.17 | at most 14 at tt | loop bench of b0579b8 (3.95 at ss_hot in band 3, `python3 benches/loop.py --corner ss_hot --band 3 --vctrl-guess 0.70` on b0579b8) |
-| model against transistors after a 100 ps reference step, in bands 1, 2 and 0 (%) | 7.85 | 21.81 | 21.14 | at most 20 | loop bench of b0579b8, agreement model from the bench's own decks (11.88 at ss_hot in band 3, `python3 benches/loop.py --corner ss_hot --band 3 --vctrl-guess 0.70` on b0579b8) |
+| model against transistors after a 100 ps reference step, in bands 1, 2 and 0 (%) | 6.04 | 5.19 | 8.12 | at most 20 | loop bench of f3f2b5e, the step and a run without it at 7.9 ps, agreement model from the bench's own decks (11.88 at ss_hot in band 3 with the step read at 32 ps against the lock, `python3 benches/loop.py --corner ss_hot --band 3 --vctrl-guess 0.70` on b0579b8) |
 | REFT minus R7 at the muxes at beta 0 (ps) | −5.6 | −7.5 | 5.9 | | sign-off, loop bench |
 | ngspice CPU per simulated microsecond at 32 ps and at 7.9 ps, two benches on two cores (s) | 1118, 2345 | 905, 2416 | 1125, 3010 | | sign-off, loop bench |
 | random jitter at beta 1/2, an estimate (ps rms) | 4.36 | 2.73 | 4.92 | at most 8 | model bench of b0579b8 |
