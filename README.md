@@ -46,7 +46,7 @@ gm/ID and delay tables made by ngspice sweeps of the PDK's devices (`sizing/tabl
 |---|---|---|---|
 | `make sim` | runs the loop bench at tt: the beta 0 lock from presets and ten reference cycles at beta 1/2 on transistors, and prints its figures | 26 CPU minutes (loop bench of a4c8a76 at tt) | 0 when the bench's own checks pass, else 1 after every figure is printed |
 | `make test` | runs the tests of the measurements, the model and the offset arithmetic | under a minute | 0 when every test passes |
-| `.ci/run` | installs what it uses, runs `make test` and the sign-off, and prints `signoff/pending` | 84.5 minutes and 393.4 CPU minutes on all eight cores of an otherwise idle machine (6240d3c, eight runs at a time); 81.1 minutes and 161.1 CPU minutes on two cores of an otherwise idle machine (7536af7, with the search fault not yet listed as pending); 168 and 303 on two cores of a busy machine (4a3fbfb) | 0 when the sign-off ends `SIGNOFF PASS` or `SIGNOFF OPEN` |
+| `.ci/run` | installs what it uses, runs `make test` and the sign-off, and prints `signoff/pending` | 87.3 minutes and 422.3 CPU minutes on all eight cores of an otherwise idle machine (512f859, eight runs at a time; 84.5 and 393.4 on 6240d3c, before the reference step moved to the fine step); 81.1 minutes and 161.1 CPU minutes on two cores of an otherwise idle machine (7536af7, with the search fault not yet listed as pending); 168 and 303 on two cores of a busy machine (4a3fbfb) | 0 when the sign-off ends `SIGNOFF PASS` or `SIGNOFF OPEN` |
 
 | further target | what it does |
 |---|---|
