@@ -1277,7 +1277,7 @@ Model agreement read at the coarse time step
    lock to -41 ps at ff_cold, and the difference removes that. Agreement reads 6.04, 5.19 and
    8.12 % at tt, ss_hot and ff_cold (`signoff sim signoff/trellisclock.toml loop --corner CORNER`
    on f3f2b5e, schematic), and 7.71 % at ff_cold on a checkout of ee58fa4 with this bench
-   (`python3 benches/loop.py --corner ff_cold`, stopped after its step).
+   (`python3 benches/loop.py --corner ff_cold`, schematic, stopped after its step).
    The loop rows' other figures (lock error, DJ, spur and power) read as on b0579b8 to the
    README's digits. The two fine runs took 664 to 719 CPU s a corner in these runs, three corners
    at a time, against 125 to 162 s for the coarse one at run A's CPU a microsecond, and the loop
@@ -1287,7 +1287,7 @@ Model agreement read at the coarse time step
    3. Driven by the transistors' own VCTRL through the fit's gain at the lock (648 MHz/V) and its
    lag, the model's ring edges lie within 2.1 ps of the transistors' over the step. The pump's
    first two charges are 94.5 % of the DC current times the error, and the model's response with
-   95 % of that current reads 5.27 % (scratch model runs on the same fit). The model keeps the DC
+   95 % of that current reads 5.27 % (scratch runs of the model on the same fit, model). The model keeps the DC
    current.
 
 Inline comments read as a cell name
